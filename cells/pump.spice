@@ -1,0 +1,127 @@
+* ==============================================================================
+* pump.spice  current-steering charge pump with hold and preset
+* ==============================================================================
+.subckt pump up upb dn dnb code0 code1 code2 code3 en pre vctrl ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Control and bias
+* ------------------------------------------------------------------------------
+
+* enable inverter
+xinvp   enb            en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn   enb            en             vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias input and tails
+xib     ib             ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailr  ref_tail       ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailf  follow_tail    ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailp  preset_foot    ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 $ 120 uA slews the filter from either rail
+xpreon  preset_tail    pre            preset_foot  vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long to keep hot leakage off vctrl
+
+* ------------------------------------------------------------------------------
+* Unit current, vdd / 360 kOhm
+* ------------------------------------------------------------------------------
+
+* divider
+xrtop   vdd            tap_preset     vss               sky130_fd_pr__res_high_po   w=0.35 l=79.3 $ 80 kOhm
+xrmid   tap_preset     tap_ref        vss               sky130_fd_pr__res_high_po   w=0.35 l=29.1 $ 30 kOhm
+xrbot   tap_ref        vss            vss               sky130_fd_pr__res_high_po   w=0.35 l=69.3 $ 70 kOhm, drawn like xrref
+
+* voltage-to-current loop
+xra1    ref_mirror     tap_ref        ref_tail     vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xra2    drive          sense          ref_tail     vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xra3    ref_mirror     ref_mirror     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra4    drive          ref_mirror     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrm     ref_p          drive          sense        vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrref   sense          vss            vss               sky130_fd_pr__res_high_po   w=0.35 l=69.3 $ 70 kOhm, 10 uA at vdd 1.8 V
+xcc     drive          vss                              sky130_fd_pr__cap_mim_m3_1  w=15.65 l=15.65 $ 0.5 pF, dominant pole of the loop
+
+* reference mirrors
+xpr     ref_p          ref_p          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc     ref_n          ref_p          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd     ref_n          ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
+
+* ------------------------------------------------------------------------------
+* Current DACs, 5 uA x (code + 1)
+* ------------------------------------------------------------------------------
+
+* sink
+xsu     sink           ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0     sink_b0        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1     sink_b1        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xs2     sink_b2        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xs3     sink_b3        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xss0    sink           code0          sink_b0      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss1    sink           code1          sink_b1      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xss2    sink           code2          sink_b2      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xss3    sink           code3          sink_b3      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+
+* replica of the sink, feeds the source mirror
+xru     replica        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0     replica_b0     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1     replica_b1     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xr2     replica_b2     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xr3     replica_b3     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xrs0    replica        code0          replica_b0   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs1    replica        code1          replica_b1   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xrs2    replica        code2          replica_b2   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xrs3    replica        code3          replica_b3   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+
+* source
+xmr     replica        replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
+xms     source         replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
+
+* ------------------------------------------------------------------------------
+* Steering
+* ------------------------------------------------------------------------------
+
+* steering drive
+* Each side takes one input and makes its own complementary pair, so the
+* vctrl switch always leads the dummy switch by one gate and the two sides
+* err alike whatever the skew inside the pfd pairs. up and dnb are not used.
+* en low parks both sides on the dummy.
+xgp1a   source_lead    dn             vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgp1b   source_lead    en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgp1c   source_lead    dn             source_nand  vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgp1d   source_nand    en             vss          vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgp2p   source_lag     source_lead    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgp2n   source_lag     source_lead    vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgn1a   sink_nor       enb            vdd          vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xgn1b   sink_lead      upb            sink_nor     vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xgn1c   sink_lead      upb            vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgn1d   sink_lead      enb            vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgn2p   sink_lag       sink_lead      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgn2n   sink_lag       sink_lead      vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* source side, dn asserted drives vctrl up
+xdn     vctrl          source_lead    source       vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdnd    dummy          source_lag     source       vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink side, up asserted pulls vctrl down
+xup     vctrl          sink_lead      sink         vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupd    dummy          sink_lag       sink         vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dummy follower
+xf1     follow_mirror  vctrl          follow_tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xf2     dummy          dummy          follow_tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xf3     follow_mirror  follow_mirror  vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf4     dummy          follow_mirror  vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd     dummy          vss                              sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2 m=2 $ 2 pF absorbs the pulse charge
+
+* ------------------------------------------------------------------------------
+* Preset buffer
+* ------------------------------------------------------------------------------
+xp1     preset_mirror  tap_preset     preset_tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xp2     vctrl          vctrl          preset_tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xp3     preset_mirror  preset_mirror  vdd          vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xp4     vctrl          preset_mirror  vdd          vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ standard threshold, lvt leaks 16 nA into vctrl at 125 C
+xpoff   preset_mirror  pre            vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire loads
+cw_ref_n   ref_n   vss 15f $ gate line under both DACs
+cw_replica replica vss 10f
+cw_source  source  vss 5f
+cw_sink    sink    vss 5f
+cw_dummy   dummy   vss 5f
+cw_vctrl   vctrl   vss 10f $ pump side of the filter node
+.ends pump

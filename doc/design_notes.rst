@@ -1,0 +1,155 @@
+.. ==============================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ==============================================================================
+
+=====================
+Nonivo design notes
+=====================
+
+Each note records a failure met while the first transistor cut was designed, with its cause and the fix. Figures are from the development benches in benches/blocks and the oscillator and loop benches, on the schematic, at the corner named.
+
+1. ring
+=======
+
+The first ring had no tail current. The input pair and the latch pulled the outputs straight to ground against the pMOS loads, so the stage was ratioed. Depending on the load strength the ring either stalled with every output low, stopped in a latched state, or ran with a tuning range of more than 3:1 across the window. A tail source was added to each stage (mirrored 60 times from the 10 uA bias), which fixes the current and lets the loads set the swing and the delay.
+
+Loads of sky130_fd_pr__pfet_01v8 barely conducted inside the tuning window. At 0.3 um length and small width the device's threshold is near 0.9 V at tt, so a gate at 0.95 V left 0.34 uA per um. The loads were changed to pfet_01v8_lvt at 0.35 um, its shortest length, which gives 23 uA per um at the same gate voltage.
+
+With only the vctrl and biasn loads, the relative oscillator gain is about the inverse of the loads' overdrive, near 1.5 /V, because both loads weaken together across the window. A third pMOS load with its gate on vss (3.1 um by 1 um) was added as a fixed conductance, which brings the gain at the lock point to about -470 MHz/V at tt (oscillator bench). The gain still rises to about -1 GHz/V at the window bottom, where the vctrl load dominates.
+
+The first tail mirror diode was 0.4 um wide, below the kit's narrowest bin, and ngspice stopped with "could not find a valid modelname". It is 0.42 um.
+
+The first-cut ring spreads widely over corners. Band 0 at the window bottom runs at 813 MHz at ss_hot, where the tails starve and the outputs swing rail to rail, and above 2 GHz at ff_cold, where the cold lvt loads are strong and the swing falls to about 0.4 V near 1.5 V common mode. A replica bias that holds the swing is the expected fix. Until then the band bank carries the spread, and the d2s slicer must accept the ff_cold common mode.
+
+2. tune
+=======
+
+A 2 um by 0.5 um lvt follower at 10 uA dropped 0.68 V from vctrl to biasn, mostly body effect, so biasn reached 0.2 V only at 0.85 V of vctrl. The follower was widened to 8 um, which drops about 0.58 V and holds biasn at 0.22 V or more at vctrl = 0.8 V at every corner. The tuning window was then set to start at 0.8 V, not 0.6 V.
+
+3. Benches
+==========
+
+In ngspice, reset after alter undoes the alter, so a band sweep with alter before reset ran every band at the first band's setting and printed identical results. The alter commands now follow the reset.
+
+Vectors made with let after an op belong to that op's plot and are not seen after the next op, so the on-resistance of the injection switch could not be computed in the deck. The bench now echoes each current and computes the resistance in Python.
+
+The last time point of a transient can fall a rounding short of the stop time, so a window ending at the stop time was rejected as outside the data. Windows are clipped to the last point.
+
+The first locking-range check compared the mean frequency over a window that held a non-integer number of reference periods. The injection disturbs each crossing differently within a period, so a locked ring read 750.06 MHz. The check now requires the ring's phase at every other reference edge to stay within 10 ps over 160 ns, and the frequency to be within 1% of 750 MHz, because the ring can also lock to 700 or 800 MHz, where every reference edge still meets a crossing.
+
+4. Behavioural loop
+===================
+
+The behavioural loop first ran vctrl from 1.0 V down to 0.2 V within 250 ns with no pump current. With uic the internal node of the filter started at 0 V, and the 72 pF capacitor pulled vctrl down through the 10 kohm resistor. Both filter nodes now get the same initial condition, in the behavioural deck and in the loop bench.
+
+5. bias
+=======
+
+With standard pfet_01v8 mirrors the source-gate drop at 10 uA was 1.2 to 1.4 V, which put the gate line near 0.3 V at 1.71 V and left the ratio device of the beta multiplier with about 0.2 V. The mirrors and outputs were moved to pfet_01v8_lvt, whose drop is about 0.9 V.
+
+With 4 um / 2 um core devices the output moved 15 %/V with supply, because the drain-voltage difference between the two branches of the loop is amplified by the loop. The core and the output mirrors were lengthened to 8 um / 4 um, which gives 9 to 12 %/V over the three corners.
+
+The start-up sense device was first a full copy of the diode, so it released the kick once about 1 uA flowed and the core then grew slowly on its own. It was cut to a quarter copy, which holds the kick until about 4 uA, and the output now reaches 90% about 300 ns after en rises at tt. The rest of that time is spent slewing the 2 pF of mirror gates on the gate line.
+
+The output of a constant-gm reference follows the mobility and the square of the resistor. It stays between 9.8 and 10.6 uA at tt, ss_hot and ff_cold, where the resistor corner offsets the mobility, but reads 6.9 uA at ss, -40 C, 1.71 V with resistors high and 15.4 uA at ff, 125 C, 1.71 V with resistors low. Consumers that need an absolute current must reference it themselves.
+
+6. pump
+=======
+
+The first DAC units ran in weak inversion (nMOS 4 um / 2 um, pMOS mirror 64 um / 2 um). Drain-induced barrier lowering made the source current 5 to 13% larger than the sink at code 0. The nMOS units were changed to 1 um / 4 um and the pMOS mirror to 80 um / 4 um, which brings code 5 within 2.8% over vctrl 0.5 to 1.3 V at tt. At code 0 both currents stay within 4% of nominal, but they differ by up to 5.6% at vctrl 0.5 V.
+
+At code 15 the source current fell 15% at vctrl 1.3 V, because two 2 um steering switches in series dropped 0.3 V at 80 uA. The switches were widened and the series enable switches were removed, which leaves 3.5% at 1.3 V.
+
+The first cell drove each switch pair straight from the pfd pairs, with the vctrl switch of one side on upb-type timing and of the other side on the opposite one. The vctrl and dummy switches overlapped on one edge and left a gap on the other, differently on the two sides, so a 200 ps dn pulse delivered 3.5 to 4.7 fC where the same up pulse drew 5.6 to 6.6 fC, and simultaneous 200 ps pulses left -1.5 fC on the filter. Each side now makes its own lead and lag pair from one input (upb for the sink, dn for the source), so both sides lose the same overlap charge. The net charge of simultaneous 200 ps pulses is now 0.06 to 0.08 fC at tt and at most 0.85 fC at the corners. The inputs up and dnb are not used.
+
+A series enable switch in the vctrl path gave that path more resistance than the dummy path, so the current-source node moved about 30 mV on every steering edge. Removing it alone left the vctrl switch toggling onto a floating node while en was low, and vctrl drifted 0.58 mV in 1 us of dn pulses. en now gates the first gate of each drive (NAND for the source, NOR for the sink), which parks both sides on the dummy, and the drift is below 10 uV.
+
+The preset buffer first used lvt pMOS loads. The output device leaked 16 nA into vctrl at 125 C with pre low, which is 0.28 mV/us on the held filter and about 19 ps of static phase offset in lock at ss_hot. Standard-threshold loads leak 0.2 nA.
+
+The preset buffer does not bring vctrl within 20 mV in 1 us. It is a single-stage amplifier with a transconductance near 1 mS, and its output resistance of about 1 kOhm forms a divider with the 10 kOhm filter resistor while C1 charges (R C1 is 0.72 us at tt and 0.94 us at ss_hot). vctrl is 24 to 30 mV off the preset level at 1 us at tt and 35 to 47 mV at ss_hot, and reaches 20 mV after 1.1 to 1.3 us at tt and 1.6 to 1.8 us at ss_hot. Doubling the tail current only brought the error at 1 us to 15 mV. pre must be held about 4 us for a release step below 2 mV at tt; after 5 us the step is 1.6 mV at tt and 7.8 mV at ss_hot. A two-stage class-AB buffer would be needed to meet 1 us.
+
+The dummy follower can source or sink only its 10 uA tail. If up or dn is held for more than about a third of each cycle at code 5 (an eighth at code 15), the dummy drifts toward a rail and the current source nodes dump charge into vctrl when the steering returns. This only happens during acquisition.
+
+At ff, 125 C, 1.71 V the up and down currents differ by up to 8.1%, at vctrl 1.3 V, where the source mirror has 0.4 V left. This is above the top of the tuning window at 1.71 V.
+
+The bench first read the supply from a vector named vdd, which in a dc sweep plot is the node voltage over the sweep, so the nominal current became a vector and the deviation read 44%. The supply is now passed as the parameter vsupply.
+
+Integrating the current of the ammeter between pump and filter gave charges that moved with the maximum time step, because trapezoidal integration rings on that branch current. The charge per comparison is now read from the voltages on C1 and C2, with their values taken from the ac analysis of the same run.
+
+7. lpf
+======
+
+The kit's MIM subcircuit declares a mult parameter but does not use it, so an instance with mult=40 gave 1.8 pF instead of 72 pF. The units use the instance multiplier m, which ngspice applies to the whole subcircuit, and the filter measures 10.02 kOhm, 72.0 pF and 2.42 pF at tt with the wire loads.
+
+8. fbdiv
+========
+
+The first cut took fb from the end-of-cycle flop e0 through two inverters. The e0 output rises two stages after the clk edge and falls one stage after the next, so fb was high for one clk period less about 60 ps (1051 ps at 900 MHz and tt against a 1111 ps period). fb is now set by e0 and cleared when e1 falls. This keeps it high for at least one clk period (2322 ps at 900 MHz for the odd ratios) at the cost of four transistors, 84 in all.
+
+9. refdiv
+=========
+
+The bench first read the free-running period at fixed times. The phase of ref2 depends on the state that the operating point leaves in the flop, and at ff_cold it came up inverted, so the window straddled a reset and the bench reported 25 MHz with a failed measurement. The bench now applies a reset from power-up, which fixes the phase, and measures the free-running period before the next reset. The cell was not changed.
+
+10. pfd
+=======
+
+The first sizing gave 237 ps pulses for aligned inputs, and upb fell 21 ps after up rose, so the pair crossed at 1.08 V. The pass gate in the upb path was widened to 0.74 and 0.64 um to match the inverter in the up path, and the arm-node pull-up and state pull-down were widened to shorten the reset path. At tt the aligned pulses are now 197 ps wide, the skew is under 1 ps and the pairs cross at 0.90 V.
+
+11. retime
+==========
+
+The first cut was a TSPC flop clocked by the inverted ref2. Its input latch keeps pulling up after the clock edge and halts the precharged stage, so fb had to be more than 52 ps late to read as late at tt, and fb 30 ps late was misread. Weakening the input pMOS swung the offset from +52 ps to -58 ps over a small range of sizes, and the sizing that centred tt (-1 ps) spread from -18 ps at ff_cold to +12 ps at ss_hot. The flop was replaced by a mirror-symmetric race latch and a set-reset latch. The schematic offset is now within 0.1 ps at tt, ss_hot and ff_cold, at 22 transistors rather than about 15. No mismatch run has been made, so the offset that device mismatch gives is not known.
+
+A plain cross-coupled nand arbiter on ref2 and fb was rejected on analysis before simulation. When fb wins and then falls while ref2 is still high, the ref2 side wins a second time and sets late. In the race latch a winning fb node is held by its charge until ref2 falls, and both nodes are cleared only while both inputs are low. The held node droops by less than 2 mV over 7.5 ns at ff, 1.71 V and 125 °C.
+
+In the bench, vectors created after a transient belong to that run's plot and are lost once the next run starts, which broke a loop counter. Counters are now created before the first analysis, and the bisection bounds are kept in shell variables.
+
+12. refbuf
+==========
+
+The first Schmitt trigger used a 0.5 um stack and minimum-length feedback devices. Its upper threshold sat at 1.4 V and its delay near 1 ns, because the feedback nMOS overpowered the long stack. The stack was shortened to 0.2 um (pMOS) and 0.3 um (nMOS) and the feedback devices were lengthened to 1.5 um and 2 um.
+
+A 20 ns threshold ramp read 0.4 V of hysteresis, because the buffer delay adds to each measured threshold on a fast ramp. The bench ramp was slowed to 200 ns a side, which reads 0.24 V at tt.
+
+The lower threshold stays near vdd minus the pMOS threshold (0.77 V at tt) and hardly moved when the pMOS stack was widened from 1.26 um to 2 um, since the pMOS stack only conducts below that point. The upper threshold is therefore set with the length of the feedback nMOS, which gives 0.24 V of hysteresis centred at 0.89 V.
+
+A 3 um / 1.5 um output inverter gave 150 ps rising edges into 35 fF. It was raised to 8 um / 3.5 um behind a 2 um / 1 um predriver, which gives 69 ps at tt and 86 ps at ss_hot.
+
+13. pulse
+=========
+
+The pulse-width chain of three inverters at 0.5 um length gave 437 ps at tt and 608 ps at ss_hot, and 0.3 um gave 219 ps, so the width does not scale linearly with length. A length of 0.38 um gives 300 ps at tt, 408 ps at ss_hot and 233 ps at ff_cold.
+
+With a 12.5 ps LSB at tt the range at ff_cold would be about 930 ps, only 2% above the 909 ps that the trim needs. The 1 x 1 um MIM unit loses 25% of its value at the low capacitance corner, because the edge shrink of the capacitor model weighs heavily on a small plate, and the ff devices at -40 C charge the ramp faster as well. The ramp pMOS was sized for a 13.3 ps LSB at tt instead, which gives 987 ps at ff_cold.
+
+In the first bench the supply power was stored with let after a transient run and read after the next one, and it was lost. ngspice puts such vectors in the plot of the run that was current, so the bench now stores its results in vectors made before the first run.
+
+A comparison written with ">" inside a let statement is taken by the ngspice control shell as output redirection. It wrote an empty file named 0 into the working directory and left the vector unset. The benches write their conditions with gt and lt.
+
+14. d2s
+=======
+
+The first slicer took its output from one of the two restoring inverters, and the cross-coupled pair between them was a quarter of their strength. The output followed the trip point of that one inverter, and the duty cycle was 51% at tt with rising edges of 110 ps. The restoring inverters were moved to a trip point near mid-supply (1.5 um / 0.6 um), the cross-coupled pair was raised to half their strength, and the output inverter was widened to 4.8 um / 1.4 um. This gives 49.8 to 50.4% at tt and edges near 60 ps.
+
+With a 40 uA tail and full-current cross mirrors the slicer drew 0.31 to 0.33 mW at 750 MHz, over its 0.3 mW budget. The tail was cut to 30 uA, the cross mirrors run at half current and are mirrored up two times in the nMOS, and the dummy inverter that balances the two restoring inverters was replaced by a pure gate load (MOS devices with drain and source tied to their rail), so it no longer switches its own drains. The slicer now draws 0.29 mW at tt.
+
+A 1 um / 1 um bias diode held ib at 0.88 V, above the range the bias cell is designed for. The diode was widened to 2 um / 1 um and the tail mirror to 6 um / 1 um, which puts ib at 0.78 V at every corner.
+
+At ss_hot the duty cycle still drifts to 48.8% for a small swing at 1.5 V common mode, because the trip points of the restoring inverters move with the process. This is inside 50 +- 2% but uses most of the margin, and mismatch has not been simulated. The falling edge is 86 ps at ss_hot, above the 80 ps target, against 60 ps at tt.
+
+15. mux
+=======
+
+One ring phase made ngspice abort the transient without any message when the maximum step was 10 ps. With a 20 ps maximum step every case completes. The bench now checks that each transient reached its stop time, because a silent abort would otherwise leave the measurements of a short run.
+
+rst clears the ring-side flops asynchronously, because the ring clock may be stopped. This can cut a running ring pulse short. The sequencer must therefore select the reference and wait for ack before it asserts rst while the ring clock is passed. The reference-side enable is set by the next falling reference edge, not by rst itself, so the reference always returns with a full pulse.
+
+16. outbuf
+==========
+
+The first output stage (80 um pMOS, 36 um nMOS) gave 157 ps rising edges into 1 pF. The pMOS was widened to 100 um, which gives 131 ps at tt and 155 ps at ss_hot.
+
+The output was then 0.9% shorter high than the input, because the rising path through the chain was 12 ps slower than the falling path. The third-stage pMOS was reduced from 22 um to 19 um, which brings the distortion to +0.1% at tt, 0.0% at ss_hot and -0.25% at ff_cold.
+
+In the first bench the end of the averaging window was read as the fifth rising edge after a crossing that was itself the delay reference. A measure whose delay falls exactly on a crossing skips that crossing, so the window held five periods instead of four and the frequency read 600 MHz. The window now ends at the fourth rising edge.

@@ -1,0 +1,94 @@
+# ==============================================================================
+# ngspice.py  deck set-up, batch runs and printed figures
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
+                    r"could not find a valid modelname|Timestep too small|"
+                    r"no such vector", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+class Corner:
+    """The corner a bench runs at, from the environment that signoff sets."""
+
+    def __init__(self, name, vdd, temp, header, netlist, folder):
+        self.name = name
+        self.vdd = vdd
+        self.temp = temp
+        self.header = header
+        self.netlist = netlist
+        self.folder = pathlib.Path(folder)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                   "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("environment lacks " + ", ".join(missing))
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+
+
+def header_lines(corner):
+    """Model and cell includes at the head of every deck."""
+    return [f".include {corner.header}", f".include {corner.netlist}",
+            ".option method=trap"]
+
+
+def run(deck, folder, name, timeout=None):
+    """Run one batch deck; returns the log, raises SimulationError on any failure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    for line in log.splitlines():
+        if _FATAL.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log
+
+
+def figures(log, names):
+    """Values of 'name = number' lines; every requested name must be there once."""
+    found = {}
+    for line in log.splitlines():
+        match = _FIGURE.match(line)
+        if match and match.group(1) in names:
+            key, text = match.groups()
+            if key in found:
+                raise SimulationError(f"{key} printed twice")
+            try:
+                found[key] = float(text)
+            except ValueError as error:
+                raise SimulationError(f"{key} = {text} is not a number") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("not printed: " + ", ".join(missing))
+    return found
+
+
+def repository_path(relative):
+    """Absolute path of a file of the repository, for includes in decks run elsewhere."""
+    return str(pathlib.Path(__file__).resolve().parent.parent / relative)
