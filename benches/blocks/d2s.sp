@@ -42,10 +42,12 @@ cnext out 0 10f
 .control
 set num_threads=1
 option noinit
-set failed  = 0
-set duty_lo = 100
-set duty_hi = 0
-set delay_hi = 0
+set failed    = 0
+set duty_lo   = 100
+set duty_hi   = 0
+set delay_hi  = 0
+set edge_hi   = 0
+set power_hi  = 0
 set power_750 = -1
 
 * ------------------------------------------------------------------------------
@@ -53,25 +55,33 @@ set power_750 = -1
 * ------------------------------------------------------------------------------
 
 op
-let v_ib = v(ib)
+let v_ib   = v(ib)
+let cm_top = v(vdd) - 0.22
+set cm_top = "$&cm_top"
 echo "ib_v = $&v_ib"
-ac lin 1 750meg 750meg
-let cin_ff = imag(i(vmp) / v(inp)) / (2 * pi * 750e6) * 1e15
-echo "cin_small_signal_ff = $&cin_ff"
-destroy all
+foreach cm_ac 0.7 1.2 $cm_top
+  alterparam cm = $cm_ac
+  reset
+  ac lin 1 750meg 750meg
+  let cin_ff = imag(i(vmp) / v(inp)) / (2 * pi * 750e6) * 1e15
+  echo "cin_small_signal_cm{$cm_ac}_ff = $&cin_ff"
+  destroy all
+end
 
 * ------------------------------------------------------------------------------
 * Duty, delay and power over common mode and swing
 * ------------------------------------------------------------------------------
 
-* 1.5 V cannot carry 1.2 Vpp inside the rails, so that case uses 0.6 Vpp
-let cases_cm    = vector(6)
-let cases_swing = vector(6)
-compose cases_cm    values 0.9 0.9 1.2 1.2 1.5 1.5
-compose cases_swing values 0.4 1.2 0.4 1.2 0.4 0.6
-set names = ( cm0.9_sw0.4 cm0.9_sw1.2 cm1.2_sw0.4 cm1.2_sw1.2 cm1.5_sw0.4 cm1.5_sw0.6 )
+* The top common mode sits 0.22 V below the supply, as the ring does at ff_cold
+* (1.67 V at 1.89 V). A 1.5 V common mode cannot carry 1.2 Vpp inside the rails,
+* so that case uses 0.6 Vpp.
+let cases_cm    = vector(9)
+let cases_swing = vector(9)
+compose cases_cm    values 0.7 0.7 0.9 0.9 1.2 1.2 1.5 1.5 $cm_top
+compose cases_swing values 0.4 1.2 0.4 1.2 0.4 1.2 0.4 0.6 0.5
+set names = ( cm0.7_sw0.4 cm0.7_sw1.2 cm0.9_sw0.4 cm0.9_sw1.2 cm1.2_sw0.4 cm1.2_sw1.2 cm1.5_sw0.4 cm1.5_sw0.6 cmtop_sw0.5 )
 
-foreach freq_mhz 550 750
+foreach freq_mhz 550 750 1000
   let k = 0
   foreach case $names
     let cmv = cases_cm[k]
@@ -112,17 +122,17 @@ foreach freq_mhz 550 750
       echo "measurement failed at $freq_mhz MHz $case"
       set failed = 1
     else
-      let period  = (t_end - t_out_r) / 4
-      let duty    = 100 * (t_fall4 - t_out_r - 3 * period) / period
-      let rise_ps = (t_out_r - t_in) * 1e12
-      let fall_ps = (t_out_f - t_in_f) * 1e12
-      let power   = -ivdd * vsupply * 1e3
-      let cin_tr  = iin / (8 * swv) * 1e15
+      let period    = (t_end - t_out_r) / 4
+      let duty      = 100 * (t_fall4 - t_out_r - 3 * period) / period
+      let rise_ps   = (t_out_r - t_in) * 1e12
+      let fall_ps   = (t_out_f - t_in_f) * 1e12
+      let edge_r_ps = edge_r * 1e12
+      let edge_f_ps = edge_f * 1e12
+      let power     = -ivdd * vsupply * 1e3
+      let cin_tr    = iin / (8 * swv) * 1e15
       echo "duty_{$freq_mhz}_{$case}_pct = $&duty"
       echo "delay_rise_{$freq_mhz}_{$case}_ps = $&rise_ps"
       echo "delay_fall_{$freq_mhz}_{$case}_ps = $&fall_ps"
-      let edge_r_ps = edge_r * 1e12
-      let edge_f_ps = edge_f * 1e12
       echo "edge_rise_{$freq_mhz}_{$case}_ps = $&edge_r_ps"
       echo "edge_fall_{$freq_mhz}_{$case}_ps = $&edge_f_ps"
       echo "power_{$freq_mhz}_{$case}_mw = $&power"
@@ -139,7 +149,16 @@ foreach freq_mhz 550 750
       if fall_ps > $delay_hi
         set delay_hi = "$&fall_ps"
       end
-      if ($freq_mhz = 750) & (k = 2)
+      if edge_r_ps > $edge_hi
+        set edge_hi = "$&edge_r_ps"
+      end
+      if edge_f_ps > $edge_hi
+        set edge_hi = "$&edge_f_ps"
+      end
+      if ($freq_mhz = 750) & (power > $power_hi)
+        set power_hi = "$&power"
+      end
+      if ($freq_mhz = 750) & (k = 4)
         set power_750 = "$&power"
       end
     end
@@ -155,7 +174,9 @@ end
 echo "duty_min_pct = $duty_lo"
 echo "duty_max_pct = $duty_hi"
 echo "delay_max_ps = $delay_hi"
+echo "edge_max_ps = $edge_hi"
 echo "power_750_mw = $power_750"
+echo "power_750_max_mw = $power_hi"
 if $failed = 1
   echo "d2s bench: a measurement failed"
 end

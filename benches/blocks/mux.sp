@@ -111,7 +111,11 @@ foreach case $names
   let vsupply = v(vdd)[0]
   let half    = vsupply / 2
 
+  let t_sel_f = -1
+  meas tran t_sel_f when v(sel) = half fall = 1
+
   * every output crossing after reset release
+  let t_ref_first = -1
   let hi_min = 1
   let lo_min = 1
   let count  = 0
@@ -133,6 +137,10 @@ foreach case $names
         if width < hi_min
           let hi_min = width
         end
+        * first reference pulse after select falls
+        if (t_ref_first < 0) & (t_sel_f > 0) & (t_prev > t_sel_f) & (width > 2n)
+          let t_ref_first = t_prev
+        end
       else
         if width < lo_min
           let lo_min = width
@@ -148,11 +156,9 @@ foreach case $names
   let t_ack_r = -1
   let t_ack_f = -1
   let t_sel_r = -1
-  let t_sel_f = -1
   let t_rst   = -1
   let t_back  = -1
   meas tran t_sel_r when v(sel) = half rise = 1
-  meas tran t_sel_f when v(sel) = half fall = 1
   meas tran t_ack_r when v(ack) = half rise = 1
   meas tran t_ack_f when v(ack) = half fall = 1 td = t_ack_r
   if k > 5
@@ -197,6 +203,14 @@ foreach case $names
     if k < 6
       let ack_f_ns = (t_ack_f - t_sel_f) * 1e9
       echo "ack_fall_after_sel_{$case}_ns = $&ack_f_ns"
+      * +4.9 ns when ack falls on the edge that enables the reference, -5.1 ns when one period later
+      if t_ref_first < 0
+        echo "measurement failed in case $case"
+        set failed = 1
+      else
+        let ref_ack_ns = (t_ref_first - t_ack_f) * 1e9
+        echo "ref_pulse_after_ack_fall_{$case}_ns = $&ref_ack_ns"
+      end
     else
       if (t_rst < 0) | (t_back < 0)
         echo "measurement failed in case $case"

@@ -5,7 +5,7 @@ The first Schmitt trigger used a 0.5 um stack and minimum-length feedback device
 
 A 20 ns threshold ramp read 0.4 V of hysteresis, because the buffer delay adds to each measured threshold on a fast ramp. The bench ramp was slowed to 200 ns a side, which reads 0.24 V at tt.
 
-The lower threshold stays near vdd minus the pMOS threshold (0.77 V at tt) and hardly moved when the pMOS stack was widened from 1.26 um to 2 um, since the pMOS stack only conducts below that point. The upper threshold is therefore set with the length of the feedback nMOS, which gives 0.24 V of hysteresis centred at 0.89 V.
+The lower threshold stays near vdd minus the pMOS threshold (0.77 V at tt) and hardly moved when the pMOS stack was widened from 1.26 um to 2 um, since the pMOS stack only conducts below that point. The stack is 1.6 um wide in the cell. The upper threshold is therefore set with the length of the feedback nMOS, which gives 0.24 V of hysteresis centred at 0.89 V.
 
 A 3 um / 1.5 um output inverter gave 150 ps rising edges into 35 fF. It was raised to 8 um / 3.5 um behind a 2 um / 1 um predriver, which gives 69 ps at tt and 86 ps at ss_hot.
 

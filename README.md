@@ -1,0 +1,76 @@
+# Nonivo
+
+Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a native nMOS switch across one ring stage, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range.
+
+This is the first transistor cut. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the whole loop locks in ngspice at the typical corner with injection on. The sequencer, the phase-domain model and the drawn ring are not built yet (section 5).
+
+## 1. Block diagram
+
+The signal path is shown below. Each box is one cell in `cells/`, and `netlist/nonivo.spice` wires them.
+
+```
+ ref_in ─► refbuf ─┬─► refdiv ÷2 ─► pfd ─► pump ─► lpf ─ vctrl ─┬─ tune ─ biasn ─┐
+ (Schmitt)         │    ref2        ▲  ▲   code     │            │                 ▼
+                   │      retime ◄──┘  │            │            └────────────► ring ─┬─► d2s ─► mux ─► outbuf ─► clk_out (1 pF)
+                   │                   │            │   band[4:0] ───────────────► │  │            ▲
+                   ├─► pulse ─ inj ────┼────────────┼────────────────────────────► │  └─► d2s ─► fbdiv ÷11/13/15 ─► fb
+                   │  (delay code)     └────────────┴───────────────────────────────────────────────────────────────┘
+                   └─► mux (reference path)               bias (constant-gm, start-up) feeds tune, ring, d2s and pump
+```
+
+The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the one loop inversion sits in the pump, where pfd up sinks current from vctrl.
+
+## 2. Results
+
+The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named in each row. No figure here comes from the model or from an extracted layout, because neither exists yet.
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
+
+Two commands do everything from a fresh clone:
+
+| Command | What it does |
+|---|---|
+| `make lock` | installs the Python packages, parses every cell, runs the whole transistor loop at tt (`signoff sim signoff/nonivo.toml loop --corner tt`) and draws the lock transient and the tuning curves into `doc/plots/` |
+| `make test` | installs the Python packages, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (this is what continuous integration runs, through `.ci/run`) |
+
+Other targets are `make ring` (oscillator bench at tt), `make behavioural` (the integer loop with behavioural stand-ins, a development deck that is never signed off) and `make blocks` (every block's development bench at tt).
+
+## 4. Sign-off
+
+`signoff/nonivo.toml` is a configuration of kind models. It includes `signoff/nonivo.limits.toml`, the project's copy of the locked limits, and lists the fourteen leaf cells. Two benches are defined.
+
+| Bench | Command | What it prints |
+|---|---|---|
+| ring | `benches/ring.py` | every band at both ends of the tuning window, started from rest: f_min_mhz, f_max_mhz, overlap_pct; the signed gain at both ends and mid-window of the band nearest 750 MHz; biasn at both window ends; the injection switch's overdrive and on-resistance at the output crossing; the locking range on each side |
+| loop | `benches/loop.py` | the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct and power_mw over the last 20 comparison cycles, with the preset codes it found |
+
+The loop bench first finds its own presets from short block runs at its corner. The band and the lock value of vctrl come from the ring with its slicers, the pump code from the band table in `nonivo/codes.py`, and the delay code from the pulse delay, the refdiv delay and the delay from a stage-0 crossing to fb. A 150 ns run of the whole loop then times the ring's enable so that fb is 2 ns late at the first comparison. The main run starts in integer mode with vctrl 50 mV above its lock value, enables injection at 3 µs and stops at 4 µs. A run in which vctrl leaves the tuning window is stopped there and reported as unlocked, with the phase error set to half a comparison period.
+
+One fault is planted: `tests/faults/pump_swap.patch` swaps the pump's up and down inputs in a copy of the project, and it must fail lock_typical.
+
+CPU_SECTION
+
+## 5. Open items
+
+`signoff/pending` lists every row of the specification that is not met and every part that is not built, each with its reason, and continuous integration prints it. The main open parts are the sequencer (`ctrl`), the phase-domain model, the drawn ring, the spur, mux and output benches, and three of the four faults. The limits themselves are never eased.
+
+## 6. Repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written subcircuit a block, with the reason for each size beside the device |
+| `netlist/nonivo.spice` | the top level, which only wires the blocks |
+| `benches/ring.py`, `benches/loop.py` | the two sign-off benches |
+| `benches/blocks/` | development benches of each block (plain ngspice decks) |
+| `benches/dev/` | the behavioural integer loop, development only |
+| `nonivo/` | measurement code (edges, phase error, duty, power), the ngspice runner and the code tables |
+| `scripts/` | netlist check, plots and the CPU-time slice |
+| `signoff/` | configuration, locked limits and the pending list |
+| `tests/` | unit tests, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
+| `doc/` | design review table, design notes and plots |
+
+All Python packages named in the specification (NumPy, SciPy) are served by the registry and used as they are.
