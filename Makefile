@@ -8,7 +8,7 @@ CONFIG  := signoff/nonivo.toml
 SIM     := build/signoff/nonivo.sim
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build test tests signoff ring loop plots behavioural blocks clean
+.PHONY: all lock deps build test tests signoff ring loop plots behavioural blocks drift clean
 
 all: lock
 
@@ -56,3 +56,7 @@ blocks:
 
 clean:
 	rm -rf build
+
+# second review, case 3: a band found cold must hold 750 MHz hot (fails today)
+drift:
+	$(PYTHON) scripts/drift_check.py build/drift_check

@@ -211,6 +211,23 @@ def ring_start_for_phase(corner, band, pump_code, code, vctrl_start):
     return RING_START + (target - before[-1]) % period
 
 
+def lock_window(t, ref2, fb, level, start, end):
+    """Phase error and drift over the comparisons in [start, end].
+
+    A ref2 edge with no fb edge within half a period counts as unlocked, and both
+    figures are then half a comparison period, the largest the PFD can show.
+    """
+    edges, errors = measure.phase_errors(t, ref2, fb, level)
+    references = measure.crossings(t, ref2, level, "rise")
+    expected = np.count_nonzero((references > start) & (references < end))
+    matched = np.count_nonzero((edges > start) & (edges < end))
+    if matched < expected or expected < CYCLES:
+        print(f"{expected - matched} of {expected} reference edges had no fb edge within half a period",
+              file=sys.stderr)
+        return {"phase_error": COMPARE_PERIOD / 2, "phase_drift": COMPARE_PERIOD / 2}
+    return measure.lock_figures(errors[(edges > start) & (edges < end)], CYCLES)
+
+
 def main():
     corner = ngspice.Corner.from_environment()
     window = (ring.WINDOW_LOW, corner.vdd - ring.WINDOW_HEADROOM)
@@ -240,15 +257,7 @@ def main():
     else:
         window_start = STOP - CYCLES * COMPARE_PERIOD
         end = min(STOP, t[-1])
-        references = measure.crossings(t, wave["v(xtop.ref2)"], half, "rise")
-        expected = np.count_nonzero((references > window_start) & (references < end))
-        matched = np.count_nonzero((edges > window_start) & (edges < end))
-        if matched < expected:
-            print(f"{expected - matched} reference edges had no fb edge within half a period",
-                  file=sys.stderr)
-            lock = {"phase_error": COMPARE_PERIOD / 2, "phase_drift": COMPARE_PERIOD / 2}
-        else:
-            lock = measure.lock_figures(errors[edges < end], CYCLES)
+        lock = lock_window(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half, window_start, end)
         integer = measure.lock_figures(errors[edges < INJECTION_ON], CYCLES)
         report.update({
             "phase_error_ps": lock["phase_error"] * 1e12,
@@ -267,13 +276,8 @@ def main():
         "preset_seconds": presets,
         "loop_seconds": time.time() - started - presets,
     })
-    for key, value in report.items():
-        print(f"{key} = {value:.6g}")
+    ngspice.print_figures(report)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main(main, "loop")

@@ -18,7 +18,7 @@ WINDOW_HEADROOM = 0.55     # V, window top below vdd
 TARGET_MHZ = 750.0
 REFERENCE_MHZ = 100.0
 GAIN_STEP = 0.02           # V
-OFFSETS_PCT = (1, 2, 4, 8, 16)
+OFFSETS_PCT = (0.25, 0.5, 1, 2, 4)
 WORKERS = 3               # one ngspice process and folder each
 FAST_BANDS = 8
 
@@ -255,13 +255,8 @@ def main():
     for band_code in BANDS:
         print(f"band {band_code:2d}: {table[(band_code, 'low')]:7.1f} MHz at the window bottom, "
               f"{table[(band_code, 'high')]:7.1f} MHz at the top", file=sys.stderr)
-    for key, value in report.items():
-        print(f"{key} = {value:.4g}")
+    ngspice.print_figures(report)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main(main, "ring")

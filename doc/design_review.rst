@@ -99,7 +99,7 @@ A second reading of the plan and the specification found six more cases. Nothing
      - The band is fixed at lock, so supply and temperature drift after lock can use up the tuning window.
      - high
      - Size each band for the worst drift after lock, and check in the oscillator bench that a band found at one extreme holds the target at the others.
-     - Still open. The first-cut ring swings 2 to 2.5 times in frequency between ss_hot and ff_cold, far more than one band covers. Listed as an open item.
+     - Still open. scripts/drift_check.py, a run of the ring with its slicers on the schematic at typical process, found band 4 for 750 MHz at 1.89 V and -40 °C (497 to 1078 MHz across the window). At 1.71 V and 125 °C the same band covers only 445 to 626 MHz, so the part would lose lock. Listed as an open item.
    * - 4
      - Lock is declared on a ring that sits at its window end, over 1% off frequency, because a 64-cycle count cannot see it.
      - high

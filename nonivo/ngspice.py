@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
@@ -92,3 +93,19 @@ def figures(log, names):
 def repository_path(relative):
     """Absolute path of a file of the repository, for includes in decks run elsewhere."""
     return str(pathlib.Path(__file__).resolve().parent.parent / relative)
+
+
+def print_figures(report):
+    """Figures as 'name = number' lines, the form the sign-off reads."""
+    for key, value in report.items():
+        print(f"{key} = {value:.6g}")
+
+
+def bench_main(main, name):
+    """Run a bench; a failed simulation or measurement exits non-zero with its reason."""
+    from nonivo.measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,12 +2,11 @@
 # test_benches.py  deck runner, printed figures and bench arithmetic
 # ==============================================================================
 
-import math
-
+import numpy as np
 import pytest
 
 from benches import loop, ring
-from nonivo import ngspice
+from nonivo import measure, ngspice
 from nonivo.ngspice import SimulationError
 
 
@@ -117,3 +116,55 @@ def test_delay_code_sign_of_the_feedback_delay():
 def test_delay_code_out_of_range_fails():
     with pytest.raises(SimulationError):
         loop.delay_code(5e-9, 1e-12, 0.5e-9, 0.15e-9, 10e-9)
+
+
+# ------------------------------------------------------------------------------
+# Lock window
+# ------------------------------------------------------------------------------
+
+def square(t, edges, width=10e-9, high=1.8, rise=50e-12):
+    """Trapezoid pulses rising at the given times."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        near = (t > edge - rise) & (t < edge + width + rise)
+        v[near] = np.maximum(v[near], high * np.clip((t[near] - edge) / rise, 0, 1)
+                             * np.clip((edge + width - t[near]) / rise, 0, 1))
+    return v
+
+
+def comparison(offsets, missing=()):
+    t = np.arange(3.5e-6, 4.0e-6 + 1e-9, 5e-12)
+    references = np.arange(105e-9, 4.0e-6, 20e-9)
+    feedback = [edge + offsets[i % len(offsets)] for i, edge in enumerate(references) if i not in missing]
+    return t, square(t, references), square(t, feedback)
+
+
+def test_lock_window_known_offset():
+    t, ref2, fb = comparison([30e-12])
+    lock = loop.lock_window(t, ref2, fb, 0.9, 3.6e-6, 4.0e-6)
+    assert lock["phase_error"] == pytest.approx(30e-12, abs=1e-12)
+    assert lock["phase_drift"] == pytest.approx(0, abs=1e-12)
+
+
+def test_lock_window_sign_does_not_hide_an_early_fb():
+    t, ref2, fb = comparison([-70e-12])
+    assert loop.lock_window(t, ref2, fb, 0.9, 3.6e-6, 4.0e-6)["phase_error"] == pytest.approx(70e-12, abs=1e-12)
+
+
+def test_lock_window_takes_the_worst_in_either_order():
+    for offsets in ([10e-12, 40e-12], [40e-12, 10e-12]):
+        t, ref2, fb = comparison(offsets)
+        assert loop.lock_window(t, ref2, fb, 0.9, 3.6e-6, 4.0e-6)["phase_error"] == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_lock_window_missing_fb_edge_is_unlocked():
+    t, ref2, fb = comparison([30e-12], missing={185})
+    lock = loop.lock_window(t, ref2, fb, 0.9, 3.6e-6, 4.0e-6)
+    assert lock["phase_error"] == pytest.approx(10e-9)
+    assert lock["phase_drift"] == pytest.approx(10e-9)
+
+
+def test_lock_window_without_fb_fails():
+    t, ref2, _ = comparison([0])
+    with pytest.raises(measure.MeasureError):
+        loop.lock_window(t, ref2, np.zeros_like(t), 0.9, 3.6e-6, 4.0e-6)

@@ -9,13 +9,18 @@ This is the first transistor cut. Every analog block is a hand-written SPICE sub
 The signal path is shown below. Each box is one cell in `cells/`, and `netlist/nonivo.spice` wires them.
 
 ```
- ref_in ─► refbuf ─┬─► refdiv ÷2 ─► pfd ─► pump ─► lpf ─ vctrl ─┬─ tune ─ biasn ─┐
- (Schmitt)         │    ref2        ▲  ▲   code     │            │                 ▼
-                   │      retime ◄──┘  │            │            └────────────► ring ─┬─► d2s ─► mux ─► outbuf ─► clk_out (1 pF)
-                   │                   │            │   band[4:0] ───────────────► │  │            ▲
-                   ├─► pulse ─ inj ────┼────────────┼────────────────────────────► │  └─► d2s ─► fbdiv ÷11/13/15 ─► fb
-                   │  (delay code)     └────────────┴───────────────────────────────────────────────────────────────┘
-                   └─► mux (reference path)               bias (constant-gm, start-up) feeds tune, ring, d2s and pump
+ ref_in ──► refbuf ──┬──► refdiv ÷2 ── ref2 ──► pfd ──► pump ──► lpf ──► vctrl ──► tune ── biasn
+ (Schmitt)           │                  │        ▲        ▲                 │                 │
+                     │              retime ◄── fb │      code               ▼                 ▼
+                     │                  ▲         │               band ──► ring (4 stages) ◄──┘
+                     │                  └── fbdiv ÷11/13/15 ◄── d2s ◄──── stage 1  │
+                     ├──► pulse ── inj ──────────────────────────────────► stage 0 │
+                     │   (7-bit delay)                                             │
+                     │                                      d2s ◄──────── stage 3 ─┘
+                     │                                       │
+                     └───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
+
+ bias (constant-gm with start-up) feeds tune, ring, the four slicers and the pump.
 ```
 
 The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the one loop inversion sits in the pump, where pfd up sinks current from vctrl.
