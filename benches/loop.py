@@ -196,7 +196,12 @@ def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop,
 
 
 def ring_start_for_phase(corner, band, pump_code, code, vctrl_start):
-    """Enable time of the ring that makes fb 2 ns late at the first comparison."""
+    """Enable time of the ring that makes fb 2 ns late at the first comparison.
+
+    A first run places an fb edge at the wanted time. The ring's start-up does not
+    move exactly with its enable, so a second run reads the first comparison and
+    the enable is corrected by what is left.
+    """
     wave, _ = run_loop(corner, "timing", band, pump_code, code, vctrl_start, RING_START, 150e-9, False)
     t = wave["time"]
     fb = measure.crossings(t, wave["v(xtop.fb)"], corner.vdd / 2, "rise")
@@ -208,7 +213,18 @@ def ring_start_for_phase(corner, band, pump_code, code, vctrl_start):
     before = fb[fb < target]
     if before.size == 0:
         raise SimulationError("no fb edge before the first comparison")
-    return RING_START + (target - before[-1]) % period
+    start = RING_START + (target - before[-1]) % period
+
+    wave, _ = run_loop(corner, "timing2", band, pump_code, code, vctrl_start, start, 150e-9, False)
+    return start + PHASE_START - first_error(wave, corner.vdd)
+
+
+def first_error(wave, vdd):
+    edges, errors = measure.phase_errors(wave["time"], wave["v(xtop.ref2)"], wave["v(xtop.fb)"], vdd / 2)
+    later = errors[edges > FIRST_COMPARE - 1e-9]
+    if later.size == 0:
+        raise SimulationError("no comparison after the divider reset")
+    return float(later[0])
 
 
 def lock_window(t, ref2, fb, level, start, end):
@@ -246,8 +262,7 @@ def main():
     t = wave["time"]
     half = corner.vdd / 2
     edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
-    first = errors[edges > FIRST_COMPARE - 1e-9][0]
-    report = {"initial_phase_error_ps": first * 1e12}
+    report = {"initial_phase_error_ps": first_error(wave, corner.vdd) * 1e12}
     if t[-1] < STOP - COMPARE_PERIOD:
         # The run stopped early because vctrl left the tuning window, so the loop is
         # not locked. Half a comparison period is the largest error the PFD can show.

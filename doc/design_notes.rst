@@ -11,15 +11,17 @@ Each note records a failure met while the first transistor cut was designed, wit
 1. ring
 =======
 
-The first ring had no tail current. The input pair and the latch pulled the outputs straight to ground against the pMOS loads, so the stage was ratioed. Depending on the load strength the ring either stalled with every output low, stopped in a latched state, or ran with a tuning range of more than 3:1 across the window. A tail source was added to each stage (mirrored 60 times from the 10 uA bias), which fixes the current and lets the loads set the swing and the delay.
+The first ring had no tail current. The input pair and the latch pulled the outputs straight to ground against the pMOS loads, so the stage was ratioed. Depending on the load strength the ring either stalled with every output low, stopped in a latched state, or ran with a tuning range of more than 3:1 across the window. A tail source was added to each stage (mirrored 67 times from the 10 uA bias), which fixes the current and lets the loads set the swing and the delay.
 
 Loads of sky130_fd_pr__pfet_01v8 barely conducted inside the tuning window. At 0.3 um length and small width the device's threshold is near 0.9 V at tt, so a gate at 0.95 V left 0.34 uA per um. The loads were changed to pfet_01v8_lvt at 0.35 um, its shortest length, which gives 23 uA per um at the same gate voltage.
 
-With only the vctrl and biasn loads, the relative oscillator gain is about the inverse of the loads' overdrive, near 1.5 /V, because both loads weaken together across the window. A third pMOS load with its gate on vss (3.1 um by 1 um) was added as a fixed conductance, which brings the gain at the lock point to about -470 MHz/V at tt (oscillator bench). The gain still rises to about -1 GHz/V at the window bottom, where the vctrl load dominates.
+With only the vctrl and biasn loads, the relative oscillator gain is about the inverse of the loads' overdrive, near 1.5 /V, because both loads weaken together across the window. A third pMOS load with its gate on vss was added as a fixed conductance, which brings the gain at mid-window to about -470 MHz/V at tt (oscillator bench, before the resize below). The gain still rises to about -1 GHz/V at the window bottom, where the vctrl load dominates, so the gain spread at the lock point is wider than the 1.5:1 that the loop plan assumes.
 
 The first tail mirror diode was 0.4 um wide, below the kit's narrowest bin, and ngspice stopped with "could not find a valid modelname". It is 0.42 um.
 
-The first-cut ring spreads widely over corners. Band 0 at the window bottom runs at 813 MHz at ss_hot, where the tails starve and the outputs swing rail to rail, and above 2 GHz at ff_cold, where the cold lvt loads are strong and the swing falls to about 0.4 V near 1.5 V common mode. A replica bias that holds the swing is the expected fix. Until then the band bank carries the spread, and the d2s slicer must accept the ff_cold common mode.
+With the slicers on all four stages the fastest band reached only 788 MHz at ss_hot, under the 800 MHz that range_high asks for. The tails and the three loads were made about 10% stronger (tail 28 um, loads 3.4, 1.75 and 3.4 um), which raised band 0 at the window bottom to about 840 MHz at ss_hot and the ring's share of the supply current by the same 10%.
+
+The first-cut ring spreads widely over corners. Band 0 at the window bottom runs near 840 MHz at ss_hot, where the tails starve and the outputs swing rail to rail, and near 2 GHz at ff_cold, where the cold lvt loads are strong and the swing falls to about 0.8 V near 1.5 V common mode. The outputs then cross near 1.67 V, and the injection switch keeps only about 0.28 V of overdrive. A replica bias that holds the swing is the expected fix. Until then the band bank carries the spread, and the d2s slicer must accept the ff_cold common mode.
 
 2. tune
 =======
@@ -42,7 +44,14 @@ The first locking-range check compared the mean frequency over a window that hel
 
 The behavioural loop first ran vctrl from 1.0 V down to 0.2 V within 250 ns with no pump current. With uic the internal node of the filter started at 0 V, and the 72 pF capacitor pulled vctrl down through the 10 kohm resistor. Both filter nodes now get the same initial condition, in the behavioural deck and in the loop bench.
 
-5. bias
+5. Loop bench
+=============
+
+The first whole-loop run was stopped by the 30-minute limit of the bench before it reached 4 us. A 60 ns slice with the ring running took about 20 s at tt, and the mux (154 transistors of static flops) and the four 26-transistor slicers made up about a third of the devices. The mux was redrawn with 71 transistors and the slicer with 14, and the limit of the bench was raised to 60 minutes so that a loaded machine cannot stop a healthy run.
+
+The bench first timed the ring's enable against the second ref2 edge after the divider reset. The first comparison, at the first ref2 edge, already drives the pump, and its proportional kick through the 10 kohm resistor moved the ring by about 450 ps before the second one, so the run started with 1.55 ns instead of 2 ns. The enable was then timed against the first ref2 edge, and the run started with 1.45 ns. The ring's start-up does not shift exactly with its enable, so the bench now makes a second 150 ns run, reads the first comparison and corrects the enable by what is left, which gave 2.00 ns at tt.
+
+6. bias
 =======
 
 With standard pfet_01v8 mirrors the source-gate drop at 10 uA was 1.2 to 1.4 V, which put the gate line near 0.3 V at 1.71 V and left the ratio device of the beta multiplier with about 0.2 V. The mirrors and outputs were moved to pfet_01v8_lvt, whose drop is about 0.9 V.
@@ -53,7 +62,7 @@ The start-up sense device was first a full copy of the diode, so it released the
 
 The output of a constant-gm reference follows the mobility and the square of the resistor. It stays between 9.8 and 10.6 uA at tt, ss_hot and ff_cold, where the resistor corner offsets the mobility, but reads 6.9 uA at ss, -40 C, 1.71 V with resistors high and 15.4 uA at ff, 125 C, 1.71 V with resistors low. Consumers that need an absolute current must reference it themselves.
 
-6. pump
+7. pump
 =======
 
 The first DAC units ran in weak inversion (nMOS 4 um / 2 um, pMOS mirror 64 um / 2 um). Drain-induced barrier lowering made the source current 5 to 13% larger than the sink at code 0. The nMOS units were changed to 1 um / 4 um and the pMOS mirror to 80 um / 4 um, which brings code 5 within 2.8% over vctrl 0.5 to 1.3 V at tt. At code 0 both currents stay within 4% of nominal, but they differ by up to 5.6% at vctrl 0.5 V.
@@ -76,27 +85,27 @@ The bench first read the supply from a vector named vdd, which in a dc sweep plo
 
 Integrating the current of the ammeter between pump and filter gave charges that moved with the maximum time step, because trapezoidal integration rings on that branch current. The charge per comparison is now read from the voltages on C1 and C2, with their values taken from the ac analysis of the same run.
 
-7. lpf
+8. lpf
 ======
 
 The kit's MIM subcircuit declares a mult parameter but does not use it, so an instance with mult=40 gave 1.8 pF instead of 72 pF. The units use the instance multiplier m, which ngspice applies to the whole subcircuit, and the filter measures 10.02 kOhm, 72.0 pF and 2.42 pF at tt with the wire loads.
 
-8. fbdiv
+9. fbdiv
 ========
 
 The first cut took fb from the end-of-cycle flop e0 through two inverters. The e0 output rises two stages after the clk edge and falls one stage after the next, so fb was high for one clk period less about 60 ps (1051 ps at 900 MHz and tt against a 1111 ps period). fb is now set by e0 and cleared when e1 falls. This keeps it high for at least one clk period (2322 ps at 900 MHz for the odd ratios) at the cost of four transistors, 84 in all.
 
-9. refdiv
-=========
+10. refdiv
+==========
 
 The bench first read the free-running period at fixed times. The phase of ref2 depends on the state that the operating point leaves in the flop, and at ff_cold it came up inverted, so the window straddled a reset and the bench reported 25 MHz with a failed measurement. The bench now applies a reset from power-up, which fixes the phase, and measures the free-running period before the next reset. The cell was not changed.
 
-10. pfd
+11. pfd
 =======
 
 The first sizing gave 237 ps pulses for aligned inputs, and upb fell 21 ps after up rose, so the pair crossed at 1.08 V. The pass gate in the upb path was widened to 0.74 and 0.64 um to match the inverter in the up path, and the arm-node pull-up and state pull-down were widened to shorten the reset path. At tt the aligned pulses are now 197 ps wide, the skew is under 1 ps and the pairs cross at 0.90 V.
 
-11. retime
+12. retime
 ==========
 
 The first cut was a TSPC flop clocked by the inverted ref2. Its input latch keeps pulling up after the clock edge and halts the precharged stage, so fb had to be more than 52 ps late to read as late at tt, and fb 30 ps late was misread. Weakening the input pMOS swung the offset from +52 ps to -58 ps over a small range of sizes, and the sizing that centred tt (-1 ps) spread from -18 ps at ff_cold to +12 ps at ss_hot. The flop was replaced by a mirror-symmetric race latch and a set-reset latch. The schematic offset is now within 0.1 ps at tt, ss_hot and ff_cold, at 22 transistors rather than about 15. No mismatch run has been made, so the offset that device mismatch gives is not known.
@@ -105,7 +114,7 @@ A plain cross-coupled nand arbiter on ref2 and fb was rejected on analysis befor
 
 In the bench, vectors created after a transient belong to that run's plot and are lost once the next run starts, which broke a loop counter. Counters are now created before the first analysis, and the bisection bounds are kept in shell variables.
 
-12. refbuf
+13. refbuf
 ==========
 
 The first Schmitt trigger used a 0.5 um stack and minimum-length feedback devices. Its upper threshold sat at 1.4 V and its delay near 1 ns, because the feedback nMOS overpowered the long stack. The stack was shortened to 0.2 um (pMOS) and 0.3 um (nMOS) and the feedback devices were lengthened to 1.5 um and 2 um.
@@ -116,7 +125,7 @@ The lower threshold stays near vdd minus the pMOS threshold (0.77 V at tt) and h
 
 A 3 um / 1.5 um output inverter gave 150 ps rising edges into 35 fF. It was raised to 8 um / 3.5 um behind a 2 um / 1 um predriver, which gives 69 ps at tt and 86 ps at ss_hot.
 
-13. pulse
+14. pulse
 =========
 
 The pulse-width chain of three inverters at 0.5 um length gave 437 ps at tt and 608 ps at ss_hot, and 0.3 um gave 219 ps, so the width does not scale linearly with length. A length of 0.38 um gives 300 ps at tt, 408 ps at ss_hot and 233 ps at ff_cold.
@@ -127,7 +136,7 @@ In the first bench the supply power was stored with let after a transient run an
 
 A comparison written with ">" inside a let statement is taken by the ngspice control shell as output redirection. It wrote an empty file named 0 into the working directory and left the vector unset. The benches write their conditions with gt and lt.
 
-14. d2s
+15. d2s
 =======
 
 The slicer is a current comparator of 14 transistors. An lvt nMOS pair on a 30 uA tail feeds two pMOS diodes. Node x is pulled up by twice the current of one diode and pulled down by twice the current of the other through an nMOS mirror, so it swings rail to rail. One inverter and the output driver (4.8 um / 1.4 um) restore the edges. The earlier 26-transistor slicer balanced the mirror delay with twin outputs and a cross-coupled pair, but four copies on the ring put about 100 transistors into the loop simulation.
@@ -155,7 +164,7 @@ At ss_hot a common mode of 1.5 V on a 1.71 V supply leaves the pair in triode, w
 
 A 1 um / 1 um bias diode held ib at 0.88 V, above the range the bias cell is designed for. The diode is 2 um / 1 um and the tail mirror 6 um / 1 um, which puts ib at 0.78 V at every corner.
 
-15. mux
+16. mux
 =======
 
 The mux contains three falling-edge master-slave flops and one OAI22 gate, 71 transistors in all against 154 in the first version. The ring flop is clocked by clk_pll and sets en_pll when sel is high and the reference path is off. The reference flop is clocked by clk_ref and sets en_ref when sel is low and the ring path is off. Each enable therefore changes only while its own clock is low, and the OAI22 gate passes clk_pll & en_pll | clk_ref & en_ref without slicing a pulse. A third flop on clk_ref samples en_pll and drives ack.
@@ -190,7 +199,7 @@ The OAI22 gate with 2 um pMOS and 1 um nMOS delayed the rising edge of clk, so t
 
 In the first cut the reference request and the acknowledge flop both read the buffered en_pll, and ack fell one reference period before the reference was passed in one of the six phases. Moving the reference request to the ring slave node still left a window about 15 ps wide, found with a fine phase sweep. There the reference master had taken the new value, but its keeper loop regenerated so slowly that the slave node pulled it back when the slave opened. The masters were given clocked feedback, which closed the window.
 
-16. outbuf
+17. outbuf
 ==========
 
 The first output stage (80 um pMOS, 36 um nMOS) gave 157 ps rising edges into 1 pF. The pMOS was widened to 100 um, which gives 131 ps at tt and 155 ps at ss_hot.

@@ -29,7 +29,41 @@ The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the o
 
 The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named in each row. No figure here comes from the model or from an extracted layout, because neither exists yet.
 
-RESULTS_TABLE
+The oscillator bench runs the ring with its tune follower, bias and four slicers. The rows below were printed by `signoff sim signoff/nonivo.toml ring --corner C` on the schematic. The locking range at tt and ss_hot was read with free-running offsets of 1, 2, 4, 8 and 16%, and at ff_cold with 0.25, 0.5, 1, 2 and 4%.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| lowest frequency, band 31 at the window top (MHz) | 118.3 | 76.9 | 208.6 | at most 500 |
+| highest frequency, band 0 at the window bottom (MHz) | 1146 | 840.5 | 2123 | at least 800 |
+| smallest overlap of adjacent bands (%) | 20.4 | 22.7 | 78.9 | at least 3 |
+| band nearest 750 MHz | 2 | 0 | 9 | |
+| gain at window bottom, middle, top (MHz/V) | -1046, -239, -579 | -770, -715, -590 | -1077, -1198, -1015 | |
+| biasn at window bottom and top (V) | 0.236, 0.620 | 0.258, 0.560 | 0.222, 0.688 | at least 0.2 |
+| output crossing of stage 0 (V) | 1.09 | 0.69 | 1.66 | |
+| injection switch overdrive at the crossing (V) | 0.82 | 1.23 | 0.28 | at least 0.3 (plan) |
+| injection switch on-resistance at the crossing (ohm) | 701 | 858 | 1103 | |
+| locking range, ring faster and slower than 750 MHz (MHz) | 0, 0 | 27.9, 0 | 0, 10.5 | |
+
+The tuning window runs from 0.8 V to vdd - 0.55 V. The locking range is one-sided at every corner, and the ring also locks to 700 and 800 MHz, where every reference edge still meets a crossing.
+
+The whole transistor loop was run at each corner with `signoff sim signoff/nonivo.toml loop --corner C`, on the schematic, with injection on from 3 µs. Figures are read over the last 20 comparison cycles (3.6 to 4.0 µs).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| largest PFD phase error (ps) | 28.7 | 160.2 | 17.9 | at most 150 |
+| change of the mean phase error (ps) | 0.11 | 3.95 | 1.70 | at most 20 |
+| output duty cycle into 1 pF (%) | 51.8 | 52.2 | 51.2 | 47 to 53 |
+| supply power of the blocks (mW) | 8.50 | 7.35 | 8.05 | at most 14 at tt |
+| output frequency (MHz) | 750.01 | 749.99 | 750.00 | |
+| largest phase error in integer mode, last 20 cycles before 3 µs (ps) | 65.2 | 200.1 | 74.0 | |
+| band, pump code, delay code found | 2, 3, 52 | 0, 3, 50 | 7, 3, 35 | |
+| vctrl at lock (V) | 0.990 | 0.919 | 1.182 | |
+
+At ss_hot the loop has not finished settling by 3 µs, and the delay code, which comes from block runs rather than a trim, leaves a static error of 160 ps after injection. That row is open. The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_tt.png`, both drawn from schematic runs by `scripts/lock_plot.py` and `scripts/tuning_plot.py` (`make plots`).
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+![tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## 3. Getting started
 
@@ -57,7 +91,17 @@ The loop bench first finds its own presets from short block runs at its corner. 
 
 One fault is planted: `tests/faults/pump_swap.patch` swaps the pump's up and down inputs in a copy of the project, and it must fail lock_typical.
 
-CPU_SECTION
+### CPU time of the loop run
+
+A 100 ns slice of the whole loop at ss_hot, run with `scripts/time_slice.py` before the corner runs, took 19.0 s of CPU, which projects 12.7 minutes for the 4 µs run. The real runs took longer, because the injected part costs more time steps than the slice and because up to seven ngspice processes shared the machine's eight cores. The times below are wall-clock times of the bench on one thread, from the runs in section 2.
+
+| Corner | Presets (block runs and timing) | Loop run |
+|---|---|---|
+| tt | 97 s | 21.2 min |
+| ss_hot | 108 s | 20.2 min |
+| ff_cold | 128 s | 26.2 min |
+
+The runs stay under the 30 minutes above which the specification allows the two-run form, but above the 20-minute target. The bench may take up to 60 minutes before the sign-off stops it, so that a loaded machine cannot fail a healthy run. The first complete run, with a 154-transistor mux and 26-transistor slicers, was stopped by the sign-off's 30-minute limit, which is why both blocks were made lighter (design notes, loop bench).
 
 ## 5. Open items
 
