@@ -11,24 +11,24 @@ xm1   tail  ib    vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=1    ad=1.74 
 xm2   da    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1 $ lvt reaches 0.7 V common mode, near 2 fF
 xm3   db    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1 $ matched to xm2
 xm4   da    da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ small gate load keeps da fast
-xm5   db    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1
+xm5   db    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ matched to xm4
 
 * pull-down mirror
-xm6   nb    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1
+xm6   nb    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ same as xm5, 1:1 copy of db
 xm7   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   nf=1 $ mirrored up 2x below
 
 * current comparator
 * x is pulled up by twice the da current and down by twice the db current, so it
 * swings rail to rail. The pull-down arrives one mirror later, and the inverter
 * trip point is set above mid-supply to take that delay back at tt.
-xm8   x     da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1
-xm9   x     nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1
+xm8   x     da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1 $ twice xm4, twice the da current
+xm9   x     nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ twice xm7, twice the db current
 
 * inverter and driver
 xm10  xb    x     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58   nf=1 $ trip above mid-supply
-xm11  xb    x     vss   vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15 ad=0.174  as=0.174  pd=1.78   ps=1.78   nf=1
+xm11  xb    x     vss   vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15 ad=0.174  as=0.174  pd=1.78   ps=1.78   nf=1 $ kept at 0.6 um, xm10 sets the trip
 xm12  out   xb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4.8   l=0.15 ad=1.392  as=1.392  pd=10.18  ps=10.18  nf=1 $ 15 fF in under 80 ps
-xm13  out   xb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.4   l=0.15 ad=0.406  as=0.406  pd=3.38   ps=3.38   nf=1
+xm13  out   xb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.4   l=0.15 ad=0.406  as=0.406  pd=3.38   ps=3.38   nf=1 $ driver pull-down, 80 ps target on 15 fF
 
 * wire loads
 cw_x   x   vss 0.5f
