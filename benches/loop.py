@@ -149,6 +149,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
     bits.update({"bias_en": 1, "win": 1, "pre": 0, "mux_sel": 1})
     edge = "60p"
     lines = ngspice.header_lines(corner) + [
+        f".include {ngspice.repository_path('netlist/nonivo.spice')}",
         f"vsup     vdd    0  {vdd:g}",
         f"vref     ref_s  0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
         "rref     ref_s  ref_in 50",
@@ -179,17 +180,12 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
                f"stop when v(vctrl) > {vdd - VCTRL_CEILING_BELOW_VDD:g}",
                f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                "wrdata loop.txt v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)",
-               "rusage totcputime", "quit", ".endc", ".end"]
+               "quit", ".endc", ".end"]
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
-
-
-def top_include(corner):
-    return f".include {ngspice.repository_path('netlist/nonivo.spice')}"
 
 
 def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop, injection):
     deck = loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection)
-    deck = deck.replace("* nonivo loop\n", f"* nonivo loop\n{top_include(corner)}\n", 1)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name)
     return measure.read_wrdata(folder / "loop.txt"), log

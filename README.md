@@ -29,7 +29,7 @@ The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the o
 
 The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named in each row. No figure here comes from the model or from an extracted layout, because neither exists yet.
 
-The oscillator bench runs the ring with its tune follower, bias and four slicers. The rows below were printed by `signoff sim signoff/nonivo.toml ring --corner C` on the schematic. The locking range at tt and ss_hot was read with free-running offsets of 1, 2, 4, 8 and 16%, and at ff_cold with 0.25, 0.5, 1, 2 and 4%.
+The oscillator bench runs the ring with its tune follower, bias and four slicers. The rows below were printed by the ring bench in the whole sign-off run (`signoff run signoff/nonivo.toml`, the continuous-integration job) on the schematic. The locking range was read with free-running offsets of 0.25, 0.5, 1, 2 and 4% on each side.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ The oscillator bench runs the ring with its tune follower, bias and four slicers
 | output crossing of stage 0 (V) | 1.09 | 0.69 | 1.66 | |
 | injection switch overdrive at the crossing (V) | 0.82 | 1.23 | 0.28 | at least 0.3 (plan) |
 | injection switch on-resistance at the crossing (ohm) | 701 | 858 | 1103 | |
-| locking range, ring faster and slower than 750 MHz (MHz) | 0, 0 | 27.9, 0 | 0, 10.5 | |
+| locking range, ring faster and slower than 750 MHz (MHz) | 5.3, 0.5 | 27.9 (largest step tried), 5.8 | 0, 10.4 | |
 
-The tuning window runs from 0.8 V to vdd - 0.55 V. The locking range is one-sided at every corner, and the ring also locks to 700 and 800 MHz, where every reference edge still meets a crossing.
+The tuning window runs from 0.8 V to vdd - 0.55 V. The locking range is lopsided at every corner, and the ring also locks to 700 and 800 MHz, where every reference edge still meets a crossing.
 
 The whole transistor loop was run at each corner with `signoff sim signoff/nonivo.toml loop --corner C`, on the schematic, with injection on from 3 µs. Figures are read over the last 20 comparison cycles (3.6 to 4.0 µs).
 
