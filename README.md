@@ -46,16 +46,17 @@ The oscillator bench runs the ring with its tune follower, bias and four slicers
 
 The tuning window runs from 0.8 V to vdd - 0.55 V. The locking range is lopsided at every corner, and the ring also locks to 700 and 800 MHz, where every reference edge still meets a crossing.
 
-The whole transistor loop was run at each corner with `signoff sim signoff/nonivo.toml loop --corner C`, on the schematic, with injection on from 3 µs. Figures are read over the last 20 comparison cycles (3.6 to 4.0 µs).
+The whole transistor loop was run at each corner by the loop bench in the same sign-off run, on the schematic, with injection on from 3 µs. Figures are read over the last 20 comparison cycles (3.6 to 4.0 µs).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| largest PFD phase error (ps) | 28.7 | 160.2 | 17.9 | at most 150 |
-| change of the mean phase error (ps) | 0.11 | 3.95 | 1.70 | at most 20 |
+| largest PFD phase error (ps) | 28.6 | 159.9 | 16.8 | at most 150 |
+| change of the mean phase error (ps) | 0.09 | 4.17 | 1.53 | at most 20 |
 | output duty cycle into 1 pF (%) | 51.8 | 52.2 | 51.2 | 47 to 53 |
 | supply power of the blocks (mW) | 8.50 | 7.35 | 8.05 | at most 14 at tt |
-| output frequency (MHz) | 750.01 | 749.99 | 750.00 | |
-| largest phase error in integer mode, last 20 cycles before 3 µs (ps) | 65.2 | 200.1 | 74.0 | |
+| output frequency (MHz) | 750.01 | 749.99 | 749.99 | |
+| phase error at the first comparison (ps) | 1997 | 1995 | 1995 | |
+| largest phase error in integer mode, last 20 cycles before 3 µs (ps) | 62.7 | 197.2 | 68.1 | |
 | band, pump code, delay code found | 2, 3, 52 | 0, 3, 50 | 7, 3, 35 | |
 | vctrl at lock (V) | 0.990 | 0.919 | 1.182 | |
 
@@ -87,19 +88,19 @@ Other targets are `make ring` (oscillator bench at tt), `make behavioural` (the 
 | ring | `benches/ring.py` | every band at both ends of the tuning window, started from rest: f_min_mhz, f_max_mhz, overlap_pct; the signed gain at both ends and mid-window of the band nearest 750 MHz; biasn at both window ends; the injection switch's overdrive and on-resistance at the output crossing; the locking range on each side |
 | loop | `benches/loop.py` | the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct and power_mw over the last 20 comparison cycles, with the preset codes it found |
 
-The loop bench first finds its own presets from short block runs at its corner. The band and the lock value of vctrl come from the ring with its slicers, the pump code from the band table in `nonivo/codes.py`, and the delay code from the pulse delay, the refdiv delay and the delay from a stage-0 crossing to fb. A 150 ns run of the whole loop then times the ring's enable so that fb is 2 ns late at the first comparison. The main run starts in integer mode with vctrl 50 mV above its lock value, enables injection at 3 µs and stops at 4 µs. A run in which vctrl leaves the tuning window is stopped there and reported as unlocked, with the phase error set to half a comparison period.
+The loop bench first finds its own presets from short block runs at its corner. The band and the lock value of vctrl come from the ring with its slicers, the pump code from the band table in `nonivo/codes.py`, and the delay code from the pulse delay, the refdiv delay and the delay from a stage-0 crossing to fb. Two 150 ns runs of the whole loop then time the ring's enable so that fb is 2 ns late at the first comparison. The main run starts in integer mode with vctrl 50 mV above its lock value, enables injection at 3 µs and stops at 4 µs. A run in which vctrl leaves the tuning window is stopped there and reported as unlocked, with the phase error set to half a comparison period.
 
 One fault is planted: `tests/faults/pump_swap.patch` swaps the pump's up and down inputs in a copy of the project, and it must fail lock_typical.
 
 ### CPU time of the loop run
 
-A 100 ns slice of the whole loop at ss_hot, run with `scripts/time_slice.py` before the corner runs, took 19.0 s of CPU, which projects 12.7 minutes for the 4 µs run. The real runs took longer, because the injected part costs more time steps than the slice and because up to seven ngspice processes shared the machine's eight cores. The times below are wall-clock times of the bench on one thread, from the runs in section 2.
+A 100 ns slice of the whole loop at ss_hot, run with `scripts/time_slice.py` before the corner runs, took 19.0 s of CPU, which projects 12.7 minutes for the 4 µs run. The real runs took longer, because the injected part costs more time steps than the slice and because up to seven ngspice processes shared the machine's eight cores. The times below are wall-clock times of the bench on one thread, from the sign-off run in section 2, in which the three corners and the ring benches ran side by side.
 
-| Corner | Presets (block runs and timing) | Loop run |
+| Corner | Presets (block runs and two timing runs) | Loop run |
 |---|---|---|
-| tt | 97 s | 21.2 min |
-| ss_hot | 108 s | 20.2 min |
-| ff_cold | 128 s | 26.2 min |
+| tt | 4.2 min | 20.9 min |
+| ss_hot | 4.1 min | 18.9 min |
+| ff_cold | 4.4 min | 23.3 min |
 
 The runs stay under the 30 minutes above which the specification allows the two-run form, but above the 20-minute target. The bench may take up to 60 minutes before the sign-off stops it, so that a loaded machine cannot fail a healthy run. The first complete run, with a 154-transistor mux and 26-transistor slicers, was stopped by the sign-off's 30-minute limit, which is why both blocks were made lighter (design notes, loop bench).
 
