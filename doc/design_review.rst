@@ -28,8 +28,8 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 2
      - With pMOS loads to vdd the outputs cross high, where a standard nfet switch with a vdd gate has no overdrive at slow, cold and 1.71 V.
      - high
-     - The switch is a native nfet_03v3_nvt. The first-cut ring swings nearly rail to rail at tt and ss_hot, so its outputs cross near 1.1 V.
-     - Oscillator bench prints the overdrive and on-resistance at the crossing and the locking range at the corner it runs. The slow, cold, 1.71 V crossing is not run yet.
+     - The switch is a native nfet_03v3_nvt. The first-cut ring crosses near 1.09 V at tt and 0.69 V at ss_hot, which leaves 0.82 V and 1.23 V of overdrive. At ff_cold the swing shrinks and the crossing rises to 1.66 V, which leaves only 0.28 V.
+     - Oscillator bench prints the overdrive, on-resistance and locking range at every corner. The ff_cold figure is under 0.3 V, and the slow, cold, 1.71 V crossing is not run yet.
    * - 3
      - The trim loses its phase reference when injection first snaps the ring late, so no early-to-late change exists.
      - high

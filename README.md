@@ -27,7 +27,7 @@ The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the o
 
 ## 2. Results
 
-The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named in each row. No figure here comes from the model or from an extracted layout, because neither exists yet.
+The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named above each table. No figure here comes from the model or from an extracted layout, because neither exists yet.
 
 The oscillator bench runs the ring with its tune follower, bias and four slicers. The rows below were printed by the ring bench in the whole sign-off run (`signoff run signoff/nonivo.toml`, the continuous-integration job) on the schematic. The locking range was read with free-running offsets of 0.25, 0.5, 1, 2 and 4% on each side.
 
@@ -77,7 +77,7 @@ Two commands do everything from a fresh clone:
 | `make lock` | installs the Python packages, parses every cell, runs the whole transistor loop at tt (`signoff sim signoff/nonivo.toml loop --corner tt`) and draws the lock transient and the tuning curves into `doc/plots/` |
 | `make test` | installs the Python packages, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (this is what continuous integration runs, through `.ci/run`) |
 
-Other targets are `make ring` (oscillator bench at tt), `make behavioural` (the integer loop with behavioural stand-ins, a development deck that is never signed off) and `make blocks` (every block's development bench at tt).
+Other targets are `make ring` (oscillator bench at tt), `make behavioural` (the integer loop with behavioural stand-ins, a development deck that is never signed off), `make blocks` (every block's development bench at tt) and `make drift` (a band found at 1.89 V and -40 °C run again at 1.71 V and 125 °C, which fails today).
 
 ## 4. Sign-off
 
