@@ -102,7 +102,7 @@ A 100 ns slice of the whole loop at ss_hot, run with `scripts/time_slice.py` bef
 | ss_hot | 4.1 min | 18.9 min |
 | ff_cold | 4.4 min | 23.3 min |
 
-The runs stay under the 30 minutes above which the specification allows the two-run form, but above the 20-minute target. The bench may take up to 60 minutes before the sign-off stops it, so that a loaded machine cannot fail a healthy run. The first complete run, with a 154-transistor mux and 26-transistor slicers, was stopped by the sign-off's 30-minute limit, which is why both blocks were made lighter (design notes, loop bench).
+The runs stay under the 30 minutes above which the specification allows the two-run form, but tt and ff_cold are above the 20-minute target. The whole sign-off run took about an hour on eight cores, over the 30 minutes that continuous integration aims at, because the fault reruns the full loop at tt after the three corner runs. The bench may take up to 60 minutes before the sign-off stops it, so that a loaded machine cannot fail a healthy run. The first complete run, with a 154-transistor mux and 26-transistor slicers, was stopped by the sign-off's 30-minute limit, which is why both blocks were made lighter (design notes, loop bench).
 
 ## 5. Open items
 
