@@ -109,3 +109,22 @@ def bench_main(main, name):
     except (SimulationError, MeasureError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def cells_netlist(path):
+    """Every cell of the repository in one file, for decks run outside sign-off."""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cells = sorted(pathlib.Path(repository_path("cells")).glob("*.spice"))
+    path.write_text("".join(cell.read_text() for cell in cells))
+    return str(path)
+
+
+def kit_corner(folder, name, vdd, temp, process="tt"):
+    """A corner outside sign-off: the kit's own process section and every cell."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
+                      f".temp {temp:g}\n.param vdd={vdd:g}\n")
+    return Corner(name, vdd, temp, str(header), cells_netlist(folder / "cells.spice"), folder)

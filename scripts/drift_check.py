@@ -5,26 +5,13 @@
 # A band is found for 750 MHz at 1.89 V and -40 C on typical process, then the
 # same band is run at both window ends at 1.71 V and 125 C.
 
-import os
 import pathlib
 import sys
 
 from benches import ring
 from nonivo import ngspice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEARCH_BANDS = range(8)
-
-
-def corner(folder, name, vdd, temp):
-    place = folder / name
-    place.mkdir(parents=True, exist_ok=True)
-    header = place / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      f".temp {temp}\n.param vdd={vdd}\n")
-    cells = folder / "cells.spice"
-    cells.write_text("".join(cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))))
-    return ngspice.Corner(name, vdd, temp, str(header), str(cells), place)
 
 
 def window(vdd):
@@ -33,8 +20,8 @@ def window(vdd):
 
 def main(folder):
     folder = pathlib.Path(folder).resolve()
-    cold = corner(folder, "cold", 1.89, -40)
-    hot = corner(folder, "hot", 1.71, 125)
+    cold = ngspice.kit_corner(folder / "cold", "cold", 1.89, -40)
+    hot = ngspice.kit_corner(folder / "hot", "hot", 1.71, 125)
 
     runs = [(f"search{band}_{end}", band, v) for band in SEARCH_BANDS
             for end, v in zip(("low", "high"), window(cold.vdd))]

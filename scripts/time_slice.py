@@ -12,16 +12,14 @@ import sys
 from benches import loop
 from nonivo import ngspice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SLICE = 100e-9
 
 
 def main(header, name, vdd, temp, folder):
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))))
-    corner = ngspice.Corner(name, float(vdd), float(temp), header, str(netlist), folder)
+    netlist = ngspice.cells_netlist(folder / "cells.spice")
+    corner = ngspice.Corner(name, float(vdd), float(temp), header, netlist, folder)
     deck = loop.loop_deck(corner, 1, 3, 64, 1.0, 20e-9, SLICE, False)
     deck = deck.replace("quit\n.endc", "rusage all\nquit\n.endc")
     log = ngspice.run(deck, folder / "slice", "slice")

@@ -3,7 +3,6 @@
 # tuning_plot.py  ring tuning curves of every band at tt
 # ==============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -18,19 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 POINTS = 5
 
 
-def typical_corner(folder):
-    """The tt corner outside sign-off: the kit's own section and every cell."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))))
-    return ngspice.Corner("tt", 1.8, 27, str(header), str(netlist), folder)
-
-
 def main(target):
-    corner = typical_corner(ROOT / "build" / "tuning_tt")
+    corner = ngspice.kit_corner(ROOT / "build" / "tuning_tt", "tt", 1.8, 27)
     low, high = ring.WINDOW_LOW, corner.vdd - ring.WINDOW_HEADROOM
     volts = [low + (high - low) * i / (POINTS - 1) for i in range(POINTS)]
     runs = [(f"tune{band}_{i}", band, v) for band in ring.BANDS for i, v in enumerate(volts)]

@@ -168,3 +168,13 @@ def test_lock_window_without_fb_fails():
     t, ref2, _ = comparison([0])
     with pytest.raises(measure.MeasureError):
         loop.lock_window(t, ref2, np.zeros_like(t), 0.9, 3.6e-6, 4.0e-6)
+
+
+def test_kit_corner_writes_header_and_every_cell(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    corner = ngspice.kit_corner(tmp_path / "hot", "hot", 1.71, 125, "ss")
+    header = open(corner.header).read()
+    assert ".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss" in header
+    assert ".temp 125" in header and ".param vdd=1.71" in header
+    netlist = open(corner.netlist).read()
+    assert netlist.count(".subckt ") == 14 and ".subckt ring " in netlist
