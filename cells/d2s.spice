@@ -31,6 +31,6 @@ xm12  out   xb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4.8   l=0.15 ad=1.392
 xm13  out   xb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.4   l=0.15 ad=0.406  as=0.406  pd=3.38   ps=3.38   nf=1 $ driver pull-down, 80 ps target on 15 fF
 
 * wire loads
-cw_x   x   vss 0.5f
+cw_x   x   vss 0.5f $ short run from the comparator to the inverter
 cw_out out vss 5f $ route to mux or fbdiv
 .ends d2s
