@@ -51,6 +51,10 @@ The first whole-loop run was stopped by the 30-minute limit of the bench before 
 
 The bench first timed the ring's enable against the second ref2 edge after the divider reset. The first comparison, at the first ref2 edge, already drives the pump, and its proportional kick through the 10 kohm resistor moved the ring by about 450 ps before the second one, so the run started with 1.55 ns instead of 2 ns. The enable was then timed against the first ref2 edge, and the run started with 1.45 ns. The ring's start-up does not shift exactly with its enable, so the bench now makes a second 150 ns run, reads the first comparison and corrects the enable by what is left, which gave 2.00 ns at tt.
 
+At ss_hot the injected loop holds a static PFD error of 160 ps, over the 150 ps of lock_corners (whole sign-off run, schematic). The integer loop is still settling when injection turns on at 3 us (197 ps over the last 20 cycles before it), and the delay code comes from block runs rather than a trim, so the injected phase sits off the loop's. This is not fixed yet. The trim of the sequencer is the expected fix, and the row stays open.
+
+The bench stops a run whose vctrl leaves the tuning window by 0.35 V, so that a lost loop ends early. With the pump's up and down inputs swapped, vctrl climbed only to 1.37 V in 4 us at tt, because the pump's source loses compliance above about 1.3 V. The fault run therefore runs the full 4 us (about 18 minutes) and is caught by its missing fb edges, not by the early stop.
+
 6. bias
 =======
 
