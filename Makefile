@@ -6,17 +6,26 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/nonivo.toml
 SIM     := build/signoff/nonivo.sim
+BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build test tests signoff ring loop plots behavioural blocks drift clean
+.PHONY: all lock deps build test tests signoff ring model loop logic plots behavioural blocks drift pump-table clean
 
 all: lock
 
-# typical-corner lock with its plots
-lock: deps build loop plots
+# every bench at tt, its rows, then the plots
+lock: deps build
+	@for bench in $(BENCHES); do \
+	    echo "== $$bench bench at tt"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/lock_$$bench.log 2>&1; \
+	    echo "signoff sim exited $$? (log: build/lock_$$bench.log)"; \
+	    cat $(SIM).$$bench/spec/table.md 2>/dev/null || echo "no table: the $$bench bench did not run"; \
+	done
+	$(MAKE) plots
 
 deps:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
+	@command -v iverilog >/dev/null || (apt-get update && apt-get install -y iverilog)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the sign-off tool this project needs" && false)
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
@@ -36,15 +45,17 @@ signoff:
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-ring:
-	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+ring model loop:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 plots:
 	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/loop/loop.txt doc/plots/lock_tt.png
 	$(PYTHON) scripts/tuning_plot.py doc/plots/tuning_tt.png
+	$(PYTHON) scripts/noise_plot.py $(SIM).model/spec/model/tt/parameters.json doc/plots/phase_noise_tt.png
+	$(PYTHON) scripts/reset_plot.py $(SIM).model/spec/model/tt/reset_trace.json doc/plots/reset_tt.png
 
 # integer loop with behavioural stand-ins, development only
 behavioural:
@@ -54,9 +65,13 @@ behavioural:
 blocks:
 	for deck in benches/blocks/*.sp; do ngspice -b $$deck || exit 1; done
 
-clean:
-	rm -rf build
-
-# second review, case 3: a band found cold must hold 750 MHz hot (fails today)
+# a band found at one supply and temperature extreme, run at the other
 drift:
 	$(PYTHON) scripts/drift_check.py build/drift_check
+
+# pump code table of the sequencer, from ring runs at every corner
+pump-table:
+	$(PYTHON) scripts/pump_table.py
+
+clean:
+	rm -rf build

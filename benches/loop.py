@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import sys
-import time
 
 import numpy as np
 
@@ -23,34 +22,17 @@ PUMP_RELEASE = 104e-9      # s, just before the first ref2 edge at 105 ns
 FIRST_COMPARE = 105e-9     # s, first ref2 rising edge after the reset
 INJECTION_ON = 3e-6
 STOP = 4e-6
+EXTEND = 0.5e-6            # s, added while vctrl still moves after injection
+MAX_EXTENSIONS = 2
+MAX_STOP = STOP + MAX_EXTENSIONS * EXTEND
+SLOPE_SPAN = 20 * 20e-9   # s, the last 20 comparisons
 CYCLES = 20
-VCTRL_FLOOR = 0.45                 # V, a run that leaves the tuning window this far
-VCTRL_CEILING_BELOW_VDD = 0.35     # has lost lock and stops there
-SEARCH_BANDS = range(8)
+GUARD = 0.2                # V, a run whose vctrl strays this far from lock has slipped
 
 
 # ------------------------------------------------------------------------------
-# Preset codes from short block runs
+# Block delays for the trim plant
 # ------------------------------------------------------------------------------
-
-def find_band(corner, window):
-    runs = [(f"search{band}_{end}", band, v) for band in SEARCH_BANDS
-            for end, v in zip(("low", "high"), window)]
-    waves = ring.transient_runs(corner, runs, 40, False, "search")
-    table = {(band, label.split("_")[1]): ring.ring_frequency(waves[label], 15e-9, 40e-9)
-             for label, band, _ in runs}
-    band = ring.lock_band({key: value for key, value in table.items()})
-    # secant refinement toward 750 MHz
-    points = [(window[0], table[(band, "low")]), (window[1], table[(band, "high")])]
-    for step in range(2):
-        (v0, f0), (v1, f1) = sorted(points, key=lambda p: abs(p[1] - ring.TARGET_MHZ))[:2]
-        guess = v0 + (ring.TARGET_MHZ - f0) * (v1 - v0) / (f1 - f0)
-        wave = ring.transient_runs(corner, [(f"refine{step}", band, guess)], 40, False,
-                                   f"refine{step}")[f"refine{step}"]
-        points.append((guess, ring.ring_frequency(wave, 15e-9, 40e-9)))
-    vctrl, f = min(points, key=lambda p: abs(p[1] - ring.TARGET_MHZ))
-    return band, vctrl, f
-
 
 def pulse_delays(corner):
     """Delay from ref_in to ref2 rising and to the injection pulse centre, by code."""
@@ -123,26 +105,13 @@ def feedback_delay(corner, band, vctrl):
     return float(np.median(delays)), half_period
 
 
-def delay_code(pulse_zero, pulse_slope, refdiv, fb_delay, half_period):
-    """Code that puts the pulse centre on a stage-0 crossing where the loop holds it."""
-    wanted = refdiv - fb_delay
-    best = None
-    for k in range(-20, 21):
-        code = (wanted + k * half_period - pulse_zero) / pulse_slope
-        if 0 <= code <= codes.DELAY_CODES - 1 and (best is None or abs(code - 64) < abs(best - 64)):
-            best = code
-    if best is None:
-        raise SimulationError("no delay code reaches a crossing")
-    return int(round(best))
-
-
 # ------------------------------------------------------------------------------
 # Whole loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection):
+def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate=None):
     vdd = corner.vdd
-    bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 5))}
+    bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 6))}
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
     bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, 7))})
     bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[RATIO])})
@@ -167,25 +136,52 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
     for name, source in timed.items():
         lines += [f"v{name}  {name}_s 0 {source}", f"r{name}  {name}_s {name} 1k"]
     lines += [
-        "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4",
+        "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
         "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6",
         "+        ratio0 ratio1 ratio2 bias_en ring_en pump_en pre inj_en win refdiv_rst",
         "+        mux_sel mux_rst mux_ack late vdd 0 nonivo",
         f".ic v(vctrl)={vctrl_start:.4f} v(xtop.xlpf.zero)={vctrl_start:.4f}",
     ]
     step = 1.0 / (50 * 750e6)
+    low, high = vctrl_start - VCTRL_OFFSET - GUARD, vctrl_start - VCTRL_OFFSET + GUARD
+    guards = [f"stop when v(vctrl) < {low:.4f}", f"stop when v(vctrl) > {high:.4f}"]
+    saved = "v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)",
-               f"stop when v(vctrl) < {VCTRL_FLOOR:g}",
-               f"stop when v(vctrl) > {vdd - VCTRL_CEILING_BELOW_VDD:g}",
-               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-               "wrdata loop.txt v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)",
-               "quit", ".endc", ".end"]
+               f"save {saved}"] + guards
+    if settle_rate is None:
+        control += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+    else:
+        # Injection pins the PFD phase while the integrator may still be moving, so
+        # the run goes on in steps of EXTEND until vctrl's rate over the last
+        # SLOPE_SPAN falls under settle_rate, or it strays out of its guards.
+        control += [f"stop when time > {stop:.4e}",
+                    f"tran {step:.4e} {MAX_STOP:.4e} 0 {step:.4e}",
+                    "let extensions = 0",
+                    f"while extensions lt {MAX_EXTENSIONS}",
+                    "  let last = time[length(time)-1]",
+                    f"  if last lt {stop - COMPARE_PERIOD:.4e}",
+                    "    break",
+                    "  end",
+                    f"  let early_from = last - {SLOPE_SPAN:.4e}",
+                    f"  let early_to = last - {SLOPE_SPAN / 2:.4e}",
+                    "  meas tran early avg v(vctrl) from=$&early_from to=$&early_to",
+                    "  meas tran late avg v(vctrl) from=$&early_to to=$&last",
+                    f"  let rate = abs(late - early) / {SLOPE_SPAN / 2:.4e}",
+                    f"  if rate lt {settle_rate:.4e}",
+                    "    break",
+                    "  end",
+                    "  delete all",
+                    f"  let next = last + {EXTEND:.4e}"] + [f"  {guard}" for guard in guards] + [
+                    "  stop when time > $&next",
+                    "  resume",
+                    "  let extensions = extensions + 1",
+                    "end"]
+    control += [f"wrdata loop.txt {saved}", "quit", ".endc", ".end"]
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
 
 
-def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop, injection):
-    deck = loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection)
+def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate=None):
+    deck = loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name)
     return measure.read_wrdata(folder / "loop.txt"), log
@@ -238,57 +234,3 @@ def lock_window(t, ref2, fb, level, start, end):
               file=sys.stderr)
         return {"phase_error": COMPARE_PERIOD / 2, "phase_drift": COMPARE_PERIOD / 2}
     return measure.lock_figures(errors[(edges > start) & (edges < end)], CYCLES)
-
-
-def main():
-    corner = ngspice.Corner.from_environment()
-    window = (ring.WINDOW_LOW, corner.vdd - ring.WINDOW_HEADROOM)
-    started = time.time()
-
-    band, vctrl_lock, f_lock = find_band(corner, window)
-    pump_code = codes.PUMP_CODE_BY_BAND[band]
-    pulse_zero, pulse_slope, refdiv = pulse_delays(corner)
-    fb_delay, half_period = feedback_delay(corner, band, vctrl_lock)
-    code = delay_code(pulse_zero, pulse_slope, refdiv, fb_delay, half_period)
-    vctrl_start = vctrl_lock + VCTRL_OFFSET
-    ring_start = ring_start_for_phase(corner, band, pump_code, code, vctrl_start)
-    presets = time.time() - started
-
-    wave, log = run_loop(corner, "loop", band, pump_code, code, vctrl_start, ring_start, STOP, True)
-    t = wave["time"]
-    half = corner.vdd / 2
-    edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
-    report = {"initial_phase_error_ps": first_error(wave, corner.vdd) * 1e12}
-    if t[-1] < STOP - COMPARE_PERIOD:
-        # The run stopped early because vctrl left the tuning window, so the loop is
-        # not locked. Half a comparison period is the largest error the PFD can show.
-        print(f"loop left the tuning window at {t[-1] * 1e6:.3f} us", file=sys.stderr)
-        report.update({"phase_error_ps": COMPARE_PERIOD / 2 * 1e12,
-                       "phase_drift_ps": COMPARE_PERIOD / 2 * 1e12})
-    else:
-        window_start = STOP - CYCLES * COMPARE_PERIOD
-        end = min(STOP, t[-1])
-        lock = lock_window(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half, window_start, end)
-        integer = measure.lock_figures(errors[edges < INJECTION_ON], CYCLES)
-        report.update({
-            "phase_error_ps": lock["phase_error"] * 1e12,
-            "phase_drift_ps": lock["phase_drift"] * 1e12,
-            "duty_pct": measure.duty(t, wave["v(clk_out)"], half, window_start, end),
-            "power_mw": measure.average_power(t, wave["i(vsup)"], corner.vdd, window_start, end) * 1e3,
-            "output_mhz": measure.frequency(t, wave["v(clk_out)"], half, window_start, end) / 1e6,
-            "integer_phase_error_ps": integer["phase_error"] * 1e12,
-            "integer_phase_drift_ps": integer["phase_drift"] * 1e12,
-        })
-    report.update({
-        "band": band,
-        "pump_code": pump_code,
-        "delay_code": code,
-        "vctrl_lock_v": vctrl_lock,
-        "preset_seconds": presets,
-        "loop_seconds": time.time() - started - presets,
-    })
-    ngspice.print_figures(report)
-
-
-if __name__ == "__main__":
-    ngspice.bench_main(main, "loop")

@@ -249,3 +249,55 @@ def average_power(t, i_supply, vdd, t0, t1):
         ([0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(t))))
     energy = _integral_to(t, power, cumulative, t1) - _integral_to(t, power, cumulative, t0)
     return float(energy / (t1 - t0))
+
+
+# ------------------------------------------------------------------------------
+# Loop response
+# ------------------------------------------------------------------------------
+
+def slope(t, v, t0, t1):
+    """Least-squares slope of v over [t0, t1], in units of v per second."""
+    t, v = _series(t, v)
+    _window(t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three samples in [{t0:g}, {t1:g}]")
+    return float(np.polyfit(t[inside] - t0, v[inside], 1)[0])
+
+
+def settle_time(times, errors, fraction=0.1):
+    """Time from the first error until |error| stays within fraction of the first."""
+    times, errors = _series(times, errors)
+    if not 0 < fraction < 1:
+        raise MeasureError("fraction must lie between 0 and 1")
+    bound = fraction * abs(errors[0])
+    if bound == 0:
+        raise MeasureError("the first error is zero, so no step is seen")
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    last = outside[-1]
+    if last == errors.size - 1:
+        raise MeasureError("the error never settles within the record")
+    return float(times[last + 1] - times[0])
+
+
+def peak_excursion(t, v, t0, t1, final):
+    """Largest |v - final| over [t0, t1]."""
+    t, v = _series(t, v)
+    _window(t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    return float(np.max(np.abs(v[inside] - final)))
+
+
+def response_error(reference, candidate):
+    """Worse relative error in percent of the candidate's figures against the reference's.
+
+    Both are dicts with the same keys; every reference figure must be non-zero.
+    """
+    if set(reference) != set(candidate) or not reference:
+        raise MeasureError("the two responses do not carry the same figures")
+    worst = 0.0
+    for key, value in reference.items():
+        if not (math.isfinite(value) and math.isfinite(candidate[key])) or value == 0:
+            raise MeasureError(f"{key}: cannot compare {candidate[key]} with {value}")
+        worst = max(worst, 100.0 * abs(candidate[key] - value) / abs(value))
+    return worst

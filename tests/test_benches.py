@@ -93,32 +93,6 @@ def test_lock_band_fails_when_no_band_brackets():
 
 
 # ------------------------------------------------------------------------------
-# Delay code
-# ------------------------------------------------------------------------------
-
-def test_delay_code_lands_on_a_crossing():
-    zero, lsb, refdiv, fb_delay, half = 1.1e-9, 13e-12, 0.5e-9, 0.15e-9, 0.667e-9
-    code = loop.delay_code(zero, lsb, refdiv, fb_delay, half)
-    centre = zero + code * lsb
-    wanted = refdiv - fb_delay
-    offset = (centre - wanted) % half
-    assert min(offset, half - offset) <= lsb / 2 + 1e-15
-    assert abs(code - 64) <= half / lsb / 2 + 1
-
-
-def test_delay_code_sign_of_the_feedback_delay():
-    # a later fb edge wants an earlier pulse, so the code must fall by 10 LSB
-    base = loop.delay_code(1.1e-9, 13e-12, 0.826e-9, 0.15e-9, 0.667e-9)
-    later = loop.delay_code(1.1e-9, 13e-12, 0.826e-9, 0.15e-9 + 130e-12, 0.667e-9)
-    assert (base, later) == (70, 60)
-
-
-def test_delay_code_out_of_range_fails():
-    with pytest.raises(SimulationError):
-        loop.delay_code(5e-9, 1e-12, 0.5e-9, 0.15e-9, 10e-9)
-
-
-# ------------------------------------------------------------------------------
 # Lock window
 # ------------------------------------------------------------------------------
 

@@ -20,6 +20,7 @@ from nonivo.measure import (
     phase_errors,
     read_wrdata,
 )
+from nonivo import measure
 
 CASES = Path(__file__).parent / "cases"
 
@@ -475,3 +476,65 @@ def test_power_bad_input(current, vdd):
     t = np.array([0.0, 1.0, 2.0]) * NS
     with pytest.raises(MeasureError):
         average_power(t, current, vdd, 0.0, 2 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Loop response
+# ------------------------------------------------------------------------------
+
+def test_slope_of_a_ramp_with_its_sign():
+    t = np.linspace(0, 1e-6, 101)
+    assert measure.slope(t, 0.9 - 2e3 * t, 0.2e-6, 0.8e-6) == pytest.approx(-2e3)
+    assert measure.slope(t, 0.9 + 5e2 * t, 0, 1e-6) == pytest.approx(5e2)
+
+
+def test_slope_needs_samples_and_a_window():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.slope(t, t, 0.31e-6, 0.32e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.slope(t, t, 0.5e-6, 2e-6)
+
+
+def test_settle_time_of_a_decay():
+    # e = 2 ns exp(-t / 1 us) stays within 10 % after 1 us x ln 10
+    times = np.arange(0, 10e-6, 20e-9)
+    errors = 2e-9 * np.exp(-times / 1e-6)
+    assert measure.settle_time(times, errors) == pytest.approx(1e-6 * math.log(10), abs=20e-9)
+
+
+def test_settle_time_counts_the_last_excursion():
+    times = np.arange(10) * 20e-9
+    errors = np.array([1.0, 0.05, -0.5, 0.02, 0.01, 0.0, 0.0, 0.0, 0.0, 0.0]) * 1e-9
+    assert measure.settle_time(times, errors) == pytest.approx(60e-9)
+    assert measure.settle_time(times, -errors) == pytest.approx(60e-9)
+
+
+def test_settle_time_never_settled_fails():
+    times = np.arange(5) * 20e-9
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, np.array([1.0, 0.5, 0.4, 0.3, 0.2]))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, np.zeros(5))
+
+
+def test_peak_excursion_either_sign():
+    t = np.linspace(0, 1e-6, 101)
+    v = 1.0 + 0.03 * np.sin(2 * np.pi * t / 1e-6)
+    assert measure.peak_excursion(t, v, 0, 1e-6, 1.0) == pytest.approx(0.03, rel=1e-3)
+    assert measure.peak_excursion(t, 2 - v, 0, 1e-6, 1.0) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_response_error_takes_the_worse_figure_in_either_order():
+    reference = {"settle": 1.0e-6, "peak": 0.050}
+    assert measure.response_error(reference, {"settle": 1.1e-6, "peak": 0.040}) == pytest.approx(20.0)
+    assert measure.response_error(reference, {"settle": 0.7e-6, "peak": 0.051}) == pytest.approx(30.0)
+
+
+def test_response_error_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.response_error({"settle": 1.0}, {"peak": 1.0})
+    with pytest.raises(measure.MeasureError):
+        measure.response_error({"settle": 0.0}, {"settle": 1.0})
+    with pytest.raises(measure.MeasureError):
+        measure.response_error({"settle": 1.0}, {"settle": float("nan")})

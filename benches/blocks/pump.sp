@@ -62,7 +62,7 @@ xd   dnin dn dnb vdd vss pfdout
 ib   vdd  ib 10u
 xp   up upb dn dnb c0 lo c2 lo high lo out ib vdd vss pump
 vm   out  vctrl 0
-xf   vctrl vss lpf
+xf   vctrl vdd vss lpf
 .ends chargecase
 
 xq06 upin dnin high high high 0 q06 vdd 0 chargecase
@@ -78,7 +78,7 @@ xhu   0 hup hupb vdd 0 pfdout
 xhd   hdnin hdn hdnb vdd 0 pfdout
 ibh   vdd ibh 10u
 xph   hup hupb hdn hdnb high 0 high 0 0 0 hold ibh vdd 0 pump
-xfh   hold 0 lpf
+xfh   hold vdd 0 lpf
 .ic v(hold)=1.0 v(xfh.zero)=1.0
 
 * ------------------------------------------------------------------------------
@@ -89,8 +89,8 @@ ibp0   vdd ibp0 10u
 ibp1   vdd ibp1 10u
 xpp0   0 high 0 high high 0 high 0 0 pre from0 ibp0 vdd 0 pump
 xpp1   0 high 0 high high 0 high 0 0 pre from1 ibp1 vdd 0 pump
-xfp0   from0 0 lpf
-xfp1   from1 0 lpf
+xfp0   from0 vdd 0 lpf
+xfp1   from1 vdd 0 lpf
 .ic v(from0)=0 v(xfp0.zero)=0 v(from1)={vdd} v(xfp1.zero)={vdd}
 
 * ------------------------------------------------------------------------------
@@ -98,7 +98,7 @@ xfp1   from1 0 lpf
 * ------------------------------------------------------------------------------
 iac    0 lone dc 0 ac 1
 rdc    lone 0 1g
-xlone  lone 0 lpf
+xlone  lone vdd 0 lpf
 
 .control
 set num_threads=1

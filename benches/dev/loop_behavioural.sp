@@ -34,9 +34,10 @@ adac    [up dn] [upa dna] dac
 * pump, up sinks from vctrl because the oscillator gain is negative
 gpump   vctrl 0    value = {icp}*(v(upa) - v(dna))/{vdd}
 
-* filter, released 50 mV off lock
-xlpf    vctrl 0    lpf
-.ic v(vctrl)={v0 + 0.05} v(xlpf.zero)={v0 + 0.05} v(phi)=0
+* filter, released 50 mV off lock, capacitors on vdd
+vsup    vdd   0    {vdd}
+xlpf    vctrl vdd 0 lpf
+.ic v(vctrl)={v0 + 0.05} v(xlpf.zero)={v0 + 0.05} v(phi)=0 v(vdd)={vdd}
 
 .control
 set num_threads=1

@@ -1,0 +1,89 @@
+# ==============================================================================
+# parameters.py  loop parameters measured from the blocks at one corner
+# ==============================================================================
+
+import dataclasses
+import json
+
+import numpy as np
+
+
+@dataclasses.dataclass
+class BandCurve:
+    """Free-running ring frequency of one band against vctrl, with the slicers on."""
+    vctrl: list          # V, ascending
+    freq: list           # Hz
+
+    def frequency(self, vctrl):
+        return float(np.interp(vctrl, self.vctrl, self.freq))
+
+    def gain(self, vctrl, span=0.1):
+        """Signed Kvco in Hz/V, a straight-line fit over span volts centred on vctrl."""
+        v = np.asarray(self.vctrl)
+        f = np.asarray(self.freq)
+        low = max(v[0], vctrl - span / 2)
+        high = min(v[-1], vctrl + span / 2)
+        inside = (v >= low - 1e-9) & (v <= high + 1e-9)
+        if np.count_nonzero(inside) < 2:
+            return float((np.interp(high, v, f) - np.interp(low, v, f)) / (high - low))
+        return float(np.polyfit(v[inside], f[inside], 1)[0])
+
+    def vctrl_for(self, freq):
+        """vctrl that gives freq, or None outside the curve."""
+        f = np.asarray(self.freq)
+        v = np.asarray(self.vctrl)
+        if not min(f) <= freq <= max(f):
+            return None
+        order = np.argsort(f)
+        return float(np.interp(freq, f[order], v[order]))
+
+
+@dataclasses.dataclass
+class Parameters:
+    """Everything the phase-domain model and the sequencer's plant need at one corner.
+
+    Currents in A, times in s, frequencies in Hz, gains with their sign. Noise
+    sources are one-sided PSDs written as white + flicker / f at the point where
+    each enters the loop (see model.noise).
+    """
+    corner: str
+    vdd: float
+    temp: float
+    window: tuple                        # V, tuning window (bottom, top), measured
+    bands: dict                          # band code -> BandCurve
+    pump_a: list                         # A, pump current for codes 0..15
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    f_ref: float = 100e6
+    compare_divider: int = 2             # refdiv, so comparisons at f_ref / 2
+    pfd_reset_s: float = 200e-12
+    lock_range_hz: tuple = (0.0, 0.0)    # injection locking range (ring faster, ring slower)
+    pushing_hz_per_v: float = 0.0        # at fixed vdd - vctrl
+    pump_mismatch: float = 0.0           # (up - down) / mean at the lock point
+    pump_offset_s: float = 0.0           # static PFD/pump offset seen as phase
+    flop_offset_s: float = 0.0           # retime flop offset
+    pulse_zero_s: float = 0.0            # ref_in edge to injection pulse centre at code 0
+    pulse_lsb_s: float = 0.0             # delay step of the pulse cell
+    refdiv_s: float = 0.0                # ref_in edge to ref2 rising
+    fb_delay_s: float = 0.0              # stage-0 crossing to fb rising, modulo half a ring period
+    noise: dict = dataclasses.field(default_factory=dict)   # source -> {"white": ., "flicker": ., "unit": .}
+    source: str = ""                     # where the figures come from
+
+    def icp(self, code):
+        return float(self.pump_a[code])
+
+    def to_json(self, path):
+        data = dataclasses.asdict(self)
+        data["bands"] = {str(k): dataclasses.asdict(v) for k, v in self.bands.items()}
+        with open(path, "w") as handle:
+            json.dump(data, handle, indent=1)
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as handle:
+            data = json.load(handle)
+        data["bands"] = {int(k): BandCurve(**v) for k, v in data["bands"].items()}
+        data["window"] = tuple(data["window"])
+        data["lock_range_hz"] = tuple(data["lock_range_hz"])
+        return cls(**data)
