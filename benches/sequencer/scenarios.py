@@ -1,0 +1,687 @@
+# ==============================================================================
+# scenarios.py  self-checking cases of the sequencer bench
+# ==============================================================================
+
+import importlib.util
+import math
+
+from model.parameters import BandCurve
+from model.plant import band_frequency
+from nonivo.codes import RATIO_BITS
+
+REFERENCE_PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+LOCK_LIMIT_US = 40.0
+DELAY_TOLERANCE = 2.5          # LSB, one LSB of search and the loop's residual detuning
+LOR_LIMIT_PERIODS = 4.0
+PHASE_LIMIT_PS = 150.0
+SETTLED = 1e-6                 # s, run on after the last expected event
+DISTURB_AFTER_LOCK = 2e-6
+OUTAGE = 2e-6
+RETRIM_DRIFT_LSB = 4
+RETRIM_INTERVAL = 21.12e-6     # s, 2048 reference cycles of service and 64 of reading
+RETRIM_ROUNDS = 7
+RETRIM_HOLD = 0.7e-6           # s, longest pump hold of one reading
+STATUS_LOCKED = 1 << 4
+STATUS_BAD_WRITE = 1 << 8
+STATUS_LOR = 1 << 7
+STATE_BYPASS = 1
+LOCK_STATE = 5
+TRIM_STATE = 6
+DELAY_OVERRIDE_CODE = 53
+
+
+class Scenario:
+    def __init__(self, name, stop_s, setup, check, about):
+        self.name = name
+        self.stop_s = stop_s
+        self.setup = setup
+        self.check = check
+        self.about = about
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def finish_when(bench, predicate, margin=SETTLED):
+    """Stop margin after predicate first holds, reading the registers on the way."""
+    def read_all():
+        for register in ("status", "band", "delay"):
+            bench.read(register, lambda value, key=register: bench.notes.__setitem__(key, value))
+
+    def stop():
+        bench.stop_s = min(bench.stop_s, bench.now + margin)
+        bench.at(bench.now + margin / 2, read_all)
+    bench.when(predicate, stop)
+
+
+def after_lock(bench, delay, action):
+    def schedule():
+        bench.notes["first_lock"] = bench.now
+        bench.at(bench.now + delay, action)
+    bench.when(bench.locked, schedule)
+
+
+def relocked_after(bench, key):
+    """True once the sequencer has dropped lock after notes[key] and locked again."""
+    dropped = []
+
+    def predicate():
+        if key not in bench.notes or bench.now <= bench.notes[key]:
+            return False
+        if not bench.locked():
+            dropped.append(bench.now)
+            return False
+        return bool(dropped)
+    return predicate
+
+
+def alignment_codes(parameters, ratio, in_range=True):
+    """Delay codes at which the injected crossing puts fb on ref2."""
+    half = 0.5 / (ratio / 2 * parameters.f_ref)
+    offset = parameters.refdiv_s - parameters.fb_delay_s - parameters.pulse_zero_s
+    step = half / parameters.pulse_lsb_s
+    base = offset / parameters.pulse_lsb_s
+    codes = [base + k * step for k in range(-400, 401)]
+    return [c for c in codes if 0 <= c <= 127] if in_range else codes
+
+
+def expected_bands(parameters, ratio):
+    """Bands whose count at the window centre is within one count of the best.
+
+    A window of 64 ref2 cycles resolves one count, so the search may keep
+    either band of a near tie.
+    """
+    centre = 0.5 * sum(parameters.window)
+    target = ratio / 2 * parameters.f_ref
+    distance = {b: 64 * abs(band_frequency(parameters, b, centre) / target - 1) for b in range(64)}
+    best = min(distance.values())
+    return sorted(b for b, d in distance.items() if d <= best + 1)
+
+
+def expected_band(parameters, ratio):
+    centre = 0.5 * sum(parameters.window)
+    target = ratio / 2 * parameters.f_ref
+    return min(range(64), key=lambda b: abs(band_frequency(parameters, b, centre) - target))
+
+
+def ratio_bits(ratio):
+    """{ratio2, ratio1, ratio0} as the divider takes them."""
+    return sum(bit << index for index, bit in enumerate(RATIO_BITS[ratio]))
+
+
+def pump_code_checks(bench, report, ratio):
+    status = bench.notes.get("status")
+    checks = [("status_pump_code", status is not None and (status >> 9) & 0xF == report["pump_code"],
+               f"STATUS {status}, pcode {report['pump_code']}")]
+    # the Python copy of the generated table, when the generator has written it
+    if importlib.util.find_spec("nonivo.pump_table") is not None:
+        from nonivo.pump_table import PUMP_CODE
+        expected = PUMP_CODE[(report["band"], ratio)]
+        checks.append(("pump_table", report["pump_code"] == expected,
+                       f"pcode {report['pump_code']}, table {expected}"))
+    return checks
+
+
+def largest_error(errors):
+    """Largest magnitude of a list of signed errors, infinite when there is none."""
+    return max((abs(e) for e in errors), default=math.inf)
+
+
+def lock_checks(bench, report, mode, ratio):
+    p = bench.parameters
+    checks = []
+    lock_time = report["lock_time_us"]
+    checks.append(("locked", report["locked"], "sequencer reports lock"))
+    checks.append(("status_locked", bool(bench.notes.get("status", 0) & STATUS_LOCKED),
+                   f"STATUS read {bench.notes.get('status')}"))
+    checks.append(("output_on_pll", bench.values["mux_sel"] == 1 and bench.last("mux_ack") == 1,
+                   "mux select and acknowledge high"))
+    checks.append(("lock_time", lock_time is not None and lock_time <= LOCK_LIMIT_US,
+                   f"{lock_time} us, limit {LOCK_LIMIT_US}"))
+    errors = report["final_phase_error_ps"]
+    worst = largest_error(errors)
+    checks.append(("phase_error", len(errors) >= 20 and worst <= PHASE_LIMIT_PS,
+                   f"largest of the last 20 comparisons {worst:.1f} ps"))
+    checks.append(("ratio_bits", bench.values["ratio"] == ratio_bits(ratio),
+                   f"ratio bits {bench.values['ratio']:03b}"))
+    checks += pump_code_checks(bench, report, ratio)
+    window = p.window
+    quarter = (window[1] - window[0]) / 4
+    in_middle = window[0] + quarter <= report["vctrl"] <= window[1] - quarter
+    checks.append(("vctrl_middle_half", in_middle, f"vctrl {report['vctrl']:.3f} V"))
+    if not bench.notes.get("band_override"):
+        bands = expected_bands(p, ratio)
+        checks.append(("band", report["band"] in bands, f"band {report['band']}, expected one of {bands}"))
+    if mode == "injected":
+        codes = alignment_codes(p, ratio)
+        near = min((abs(report["delay_code"] - c) for c in codes), default=math.inf)
+        checks.append(("injection_on", bench.values["inj_en"] == 1 and not report["trim_failed"],
+                       "inj_en high, trim passed"))
+        checks.append(("delay_code", near <= DELAY_TOLERANCE,
+                       f"code {report['delay_code']}, alignment at {[round(c, 1) for c in codes]}"))
+    else:
+        checks.append(("injection_off", bench.values["inj_en"] == 0, "inj_en low in integer mode"))
+    checks.append(("no_calibration_failure", not report["cal_failed"], "cal_failed low"))
+    band_read, delay_read = bench.notes.get("band"), bench.notes.get("delay")
+    checks.append(("band_readback", band_read is not None and band_read & 0x3F == report["band"],
+                   f"BAND read {band_read}, band {report['band']}"))
+    checks.append(("delay_readback", delay_read is not None and delay_read & 0x7F == report["delay_code"],
+                   f"DELAY read {delay_read}, code {report['delay_code']}"))
+    return checks
+
+
+def order_checks(bench, since):
+    """After each mode write, nothing moves before the mux is back on the reference."""
+    checks = []
+    for t_write, address, data in bench.writes:
+        if address != 0 or t_write < since:
+            continue
+        acked = t_write if not bench.level_at("mux_ack", t_write) else bench.first_time("mux_ack", 0, after=t_write)
+        if acked is None:
+            checks.append(("reference_first", False, f"no acknowledge after the write at {t_write * 1e6:.2f} us"))
+            continue
+        moved = [name for name in ("band", "ratio", "pump_pre", "pump_en", "bias_en", "ring_en")
+                 if bench.changes_between(name, t_write, acked)]
+        checks.append(("reference_first", not moved,
+                       f"changed before the acknowledge: {moved}" if moved else
+                       f"acknowledge {1e9 * (acked - t_write):.0f} ns after the write"))
+    return checks
+
+
+# ------------------------------------------------------------------------------
+# Lock from reset
+# ------------------------------------------------------------------------------
+
+def lock_case(mode=None, ratio=None):
+    """Lock from reset; without mode and ratio it takes those of the run."""
+    def setup(bench):
+        bench.mode = mode or bench.mode
+        bench.ratio = ratio or bench.ratio
+        finish_when(bench, bench.locked, 2e-6)
+
+    def check(bench, report):
+        return lock_checks(bench, report, bench.mode, bench.ratio)
+
+    name = "lock" if mode is None else f"lock_{mode}_{ratio}"
+    about = "lock from reset" if mode is None else f"lock from reset, {mode} mode, ratio {ratio}"
+    return Scenario(name, 45e-6, setup, check, about)
+
+
+def bypass_case(ratio):
+    def setup(bench):
+        bench.mode, bench.ratio = "bypass", ratio
+        bench.at(4e-6, lambda: bench.read("status", lambda v: bench.notes.__setitem__("status", v)))
+
+    def check(bench, report):
+        status = bench.notes.get("status")
+        return [
+            ("bypass_state", status is not None and status & 0xF == STATE_BYPASS, f"STATUS {status}"),
+            ("output_on_reference", bench.values["mux_sel"] == 0 and bench.last("mux_ack") in (0, None),
+             "mux on the reference"),
+            ("powered_down", bench.values["bias_en"] == 0 and bench.values["ring_en"] == 0, "bias and ring off"),
+            ("ratio_bits", bench.values["ratio"] == ratio_bits(ratio), f"ratio bits {bench.values['ratio']:03b}"),
+        ]
+
+    return Scenario(f"bypass_{ratio}", 5e-6, setup, check, f"bypass from reset, ratio {ratio}")
+
+
+# ------------------------------------------------------------------------------
+# Calibration cases
+# ------------------------------------------------------------------------------
+
+def band_override_setup(bench):
+    band = expected_band(bench.parameters, bench.ratio) + 1
+    bench.notes["band_override"] = band
+    bench.write("band", 1 << 6 | band)
+    finish_when(bench, bench.locked, 2e-6)
+
+
+def band_override_check(bench, report):
+    band = bench.notes["band_override"]
+    checks = lock_checks(bench, report, bench.mode, bench.ratio)
+    checks = [c for c in checks if c[0] != "vctrl_middle_half"]
+    others = {v for _, v in bench.trace["band"]} - {band, 0}
+    checks.append(("override_band", report["band"] == band and not others,
+                   f"band {report['band']}, others used {sorted(others)}"))
+    return checks
+
+
+def scale_bands(parameters, factor):
+    for band, curve in parameters.bands.items():
+        parameters.bands[band] = BandCurve(list(curve.vctrl), [f * factor for f in curve.freq])
+
+
+def delay_override_setup(bench):
+    bench.write("delay", 1 << 7 | DELAY_OVERRIDE_CODE)
+    finish_when(bench, bench.locked, 2e-6)
+
+
+def delay_override_check(bench, report):
+    checks = [c for c in lock_checks(bench, report, "injected", bench.ratio) if c[0] != "delay_code"]
+    trimmed = any(state == TRIM_STATE for _, state in bench.trace["state"])
+    injecting = bench.first_time("inj_en", 1)
+    codes = {bench.level_at("dcode", injecting)} if injecting is not None else set()
+    codes |= {code for t, code in bench.trace["dcode"] if injecting is not None and t >= injecting}
+    checks.append(("override_code", codes == {DELAY_OVERRIDE_CODE} and not trimmed,
+                   f"codes used with injection on {sorted(codes)}, trim run {trimmed}"))
+    checks.append(("override_readback", bench.notes.get("delay") == 1 << 7 | DELAY_OVERRIDE_CODE,
+                   f"DELAY read {bench.notes.get('delay')}"))
+    return checks
+
+
+def no_bracket_setup(bench):
+    scale_bands(bench.parameters, 0.5)
+    finish_when(bench, lambda: bench.internal("seq.cal_failed") == 1, 2e-6)
+
+
+def no_bracket_check(bench, report):
+    return [
+        ("calibration_failed", report["cal_failed"], "cal_failed high"),
+        ("never_on_pll", not any(v for _, v in bench.trace["mux_sel"]), "mux select never raised"),
+        ("not_locked", not report["locked"], "no lock declared"),
+    ]
+
+
+def gap_bands_setup(bench):
+    """Every band misses 750 MHz by 1% or more, so counts pass but edges slip."""
+    p = bench.parameters
+    target = bench.ratio / 2 * p.f_ref
+    for band in range(64):
+        centre = target * 1.01 * 1.0202 ** (10 - band)
+        p.bands[band] = BandCurve([0.0, p.vdd], [centre * 1.002, centre * 0.998])
+    finish_when(bench, lambda: bench.internal("seq.cal_failed") == 1, 1e-6)
+    bench.stop_s = 45e-6
+    windows = bench.notes.setdefault("lock_windows", [])
+    previous = [0]
+
+    def watch():
+        # record each lock window as (count, every edge inside win)
+        done = bench.internal("window_done") and bench.internal("seq.state") == LOCK_STATE
+        if done and not previous[0]:
+            windows.append((bench.internal("window_count"), bench.internal("window_inside")))
+        previous[0] = done
+        return False
+    bench.when(watch, lambda: None)
+
+
+def gap_bands_check(bench, report):
+    windows = bench.notes["lock_windows"]
+    counted = [w for w in windows if abs(w[0] - 64) <= 1]
+    return [
+        ("no_false_lock", not report["locked"] and not any(v for _, v in bench.trace["mux_sel"]),
+         "lock never declared, output never on the PLL"),
+        ("calibration_failed", report["cal_failed"], "cal_failed high after the lock deadline"),
+        ("counts_alone_would_lock", len(counted) >= 2 and not any(inside for _, inside in counted),
+         f"{len(counted)} of {len(windows)} lock windows counted 64 +-1, none with every edge inside win"),
+    ]
+
+
+def trim_case(name, offset_lsb, lsb_s=None, fails=False):
+    def setup(bench):
+        p = bench.parameters
+        if lsb_s is not None:
+            p.pulse_lsb_s = lsb_s
+        # put the alignment code offset_lsb from the start code
+        codes = alignment_codes(p, bench.ratio, in_range=False)
+        nearest = min(codes, key=lambda c: abs(c - 64))
+        p.pulse_zero_s += (nearest - (64 + offset_lsb)) * p.pulse_lsb_s
+        bench.notes["alignment"] = 64 + offset_lsb
+        finish_when(bench, bench.locked, 2e-6)
+
+    def check(bench, report):
+        if fails:
+            return [
+                ("trim_failed", report["trim_failed"], "trim_failed high"),
+                ("integer_mode", bench.values["inj_en"] == 0, "injection off"),
+                ("locked_integer", report["locked"] and bench.values["mux_sel"] == 1, "locked on the PLL"),
+            ]
+        checks = lock_checks(bench, report, "injected", bench.ratio)
+        code = report["delay_code"]
+        checks.append(("trim_code", code is not None and abs(code - bench.notes["alignment"]) <= 1,
+                       f"code {code}, alignment {bench.notes['alignment']}"))
+        return checks
+
+    return Scenario(name, 45e-6, setup, check, f"trim with the alignment {offset_lsb:+d} LSB from the start")
+
+
+# ------------------------------------------------------------------------------
+# Loss of reference
+# ------------------------------------------------------------------------------
+
+def lor_case(name, disturb, outage_s, shift_periods=0):
+    """disturb(reference, t, outage, seed) edits the schedule and returns the last good edge.
+
+    The option outage_s of the run overrides the outage. shift_periods moves
+    the disturbance by whole reference periods, so that it falls in the other
+    of the two windows of an fb period.
+    """
+
+    def setup(bench):
+        bench.stop_s = 110e-6
+        outage = bench.options.get("outage_s", outage_s)
+
+        def hit():
+            # the plant has already used the edge at now, so edits start just after it
+            t = bench.now + 1e-12 + shift_periods * REFERENCE_PERIOD
+            bench.edit_reference(
+                lambda ref: bench.notes.__setitem__("last_good", disturb(ref, t, outage, bench.seed)))
+            bench.notes["disturbed"] = t
+            bench.notes["returned"] = t + outage
+            bench.at(t + outage - 0.05e-6,
+                     lambda: bench.notes.__setitem__("vctrl_parked", bench.plant.filter.vctrl))
+
+        after_lock(bench, DISTURB_AFTER_LOCK, hit)
+        finish_when(bench, relocked_after(bench, "returned"), 1e-6)
+
+    def check(bench, report):
+        notes = bench.notes
+        if "last_good" not in notes:
+            return [("disturbed", False, "lock never declared, so the reference was never disturbed")]
+        last_good = notes["last_good"]
+        inj_off = bench.first_time("inj_en", 0, after=notes["disturbed"])
+        pump_off = bench.first_time("pump_en", 0, after=notes["disturbed"])
+        periods = None if inj_off is None else (inj_off - last_good) / REFERENCE_PERIOD
+        if name == "lor_stop":
+            bench.notes["lor_periods"] = periods
+            report["lor_periods"] = periods
+        pump_periods = None if pump_off is None else (pump_off - last_good) / REFERENCE_PERIOD
+        injected_inside = [t for t in bench.plant.injection_times
+                           if t >= notes["disturbed"] and not _on_grid(t)]
+        ack_drop = bench.first_time("mux_ack", 0, after=notes["disturbed"])
+        qualified = notes["returned"] + 16 * REFERENCE_PERIOD
+        window = bench.parameters.window
+        parked = notes.get("vctrl_parked")
+        refdiv = bench.first_time("refdiv_rst", 1, after=notes["disturbed"])
+        status = notes.get("status")
+        return [
+            ("lor_injection_off", periods is not None and periods <= LOR_LIMIT_PERIODS,
+             f"{periods} reference periods from the last good edge"),
+            ("lor_pump_held", pump_periods is not None and pump_periods <= LOR_LIMIT_PERIODS,
+             f"{pump_periods} reference periods"),
+            ("no_stray_injection", not injected_inside, f"pulses away from good edges: {len(injected_inside)}"),
+            ("output_held_on_ring", ack_drop is not None and ack_drop >= qualified,
+             f"mux left the ring at {ack_drop}, reference good from {qualified}"),
+            ("vctrl_parked_in_window", parked is not None and window[0] <= parked <= window[1],
+             f"vctrl {parked} V before the return"),
+            ("refdiv_reset", refdiv is not None and refdiv >= notes["returned"], f"refdiv reset at {refdiv}"),
+            ("relocked", report["locked"] and bench.values["mux_sel"] == 1, "locked on the PLL again"),
+            ("lor_status", status is not None and bool(status & STATUS_LOR), f"STATUS {status}"),
+        ]
+
+    return Scenario(name, 110e-6, setup, check, f"loss of reference: {name[4:]}")
+
+
+def ring_stopped_setup(bench):
+    """The ring dies while the reference is away; the return must still be taken."""
+    bench.stop_s = 110e-6
+
+    def hit():
+        t = bench.now + 1e-12
+        bench.edit_reference(lambda ref: bench.notes.__setitem__("last_good", stop_disturb(ref, t, OUTAGE, 1)))
+        bench.notes["disturbed"] = t
+        bench.notes["returned"] = t + OUTAGE
+        bench.at(t + 0.5e-6, bench.plant.stall)
+
+    def revive():
+        bench.notes["on_reference"] = bench.now
+        bench.plant.stall(False)
+
+    after_lock(bench, DISTURB_AFTER_LOCK, hit)
+    bench.when(lambda: "returned" in bench.notes and bench.now > bench.notes["returned"]
+               and bench.last("mux_ack") == 0, revive)
+    finish_when(bench, relocked_after(bench, "returned"), 1e-6)
+
+
+def ring_stopped_check(bench, report):
+    notes = bench.notes
+    if "returned" not in notes:
+        return [("disturbed", False, "lock never declared, so the reference was never disturbed")]
+    taken = notes.get("on_reference")
+    cycles = None if taken is None else (taken - notes["returned"]) / REFERENCE_PERIOD
+    return [
+        ("reference_taken_without_ring", cycles is not None and cycles <= 64,
+         f"output on the reference {cycles} reference cycles after the return"),
+        ("relocked", report["locked"] and bench.values["mux_sel"] == 1, "locked on the PLL again"),
+    ]
+
+
+def _on_grid(t):
+    """A reference edge on the undisturbed 100 MHz grid."""
+    phase = (t - FIRST_EDGE) / REFERENCE_PERIOD
+    return abs(phase - round(phase)) < 1e-3
+
+
+def stop_disturb(ref, t, outage, seed):
+    last = ref.rises[ref.rises < t][-1]
+    ref.stop(t, t + outage)
+    return float(last)
+
+
+def extra_disturb(ref, t, outage, seed):
+    edge = ref.good_edge_after(t)
+    ref.extra_edge(t)
+    return edge
+
+
+def missing_disturb(ref, t, outage, seed):
+    last = ref.rises[ref.rises < t][-1]
+    ref.missing(t)
+    return float(last)
+
+
+def runt_disturb(ref, t, outage, seed):
+    edge = ref.good_edge_after(t)
+    ref.runt(t)
+    return edge
+
+
+def slow_reference_disturb(ref, t, outage, seed):
+    last = ref.rises[ref.rises < t][-1]
+    ref.frequency_change(t, t + outage, 70e6)
+    return float(last)
+
+
+def decay_disturb(ref, t, outage, seed):
+    rises_before = ref.rises.copy()
+    ref.decay(t, t + outage / 2, seed=seed)
+    ref.stop(t + outage / 2, t + outage)
+    kept = set(ref.rises)
+    dropped = [r for r in rises_before if r >= t and r not in kept]
+    first_dropped = dropped[0] if dropped else t
+    return float(rises_before[rises_before < first_dropped][-1])
+
+
+# ------------------------------------------------------------------------------
+# Mode changes, register writes, retrim
+# ------------------------------------------------------------------------------
+
+def mode_change_case(name, start_mode, new_mode, new_ratio, restart=False):
+    def setup(bench):
+        bench.mode = start_mode
+        bench.stop_s = 95e-6
+
+        def change():
+            bench.notes["changed"] = bench.now
+            bench.write_mode(new_mode, new_ratio, restart)
+
+        if start_mode == "bypass":
+            bench.at(3e-6, change)
+        else:
+            after_lock(bench, DISTURB_AFTER_LOCK, change)
+        if new_mode == "bypass":
+            finish_when(bench, lambda: "changed" in bench.notes and bench.values["bias_en"] == 0, 1e-6)
+        else:
+            finish_when(bench, relocked_after(bench, "changed"), 1.5e-6)
+
+    def check(bench, report):
+        if "changed" not in bench.notes:
+            return [("changed", False, "no lock before the mode write")]
+        checks = order_checks(bench, bench.notes["changed"])
+        if new_mode == "bypass":
+            checks.append(("bypass", bench.values["mux_sel"] == 0 and bench.values["ring_en"] == 0
+                           and bench.values["bias_en"] == 0, "output on the reference, ring and bias off"))
+        else:
+            relock = bench.first_time("mux_ack", 1, after=bench.notes["changed"])
+            checks += lock_checks(bench, report, new_mode, new_ratio)
+            checks = [c for c in checks if c[0] != "lock_time"]
+            relock_us = None if relock is None else (relock - bench.notes["changed"]) * 1e6
+            checks.append(("relock_time", relock_us is not None and relock_us <= LOCK_LIMIT_US,
+                           f"{relock_us} us from the write"))
+        return checks
+
+    return Scenario(name, 95e-6, setup, check, f"{start_mode} to {new_mode} at ratio {new_ratio}")
+
+
+def bad_write_setup(bench):
+    bench.stop_s = 60e-6
+
+    def writes():
+        bench.notes["writes"] = bench.now
+        bench.notes["band_before"] = bench.values["band"]
+        bench.write("mode", 3 | 2 << 2)
+        bench.read("status", lambda v: bench.notes.__setitem__("status_mode", v))
+        bench.read("mode", lambda v: bench.notes.__setitem__("mode_after_bad_mode", v))
+        bench.write("status", 1 << 8)
+        bench.read("status", lambda v: bench.notes.__setitem__("status_cleared", v))
+        bench.write("mode", 2 | 3 << 2)
+        bench.read("status", lambda v: bench.notes.__setitem__("status_ratio", v))
+        bench.read("mode", lambda v: bench.notes.__setitem__("mode_after_bad_ratio", v))
+        bench.at(bench.now + 2e-6, lambda: setattr(bench, "stop_s", bench.now + 0.1e-6))
+
+    after_lock(bench, DISTURB_AFTER_LOCK, writes)
+
+
+def bad_write_check(bench, report):
+    notes = bench.notes
+    if "writes" not in notes:
+        return [("writes", False, "no lock before the writes")]
+    since = notes["writes"]
+    moved = [name for name in ("band", "ratio", "mux_sel", "pump_pre", "bias_en", "ring_en")
+             if bench.changes_between(name, since, math.inf)]
+    good_mode = 2 | 2 << 2
+    return [
+        ("bad_mode_flagged", bool(notes.get("status_mode", 0) & STATUS_BAD_WRITE), f"STATUS {notes.get('status_mode')}"),
+        ("bad_mode_refused", notes.get("mode_after_bad_mode") == good_mode, f"MODE {notes.get('mode_after_bad_mode')}"),
+        ("flag_cleared", notes.get("status_cleared") is not None and not notes["status_cleared"] & STATUS_BAD_WRITE,
+         f"STATUS {notes.get('status_cleared')}"),
+        ("bad_ratio_flagged", bool(notes.get("status_ratio", 0) & STATUS_BAD_WRITE), f"STATUS {notes.get('status_ratio')}"),
+        ("bad_ratio_refused", notes.get("mode_after_bad_ratio") == good_mode, f"MODE {notes.get('mode_after_bad_ratio')}"),
+        ("nothing_moved", not moved and report["locked"], f"outputs moved: {moved}"),
+    ]
+
+
+def bad_bypass_setup(bench):
+    bench.mode = "bypass"
+
+    def write():
+        bench.notes["writes"] = bench.now
+        bench.write("mode", 3 | 2 << 2)
+        bench.read("status", lambda v: bench.notes.__setitem__("status", v))
+        bench.read("mode", lambda v: bench.notes.__setitem__("mode_after", v))
+    bench.at(3e-6, write)
+
+
+def bad_bypass_check(bench, report):
+    notes = bench.notes
+    status = notes.get("status")
+    moved = [name for name in ("band", "ratio", "mux_sel", "pump_pre", "bias_en", "ring_en")
+             if bench.changes_between(name, notes["writes"], math.inf)]
+    return [
+        ("bad_mode_flagged", status is not None and bool(status & STATUS_BAD_WRITE), f"STATUS {status}"),
+        ("still_bypass", status is not None and status & 0xF == STATE_BYPASS and notes.get("mode_after") == 2 << 2,
+         f"STATUS {status}, MODE {notes.get('mode_after')}"),
+        ("stayed_on_reference", not moved and bench.values["mux_sel"] == 0, f"outputs moved: {moved}"),
+    ]
+
+
+def retrim_setup(bench):
+    bench.stop_s = 200e-6
+
+    def drift():
+        p = bench.parameters
+        bench.notes["drift"] = bench.now
+        bench.notes["code_before"] = bench.values["dcode"]
+        # the pulse arrives later, as after a temperature change
+        p.pulse_zero_s += RETRIM_DRIFT_LSB * p.pulse_lsb_s
+        bench.at(bench.now + RETRIM_ROUNDS * RETRIM_INTERVAL, lambda: setattr(bench, "stop_s", bench.now + 0.1e-6))
+
+    after_lock(bench, 1e-6, drift)
+
+
+def retrim_check(bench, report):
+    notes = bench.notes
+    if "drift" not in notes:
+        return [("drift", False, "no lock before the drift")]
+    # the reading settles where the loop needs no detuning, which is the PFD's
+    # null rather than the retime flop's, so the static offset between them moves it
+    p = bench.parameters
+    expected = notes["code_before"] - RETRIM_DRIFT_LSB - (p.pump_offset_s - p.flop_offset_s) / p.pulse_lsb_s
+    holds = []
+    start = None
+    for t, value in bench.trace["pump_en"]:
+        if t < notes["drift"]:
+            continue
+        if value == 0:
+            start = t
+        elif start is not None:
+            holds.append(t - start)
+            start = None
+    return [
+        ("retrim_followed", abs(report["delay_code"] - expected) <= 1.5,
+         f"code {notes['code_before']} -> {report['delay_code']}, expected {expected:.1f}"),
+        ("short_holds", len(holds) >= RETRIM_DRIFT_LSB and max(holds, default=1) <= RETRIM_HOLD,
+         f"{len(holds)} holds, longest {max(holds, default=0) * 1e6:.2f} us"),
+        ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["drift"], math.inf),
+         "lock and output kept"),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def _table():
+    cases = [lock_case()]
+    for mode in ("injected", "integer"):
+        for ratio in (15, 13, 11):
+            cases.append(lock_case(mode, ratio))
+    for ratio in (15, 13, 11):
+        cases.append(bypass_case(ratio))
+    cases += [
+        Scenario("band_override", 45e-6, band_override_setup, band_override_check, "band override"),
+        Scenario("delay_override", 45e-6, delay_override_setup, delay_override_check, "delay code override"),
+        Scenario("no_bracket", 30e-6, no_bracket_setup, no_bracket_check, "no band brackets the target"),
+        Scenario("band_gap", 45e-6, gap_bands_setup, gap_bands_check, "best band 1% off the target"),
+        trim_case("trim_below_start", -3),
+        trim_case("trim_above_start", +3),
+        trim_case("trim_end", -100, lsb_s=2e-12, fails=True),
+        lor_case("lor_stop", stop_disturb, OUTAGE),
+        lor_case("lor_extra_edge", extra_disturb, 0.0),
+        lor_case("lor_extra_edge_next", extra_disturb, 0.0, shift_periods=1),
+        lor_case("lor_missing_edge", missing_disturb, 0.0),
+        lor_case("lor_missing_edge_next", missing_disturb, 0.0, shift_periods=1),
+        lor_case("lor_runt", runt_disturb, 0.0),
+        lor_case("lor_runt_next", runt_disturb, 0.0, shift_periods=1),
+        lor_case("lor_70mhz", slow_reference_disturb, OUTAGE),
+        lor_case("lor_decay", decay_disturb, OUTAGE),
+        Scenario("lor_ring_stopped", 110e-6, ring_stopped_setup, ring_stopped_check,
+                 "loss of reference with the ring dying meanwhile"),
+        mode_change_case("mode_injected_to_integer", "injected", "integer", 15),
+        mode_change_case("mode_integer_to_injected", "integer", "injected", 15),
+        mode_change_case("mode_injected_to_bypass", "injected", "bypass", 15),
+        mode_change_case("mode_integer_to_bypass", "integer", "bypass", 15),
+        mode_change_case("mode_bypass_to_injected", "bypass", "injected", 15),
+        mode_change_case("mode_bypass_to_integer", "bypass", "integer", 15),
+        mode_change_case("mode_ratio_15_to_11", "injected", "injected", 11),
+        mode_change_case("mode_restart", "injected", "injected", 15, restart=True),
+        Scenario("bad_writes", 60e-6, bad_write_setup, bad_write_check, "refused register writes"),
+        Scenario("bad_write_bypass", 6e-6, bad_bypass_setup, bad_bypass_check,
+                 "refused register write in bypass"),
+        Scenario("retrim", 200e-6, retrim_setup, retrim_check, "retrim in service after a delay drift"),
+    ]
+    return {case.name: case for case in cases}
+
+
+SCENARIOS = _table()

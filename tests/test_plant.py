@@ -1,0 +1,197 @@
+# ==============================================================================
+# test_plant.py  time-step plant against known answers
+# ==============================================================================
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from model import plant
+from model.parameters import BandCurve, Parameters
+from nonivo.ngspice import repository_path
+
+TT = Parameters.from_json(repository_path("tests/cases/plant_tt.json"))
+
+
+def flat_ring(frequency):
+    """tt parameters with one band at a fixed frequency, whatever vctrl."""
+    parameters = copy.deepcopy(TT)
+    parameters.bands = {0: BandCurve([0.0, parameters.vdd], [frequency, frequency])}
+    return parameters
+
+
+def drift_ps(errors, start, stop):
+    window = [e for t, e, _ in errors if start <= t < stop]
+    return (max(window) - min(window)) * 1e12
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def test_filter_step_matches_closed_form():
+    # 20 uA for 1 us: 20 pC on 74.4 pF plus I R C1 / (C1 + C2) shared back onto C2
+    loop_filter = plant.Filter(10e3, 72e-12, 2.4e-12, 0.5, 1.8)
+    loop_filter.advance(1e-6, 20e-6)
+    assert loop_filter.vctrl - 0.5 == pytest.approx(0.45613, rel=1e-3)
+
+
+def test_filter_sink_lowers_vctrl():
+    loop_filter = plant.Filter(10e3, 72e-12, 2.4e-12, 1.0, 1.8)
+    loop_filter.advance(10e-9, -20e-6)
+    assert loop_filter.vctrl < 1.0
+
+
+def test_preset_settles_with_one_microsecond():
+    loop_filter = plant.Filter(10e3, 72e-12, 2.4e-12, 0.8, 1.8)
+    loop_filter.advance(1e-6, 0.0, preset_target=1.0)
+    assert loop_filter.vctrl == pytest.approx(1.0 - 0.2 * math.exp(-1), abs=1e-6)
+
+
+def test_filter_rejects_a_negative_resistor():
+    with pytest.raises(plant.PlantError):
+        plant.Filter(-10e3, 72e-12, 2.4e-12, 1.0, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Ring frequency
+# ------------------------------------------------------------------------------
+
+def test_frequency_from_the_band_curve():
+    ring = plant.Plant(TT)
+    ring.set_controls(bias_en=1, ring_en=1, band=4)
+    assert ring.frequency(0.99) == pytest.approx(750e6, rel=1e-4)
+    # negative gain: 0.1 V higher is 8% slower
+    assert ring.frequency(1.09) == pytest.approx(690e6, rel=1e-3)
+
+
+def test_missing_band_is_interpolated_in_log_frequency():
+    parameters = copy.deepcopy(TT)
+    parameters.bands = {2: TT.bands[2], 6: TT.bands[6]}
+    expected = math.sqrt(TT.bands[2].frequency(1.0) * TT.bands[6].frequency(1.0))
+    assert plant.band_frequency(parameters, 4, 1.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_no_band_curve_fails():
+    parameters = copy.deepcopy(TT)
+    parameters.bands = {}
+    with pytest.raises(plant.PlantError):
+        plant.band_frequency(parameters, 3, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+def test_locked_loop_at_zero_error_stays_there():
+    run = plant.run_from_presets(TT, 15, 4, 3, 0.99, 2e-6, phase_error_s=0.0)
+    assert np.max(np.abs(run["phase_error"])) < 2e-12
+    assert np.max(np.abs(run["vctrl"] - 0.99)) < 1e-3
+
+
+@pytest.mark.parametrize("step, direction", [(1e-9, -1), (-1e-9, +1)])
+def test_phase_step_settles_with_the_right_sign(step, direction):
+    run = plant.run_from_presets(TT, 15, 4, 3, 0.99, 4e-6, phase_error_s=step)
+    assert run["phase_error"][0] == pytest.approx(step, abs=5e-12)
+    # fb late: the pump sinks, vctrl falls and the ring speeds up
+    assert direction * (run["vctrl"][2] - 0.99) > 5e-3
+    assert abs(run["phase_error"][-1]) < 0.05 * abs(step)
+
+
+def test_ratio_outside_the_plan_fails():
+    with pytest.raises(plant.PlantError):
+        plant.Plant(TT, ratio=12)
+
+
+def test_unknown_control_fails():
+    ring = plant.Plant(TT)
+    with pytest.raises(plant.PlantError):
+        ring.set_controls(pump_enable=1)
+
+
+def test_ratio_bits_without_a_ratio_fail():
+    ring = plant.Plant(TT)
+    with pytest.raises(plant.PlantError):
+        ring.set_controls(ratio=0b110)
+
+
+def test_zero_stop_time_fails():
+    with pytest.raises(plant.PlantError):
+        plant.run_from_presets(TT, 15, 4, 3, 0.99, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Injection locking range
+# ------------------------------------------------------------------------------
+
+def injected_drift(offset_hz):
+    """Phase wander at the PFD from 3 to 7 us, pump held, injection on.
+
+    Just outside the range the ring slips slowly (an Adler beat), so the span is long.
+    """
+    parameters = flat_ring(750e6 + offset_hz)
+    ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
+    ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
+                      band=0, pcode=3, dcode=52, inj_en=1)
+    ring.align(0.0)
+    ring.run_until(7e-6)
+    return drift_ps(ring.phase_errors(), 3e-6, 7e-6)
+
+
+@pytest.mark.parametrize("offset_hz, locks", [
+    (0.9 * 5.3e6, True), (1.1 * 5.3e6, False),      # ring faster, 5.3 MHz range
+    (-0.9 * 0.5e6, True), (-1.1 * 0.5e6, False),    # ring slower, 0.5 MHz range
+    (1.1 * 0.5e6, True),                            # the slow range must not apply when fast
+])
+def test_locking_range_edge(offset_hz, locks):
+    drift = injected_drift(offset_hz)
+    if locks:
+        assert drift < 20
+    else:
+        assert drift > 1000
+
+
+# ------------------------------------------------------------------------------
+# Reference schedule
+# ------------------------------------------------------------------------------
+
+def test_reference_stop_and_return():
+    reference = plant.Reference(100e6, 4e-6)
+    reference.stop(1e-6, 2e-6)
+    gap = np.diff(reference.rises)
+    assert np.max(gap) == pytest.approx(1.01e-6 - 0.01e-6 + 10e-9, rel=1e-6)
+    assert np.count_nonzero(gap > 11e-9) == 1
+
+
+def test_reference_extra_missing_and_slow_edges():
+    base = plant.Reference(100e6, 4e-6)
+    extra = plant.Reference(100e6, 4e-6)
+    extra.extra_edge(1e-6)
+    assert extra.rises.size == base.rises.size + 1
+    first = base.good_edge_after(1e-6)
+    assert np.min(np.abs(extra.rises - (first + 3e-9))) < 1e-15
+
+    missing = plant.Reference(100e6, 4e-6)
+    missing.missing(1e-6)
+    assert missing.rises.size == base.rises.size - 1
+
+    slow = plant.Reference(100e6, 4e-6)
+    slow.frequency_change(1e-6, 2e-6, 70e6)
+    inside = slow.rises[(slow.rises > 1.05e-6) & (slow.rises < 1.95e-6)]
+    assert np.diff(inside) == pytest.approx(np.full(inside.size - 1, 1 / 70e6), rel=1e-9)
+
+
+def test_reference_decay_keeps_the_return():
+    reference = plant.Reference(100e6, 4e-6)
+    reference.decay(1e-6, 2e-6, seed=1)
+    during = np.count_nonzero((reference.rises >= 1e-6) & (reference.rises < 2e-6))
+    after = np.count_nonzero(reference.rises >= 2e-6)
+    assert 20 < during < 80
+    assert after == 200
+
+
+def test_reference_without_edges_fails():
+    with pytest.raises(plant.PlantError):
+        plant.Reference(0.0, 1e-6)
