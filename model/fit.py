@@ -1,0 +1,83 @@
+# ==============================================================================
+# fit.py  loop parameters from the block measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+from model.loop import ModelError
+from model.parameters import BandCurve, Parameters
+
+MEASUREMENTS = ("corner", "vdd", "temp", "window", "pump", "lock_code", "filter", "bands",
+                "pulse_zero_s", "pulse_lsb_s", "refdiv_s", "fb_delay_s", "flop_offset_s",
+                "pump_offset_s", "pfd_reset_s")
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _curve(band, entry):
+    vctrl = [_number(v, f"band {band} vctrl") for v in entry["vctrl"]]
+    freq = [_number(f, f"band {band} frequency") for f in entry["freq"]]
+    if len(vctrl) < 5 or len(vctrl) != len(freq):
+        raise ModelError(f"band {band} needs five or more (vctrl, frequency) points")
+    order = np.argsort(vctrl)
+    return BandCurve(vctrl=[vctrl[i] for i in order], freq=[freq[i] for i in order])
+
+
+def parameters(measured, noise, lock_range_hz, pushing_hz_per_v):
+    """Parameters of one corner.
+
+    measured is what nonivo.characterise.characterise returns, noise the source
+    dict of nonivo.noise, lock_range_hz (ring faster, ring slower) and the
+    pushing at fixed vdd - vctrl come from the ring bench at the same corner.
+    """
+    missing = [key for key in MEASUREMENTS if key not in measured]
+    if missing:
+        raise ModelError("measurements lack " + ", ".join(missing))
+    if not isinstance(noise, dict) or not noise:
+        raise ModelError("the noise sources are missing")
+
+    pump = measured["pump"]
+    sink = np.array([_number(value, "pump sink current") for value in pump["sink"]])
+    source = np.array([_number(value, "pump source current") for value in pump["source"]])
+    if sink.size != 16 or source.size != 16 or np.any(sink <= 0) or np.any(source <= 0):
+        raise ModelError("the pump needs a positive sink and source current for each of 16 codes")
+    mean = 0.5 * (sink + source)
+    code = int(measured["lock_code"])
+
+    lock_range = tuple(_number(value, "locking range") for value in lock_range_hz)
+    if len(lock_range) != 2 or min(lock_range) < 0:
+        raise ModelError("the locking range is two non-negative numbers (ring faster, ring slower)")
+    window = tuple(_number(value, "window") for value in measured["window"])
+    if len(window) != 2 or window[0] >= window[1]:
+        raise ModelError(f"the tuning window {window} is not (bottom, top)")
+    filter_values = measured["filter"]
+
+    return Parameters(
+        corner=str(measured["corner"]),
+        vdd=_number(measured["vdd"], "vdd"),
+        temp=_number(measured["temp"], "temp"),
+        window=window,
+        bands={int(band): _curve(band, entry) for band, entry in measured["bands"].items()},
+        pump_a=[float(value) for value in mean],
+        r_ohm=_number(filter_values["r_ohm"], "R"),
+        c1_f=_number(filter_values["c1_f"], "C1"),
+        c2_f=_number(filter_values["c2_f"], "C2"),
+        pfd_reset_s=_number(measured["pfd_reset_s"], "pfd reset"),
+        lock_range_hz=lock_range,
+        pushing_hz_per_v=_number(pushing_hz_per_v, "pushing"),
+        pump_mismatch=float((sink[code] - source[code]) / mean[code]),
+        pump_offset_s=_number(measured["pump_offset_s"], "pump offset"),
+        flop_offset_s=_number(measured["flop_offset_s"], "flop offset"),
+        pulse_zero_s=_number(measured["pulse_zero_s"], "pulse delay"),
+        pulse_lsb_s=_number(measured["pulse_lsb_s"], "pulse LSB"),
+        refdiv_s=_number(measured["refdiv_s"], "refdiv delay"),
+        fb_delay_s=_number(measured["fb_delay_s"], "fb delay"),
+        noise=noise,
+        source=f"schematic block benches at {measured['corner']}",
+    )

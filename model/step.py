@@ -1,0 +1,88 @@
+# ==============================================================================
+# step.py  static phase after trim and the supply-step response
+# ==============================================================================
+
+import math
+
+import numpy as np
+from scipy import integrate
+
+from model import loop
+
+SUPPLY_STEP = 0.09      # V
+STEP_EDGE = 1e-6        # s
+SETTLE = 5e-6           # s, run after the edge
+RATIO = 15
+
+
+def static_phase(params):
+    """Static phase error in s between injection and loop after trim.
+
+    The trim leaves half a delay LSB. It lands where the retime flop turns,
+    while the loop holds fb where the pfd and pump give no charge, so the two
+    offsets count by their difference.
+    """
+    values = (params.pulse_lsb_s, params.flop_offset_s, params.pump_offset_s)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise loop.ModelError("delay LSB and offsets must be finite numbers")
+    if params.pulse_lsb_s <= 0:
+        raise loop.ModelError("the delay LSB must be positive")
+    return 0.5 * params.pulse_lsb_s + abs(params.flop_offset_s - params.pump_offset_s)
+
+
+def phase_equations(model, pushing, lock_range, supply):
+    """Right-hand side of the loop with injection: states vctrl, C1 node (V) and output phase (rad).
+
+    Injection follows Adler's equation with the measured locking range on the
+    side the ring is pushed to. The pump sources current when fb leads, and the
+    gain is negative, so that current slows the ring.
+    """
+    fast, slow = lock_range
+    r, c1, c2 = model.r, model.c1, model.c2
+
+    def derivative(t, state):
+        vctrl, zero, phase = state
+        current = model.icp * phase / (2 * math.pi * model.ratio)
+        resistor = (vctrl - zero) / r
+        pull = 2 * math.pi * (fast if phase > 0 else slow) * math.sin(phase)
+        detuning = model.kvco * vctrl + pushing * supply(t)
+        return [(current - resistor) / c2, resistor / c1, 2 * math.pi * detuning - pull]
+
+    return derivative
+
+
+def supply_response(model, pushing, lock_range, step=SUPPLY_STEP, edge=STEP_EDGE, settle=SETTLE):
+    """Output phase (rad) against time after a supply ramp of step volts over edge seconds."""
+    def supply(t):
+        return step * min(max(t / edge, 0.0), 1.0)
+
+    solution = integrate.solve_ivp(phase_equations(model, pushing, lock_range, supply), (0.0, edge + settle),
+                                   [0.0, 0.0, 0.0], max_step=2e-9, rtol=1e-8, atol=[1e-9, 1e-9, 1e-9])
+    if not solution.success:
+        raise loop.ModelError(f"the supply-step run failed: {solution.message}")
+    return solution.t, solution.y[2]
+
+
+def supply_step(params, step=SUPPLY_STEP, edge=STEP_EDGE, ratio=RATIO):
+    """Largest output phase step in s for a supply step of either sign, injection on, loop closed.
+
+    Returns {"phase_step": s, "rising": s, "falling": s, "slipped": bool}; the
+    ring slips when the phase passes a quarter cycle, where Adler's pull is
+    largest, and the figure is then meaningless as a step.
+    """
+    if not math.isfinite(params.pushing_hz_per_v):
+        raise loop.ModelError("the supply pushing must be a finite number")
+    if min(params.lock_range_hz) < 0:
+        raise loop.ModelError("the locking range cannot be negative")
+    band, code, vctrl = loop.lock_point(params, ratio)
+    model = loop.loop_at(params, ratio, vctrl, band, code)
+    carrier = loop.target_frequency(params, ratio)
+    peaks = {}
+    for name, sign in (("rising", 1), ("falling", -1)):
+        _, phase = supply_response(model, params.pushing_hz_per_v, params.lock_range_hz, sign * step, edge)
+        peaks[name] = float(np.max(np.abs(phase)))
+    worst = max(peaks.values())
+    return {"phase_step": worst / (2 * math.pi * carrier),
+            "rising": peaks["rising"] / (2 * math.pi * carrier),
+            "falling": peaks["falling"] / (2 * math.pi * carrier),
+            "slipped": worst >= math.pi / 2}
