@@ -157,9 +157,11 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
         control += [f"stop when time > {stop:.4e}",
                     f"tran {step:.4e} {MAX_STOP:.4e} 0 {step:.4e}",
                     "let extensions = 0",
+                    f"let next = {stop:.4e}",
                     f"while extensions lt {MAX_EXTENSIONS}",
                     "  let last = time[length(time)-1]",
-                    f"  if last lt {stop - COMPARE_PERIOD:.4e}",
+                    "  let short = next - last",
+                    f"  if short gt {COMPARE_PERIOD:.4e}",
                     "    break",
                     "  end",
                     f"  let early_from = last - {SLOPE_SPAN:.4e}",
@@ -175,7 +177,10 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
                     "  stop when time > $&next",
                     "  resume",
                     "  let extensions = extensions + 1",
-                    "end"]
+                    "end",
+                    "let run_end = time[length(time)-1]",
+                    'echo "run_end = $&run_end"',
+                    'echo "extensions = $&extensions"']
     control += [f"wrdata loop.txt {saved}", "quit", ".endc", ".end"]
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
 
@@ -183,8 +188,25 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
 def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate=None):
     deck = loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate)
     folder = corner.folder / name
-    log = ngspice.run(deck, folder, name)
-    return measure.read_wrdata(folder / "loop.txt"), log
+    log = ngspice.run(deck, folder, name, breakpoints=settle_rate is not None)
+    wave = measure.read_wrdata(folder / "loop.txt")
+    if settle_rate is not None:
+        check_end(wave, ngspice.figures(log, ["run_end", "extensions"]), stop, vctrl_start - VCTRL_OFFSET)
+    return wave, log
+
+
+def check_end(wave, printed, stop, lock):
+    """A paused and resumed run must end at a breakpoint or at a guard."""
+    t, vctrl = wave["time"], wave["v(vctrl)"]
+    end = printed["run_end"]
+    if abs(t[-1] - end) > 1e-12:
+        raise SimulationError(f"the record ends at {t[-1]:.4e} s, the run at {end:.4e} s")
+    breakpoints = [stop + k * EXTEND for k in range(MAX_EXTENSIONS + 1)]
+    if any(abs(end - point) < 2 * COMPARE_PERIOD for point in breakpoints):
+        return
+    if abs(vctrl[-1] - lock) > GUARD - 0.005:
+        return          # a guard stopped a slipping loop, which the figures report
+    raise SimulationError(f"the run stopped at {end * 1e6:.3f} us, off its breakpoints and guards")
 
 
 def ring_start_for_phase(corner, band, pump_code, code, vctrl_start):

@@ -211,3 +211,230 @@ The first output stage (80 um pMOS, 36 um nMOS) gave 157 ps rising edges into 1 
 The output was then 0.9% shorter high than the input, because the rising path through the chain was 12 ps slower than the falling path. The third-stage pMOS was reduced from 22 um to 19 um, which brings the distortion to +0.1% at tt, 0.0% at ss_hot and -0.25% at ff_cold.
 
 In the first bench the end of the averaging window was read as the fifth rising edge after a crossing that was itself the delay reference. A measure whose delay falls exactly on a crossing skips that crossing, so the window held five periods instead of four and the frequency read 600 MHz. The window now ends at the fourth rising edge.
+
+18. Sequencer and its plant
+===========================
+
+Failures met and their fixes
+----------------------------
+
+Each failure below was met while bringing up the sequencer and its bench around the time-step plant at the
+typical parameter set (tests/cases/plant_tt.json). The cause and the fix are given for each.
+
+.. list-table:: Failures met
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Icarus rejected the count window module with a syntax error
+     - ``inside`` is a SystemVerilog keyword and was used as a port name
+     - the port is ``edges_inside``
+   * - the cocotb runner failed before simulating (no attribute ``_vhdl_sources``)
+     - a runner object used only for ``test()`` does not know the language of the top level
+     - ``hdl_toplevel_lang="verilog"`` is passed to ``test()``
+   * - a failing cocotb test escaped ``cosim.run`` as an uncaught exit
+     - the runner ends a failed run with ``SystemExit``, which is not an ``Exception``
+     - ``SystemExit`` is caught and raised again as ``CosimError``
+   * - lock, bypass and override cases ran at the reset defaults
+     - the first bus write was issued on a falling reference edge while reset was still asserted
+     - bus cycles start 60 ns after reset release, once the reset synchroniser has let go
+   * - relock and mode-change cases stopped right after the disturbance and reported no relock
+     - the relock predicate saw the old lock, which is still asserted for a few cycles after the event
+     - the predicate first waits for lock to drop after the event, then for it to return
+   * - a single missing reference edge asserted hold for 10 ns but never set the sticky flag
+     - each window's result is shown for half an fb period from one fbq edge to the other, and a flag
+       clocked on the rising edge only misses every window displayed from a rising edge
+     - the sticky flag has one flop on each fbq edge
+   * - the slowly decaying reference never returned
+     - the decay edit dropped every edge after its end as well, so no return followed
+     - edges from the end of the decay are kept, and a stop or a return can follow
+   * - the 70 MHz reference was taken back as good after 16 cycles, and the output moved to it
+     - the first qualification counted reference cycles with no time base
+     - the fbq domain flags every fb period with exactly two reference edges, and 16 reference cycles of
+       such periods qualify the return. The parked ring runs at its band's window-centre frequency, within
+       half a band step of the target, which is close enough to refuse 70 MHz. When the ring is dead (no
+       fbq edge for 15 reference cycles) the reference alone is counted, so the return never needs a
+       running ring (bench case lor_ring_stopped).
+   * - in-service retrim moved the code only half the way after a 4 LSB drift
+     - with the pump held but injection on, the loop's integrator keeps the detuning that absorbs the
+       misalignment, so the crossing stays where the loop put it and fb stays on ref2: the retime reading
+       carries no sign. With a static PFD offset it would even walk the code to an end.
+     - the in-service reading holds the pump and gates injection for three reference cycles in each of
+       four rounds. The ring drifts by its detuning in each gap, whose sign is the sign of the
+       misalignment, so an early majority moves the code down one LSB, a late one up, and a tie leaves it.
+       The first trim keeps injection on, because there the loop locked without it and no detuning exists.
+   * - a 32-cycle gap for the in-service reading slipped the ring and tripped loss of reference with the
+       ss_hot parameter set (locking range 7.5 MHz, 20.8 ps LSB)
+     - a detuning near the locking range moves the crossing by up to 0.075 cycles a period, so 32 cycles
+       passes a quarter period and injection captures another crossing
+     - gaps of three cycles, four rounds (0.64 us of pump hold)
+   * - with the corner parameter sets the retrim moved the code the wrong way
+     - with injection on, the loop nulls its phase error only slowly (the injection holds the phase while
+       the integrator moves), and a retrim every 5.12 us read a loop that had not settled
+     - retrim every 20.48 us. At the tt and ff_cold sets the code then settles within half an LSB of where
+       the loop needs no detuning. At ss_hot it still dithers between 80 and 81 against about 76, because
+       the phase error there has not settled within 20 us either (21 to 69 ps at the PFD); this stays open.
+   * - the trim after a band override ended 2 LSB from the alignment code
+     - lock is declared after two good count windows, while the phase of a loop that started far from its
+       lock point is still settling, so the ring was still detuned during the trim readings
+     - the loop runs 1 us in integer lock before the pump is held for the trim (lock time 23.0 to 24.0 us at
+       tt); the error is now 1 LSB, the resolution of the search
+   * - lor_periods read 3.92
+     - the stopped-reference edit was applied after the plant had already used the edge at that instant,
+       so the last good edge was taken one period early
+     - edits start 1 ps after the current time; the figure is 2.92 periods
+   * - the injection locking-range test saw no injection at a small detuning
+     - the pulse fires only inside win, so a ring started at a random phase drifts for microseconds before
+       it reaches the window
+     - ``Plant.align`` puts the first fb edge at a chosen phase error from the first ref2 edge
+   * - the band search kept band 3 where band 4 is nearer in frequency
+     - at the window centre the two bands count 66 and 62 (776 and 729 MHz against 750 MHz), a tie at one
+       count of resolution
+     - none in the logic. The bench accepts any band within one count of the best and checks that vctrl
+       at lock lies in the middle half of the window.
+
+Plant modelling choices
+-----------------------
+
+Injection pulls the nearest crossing of either polarity by the locking range times sin(4 pi e), with e the
+crossing error in ring cycles, and the pull is capped at 1.5 e. With the sine alone a ring locks exactly when
+its detuning lies within the range on its own side, and in lock the loop detunes the ring until the crossing
+sits where the PFD wants it, as the plan describes. The cap matters only above a locking range of 11.9 MHz at
+100 MHz injection, where one pulse would throw the crossing past the pulse centre; the range is still exact up
+to 18.75 MHz.
+
+Bands that the parameter set does not measure are interpolated in log frequency between the nearest measured
+bands, because the block benches measure only the bands near each target and the search visits all 64.
+
+The static PFD and pump offset is carried as a late fb edge at the PFD (or a late ref2 edge when negative).
+Supply pushing is not modelled in the plant.
+
+Known costs
+-----------
+
+Each in-service retrim holds the pump for 0.64 us and gates injection for three reference cycles in each of
+four rounds, so the output phase moves by up to three periods of the ring's detuning in each gap. The reading
+settles where the loop needs no detuning, which is the PFD's null and not the retime flop's, so it also removes
+the static offset between the two that the first trim leaves (about 30 ps in the block runs). The gap is short,
+so a detuning must move fb by more than that offset within three cycles to be read at all, which leaves a dead
+band of roughly 15 ps of misalignment at a 7.5 MHz locking range.
+
+19. Phase-noise estimates
+=========================
+
+Each note below was met while building the phase-noise estimates of nonivo/noise.py (ring, pulse and pump), on the schematic at tt, ss_hot and ff_cold.
+
+``noise v(sense) vdd lin 2 1e3 1e8`` printed only a warning ("Noise input source vdd has
+no AC value") and ``doAnalyses: ac input not found``, and every later ``let`` failed. The
+input source of ``noise`` must carry an AC value. The source that holds the measured node
+is now given ``ac 1`` and named as the input source, so the same source serves the
+admittance run that reads the node capacitance.
+
+After ``noise`` the current plot is the integrated one (``noise2``), which has no
+``onoise_spectrum``. ``setplot noise1`` works once, but the plot names count up from run to
+run. ``setplot previous`` right after each ``noise`` reaches the spectral plot every time.
+``destroy all`` at the end of each bias point keeps memory flat.
+
+``meas dc trip ...`` prints ``trip = ...`` by itself, so an ``echo "trip = ..."`` gave the
+figure twice and the log reader refused it. The measured vector now has another name.
+
+Some kicks gave ISF values near 100 to 200 instead of about 1. The crossing index of each
+stage was rounded from (crossing - kick) / period, and a stage whose crossings fall half a
+cycle from the kick rounded one way before the kick and the other way after it, so one
+whole cycle entered the fitted step. Crossings are now counted along the record, and a
+missing or doubled crossing raises an error.
+
+Kicks about one cycle apart in phase gave 0.33 and 0.51 at the same phase. The ring is
+still slowing down long after start-up (the period grows from 1542 ps at 20 ns to 1535 ps
+at 380 ns at tt, band 2, 0.99 V; the floating bottom plates of the switched-off band
+capacitors charge through leakage), and a fit with one fixed period turns that drift into a
+false step. The fit now carries a term in the square of (crossing - kick) / period. A term
+in the square of the crossing count is not enough, because the stages cross at different
+times within a cycle, which the synthetic test with a chirped ring shows.
+
+The same drift means the kicks do not walk round the cycle exactly once, so the half kick
+that checks linearity is not placed in the long run but in a short run of its own with
+only the first kick, which reaches the same phase exactly.
+
+A straight 1/f line through 1 kHz and 100 MHz gave a negative white part where p0 is
+low. The spectrum of the noise current into p0 falls as about f^-0.8 from 1 kHz to
+1 MHz and then drops steeply from 10 MHz to 200 MHz, where the tune filter (near 60 MHz)
+and the bias lines cut the bias noise, and it is flat from 1 to 10 GHz. The white level of
+the ring nodes is now read at 1 GHz and the flicker term is matched at 1 MHz, the middle
+of the jitter band. The pump and the pulse use 1 MHz and 100 MHz.
+
+The noise current into p0 with the shared bias held by sources (biasn and ib_ring) is up
+to 100 times lower than without them while p0 is low. That part is the same source at
+every node, so it adds in amplitude over the eight nodes, not in power. It is now found as
+the difference of two runs (bias free and bias held) and weighted by 64 instead of 8.
+Holding one bias node at a time showed that ib_ring (the bias current and the ring's
+0.42/0.3 reference diode, mirrored 1:67 into the tails) sets L(1 MHz) at tt, and that
+biasn alone would give about 15 dB less.
+
+The ring cell was rebuilt during the runs (cells/ring.spice changed at 14:42) with a
+replica amplifier that drives the tails (ntail) and a diode for the fixed loads (vfix),
+both inside the cell. Holding biasn and ib_ring then left that bias noise in the "ring
+devices" part, where it was weighted as independent from node to node. The internal nodes
+that every repeated stage instance shares are now found from the cell text and held too
+(as xring.ntail and xring.vfix). At tt, L(1 MHz) moved from -79.5 to -75.2 dBc/Hz.
+
+Because the shared bias sets the figure, the ISF and the frozen-point currents are checked
+against a direct run. A 1 uA DC current into biasn changes the current into p0 at each
+frozen point, and the ISF turns that into a frequency shift of -1204 kHz at tt. A free run
+with the same current shifts by -1171 kHz. With 0.1 uA into vfix the two are -3901 and
+-3680 kHz, and into ntail -285 and -365 kHz. The biasn case now runs inside every ring
+estimate, and a ratio outside 0.5 to 2 fails it.
+
+20. Block characterisation and model
+====================================
+
+Each note below was met while building the block characterisation (nonivo/characterise.py) and the phase-domain model, on the schematic at tt, ss_hot and ff_cold.
+
+The first deck ran three comparisons and read the charge of the third. The charge of the
+first, second and third comparison agreed within 0.02 fC, so the deck now stops after the
+first comparison (11 ns) and reads it. 10 s at tt.
+
+21 flops at 2 ps steps over two 50 MHz edges. ref2 now runs at 100 MHz in that deck (the flop
+clears within the 5 ns low phase), the flops sit 4 ps apart, and the run stops at 20 ns. 17 s.
+
+At exactly zero delay the flop is at its decision point, and the two edges went different
+ways. Such a delay is now marked undecided, and the offset is the middle between the last
+early and the first late delay around it. An undecided delay away from the step still fails.
+
+Its worker count is a module constant (3). characterise calls it with one run at a time
+from its own pool of two, so at most two ngspice processes run. Better: a workers argument.
+
+pytest.approx has an absolute tolerance of 1e-12, which passed -2 ps against -1 ps and any
+femtocoulomb charge. The tests use approx with abs=0.
+
+Scratch runs use a header with the kit's section written out, as sign-off does.
+
+The first guess came from one straight period line through bands 0 and 16, but the bank
+bends at its small codes (band 0 ran at 1.40 GHz at ff_cold), so the search took several
+rounds of five runs. The guess now interpolates the period between the two measured bands
+nearest the target, and each round asks for the guess and its two neighbours only.
+
+A comparison of numpy floats gave numpy booleans in "reached", which json cannot write.
+They are converted to bool; a test now dumps the band-search result.
+
+The ring bench gained its own window(corner) (DC sweep of tune, biasn at 0.2 V). characterise
+now calls it instead of keeping a second copy.
+
+At zero delay the pump delivers 1.3 fC more from the source than into the sink each
+comparison, and the loop answers by holding fb about 32 ps late at tt. With each side of the
+pump driven alone from the real pfd (tt, code 5, vctrl 1.0 V) the sink gave 3.77 fC and the
+source 5.29 fC: the source switch gate (nand) is on for 222 ps and the sink switch gate (nor)
+for 175 ps, for pfd pulses of 197 and 202 ps. Halving the source switch (pfet lvt 4/0.35 to
+2/0.35) moved the offset only from 32.1 to 30.9 ps, so switch charge is not the cause.
+Doubling the nor's series pMOS and the nand's series nMOS gave 23.4 ps. The steering gates
+must give both switches the pfd's own pulse width, for example by the same gate type on both
+sides or by sizing each gate for equal rise and fall delay.
+
+Once nonivo/pump_table.py appeared, the model tests read its codes and the table test saw
+the real module through the package attribute. An autouse fixture now installs a fixed table
+(code 5 everywhere) both in sys.modules and on the nonivo package.
+
+At tt and ss_hot the ring bench's locking range is 0 MHz on the fast side. The noise model
+first refused such input; it now uses the smaller side as before, so a side that does not
+lock leaves the ring to the loop alone and the jitter row fails with a figure.

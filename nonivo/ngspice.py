@@ -14,6 +14,10 @@ _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
                     r"no such vector", re.IGNORECASE)
 
 
+_PAUSE = re.compile(r"condition met: stop|pause requested")
+_INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
@@ -47,8 +51,12 @@ def header_lines(corner):
             ".option method=trap"]
 
 
-def run(deck, folder, name, timeout=None):
-    """Run one batch deck; returns the log, raises SimulationError on any failure."""
+def run(deck, folder, name, timeout=None, breakpoints=False):
+    """Run one batch deck; returns the log, raises SimulationError on any failure.
+
+    With breakpoints, a transient that a 'stop when' condition paused (and a later
+    resume continued) is not an error, and the caller must check where it ended.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -65,7 +73,14 @@ def run(deck, folder, name, timeout=None):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    paused = False
     for line in log.splitlines():
+        if breakpoints and _PAUSE.search(line):
+            paused = True
+            continue
+        if paused and _INTERRUPTED.search(line):
+            paused = False
+            continue
         if _FATAL.search(line):
             raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
     return log

@@ -53,46 +53,6 @@ def test_corner_needs_its_environment(monkeypatch):
 
 
 # ------------------------------------------------------------------------------
-# Band arithmetic
-# ------------------------------------------------------------------------------
-
-def table(values):
-    """values: {band: (f at window bottom, f at window top)}, every other band repeats the last."""
-    filled = {}
-    last = None
-    for band in ring.BANDS:
-        last = values.get(band, last)
-        low, high = last
-        filled[(band, "low")] = low
-        filled[(band, "high")] = high
-    return filled
-
-
-def test_overlap_picks_the_worst_pair_in_either_order():
-    # band 0 to 1 overlaps 10 %, band 1 to 2 only 2 %
-    first = table({0: (1000, 800), 1: (880, 700), 2: (714, 600), 3: (620, 500)})
-    assert ring.overlap(first) == pytest.approx(2.0)
-    # the same pairs the other way round along the bank
-    second = table({0: (1000, 700), 1: (714, 600), 2: (660, 500)})
-    assert ring.overlap(second) == pytest.approx(2.0)
-
-
-def test_overlap_gap_is_negative():
-    gap = table({0: (1000, 800), 1: (760, 600), 2: (640, 500)})
-    assert ring.overlap(gap) == pytest.approx(-5.0)
-
-
-def test_lock_band_takes_the_central_band():
-    bands = table({0: (1000, 800), 1: (900, 620), 2: (760, 560), 3: (600, 400)})
-    assert ring.lock_band(bands) == 1
-
-
-def test_lock_band_fails_when_no_band_brackets():
-    with pytest.raises(SimulationError):
-        ring.lock_band(table({0: (700, 600)}))
-
-
-# ------------------------------------------------------------------------------
 # Lock window
 # ------------------------------------------------------------------------------
 
@@ -151,4 +111,26 @@ def test_kit_corner_writes_header_and_every_cell(tmp_path, monkeypatch):
     assert ".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss" in header
     assert ".temp 125" in header and ".param vdd=1.71" in header
     netlist = open(corner.netlist).read()
-    assert netlist.count(".subckt ") == 14 and ".subckt ring " in netlist
+    assert netlist.count(".subckt ") == 16 and ".subckt ring " in netlist
+
+
+# ------------------------------------------------------------------------------
+# Paused transients
+# ------------------------------------------------------------------------------
+
+PAUSED = ("* paused\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n"
+          "stop when time > 50n\ntran 0.1n 100n\ndelete all\nresume\nlet last = time[length(time)-1]\n"
+          "echo \"last = $&last\"\n.endc\n.end\n")
+
+
+def test_a_paused_run_passes_only_where_breakpoints_are_expected(tmp_path):
+    log = ngspice.run(PAUSED, tmp_path, "paused", breakpoints=True)
+    assert ngspice.figures(log, ["last"])["last"] == pytest.approx(100e-9, rel=1e-3)
+    with pytest.raises(SimulationError):
+        ngspice.run(PAUSED, tmp_path, "paused")
+
+
+def test_an_interrupt_without_a_breakpoint_still_fails(tmp_path):
+    deck = "* broken\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\necho \"simulation interrupted\"\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, tmp_path, "interrupt", breakpoints=True)

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pll.py  block measurements, phase-domain model and whole transistor loop
+# ==============================================================================
+
+import concurrent.futures
+import json
+import math
+import sys
+import time
+
+import numpy as np
+
+from benches import loop as transistor
+from benches import ring
+from model import cosim, fit, loop as linear, noise as jitter, plant, step
+from nonivo import characterise, measure, ngspice, noise
+from nonivo.ngspice import SimulationError
+
+RATIOS = (11, 13, 15)
+LOCK_RATIO = 15
+PULSE_CODE = 64            # trim start, where the noise of the delay line is read
+INTEGER_END = transistor.INJECTION_ON
+SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
+
+
+class BenchError(RuntimeError):
+    """A result that the bench cannot turn into a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Parameters at the corner
+# ------------------------------------------------------------------------------
+
+def corner_parameters(corner, with_noise):
+    """Block measurements, injection figures and (for the model) noise, fitted into Parameters."""
+    measured = characterise.characterise(corner, corner.folder)
+    band, vctrl = measured["lock_band"], measured["lock_vctrl"]
+    pump_code = measured["lock_code"]
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl)
+        noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
+                                 corner.folder / "noise") if with_noise else None)
+        injection = injection_job.result()
+        sources = noise_job.result() if noise_job else {"none": {"white": 0.0, "flicker": 0.0}}
+
+    lock_range = (injection["lock_range_fast_mhz"] * 1e6, injection["lock_range_slow_mhz"] * 1e6)
+    pushing = injection["pushing_mhz_per_mv"] * 1e9
+    params = fit.parameters(measured, sources, lock_range, pushing)
+    params.to_json(corner.folder / "parameters.json")
+    return params, measured
+
+
+def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):
+    """The sequencer's RTL in Icarus around the model at this corner."""
+    folder = corner.folder / f"cosim_{scenario}_{ratio}"
+    result = cosim.run(params, scenario, folder, ratio=ratio, mode="injected", **options)
+    failed = [check for check in result.get("checks", []) if not check["passed"]]
+    for check in failed:
+        print(f"sequencer check failed in {scenario} at ratio {ratio}: {check['name']}: {check['detail']}",
+              file=sys.stderr)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+def model_bench(corner):
+    params, _ = corner_parameters(corner, with_noise=True)
+    report = {}
+
+    rows = linear.sweep(params)
+    for row in rows:
+        print(f"ratio {row['ratio']}, band {row['band']}, code {row['code']}, vctrl {row['vctrl']:.3f} V: "
+              f"Kvco {row['kvco'] / 1e6:.0f} MHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
+              f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg", file=sys.stderr)
+    bandwidths = [row["bandwidth"] / 1e6 for row in rows]
+    margins = [row["margin"] for row in rows]
+
+    estimate = jitter.jitter(params)
+    static = step.static_phase(params)
+    supply = step.supply_step(params)
+    report.update({
+        "jitter_ps": estimate["total"] * 1e12,
+        "static_phase_ps": abs(static) * 1e12,
+        "supply_step_ps": abs(supply["phase_step"]) * 1e12,
+    })
+    for source, value in estimate["sources"].items():
+        report[f"jitter_{source}_ps"] = value * 1e12
+
+    lock_times = {}
+    for ratio in RATIOS:
+        result = sequencer_run(params, corner, "lock", ratio)
+        if not result["locked"]:
+            raise BenchError(f"the sequencer did not lock around the model at ratio {ratio}")
+        lock_times[ratio] = result["lock_time_us"]
+        if ratio == LOCK_RATIO:
+            trace = result
+    lost = sequencer_run(params, corner, "lor_stop", LOCK_RATIO)
+    if lost.get("lor_periods") is None:
+        raise BenchError("the stopped-reference run gave no loss-of-reference latency")
+    (corner.folder / "reset_trace.json").write_text(json.dumps(trace, indent=1, default=float))
+
+    for ratio in RATIOS:
+        report[f"lock_time_{ratio}_us"] = lock_times[ratio]
+    report["lor_periods"] = lost["lor_periods"]
+    ngspice.print_figures(report)
+    # repeated names carry one figure for each ratio and point of the window
+    for value in bandwidths:
+        print(f"bandwidth_mhz = {value:.6g}")
+    for value in margins:
+        print(f"phase_margin_deg = {value:.6g}")
+    for ratio in RATIOS:
+        print(f"lock_time_us = {lock_times[ratio]:.6g}")
+    print("note: jitter_ps is an estimate from simulated sensitivities and device noise", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Loop bench
+# ------------------------------------------------------------------------------
+
+def settle_rate(params, code):
+    """vctrl rate (V/s) whose implied static error would detune the ring by SETTLE_SHARE."""
+    error = SETTLE_SHARE / (2 * math.pi * linear.target_frequency(params, LOCK_RATIO))
+    return error * params.icp(code) * params.f_ref / params.compare_divider / (params.c1_f + params.c2_f)
+
+
+def injected_figures(params, band, code, t, vctrl, end):
+    """vctrl against the window, its slope and the detuning it implies.
+
+    The detuning is what the loop already holds (vctrl away from the free-running
+    750 MHz point, through Kvco) plus what the slope still adds: a slope s means a
+    static error e = C s / (Icp f_compare), which the injected loop closes at a rate
+    that carries the ring a further 2 pi f_out e of its locking range.
+    """
+    target = linear.target_frequency(params, LOCK_RATIO)
+    curve = params.bands[band]
+    free = curve.vctrl_for(target)
+    if free is None:
+        raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    span = transistor.SLOPE_SPAN
+    rate = measure.slope(t, vctrl, end - span, end)
+    level = float(np.mean(vctrl[(t >= end - span) & (t <= end)]))
+    kvco = linear.fitted_gain(curve, level)
+    held = kvco * (level - free)                     # Hz, positive when the ring is held faster
+    side = 0 if held >= 0 else 1
+    lock_range = params.lock_range_hz[side]
+    if lock_range <= 0:
+        raise BenchError("the locking range on the held side is zero")
+    error = (params.c1_f + params.c2_f) * abs(rate) / (params.icp(code) * params.f_ref / params.compare_divider)
+    share = (abs(held) + 2 * math.pi * target * error * lock_range) / lock_range
+    centre = 0.5 * sum(params.window)
+    return {
+        "vctrl_end_v": level,
+        "vctrl_offset_pct": 100 * abs(level - centre) / (params.window[1] - params.window[0]),
+        "vctrl_slope_mv_per_us": rate * 1e-3,
+        "implied_error_ps": error * 1e12,
+        "detuning_mhz": held / 1e6,
+        "detuning_share_pct": 100 * share,
+    }
+
+
+def integer_response(times, errors, t, vctrl):
+    """Settling time of the phase error and peak excursion of vctrl before injection.
+
+    The excursion is taken from the mean vctrl over the last 20 comparisons
+    before injection, where the integer loop has come to rest.
+    """
+    end = min(INTEGER_END, t[-1])
+    before = times < end
+    final = float(np.mean(vctrl[(t > end - transistor.SLOPE_SPAN) & (t <= end)]))
+    return {"settle": measure.settle_time(times[before], errors[before]),
+            "peak": measure.peak_excursion(t, vctrl, t[0], end, final)}
+
+
+def loop_bench(corner):
+    started = time.time()
+    params, measured = corner_parameters(corner, with_noise=False)
+    locked = sequencer_run(params, corner, "lock", LOCK_RATIO)
+    if not locked["locked"]:
+        raise BenchError("the sequencer did not lock around the model, so there are no presets")
+    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    vctrl_lock = params.bands[band].vctrl_for(linear.target_frequency(params, LOCK_RATIO))
+    if vctrl_lock is None:
+        raise BenchError(f"band {band} found by the sequencer does not reach 750 MHz")
+    vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
+    ring_start = transistor.ring_start_for_phase(corner, band, code, delay, vctrl_start)
+    presets = time.time() - started
+
+    wave, _ = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, ring_start,
+                                  transistor.STOP, True, settle_rate(params, code))
+    t = wave["time"]
+    half = corner.vdd / 2
+    report = {"initial_phase_error_ps": transistor.first_error(wave, corner.vdd) * 1e12}
+    end = t[-1]
+    slipped = abs(wave["v(vctrl)"][-1] - vctrl_lock) > transistor.GUARD - 0.005
+    if slipped or end < transistor.STOP - transistor.COMPARE_PERIOD:
+        # vctrl strayed out of its guards, so the loop slipped; half a comparison
+        # period is the largest error the PFD can show
+        print(f"vctrl left its guard band at {end * 1e6:.3f} us, the loop slipped", file=sys.stderr)
+        report.update({"phase_error_ps": transistor.COMPARE_PERIOD / 2 * 1e12,
+                       "phase_drift_ps": transistor.COMPARE_PERIOD / 2 * 1e12})
+    else:
+        start = end - transistor.CYCLES * transistor.COMPARE_PERIOD
+        lock = transistor.lock_window(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half, start, end)
+        edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
+        integer = measure.lock_figures(errors[edges < INTEGER_END], transistor.CYCLES)
+        report.update({
+            "phase_error_ps": lock["phase_error"] * 1e12,
+            "phase_drift_ps": lock["phase_drift"] * 1e12,
+            "duty_pct": measure.duty(t, wave["v(clk_out)"], half, start, end),
+            "power_mw": measure.average_power(t, wave["i(vsup)"], corner.vdd, start, end) * 1e3,
+            "output_mhz": measure.frequency(t, wave["v(clk_out)"], half, start, end) / 1e6,
+            "integer_phase_error_ps": integer["phase_error"] * 1e12,
+            "integer_phase_drift_ps": integer["phase_drift"] * 1e12,
+            "stop_us": end * 1e6,
+        })
+        report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end))
+
+        # model against transistors on the integer-mode response, same presets
+        first = edges > transistor.FIRST_COMPARE - 1e-9
+        ours = integer_response(edges[first], errors[first], t, wave["v(vctrl)"])
+        modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
+                                          phase_error_s=transistor.PHASE_START)
+        theirs = integer_response(modelled["time"], modelled["phase_error"],
+                                  modelled["time"], modelled["vctrl"])
+        report.update({
+            "settle_transistor_us": ours["settle"] * 1e6,
+            "settle_model_us": theirs["settle"] * 1e6,
+            "peak_transistor_mv": ours["peak"] * 1e3,
+            "peak_model_mv": theirs["peak"] * 1e3,
+            "model_error_pct": measure.response_error(ours, theirs),
+        })
+    report.update({
+        "band": band,
+        "pump_code": code,
+        "delay_code": delay,
+        "vctrl_lock_v": vctrl_lock,
+        "window_low_v": params.window[0],
+        "window_high_v": params.window[1],
+        "preset_seconds": presets,
+        "loop_seconds": time.time() - started - presets,
+    })
+    ngspice.print_figures(report)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        raise BenchError("usage: pll.py model|loop")
+    corner = ngspice.Corner.from_environment()
+    (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
+
+
+if __name__ == "__main__":
+    def guarded():
+        try:
+            main()
+        except (BenchError, cosim.CosimError, plant.PlantError, linear.ModelError) as error:
+            raise SimulationError(str(error)) from error
+    ngspice.bench_main(guarded, "pll")

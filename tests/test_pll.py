@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_pll.py  loop-bench figures: settling, detuning and the model comparison
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import loop as transistor
+from benches import pll
+from model.parameters import BandCurve, Parameters
+from nonivo import measure
+from nonivo.ngspice import SimulationError
+
+KVCO = -400e6          # Hz/V
+FREE = 1.0             # V, free-running 750 MHz point
+
+
+def parameters(lock_range=(10e6, 8e6)):
+    volts = np.linspace(0.75, 1.25, 11)
+    curve = BandCurve(vctrl=list(volts), freq=list(750e6 + KVCO * (volts - FREE)))
+    return Parameters(corner="tt", vdd=1.8, temp=27, window=(0.75, 1.25), bands={11: curve},
+                      pump_a=[5e-6 * (code + 1) for code in range(16)], r_ohm=10e3, c1_f=72e-12,
+                      c2_f=2.4e-12, lock_range_hz=lock_range)
+
+
+def ramp(level, rate, end=4e-6):
+    t = np.linspace(end - 1e-6, end, 501)
+    return t, level + rate * (t - end)
+
+
+# ------------------------------------------------------------------------------
+# Injected figures
+# ------------------------------------------------------------------------------
+
+def test_settle_rate_is_five_percent_of_the_range():
+    # e = 0.05 / (2 pi 750 MHz) = 10.6 ps; rate = e Icp f / C = 10.6 ps x 30 uA x 50 MHz / 74.4 pF
+    expected = 0.05 / (2 * math.pi * 750e6) * 30e-6 * 50e6 / 74.4e-12
+    assert pll.settle_rate(parameters(), 5) == pytest.approx(expected, rel=1e-6)
+
+
+def test_held_detuning_and_its_side():
+    # 10 mV below the free point with a negative gain holds the ring 4 MHz fast
+    t, vctrl = ramp(FREE - 0.010, 0.0)
+    figures = pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])
+    assert figures["detuning_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["detuning_share_pct"] == pytest.approx(40.0, rel=1e-3)       # fast side, 10 MHz
+    t, vctrl = ramp(FREE + 0.010, 0.0)
+    figures = pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])
+    assert figures["detuning_mhz"] == pytest.approx(-4.0, rel=1e-3)
+    assert figures["detuning_share_pct"] == pytest.approx(50.0, rel=1e-3)       # slow side, 8 MHz
+
+
+def test_slope_adds_its_implied_detuning_either_sign():
+    # 1 mV/us implies e = 74.4 pF x 1000 V/s / (30 uA x 50 MHz) = 49.6 ps
+    error = 74.4e-12 * 1e3 / (30e-6 * 50e6)
+    for rate in (1e3, -1e3):
+        t, vctrl = ramp(FREE, rate)
+        figures = pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])
+        assert figures["implied_error_ps"] == pytest.approx(error * 1e12, rel=1e-3)
+        assert figures["vctrl_slope_mv_per_us"] == pytest.approx(rate * 1e-3, rel=1e-3)
+        held = abs(figures["detuning_mhz"]) * 1e6
+        side = 10e6 if figures["detuning_mhz"] >= 0 else 8e6
+        expected = 100 * (held + 2 * math.pi * 750e6 * error * side) / side
+        assert figures["detuning_share_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_vctrl_offset_from_the_window_centre():
+    t, vctrl = ramp(1.125, 0.0)
+    assert pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])["vctrl_offset_pct"] == pytest.approx(25.0)
+    t, vctrl = ramp(0.875, 0.0)
+    assert pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])["vctrl_offset_pct"] == pytest.approx(25.0)
+
+
+def test_no_locking_range_on_the_held_side_fails():
+    t, vctrl = ramp(FREE - 0.010, 0.0)
+    with pytest.raises(pll.BenchError):
+        pll.injected_figures(parameters((0.0, 8e6)), 11, 5, t, vctrl, t[-1])
+
+
+# ------------------------------------------------------------------------------
+# Integer response and run end
+# ------------------------------------------------------------------------------
+
+def test_integer_response_of_a_known_decay():
+    times = np.arange(105e-9, 3e-6, 20e-9)
+    errors = 2e-9 * np.exp(-(times - times[0]) / 0.5e-6)
+    t = np.linspace(0, 3e-6, 3001)
+    vctrl = 1.0 + 0.03 * np.exp(-t / 0.4e-6)
+    response = pll.integer_response(times, errors, t, vctrl)
+    assert response["settle"] == pytest.approx(0.5e-6 * math.log(10), abs=20e-9)
+    assert response["peak"] == pytest.approx(0.03, rel=2e-3)
+
+
+def wave(end, vctrl_end):
+    t = np.linspace(0, end, 101)
+    return {"time": t, "v(vctrl)": np.full_like(t, 1.0) if vctrl_end is None else np.linspace(1.0, vctrl_end, 101)}
+
+
+def test_run_end_at_a_breakpoint_or_a_guard():
+    stop = transistor.STOP
+    transistor.check_end(wave(stop, None), {"run_end": stop}, stop, 1.0)
+    transistor.check_end(wave(stop + transistor.EXTEND, None), {"run_end": stop + transistor.EXTEND}, stop, 1.0)
+    transistor.check_end(wave(1.3e-6, 1.0 + transistor.GUARD), {"run_end": 1.3e-6}, stop, 1.0)
+
+
+def test_run_end_elsewhere_fails():
+    stop = transistor.STOP
+    with pytest.raises(SimulationError):
+        transistor.check_end(wave(stop + 0.2e-6, None), {"run_end": stop + 0.2e-6}, stop, 1.0)
+    with pytest.raises(SimulationError):
+        transistor.check_end(wave(stop, None), {"run_end": stop - 1e-7}, stop, 1.0)
+
+
+def test_settle_time_of_the_response_fails_on_a_loop_that_never_settles():
+    times = np.arange(105e-9, 3e-6, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        pll.integer_response(times, 2e-9 * np.cos(times * 1e7), times, np.ones_like(times))
