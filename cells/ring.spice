@@ -1,177 +1,131 @@
 * ==============================================================================
-* ring.spice  four-stage latch ring with band bank and injection
+* ring.spice  four-stage latch ring, replica bias, band bank
 * ==============================================================================
-.subckt ring vctrl biasn band0 band1 band2 band3 band4 inj en ib p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
 
-* tail bias, 10 uA in, about 670 uA a stage
-xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio 67 to the tails, same L
+* ------------------------------------------------------------------------------
+* Band bank, one on every ring output
+* ------------------------------------------------------------------------------
+* Every bit is built from 2^k copies of one 1 x 1 um capacitor and one minimum
+* switch, so the weights stay binary at every corner. The unit sets the step at
+* the fast end, because the off bank already adds its switch junctions to the node.
+.subckt ring_bank node band0 band1 band2 band3 band4 band5 vss
+xcap0  node   unit0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ about 2.6 fF, one step of 3 to 4% at band 0
+xcap1  node   unit1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xcap2  node   unit2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xcap3  node   unit3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcap4  node   unit4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xcap5  node   unit5  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xsw0   unit0  band0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ minimum, 3 kohm on, under 10 ps with its unit
+xsw1   unit1  band1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+.ends ring_bank
 
-* stage 0, inputs crossed to close the ring
-xin0a    n0     n3     tail0  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xin0b    p0     p3     tail0  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xlat0a   n0     p0     tail0  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xlat0b   p0     n0     tail0  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xtail0   tail0  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 670 uA, triode at the low swing
-xlcp0    p0     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbp0    p0     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfp0    p0     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
-xlcn0    n0     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbn0    n0     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfn0    n0     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
+* ------------------------------------------------------------------------------
+* Delay stage
+* ------------------------------------------------------------------------------
+* Every stage carries an injection switch and a hold device on each output, so
+* all eight outputs see the same load. Stages 1 to 3 tie both gates to vss.
+.subckt ring_stage inp inn outp outn vctrl biasn vfix ntail inj hold
++ band0 band1 band2 band3 band4 band5 vdd vss
 
-* stage 1
-xin1a    n1     p0     tail1  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xin1b    p1     n0     tail1  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xlat1a   n1     p1     tail1  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xlat1b   p1     n1     tail1  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xtail1   tail1  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 670 uA, triode at the low swing
-xlcp1    p1     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbp1    p1     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfp1    p1     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
-xlcn1    n1     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbn1    n1     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfn1    n1     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
+* input pair and latch
+xinp   outn   inp    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 $ twice the latch, so the input wins
+xinn   outp   inn    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 $ twice the latch, so the input wins
+xlatp  outn   outp   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 $ sharpens the crossing
+xlatn  outp   outn   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 $ sharpens the crossing
+xtail  tail   ntail  vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 m=2 $ twice the replica tail
 
-* stage 2
-xin2a    n2     p1     tail2  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xin2b    p2     n1     tail2  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xlat2a   n2     p2     tail2  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xlat2b   p2     n2     tail2  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xtail2   tail2  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 670 uA, triode at the low swing
-xlcp2    p2     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbp2    p2     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfp2    p2     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
-xlcn2    n2     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbn2    n2     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfn2    n2     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
+* loads
+xlcp   outp   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ tuning load, strong at the window bottom
+xlcn   outn   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ tuning load, strong at the window bottom
+xlbp   outp   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ keeps the gain up at the window top
+xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ keeps the gain up at the window top
+xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
+xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
 
-* stage 3
-xin3a    n3     p2     tail3  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xin3b    p3     n2     tail3  vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ pulls the output through the latch
-xlat3a   n3     p3     tail3  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xlat3b   p3     n3     tail3  vss  sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ half the input, so the input wins
-xtail3   tail3  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 670 uA, triode at the low swing
-xlcp3    p3     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbp3    p3     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfp3    p3     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
-xlcn3    n3     vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ tuning load, lvt for headroom
-xlbn3    n3     biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second load, carries the window top
-xlfn3    n3     vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1.0 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fixed load, lowers the gain
+* injection switch and hold
+* The native device keeps about 0.4 V of overdrive at outputs crossing 0.3 V
+* below vdd. Its gate at vss leaves it off, since both outputs sit above 0.9 V.
+xinj   outp   inj    outn  vss  sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.2 kohm on at the crossing
+xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the loads while the ring is off
+xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, same drain as xholdp
 
-* band bank on p0
-xcapp0b0 p0 swp0b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswp0b0  swp0b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapp0b1 p0 swp0b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswp0b1  swp0b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapp0b2 p0 swp0b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswp0b2  swp0b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapp0b3 p0 swp0b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswp0b3  swp0b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapp0b4 p0 swp0b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswp0b4  swp0b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on n0
-xcapn0b0 n0 swn0b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswn0b0  swn0b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapn0b1 n0 swn0b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswn0b1  swn0b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapn0b2 n0 swn0b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswn0b2  swn0b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapn0b3 n0 swn0b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswn0b3  swn0b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapn0b4 n0 swn0b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswn0b4  swn0b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on p1
-xcapp1b0 p1 swp1b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswp1b0  swp1b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapp1b1 p1 swp1b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswp1b1  swp1b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapp1b2 p1 swp1b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswp1b2  swp1b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapp1b3 p1 swp1b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswp1b3  swp1b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapp1b4 p1 swp1b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswp1b4  swp1b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on n1
-xcapn1b0 n1 swn1b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswn1b0  swn1b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapn1b1 n1 swn1b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswn1b1  swn1b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapn1b2 n1 swn1b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswn1b2  swn1b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapn1b3 n1 swn1b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswn1b3  swn1b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapn1b4 n1 swn1b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswn1b4  swn1b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on p2
-xcapp2b0 p2 swp2b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswp2b0  swp2b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapp2b1 p2 swp2b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswp2b1  swp2b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapp2b2 p2 swp2b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswp2b2  swp2b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapp2b3 p2 swp2b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswp2b3  swp2b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapp2b4 p2 swp2b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswp2b4  swp2b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on n2
-xcapn2b0 n2 swn2b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswn2b0  swn2b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapn2b1 n2 swn2b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswn2b1  swn2b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapn2b2 n2 swn2b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswn2b2  swn2b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapn2b3 n2 swn2b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswn2b3  swn2b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapn2b4 n2 swn2b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswn2b4  swn2b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on p3
-xcapp3b0 p3 swp3b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswp3b0  swp3b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapp3b1 p3 swp3b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswp3b1  swp3b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapp3b2 p3 swp3b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswp3b2  swp3b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapp3b3 p3 swp3b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswp3b3  swp3b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapp3b4 p3 swp3b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswp3b4  swp3b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* band bank on n3
-xcapn3b0 n3 swn3b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ 1 x 9.3 fF
-xswn3b0  swn3b0 band0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit, RC under 30 ps
-xcapn3b1 n3 swn3b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ 2 x 9.3 fF
-xswn3b1  swn3b1 band1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.42 um a unit, RC under 30 ps
-xcapn3b2 n3 swn3b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ 4 x 9.3 fF
-xswn3b2  swn3b2 band2  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.42 um a unit, RC under 30 ps
-xcapn3b3 n3 swn3b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ 8 x 9.3 fF
-xswn3b3  swn3b3 band3  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 0.42 um a unit, RC under 30 ps
-xcapn3b4 n3 swn3b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ 16 x 9.3 fF
-xswn3b4  swn3b4 band4  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 0.42 um a unit, RC under 30 ps
-
-* injection across stage 0
-* A native device is used because the outputs cross near 1 V, where a 1.8 V gate
-* leaves a standard nfet with too little overdrive at slow and cold.
-xinj     p0     inj    n0     vss  sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.6 kohm on at the crossing
-
-* enable, holds p0 low when off so the ring starts from one state
-xenn     enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xenp     enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, twice n
-xhold    p0     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the loads at either window end
+* band banks
+xbankp outp   band0 band1 band2 band3 band4 band5 vss ring_bank
+xbankn outn   band0 band1 band2 band3 band4 band5 vss ring_bank
 
 * wire loads
-cwp0     p0   vss 4f $ 50 um of met1 and met2 between stages
-cwn0     n0   vss 4f $ 50 um of met1 and met2 between stages
-cwp1     p1   vss 4f $ 50 um of met1 and met2 between stages
-cwn1     n1   vss 4f $ 50 um of met1 and met2 between stages
-cwp2     p2   vss 4f $ 50 um of met1 and met2 between stages
-cwn2     n2   vss 4f $ 50 um of met1 and met2 between stages
-cwp3     p3   vss 4f $ 50 um of met1 and met2 between stages
-cwn3     n3   vss 4f $ 50 um of met1 and met2 between stages
-cwinj    inj  vss 3f $ pulse input
+* Floorplan: the four stages sit folded in two rows of two at a 20 um pitch, so
+* every stage-to-stage run is the same length. Each output has 25 um of met1
+* inside its stage, 25 um of met2 to the next stage, 20 um to its bank beside
+* the stage and 15 um to its slicer, about 12 fF at 0.14 fF/um with fringe.
+cwp    outp   vss    12f
+cwn    outn   vss    12f
+cwtail tail   vss    2f $ 15 um of met1 under the pair
+.ends ring_stage
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+.subckt ring vctrl biasn band0 band1 band2 band3 band4 band5 inj en ib p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
+
+* stages, inputs of stage 0 crossed to close the ring
+xstage0  n3 p3 p0 n0 vctrl biasn vfix ntail inj hold band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage1  p0 n0 p1 n1 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage2  p1 n1 p2 n2 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage3  p2 n2 p3 n3 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+
+* bias mirror, 10 uA in
+xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for matching
+xsinkf   vfixc  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
+xcascf   vfix   ntail  vfixc  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, vfix must not follow the supply through xsinkf
+xsinkr   swing  ib     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short on purpose, see the swing reference
+xsinka   amptail ib    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
+
+* fixed-load gate
+* The diode sits near its zero-temperature-coefficient point, so vfix stays
+* about 1 V below vdd from -40 to 125 C and follows the supply.
+xdiodef  vfix   vfix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the fixed loads to their ZTC drive
+xcapf    vfix   vdd    sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, keeps ring edges off vfix
+
+* swing reference, about 1 V below vdd
+* The short sink lets the swing grow by about 8 mV per 100 mV of supply. The
+* larger swing slows the ring and cancels most of the pushing left by the
+* junction capacitances, which see the outputs move with vdd.
+xdiodes  swing  swing  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than xdiodef for a 1 V swing
+xcaps    swing  vdd    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* replica half stage, half of one side of a stage
+xreplc   rep    vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one finger of xlcp
+xreplb   rep    biasn  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one finger of xlbp
+xreplf   rep    vfix   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xlfp
+xrepon   rep    vdd    reptail vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ input and latch finger, fully on
+xrept    reptail ntail vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ one finger of xtail
+
+* replica amplifier, holds rep at the swing reference through the tails
+xampr    ampd   rep    amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for inputs near 0.7 V at ss_hot
+xamps    ntail  swing  amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xampr
+xampm    ampd   ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcapt    ntail  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, dominant pole of the replica loop
+
+* enable, holds p0 low while off
+xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp     hold   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads
+cwntail  ntail  vss    20f $ 150 um of met2 along the four tails and the replica
+cwvfix   vfix   vss    15f $ 120 um of met2 along the fixed loads
+cwvctrl  vctrl  vss    15f $ 120 um of met2 along the tuning loads
+cwbiasn  biasn  vss    15f $ 120 um of met2 along the second loads
+cwinj    inj    vss    3f $ pulse input to stage 0
+cwband0  band0  vss    10f $ 80 um of met1 along the eight banks
+cwband1  band1  vss    10f
+cwband2  band2  vss    10f
+cwband3  band3  vss    10f
+cwband4  band4  vss    10f
+cwband5  band5  vss    10f
 .ends ring

@@ -12,8 +12,9 @@ xshift   vdd    vctrl  biasn  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32
 
 * ripple filter
 * The filter pole sits near 60 MHz, well above the loop bandwidth, and keeps ring
-* edges coupled through the load gates off biasn.
-xcap     biasn  vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.27 pF
+* edges coupled through the load gates off biasn. It returns to vdd like the loop
+* filter, so a supply step moves biasn with the load sources.
+xcap     biasn  vdd    sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.27 pF
 
 * wire loads
 cwbiasn  biasn  vss    10f $ runs along all eight loads

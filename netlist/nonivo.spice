@@ -4,7 +4,7 @@
 * The sequencer is not part of this netlist. Its outputs are ports here, so a
 * testbench drives them as preset codes.
 .subckt nonivo ref_in clk_out vctrl
-+ band0 band1 band2 band3 band4
++ band0 band1 band2 band3 band4 band5
 + pcode0 pcode1 pcode2 pcode3
 + dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6
 + ratio0 ratio1 ratio2
@@ -22,11 +22,11 @@ xretime  ref2 fb late vdd vss retime
 
 * pump and filter
 xpump    up upb dn dnb pcode0 pcode1 pcode2 pcode3 pump_en pre vctrl ib_pump vdd vss pump
-xlpf     vctrl vss lpf
+xlpf     vctrl vdd vss lpf
 
 * oscillator
 xtune    vctrl biasn ib_tune vdd vss tune
-xring    vctrl biasn band0 band1 band2 band3 band4 inj ring_en ib_ring
+xring    vctrl biasn band0 band1 band2 band3 band4 band5 inj ring_en ib_ring
 +        p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
 
 * slicers, one on every stage so that each sees the same load

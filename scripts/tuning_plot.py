@@ -19,20 +19,20 @@ POINTS = 5
 
 def main(target):
     corner = ngspice.kit_corner(ROOT / "build" / "tuning_tt", "tt", 1.8, 27)
-    low, high = ring.WINDOW_LOW, corner.vdd - ring.WINDOW_HEADROOM
+    low, high = ring.window(corner)
     volts = [low + (high - low) * i / (POINTS - 1) for i in range(POINTS)]
-    runs = [(f"tune{band}_{i}", band, v) for band in ring.BANDS for i, v in enumerate(volts)]
-    waves = ring.transient_runs(corner, runs, 40, False, "tuning")
+    probe = ring.probe(corner, low, "probe")
+    table = ring.band_sweeps(corner, dict(enumerate(volts)), ring.BANDS, probe, "tuning")
 
     figure, axis = plt.subplots(figsize=(6.4, 4.8), dpi=100)
     for band in ring.BANDS:
-        freqs = [ring.ring_frequency(waves[f"tune{band}_{i}"], 15e-9, 40e-9) for i in range(POINTS)]
-        axis.plot(volts, freqs, linewidth=0.8, color=plt.cm.viridis(band / 31))
+        freqs = [table[(band, i)] for i in range(POINTS)]
+        axis.plot(volts, freqs, linewidth=0.8, color=plt.cm.viridis(band / (len(ring.BANDS) - 1)))
     axis.axhspan(550, 750, color="grey", alpha=0.15)
     axis.set_yscale("log")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("Ring bands 0 (top) to 31 at tt, schematic, tuning window", fontsize=9)
+    axis.set_title(f"Ring bands 0 (top) to {len(ring.BANDS) - 1} at tt, schematic, measured window", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -380,8 +380,13 @@ def lor_case(name, disturb, outage_s, shift_periods=0):
         if "last_good" not in notes:
             return [("disturbed", False, "lock never declared, so the reference was never disturbed")]
         last_good = notes["last_good"]
-        inj_off = bench.first_time("inj_en", 0, after=notes["disturbed"])
         pump_off = bench.first_time("pump_en", 0, after=notes["disturbed"])
+        # A part left in integer mode by a failed trim has no injection to gate,
+        # so its detection shows as the pump hold instead.
+        if bench.level_at("inj_en", notes["disturbed"]) == 1:
+            inj_off = bench.first_time("inj_en", 0, after=notes["disturbed"])
+        else:
+            inj_off = pump_off
         periods = None if inj_off is None else (inj_off - last_good) / REFERENCE_PERIOD
         if name == "lor_stop":
             bench.notes["lor_periods"] = periods
