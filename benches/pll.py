@@ -39,7 +39,7 @@ def corner_parameters(corner, with_noise):
     pump_code = measured["lock_code"]
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl)
+        injection_job = pool.submit(injection_figures, corner, band, vctrl)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()
@@ -50,6 +50,19 @@ def corner_parameters(corner, with_noise):
     params = fit.parameters(measured, sources, lock_range, pushing)
     params.to_json(corner.folder / "parameters.json")
     return params, measured
+
+
+def injection_figures(corner, band, vctrl):
+    """Locking range on each side and supply pushing of the band at its lock point."""
+    volts = ring.fit_points(vctrl, ring.window(corner))
+    waves = ring.transient_runs(corner, [(f"gain{i}", band, v) for i, v in enumerate(volts)], 30, False, "gain")
+    freqs = [ring.ring_frequency(waves[f"gain{i}"], 12e-9, 30e-9) for i in range(len(volts))]
+    slope, vlock = ring.fit_gain(volts, freqs, ring.TARGET_MHZ)
+    fit = {"band": band, "kvco": slope, "vlock": vlock}
+    reach = ring.locking_range(corner, band, fit)
+    frequencies, _ = ring.pushing_runs(corner, band, fit["vlock"])
+    return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
+            "pushing_mhz_per_mv": ring.pushing(frequencies, ring.PUSH_STEP)}
 
 
 def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):
@@ -127,8 +140,8 @@ def settle_rate(params, code):
     return error * params.icp(code) * params.f_ref / params.compare_divider / (params.c1_f + params.c2_f)
 
 
-def injected_figures(params, band, code, t, vctrl, end):
-    """vctrl against the window, its slope and the detuning it implies.
+def injected_figures(params, band, code, t, vctrl, end, injection=True):
+    """vctrl against the window, its slope and, with injection, the detuning it implies.
 
     The detuning is what the loop already holds (vctrl away from the free-running
     750 MHz point, through Kvco) plus what the slope still adds: a slope s means a
@@ -143,6 +156,15 @@ def injected_figures(params, band, code, t, vctrl, end):
     span = transistor.SLOPE_SPAN
     rate = measure.slope(t, vctrl, end - span, end)
     level = float(np.mean(vctrl[(t >= end - span) & (t <= end)]))
+    centre = 0.5 * sum(params.window)
+    figures = {
+        "vctrl_end_v": level,
+        "vctrl_offset_pct": 100 * abs(level - centre) / (params.window[1] - params.window[0]),
+        "vctrl_slope_mv_per_us": rate * 1e-3,
+    }
+    if not injection:
+        return figures
+
     kvco = linear.fitted_gain(curve, level)
     held = kvco * (level - free)                     # Hz, positive when the ring is held faster
     side = 0 if held >= 0 else 1
@@ -151,15 +173,12 @@ def injected_figures(params, band, code, t, vctrl, end):
         raise BenchError("the locking range on the held side is zero")
     error = (params.c1_f + params.c2_f) * abs(rate) / (params.icp(code) * params.f_ref / params.compare_divider)
     share = (abs(held) + 2 * math.pi * target * error * lock_range) / lock_range
-    centre = 0.5 * sum(params.window)
-    return {
-        "vctrl_end_v": level,
-        "vctrl_offset_pct": 100 * abs(level - centre) / (params.window[1] - params.window[0]),
-        "vctrl_slope_mv_per_us": rate * 1e-3,
+    figures.update({
         "implied_error_ps": error * 1e12,
         "detuning_mhz": held / 1e6,
         "detuning_share_pct": 100 * share,
-    }
+    })
+    return figures
 
 
 def integer_response(times, errors, t, vctrl):
@@ -189,8 +208,12 @@ def loop_bench(corner):
     ring_start = transistor.ring_start_for_phase(corner, band, code, delay, vctrl_start)
     presets = time.time() - started
 
+    # A failed trim leaves the product in integer mode, and the run follows it.
+    injection = not locked["trim_failed"]
+    if not injection:
+        print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
     wave, _ = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, ring_start,
-                                  transistor.STOP, True, settle_rate(params, code))
+                                  transistor.STOP, injection, settle_rate(params, code) if injection else None)
     t = wave["time"]
     half = corner.vdd / 2
     report = {"initial_phase_error_ps": transistor.first_error(wave, corner.vdd) * 1e12}
@@ -217,7 +240,7 @@ def loop_bench(corner):
             "integer_phase_drift_ps": integer["phase_drift"] * 1e12,
             "stop_us": end * 1e6,
         })
-        report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end))
+        report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection))
 
         # model against transistors on the integer-mode response, same presets
         first = edges > transistor.FIRST_COMPARE - 1e-9
@@ -234,6 +257,7 @@ def loop_bench(corner):
             "model_error_pct": measure.response_error(ours, theirs),
         })
     report.update({
+        "injection": int(injection),
         "band": band,
         "pump_code": code,
         "delay_code": delay,

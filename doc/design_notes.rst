@@ -6,7 +6,7 @@
 Nonivo design notes
 ===================
 
-Each note records a failure met while the first transistor cut was designed, with its cause and the fix. Figures are from the development benches in benches/blocks and from the oscillator and loop benches, on the schematic, at the corner named.
+Each note records a failure met while the design was built, with its cause and the fix. Figures are from the development benches in benches/blocks and from the oscillator and loop benches, on the schematic, at the corner named.
 
 1. ring
 =======
@@ -438,3 +438,38 @@ the real module through the package attribute. An autouse fixture now installs a
 At tt and ss_hot the ring bench's locking range is 0 MHz on the fast side. The noise model
 first refused such input; it now uses the smaller side as before, so a side that does not
 lock leaves the ring to the loop alone and the jitter row fails with a figure.
+
+21. Repaired ring
+=================
+
+The notes below were met while repairing the ring after the review of the first cut, on the schematic at the corners named.
+
+The ring keeps its four latch stages and pMOS loads, but the tail current is now set by a replica half stage. A 5-transistor amplifier drives the four tails so that the replica's low level sits on a reference about 1 V below vdd (node swing), which holds the swing and the common mode over corners. The loads are a tuning load on vctrl, a second load on biasn and a fixed load on vfix. vfix comes from an lvt pMOS diode on vdd, so every load gate is referenced to vdd. Each stage is one subcircuit (ring_stage) with its own injection switch and hold device, and only stage 0 drives them, so all eight outputs carry the same load. Each output has its own 6-bit bank (ring_bank) of 1 x 1 um MIM units.
+
+Adding the sixth bit to the first-cut bank put 32 more 2 x 2 um units on every node. The junctions of the off switches alone slowed band 0, and at ss_hot no band reached 750 MHz. The bank now uses 1 x 1 um units (about 2.6 fF), which give steps of 2.8 to 2.9% at tt with the off bank counted in the node capacitance.
+
+With only the vctrl and biasn loads on a replica-biased stage, the ring tuned 2.7:1 over the window, because both loads weaken together. The fixed load now carries most of the stage current, and the tuning window covers about 1.28:1, with Kvco near -300 to -400 MHz/V at the lock points at tt.
+
+The temperature coefficient of the ring is set by how hard vfix drives the fixed loads. With the vfix diode at 0.42 um / 1 um the ring ran 10 to 13% slower at 125 C than at -40 C, because the fixed loads sat above their zero-temperature-coefficient drive. At 0.42 um / 0.35 um it ran fast when hot. The diode is 0.42 um / 0.47 um, which leaves the ring within +2 to -4% between 1.89 V, -40 C and 1.71 V, 125 C at fixed vdd - vctrl.
+
+The first swing reference was a standard pMOS diode. Its threshold falls when hot, so the swing shrank and the ring ran 28% faster at 125 C than at -40 C. An lvt diode (0.42 um / 0.5 um) near its zero-temperature-coefficient point holds the swing within 20 mV over temperature.
+
+The replica must be a scaled copy of one side of a stage, and scaling the loads by four put them under the minimum width. Every stage device is now two fingers of the replica device, so the replica carries half a side's current and matches the stage exactly.
+
+Supply pushing at fixed vdd - vctrl was 0.117 MHz per mV at tt. Replacing vfix, biasn and the swing reference by ideal vdd-referenced sources one at a time showed that vfix caused about 0.064 MHz per mV. Its 10 uA sink lost about 1.7% of current per 100 mV to channel-length modulation, which moved vfix by 5 mV. An lvt cascode on the tail bias now isolates the sink. The remainder comes from the junction capacitances of the nMOS devices, which see the outputs move with vdd. The swing reference sink was shortened to 0.5 um on purpose, so the swing grows about 8 mV per 100 mV of supply, which slows the ring and cancels most of it. The pushing is now 0.078 to 0.082 MHz per mV at tt, ss_hot and ff_cold.
+
+The tune ripple capacitor returned to vss, which pinned biasn to ground for fast supply steps. It now returns to vdd like the loop filter capacitors.
+
+The DC sweep that measures the window bottom writes its sweep column as v-sweep, which the wrdata reader of transient runs refuses. The bench reads that file with a reader of its own that fails on a missing column, a short file or a garbled number.
+
+Injection by shorting stage 0 pulls the ring up. With the 4 um / 0.5 um native switch driven by the pulse cell, the free-running ring at 750 MHz ran at 754.5 MHz with injection on and did not lock, and only a ring 0.5 to 6.5 MHz slower than 750 MHz locked. A short pulse that reduces the swing of stage 0 brings its next crossing forward at almost every phase, so it can advance the ring but hardly delay it. Wider switches moved the limit on the slow side (6 um and 8 um both held a ring 12 MHz slow) but none locked a faster ring, and a 16 um switch locked the ring to 700 MHz, where every pulse meets a crossing of the same polarity.
+
+At ss_hot the injected ring locked on neither side. Runs of 320 ns with the ring 8, 12 and 16 MHz slow all ended near 750.4 to 750.6 MHz with the phase still moving 10 to 13 ps every 20 ns, which is a slow beat just outside lock rather than a settling lock. A ring at zero offset was pulled up to 760.6 MHz. The pull-up and the lock range both scale with the injection strength, and at ss_hot the lock range is narrower than the pull-up. At ff_cold the range was 1.5 MHz fast and 6.4 MHz slow.
+
+Wider injection switches were tried at tt, with each offset taken from that variant's own free-running frequency. Switches of 6 to 16 um held a ring 6 to 12 MHz slow but no faster ring. A 24 um switch held a ring 6 MHz fast but not 10 MHz, and the junctions of the eight switches (one per stage, for equal loading) slowed the free-running ring by 11%, which would take band 0 at ss_hot to about 806 MHz. At ss_hot the same switch in four fingers slowed the free-running ring by 7%, and every offset from 10 MHz fast to 15 MHz slow ended between 750.2 and 751.1 MHz with the phase still moving. The 4 um switch was kept, and the locking range is open.
+
+At slow process, 1.71 V and -40 C the outputs cross at 1.43 V and the native switch has 0.24 V of overdrive, under the 0.3 V the plan asks for. A longer swing diode (0.42 um / 0.7 um) lowered the crossing to 1.40 V and raised the overdrive to 0.27 V, but the pushing at ss_hot rose to 0.100 MHz per mV, so it was not kept.
+
+The binary bank is not exactly binary at its major carries, because the off-state junctions of the units do not scale with the capacitors in series with them. The steps from band 15 to 16 and from band 31 to 32 are the largest, 3.0% at tt and 3.4% at ss_hot, and adjacent bands still overlap by at least 19%.
+
+A band table of 128 separate runs would have taken several minutes at each corner. The bench steps the band code inside one run per chunk of bands, with 2 cycles to settle and 5 cycles to count after each step, and the whole bench takes about 5.6 minutes a corner on three workers.

@@ -117,3 +117,10 @@ def test_settle_time_of_the_response_fails_on_a_loop_that_never_settles():
     times = np.arange(105e-9, 3e-6, 20e-9)
     with pytest.raises(measure.MeasureError):
         pll.integer_response(times, 2e-9 * np.cos(times * 1e7), times, np.ones_like(times))
+
+
+def test_integer_mode_gives_no_detuning():
+    t, vctrl = ramp(FREE - 0.010, 2e2)
+    figures = pll.injected_figures(parameters((0.0, 0.0)), 11, 5, t, vctrl, t[-1], injection=False)
+    assert "detuning_share_pct" not in figures
+    assert figures["vctrl_slope_mv_per_us"] == pytest.approx(0.2, rel=1e-3)

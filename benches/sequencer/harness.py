@@ -233,6 +233,9 @@ class Bench:
             "final_phase_error_ps": [e[1] / PICOSECOND for e in errors[-20:]],
             "unknown_outputs": sorted(self.unknown),
             "states": [(round(t * 1e9, 1), value) for t, value in self.trace["state"]],
+            "band_steps": [(round(t * 1e9, 1), value) for t, value in self.trace["band"]],
+            # every fifth comparison: time (us), phase error at the PFD (ps), vctrl (V)
+            "comparisons": [(r * 1e6, e / PICOSECOND, v) for r, e, v in errors[::5]],
         }
 
 

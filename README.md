@@ -1,12 +1,12 @@
 # Nonivo
 
-Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a native nMOS switch across one ring stage, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range.
+Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a native nMOS switch across one ring stage, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range. A SystemVerilog sequencer powers the part up, finds its band, locks, trims the injection delay and hands the output from the reference to the PLL.
 
-This is the first transistor cut. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the whole loop locks in ngspice at the typical corner with injection on. The sequencer, the phase-domain model and the drawn ring are not built yet (section 5).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The whole loop locks in ngspice with injection on, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. The ring is not drawn yet, so every figure below is from the schematic or the model (section 8 lists what is open).
 
 ## 1. Block diagram
 
-The signal path is shown below. Each box is one cell in `cells/`, and `netlist/nonivo.spice` wires them.
+The signal path is shown below. Each analog box is one cell in `cells/`, `netlist/nonivo.spice` wires them, and the sequencer (`rtl/`) drives the codes and enables.
 
 ```
  ref_in ──► refbuf ──┬──► refdiv ÷2 ── ref2 ──► pfd ──► pump ──► lpf ──► vctrl ──► tune ── biasn
@@ -18,109 +18,130 @@ The signal path is shown below. Each box is one cell in `cells/`, and `netlist/n
                      │   (7-bit delay)                                             │
                      │                                      d2s ◄──────── stage 3 ─┘
                      │                                       │
-                     └───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
+                     ├───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
+                     │
+                     └──► ctrl (sequencer, registers, band counter, loss of reference)
+                           drives band, pump code, delay code, ratio, enables, preset and mux select
 
  bias (constant-gm with start-up) feeds tune, ring, the four slicers and the pump.
 ```
 
-The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the one loop inversion sits in the pump, where pfd up sinks current from vctrl.
+The oscillator gain is negative (raising vctrl weakens the pMOS loads), so the one loop inversion sits in the pump, where pfd up sinks current from vctrl. Both filter capacitors, the tune ripple capacitor and the gate of the ring's fixed loads are referenced to vdd, like the loads' sources, so a supply step moves the ring little at fixed vdd - vctrl.
 
-## 2. Results
+## 2. Ports
 
-The figures below come from runs of the project's benches on the schematic, with estimated wire loads. The run is named above each table. No figure here comes from the model or from an extracted layout, because neither exists yet.
+The analog top level (`netlist/nonivo.spice`, subcircuit `nonivo`) has the ports below. The sequencer drives every control port in the product, and the benches drive them as preset codes.
 
-The oscillator bench runs the ring with its tune follower, bias and four slicers. The rows below were printed by the ring bench in the whole sign-off run (`signoff run signoff/nonivo.toml`, the continuous-integration job) on the schematic. The locking range was read with free-running offsets of 0.25, 0.5, 1, 2 and 4% on each side.
+| Port | Direction | Function |
+|---|---|---|
+| ref_in | in | 100 MHz reference |
+| clk_out | out | output clock, drives 1 pF |
+| vctrl | analog | filter node, brought out for the benches |
+| band0..band5 | in | ring band code, band5 most significant, higher code slower |
+| pcode0..pcode3 | in | pump current code, 5 µA x (code + 1) |
+| dcode0..dcode6 | in | injection delay code |
+| ratio0..ratio2 | in | feedback ratio 11, 13 or 15 |
+| bias_en, ring_en | in | bias and ring enables |
+| pump_en, pre | in | pump enable (low holds the filter) and preset of vctrl to mid-window |
+| inj_en, win | in | injection enable and divider window |
+| refdiv_rst | in | reset of the reference divider |
+| mux_sel, mux_rst, mux_ack | in, in, out | output mux select, power-on reset and acknowledge |
+| late | out | retime flop, fb later than ref2 |
+| vdd, vss | supply | 1.8 V and ground |
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| lowest frequency, band 31 at the window top (MHz) | 118.3 | 76.9 | 208.6 | at most 500 |
-| highest frequency, band 0 at the window bottom (MHz) | 1146 | 840.5 | 2123 | at least 800 |
-| smallest overlap of adjacent bands (%) | 20.4 | 22.7 | 78.9 | at least 3 |
-| band nearest 750 MHz | 2 | 0 | 9 | |
-| gain at window bottom, middle, top (MHz/V) | -1046, -239, -579 | -770, -715, -590 | -1077, -1198, -1015 | |
-| biasn at window bottom and top (V) | 0.236, 0.620 | 0.258, 0.560 | 0.222, 0.688 | at least 0.2 |
-| output crossing of stage 0 (V) | 1.09 | 0.69 | 1.66 | |
-| injection switch overdrive at the crossing (V) | 0.82 | 1.23 | 0.28 | at least 0.3 (plan) |
-| injection switch on-resistance at the crossing (ohm) | 701 | 858 | 1103 | |
-| locking range, ring faster and slower than 750 MHz (MHz) | 5.3, 0.5 | 27.9 (largest step tried), 5.8 | 0, 10.4 | |
+The sequencer `nonivo_ctrl` runs on the buffered reference. Its ports are listed below. Every input from another clock passes a two-flop synchroniser.
 
-The tuning window runs from 0.8 V to vdd - 0.55 V. The locking range is lopsided at every corner, and the ring also locks to 700 and 800 MHz, where every reference edge still meets a crossing.
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref, rst_n | in | reference clock, asynchronous reset (low) |
+| fb, fbq, win | in | feedback clock, a 50% clock rising a quarter reference period before fb, divider window |
+| late, mux_ack | in | retime flop and mux acknowledge |
+| bus_we, bus_addr[1:0], bus_wdata[15:0], bus_rdata[15:0] | in, out | register bus on clk_ref |
+| bias_en, ring_en, pump_en, pump_pre, inj_en, refdiv_rst, mux_sel, mux_rst | out | analog enables |
+| band[5:0], pcode[3:0], dcode[6:0], ratio[2:0] | out | codes |
 
-The whole transistor loop was run at each corner by the loop bench in the same sign-off run, on the schematic, with injection on from 3 µs. Figures are read over the last 20 comparison cycles (3.6 to 4.0 µs).
+## 3. Registers
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| largest PFD phase error (ps) | 28.6 | 159.9 | 16.8 | at most 150 |
-| change of the mean phase error (ps) | 0.09 | 4.17 | 1.53 | at most 20 |
-| output duty cycle into 1 pF (%) | 51.8 | 52.2 | 51.2 | 47 to 53 |
-| supply power of the blocks (mW) | 8.50 | 7.35 | 8.05 | at most 14 at tt |
-| output frequency (MHz) | 750.01 | 749.99 | 749.99 | |
-| phase error at the first comparison (ps) | 1997 | 1995 | 1995 | |
-| largest phase error in integer mode, last 20 cycles before 3 µs (ps) | 62.7 | 197.2 | 68.1 | |
-| band, pump code, delay code found | 2, 3, 52 | 0, 3, 50 | 7, 3, 35 | |
-| vctrl at lock (V) | 0.990 | 0.919 | 1.182 | |
+The registers are written and read over the synchronous bus. A write of an unsupported mode or ratio is refused, sets the bad-write flag and changes nothing.
 
-At ss_hot the loop has not finished settling by 3 µs, and the delay code, which comes from block runs rather than a trim, leaves a static error of 160 ps after injection. That row is open. The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_tt.png`, both drawn from schematic runs by `scripts/lock_plot.py` and `scripts/tuning_plot.py` (`make plots`).
+| Address | Register | Bits |
+|---|---|---|
+| 0 | MODE | [1:0] mode (0 bypass, 1 integer, 2 injected), [3:2] ratio (0 for 11, 1 for 13, 2 for 15), [4] restart (write) |
+| 1 | BAND | [5:0] band (reads the band in use), [6] override |
+| 2 | DELAY | [6:0] delay code (reads the code in use), [7] override |
+| 3 | STATUS | [3:0] state, [4] locked, [5] calibration failed, [6] trim failed, [7] loss of reference (sticky, write 1 to clear), [8] bad write (write 1 to clear), [12:9] pump code |
 
-![lock transient at tt](doc/plots/lock_tt.png)
+Reset leaves the part in injected mode at ratio 15 with no override.
 
-![tuning curves at tt](doc/plots/tuning_tt.png)
+## 4. Operation
 
-## 3. Getting started
+After reset the output runs on the reference. The sequencer powers the bias for 2 µs and then searches the band with injection off and vctrl preset to mid-window. The search is binary over all 64 bands, counting fb cycles in windows of 64 ref2 cycles, and ends with a count of the two neighbours of the band found. The pump code then comes from a table indexed by band and ratio, generated from ring runs at the three corners, which holds Icp x |Kvco| / N near its nominal value. Lock is declared when two successive windows count 64 ± 1 and every reference edge falls inside the divider window. After 1 µs in integer lock the pump is held, injection is turned on at delay code 64, and the delay is trimmed by steps of 8 toward the loop's phase and three halvings, reading the retime flop as the majority of 16 samples. The pump is released with injection on, and the mux moves to the PLL after its acknowledge. A trim that reaches either end of the code range leaves the part locked in integer mode, with the trim-failed flag set.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
+In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
 
-Two commands do everything from a fresh clone:
+Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change, restart or reset first selects the reference and waits for the mux's acknowledge.
+
+## 5. Results
+
+RESULTS_PLACEHOLDER
+
+## 6. Getting started
+
+The project needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb), and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
+
+Two commands do everything from a fresh clone.
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, parses every cell, runs the whole transistor loop at tt (`signoff sim signoff/nonivo.toml loop --corner tt`) and draws the lock transient and the tuning curves into `doc/plots/` |
-| `make test` | installs the Python packages, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (this is what continuous integration runs, through `.ci/run`) |
+| `make lock` | installs what is missing, parses every cell, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
+| `make test` | installs what is missing, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
 
-Other targets are `make ring` (oscillator bench at tt), `make behavioural` (the integer loop with behavioural stand-ins, a development deck that is never signed off), `make blocks` (every block's development bench at tt) and `make drift` (a band found at 1.89 V and -40 °C run again at 1.71 V and 125 °C, which fails today).
+Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
-## 4. Sign-off
+## 7. Sign-off
 
-`signoff/nonivo.toml` is a configuration of kind models. It includes `signoff/nonivo.limits.toml`, the project's copy of the locked limits, and lists the fourteen leaf cells. Two benches are defined.
+`signoff/nonivo.toml` is a configuration of kind models. It includes `signoff/nonivo.limits.toml`, the project's copy of the locked limits, lists the fourteen leaf cells and adds the rows of the design review. The benches are listed below.
 
 | Bench | Command | What it prints |
 |---|---|---|
-| ring | `benches/ring.py` | every band at both ends of the tuning window, started from rest: f_min_mhz, f_max_mhz, overlap_pct; the signed gain at both ends and mid-window of the band nearest 750 MHz; biasn at both window ends; the injection switch's overdrive and on-resistance at the output crossing; the locking range on each side |
-| loop | `benches/loop.py` | the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct and power_mw over the last 20 comparison cycles, with the preset codes it found |
+| ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, supply pushing, switch overdrive, the locking range on each side by bisection with the refbuf and pulse cell, the pump table's loop-gain spread and the drift row |
+| model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay and LSB, refdiv and fb delays, pump and flop offsets, band curves), the injection figures and noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, and lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct, power_mw, vctrl against the window, its slope and the detuning it implies, and model_error_pct |
+| logic | `benches/logic.py` | 40 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
-The loop bench first finds its own presets from short block runs at its corner. The band and the lock value of vctrl come from the ring with its slicers, the pump code from the band table in `nonivo/codes.py`, and the delay code from the pulse delay, the refdiv delay and the delay from a stage-0 crossing to fb. Two 150 ns runs of the whole loop then time the ring's enable so that fb is 2 ns late at the first comparison. The main run starts in integer mode with vctrl 50 mV above its lock value, enables injection at 3 µs and stops at 4 µs. A run in which vctrl leaves the tuning window is stopped there and reported as unlocked, with the phase error set to half a comparison period.
+The loop run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on in 0.5 µs steps, up to 5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the transistor loop with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
-One fault is planted: `tests/faults/pump_swap.patch` swaps the pump's up and down inputs in a copy of the project, and it must fail lock_typical.
+Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
-### CPU time of the loop run
-
-A 100 ns slice of the whole loop at ss_hot, run with `scripts/time_slice.py` before the corner runs, took 19.0 s of CPU, which projects 12.7 minutes for the 4 µs run. The real runs took longer, because the injected part costs more time steps than the slice and because up to seven ngspice processes shared the machine's eight cores. The times below are wall-clock times of the bench on one thread, from the sign-off run in section 2, in which the three corners and the ring benches ran side by side.
-
-| Corner | Presets (block runs and two timing runs) | Loop run |
+| Fault | Slip | Row it must fail |
 |---|---|---|
-| tt | 4.2 min | 20.9 min |
-| ss_hot | 4.1 min | 18.9 min |
-| ff_cold | 4.4 min | 23.3 min |
+| `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped | lock_typical |
+| `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
+| `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 
-The runs stay under the 30 minutes above which the specification allows the two-run form, but tt and ff_cold are above the 20-minute target. The whole sign-off run took about an hour on eight cores, over the 30 minutes that continuous integration aims at, because the fault reruns the full loop at tt after the three corner runs. The bench may take up to 60 minutes before the sign-off stops it, so that a loaded machine cannot fail a healthy run. The first complete run, with a 154-transistor mux and 26-transistor slicers, was stopped by the sign-off's 30-minute limit, which is why both blocks were made lighter (design notes, loop bench).
+CI_TIME_PLACEHOLDER
 
-## 5. Open items
+## 8. Open items
 
-`signoff/pending` lists every row of the specification that is not met and every part that is not built, each with its reason, and continuous integration prints it. The main open parts are the sequencer (`ctrl`), the phase-domain model, the drawn ring, the spur, mux and output benches, and three of the four faults. The limits themselves are never eased.
+`signoff/pending` lists every row of the specification that is not met and every part that is not built, each with its reason, and continuous integration prints it. The limits themselves are never eased.
 
-## 6. Repository
+## 9. Repository
+
+The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, with the reason for each size beside the device |
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
-| `benches/ring.py`, `benches/loop.py` | the two sign-off benches |
-| `benches/blocks/` | development benches of each block (plain ngspice decks) |
-| `benches/dev/` | the behavioural integer loop, development only |
-| `nonivo/` | measurement code (edges, phase error, duty, power), the ngspice runner and the code tables |
-| `scripts/` | netlist check, plots and the CPU-time slice |
+| `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
+| `model/` | the phase-domain model (linear loop, noise, static phase and supply step), the time-step plant and the Icarus co-simulation |
+| `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the transistor loop deck |
+| `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
+| `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
+| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner and the code tables |
+| `scripts/` | netlist check, pump-table generator, plots and development checks |
 | `signoff/` | configuration, locked limits and the pending list |
-| `tests/` | unit tests, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
+| `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and plots |
 
-All Python packages named in the specification (NumPy, SciPy) are served by the registry and used as they are.
+All Python packages named in the specification (NumPy, SciPy) and cocotb are served by the registry and used as they are.
