@@ -81,7 +81,9 @@ def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):
 # ------------------------------------------------------------------------------
 
 def model_bench(corner):
-    params, _ = corner_parameters(corner, with_noise=True)
+    params, measured = corner_parameters(corner, with_noise=True)
+    if measured["pump"]["reversed"]:
+        raise BenchError("pfd up sources current into vctrl, so the model's loop has the wrong sign")
     report = {}
 
     rows = linear.sweep(params)
@@ -197,6 +199,10 @@ def integer_response(times, errors, t, vctrl):
 def loop_bench(corner):
     started = time.time()
     params, measured = corner_parameters(corner, with_noise=False)
+    if measured["pump"]["reversed"]:
+        # The presets then come from a model with the pump the right way round,
+        # and the transistor loop shows what the reversed pump does.
+        print("pfd up sources current into vctrl: the loop is run to show the result", file=sys.stderr)
     locked = sequencer_run(params, corner, "lock", LOCK_RATIO)
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
@@ -258,6 +264,7 @@ def loop_bench(corner):
         })
     report.update({
         "injection": int(injection),
+        "pump_reversed": int(measured["pump"]["reversed"]),
         "band": band,
         "pump_code": code,
         "delay_code": delay,

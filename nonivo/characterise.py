@@ -121,10 +121,26 @@ def pump_currents(corner, folder, vctrl):
     log = ngspice.run(_deck("pump currents", lines, _control(*body)), folder, "pump")
     names = [f"{side}{code}" for code in PUMP_CODES for side in ("sink", "source")]
     found = ngspice.figures(log, names)
-    currents = {"sink": [found[f"sink{code}"] for code in PUMP_CODES],
-                "source": [found[f"source{code}"] for code in PUMP_CODES]}
+    currents = orient_pump({"sink": [found[f"sink{code}"] for code in PUMP_CODES],
+                            "source": [found[f"source{code}"] for code in PUMP_CODES]})
     check_pump(currents)
     return currents
+
+
+def orient_pump(currents):
+    """Currents as magnitudes, with "reversed" set where pfd up sources and dn sinks.
+
+    A reversed pump drives the loop away from lock. The loop bench still runs
+    such a part on transistors, where the failure shows, so the polarity is
+    reported rather than refused here.
+    """
+    sink = np.asarray(currents["sink"], dtype=float)
+    source = np.asarray(currents["source"], dtype=float)
+    reversed_ = bool(np.all(sink < 0) and np.all(source < 0))
+    if reversed_:
+        sink, source = -sink, -source
+    return {"sink": [float(value) for value in sink], "source": [float(value) for value in source],
+            "reversed": reversed_}
 
 
 def check_pump(currents):

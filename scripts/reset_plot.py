@@ -27,9 +27,13 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     top.plot(time, vctrl, lw=1)
     top.set_ylabel("vctrl (V)")
-    for start, state in trace["states"]:
+    # states shorter than about a microsecond share the label of the next one
+    labelled = -1.0
+    for start, state in reversed(trace["states"]):
         top.axvline(start / 1e3, color="0.8", lw=0.6)
-        top.text(start / 1e3, max(vctrl), STATES.get(state, str(state)), rotation=90, fontsize=6, va="top")
+        if labelled < 0 or labelled - start / 1e3 > 0.8:
+            top.text(start / 1e3, max(vctrl), STATES.get(state, str(state)), rotation=90, fontsize=6, va="top")
+            labelled = start / 1e3
     bottom.plot(time, error, lw=1)
     bottom.set_ylim(-2000, 2000)
     bottom.set_ylabel("PFD error (ps)")

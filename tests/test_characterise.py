@@ -217,3 +217,15 @@ def test_band_search_marks_a_target_out_of_reach(monkeypatch, tmp_path):
     result = characterise.band_curves(None, tmp_path, (0.8, 1.2), SerialPool())
     assert result["band_for_ratio"][15] == 0
     assert not result["reached"][15]
+
+
+def test_pump_orientation_in_both_senses():
+    good = [5e-6 * (code + 1) for code in range(16)]
+    right = characterise.orient_pump({"sink": good, "source": good})
+    assert not right["reversed"] and right["sink"] == good
+    swapped = characterise.orient_pump({"sink": [-value for value in good], "source": [-value for value in good]})
+    assert swapped["reversed"] and swapped["source"] == good
+    mixed = characterise.orient_pump({"sink": good, "source": [-value for value in good]})
+    assert not mixed["reversed"]
+    with pytest.raises(MeasureError):
+        characterise.check_pump(mixed)
