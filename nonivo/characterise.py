@@ -278,8 +278,9 @@ def zero_charge_delay(delays, charges):
     if delays.size < 2 or delays.size != charges.size or not np.all(np.isfinite(charges)):
         raise measure.MeasureError("the offset needs a finite charge at two delays or more")
     slope, intercept = np.polyfit(delays, charges, 1)
-    if slope <= 0:
-        raise measure.MeasureError("charge does not rise with fb delay, the pump runs the wrong way")
+    # a negative slope is a reversed pump, which orient_pump reports
+    if slope == 0:
+        raise measure.MeasureError("charge does not change with fb delay")
     return float(-intercept / slope), float(slope)
 
 

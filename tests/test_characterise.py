@@ -89,10 +89,13 @@ def test_zero_charge_delay_in_both_orders():
     assert offset == approx(32e-12)
 
 
-def test_zero_charge_delay_with_the_pump_reversed_fails():
+def test_zero_charge_delay_with_the_pump_reversed_keeps_its_sign():
     delays = [-100e-12, 0.0, 100e-12]
+    offset, slope = characterise.zero_charge_delay(delays, [-30e-6 * (d + 10e-12) for d in delays])
+    assert offset == approx(-10e-12)
+    assert slope == approx(-30e-6)
     with pytest.raises(MeasureError):
-        characterise.zero_charge_delay(delays, [-30e-6 * d for d in delays])
+        characterise.zero_charge_delay(delays, [1e-15, 1e-15, 1e-15])
 
 
 def test_zero_charge_delay_with_garbled_charge_fails():
