@@ -251,8 +251,9 @@ def loop_bench(corner):
         # model against transistors on the integer-mode response, same presets
         first = edges > transistor.FIRST_COMPARE - 1e-9
         ours = integer_response(edges[first], errors[first], t, wave["v(vctrl)"])
+        # the model starts from the error the transistor run really had at its first comparison
         modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
-                                          phase_error_s=transistor.PHASE_START)
+                                          phase_error_s=report["initial_phase_error_ps"] * 1e-12)
         theirs = integer_response(modelled["time"], modelled["phase_error"],
                                   modelled["time"], modelled["vctrl"])
         report.update({
