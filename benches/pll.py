@@ -39,7 +39,7 @@ def corner_parameters(corner, with_noise):
     pump_code = measured["lock_code"]
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        injection_job = pool.submit(injection_figures, corner, band, vctrl)
+        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()
@@ -50,19 +50,6 @@ def corner_parameters(corner, with_noise):
     params = fit.parameters(measured, sources, lock_range, pushing)
     params.to_json(corner.folder / "parameters.json")
     return params, measured
-
-
-def injection_figures(corner, band, vctrl):
-    """Locking range on each side and supply pushing of the band at its lock point."""
-    volts = ring.fit_points(vctrl, ring.window(corner))
-    waves = ring.transient_runs(corner, [(f"gain{i}", band, v) for i, v in enumerate(volts)], 30, False, "gain")
-    freqs = [ring.ring_frequency(waves[f"gain{i}"], 12e-9, 30e-9) for i in range(len(volts))]
-    slope, vlock = ring.fit_gain(volts, freqs, ring.TARGET_MHZ)
-    fit = {"band": band, "kvco": slope, "vlock": vlock}
-    reach = ring.locking_range(corner, band, fit)
-    frequencies, _ = ring.pushing_runs(corner, band, fit["vlock"])
-    return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
-            "pushing_mhz_per_mv": ring.pushing(frequencies, ring.PUSH_STEP)}
 
 
 def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):

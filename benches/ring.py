@@ -23,6 +23,7 @@ REFERENCE_MHZ = 100.0
 COMPARE_MHZ = 50.0
 RATIOS = (11, 13, 15)
 WORKERS = 3                # one ngspice process and folder each
+INJECTION_WORKERS = 2      # the loop benches run noise beside the injection figures
 
 FIT_POINTS = 5
 FIT_SPAN = 0.12            # V, gain fit around the lock point
@@ -30,7 +31,7 @@ PUSH_STEP = 0.05           # V, supply step either side for the pushing
 NOMINAL_LOOP_GAIN = 30.0 * 375.0 / 15   # uA MHz/V, Icp x abs(Kvco) / N
 LOCK_BRACKET_MHZ = 24.0
 LOCK_RESOLUTION_MHZ = 0.5
-LOCK_STOP_NS = 160
+LOCK_STOP_NS = 240
 LOCK_TRIALS = 3            # trials on each side in one bisection round
 DELAY_CODE = 64
 DRIFT_EXTREMES = ((1.89, -40.0), (1.71, 125.0))
@@ -87,8 +88,10 @@ def band_sources(band, vdd):
     return [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0:g}" for bit in range(6)]
 
 
-def band_pwl(segments, vdd, edge=50e-12):
+def band_pwl(segments, vdd, edge=200e-12):
     """PWL sources stepping the band code; segments: list of (band, start in s), the first at 0."""
+    # With 50 ps edges the step from band 31 to 32, where every bit flips at
+    # once, stopped the ff_cold transient on a timestep error.
     lines = []
     for bit in range(6):
         levels = [vdd if (band >> bit) & 1 else 0.0 for band, _ in segments]
@@ -119,9 +122,9 @@ def extreme_corner(corner, vdd, temp):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_jobs(corner, jobs, name):
+def run_jobs(corner, jobs, name, workers=WORKERS):
     """jobs: list of (label, deck lines before .control, control lines); one folder a worker."""
-    chunks = [jobs[i::WORKERS] for i in range(WORKERS)]
+    chunks = [jobs[i::workers] for i in range(workers)]
     work = []
     for index, chunk in enumerate(chunk for chunk in chunks if chunk):
         folder = corner.folder / f"{name}{index}"
@@ -140,7 +143,7 @@ def run_jobs(corner, jobs, name):
             for folder, _, chunk in work for label, _, _ in chunk}
 
 
-def transient_runs(corner, runs, stop_ns, injection, name, vdd=None, step_ns=None):
+def transient_runs(corner, runs, stop_ns, injection, name, vdd=None, step_ns=None, workers=INJECTION_WORKERS):
     """runs: list of (label, band, vctrl); each writes label.txt in its worker's folder."""
     vdd = corner.vdd if vdd is None else vdd
     step = step_ns or 1e3 / (50 * 1200)   # ns, 50 steps a cycle of the fastest band
@@ -152,7 +155,7 @@ def transient_runs(corner, runs, stop_ns, injection, name, vdd=None, step_ns=Non
             f"wrdata {label}.txt v(p0) v(n0) v(biasn) i(vdd) i(vring)",
         ]
         jobs.append((label, circuit(corner, injection, vdd), control))
-    return run_jobs(corner, jobs, name)
+    return run_jobs(corner, jobs, name, workers)
 
 
 def ring_frequency(wave, t0, t1):
@@ -337,7 +340,7 @@ def fit_gain(volts, freqs, target):
     return float(slope), float((target - offset) / slope)
 
 
-def gain_fits(corner, bands, table, window_ends):
+def gain_fits(corner, bands, table, window_ends, workers=WORKERS):
     """Kvco at the lock point of the band each ratio uses; bands: {ratio: band}."""
     low, high = window_ends
     runs, points = [], {}
@@ -347,7 +350,7 @@ def gain_fits(corner, bands, table, window_ends):
         guess = low + lock_position(top, bottom, target) * (high - low)
         points[ratio] = fit_points(guess, window_ends)
         runs += [(f"gain{ratio}_{i}", band, v) for i, v in enumerate(points[ratio])]
-    waves = transient_runs(corner, runs, 30, False, "gain")
+    waves = transient_runs(corner, runs, 30, False, "gain", workers=workers)
     fits = {}
     for ratio, band in bands.items():
         freqs = [ring_frequency(waves[f"gain{ratio}_{i}"], 12e-9, 30e-9) for i in range(FIT_POINTS)]
@@ -381,7 +384,7 @@ def pushing(frequencies, step):
     return max(abs(mid - low), abs(high - mid)) / (step * 1e3)
 
 
-def pushing_runs(corner, band, vlock):
+def pushing_runs(corner, band, vlock, workers=WORKERS):
     drop = corner.vdd - vlock
     freqs = []
     for sign, tag in ((-1, "down"), (0, "mid"), (1, "up")):
@@ -392,7 +395,7 @@ def pushing_runs(corner, band, vlock):
         control = band_sources(band, vdd) + [
             f"alter vctrl dc={vctrl:.4f}", "tran 0.016n 60n 0 0.016n", f"wrdata push_{tag}.txt v(p0) v(n0) i(vring)"]
         jobs.append((f"push_{tag}", circuit(corner, False, vdd), control))
-    waves = run_jobs(corner, jobs, "push")
+    waves = run_jobs(corner, jobs, "push", workers)
     return [ring_frequency(waves[f"push_{tag}"], 20e-9, 60e-9) for tag, _, _ in freqs], waves
 
 
@@ -410,26 +413,23 @@ def crossing_level(wave, t0):
 
 
 def switch_figures(corner, band, vctrl, crossing):
-    """On-resistance and overdrive of the injection switch at the crossing, gate at vdd."""
+    """On-resistance and overdrive of the injection switch at the crossing, pulse input at vdd."""
     vdd = corner.vdd
-    device = "@m.xring.xstage0.xinj.msky130_fd_pr__nfet_03v3_nvt"
+    device = "@m.xring.xstage0.xinj.msky130_fd_pr__pfet_01v8"
     lines = [line for line in circuit(corner, False) if not line.startswith("vinj")]
-    lines += ["vinj     inj    0  0",
+    lines += [f"vinj     inj    0  {vdd:g}",
               f"vp0      p0     0  {crossing + 0.005:.4f}",
               f"vn0      n0     0  {crossing - 0.005:.4f}"]
     control = [".control", "set num_threads=1"] + band_sources(band, vdd) + [
-        f"alter vctrl dc={vctrl:.4f}",
-        "op", "let ioff = i(vp0)", 'echo "ioff = $&ioff"',
-        f"alter vinj dc={vdd:g}",
-        "op", "let ion = i(vp0)", 'echo "ion = $&ion"',
-        f"let vgs = {device}[vgs]", f"let vth = {device}[vth]",
-        'echo "vgs = $&vgs"', 'echo "vth = $&vth"',
+        f"alter vctrl dc={vctrl:.4f}", "op",
+        f"let id = {device}[id]", f"let vgs = {device}[vgs]", f"let vth = {device}[vth]",
+        'echo "id = $&id"', 'echo "vgs = $&vgs"', 'echo "vth = $&vth"',
         "quit", ".endc", ".end"]
     log = ngspice.run("\n".join(["* switch"] + lines + control) + "\n", corner.folder, "switch")
-    found = ngspice.figures(log, ["ioff", "ion", "vgs", "vth"])
-    if found["ion"] == found["ioff"]:
+    found = ngspice.figures(log, ["id", "vgs", "vth"])
+    if found["id"] == 0:
         raise SimulationError("the injection switch carries no current when on")
-    return {"ron": 0.01 / abs(found["ion"] - found["ioff"]), "overdrive": found["vgs"] - found["vth"]}
+    return {"ron": 0.01 / abs(found["id"]), "overdrive": abs(found["vgs"]) - abs(found["vth"])}
 
 
 def held_phase(wave, stop, first_edge=5e-9, span=60e-9):
@@ -487,7 +487,7 @@ def bisect_lock(judge, sides=("fast", "slow"), bracket=LOCK_BRACKET_MHZ, resolut
             brackets[side] = narrow(*brackets[side], offsets, results[side])
 
 
-def locking_range(corner, band, fit):
+def locking_range(corner, band, fit, workers=WORKERS):
     """Largest free-running offset on each side at which the pulse cell holds 750 MHz."""
     slope, vlock = fit["kvco"], fit["vlock"]
 
@@ -502,11 +502,26 @@ def locking_range(corner, band, fit):
                     f"alter vctrl dc={vctrl:.4f}", f"tran 0.026n {LOCK_STOP_NS}n 0 0.026n",
                     f"wrdata {label}.txt v(p0) v(n0)"]
                 jobs.append((label, circuit(corner, True), control))
-        waves = run_jobs(corner, jobs, "lock")
+        waves = run_jobs(corner, jobs, "lock", workers)
         return {side: [held_phase(waves[f"lock_{side}{index}"], LOCK_STOP_NS * 1e-9) for index in range(len(offsets))]
                 for side, offsets in pending.items()}
 
     return bisect_lock(judge)
+
+
+def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
+    """Locking range on each side and supply pushing of one band, with its gain fitted around vctrl."""
+    points = fit_points(vctrl, window(corner))
+    runs = [(f"fit{i}", band, v) for i, v in enumerate(points)]
+    waves = transient_runs(corner, runs, 30, False, "fit", workers=workers)
+    freqs = [ring_frequency(waves[label], 12e-9, 30e-9) for label, _, _ in runs]
+    slope, vlock = fit_gain(points, freqs, TARGET_MHZ)
+    fit = {"band": band, "kvco": slope, "vlock": vlock, "volts": points, "freqs": freqs}
+
+    reach = locking_range(corner, band, fit, workers)
+    push, _ = pushing_runs(corner, band, vlock, workers)
+    return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
+            "pushing_mhz_per_mv": pushing(push, PUSH_STEP)}
 
 
 # ------------------------------------------------------------------------------
@@ -551,7 +566,7 @@ def drift_headroom(corner, band):
         held = found[1 - index]
         volts = [ends[0] + (ends[1] - ends[0]) * i / (FIT_POINTS - 1) for i in range(FIT_POINTS)]
         runs = [(f"held{i}", held, v) for i, v in enumerate(volts)]
-        waves = transient_runs(extreme, runs, 30, False, "held")
+        waves = transient_runs(extreme, runs, 30, False, "held", workers=WORKERS)
         freqs = [ring_frequency(waves[f"held{i}"], 12e-9, 30e-9) for i in range(FIT_POINTS)]
         headroom.append(window_distance(volts, freqs, TARGET_MHZ, ends))
     return min(headroom), found
@@ -571,8 +586,7 @@ def main():
     middle = gain_waves[f"gain15_{FIT_POINTS // 2}"]
     crossing = crossing_level(middle, 15e-9)
     switch = switch_figures(corner, bands[15], fit["vlock"], crossing)
-    push, _ = pushing_runs(corner, bands[15], fit["vlock"])
-    reach = locking_range(corner, bands[15], fit)
+    injection = injection_figures(corner, bands[15], fit["vlock"], WORKERS)
     headroom, found = drift_headroom(corner, bands[15])
     t = middle["time"]
     # vring carries the ring's supply current from its + node, so its current is positive
@@ -585,9 +599,9 @@ def main():
         "step_max_pct": largest_step(table),
         "window_low_v": ends[0],
         "window_high_v": ends[1],
-        "pushing_mhz_per_mv": pushing(push, PUSH_STEP),
-        "lock_range_fast_mhz": reach["fast"],
-        "lock_range_slow_mhz": reach["slow"],
+        "pushing_mhz_per_mv": injection["pushing_mhz_per_mv"],
+        "lock_range_fast_mhz": injection["lock_range_fast_mhz"],
+        "lock_range_slow_mhz": injection["lock_range_slow_mhz"],
         "inj_overdrive_v": switch["overdrive"],
         "inj_ron_ohm": switch["ron"],
         "crossing_v": crossing,

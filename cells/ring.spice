@@ -26,9 +26,9 @@ xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * ------------------------------------------------------------------------------
 * Delay stage
 * ------------------------------------------------------------------------------
-* Every stage carries an injection switch and a hold device on each output, so
-* all eight outputs see the same load. Stages 1 to 3 tie both gates to vss.
-.subckt ring_stage inp inn outp outn vctrl biasn vfix ntail inj hold
+* Every stage carries the injection switch, the boost pair and a hold device,
+* so all eight outputs see the same load. Stages 1 to 3 hold them off.
+.subckt ring_stage inp inn outp outn vctrl biasn vfix ntail injb boost hold
 + band0 band1 band2 band3 band4 band5 vdd vss
 
 * input pair and latch
@@ -46,10 +46,15 @@ xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.23
 xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
 xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
 
-* injection switch and hold
-* The native device keeps about 0.4 V of overdrive at outputs crossing 0.3 V
-* below vdd. Its gate at vss leaves it off, since both outputs sit above 0.9 V.
-xinj   outp   inj    outn  vss  sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.2 kohm on at the crossing
+* injection
+* Shorting the outputs alone pulls the ring fast at almost every pulse phase,
+* because it shrinks the swing the next input edge must undo. The boost pair
+* regenerates the outputs apart during the same pulse and delays the next
+* crossing, so the average pull cancels and the phase-dependent part is left.
+xinj   outp   injb   outn  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate at vss leaves about 0.6 V of overdrive at the crossing
+xbstp  outn   outp   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets the delay pull against xinj
+xbstn  outp   outn   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matched to xbstp
+xbsts  bsrc   boost  vss   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ on for the pulse only
 xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the loads while the ring is off
 xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, same drain as xholdp
 
@@ -65,6 +70,7 @@ xbankn outn   band0 band1 band2 band3 band4 band5 vss ring_bank
 cwp    outp   vss    12f
 cwn    outn   vss    12f
 cwtail tail   vss    2f $ 15 um of met1 under the pair
+cwbsrc bsrc   vss    1f $ 8 um of met1 under the boost pair
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -73,10 +79,10 @@ cwtail tail   vss    2f $ 15 um of met1 under the pair
 .subckt ring vctrl biasn band0 band1 band2 band3 band4 band5 inj en ib p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
 
 * stages, inputs of stage 0 crossed to close the ring
-xstage0  n3 p3 p0 n0 vctrl biasn vfix ntail inj hold band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage1  p0 n0 p1 n1 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage2  p1 n1 p2 n2 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage3  p2 n2 p3 n3 vctrl biasn vfix ntail vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage0  n3 p3 p0 n0 vctrl biasn vfix ntail injb inj hold band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage1  p0 n0 p1 n1 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage2  p1 n1 p2 n2 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage3  p2 n2 p3 n3 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
 
 * bias mirror, 10 uA in
 xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for matching
@@ -112,6 +118,10 @@ xampm    ampd   ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcapt    ntail  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, dominant pole of the replica loop
 
+* injection driver, the switch gate is active low
+xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xinjn
+xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within the pulse edge
+
 * enable, holds p0 low while off
 xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenp     hold   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -121,7 +131,8 @@ cwntail  ntail  vss    20f $ 150 um of met2 along the four tails and the replica
 cwvfix   vfix   vss    15f $ 120 um of met2 along the fixed loads
 cwvctrl  vctrl  vss    15f $ 120 um of met2 along the tuning loads
 cwbiasn  biasn  vss    15f $ 120 um of met2 along the second loads
-cwinj    inj    vss    3f $ pulse input to stage 0
+cwinj    inj    vss    3f $ pulse input to the driver and stage 0
+cwinjb   injb   vss    2f $ driver to the stage 0 switch
 cwband0  band0  vss    10f $ 80 um of met1 along the eight banks
 cwband1  band1  vss    10f
 cwband2  band2  vss    10f

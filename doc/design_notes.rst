@@ -473,3 +473,78 @@ At slow process, 1.71 V and -40 C the outputs cross at 1.43 V and the native swi
 The binary bank is not exactly binary at its major carries, because the off-state junctions of the units do not scale with the capacitors in series with them. The steps from band 15 to 16 and from band 31 to 32 are the largest, 3.0% at tt and 3.4% at ss_hot, and adjacent bands still overlap by at least 19%.
 
 A band table of 128 separate runs would have taken several minutes at each corner. The bench steps the band code inside one run per chunk of bands, with 2 cycles to settle and 5 cycles to count after each step, and the whole bench takes about 5.6 minutes a corner on three workers.
+
+22. Ring injection and shared bias, second pass
+===============================================
+
+Shared-bias flicker. The noise estimate put the free-running ring at -76.0 dBc/Hz at 1 MHz at tt (kit tt, band 10,
+vctrl 1.0). Every device that sets vfix, swing and the ib mirror (the two lvt diodes, xbias and the three sinks) was
+given 25 times its gate area at the same W/L. Longer channels moved the levels (vfix fell from 0.839 V to 0.712 V), so
+the diode and sink widths were trimmed back until vfix, swing, ntail and the sink currents matched the first cut
+within 3 mV and 1%. The estimate moved to -77.7 dBc/Hz and h3 fell from 4.9e10 to 3.3e10, so these devices carried
+about a third of the flicker.
+
+The ring bench at tt with the enlarged bias (and the 10 um injection variant below) missed the drift row by 22 mV: the
+band found at 1.89 V, -40 C was 9 and at 1.71 V, 125 C was 4, against 11 and 9 before. The longer lvt diodes sit at a
+different point relative to their zero-temperature-coefficient drive, and the ring now runs slower when hot. The two
+changes were not separated in that run. Moving vfix back onto its ZTC point needs a new diode length found over
+temperature, so the bias devices were returned to their first sizes for this pass and the 1.7 dB was given up.
+
+Enlarging the replica amplifier 25 times (10 um / 2.5 um) put a pole on its mirror node and on rep near the loop's
+crossover, and ntail oscillated with 86 mV peak to peak. At 9 times the area (6 um / 1.5 um) with the pair alone it
+still oscillated with the 0.2 pF ntail capacitor, and was stable only with 0.8 pF. That variant left h3 unchanged
+(3.32e10), so the amplifier is not the remaining source, and the amplifier and its capacitor were returned to their
+first sizes. What is left is most likely the replica half stage (its tail of 9.6 um / 0.3 um sets every stage tail
+through the loop with a gain of two) and the tune cell on biasn. Enlarging the replica tail needs the four stage tails
+to follow it, which loads ntail with about 5 pF, and was not tried in this pass.
+
+Injection symmetry. Shorting the stage-0 outputs for the pulse pulls the ring fast at almost every pulse phase. A
+latch stage crosses when its input edge has undone the swing held on its outputs, and a short during the flat part of
+the cycle leaves less swing to undo, so the next crossing comes early. Only a pulse that straddles a crossing delays it,
+and the average of the phase response is an advance. At tt the injected ring ran 4.5 MHz above its free-running
+frequency and only slower rings locked.
+
+Attempt 1, a stronger short. The native 4 um / 0.5 um switch was replaced by a pMOS switch (4 um / 0.15 um, gate driven
+low through an inverter in the ring cell). With its gate at vss it has about 0.9 V of overdrive at the crossing against
+0.39 V for the native device, and its gate capacitance is smaller. At tt a ring 8 MHz slow locked and one 8 MHz fast
+did not (761.6 MHz). A stronger short scales the average pull with the phase-dependent part, so the range stays on the
+slow side.
+
+Attempt 2, a narrower pulse. The pulse-width chain of the pulse cell was shortened from 0.38 um to 0.15 um channels,
+which gave a 107 ps pulse at tt, with an 8 um pMOS switch. The ring 8 MHz fast ran at 762.9 MHz and the ring 8 MHz
+slow no longer held. A short pulse still resets the swing at every flat-top phase, so it did not change the sign of the
+average, and it weakened the phase-dependent part. The pulse cell was left as it was.
+
+Attempt 3, a boost pair. A cross-coupled nMOS pair on the stage-0 outputs, its source switched to vss by the pulse,
+drives the outputs apart while the short pulls them together. During the flat part it restores the swing the short
+removes, and before a crossing it holds the old state against the input, so on its own it delays the ring at almost
+every phase. Its width sets the average pull against the short. With the 4 um pMOS switch and a 0.84 um pair the tt
+ring 8 MHz fast ended at 749.9 MHz and the ring 8 MHz slow at 750.5 MHz, both still drifting. With a 1.26 um pair both
+held lock, with the switch at 4 um and at 6 um.
+
+Attempt 4, balance and strength. With a 10 um pMOS switch and a 2.1 um boost pair the tt bench measured 23.6 MHz fast
+and 7.1 MHz slow, so the pair now outweighed the short by about 8 MHz and the range, 30.7 MHz wide, was more than the 15
+MHz each side allows. The short's pull saturates once the switch holds the outputs together (4 um and 10 um pull about
+the same), while the pair's pull grows with its width. At ss_hot the same sizes pulled rings 8 MHz fast and 8 MHz slow
+to within 2.7 MHz and 0.1 MHz of 750 MHz, with the phase still closing by 5 to 10 ps every 20 ns at 160 ns, a lock that
+settles slowly rather than a beat. The bench lock runs were lengthened from 160 ns to 240 ns for this reason.
+
+With the bias back at its first sizes, an 8 um switch and a 1.26 um pair, the tt bench measured 18.0 MHz fast and 12.0
+MHz slow, and every other row held (drift headroom 103.8 mV, so the drift miss above came from the bias change). The
+range is now on both sides, centred 3 MHz on the fast side and 30 MHz wide. A narrower range needs a weaker short and
+pair together, at the same ratio of pull.
+
+At ss_hot the same sizes measured 5.6 MHz fast and 4.9 MHz slow, so the average pulls balance there as well, but the
+range is a third as wide as at tt. The pair and the short both weaken at slow, hot and 1.71 V, and the pulse cell's
+pulse widens from 305 ps to 410 ps, which puts more of each pulse on the flat part of the cycle. A range of 7.5 to 15
+MHz each side at every corner needs the injection strength to vary by less than two to one across corners, and this
+pair and switch vary by about three to one. The junctions of the eight switches and pairs also slowed band 0 at ss_hot
+from 906 MHz to 851 MHz. The locking range is still open at ss_hot, and at tt the fast side is 3 MHz over its limit.
+
+The first ff_cold bench with the new ring stopped on a timestep error in a band sweep, at the step from band 31 to 32
+where all six bits flip at once with 50 ps edges. The same deck ran with gear integration, and with trap once the band
+edges were slowed to 200 ps, so the band sources in the bench now switch in 200 ps. The tt and ss_hot figures above
+were taken with the 50 ps edges.
+
+At ff_cold the bench measured 21.0 MHz fast and 7.9 MHz slow. The pair outweighs the short more at fast, cold corners
+than at tt, the opposite of ss_hot, so the balance of the two pulls also moves with process and temperature.

@@ -83,9 +83,9 @@ def test_segment_plan_gives_slower_bands_longer_segments():
 
 def test_band_pwl_steps_each_bit():
     lines = ring.band_pwl([(5, 0.0), (2, 10e-9)], 1.8)
-    assert lines[0].endswith("pwl(0.00000e+00 1.8 1.00000e-08 1.8 1.00500e-08 0)")
-    assert lines[1].endswith("pwl(0.00000e+00 0 1.00000e-08 0 1.00500e-08 1.8)")
-    assert lines[2].endswith("pwl(0.00000e+00 1.8 1.00000e-08 1.8 1.00500e-08 0)")
+    assert lines[0].endswith("pwl(0.00000e+00 1.8 1.00000e-08 1.8 1.02000e-08 0)")
+    assert lines[1].endswith("pwl(0.00000e+00 0 1.00000e-08 0 1.02000e-08 1.8)")
+    assert lines[2].endswith("pwl(0.00000e+00 1.8 1.00000e-08 1.8 1.02000e-08 0)")
     assert len(lines) == 6
 
 
@@ -241,6 +241,51 @@ def test_held_phase_known_lock_and_slip():
 def test_held_phase_too_short_fails():
     with pytest.raises(measure.MeasureError):
         ring.held_phase(ring_wave(750e6, stop=40e-9), 40e-9)
+
+
+def fake_injection(monkeypatch, tuning, vlock=0.95, dead=False):
+    """Replaces the runs behind injection_figures; tuning in MHz/V, calls records what reached them."""
+    calls = {}
+
+    def transient_runs(corner, runs, stop_ns, injection, name, workers=ring.INJECTION_WORKERS, **options):
+        calls["gain_workers"] = workers
+        waves = {label: ring_wave((ring.TARGET_MHZ + tuning * (vctrl - vlock)) * 1e6, stop=30e-9, step=2e-12)
+                 for label, _, vctrl in runs}
+        if dead:
+            waves[runs[-1][0]]["v(n0)"] = waves[runs[-1][0]]["v(p0)"]
+        return waves
+
+    def locking_range(corner, band, fit, workers):
+        calls["fit"], calls["lock_workers"] = fit, workers
+        return {"fast": 8.5, "slow": 11.0}
+
+    def pushing_runs(corner, band, vctrl, workers):
+        calls["push_vctrl"], calls["push_workers"] = vctrl, workers
+        return [747.0, 750.0, 755.0], {}
+
+    monkeypatch.setattr(ring, "window", lambda corner: (0.75, 1.25))
+    monkeypatch.setattr(ring, "transient_runs", transient_runs)
+    monkeypatch.setattr(ring, "locking_range", locking_range)
+    monkeypatch.setattr(ring, "pushing_runs", pushing_runs)
+    return calls
+
+
+def test_injection_figures_fit_sides_and_workers(monkeypatch):
+    calls = fake_injection(monkeypatch, -400.0)
+    figures = ring.injection_figures(None, 11, 0.97)
+    assert calls["fit"]["kvco"] == pytest.approx(-400.0, rel=0.01)
+    assert calls["fit"]["vlock"] == pytest.approx(0.95, abs=0.002)
+    assert calls["push_vctrl"] == calls["fit"]["vlock"]
+    assert figures["lock_range_fast_mhz"] == 8.5
+    assert figures["lock_range_slow_mhz"] == 11.0
+    assert figures["pushing_mhz_per_mv"] == pytest.approx(0.1)
+    assert max(calls["gain_workers"], calls["lock_workers"], calls["push_workers"]) <= 2
+
+
+def test_injection_figures_stopped_ring_fails(monkeypatch):
+    fake_injection(monkeypatch, -400.0, dead=True)
+    with pytest.raises(measure.MeasureError):
+        ring.injection_figures(None, 11, 0.97)
 
 
 # ------------------------------------------------------------------------------

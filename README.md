@@ -1,6 +1,6 @@
 # Nonivo
 
-Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a native nMOS switch across one ring stage, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range. A SystemVerilog sequencer powers the part up, finds its band, locks, trims the injection delay and hands the output from the reference to the PLL.
+Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a pMOS switch across one ring stage, with a cross-coupled boost pair that balances its pull, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range. A SystemVerilog sequencer powers the part up, finds its band, locks, trims the injection delay and hands the output from the reference to the PLL.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices. The whole loop locks in ngspice with injection on, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. The ring is not drawn yet, so every figure below is from the schematic or the model (section 8 lists what is open).
 
