@@ -548,3 +548,18 @@ were taken with the 50 ps edges.
 
 At ff_cold the bench measured 21.0 MHz fast and 7.9 MHz slow. The pair outweighs the short more at fast, cold corners
 than at tt, the opposite of ss_hot, so the balance of the two pulls also moves with process and temperature.
+
+23. Model and loop benches
+==========================
+
+With the filter capacitors returned to vdd, the behavioural loop deck ran vctrl to 1.76 V. It starts with uic, so the supply node rose from 0 V at the first step and its 1.8 V step coupled through C1 and C2 onto vctrl. The deck now sets the initial condition of vdd as well. The transistor loop deck computes its operating point with the .ic values and is not affected.
+
+The loop run goes on past injection in steps while vctrl still moves, through 'stop when' breakpoints and resume in the control block. Each breakpoint prints "simulation interrupted", which the deck runner took as a failed run. The runner now accepts that line only right after a breakpoint message, and the bench checks that the run ended at a breakpoint or at a guard.
+
+The first comparison of model and transistors read a 45% error at ff_cold (settling 2.26 against 1.42 µs, peak excursion 47 against 26 mV). The transistor run had started with 400 ps at its first comparison, not the 2 ns its timing runs aimed at, while the model started from 2 ns. The model now starts from the error the transistor run really had, and the same run then agreed within 8%.
+
+With the pump's up and down inputs swapped, the block measurements refused the part (negative sink current, then a charge that fell with the fb delay), so the fault run crashed instead of failing its lock row. The measurements now report a reversed pump and give the model the magnitudes, and the loop bench runs the part on transistors, where vctrl left its guard band after 0.75 µs at tt and the run reported no lock (the fault applied to a copy, `signoff sim` of the loop bench).
+
+Around a ring whose injection locked on one side only, the sequencer's trim failed and left the part in integer mode, and the stopped-reference case then read 2343 periods, because it timed the fall of an injection enable that was never high. A part in integer mode shows its detection by the pump hold, which the case now reads.
+
+In the first whole sign-off run the ring bench took over 20 minutes at every corner, against 6 minutes on an idle machine, because the three corners of every bench ran at once on eight cores. It was stopped by its time limit and its rows were not measured. The limits of the ring, model and logic benches were raised to 45, 45 and 30 minutes and that of the loop bench to 90.

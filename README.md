@@ -83,7 +83,72 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-RESULTS_PLACEHOLDER
+All figures in this section come from whole sign-off runs (`signoff run signoff/nonivo.toml` through `.ci/run` on a clean clone, the continuous-integration job) on the schematic, with the floorplan's wire loads. The model bench's figures are from the run of commit 7b5a81d, and the ring, loop and logic benches' from the run of commit 232e588. The two commits differ only in bench time limits and the pending list. Each table names its bench. None comes from an extracted layout, because the ring is not drawn yet.
+
+### 5.1 Oscillator
+
+The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The figures below are from that bench on the schematic.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| lowest frequency, band 63 at the window top (MHz) | 277.8 | 209.5 | 381.0 | at most 500 |
+| highest frequency, band 0 at the window bottom (MHz) | 1053 | 851.2 | 1361 | at least 800; 920 for extraction headroom (project row) |
+| smallest overlap of adjacent bands (%) | 28.4 | 19.4 | 40.2 | at least 3 |
+| largest step between adjacent bands (%) | 2.91 | 3.32 | 2.46 | about 4 (plan) |
+| measured window, where biasn is 0.2 V, to vdd - 0.55 V (V) | 0.755 to 1.25 | 0.724 to 1.16 | 0.773 to 1.34 | |
+| band used for 550, 650, 750 MHz | 24, 15, 9 | 12, 6, 1 | 47, 34, 23 | |
+| Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -322, -376, -428 | -271, -315, -361 | -370, -432, -498 | |
+| Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 5.0 | 3.7 | 11.4 | at most 25 (project row) |
+| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.078 | 0.084 | 0.081 | at most 0.1 (project row) |
+| injection locking range, ring faster than 750 MHz (MHz) | 18.0 | 5.6 | 21.0 | 7.5 to 15 (project row) |
+| injection locking range, ring slower than 750 MHz (MHz) | 12.0 | 4.9 | 7.9 | 7.5 to 15 (project row) |
+| stage-0 crossing (V) | 1.50 | 1.39 | 1.60 | |
+| injection switch overdrive and on-resistance at the crossing | 0.63 V, 555 ohm | 0.67 V, 686 ohm | 0.63 V, 441 ohm | at least 0.3 V (project row) |
+| 750 MHz inside the window with the band of the other extreme (mV) | 104 | 147 | 90 | at least 0 (project row) |
+| band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 9, 6 | 2, 1 | 23, 19 | |
+| ring power (mW) | 3.61 | 3.28 | 4.11 | 4.5 at tt (plan) |
+
+The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short, but its width changes about 3:1 from ss_hot to ff_cold. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic) gave 0.38 V of switch overdrive.
+
+The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below.
+
+![tuning curves at tt](doc/plots/tuning_tt.png)
+
+### 5.2 Model
+
+The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.51 to 1.80 | 1.49 to 1.69 | 1.46 to 2.18 | 1 to 4 |
+| phase margin, same points (deg) | 65.3 to 65.6 | 65.4 to 66.0 | 63.8 to 64.5 | at least 55 |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 9.45 | 13.9 | 14.3 | at most 9 (stretch 7) |
+| its ring term (ps) | 9.39 | 13.8 | 14.3 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.69, 0.72, 0.24, 0.29 | 0.77, 1.26, 0.47, 0.19 | 0.34, 0.78, 0.33, 0.25 | |
+| free-running ring at 1 MHz, near 750 MHz (dBc/Hz) | -76.1 | -79.3 | -74.8 | |
+| locking range used by the model, fast and slow side (MHz) | 18.8, 12.0 | 5.6, 4.5 | 21.0, 7.9 | |
+| supply pushing used by the model (MHz/mV) | 0.079 | 0.084 | 0.081 | |
+| static phase error after trim (ps) | 40.6 | 35.7 | 36.7 | stretch, at most 30 |
+| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 114 | 1303 | 159 | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 23.9 | 22.4, 21.5, 24.4 | 23.2, 21.5, 24.7 | at most 40 |
+| loss of reference, last good edge to injection off (periods) | 2.88 | 2.88 | 2.90 | at most 4 |
+| filter read back from the lpf cell, R, C1, C2 | 10.02 kohm, 72.0 pF, 2.42 pF | 11.66 kohm, 80.8 pF, 2.72 pF | 8.61 kohm, 63.7 pF, 2.14 pF | |
+
+The ring term dominates the jitter at every corner. The free-running ring sits about 16 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and at ss_hot the locking range is a third of that at tt, so the injection cleans less of it. The static phase error is set by a pump and PFD offset of about 30 ps (fb late), because the steering gates hold the source switch on about 47 ps longer than the sink switch.
+
+The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures.
+
+![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+![lock from reset at tt](doc/plots/reset_tt.png)
+
+### 5.3 Whole transistor loop
+
+LOOP_TABLE
+
+### 5.4 Logic
+
+The logic bench ran its 40 cases around the time-step model with the typical parameter set and the Icarus reset test. It printed failures = 0 and unknown_outputs = 0. The planted loss-of-reference fault makes 15 checks fail in four cases.
 
 ## 6. Getting started
 
@@ -95,6 +160,8 @@ Two commands do everything from a fresh clone.
 |---|---|
 | `make lock` | installs what is missing, parses every cell, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
 | `make test` | installs what is missing, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
+
+`make lock` was run once on a clean clone with an empty HOME, at the lowest priority beside a whole sign-off run on the same eight cores. It ran each bench in turn, printed the table of each (met, missed or not measured) and went on, but every ring and model row read "not measured", because both benches passed their time limits (then 20 and 30 minutes) on the loaded machine, and the loop bench was stopped by hand at the end of the session. The limits have since been raised. On an idle machine the ring and model benches take about 6 minutes a corner and the loop bench 35 to 55 minutes.
 
 Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
