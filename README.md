@@ -144,7 +144,30 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 ### 5.3 Whole transistor loop
 
-LOOP_TABLE
+The loop bench ran the whole transistor loop at 750 MHz from the presets that the sequencer found around the model at each corner (all three trims passed, so injection came on at 3 µs), on the schematic. Lock figures are read over the last 20 comparisons of the run.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| largest PFD phase error, last 20 comparisons (ps) | 145.9 | 457.2 | not printed | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 1.86 | 4.10 | not printed | at most 20 |
+| output duty cycle into 1 pF (%) | 50.7 | 50.5 | not printed | 47 to 53 |
+| supply power of the blocks (mW) | 8.11 | 7.46 | not printed | at most 14 at tt |
+| output frequency (MHz) | 749.99 | 749.90 | not printed |  |
+| band, pump code, delay code from the sequencer around the model | 8, 4, 50 | 1, 5, 81 | not printed |  |
+| phase error at the first comparison (ps) | -3170 | -7484 | not printed |  |
+| largest phase error in integer mode, last 20 comparisons before injection (ps) | 74.3 | 373.2 | not printed |  |
+| end of the run (µs) | 4.5 | 4.5 | not printed |  |
+| vctrl at the end against the window centre (% of the window) | 3.6 | 14.7 | not printed | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | -2.09 | 6.84 | not printed |  |
+| static PFD error that slope implies (ps) | 124.2 | 468.1 | not printed |  |
+| detuning held by the loop, ring faster positive (MHz) | -4.01 | -21.87 | not printed |  |
+| detuning held and still implied, share of the locking range (%) | 92 | 707 | not printed | at most 25 (project row) |
+| time to settle within 10% after the first comparison, transistors and model (µs) | 1.52, 1.84 | 1.52, 0.52 | nan, nan |  |
+| peak excursion of vctrl, transistors and model (mV) | 119.9, 86.8 | 140.1, 123.6 | nan, nan |  |
+| model against transistors, worse of the two (%) | 27.6 | 65.8 | not printed | at most 20 |
+| bench time, block runs and presets, then the loop (min) | 33, 36 | 32, 32 | nan, nan |  |
+
+At tt the loop holds 146 ps, just inside lock_typical, with vctrl still moving 2.1 mV/µs when the run ends. At ss_hot the run started 7.5 ns off at its first comparison instead of the 2 ns aimed at, the integer loop had not settled when injection came on, and the loop held the ring 21.9 MHz slow of its free-running point, beyond its locking range, so lock_corners and model_agreement are open (section 8). "not printed" marks a corner whose run had not ended when this datasheet was written.
 
 ### 5.4 Logic
 
@@ -186,7 +209,7 @@ Three faults are planted, each a patch applied to a copy of the project. The tab
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 
-CI_TIME_PLACEHOLDER
+The whole sign-off run of commit 232e588 through `.ci/run` on a clean clone with an empty HOME started at 17:28 and had run for 72 minutes on eight cores when this datasheet was written, its faults still to come. The loop benches are the longest part: 32 to 33 minutes of block runs and presets while every bench ran at once, then 32 to 36 minutes of transient. This is well over the 30 minutes that continuous integration aims at, and over the 30 minutes a corner above which the specification asks for the two-run form of the loop check, which is not built (section 8).
 
 ## 8. Open items
 
