@@ -402,8 +402,9 @@ At exactly zero delay the flop is at its decision point, and the two edges went 
 ways. Such a delay is now marked undecided, and the offset is the middle between the last
 early and the first late delay around it. An undecided delay away from the step still fails.
 
-Its worker count is a module constant (3). characterise calls it with one run at a time
-from its own pool of two, so at most two ngspice processes run. Better: a workers argument.
+The ring bench's transient runs started up to three ngspice processes, a module constant,
+so characterise fed them one run at a time from its own pool of two. They now take a
+workers argument, two by default.
 
 pytest.approx has an absolute tolerance of 1e-12, which passed -2 ps against -1 ps and any
 femtocoulomb charge. The tests use approx with abs=0.
