@@ -183,6 +183,32 @@ def integer_response(times, errors, t, vctrl):
             "peak": measure.peak_excursion(t, vctrl, t[0], end, final)}
 
 
+def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, first_error):
+    """Model against transistors on the integer-mode response, from the same presets.
+
+    A response that never settles within 10% of its first error gives no
+    comparison: model_error_pct is then not printed, and its row reads as not
+    measured, which fails it.
+    """
+    first = edges > transistor.FIRST_COMPARE - 1e-9
+    # the model starts from the error the transistor run really had at its first comparison
+    modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
+                                      phase_error_s=first_error)
+    try:
+        ours = integer_response(edges[first], errors[first], t, vctrl)
+        theirs = integer_response(modelled["time"], modelled["phase_error"], modelled["time"], modelled["vctrl"])
+    except measure.MeasureError as error:
+        print(f"no model comparison: {error}", file=sys.stderr)
+        return {}
+    return {
+        "settle_transistor_us": ours["settle"] * 1e6,
+        "settle_model_us": theirs["settle"] * 1e6,
+        "peak_transistor_mv": ours["peak"] * 1e3,
+        "peak_model_mv": theirs["peak"] * 1e3,
+        "model_error_pct": measure.response_error(ours, theirs),
+    }
+
+
 def loop_bench(corner):
     started = time.time()
     params, measured = corner_parameters(corner, with_noise=False)
@@ -236,20 +262,8 @@ def loop_bench(corner):
         report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection))
 
         # model against transistors on the integer-mode response, same presets
-        first = edges > transistor.FIRST_COMPARE - 1e-9
-        ours = integer_response(edges[first], errors[first], t, wave["v(vctrl)"])
-        # the model starts from the error the transistor run really had at its first comparison
-        modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
-                                          phase_error_s=report["initial_phase_error_ps"] * 1e-12)
-        theirs = integer_response(modelled["time"], modelled["phase_error"],
-                                  modelled["time"], modelled["vctrl"])
-        report.update({
-            "settle_transistor_us": ours["settle"] * 1e6,
-            "settle_model_us": theirs["settle"] * 1e6,
-            "peak_transistor_mv": ours["peak"] * 1e3,
-            "peak_model_mv": theirs["peak"] * 1e3,
-            "model_error_pct": measure.response_error(ours, theirs),
-        })
+        report.update(model_comparison(params, band, code, vctrl_start, edges, errors, t, wave["v(vctrl)"],
+                                       report["initial_phase_error_ps"] * 1e-12))
     report.update({
         "injection": int(injection),
         "pump_reversed": int(measured["pump"]["reversed"]),

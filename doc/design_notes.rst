@@ -566,3 +566,5 @@ Around a ring whose injection locked on one side only, the sequencer's trim fail
 In the first whole sign-off run the ring bench took over 20 minutes at every corner, against 6 minutes on an idle machine, because the three corners of every bench ran at once on eight cores. It was stopped by its time limit and its rows were not measured. The limits of the ring, model and logic benches were raised to 45, 45 and 30 minutes and that of the loop bench to 90.
 
 In the sign-off run of commit 232e588 the loop runs started 3.2 ns (tt) and 7.5 ns (ss_hot) off at their first comparison, not the 2 ns aimed at. The ring's enable time is found from two 150 ns timing runs, and the long run did not reproduce their first comparison. At ss_hot the integer loop was still 373 ps off when injection came on at 3 µs, and the loop then held the ring 21.9 MHz slow, beyond its 4.9 MHz locking range, so lock_corners read 457 ps, and the model comparison read 65.8%. This is not fixed yet. The start phase must be read from the long run itself, for example by a breakpoint after the first comparison, and the integer loop must settle before injection.
+
+In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.

@@ -124,3 +124,22 @@ def test_integer_mode_gives_no_detuning():
     figures = pll.injected_figures(parameters((0.0, 0.0)), 11, 5, t, vctrl, t[-1], injection=False)
     assert "detuning_share_pct" not in figures
     assert figures["vctrl_slope_mv_per_us"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_a_response_that_never_settles_gives_no_comparison(monkeypatch):
+    times = np.arange(105e-9, 3e-6, 20e-9)
+    errors = 2e-9 * np.cos(times * 1e7)
+    settled = {"time": times, "phase_error": 2e-9 * np.exp(-(times - times[0]) / 0.5e-6),
+               "vctrl": np.ones_like(times)}
+    monkeypatch.setattr(pll.plant, "run_from_presets", lambda *args, **kwargs: settled)
+    assert pll.model_comparison(parameters(), 11, 5, 1.05, times, errors, times, np.ones_like(times), 2e-9) == {}
+
+
+def test_model_comparison_of_equal_responses_is_zero(monkeypatch):
+    times = np.arange(105e-9, 3e-6, 20e-9)
+    errors = 2e-9 * np.exp(-(times - times[0]) / 0.5e-6)
+    vctrl = 1.0 + 0.03 * np.exp(-(times - times[0]) / 0.4e-6)
+    same = {"time": times, "phase_error": errors, "vctrl": vctrl}
+    monkeypatch.setattr(pll.plant, "run_from_presets", lambda *args, **kwargs: same)
+    figures = pll.model_comparison(parameters(), 11, 5, 1.05, times, errors, times, vctrl, 2e-9)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)

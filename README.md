@@ -167,7 +167,7 @@ The loop bench ran the whole transistor loop at 750 MHz from the presets that th
 | model against transistors, worse of the two (%) | 27.6 | 65.8 | not printed | at most 20 |
 | bench time, block runs and presets, then the loop (min) | 33, 36 | 32, 32 | nan, nan |  |
 
-At tt the loop holds 146 ps, just inside lock_typical, with vctrl still moving 2.1 mV/µs when the run ends. At ss_hot the run started 7.5 ns off at its first comparison instead of the 2 ns aimed at, the integer loop had not settled when injection came on, and the loop held the ring 21.9 MHz slow of its free-running point, beyond its locking range, so lock_corners and model_agreement are open (section 8). "not printed" marks a corner whose run had not ended when this datasheet was written.
+At tt the loop holds 146 ps, just inside lock_typical, with vctrl still moving 2.1 mV/µs when the run ends. At ss_hot the run started 7.5 ns off at its first comparison instead of the 2 ns aimed at, the integer loop had not settled when injection came on, and the loop held the ring 21.9 MHz slow of its free-running point, beyond its locking range, so lock_corners and model_agreement are open (section 8). At ff_cold the run of 232e588 printed nothing, because the bench stopped on the model comparison when a response never settled within 10% of its first error. The bench now prints the loop's figures without a comparison in that case, which was not run again.
 
 ### 5.4 Logic
 
