@@ -10,17 +10,17 @@
 * the fast end, because the off bank already adds its switch junctions to the node.
 .subckt ring_bank node band0 band1 band2 band3 band4 band5 vss
 xcap0  node   unit0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ about 2.6 fF, one step of 3 to 4% at band 0
-xcap1  node   unit1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xcap2  node   unit2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xcap3  node   unit3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xcap4  node   unit4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
-xcap5  node   unit5  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xcap1  node   unit1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ binary weight of the 1 x 1 um unit
+xcap2  node   unit2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ binary weight of the 1 x 1 um unit
+xcap3  node   unit3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ binary weight of the 1 x 1 um unit
+xcap4  node   unit4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ binary weight of the 1 x 1 um unit
+xcap5  node   unit5  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 $ binary weight of the 1 x 1 um unit
 xsw0   unit0  band0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ minimum, 3 kohm on, under 10 ps with its unit
-xsw1   unit1  band1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xsw1   unit1  band1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one minimum switch a unit, same RC as bit 0
+xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one minimum switch a unit, same RC as bit 0
+xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one minimum switch a unit, same RC as bit 0
+xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one minimum switch a unit, same RC as bit 0
+xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ one minimum switch a unit, same RC as bit 0
 .ends ring_bank
 
 * ------------------------------------------------------------------------------
@@ -59,16 +59,16 @@ xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, same drain as xholdp
 
 * band banks
-xbankp outp   band0 band1 band2 band3 band4 band5 vss ring_bank
-xbankn outn   band0 band1 band2 band3 band4 band5 vss ring_bank
+xbankp outp   band0 band1 band2 band3 band4 band5 vss ring_bank $ same bank on both outputs
+xbankn outn   band0 band1 band2 band3 band4 band5 vss ring_bank $ same bank on both outputs
 
 * wire loads
 * Floorplan: the four stages sit folded in two rows of two at a 20 um pitch, so
 * every stage-to-stage run is the same length. Each output has 25 um of met1
 * inside its stage, 25 um of met2 to the next stage, 20 um to its bank beside
 * the stage and 15 um to its slicer, about 12 fF at 0.14 fF/um with fringe.
-cwp    outp   vss    12f
-cwn    outn   vss    12f
+cwp    outp   vss    12f $ floorplan: about 100 um of met1 and met2 to the next stage and its slicer
+cwn    outn   vss    12f $ floorplan: about 100 um of met1 and met2 to the next stage and its slicer
 cwtail tail   vss    2f $ 15 um of met1 under the pair
 cwbsrc bsrc   vss    1f $ 8 um of met1 under the boost pair
 .ends ring_stage
@@ -79,10 +79,10 @@ cwbsrc bsrc   vss    1f $ 8 um of met1 under the boost pair
 .subckt ring vctrl biasn band0 band1 band2 band3 band4 band5 inj en ib p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
 
 * stages, inputs of stage 0 crossed to close the ring
-xstage0  n3 p3 p0 n0 vctrl biasn vfix ntail injb inj hold band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage1  p0 n0 p1 n1 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage2  p1 n1 p2 n2 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
-xstage3  p2 n2 p3 n3 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage
+xstage0  n3 p3 p0 n0 vctrl biasn vfix ntail injb inj hold band0 band1 band2 band3 band4 band5 vdd vss ring_stage $ one of four equal stages, only stage 0 takes the pulse
+xstage1  p0 n0 p1 n1 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage $ one of four equal stages, only stage 0 takes the pulse
+xstage2  p1 n1 p2 n2 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage $ one of four equal stages, only stage 0 takes the pulse
+xstage3  p2 n2 p3 n3 vctrl biasn vfix ntail vdd vss vss  band0 band1 band2 band3 band4 band5 vdd vss ring_stage $ one of four equal stages, only stage 0 takes the pulse
 
 * bias mirror, 10 uA in
 xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for matching
@@ -102,7 +102,7 @@ xcapf    vfix   vdd    sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, keeps
 * larger swing slows the ring and cancels most of the pushing left by the
 * junction capacitances, which see the outputs move with vdd.
 xdiodes  swing  swing  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than xdiodef for a 1 V swing
-xcaps    swing  vdd    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaps    swing  vdd    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 0.05 pF, keeps ring edges off the swing reference
 
 * replica half stage, half of one side of a stage
 xreplc   rep    vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one finger of xlcp
@@ -114,8 +114,8 @@ xrept    reptail ntail vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 
 * replica amplifier, holds rep at the swing reference through the tails
 xampr    ampd   rep    amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for inputs near 0.7 V at ss_hot
 xamps    ntail  swing  amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xampr
-xampm    ampd   ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xampm    ampd   ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load of the replica amplifier, same size as xampo
+xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output side of the mirror, drives ntail
 xcapt    ntail  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, dominant pole of the replica loop
 
 * injection driver, the switch gate is active low
@@ -123,8 +123,8 @@ xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within the pulse edge
 
 * enable, holds p0 low while off
-xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp     hold   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static enable input
+xenp     hold   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nMOS, static enable input
 
 * wire loads
 cwntail  ntail  vss    20f $ 150 um of met2 along the four tails and the replica
@@ -134,9 +134,9 @@ cwbiasn  biasn  vss    15f $ 120 um of met2 along the second loads
 cwinj    inj    vss    3f $ pulse input to the driver and stage 0
 cwinjb   injb   vss    2f $ driver to the stage 0 switch
 cwband0  band0  vss    10f $ 80 um of met1 along the eight banks
-cwband1  band1  vss    10f
-cwband2  band2  vss    10f
-cwband3  band3  vss    10f
-cwband4  band4  vss    10f
-cwband5  band5  vss    10f
+cwband1  band1  vss    10f $ same run as cwband0
+cwband2  band2  vss    10f $ same run as cwband0
+cwband3  band3  vss    10f $ same run as cwband0
+cwband4  band4  vss    10f $ same run as cwband0
+cwband5  band5  vss    10f $ same run as cwband0
 .ends ring
