@@ -16,10 +16,12 @@ REFERENCE_PERIOD = 10e-9
 COMPARE_PERIOD = 20e-9
 VCTRL_OFFSET = 0.05        # V, start off the lock value
 PHASE_START = 2e-9         # s, fb late at the first comparison
-RING_START = 20e-9         # s, ring enable in the timing run
-REFDIV_RELEASE = 99e-9     # s
+RING_START = 20e-9         # s
+PHASE_READ = 95e-9         # s, fb edges read here to place the reference
+REFERENCE_EDGE = 200e-12   # s
+REFDIV_RELEASE = 99e-9     # s, before the reference is shifted
 PUMP_RELEASE = 104e-9      # s, just before the first ref2 edge at 105 ns
-FIRST_COMPARE = 105e-9     # s, first ref2 rising edge after the reset
+FIRST_COMPARE = 105e-9     # s, first ref2 rising edge after the reset, before the shift
 INJECTION_ON = 3e-6
 STOP = 4e-6
 EXTEND = 0.5e-6            # s, added while vctrl still moves after injection
@@ -109,7 +111,7 @@ def feedback_delay(corner, band, vctrl):
 # Whole loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate=None):
+def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None):
     vdd = corner.vdd
     bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 6))}
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
@@ -120,21 +122,28 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
     lines = ngspice.header_lines(corner) + [
         f".include {ngspice.repository_path('netlist/nonivo.spice')}",
         f"vsup     vdd    0  {vdd:g}",
-        f"vref     ref_s  0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
+        # The reference and its reset and pump release move by v(shift), which
+        # the control block sets once the ring's fb phase is known.
+        "vshift   shift  0  0",
+        f"bref     ref_s  0  v = {vdd:g} * {reference_wave('time - v(shift)')}",
         "rref     ref_s  ref_in 50",
         "cload    clk_out 0 1p",
     ]
     for name, value in bits.items():
         lines += [f"v{name}  {name}_s 0 {vdd * value:g}", f"r{name}  {name}_s {name} 1k"]
     timed = {
-        "ring_en": f"pulse(0 {vdd:g} {ring_start:.4e} {edge} {edge} 1 2)",
-        "refdiv_rst": f"pulse({vdd:g} 0 {REFDIV_RELEASE:.4e} {edge} {edge} 1 2)",
-        "pump_en": f"pulse(0 {vdd:g} {PUMP_RELEASE:.4e} {edge} {edge} 1 2)",
+        "ring_en": f"pulse(0 {vdd:g} {RING_START:.4e} {edge} {edge} 1 2)",
         "mux_rst": f"pulse({vdd:g} 0 10n {edge} {edge} 1 2)",
         "inj_en": (f"pulse(0 {vdd:g} {INJECTION_ON:.4e} {edge} {edge} 1 2)" if injection else "0"),
     }
     for name, source in timed.items():
         lines += [f"v{name}  {name}_s 0 {source}", f"r{name}  {name}_s {name} 1k"]
+    shifted = {
+        "refdiv_rst": f"{vdd:g} * (1 - {ramp(f'time - v(shift) - {REFDIV_RELEASE:.4e}', edge)})",
+        "pump_en": f"{vdd:g} * {ramp(f'time - v(shift) - {PUMP_RELEASE:.4e}', edge)}",
+    }
+    for name, expression in shifted.items():
+        lines += [f"b{name}  {name}_s 0 v = {expression}", f"r{name}  {name}_s {name} 1k"]
     lines += [
         "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
         "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6",
@@ -146,16 +155,32 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
     low, high = vctrl_start - VCTRL_OFFSET - GUARD, vctrl_start - VCTRL_OFFSET + GUARD
     guards = [f"stop when v(vctrl) < {low:.4f}", f"stop when v(vctrl) > {high:.4f}"]
     saved = "v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)"
+    half = vdd / 2
+    first_reference = FIRST_COMPARE + REFERENCE_EDGE / 2 + refdiv_delay
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {saved}"] + guards
+               f"save {saved}",
+               f"stop when time > {PHASE_READ:.4e}",
+               f"tran {step:.4e} {(stop if settle_rate is None else MAX_STOP):.4e} 0 {step:.4e}",
+
+               # place the reference so that fb is PHASE_START late at the first comparison
+               f"meas tran fb_last when v(xtop.fb)={half:g} rise=last",
+               f"meas tran fb_second when v(xtop.fb)={half:g} rise=2",
+               f"meas tran fb_third when v(xtop.fb)={half:g} rise=3",
+               "let fb_period = fb_third - fb_second",
+               f"let lead = fb_last - {first_reference + PHASE_START:.6e}",
+               "let ref_shift = lead - fb_period * floor(lead / fb_period)",
+               'echo "fb_period = $&fb_period"',
+               'echo "ref_shift = $&ref_shift"',
+               "delete all",
+               "alter vshift dc = $&ref_shift"] + guards
     if settle_rate is None:
-        control += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+        control += ["resume"]
     else:
         # Injection pins the PFD phase while the integrator may still be moving, so
         # the run goes on in steps of EXTEND until vctrl's rate over the last
         # SLOPE_SPAN falls under settle_rate, or it strays out of its guards.
         control += [f"stop when time > {stop:.4e}",
-                    f"tran {step:.4e} {MAX_STOP:.4e} 0 {step:.4e}",
+                    "resume",
                     "let extensions = 0",
                     f"let next = {stop:.4e}",
                     f"while extensions lt {MAX_EXTENSIONS}",
@@ -185,14 +210,42 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, inje
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
 
 
-def run_loop(corner, name, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate=None):
-    deck = loop_deck(corner, band, pump_code, code, vctrl_start, ring_start, stop, injection, settle_rate)
+def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None):
+    deck = loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate)
     folder = corner.folder / name
-    log = ngspice.run(deck, folder, name, breakpoints=settle_rate is not None)
+    log = ngspice.run(deck, folder, name, breakpoints=True)
     wave = measure.read_wrdata(folder / "loop.txt")
+    placed = ngspice.figures(log, ["fb_period", "ref_shift"])
+    check_placement(placed, wave, corner.vdd)
     if settle_rate is not None:
         check_end(wave, ngspice.figures(log, ["run_end", "extensions"]), stop, vctrl_start - VCTRL_OFFSET)
-    return wave, log
+    return wave, log, placed
+
+
+def reference_wave(argument):
+    """Trapezoid of the 100 MHz reference, 0 to 1, rising at 5 ns + k x 10 ns of its argument."""
+    cycle = f"(({argument}) - 5e-9 - {REFERENCE_PERIOD:.4e} * floor((({argument}) - 5e-9) / {REFERENCE_PERIOD:.4e}))"
+    high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    # the step keeps the wave low before its first rise, as a pulse source would
+    return (f"u(({argument}) - 1e-9) * min(1, max(0, min({cycle} / {REFERENCE_EDGE:.4e}, "
+            f"({high + 2 * REFERENCE_EDGE:.4e} - {cycle}) / {REFERENCE_EDGE:.4e})))")
+
+
+def ramp(argument, edge):
+    """0 before its argument reaches zero, 1 once it passes the edge time."""
+    return f"min(1, max(0, ({argument}) / {edge}))"
+
+
+def check_placement(placed, wave, vdd):
+    """The reference must have moved before the reference domain left its reset."""
+    period = placed["fb_period"]
+    if not 0.8 * COMPARE_PERIOD < period < 1.25 * COMPARE_PERIOD:
+        raise SimulationError(f"fb period {period * 1e9:.2f} ns read before the reference was placed")
+    if not 0 <= placed["ref_shift"] < period:
+        raise SimulationError(f"reference shift {placed['ref_shift'] * 1e9:.2f} ns outside one fb period")
+    edges = measure.crossings(wave["time"], wave["v(xtop.ref2)"], vdd / 2, "rise")
+    if edges.size and edges[0] < PHASE_READ:
+        raise SimulationError("ref2 rose before the reference was placed")
 
 
 def check_end(wave, printed, stop, lock):
@@ -207,30 +260,6 @@ def check_end(wave, printed, stop, lock):
     if abs(vctrl[-1] - lock) > GUARD - 0.005:
         return          # a guard stopped a slipping loop, which the figures report
     raise SimulationError(f"the run stopped at {end * 1e6:.3f} us, off its breakpoints and guards")
-
-
-def ring_start_for_phase(corner, band, pump_code, code, vctrl_start):
-    """Enable time of the ring that makes fb 2 ns late at the first comparison.
-
-    A first run places an fb edge at the wanted time. The ring's start-up does not
-    move exactly with its enable, so a second run reads the first comparison and
-    the enable is corrected by what is left.
-    """
-    wave, _ = run_loop(corner, "timing", band, pump_code, code, vctrl_start, RING_START, 150e-9, False)
-    t = wave["time"]
-    fb = measure.crossings(t, wave["v(xtop.fb)"], corner.vdd / 2, "rise")
-    fb = fb[fb > RING_START + 30e-9]
-    if fb.size < 2:
-        raise SimulationError("the divider gave fewer than two edges in the timing run")
-    period = float(np.median(np.diff(fb)))
-    target = FIRST_COMPARE + PHASE_START
-    before = fb[fb < target]
-    if before.size == 0:
-        raise SimulationError("no fb edge before the first comparison")
-    start = RING_START + (target - before[-1]) % period
-
-    wave, _ = run_loop(corner, "timing2", band, pump_code, code, vctrl_start, start, 150e-9, False)
-    return start + PHASE_START - first_error(wave, corner.vdd)
 
 
 def first_error(wave, vdd):

@@ -21,6 +21,7 @@ RATIOS = (11, 13, 15)
 LOCK_RATIO = 15
 PULSE_CODE = 64            # trim start, where the noise of the delay line is read
 INTEGER_END = transistor.INJECTION_ON
+PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
 
 
@@ -224,18 +225,22 @@ def loop_bench(corner):
     if vctrl_lock is None:
         raise BenchError(f"band {band} found by the sequencer does not reach 750 MHz")
     vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
-    ring_start = transistor.ring_start_for_phase(corner, band, code, delay, vctrl_start)
     presets = time.time() - started
 
     # A failed trim leaves the product in integer mode, and the run follows it.
     injection = not locked["trim_failed"]
     if not injection:
         print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
-    wave, _ = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, ring_start,
-                                  transistor.STOP, injection, settle_rate(params, code) if injection else None)
+    wave, _, placed = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, measured["refdiv_s"],
+                                          transistor.STOP, injection,
+                                          settle_rate(params, code) if injection else None)
     t = wave["time"]
     half = corner.vdd / 2
-    report = {"initial_phase_error_ps": transistor.first_error(wave, corner.vdd) * 1e12}
+    first = transistor.first_error(wave, corner.vdd)
+    if abs(first - transistor.PHASE_START) > PLACEMENT_TOLERANCE:
+        raise BenchError(f"the first comparison saw {first * 1e9:.2f} ns, not the "
+                         f"{transistor.PHASE_START * 1e9:.1f} ns the reference was placed for")
+    report = {"initial_phase_error_ps": first * 1e12, "reference_shift_ns": placed["ref_shift"] * 1e9}
     end = t[-1]
     slipped = abs(wave["v(vctrl)"][-1] - vctrl_lock) > transistor.GUARD - 0.005
     if slipped or end < transistor.STOP - transistor.COMPARE_PERIOD:

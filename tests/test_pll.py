@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -143,3 +144,62 @@ def test_model_comparison_of_equal_responses_is_zero(monkeypatch):
     monkeypatch.setattr(pll.plant, "run_from_presets", lambda *args, **kwargs: same)
     figures = pll.model_comparison(parameters(), 11, 5, 1.05, times, errors, times, vctrl, 2e-9)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Reference placement
+# ------------------------------------------------------------------------------
+
+def evaluate(expression, t, shift=0.0):
+    """The deck's B-source expression at times t, as ngspice would read it."""
+    text = re.sub(r"(\d)p\b", r"\1e-12", expression.replace("v(shift)", "shift"))
+    functions = {"min": min, "max": max, "floor": math.floor, "u": lambda x: float(x > 0)}
+    return np.array([eval(text, {**functions, "time": x, "shift": shift}) for x in t])
+
+
+def test_reference_rises_at_five_ns_and_falls_at_ten():
+    t = np.arange(0, 40e-9, 1e-12)
+    wave = evaluate(transistor.reference_wave("time - v(shift)"), t)
+    rises = measure.crossings(t, wave, 0.5, "rise")
+    falls = measure.crossings(t, wave, 0.5, "fall")
+    assert rises == pytest.approx([5.1e-9, 15.1e-9, 25.1e-9, 35.1e-9], abs=2e-12)
+    assert falls == pytest.approx([10.1e-9, 20.1e-9, 30.1e-9], abs=2e-12)
+    assert wave.min() == 0 and wave.max() == 1
+
+
+def test_reference_moves_later_by_the_shift():
+    t = np.arange(0, 40e-9, 1e-12)
+    wave = evaluate(transistor.reference_wave("time - v(shift)"), t, shift=3.7e-9)
+    assert measure.crossings(t, wave, 0.5, "rise")[:2] == pytest.approx([8.8e-9, 18.8e-9], abs=2e-12)
+
+
+def test_ramp_starts_at_zero_and_ends_after_its_edge():
+    expression = transistor.ramp("time - 99e-9", "60p")
+    assert evaluate(expression, [98e-9, 99.03e-9, 100e-9]) == pytest.approx([0, 0.5, 1], abs=1e-6)
+
+
+def placed_wave(first_ref2):
+    t = np.arange(0, 200e-9, 5e-12)
+    ref2 = np.where((t > first_ref2) & ((t - first_ref2) % 20e-9 < 10e-9), 1.8, 0.0)
+    return {"time": t, "v(xtop.ref2)": ref2}
+
+
+def test_placement_passes_a_sound_reading():
+    transistor.check_placement({"fb_period": 20.3e-9, "ref_shift": 7e-9}, placed_wave(112e-9), 1.8)
+
+
+def test_placement_fails_on_a_wrong_period_shift_or_early_edge():
+    wave = placed_wave(112e-9)
+    for placed in ({"fb_period": 10e-9, "ref_shift": 7e-9},      # one fb edge missed or doubled
+                   {"fb_period": 40e-9, "ref_shift": 7e-9},
+                   {"fb_period": 20e-9, "ref_shift": -1e-9},
+                   {"fb_period": 20e-9, "ref_shift": 21e-9}):
+        with pytest.raises(SimulationError):
+            transistor.check_placement(placed, wave, 1.8)
+    with pytest.raises(SimulationError):
+        transistor.check_placement({"fb_period": 20e-9, "ref_shift": 7e-9}, placed_wave(60e-9), 1.8)
+
+
+def test_placement_needs_both_figures():
+    with pytest.raises(KeyError):
+        transistor.check_placement({"fb_period": 20e-9}, placed_wave(112e-9), 1.8)
