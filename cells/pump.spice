@@ -7,10 +7,6 @@
 * Control and bias
 * ------------------------------------------------------------------------------
 
-* enable inverter
-xinvp   enb            en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nMOS, static enable input
-xinvn   enb            en             vss          vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static enable input
-
 * bias input and tails
 xib     ib             ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 4/2 like the tails
 xtailr  ref_tail       ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xib, loop tail
@@ -76,20 +72,22 @@ xms     source         replica        vdd          vdd  sky130_fd_pr__pfet_01v8_
 * ------------------------------------------------------------------------------
 
 * steering drive
-* Each side takes one input and makes its own complementary pair, so the
-* vctrl switch always leads the dummy switch by one gate and the two sides
-* err alike whatever the skew inside the pfd pairs. up and dnb are not used.
-* en low parks both sides on the dummy.
-xgp1a   source_lead    dn             vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ nand pMOS, drives the wide source switch
-xgp1b   source_lead    en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as xgp1a, en input
-xgp1c   source_lead    dn             source_nand  vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, as wide as the pMOS
+* up and dn feed the same nand on both sides, so the pfd outputs load alike.
+* upb and dnb are left open, because the pfd makes them 15 to 25 ps shorter
+* than up and dn. On either side the vctrl switch leads the dummy switch by
+* one gate, and en low parks both sides on the dummy.
+xgp1a   source_lead    dn             vdd          vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ twice xgp1c, rise as fast as the fall
+xgp1b   source_lead    en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static enable input, light on source_lead
+xgp1c   source_lead    dn             source_nand  vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, drive the wide source switch
 xgp1d   source_nand    en             vss          vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as xgp1c, series stack
-xgp2p   source_lag     source_lead    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ lag inverter, same pMOS as the nand
+xgp2p   source_lag     source_lead    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ lag inverter, twice its nMOS
 xgp2n   source_lag     source_lead    vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half of xgp2p
-xgn1a   sink_nor       enb            vdd          vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ two in series, twice xgn2p
-xgn1b   sink_lead      upb            sink_nor     vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as xgn1a, series stack
-xgn1c   sink_lead      upb            vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nor nMOS, same as xgn2n
-xgn1d   sink_lead      enb            vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as xgn1c, en input
+xgn1a   sink_leadb     up             vdd          vdd  sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as xgp1a, up and dn load alike
+xgn1b   sink_leadb     en             vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as xgp1b, static enable input
+xgn1c   sink_leadb     up             sink_nand    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as xgp1c, up and dn load alike
+xgn1d   sink_nand      en             vss          vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as xgp1d, series stack
+xgn3p   sink_lead      sink_leadb     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 2.5 times xgn3n, sink pulse as wide as the source
+xgn3n   sink_lead      sink_leadb     vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the lag inverters, drives the small sink switch
 xgn2p   sink_lag       sink_lead      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ lag inverter, same as the source side
 xgn2n   sink_lag       sink_lead      vss          vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half of xgn2p
 

@@ -73,9 +73,9 @@ The first DAC units ran in weak inversion (nMOS 4 um / 2 um, pMOS mirror 64 um /
 
 At code 15 the source current fell 15% at vctrl 1.3 V, because two 2 um steering switches in series dropped 0.3 V at 80 uA. The switches were widened and the series enable switches were removed, which leaves 3.5% at 1.3 V.
 
-The first cell drove each switch pair straight from the pfd pairs, with the vctrl switch of one side on upb-type timing and of the other side on the opposite one. The vctrl and dummy switches overlapped on one edge and left a gap on the other, differently on the two sides, so a 200 ps dn pulse delivered 3.5 to 4.7 fC where the same up pulse drew 5.6 to 6.6 fC, and simultaneous 200 ps pulses left -1.5 fC on the filter. Each side now makes its own lead and lag pair from one input (upb for the sink, dn for the source), so both sides lose the same overlap charge. The net charge of simultaneous 200 ps pulses is now 0.06 to 0.08 fC at tt and at most 0.85 fC at the corners. The inputs up and dnb are not used.
+The first cell drove each switch pair straight from the pfd pairs, with the vctrl switch of one side on upb-type timing and of the other side on the opposite one. The vctrl and dummy switches overlapped on one edge and left a gap on the other, differently on the two sides, so a 200 ps dn pulse delivered 3.5 to 4.7 fC where the same up pulse drew 5.6 to 6.6 fC, and simultaneous 200 ps pulses left -1.5 fC on the filter. Each side now makes its own lead and lag pair from one input, so both sides lose the same overlap charge. The net charge of simultaneous 200 ps pulses was then 0.06 to 0.08 fC at tt and at most 0.85 fC at the corners.
 
-A series enable switch in the vctrl path gave that path more resistance than the dummy path, so the current-source node moved about 30 mV on every steering edge. Removing it alone left the vctrl switch toggling onto a floating node while en was low, and vctrl drifted 0.58 mV in 1 us of dn pulses. en now gates the first gate of each drive (NAND for the source, NOR for the sink), which parks both sides on the dummy, and the drift is below 10 uV.
+A series enable switch in the vctrl path gave that path more resistance than the dummy path, so the current-source node moved about 30 mV on every steering edge. Removing it alone left the vctrl switch toggling onto a floating node while en was low, and vctrl drifted 0.58 mV in 1 us of dn pulses. en now gates the first gate of each drive, which parks both sides on the dummy, and the drift is below 10 uV.
 
 The preset buffer first used lvt pMOS loads. The output device leaked 16 nA into vctrl at 125 C with pre low, which is 0.28 mV/us on the held filter and about 19 ps of static phase offset in lock at ss_hot. Standard-threshold loads leak 0.2 nA.
 
@@ -422,15 +422,22 @@ They are converted to bool; a test now dumps the band-search result.
 The ring bench gained its own window(corner) (DC sweep of tune, biasn at 0.2 V). characterise
 now calls it instead of keeping a second copy.
 
-At zero delay the pump delivers 1.3 fC more from the source than into the sink each
-comparison, and the loop answers by holding fb about 32 ps late at tt. With each side of the
+At zero delay the pump delivered 1.3 fC more from the source than into the sink each
+comparison, and the loop answered by holding fb about 32 ps late at tt. With each side of the
 pump driven alone from the real pfd (tt, code 5, vctrl 1.0 V) the sink gave 3.77 fC and the
-source 5.29 fC: the source switch gate (nand) is on for 222 ps and the sink switch gate (nor)
-for 175 ps, for pfd pulses of 197 and 202 ps. Halving the source switch (pfet lvt 4/0.35 to
-2/0.35) moved the offset only from 32.1 to 30.9 ps, so switch charge is not the cause.
-Doubling the nor's series pMOS and the nand's series nMOS gave 23.4 ps. The steering gates
-must give both switches the pfd's own pulse width, for example by the same gate type on both
-sides or by sizing each gate for equal rise and fall delay.
+source 5.29 fC. The source switch gate (a nand on dn) was on for 226 ps and the sink switch
+gate (a nor on upb) for 175 ps, for pfd pulses near 200 ps, because the pfd's upb runs 15 to
+25 ps shorter than up and the nand stretched the source pulse by 25 ps. Halving the source
+switch moved the offset only from 32.1 to 30.9 ps, so switch charge was not the cause. The
+sink side now takes up through the same nand as the source side takes dn, followed by an
+inverter, and both nands have input pMOS twice their nMOS so that they rise as fast as they
+fall. upb and dnb are left open and up and dn carry the same load. The gate pulses are now 199
+and 193 ps for 198 ps pfd pulses, and the zero-charge delay at the lock code and window centre
+is 0.8 ps at tt, -1.0 ps at ss_hot and 3.3 ps at ff_cold (32.2, 24.6 and 31.1 ps before), with
+the pump currents unchanged at every code. An inverter of 1.68 / 0.84 um gave 6.4 ps at tt
+with the old source nand, one of 3.36 / 0.84 um gave -18.3 ps, and a 3.36 um en pMOS in the
+nands gave -1.0 to -2.7 ps at tt and ss_hot but 1.5 ps at ff_cold. At codes 0 and 15, which
+the pump table does not use, the offset is still 21 to 40 ps and -1 to -11 ps.
 
 Once nonivo/pump_table.py appeared, the model tests read its codes and the table test saw
 the real module through the package attribute. An autouse fixture now installs a fixed table
@@ -565,6 +572,6 @@ Around a ring whose injection locked on one side only, the sequencer's trim fail
 
 In the first whole sign-off run the ring bench took over 20 minutes at every corner, against 6 minutes on an idle machine, because the three corners of every bench ran at once on eight cores. It was stopped by its time limit and its rows were not measured. The limits of the ring, model and logic benches were raised to 45, 45 and 30 minutes and that of the loop bench to 90.
 
-In the sign-off run of commit 232e588 the loop runs started 3.2 ns (tt) and 7.5 ns (ss_hot) off at their first comparison, not the 2 ns aimed at. The ring's enable time is found from two 150 ns timing runs, and the long run did not reproduce their first comparison. At ss_hot the integer loop was still 373 ps off when injection came on at 3 µs, and the loop then held the ring 21.9 MHz slow, beyond its 4.9 MHz locking range, so lock_corners read 457 ps, and the model comparison read 65.8%. This is not fixed yet. The start phase must be read from the long run itself, for example by a breakpoint after the first comparison, and the integer loop must settle before injection.
+In the sign-off run of commit 232e588 the loop runs started 3.2 ns (tt) and 7.5 ns (ss_hot) off at their first comparison, not the 2 ns aimed at. The ring's enable time is found from two 150 ns timing runs, and the long run did not reproduce their first comparison. At ss_hot the integer loop was still 373 ps off when injection came on at 3 µs, and the loop then held the ring 21.9 MHz slow, beyond its 4.9 MHz locking range, so lock_corners read 457 ps, and the model comparison read 65.8%. A latch ring that starts from rest does not start at a repeatable phase, so the timing runs could not place it. The reference now moves instead of the ring. The reference source and the release of the reference divider and of the pump follow a shift voltage, the long run pauses at 95 ns, reads the last fb edge and the fb period, and sets the shift so that fb is 2 ns late at the first comparison before the reference domain leaves its reset. A 400 ns run at tt read 1.80 ns at its first comparison, with the refdiv delay taken as 0.30 ns against the 0.52 ns measured, which accounts for the difference. The bench now refuses a first comparison more than 0.5 ns from the step it placed.
 
 In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.

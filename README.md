@@ -134,7 +134,7 @@ The model bench measures every block at its corner through the sign-off's header
 | loss of reference, last good edge to injection off (periods) | 2.88 | 2.88 | 2.90 | at most 4 |
 | filter read back from the lpf cell, R, C1, C2 | 10.02 kohm, 72.0 pF, 2.42 pF | 11.66 kohm, 80.8 pF, 2.72 pF | 8.61 kohm, 63.7 pF, 2.14 pF | |
 
-The ring term dominates the jitter at every corner. The free-running ring sits about 16 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and at ss_hot the locking range is a third of that at tt, so the injection cleans less of it. The static phase error is set by a pump and PFD offset of about 30 ps (fb late), because the steering gates hold the source switch on about 47 ps longer than the sink switch.
+The ring term dominates the jitter at every corner. The free-running ring sits about 16 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and at ss_hot the locking range is a third of that at tt, so the injection cleans less of it. In that run the static phase error was set by a pump and PFD offset of about 30 ps (fb late), because the steering gates held the source switch on about 47 ps longer than the sink switch. The steering gates were since made alike on both sides, and the zero-charge delay at the lock code is now 0.8, -1.0 and 3.3 ps at tt, ss_hot and ff_cold (block runs of the characterisation on the schematic); the model bench has not been run again with them.
 
 The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures.
 
@@ -199,7 +199,7 @@ Other targets are `make ring`, `make model`, `make loop` and `make logic` (one b
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct, power_mw, vctrl against the window, its slope and the detuning it implies, and model_error_pct |
 | logic | `benches/logic.py` | 40 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
-The loop run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on in 0.5 µs steps, up to 5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the transistor loop with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+The loop run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. The ring starts from rest at an unrepeatable phase, so the run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the transistor loop with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
 Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
