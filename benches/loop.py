@@ -51,10 +51,7 @@ def pulse_delays(corner):
         "xrefbuf ref_in ref vdd 0 refbuf",
         "xrefdiv ref rst ref2 vdd 0 refdiv",
         "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
-        "cref2   ref2  0  25f",
-        "cinj    inj   0  25f",
-        "cref    ref   0  15f",
-    ]
+    ] + next_stages(vdd)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in probe:
         control += ["reset"] + [f"alter vcode{bit} dc={vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
@@ -79,13 +76,39 @@ def pulse_delays(corner):
     return pulse_centre[0], slope, float(np.median(refdiv))
 
 
+def next_stages(vdd):
+    """The blocks that load ref, ref2 and inj in the product, with their other inputs held.
+
+    Lumped capacitors in their place put the pulse 36 ps late against ref2 at
+    tt, a tenth of the trim's reach on the injected loop.
+    """
+    return [
+        "vfbq    fbq   0  0",
+        "xpfd    ref2 fbq up upb dn dnb vdd 0 pfd",
+        "xretime ref2 fbq late vdd 0 retime",
+        "vmuxsel muxsel 0 0",
+        f"vmuxrst muxrst 0 {vdd:g}",
+        "vpll    pll   0  0",
+        "xmux    ref pll muxsel muxrst clk ack vdd 0 mux",
+        "vctrl   vctrl 0  1.0",
+        "vbiasn  biasn 0  0.5",
+        "vringen ringen 0 0",
+        "iring   vdd   ib 10u",
+    ] + [f"vband{bit} band{bit} 0 0" for bit in range(6)] + [
+        "xring   vctrl biasn band0 band1 band2 band3 band4 band5 inj ringen ib",
+        "+       p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring",
+    ]
+
+
 def feedback_delay(corner, band, vctrl):
     """Delay from a stage-0 crossing to the fb edge it makes, modulo half a ring period."""
     vdd = corner.vdd
     lines = [line for line in ring.circuit(corner, False) if not line.startswith("cout1")]
     lines += [f"vratio  ratio 0 {vdd:g}",
               "xfbdiv  out1 ratio ratio ratio fb vdd 0 fbdiv",
-              "cfb     fb    0  20f"]
+              "vref2   ref2q 0 0",
+              "xpfd    ref2q fb up upb dn dnb vdd 0 pfd",
+              "xretime ref2q fb late vdd 0 retime"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     control += ring.band_sources(band, vdd) + [f"alter vctrl dc={vctrl:.4f}",
                                                 "tran 16p 120n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb)",

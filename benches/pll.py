@@ -48,7 +48,7 @@ def corner_parameters(corner, with_noise):
 
     lock_range = (injection["lock_range_fast_mhz"] * 1e6, injection["lock_range_slow_mhz"] * 1e6)
     pushing = injection["pushing_mhz_per_mv"] * 1e9
-    params = fit.parameters(measured, sources, lock_range, pushing)
+    params = fit.parameters(measured, sources, lock_range, pushing, injection["injection_offset_ps"] * 1e-12)
     params.to_json(corner.folder / "parameters.json")
     return params, measured
 

@@ -509,8 +509,45 @@ def locking_range(corner, band, fit, workers=WORKERS):
     return bisect_lock(judge)
 
 
+def crossing_offset(wave, vdd, t0):
+    """Mean time from each injection pulse centre after t0 to the stage-0 crossing nearest it.
+
+    Either polarity counts, because at 7.5 ring cycles a reference period the
+    pulses meet rising and falling crossings in turn.
+    """
+    t, diff, pulse = wave["time"], wave["v(p0)"] - wave["v(n0)"], wave["v(inj)"]
+    rises = measure.crossings(t, pulse, vdd / 2, "rise")
+    falls = measure.crossings(t, pulse, vdd / 2, "fall")
+    rises = rises[rises > t0]
+    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+    if falls.size < 4:
+        raise measure.MeasureError("fewer than four injection pulses to read the held crossing")
+    centres = 0.5 * (rises[:falls.size] + falls)
+    crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
+                                        measure.crossings(t, diff, 0.0, "fall")]))
+    if crossings.size < 2:
+        raise measure.MeasureError("the ring has no crossings to compare with the pulses")
+    offsets = []
+    for centre in centres:
+        nearest = crossings[np.argmin(np.abs(crossings - centre))]
+        offsets.append(nearest - centre)
+    return float(np.mean(offsets))
+
+
+def injection_offset(corner, band, vlock, workers=INJECTION_WORKERS):
+    """Crossing the injected ring holds at zero detuning, after the pulse centre."""
+    control = band_sources(band, corner.vdd) + [
+        f"alter vctrl dc={vlock:.4f}", f"tran 0.026n {LOCK_STOP_NS}n 0 0.026n",
+        "wrdata centred.txt v(p0) v(n0) v(inj)"]
+    wave = run_jobs(corner, [("centred", circuit(corner, True), control)], "centred", 1)["centred"]
+    stop = LOCK_STOP_NS * 1e-9
+    if not held_phase(wave, stop):
+        raise measure.MeasureError("the ring at its 750 MHz point did not lock to the pulses")
+    return crossing_offset(wave, corner.vdd, stop - 100e-9)
+
+
 def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
-    """Locking range on each side and supply pushing of one band, with its gain fitted around vctrl."""
+    """Locking range on each side, supply pushing and held crossing of one band, with its gain fitted around vctrl."""
     points = fit_points(vctrl, window(corner))
     runs = [(f"fit{i}", band, v) for i, v in enumerate(points)]
     waves = transient_runs(corner, runs, 30, False, "fit", workers=workers)
@@ -521,7 +558,8 @@ def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
     reach = locking_range(corner, band, fit, workers)
     push, _ = pushing_runs(corner, band, vlock, workers)
     return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
-            "pushing_mhz_per_mv": pushing(push, PUSH_STEP)}
+            "pushing_mhz_per_mv": pushing(push, PUSH_STEP),
+            "injection_offset_ps": injection_offset(corner, band, vlock, workers) * 1e12}
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,11 @@
 * Every bit is built from 2^k copies of one 1 x 1 um capacitor and one minimum
 * switch, so the weights stay binary at every corner. The unit sets the step at
 * the fast end, because the off bank already adds its switch junctions to the node.
-.subckt ring_bank node band0 band1 band2 band3 band4 band5 vss
+* An off bit's bottom plate is tied to its own top plate by a keeper. Left
+* floating, it settled through junction leakage over microseconds, and the ring
+* drifted 12 MHz in 2.3 us at ss_hot; tied, it sits at the output's level and
+* its switch junctions stay reverse biased.
+.subckt ring_bank node band0 band1 band2 band3 band4 band5 vdd vss
 xcap0  node   unit0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ about 2.6 fF, one step of 3 to 4% at band 0
 xcap1  node   unit1  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ binary weight of the 1 x 1 um unit
 xcap2  node   unit2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ binary weight of the 1 x 1 um unit
@@ -21,6 +25,12 @@ xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one minimum switch a unit, same RC as bit 0
 xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one minimum switch a unit, same RC as bit 0
 xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ one minimum switch a unit, same RC as bit 0
+xkeep0 node   band0  unit0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, on while the bit is off, off while it is on
+xkeep1 node   band1  unit1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
+xkeep2 node   band2  unit2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
+xkeep3 node   band3  unit3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
+xkeep4 node   band4  unit4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
+xkeep5 node   band5  unit5  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
 .ends ring_bank
 
 * ------------------------------------------------------------------------------
@@ -59,8 +69,8 @@ xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, same drain as xholdp
 
 * band banks
-xbankp outp   band0 band1 band2 band3 band4 band5 vss ring_bank $ same bank on both outputs
-xbankn outn   band0 band1 band2 band3 band4 band5 vss ring_bank $ same bank on both outputs
+xbankp outp   band0 band1 band2 band3 band4 band5 vdd vss ring_bank $ same bank on both outputs
+xbankn outn   band0 band1 band2 band3 band4 band5 vdd vss ring_bank $ same bank on both outputs
 
 * wire loads
 * Floorplan: the four stages sit folded in two rows of two at a 20 um pitch, so

@@ -29,12 +29,13 @@ def _curve(band, entry):
     return BandCurve(vctrl=[vctrl[i] for i in order], freq=[freq[i] for i in order])
 
 
-def parameters(measured, noise, lock_range_hz, pushing_hz_per_v):
+def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s):
     """Parameters of one corner.
 
     measured is what nonivo.characterise.characterise returns, noise the source
-    dict of nonivo.noise, lock_range_hz (ring faster, ring slower) and the
-    pushing at fixed vdd - vctrl come from the ring bench at the same corner.
+    dict of nonivo.noise, lock_range_hz (ring faster, ring slower), the pushing
+    at fixed vdd - vctrl and the crossing held after the pulse centre come from
+    the ring bench at the same corner.
     """
     missing = [key for key in MEASUREMENTS if key not in measured]
     if missing:
@@ -76,6 +77,7 @@ def parameters(measured, noise, lock_range_hz, pushing_hz_per_v):
         flop_offset_s=_number(measured["flop_offset_s"], "flop offset"),
         pulse_zero_s=_number(measured["pulse_zero_s"], "pulse delay"),
         pulse_lsb_s=_number(measured["pulse_lsb_s"], "pulse LSB"),
+        injection_offset_s=_number(injection_offset_s, "injection offset"),
         refdiv_s=_number(measured["refdiv_s"], "refdiv delay"),
         fb_delay_s=_number(measured["fb_delay_s"], "fb delay"),
         noise=noise,

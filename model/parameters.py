@@ -65,6 +65,7 @@ class Parameters:
     flop_offset_s: float = 0.0           # retime flop offset
     pulse_zero_s: float = 0.0            # ref_in edge to injection pulse centre at code 0
     pulse_lsb_s: float = 0.0             # delay step of the pulse cell
+    injection_offset_s: float = 0.0      # pulse centre to the crossing it holds at zero detuning
     refdiv_s: float = 0.0                # ref_in edge to ref2 rising
     fb_delay_s: float = 0.0              # stage-0 crossing to fb rising, modulo half a ring period
     noise: dict = dataclasses.field(default_factory=dict)   # source -> {"white": ., "flicker": ., "unit": .}

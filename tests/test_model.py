@@ -339,16 +339,17 @@ NOISE = {"ring": {"h2": 1.26e3, "h3": 0.0, "f0": 750e6}, "pulse": {"white": 0.0,
 
 
 def test_fit_takes_the_pump_mean_and_mismatch():
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12)
     assert params.icp(5) == approx(30e-6)
     assert params.pump_mismatch == approx(0.04)
     assert params.bands[1].frequency(1.025) == approx(750e6)
     assert params.lock_range_hz == (7e6, 8e6)
+    assert params.injection_offset_s == 40e-12
     assert "schematic" in params.source
 
 
 def test_fit_round_trips_through_json(tmp_path):
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12)
     params.to_json(tmp_path / "p.json")
     again = Parameters.from_json(tmp_path / "p.json")
     assert dataclasses.asdict(again) == dataclasses.asdict(params)
@@ -358,22 +359,24 @@ def test_fit_with_a_missing_measurement_fails():
     measured = measurements()
     del measured["pump_offset_s"]
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
 
 
 def test_fit_with_garbled_values_fails():
     measured = measurements()
     measured["pulse_lsb_s"] = "13p"
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
     measured = measurements()
     measured["pump"]["sink"] = measured["pump"]["sink"][:15]
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8)
+        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8, 40e-12)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8)
+        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8, 40e-12)
+    with pytest.raises(ModelError):
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, None)
 
 
 # ------------------------------------------------------------------------------

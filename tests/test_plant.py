@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import copy
+import dataclasses
 import math
 
 import numpy as np
@@ -195,3 +196,20 @@ def test_reference_decay_keeps_the_return():
 def test_reference_without_edges_fails():
     with pytest.raises(plant.PlantError):
         plant.Reference(0.0, 1e-6)
+
+
+def held_error(offset_s):
+    """Mean PFD error from 3 to 4 us, pump held, injection on, ring at 750 MHz."""
+    parameters = dataclasses.replace(flat_ring(750e6), injection_offset_s=offset_s)
+    ring = plant.Plant(parameters, reference=plant.Reference(100e6, 5e-6))
+    ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
+                      band=0, pcode=3, dcode=52, inj_en=1)
+    ring.align(0.0)
+    ring.run_until(4e-6)
+    return float(np.mean([e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 4e-6]))
+
+
+def test_held_crossing_moves_fb_by_the_injection_offset():
+    centred = held_error(0.0)
+    assert held_error(50e-12) - centred == pytest.approx(50e-12, abs=3e-12)
+    assert held_error(-80e-12) - centred == pytest.approx(-80e-12, abs=3e-12)

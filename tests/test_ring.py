@@ -263,7 +263,12 @@ def fake_injection(monkeypatch, tuning, vlock=0.95, dead=False):
         calls["push_vctrl"], calls["push_workers"] = vctrl, workers
         return [747.0, 750.0, 755.0], {}
 
+    def injection_offset(corner, band, vlock, workers):
+        calls["offset_workers"] = workers
+        return 40e-12
+
     monkeypatch.setattr(ring, "window", lambda corner: (0.75, 1.25))
+    monkeypatch.setattr(ring, "injection_offset", injection_offset)
     monkeypatch.setattr(ring, "transient_runs", transient_runs)
     monkeypatch.setattr(ring, "locking_range", locking_range)
     monkeypatch.setattr(ring, "pushing_runs", pushing_runs)
@@ -279,7 +284,35 @@ def test_injection_figures_fit_sides_and_workers(monkeypatch):
     assert figures["lock_range_fast_mhz"] == 8.5
     assert figures["lock_range_slow_mhz"] == 11.0
     assert figures["pushing_mhz_per_mv"] == pytest.approx(0.1)
-    assert max(calls["gain_workers"], calls["lock_workers"], calls["push_workers"]) <= 2
+    assert figures["injection_offset_ps"] == pytest.approx(40.0)
+    assert max(calls["gain_workers"], calls["lock_workers"], calls["push_workers"], calls["offset_workers"]) <= 2
+
+
+def pulsed_ring(offset, stop=200e-9, step=2e-12, missing_after=None):
+    """Ring at 750 MHz with 300 ps pulses every 10 ns, each centred offset before a crossing."""
+    wave = ring_wave(750e6, stop=stop, step=step)
+    t = wave["time"]
+    # crossings of 0.4 sin(2 pi f t) fall at k / (2 f); the pulses sit 7.5 cycles apart
+    centres = np.arange(1, stop / 10e-9) * 10e-9 - offset
+    pulse = np.zeros_like(t)
+    for centre in centres:
+        if missing_after is None or centre < missing_after:
+            pulse[np.abs(t - centre) < 150e-12] = 1.8
+    return {**wave, "v(inj)": pulse}
+
+
+def test_crossing_offset_reads_a_known_offset_of_either_sign():
+    assert ring.crossing_offset(pulsed_ring(40e-12), 1.8, 100e-9) == pytest.approx(40e-12, abs=2e-12)
+    assert ring.crossing_offset(pulsed_ring(-90e-12), 1.8, 100e-9) == pytest.approx(-90e-12, abs=2e-12)
+
+
+def test_crossing_offset_without_pulses_fails():
+    with pytest.raises(measure.MeasureError):
+        ring.crossing_offset(pulsed_ring(40e-12, missing_after=120e-9), 1.8, 100e-9)
+    stopped = pulsed_ring(40e-12)
+    stopped["v(n0)"] = stopped["v(p0)"]
+    with pytest.raises(measure.MeasureError):
+        ring.crossing_offset(stopped, 1.8, 100e-9)
 
 
 def test_injection_figures_stopped_ring_fails(monkeypatch):

@@ -80,7 +80,8 @@ def relocked_after(bench, key):
 def alignment_codes(parameters, ratio, in_range=True):
     """Delay codes at which the injected crossing puts fb on ref2."""
     half = 0.5 / (ratio / 2 * parameters.f_ref)
-    offset = parameters.refdiv_s - parameters.fb_delay_s - parameters.pulse_zero_s
+    offset = (parameters.refdiv_s - parameters.fb_delay_s - parameters.pulse_zero_s
+              - parameters.injection_offset_s)
     step = half / parameters.pulse_lsb_s
     base = offset / parameters.pulse_lsb_s
     codes = [base + k * step for k in range(-400, 401)]
