@@ -292,7 +292,8 @@ def shared_nodes(netlist, name="ring"):
     These carry the stages' common bias, so their noise reaches every node
     of the ring at once.
     """
-    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text())
+    text = re.sub(r"\$.*", "", pathlib.Path(netlist).read_text())
+    text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:

@@ -317,6 +317,12 @@ def test_shared_nodes(tmp_path):
     assert noise.shared_nodes(netlist) == []
 
 
+def test_shared_nodes_ignore_size_comments(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAGED.replace(" stage\n", " stage $ one of four equal stages\n"))
+    assert noise.shared_nodes(netlist) == ["ntail"]
+
+
 def test_shift_from_bias_known_answer():
     # 8 nodes, 1e13 rad/C, 1 uA more into every node: 8e7 rad/s
     change = np.full(PHASES.size, 1e-6)
