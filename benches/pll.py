@@ -221,6 +221,8 @@ def loop_bench(corner):
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
     band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    if band not in params.bands:
+        raise BenchError(f"the sequencer settled on band {band}, which the block runs did not measure")
     vctrl_lock = params.bands[band].vctrl_for(linear.target_frequency(params, LOCK_RATIO))
     if vctrl_lock is None:
         raise BenchError(f"band {band} found by the sequencer does not reach 750 MHz")

@@ -557,6 +557,22 @@ were taken with the 50 ps edges.
 At ff_cold the bench measured 21.0 MHz fast and 7.9 MHz slow. The pair outweighs the short more at fast, cold corners
 than at tt, the opposite of ss_hot, so the balance of the two pulls also moves with process and temperature.
 
+Shared-bias flicker, third attempt. The first two were the larger bias devices and the larger replica amplifier
+above. This time a kit resistor (xhigh_po 0.35 x 200 um, 1.475 MOhm) and a 1.1 pF lvt pMOS capacitor to
+vdd were placed between each of the vfix and swing diodes and the lines they feed, with a switch that shorts each
+resistor while the ring is held off. The corner is near 98 kHz, and DC levels moved by under 1 uV. The noise estimate
+gave -79.8, -82.6 and -79.0 dBc/Hz at 1 MHz at tt, ss_hot and ff_cold, 3.2 to 4.1 dB lower, with the replica tail now
+carrying about 65% of the noise current into p0 at tt. Scaling the ring term by the square root of h3 (not a model run)
+puts the jitter near 6 ps at tt, 9.4 ps at ss_hot and 8.7 ps at ff_cold, so ss_hot would still miss 9 ps. The ring bench
+at tt held every row that passed before, but the fast locking range moved from 18.0 to 21.0 MHz and the slow one from
+12.0 to 9.4 MHz. When the ring starts, its load gates couple about 3 mV onto vfix, which the filter now lets settle
+with 1.6 us instead of a few nanoseconds, so the free-running ring drifts about 2 MHz over several microseconds after
+its enable, the kind of drift that the bank keepers below were added to remove from the loop bench. The filters also
+add about 700 um2. They were not kept in this pass. Filtering ntail into the stage tails as well gave -83.1 dBc/Hz at
+tt, but with the tails held above 100 kHz the ring's gain there rises from -402 to -895 MHz/V, which the loop and model
+would have to follow. The jitter row stays open after these three attempts, with its best model figures those of the sign-off run of
+commit 7b5a81d.
+
 23. Model and loop benches
 ==========================
 
@@ -573,5 +589,9 @@ Around a ring whose injection locked on one side only, the sequencer's trim fail
 In the first whole sign-off run the ring bench took over 20 minutes at every corner, against 6 minutes on an idle machine, because the three corners of every bench ran at once on eight cores. It was stopped by its time limit and its rows were not measured. The limits of the ring, model and logic benches were raised to 45, 45 and 30 minutes and that of the loop bench to 90.
 
 In the sign-off run of commit 232e588 the loop runs started 3.2 ns (tt) and 7.5 ns (ss_hot) off at their first comparison, not the 2 ns aimed at. The ring's enable time is found from two 150 ns timing runs, and the long run did not reproduce their first comparison. At ss_hot the integer loop was still 373 ps off when injection came on at 3 µs, and the loop then held the ring 21.9 MHz slow, beyond its 4.9 MHz locking range, so lock_corners read 457 ps, and the model comparison read 65.8%. A latch ring that starts from rest does not start at a repeatable phase, so the timing runs could not place it. The reference now moves instead of the ring. The reference source and the release of the reference divider and of the pump follow a shift voltage, the long run pauses at 95 ns, reads the last fb edge and the fb period, and sets the shift so that fb is 2 ns late at the first comparison before the reference domain leaves its reset. A 400 ns run at tt read 1.80 ns at its first comparison, with the refdiv delay taken as 0.30 ns against the 0.52 ns measured, which accounts for the difference. The bench now refuses a first comparison more than 0.5 ns from the step it placed.
+
+The first runs with the placed reference (commit 5c65711, tt and ss_hot, each bench alone) started 2.01 and 1.93 ns late, as aimed. At ss_hot the integer loop overshot to -276 ps and then came back by only about 50 ps a microsecond, with vctrl still climbing 3.9 mV/µs at 3 µs. The free-running ring showed why. At ss_hot, band 1 and vctrl 0.9445 V it ran at 754.3 MHz 50 ns after its enable and at 765.9 MHz 2.3 µs later, still rising. The bottom plates of the bank units that are switched off float, and they settle through junction leakage over microseconds once the outputs start to swing. The loop tracked that ramp with a steady error, so the response never came within 10% of its first error and there was no model comparison, and the injected loop then held a ring that kept moving. A long pMOS keeper (0.42 / 8 um) from each off bit to vdd held the plates but its gate capacitance slowed the same ring to 589.6 MHz. A minimum pMOS keeper from each bit's bottom plate to its own top plate, gated by the bit, holds the off plates at the output's level. The same ring then ran at 764.3 MHz within 0.1 MHz from 50 ns to 1.1 µs, faster than before, because the off switches' junctions are now reverse biased by about 1.3 V. One keeper serves a bit whatever its weight. The lock bands moved down by one to three codes, and the pump table was generated again from ring runs at the three corners.
+
+At tt the same run held fb 151 ps late once injection came on, with the integer loop settled to 9 ps before it. The loop record put the pulse centre 1327 ps after ref2, where the model had 1280 ps. The delay decks loaded ref2 and the pulse with 25 fF and ref with 15 fF. With the pfd and retime flop on ref2, the stopped ring on inj and the mux on ref, the same deck gives 1314 ps, and those blocks now load the delay and fb decks. The rest of the error was the ring's drift, which had detuned it by about 4 MHz by then, and the crossing that injection holds, which the model placed at the pulse centre. The ring bench now reads the crossing held at zero detuning (23 ps after the pulse centre at tt and 7 ps before it at ss_hot in a first run with the keepers), and the model's plant pulls the crossing to that point, so the sequencer's trim around the model allows for it.
 
 In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.

@@ -213,6 +213,14 @@ def test_band_search_finds_the_band_of_each_target(monkeypatch, tmp_path):
         assert len(result["bands"][band]["vctrl"]) == characterise.CURVE_POINTS
     json.dumps(result)
     assert len(result["centre_hz"]) < 20
+    lock_band = result["band_for_ratio"][15]
+    assert {lock_band - 1, lock_band + 1} <= set(result["bands"])
+
+
+def test_band_zero_has_one_neighbour(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "_ring_run", lambda *run: fake_ring(*run) * 0.5)
+    result = characterise.band_curves(None, tmp_path, (0.8, 1.2), SerialPool())
+    assert 1 in result["bands"] and -1 not in result["bands"]
 
 
 def test_band_search_marks_a_target_out_of_reach(monkeypatch, tmp_path):
