@@ -278,6 +278,7 @@ def loop_bench(corner):
         "pump_code": code,
         "delay_code": delay,
         "vctrl_lock_v": vctrl_lock,
+        "injection_offset_ps": params.injection_offset_s * 1e12,
         "window_low_v": params.window[0],
         "window_high_v": params.window[1],
         "preset_seconds": presets,

@@ -139,7 +139,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
      - The stage-0 crossing moved from 0.69 V to 1.66 V over corners, and the locking range was lopsided (5.3/0.5 MHz at tt, 0/10.4 MHz at ff_cold).
      - high
      - A replica half stage and amplifier set the tail current so that the low level sits about 1 V below vdd at every corner. The injection shorts stage 0 through a pMOS switch, and a cross-coupled boost pair switched by the same pulse pushes the outputs apart, so that the average pull of the short is cancelled and the range lies on both sides. Every stage carries the switch and the pair, and only stage 0's are driven.
-     - Ring bench rows injection_overdrive (met) and locking_range_fast, locking_range_slow (7.5 to 15 MHz, found by bisection with the refbuf and pulse cell from a 50 ohm source). The range now lies on both sides at every corner, but its width varies about 3:1 over corners, so it is over 15 MHz on the fast side at tt and ff_cold and under 7.5 MHz at ss_hot. Open item.
+     - Ring bench rows injection_overdrive (met) and locking_range_fast, locking_range_slow (7.5 to 15 MHz, found by bisection with the refbuf and pulse cell from a 50 ohm source). The range lies on both sides at every corner and the slow side is met everywhere, but the fast side is over 15 MHz at tt and ff_cold. Open item.
    * - 13
      - Gains read from 20 mV steps scattered by ±50%, and the true gain at the lock point ran from -530 to -1200 MHz/V, which put ff_cold's bandwidth over 4 MHz.
      - high
@@ -148,7 +148,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
    * - 14
      - At ss_hot the PFD error held 157 to 162 ps while vctrl still ramped at -1.2 to -1.4 mV/µs, because injection pins the phase while the integrator moves.
      - high
-     - The loop bench takes its band, pump code and delay code from the sequencer's own searches around the model fitted at its corner, runs on past injection in 0.5 µs steps until vctrl's slope implies under 5% of the locking range, and prints the slope and the detuning held and still implied.
+     - The loop bench takes its band, pump code and delay code from the sequencer's own searches around the model fitted at its corner, runs on past injection in 0.5 µs steps until vctrl's slope implies under 5% of the locking range, and prints the slope and the detuning held and still implied. The runs behind it found three more causes, now mended: the run started up to 7.5 ns off its 2 ns step (the reference is now placed from the run's own fb phase), the off units of the band bank floated and drifted the ring by 12 MHz over 2.3 µs at ss_hot (each off bit's bottom plate is now held by a keeper), and the model placed the held crossing at the pulse centre with delays read into lumped loads (the ring bench now reads the held crossing, and the delay decks load each block with its real next stage).
      - Loop bench row injection_detuning (at most 25% of the locking range) and lock_corners.
    * - 15
      - The loop bench's band search stopped at band 7, so ff_cold locked at 1.18 V instead of near mid-window.

@@ -87,28 +87,28 @@ All figures in this section come from whole sign-off runs (`signoff run signoff/
 
 ### 5.1 Oscillator
 
-The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The figures below are from that bench on the schematic.
+The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The figures below are from that bench on the schematic at commit 845cbbb, run one corner at a time with `signoff sim` (not a whole sign-off run), after the band bank gained its keepers.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lowest frequency, band 63 at the window top (MHz) | 277.8 | 209.5 | 381.0 | at most 500 |
-| highest frequency, band 0 at the window bottom (MHz) | 1053 | 851.2 | 1361 | at least 800; 920 for extraction headroom (project row) |
-| smallest overlap of adjacent bands (%) | 28.4 | 19.4 | 40.2 | at least 3 |
-| largest step between adjacent bands (%) | 2.91 | 3.32 | 2.46 | about 4 (plan) |
+| lowest frequency, band 63 at the window top (MHz) | 275.5 | 208.1 | 377.5 | at most 500 |
+| highest frequency, band 0 at the window bottom (MHz) | 1054 | 860.6 | 1340 | at least 800; 920 for extraction headroom (project row) |
+| smallest overlap of adjacent bands (%) | 26.3 | 17.6 | 37.7 | at least 3 |
+| largest step between adjacent bands (%) | 4.58 | 4.79 | 4.49 | about 4 (plan) |
 | measured window, where biasn is 0.2 V, to vdd - 0.55 V (V) | 0.755 to 1.25 | 0.724 to 1.16 | 0.773 to 1.34 | |
-| band used for 550, 650, 750 MHz | 24, 15, 9 | 12, 6, 1 | 47, 34, 23 | |
-| Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -322, -376, -428 | -271, -315, -361 | -370, -432, -498 | |
-| Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 5.0 | 3.7 | 11.4 | at most 25 (project row) |
-| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.078 | 0.084 | 0.081 | at most 0.1 (project row) |
-| injection locking range, ring faster than 750 MHz (MHz) | 18.0 | 5.6 | 21.0 | 7.5 to 15 (project row) |
-| injection locking range, ring slower than 750 MHz (MHz) | 12.0 | 4.9 | 7.9 | 7.5 to 15 (project row) |
-| stage-0 crossing (V) | 1.50 | 1.39 | 1.60 | |
-| injection switch overdrive and on-resistance at the crossing | 0.63 V, 555 ohm | 0.67 V, 686 ohm | 0.63 V, 441 ohm | at least 0.3 V (project row) |
-| 750 MHz inside the window with the band of the other extreme (mV) | 104 | 147 | 90 | at least 0 (project row) |
-| band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 9, 6 | 2, 1 | 23, 19 | |
-| ring power (mW) | 3.61 | 3.28 | 4.11 | 4.5 at tt (plan) |
+| band used for 550, 650, 750 MHz | 24, 15, 9 | 12, 6, 2 | 46, 32, 23 | |
+| Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -321, -378, -430 | -273, -318, -358 | -370, -434, -499 | |
+| Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 4.5 | 4.4 | 10.9 | at most 25 (project row) |
+| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.085 | 0.098 | 0.085 | at most 0.1 (project row) |
+| injection locking range, ring faster than 750 MHz (MHz) | 19.5 | 14.3 | 21.4 | 7.5 to 15 (project row) |
+| injection locking range, ring slower than 750 MHz (MHz) | 10.9 | 13.1 | 7.9 | 7.5 to 15 (project row) |
+| stage-0 crossing (V) | 1.51 | 1.40 | 1.60 | |
+| injection switch overdrive and on-resistance at the crossing | 0.64 V, 553 ohm | 0.67 V, 683 ohm | 0.63 V, 441 ohm | at least 0.3 V (project row) |
+| 750 MHz inside the window with the band of the other extreme (mV) | 114 | 180 | 90 | at least 0 (project row) |
+| band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 9, 7 | 2, 2 | 23, 19 | |
+| ring power (mW) | 3.59 | 3.35 | 4.10 | 4.5 at tt (plan) |
 
-The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short, but its width changes about 3:1 from ss_hot to ff_cold. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic) gave 0.38 V of switch overdrive.
+The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588), The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
 
 The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below.
 
@@ -209,7 +209,7 @@ Three faults are planted, each a patch applied to a copy of the project. The tab
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 
-The whole sign-off run of commit 232e588 through `.ci/run` on a clean clone with an empty HOME started at 17:28 and had run for 72 minutes on eight cores when this datasheet was written, its faults still to come. The loop benches are the longest part: 32 to 33 minutes of block runs and presets while every bench ran at once, then 32 to 36 minutes of transient. This is well over the 30 minutes that continuous integration aims at, and over the 30 minutes a corner above which the specification asks for the two-run form of the loop check, which is not built (section 8).
+The continuous-integration job for commit 51176c3 (`.ci/run` on a clean machine, the whole sign-off with its faults) took 96 minutes (5776 s) on eight cores. The loop benches are the longest part: about 30 minutes of block runs and presets while every bench runs at once, then 30 to 45 minutes of transient. This is well over the 30 minutes that continuous integration aims at, and over the 30 minutes a corner above which the specification asks for the two-run form of the loop check, which is not built (section 8).
 
 ## 8. Open items
 
