@@ -184,6 +184,18 @@ def integer_response(times, errors, t, vctrl):
             "peak": measure.peak_excursion(t, vctrl, t[0], end, final)}
 
 
+def comparison_samples(edges, errors, t, vctrl):
+    """vctrl at the later edge of each comparison, where the model records it.
+
+    The pump has then delivered that comparison's charge, and the hold before
+    the first comparison is left out, as in the model's record.
+    """
+    later = edges + np.maximum(errors, 0.0)
+    if later.size == 0 or later[-1] > t[-1] or later[0] < t[0]:
+        raise measure.MeasureError("the comparisons lie outside the record")
+    return later, np.interp(later, t, vctrl)
+
+
 def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, first_error):
     """Model against transistors on the integer-mode response, from the same presets.
 
@@ -196,7 +208,8 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
     modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
                                       phase_error_s=first_error)
     try:
-        ours = integer_response(edges[first], errors[first], t, vctrl)
+        times, sampled = comparison_samples(edges[first], errors[first], t, vctrl)
+        ours = integer_response(edges[first], errors[first], times, sampled)
         theirs = integer_response(modelled["time"], modelled["phase_error"], modelled["time"], modelled["vctrl"])
     except measure.MeasureError as error:
         print(f"no model comparison: {error}", file=sys.stderr)

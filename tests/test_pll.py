@@ -139,11 +139,19 @@ def test_a_response_that_never_settles_gives_no_comparison(monkeypatch):
 def test_model_comparison_of_equal_responses_is_zero(monkeypatch):
     times = np.arange(105e-9, 3e-6, 20e-9)
     errors = 2e-9 * np.exp(-(times - times[0]) / 0.5e-6)
-    vctrl = 1.0 + 0.03 * np.exp(-(times - times[0]) / 0.4e-6)
-    same = {"time": times, "phase_error": errors, "vctrl": vctrl}
+
+    def level(t):
+        return 1.0 + 0.03 * np.exp(-(t - times[0]) / 0.4e-6)
+
+    # the model records vctrl at the later edge; the transistor record is continuous
+    # and holds a higher level before the first comparison, which must not count
+    same = {"time": times, "phase_error": errors, "vctrl": level(times + errors)}
     monkeypatch.setattr(pll.plant, "run_from_presets", lambda *args, **kwargs: same)
-    figures = pll.model_comparison(parameters(), 11, 5, 1.05, times, errors, times, vctrl, 2e-9)
-    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    t = np.arange(0, 3.1e-6, 0.1e-9)
+    vctrl = np.where(t < times[0], 1.2, level(t))
+    figures = pll.model_comparison(parameters(), 11, 5, 1.05, times, errors, t, vctrl, 2e-9)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["peak_transistor_mv"] == pytest.approx(figures["peak_model_mv"], rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -203,3 +211,24 @@ def test_placement_fails_on_a_wrong_period_shift_or_early_edge():
 def test_placement_needs_both_figures():
     with pytest.raises(KeyError):
         transistor.check_placement({"fb_period": 20e-9}, placed_wave(112e-9), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Samples for the model comparison
+# ------------------------------------------------------------------------------
+
+def test_comparison_samples_sit_at_the_later_edge():
+    t = np.linspace(0, 4e-6, 4001)
+    edges = np.array([1e-6, 2e-6, 3e-6])
+    errors = np.array([0.1e-6, -0.2e-6, 0.3e-6])       # fb late, early, late
+    times, values = pll.comparison_samples(edges, errors, t, t * 1e3)
+    assert times == pytest.approx([1.1e-6, 2.0e-6, 3.3e-6], abs=1e-12)
+    assert values == pytest.approx([1.1e-3, 2.0e-3, 3.3e-3], rel=1e-6)
+
+
+def test_comparison_samples_outside_the_record_fail():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        pll.comparison_samples(np.array([0.5e-6, 0.99e-6]), np.array([0.0, 0.1e-6]), t, t)
+    with pytest.raises(measure.MeasureError):
+        pll.comparison_samples(np.array([]), np.array([]), t, t)
