@@ -594,4 +594,8 @@ The first runs with the placed reference (commit 5c65711, tt and ss_hot, each be
 
 At tt the same run held fb 151 ps late once injection came on, with the integer loop settled to 9 ps before it. The loop record put the pulse centre 1327 ps after ref2, where the model had 1280 ps. The delay decks loaded ref2 and the pulse with 25 fF and ref with 15 fF. With the pfd and retime flop on ref2, the stopped ring on inj and the mux on ref, the same deck gives 1314 ps, and those blocks now load the delay and fb decks. The rest of the error was the ring's drift, which had detuned it by about 4 MHz by then, and the crossing that injection holds, which the model placed at the pulse centre. The ring bench now reads the crossing held at zero detuning (23 ps after the pulse centre at tt and 7 ps before it at ss_hot in a first run with the keepers), and the model's plant pulls the crossing to that point, so the sequencer's trim around the model allows for it.
 
+With the keepers, the tt run (commit 845cbbb) and the model from the same presets followed each other's phase error within about 3% at every comparison (1960, 3495, 2951 and 2174 ps against 1949, 3435, 2910 and 2157 ps at 0.1, 0.3, 0.5 and 0.7 µs), yet the comparison read 37%, from peak excursions of vctrl of 49.4 and 31.0 mV. The transistor figure was the preset vctrl held before the first comparison, while the model records vctrl only at the later edge of each comparison, once the pump has delivered that comparison's charge. The transistor vctrl is now sampled at the same instants, and the same record then gives 34.1 against 31.1 mV and an 8.9% error.
+
+Even with the delays and the held crossing in the model, the injected loop at tt and ff_cold (commit 845cbbb) put fb 125 and 105 ps later against the pulse centre than the model, so the trimmed code left that much for the integrator to work off through a detuned ring, and injection_detuning read 63% and 53%. The held crossing is read on stage 0, and the fb delay in a free-running ring, but fb comes from stage 1 through its slicer and the divider, and the injection bends the cycle after each pulse. At tt, band 8 and zero detuning, the delay from a stage-0 crossing to the next stage-1 crossing is 166.6 ps with a spread of 0.2 ps in the free-running ring and 174 to 176 ps with a spread of 29 to 32 ps in the injected one. Which of the 15 cycles between fb edges the divider counts from is set at start-up, so the crossing that makes fb can sit well off the evenly spaced crossings that the model assumes. On the chip the trim reads fb against ref2 through the retiming flop and takes this in, but the loop bench takes its code from the sequencer around the model. This is not mended yet. The code should come from the sequencer's RTL driving short transistor trim runs, or the model should carry the bent cycle of the injected ring. At ss_hot (commit 233a6ed) the integer loop, slower there, was still 102 ps off at 2.9 µs, and the injected loop held 167 ps at the end of the run, so lock_corners missed at ss_hot on this second attempt.
+
 In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.

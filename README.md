@@ -83,7 +83,7 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-All figures in this section come from whole sign-off runs (`signoff run signoff/nonivo.toml` through `.ci/run` on a clean clone, the continuous-integration job) on the schematic, with the floorplan's wire loads. The model bench's figures are from the run of commit 7b5a81d, and the ring, loop and logic benches' from the run of commit 232e588. The two commits differ only in bench time limits and the pending list. Each table names its bench. None comes from an extracted layout, because the ring is not drawn yet.
+All figures in this section come from the sign-off benches on the schematic, with the floorplan's wire loads, run one bench and one corner at a time with `signoff sim` at the commits that each subsection names. None comes from an extracted layout, because the ring is not drawn yet. The logic bench's figures are from the whole sign-off run of commit 232e588.
 
 ### 5.1 Oscillator
 
@@ -118,23 +118,24 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
+The figures below are from the model bench at commit 173bfa6, run one corner at a time with `signoff sim`, with the pump's steering gates alike on both sides and the bank keepers.
+
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.51 to 1.80 | 1.49 to 1.69 | 1.46 to 2.18 | 1 to 4 |
-| phase margin, same points (deg) | 65.3 to 65.6 | 65.4 to 66.0 | 63.8 to 64.5 | at least 55 |
-| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 9.45 | 13.9 | 14.3 | at most 9 (stretch 7) |
-| its ring term (ps) | 9.39 | 13.8 | 14.3 | |
-| its pulse, pump, resistor and reference terms (ps) | 0.69, 0.72, 0.24, 0.29 | 0.77, 1.26, 0.47, 0.19 | 0.34, 0.78, 0.33, 0.25 | |
-| free-running ring at 1 MHz, near 750 MHz (dBc/Hz) | -76.1 | -79.3 | -74.8 | |
-| locking range used by the model, fast and slow side (MHz) | 18.8, 12.0 | 5.6, 4.5 | 21.0, 7.9 | |
-| supply pushing used by the model (MHz/mV) | 0.079 | 0.084 | 0.081 | |
-| static phase error after trim (ps) | 40.6 | 35.7 | 36.7 | stretch, at most 30 |
-| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 114 | 1303 | 159 | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 23.9 | 22.4, 21.5, 24.4 | 23.2, 21.5, 24.7 | at most 40 |
-| loss of reference, last good edge to injection off (periods) | 2.88 | 2.88 | 2.90 | at most 4 |
-| filter read back from the lpf cell, R, C1, C2 | 10.02 kohm, 72.0 pF, 2.42 pF | 11.66 kohm, 80.8 pF, 2.72 pF | 8.61 kohm, 63.7 pF, 2.14 pF | |
+| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.51 to 1.81 | 1.46 to 1.69 | 1.45 to 2.19 | 1 to 4 |
+| phase margin, same points (deg) | 65.3 to 65.6 | 65.4 to 66.1 | 63.7 to 64.5 | at least 55 |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 9.67 | 5.35 | 13.9 | at most 9 (stretch 7) |
+| its ring term (ps) | 9.62 | 5.15 | 13.9 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.67, 0.69, 0.26, 0.28 | 1.21, 0.72, 0.21, 0.30 | 0.34, 0.71, 0.33, 0.25 | |
+| free-running ring at 1 MHz, near 750 MHz (dBc/Hz) | -76.6 | -81.1 | -75.1 | |
+| locking range used by the model, fast and slow side (MHz) | 19.9, 10.9 | 14.6, 13.1 | 21.4, 7.9 | |
+| supply pushing used by the model (MHz/mV) | 0.086 | 0.098 | 0.085 | |
+| static phase error after trim (ps) | 9.2 | 11.9 | 9.1 | stretch, at most 30 |
+| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 137 | 136 | 168 | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 23.9 | 22.3, 21.5, 23.9 | 22.8, 21.5, 25.1 | at most 40 |
+| loss of reference, last good edge to injection off (periods) | 2.87 | 2.87 | 2.90 | at most 4 |
 
-The ring term dominates the jitter at every corner. The free-running ring sits about 16 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and at ss_hot the locking range is a third of that at tt, so the injection cleans less of it. In that run the static phase error was set by a pump and PFD offset of about 30 ps (fb late), because the steering gates held the source switch on about 47 ps longer than the sink switch. The steering gates were since made alike on both sides, and the zero-charge delay at the lock code is now 0.8, -1.0 and 3.3 ps at tt, ss_hot and ff_cold (block runs of the characterisation on the schematic); the model bench has not been run again with them.
+The ring term dominates the jitter at every corner. The free-running ring sits 11 to 17 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and the injection cleans it up to the smaller side of the locking range, which is 10.9 MHz at tt and 7.9 MHz at ff_cold. ss_hot, with 13.1 MHz on its smaller side and the quietest ring, meets the row. The same small slow side sets the supply-step miss at ff_cold. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
 The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures.
 
@@ -144,30 +145,29 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 ### 5.3 Whole transistor loop
 
-The loop bench ran the whole transistor loop at 750 MHz from the presets that the sequencer found around the model at each corner (all three trims passed, so injection came on at 3 µs), on the schematic. Lock figures are read over the last 20 comparisons of the run.
+The loop bench ran the whole transistor loop at 750 MHz from the presets that the sequencer found around the model at each corner (all three trims passed, so injection came on at 3 µs), on the schematic, one corner at a time with `signoff sim`: tt and ff_cold at commit 845cbbb, ss_hot at commit 233a6ed (which also measures the neighbours of the lock band, after the first ss_hot run stopped on a band that the block runs had not measured). Lock figures are read over the last 20 comparisons of the run. The model comparison was computed again from the same records with the sampling of commit cdb706c (vctrl taken where the model records it); the runs themselves printed 37.2%, 27.1% and 49.0%.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| largest PFD phase error, last 20 comparisons (ps) | 145.9 | 457.2 | not printed | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 1.86 | 4.10 | not printed | at most 20 |
-| output duty cycle into 1 pF (%) | 50.7 | 50.5 | not printed | 47 to 53 |
-| supply power of the blocks (mW) | 8.11 | 7.46 | not printed | at most 14 at tt |
-| output frequency (MHz) | 749.99 | 749.90 | not printed |  |
-| band, pump code, delay code from the sequencer around the model | 8, 4, 50 | 1, 5, 81 | not printed |  |
-| phase error at the first comparison (ps) | -3170 | -7484 | not printed |  |
-| largest phase error in integer mode, last 20 comparisons before injection (ps) | 74.3 | 373.2 | not printed |  |
-| end of the run (µs) | 4.5 | 4.5 | not printed |  |
-| vctrl at the end against the window centre (% of the window) | 3.6 | 14.7 | not printed | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | -2.09 | 6.84 | not printed |  |
-| static PFD error that slope implies (ps) | 124.2 | 468.1 | not printed |  |
-| detuning held by the loop, ring faster positive (MHz) | -4.01 | -21.87 | not printed |  |
-| detuning held and still implied, share of the locking range (%) | 92 | 707 | not printed | at most 25 (project row) |
-| time to settle within 10% after the first comparison, transistors and model (µs) | 1.52, 1.84 | 1.52, 0.52 | nan, nan |  |
-| peak excursion of vctrl, transistors and model (mV) | 119.9, 86.8 | 140.1, 123.6 | nan, nan |  |
-| model against transistors, worse of the two (%) | 27.6 | 65.8 | not printed | at most 20 |
-| bench time, block runs and presets, then the loop (min) | 33, 36 | 32, 32 | nan, nan |  |
+| largest PFD phase error, last 20 comparisons (ps) | 129.9 | 167.0 | 117.4 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 2.22 | 2.83 | 3.09 | at most 20 |
+| output duty cycle into 1 pF (%) | 50.6 | 50.5 | 51.5 | 47 to 53 |
+| supply power of the blocks (mW) | 8.15 | 7.49 | 9.17 | at most 14 at tt |
+| output frequency (MHz) | 750.01 | 750.01 | 750.01 |  |
+| band, pump code, delay code from the sequencer around the model | 8, 4, 48 | 1, 5, 49 | 23, 4, 30 |  |
+| phase error at the first comparison, placed at 2 ns (ps) | 1960 | 1940 | 1967 |  |
+| largest phase error in integer mode, last 20 comparisons before injection (ps) | 40.1 | 158.3 | 9.1 |  |
+| end of the run (µs) | 4.5 | 4.5 | 4.5 |  |
+| vctrl at the end against the window centre (% of the window) | 0.4 | 8.7 | 0.7 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | -1.97 | -2.43 | -1.96 |  |
+| static PFD error that slope implies (ps) | 117.2 | 166.6 | 83.9 |  |
+| detuning held by the loop, ring faster positive (MHz) | 1.50 | 0.34 | 2.82 |  |
+| detuning held and still implied, share of the locking range (%) | 63 | 81 | 53 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, transistors and model (µs) | 1.84, 1.94 | 2.38, 2.50 | 1.38, 1.42 |  |
+| peak excursion of vctrl, transistors and model (mV) | 34.1, 31.1 | 34.4, 34.3 | 28.9, 25.8 |  |
+| model against transistors, worse of the two (%) | 8.9 | 5.0 | 10.9 | at most 20 |
 
-At tt the loop holds 146 ps, just inside lock_typical, with vctrl still moving 2.1 mV/µs when the run ends. At ss_hot the run started 7.5 ns off at its first comparison instead of the 2 ns aimed at, the integer loop had not settled when injection came on, and the loop held the ring 21.9 MHz slow of its free-running point, beyond its locking range, so lock_corners and model_agreement are open (section 8). At ff_cold the run of 232e588 printed nothing, because the bench stopped on the model comparison when a response never settled within 10% of its first error. The bench now prints the loop's figures without a comparison in that case, which was not run again.
+The integer loop now follows the model closely at every corner. After injection the PFD holds 117 to 167 ps, because the delay code comes from the sequencer around the model, which takes the injected ring's crossings as evenly spaced, while on transistors the crossing that makes fb sits 105 to 125 ps off them (design notes, section 23). At ss_hot that leaves 167 ps, so lock_corners is open there, and the slope the integrator still has gives injection_detuning 53 to 81% against 25 (section 8).
 
 ### 5.4 Logic
 
