@@ -570,8 +570,8 @@ with 1.6 us instead of a few nanoseconds, so the free-running ring drifts about 
 its enable, the kind of drift that the bank keepers below were added to remove from the loop bench. The filters also
 add about 700 um2. They were not kept in this pass. Filtering ntail into the stage tails as well gave -83.1 dBc/Hz at
 tt, but with the tails held above 100 kHz the ring's gain there rises from -402 to -895 MHz/V, which the loop and model
-would have to follow. The jitter row stays open after these three attempts, with its best model figures those of the sign-off run of
-commit 7b5a81d.
+would have to follow. The jitter row stays open after these three attempts. With the bank keepers and without the filters, the model bench
+at commit 173bfa6 gave 9.67 ps at tt, 5.35 ps at ss_hot and 13.9 ps at ff_cold.
 
 23. Model and loop benches
 ==========================

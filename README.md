@@ -108,7 +108,7 @@ The ring bench runs the ring with its tune follower, bias and four slicers, and 
 | band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 9, 7 | 2, 2 | 23, 19 | |
 | ring power (mW) | 3.59 | 3.35 | 4.10 | 4.5 at tt (plan) |
 
-The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588), The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
+The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588). The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
 
 The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below.
 
