@@ -79,8 +79,8 @@ def pulse_delays(corner):
 def next_stages(vdd):
     """The blocks that load ref, ref2 and inj in the product, with their other inputs held.
 
-    Lumped capacitors in their place put the pulse 36 ps late against ref2 at
-    tt, a tenth of the trim's reach on the injected loop.
+    Lumped capacitors in their place put the pulse 36 ps early against ref2
+    at tt, about three delay LSB.
     """
     return [
         "vfbq    fbq   0  0",

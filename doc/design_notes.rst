@@ -598,4 +598,6 @@ With the keepers, the tt run (commit 845cbbb) and the model from the same preset
 
 Even with the delays and the held crossing in the model, the injected loop at tt and ff_cold (commit 845cbbb) put fb 125 and 105 ps later against the pulse centre than the model, so the trimmed code left that much for the integrator to work off through a detuned ring, and injection_detuning read 63% and 53%. The held crossing is read on stage 0, and the fb delay in a free-running ring, but fb comes from stage 1 through its slicer and the divider, and the injection bends the cycle after each pulse. At tt, band 8 and zero detuning, the delay from a stage-0 crossing to the next stage-1 crossing is 166.6 ps with a spread of 0.2 ps in the free-running ring and 174 to 176 ps with a spread of 29 to 32 ps in the injected one. Which of the 15 cycles between fb edges the divider counts from is set at start-up, so the crossing that makes fb can sit well off the evenly spaced crossings that the model assumes. On the chip the trim reads fb against ref2 through the retiming flop and takes this in, but the loop bench takes its code from the sequencer around the model. This is not mended yet. The code should come from the sequencer's RTL driving short transistor trim runs, or the model should carry the bent cycle of the injected ring. At ss_hot (commit 233a6ed) the integer loop, slower there, was still 102 ps off at 2.9 µs, and the injected loop held 167 ps at the end of the run, so lock_corners missed at ss_hot on this second attempt.
 
+The first ss_hot run after the keepers stopped before its transient with a KeyError: the sequencer's neighbour count settled on band 1, and the block runs had measured curves only for the band nearest each target. Both neighbours of the lock band are now measured, and a band without a curve stops the bench with a plain message. The first model benches after the delay decks gained their real next stages stopped on an unknown subcircuit, because the model bench's cell list lacked the mux; it now lists it.
+
 In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.

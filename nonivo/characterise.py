@@ -19,7 +19,6 @@ CURVE_POINTS   = 7
 RING_STOP_NS   = 40
 SEARCH_BANDS   = (0, 16)              # bands that seed the period fit
 BAND_CODES     = 64
-LOCK_RATIO     = 15
 PUMP_CODES     = range(16)
 OFFSET_DELAYS  = (-100e-12, 0.0, 100e-12)    # s, fb after ref2
 FLOP_DELAYS    = np.arange(-5, 6) * 4e-12    # s, fb after ref2
@@ -435,7 +434,7 @@ def band_curves(corner, folder, window_volts, pool):
     # The sequencer's neighbour count may settle on either neighbour of the
     # band found for the lock ratio, which the loop bench then runs on
     # transistors, so both are measured as well.
-    lock_band = chosen[LOCK_RATIO]
+    lock_band = chosen[loop.RATIO]
     neighbours = {band for band in (lock_band - 1, lock_band + 1) if 0 <= band < BAND_CODES}
     points = np.linspace(window_volts[0], window_volts[1], CURVE_POINTS)
     runs = [(band, float(v)) for band in sorted(set(chosen.values()) | neighbours) for v in points]

@@ -110,7 +110,7 @@ The ring bench runs the ring with its tune follower, bias and four slicers, and 
 
 The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588). The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
 
-The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below.
+The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below. They were drawn before the bank keepers (commit 845cbbb) and were not drawn again.
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -137,7 +137,7 @@ The figures below are from the model bench at commit 173bfa6, run one corner at 
 
 The ring term dominates the jitter at every corner. The free-running ring sits 11 to 17 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and the injection cleans it up to the smaller side of the locking range, which is 10.9 MHz at tt and 7.9 MHz at ff_cold. ss_hot, with 13.1 MHz on its smaller side and the quietest ring, meets the row. The same small slow side sets the supply-step miss at ff_cold. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
-The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures.
+The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn before the pump's steering gates and the bank keepers changed (commits e56a19d and 845cbbb), and not drawn again.
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
