@@ -8,8 +8,11 @@ CONFIG  := signoff/nonivo.toml
 SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
+# ngspice runs kept by what they simulate, shared by the benches of one corner
+# and by the fault runs that signoff makes in copies of the repository
+export NONIVO_RUN_CACHE ?= $(CURDIR)/build/run_cache
 
-.PHONY: all lock deps build test tests signoff ring model loop logic plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
 
 all: lock
 
@@ -50,6 +53,12 @@ ring model loop:
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the whole loop on transistors from the presets until it settles, at one
+# corner (CORNER=tt by default); about an hour a corner, outside sign-off
+CORNER ?= tt
+loop-full:
+	env NONIVO_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_full/$(CORNER)
 
 plots:
 	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/loop/loop.txt doc/plots/lock_tt.png

@@ -3,6 +3,7 @@
 # loop.py  whole transistor loop at 750 MHz, integer then injected
 # ==============================================================================
 
+import math
 import sys
 
 import numpy as np
@@ -31,13 +32,43 @@ SLOPE_SPAN = 20 * 20e-9   # s, the last 20 comparisons
 CYCLES = 20
 GUARD = 0.2                # V, a run whose vctrl strays this far from lock has slipped
 
+# ten reference cycles on transistors, started in lock
+SHORT_PHASE = 0.2e-9       # s, fb late at the first comparison, for the pump to correct
+SHORT_INJECTION = FIRST_COMPARE + 5e-9   # s, after the first comparison, moved with the reference
+SHORT_CYCLES = 10          # reference cycles after the first comparison
+SHORT_STOP = FIRST_COMPARE + COMPARE_PERIOD + SHORT_CYCLES * REFERENCE_PERIOD + 5e-9
+SHORT_SPAN = 8 * REFERENCE_PERIOD        # s, output figures over the last eight reference cycles
+SHORT_HELD = 3             # last comparisons whose mean is the held error
+
 
 # ------------------------------------------------------------------------------
 # Block delays for the trim plant
 # ------------------------------------------------------------------------------
 
+def pulse_shape(t, inj, vdd):
+    """Half width at vdd/2 and area over vdd of each whole pulse, as two medians."""
+    rise = measure.crossings(t, inj, vdd / 2, "rise")
+    fall = measure.crossings(t, inj, vdd / 2, "fall")
+    fall = fall[fall > rise[0]] if rise.size else fall[:0]
+    count = min(rise.size, fall.size)
+    if count < 2:
+        raise SimulationError("fewer than two whole injection pulses")
+    halves, areas = [], []
+    for start, end in zip(rise[:count], fall[:count]):
+        width = end - start
+        inside = (t > start - width) & (t < end + width)
+        halves.append(width / 2)
+        share, times = np.clip(inj[inside] / vdd, 0, 1), t[inside]
+        areas.append(float(np.sum(np.diff(times) * (share[1:] + share[:-1]) / 2)))
+    return float(np.median(halves)), float(np.median(areas))
+
+
 def pulse_delays(corner):
-    """Delay from ref_in to ref2 rising and to the injection pulse centre, by code."""
+    """Delay from ref_in to ref2 rising and to the injection pulse centre, by code.
+
+    Returns the centre at code 0, the delay step, the ref2 delay, and the half
+    width and area (over vdd) of the pulse at the trim's middle code.
+    """
     vdd = corner.vdd
     probe = (0, 64, 127)
     lines = ngspice.header_lines(corner) + [
@@ -72,8 +103,10 @@ def pulse_delays(corner):
         pulse_centre[code] = float(np.median([c - edges[edges < c][-1] for c in centres[1:]]))
         ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
         refdiv += [r - edges[edges < r][-1] for r in ref2]
+        if code == 64:
+            half_width, area = pulse_shape(t, wave["v(inj)"], vdd)
     slope = (pulse_centre[127] - pulse_centre[0]) / 127
-    return pulse_centre[0], slope, float(np.median(refdiv))
+    return pulse_centre[0], slope, float(np.median(refdiv)), half_width, area
 
 
 def next_stages(vdd):
@@ -101,7 +134,10 @@ def next_stages(vdd):
 
 
 def feedback_delay(corner, band, vctrl):
-    """Delay from a stage-0 crossing to the fb edge it makes, modulo half a ring period."""
+    """Delays from a stage-0 crossing to the fb edge and to the divider clock edge, modulo half a ring period.
+
+    Returns (fb delay, half period, clock delay).
+    """
     vdd = corner.vdd
     lines = [line for line in ring.circuit(corner, False) if not line.startswith("cout1")]
     lines += [f"vratio  ratio 0 {vdd:g}",
@@ -111,7 +147,7 @@ def feedback_delay(corner, band, vctrl):
               "xretime ref2q fb late vdd 0 retime"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     control += ring.band_sources(band, vdd) + [f"alter vctrl dc={vctrl:.4f}",
-                                                "tran 16p 120n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb)",
+                                                "tran 16p 120n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb) v(out1)",
                                                 "quit", ".endc", ".end"]
     folder = corner.folder / "fbdelay"
     ngspice.run("\n".join(["* fbdelay"] + lines + control) + "\n", folder, "fbdelay")
@@ -127,14 +163,41 @@ def feedback_delay(corner, band, vctrl):
     if fb.size < 2:
         raise SimulationError("the divider gave fewer than two edges")
     delays = [(edge - crossings[crossings < edge][-1]) % half_period for edge in fb]
-    return float(np.median(delays)), half_period
+    clock = measure.crossings(t, wave["v(out1)"], vdd / 2, "rise")
+    clock = clock[clock > 60e-9]
+    if clock.size < 4:
+        raise SimulationError("the divider clock gave fewer than four edges")
+    clock_delays = [(edge - crossings[crossings < edge][-1]) % half_period for edge in clock]
+    return float(np.median(delays)), half_period, float(np.median(clock_delays))
 
 
 # ------------------------------------------------------------------------------
 # Whole loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None):
+class Form:
+    """How a loop run is built: which top level, its step, the placed error and the injection start.
+
+    top "nonivo" is every block on transistors; "settle" puts the behavioural
+    oscillator and feedback divider (standin_lines) in place of the ring, tune,
+    slicers and fbdiv, and leaves out the output mux and buffer, which nothing
+    in the loop reads. injection_at None switches injection on at INJECTION_ON;
+    a time switches it on that long after the reference domain's release,
+    moved with the reference like the pump release.
+    """
+
+    def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
+                 standin=()):
+        self.top = top
+        self.step = step
+        self.phase_start = phase_start
+        self.injection_at = injection_at
+        self.standin = list(standin)
+
+
+def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None,
+              form=None):
+    form = form or Form()
     vdd = corner.vdd
     bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 6))}
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
@@ -142,8 +205,9 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[RATIO])})
     bits.update({"bias_en": 1, "win": 1, "pre": 0, "mux_sel": 1})
     edge = "60p"
-    lines = ngspice.header_lines(corner) + [
-        f".include {ngspice.repository_path('netlist/nonivo.spice')}",
+    top = ([f".include {ngspice.repository_path('netlist/nonivo.spice')}"] if form.top == "nonivo"
+           else form.standin)
+    lines = ngspice.header_lines(corner) + top + [
         f"vsup     vdd    0  {vdd:g}",
         # The reference and its reset and pump release move by v(shift), which
         # the control block sets once the ring's fb phase is known.
@@ -157,27 +221,33 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     timed = {
         "ring_en": f"pulse(0 {vdd:g} {RING_START:.4e} {edge} {edge} 1 2)",
         "mux_rst": f"pulse({vdd:g} 0 10n {edge} {edge} 1 2)",
-        "inj_en": (f"pulse(0 {vdd:g} {INJECTION_ON:.4e} {edge} {edge} 1 2)" if injection else "0"),
     }
+    if form.injection_at is None:
+        timed["inj_en"] = f"pulse(0 {vdd:g} {INJECTION_ON:.4e} {edge} {edge} 1 2)" if injection else "0"
     for name, source in timed.items():
         lines += [f"v{name}  {name}_s 0 {source}", f"r{name}  {name}_s {name} 1k"]
     shifted = {
         "refdiv_rst": f"{vdd:g} * (1 - {ramp(f'time - v(shift) - {REFDIV_RELEASE:.4e}', edge)})",
         "pump_en": f"{vdd:g} * {ramp(f'time - v(shift) - {PUMP_RELEASE:.4e}', edge)}",
     }
+    if form.injection_at is not None:
+        shifted["inj_en"] = (f"{vdd:g} * {ramp(f'time - v(shift) - {form.injection_at:.4e}', edge)}"
+                             if injection else "0")
     for name, expression in shifted.items():
         lines += [f"b{name}  {name}_s 0 v = {expression}", f"r{name}  {name}_s {name} 1k"]
     lines += [
         "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
         "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6",
         "+        ratio0 ratio1 ratio2 bias_en ring_en pump_en pre inj_en win refdiv_rst",
-        "+        mux_sel mux_rst mux_ack late vdd 0 nonivo",
+        f"+        mux_sel mux_rst mux_ack late vdd 0 {form.top}",
         f".ic v(vctrl)={vctrl_start:.4f} v(xtop.xlpf.zero)={vctrl_start:.4f}",
     ]
-    step = 1.0 / (50 * 750e6)
+    step = form.step
     low, high = vctrl_start - VCTRL_OFFSET - GUARD, vctrl_start - VCTRL_OFFSET + GUARD
     guards = [f"stop when v(vctrl) < {low:.4f}", f"stop when v(vctrl) > {high:.4f}"]
     saved = "v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)"
+    if form.top == "nonivo":
+        saved += " v(xtop.fbclk)"
     half = vdd / 2
     first_reference = FIRST_COMPARE + REFERENCE_EDGE / 2 + refdiv_delay
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -185,12 +255,12 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
                f"stop when time > {PHASE_READ:.4e}",
                f"tran {step:.4e} {(stop if settle_rate is None else MAX_STOP):.4e} 0 {step:.4e}",
 
-               # place the reference so that fb is PHASE_START late at the first comparison
+               # place the reference so that fb is phase_start late at the first comparison
                f"meas tran fb_last when v(xtop.fb)={half:g} rise=last",
                f"meas tran fb_second when v(xtop.fb)={half:g} rise=2",
                f"meas tran fb_third when v(xtop.fb)={half:g} rise=3",
                "let fb_period = fb_third - fb_second",
-               f"let lead = fb_last - {first_reference + PHASE_START:.6e}",
+               f"let lead = fb_last - {first_reference + form.phase_start:.6e}",
                "let ref_shift = lead - fb_period * floor(lead / fb_period)",
                'echo "fb_period = $&fb_period"',
                'echo "ref_shift = $&ref_shift"',
@@ -233,8 +303,9 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
 
 
-def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None):
-    deck = loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate)
+def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None,
+             form=None):
+    deck = loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate, form)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name, breakpoints=True)
     wave = measure.read_wrdata(folder / "loop.txt")
@@ -243,6 +314,123 @@ def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, sto
     if settle_rate is not None:
         check_end(wave, ngspice.figures(log, ["run_end", "extensions"]), stop, vctrl_start - VCTRL_OFFSET)
     return wave, log, placed
+
+
+# ------------------------------------------------------------------------------
+# Behavioural oscillator and feedback divider for the settling run
+# ------------------------------------------------------------------------------
+
+EDGE_SHARPNESS = 300       # tanh gain of the fb edge, about 40 ps from 10% to 90%
+FB_DUTY = 3 / 8            # fb high for 3/8 of its period, as in the divider
+INJECTION_LOAD = "10f"     # gate of the ring's pulse inverter, 6 um at 0.15 um, with its wiring
+TRACK_TAU = 1e-12          # s, the crossing error follows theta this closely while inj is high
+PULL_TAU = 10e-12          # s, the held pull is paid into the phase over a few of these
+OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as in the plant
+
+
+def reaches(params):
+    """Largest pull of one pulse in ring cycles on each side: the locking range times the
+    reference period, as in the plant."""
+    period = 1.0 / params.f_ref
+    if min(params.lock_range_hz) <= 0:
+        raise SimulationError("a locking range of zero leaves the oscillator's pull without a scale")
+    return tuple(reach * period for reach in params.lock_range_hz)
+
+
+def bend_points(params, target):
+    """(time since the held crossing in ns, lateness of the divider edge in s) as a pwl table.
+
+    Each half period h after the held crossing carries its bend; past one
+    reference period with no pulse the crossings are evenly spaced again.
+    """
+    half = 0.5 / target * 1e9
+    period = 1e9 / params.f_ref
+    if not params.fb_bend_s:
+        return [(-1.0, 0.0), (1e6, 0.0)]
+    bend = params.fb_bend_s
+    points = [(-1.0, bend[0])] + [(h * half, bend[h]) for h in range(len(bend))]
+    points += [(period, bend[0]), (period + half, 0.0), (1e6, 0.0)]
+    return points
+
+
+def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
+    """Subcircuits of the settling run: the oscillator with its divider, and the loop around it.
+
+    The ring's phase is theta = target t + psi in ring cycles, with stage-0
+    crossings at half cycles; psi integrates the band's measured frequency
+    against vctrl less the target. Each injection pulse pulls theta as the
+    plant's pulse does: while inj is high the crossing error e that the pulse
+    centre will see is tracked (as the sine and cosine of 4 pi e, from theta
+    less the time from the pulse centre to its fall), and when inj falls the
+    pull sign(e) min(reach |sin 4 pi e|, 1.5 |e|) is held and fed into psi
+    over a few PULL_TAU. fb rises when theta, less the fb delay and the bend
+    since the last pulse, passes a multiple of the ratio.
+    """
+    curve = params.bands[band]
+    volts, freqs = list(curve.vctrl), list(curve.freq)
+    # flat beyond the measured window, as the model's interpolation is
+    table = [(volts[0] - 10.0, freqs[0])] + list(zip(volts, freqs)) + [(volts[-1] + 10.0, freqs[-1])]
+    frequency = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in table)
+    bend = ", ".join(f"{x:.5f}, {d:.4e}" for x, d in bend_points(params, target))
+    fast, slow = reaches(params)
+    vdd = params.vdd
+    # phase the tracked error leads theta by: from the pulse's fall back to the held crossing
+    lead = target * (params.injection_offset_s - params.pulse_half_s)
+    since = (params.pulse_half_s - params.injection_offset_s) * 1e9
+    edge_level = math.cos(2 * math.pi * FB_DUTY / 2)
+    theta = f"({target:.6e} * time + v(psi))"
+    high = f"v(inj, vss) > {vdd / 2:g}"
+    # the angle of (hc, hs) by the half-angle form, as B sources have no atan2
+    angle = "2 * atan(v(hs) / (sqrt(v(hs) * v(hs) + v(hc) * v(hc)) + v(hc) + 1e-9))"
+    return [
+        "* oscillator and feedback divider, behavioural, fitted at this corner",
+        ".subckt osc_fb vctrl inj fb vdd vss",
+        f"bfree  freq  vss v = pwl(v(vctrl), {frequency})",
+        # psi in cycles on a 1 F integrator; no current before the run starts
+        f"gpsi   vss   psi cur = time > 0 ? v(freq) - {target:.6e} - ({high} ? 0 : v(rem) / {PULL_TAU:.3e}) : 0",
+        "cpsi   psi   vss 1",
+        "rpsi   psi   vss 1e12",
+        # sine and cosine of 4 pi e, tracked while inj is high and held after
+        f"bhs    vss   hs  i = {high} ? (sin(4 * pi * ({theta} + {lead:.6f})) - v(hs)) * 1e-12 / {TRACK_TAU:.1e} : 0",
+        "chs    hs    vss 1e-12",
+        "rhs    hs    vss 1e12",
+        f"bhc    vss   hc  i = {high} ? (cos(4 * pi * ({theta} + {lead:.6f})) - v(hc)) * 1e-12 / {TRACK_TAU:.1e} : 0",
+        "chc    hc    vss 1e-12",
+        "rhc    hc    vss 1e12",
+        "bhn    hn    vss v = v(hs) / sqrt(v(hs) * v(hs) + v(hc) * v(hc) + 1e-12)",
+        f"berr   err   vss v = {angle} / (4 * pi)",
+        # the pull of this pulse in cycles: tracked while inj is high, paid into psi after
+        f"bjump  jump  vss v = v(err) > 0 ? min({fast:.6e} * abs(v(hn)), {OVERSHOOT:g} * v(err)) "
+        f": -min({slow:.6e} * abs(v(hn)), -{OVERSHOOT:g} * v(err))",
+        f"brem   vss   rem i = {high} ? (v(jump) - v(rem)) * 1e-12 / {TRACK_TAU:.1e} : -v(rem) * 1e-12 / {PULL_TAU:.3e}",
+        "crem   rem   vss 1e-12",
+        "rrem   rem   vss 1e12",
+        # ns since the last pulse ended; it falls to zero while inj is high
+        f"bage   vss   age i = time > 0 ? ({high} ? -v(age) * 5e10 : 1e9) : 0",
+        "cage   age   vss 1",
+        "rage   age   vss 1e12",
+        f"bbend  bent  vss v = pwl(v(age) + {since:.5f}, {bend})",
+        f"bfb    fb    vss v = {vdd / 2:g} * (1 + tanh({EDGE_SHARPNESS} * (cos(2 * pi * "
+        f"(({theta} - v(freq) * ({params.fb_delay_s:.4e} + v(bent))) / {RATIO} - {FB_DUTY / 2:g})) - {edge_level:.6f})))",
+        f"cinj   inj   vss {INJECTION_LOAD}",
+        ".ends osc_fb",
+        "* the loop with the oscillator and divider behavioural; no output mux or buffer",
+        ".subckt settle ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
+        "+ pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 ratio0 ratio1 ratio2",
+        "+ bias_en ring_en pump_en pre inj_en win refdiv_rst mux_sel mux_rst mux_ack late vdd vss",
+        "xbias    bias_en ib_tune ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 ib_pump ib_ring vdd vss bias",
+        "xrefbuf  ref_in ref vdd vss refbuf",
+        "xrefdiv  ref refdiv_rst ref2 vdd vss refdiv",
+        "xpfd     ref2 fb up upb dn dnb vdd vss pfd",
+        "xretime  ref2 fb late vdd vss retime",
+        "xpump    up upb dn dnb pcode0 pcode1 pcode2 pcode3 pump_en pre vctrl ib_pump vdd vss pump",
+        "xlpf     vctrl vdd vss lpf",
+        "xpulse   ref dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 inj_en win inj vdd vss pulse",
+        "xosc     vctrl inj fb vdd vss osc_fb",
+        "rclk     clk_out vss 1k",
+        "rack     mux_ack vss 1k",
+        ".ends settle",
+    ]
 
 
 def reference_wave(argument):
@@ -283,6 +471,60 @@ def check_end(wave, printed, stop, lock):
     if abs(vctrl[-1] - lock) > GUARD - 0.005:
         return          # a guard stopped a slipping loop, which the figures report
     raise SimulationError(f"the run stopped at {end * 1e6:.3f} us, off its breakpoints and guards")
+
+
+def divider_counts(t, fbclk, fb, level, start):
+    """Divider clock rising edges between each pair of fb rising edges after start."""
+    clock = measure.crossings(t, fbclk, level, "rise")
+    fb_edges = measure.crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges > start]
+    if fb_edges.size < 3:
+        raise measure.MeasureError("fewer than three fb edges to count the divider")
+    return [int(np.count_nonzero((clock >= a) & (clock < b))) for a, b in zip(fb_edges, fb_edges[1:])]
+
+
+def worst_count(counts, ratio=RATIO):
+    """The count farthest from the ratio; the higher on a tie."""
+    if not counts:
+        raise measure.MeasureError("no divider count")
+    return max(counts, key=lambda count: (abs(count - ratio), count))
+
+
+def correction(t, vctrl, edge, error, kvco):
+    """+1 when the pump moves vctrl after the comparison at edge so as to cut its error, else -1.
+
+    A late fb (error > 0) needs a faster ring, so Kvco times the change of
+    vctrl must have the error's sign. Returns (sign, change of vctrl in V).
+    """
+    before = measure.window_mean(t, vctrl, edge - 2e-9, edge - 0.5e-9)
+    after = measure.window_mean(t, vctrl, edge + 2e-9, edge + 4e-9)
+    change = after - before
+    if change == 0 or error == 0 or kvco == 0:
+        raise measure.MeasureError("no change of vctrl, error or gain to judge the correction by")
+    return (1 if kvco * change * error > 0 else -1), change
+
+
+def short_figures(wave, vdd, kvco):
+    """Figures of the ten transistor reference cycles started in lock."""
+    t = wave["time"]
+    half = vdd / 2
+    edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
+    after = edges > FIRST_COMPARE - 1e-9
+    if np.count_nonzero(after) < SHORT_CYCLES // 2:
+        raise measure.MeasureError("fewer than five comparisons after the divider reset")
+    edges, errors = edges[after], errors[after]
+    sign, change = correction(t, wave["v(vctrl)"], edges[0], errors[0], kvco)
+    end = t[-1]
+    return {
+        "first_error": float(errors[0]),
+        "fb_ring_cycles": worst_count(divider_counts(t, wave["v(xtop.fbclk)"], wave["v(xtop.fb)"], half, edges[0])),
+        "correction_sign": sign,
+        "correction_mv": change * 1e3,
+        "held_phase_error_ps": float(np.mean(errors[-SHORT_HELD:])) * 1e12,
+        "duty_pct": measure.duty(t, wave["v(clk_out)"], half, end - SHORT_SPAN, end),
+        "power_mw": measure.average_power(t, wave["i(vsup)"], vdd, end - SHORT_SPAN, end) * 1e3,
+        "output_mhz": measure.frequency(t, wave["v(clk_out)"], half, end - SHORT_SPAN, end) / 1e6,
+    }
 
 
 def first_error(wave, vdd):

@@ -6,6 +6,7 @@
 import concurrent.futures
 import json
 import math
+import os
 import sys
 import time
 
@@ -23,6 +24,8 @@ PULSE_CODE = 64            # trim start, where the noise of the delay line is re
 INTEGER_END = transistor.INJECTION_ON
 PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
+SETTLE_STEP = 50e-12       # s, longest step of the settling run; its fastest edges are the pulse cell's
+SHORT_TOLERANCE = 0.1e-9   # s, first transistor comparison against the placed error
 
 
 class BenchError(RuntimeError):
@@ -48,7 +51,8 @@ def corner_parameters(corner, with_noise):
 
     lock_range = (injection["lock_range_fast_mhz"] * 1e6, injection["lock_range_slow_mhz"] * 1e6)
     pushing = injection["pushing_mhz_per_mv"] * 1e9
-    params = fit.parameters(measured, sources, lock_range, pushing, injection["injection_offset_ps"] * 1e-12)
+    params = fit.parameters(measured, sources, lock_range, pushing, injection["injection_offset_ps"] * 1e-12,
+                            injection["clock_offsets_s"])
     params.to_json(corner.folder / "parameters.json")
     return params, measured
 
@@ -223,8 +227,8 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
     }
 
 
-def loop_bench(corner):
-    started = time.time()
+def presets(corner):
+    """Parameters at the corner and the sequencer's codes around the model, for a loop run."""
     params, measured = corner_parameters(corner, with_noise=False)
     if measured["pump"]["reversed"]:
         # The presets then come from a model with the pump the right way round,
@@ -233,22 +237,17 @@ def loop_bench(corner):
     locked = sequencer_run(params, corner, "lock", LOCK_RATIO)
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
-    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    band = locked["band"]
     if band not in params.bands:
         raise BenchError(f"the sequencer settled on band {band}, which the block runs did not measure")
     vctrl_lock = params.bands[band].vctrl_for(linear.target_frequency(params, LOCK_RATIO))
     if vctrl_lock is None:
         raise BenchError(f"band {band} found by the sequencer does not reach 750 MHz")
-    vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
-    presets = time.time() - started
+    return params, measured, locked, vctrl_lock
 
-    # A failed trim leaves the product in integer mode, and the run follows it.
-    injection = not locked["trim_failed"]
-    if not injection:
-        print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
-    wave, _, placed = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, measured["refdiv_s"],
-                                          transistor.STOP, injection,
-                                          settle_rate(params, code) if injection else None)
+
+def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, with_output):
+    """Lock, vctrl, detuning and model figures of a run that starts PHASE_START late and settles."""
     t = wave["time"]
     half = corner.vdd / 2
     first = transistor.first_error(wave, corner.vdd)
@@ -264,40 +263,119 @@ def loop_bench(corner):
         print(f"vctrl left its guard band at {end * 1e6:.3f} us, the loop slipped", file=sys.stderr)
         report.update({"phase_error_ps": transistor.COMPARE_PERIOD / 2 * 1e12,
                        "phase_drift_ps": transistor.COMPARE_PERIOD / 2 * 1e12})
-    else:
-        start = end - transistor.CYCLES * transistor.COMPARE_PERIOD
-        lock = transistor.lock_window(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half, start, end)
-        edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
-        integer = measure.lock_figures(errors[edges < INTEGER_END], transistor.CYCLES)
+        return report
+    start = end - transistor.CYCLES * transistor.COMPARE_PERIOD
+    lock = transistor.lock_window(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half, start, end)
+    edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], half)
+    integer = measure.lock_figures(errors[edges < INTEGER_END], transistor.CYCLES)
+    report.update({
+        "phase_error_ps": lock["phase_error"] * 1e12,
+        "phase_drift_ps": lock["phase_drift"] * 1e12,
+        "integer_phase_error_ps": integer["phase_error"] * 1e12,
+        "integer_phase_drift_ps": integer["phase_drift"] * 1e12,
+        "stop_us": end * 1e6,
+    })
+    if with_output:
         report.update({
-            "phase_error_ps": lock["phase_error"] * 1e12,
-            "phase_drift_ps": lock["phase_drift"] * 1e12,
             "duty_pct": measure.duty(t, wave["v(clk_out)"], half, start, end),
             "power_mw": measure.average_power(t, wave["i(vsup)"], corner.vdd, start, end) * 1e3,
             "output_mhz": measure.frequency(t, wave["v(clk_out)"], half, start, end) / 1e6,
-            "integer_phase_error_ps": integer["phase_error"] * 1e12,
-            "integer_phase_drift_ps": integer["phase_drift"] * 1e12,
-            "stop_us": end * 1e6,
         })
-        report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection))
+    report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection))
+    # model against the run on the integer-mode response, same presets
+    report.update(model_comparison(params, band, code, vctrl_start, edges, errors, t, wave["v(vctrl)"],
+                                   report["initial_phase_error_ps"] * 1e-12))
+    return report
 
-        # model against transistors on the integer-mode response, same presets
-        report.update(model_comparison(params, band, code, vctrl_start, edges, errors, t, wave["v(vctrl)"],
-                                       report["initial_phase_error_ps"] * 1e-12))
-    report.update({
-        "injection": int(injection),
+
+def settling_run(params, corner, locked, vctrl_lock, refdiv_s):
+    """The loop with behavioural oscillator and divider, from the presets until it settles."""
+    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
+    injection = not locked["trim_failed"]
+    form = transistor.Form(top="settle", step=SETTLE_STEP, standin=transistor.standin_lines(params, band))
+    wave, _, placed = transistor.run_loop(corner, "settle", band, code, delay, vctrl_start, refdiv_s,
+                                          transistor.STOP, injection,
+                                          settle_rate(params, code) if injection else None, form)
+    return settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, False)
+
+
+def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s):
+    """Ten reference cycles with every block on transistors, started in lock.
+
+    vctrl starts at the band's 750 MHz point and fb SHORT_PHASE late; the first
+    comparison is integer, and injection follows, so the run shows the divider's
+    count, the sign of the pump's correction and the error that injection holds.
+    """
+    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    injection = not locked["trim_failed"]
+    form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION)
+    wave, _, placed = transistor.run_loop(corner, "cycles", band, code, delay, vctrl_lock, refdiv_s,
+                                          transistor.SHORT_STOP, injection, None, form)
+    kvco = linear.fitted_gain(params.bands[band], vctrl_lock)
+    figures = transistor.short_figures(wave, corner.vdd, kvco)
+    if abs(figures["first_error"] - transistor.SHORT_PHASE) > SHORT_TOLERANCE:
+        raise BenchError(f"the first transistor comparison saw {figures['first_error'] * 1e12:.0f} ps, not the "
+                         f"{transistor.SHORT_PHASE * 1e12:.0f} ps the reference was placed for")
+    figures.pop("first_error")
+    return figures
+
+
+def loop_bench(corner):
+    """Two runs in place of one whole transistor loop (see the README, loop bench).
+
+    The settling run gives the lock, vctrl, detuning and model figures; the ten
+    transistor cycles give the divider count, the correction's sign, duty,
+    power and output frequency.
+    """
+    started = time.time()
+    params, measured, locked, vctrl_lock = presets(corner)
+    preset_time = time.time() - started
+    if locked["trim_failed"]:
+        print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling_run, params, corner, locked, vctrl_lock, measured["refdiv_s"])
+        cycles_job = pool.submit(transistor_cycles, params, corner, locked, vctrl_lock, measured["refdiv_s"])
+        report = settle_job.result()
+        report.update(cycles_job.result())
+    print("note: phase, drift, vctrl, detuning and model figures are from the settling run (oscillator and "
+          "feedback divider behavioural, fitted at this corner; every other block on transistors)", file=sys.stderr)
+    print("note: fb_ring_cycles, correction, held_phase_error, duty, power and output figures are from ten "
+          "reference cycles with every block on transistors, started in lock", file=sys.stderr)
+    report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
+    ngspice.print_figures(report)
+
+
+def full_loop_bench(corner):
+    """The whole loop on transistors from the presets until it settles; outside sign-off (make loop-full)."""
+    started = time.time()
+    params, measured, locked, vctrl_lock = presets(corner)
+    preset_time = time.time() - started
+    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
+    injection = not locked["trim_failed"]
+    wave, _, placed = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, measured["refdiv_s"],
+                                          transistor.STOP, injection,
+                                          settle_rate(params, code) if injection else None)
+    report = settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, True)
+    report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
+    ngspice.print_figures(report)
+
+
+def preset_report(params, measured, locked, vctrl_lock, preset_time, loop_time):
+    return {
+        "injection": int(not locked["trim_failed"]),
         "pump_reversed": int(measured["pump"]["reversed"]),
-        "band": band,
-        "pump_code": code,
-        "delay_code": delay,
+        "band": locked["band"],
+        "pump_code": locked["pump_code"],
+        "delay_code": locked["delay_code"],
         "vctrl_lock_v": vctrl_lock,
         "injection_offset_ps": params.injection_offset_s * 1e12,
         "window_low_v": params.window[0],
         "window_high_v": params.window[1],
-        "preset_seconds": presets,
-        "loop_seconds": time.time() - started - presets,
-    })
-    ngspice.print_figures(report)
+        "preset_seconds": preset_time,
+        "loop_seconds": loop_time,
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -308,7 +386,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         raise BenchError("usage: pll.py model|loop")
     corner = ngspice.Corner.from_environment()
-    (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
+    if sys.argv[1] == "model":
+        model_bench(corner)
+    elif os.environ.get("NONIVO_LOOP", "two-run") == "full":
+        # make loop-full: the whole transistor loop, outside sign-off
+        full_loop_bench(corner)
+    elif os.environ.get("NONIVO_LOOP", "two-run") == "two-run":
+        loop_bench(corner)
+    else:
+        raise BenchError(f"NONIVO_LOOP={os.environ['NONIVO_LOOP']} is neither two-run nor full")
 
 
 if __name__ == "__main__":

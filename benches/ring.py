@@ -534,16 +534,39 @@ def crossing_offset(wave, vdd, t0):
     return float(np.mean(offsets))
 
 
+def clock_offsets(wave, vdd, t0, held):
+    """Time from the held crossing before each rising edge of the divider clock to that edge.
+
+    held is the crossing the ring holds after each pulse centre, so every
+    edge is placed against the last pulse before it.
+    """
+    t, pulse = wave["time"], wave["v(inj)"]
+    rises = measure.crossings(t, pulse, vdd / 2, "rise")
+    falls = measure.crossings(t, pulse, vdd / 2, "fall")
+    rises = rises[rises > t0]
+    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+    if falls.size < 4:
+        raise measure.MeasureError("fewer than four injection pulses to place the divider clock")
+    anchors = 0.5 * (rises[:falls.size] + falls) + held
+    edges = measure.crossings(t, wave["v(out1)"], vdd / 2, "rise")
+    edges = edges[(edges > anchors[0]) & (edges < anchors[-1])]
+    if edges.size < 8:
+        raise measure.MeasureError("fewer than eight divider clock edges between pulses")
+    return [float(edge - anchors[anchors < edge][-1]) for edge in edges]
+
+
 def injection_offset(corner, band, vlock, workers=INJECTION_WORKERS):
-    """Crossing the injected ring holds at zero detuning, after the pulse centre."""
+    """Crossing the injected ring holds at zero detuning, after the pulse centre, and the
+    divider clock's rising edges after that crossing."""
     control = band_sources(band, corner.vdd) + [
         f"alter vctrl dc={vlock:.4f}", f"tran 0.026n {LOCK_STOP_NS}n 0 0.026n",
-        "wrdata centred.txt v(p0) v(n0) v(inj)"]
+        "wrdata centred.txt v(p0) v(n0) v(inj) v(out1)"]
     wave = run_jobs(corner, [("centred", circuit(corner, True), control)], "centred", 1)["centred"]
     stop = LOCK_STOP_NS * 1e-9
     if not held_phase(wave, stop):
         raise measure.MeasureError("the ring at its 750 MHz point did not lock to the pulses")
-    return crossing_offset(wave, corner.vdd, stop - 100e-9)
+    held = crossing_offset(wave, corner.vdd, stop - 100e-9)
+    return held, clock_offsets(wave, corner.vdd, stop - 100e-9, held)
 
 
 def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
@@ -557,9 +580,10 @@ def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
 
     reach = locking_range(corner, band, fit, workers)
     push, _ = pushing_runs(corner, band, vlock, workers)
+    held, clock = injection_offset(corner, band, vlock, workers)
     return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
             "pushing_mhz_per_mv": pushing(push, PUSH_STEP),
-            "injection_offset_ps": injection_offset(corner, band, vlock, workers) * 1e12}
+            "injection_offset_ps": held * 1e12, "clock_offsets_s": clock}
 
 
 # ------------------------------------------------------------------------------
@@ -624,7 +648,14 @@ def main():
     middle = gain_waves[f"gain15_{FIT_POINTS // 2}"]
     crossing = crossing_level(middle, 15e-9)
     switch = switch_figures(corner, bands[15], fit["vlock"], crossing)
-    injection = injection_figures(corner, bands[15], fit["vlock"], WORKERS)
+    # The locking range, pushing and held crossing are read at the band and
+    # vctrl that the model and loop benches read them at (the sequencer's band
+    # search on the ring), so that the three benches of a corner share these runs.
+    from nonivo import characterise
+    with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
+        searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool)
+    lock_band, lock_vctrl = characterise.lock_point(searched)
+    injection = injection_figures(corner, lock_band, lock_vctrl, WORKERS)
     headroom, found = drift_headroom(corner, bands[15])
     t = middle["time"]
     # vring carries the ring's supply current from its + node, so its current is positive
@@ -649,6 +680,8 @@ def main():
         "drift_band_hot": found[1],
         "ring_power_mw": ring_power,
     }
+    report["injection_band"] = lock_band
+    report["injection_vctrl_v"] = lock_vctrl
     for ratio in RATIOS:
         report[f"lock_band_{ratio}"] = fits[ratio]["band"]
         report[f"kvco_{ratio}_mhz_per_v"] = fits[ratio]["kvco"]

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from model.loop import ModelError
-from model.parameters import BandCurve, Parameters
+from model.parameters import BEND_RATIO, BandCurve, Parameters
 
 MEASUREMENTS = ("corner", "vdd", "temp", "window", "pump", "lock_code", "filter", "bands",
                 "pulse_zero_s", "pulse_lsb_s", "refdiv_s", "fb_delay_s", "flop_offset_s",
@@ -29,7 +29,27 @@ def _curve(band, entry):
     return BandCurve(vctrl=[vctrl[i] for i in order], freq=[freq[i] for i in order])
 
 
-def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s):
+def bend_table(clock_offsets, clock_delay, f_ref=100e6, ratio=BEND_RATIO):
+    """Lateness of the divider clock edge against evenly spaced crossings, h = 0 .. ratio - 1.
+
+    clock_offsets are times from the held crossing to each divider clock edge
+    after it (ring.clock_offsets); an edge h half periods after the held
+    crossing would come at h T/2 plus the free-running clock delay. Every h
+    must be seen, as the held crossing alternates in polarity from pulse to pulse.
+    """
+    half = 1.0 / (ratio * f_ref)
+    bins = {}
+    for offset in clock_offsets:
+        late = _number(offset, "divider clock offset") - clock_delay
+        h = int(round(late / half))
+        bins.setdefault(h % ratio, []).append(late - h * half)
+    missing = [h for h in range(ratio) if h not in bins]
+    if missing:
+        raise ModelError(f"no divider clock edge at {missing} half periods after the held crossing")
+    return [float(np.median(bins[h])) for h in range(ratio)]
+
+
+def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets=None):
     """Parameters of one corner.
 
     measured is what nonivo.characterise.characterise returns, noise the source
@@ -80,6 +100,11 @@ def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offse
         injection_offset_s=_number(injection_offset_s, "injection offset"),
         refdiv_s=_number(measured["refdiv_s"], "refdiv delay"),
         fb_delay_s=_number(measured["fb_delay_s"], "fb delay"),
+        clock_delay_s=_number(measured.get("clock_delay_s", 0.0), "clock delay"),
+        fb_bend_s=(bend_table(clock_offsets, _number(measured["clock_delay_s"], "clock delay"))
+                   if clock_offsets is not None else []),
+        pulse_half_s=_number(measured.get("pulse_half_s", 0.0), "pulse half width"),
+        pulse_area_s=_number(measured.get("pulse_area_s", 0.0), "pulse area"),
         noise=noise,
         source=f"schematic block benches at {measured['corner']}",
     )

@@ -7,6 +7,8 @@ import json
 
 import numpy as np
 
+BEND_RATIO = 15            # the injected ring's crossings are read at the lock ratio
+
 
 @dataclasses.dataclass
 class BandCurve:
@@ -68,11 +70,27 @@ class Parameters:
     injection_offset_s: float = 0.0      # pulse centre to the crossing it holds at zero detuning
     refdiv_s: float = 0.0                # ref_in edge to ref2 rising
     fb_delay_s: float = 0.0              # stage-0 crossing to fb rising, modulo half a ring period
+    clock_delay_s: float = 0.0           # stage-0 crossing to the divider clock rising, modulo half a period
+    fb_bend_s: list = dataclasses.field(default_factory=list)   # see bend()
+    pulse_half_s: float = 0.0            # half width of the injection pulse at vdd/2
+    pulse_area_s: float = 0.0            # area of one injection pulse over vdd
     noise: dict = dataclasses.field(default_factory=dict)   # source -> {"white": ., "flicker": ., "unit": .}
     source: str = ""                     # where the figures come from
 
     def icp(self, code):
         return float(self.pump_a[code])
+
+    def bend(self, half_cycles):
+        """How late the divider clock edge sits against evenly spaced crossings.
+
+        half_cycles counts ring half periods from the crossing that the last
+        injection pulse held, 0 to 14 at the lock ratio. The injected ring's
+        cycle is bent after each pulse, so its crossings are not evenly spaced;
+        with no table the crossings are taken as evenly spaced.
+        """
+        if not self.fb_bend_s:
+            return 0.0
+        return float(self.fb_bend_s[int(half_cycles) % len(self.fb_bend_s)])
 
     def to_json(self, path):
         data = dataclasses.asdict(self)

@@ -12,6 +12,8 @@ import math
 
 import numpy as np
 
+from model.parameters import BEND_RATIO
+
 PRESET_TAU = 1e-6          # s, preset settling to the window centre
 SUBSTEP = 0.5e-9           # s, longest phase-integration step
 WINDOW_HALF_CYCLES = 1.0   # win is high this many ring cycles either side
@@ -237,6 +239,7 @@ class Plant:
         self.last_ref2 = None
         self.last_fb = None
         self.injections = 0
+        self.last_inject = None     # time of the last pull, at the crossing it held
         self.injection_times = []   # reference edges that fired a pulse
         self.ref_rises = []
 
@@ -349,8 +352,22 @@ class Plant:
         self.thresholds = sorted(c for c in candidates if c[0] > floor + 1e-12)
 
     def fb_phase(self):
-        """Ring phase as seen at the divider outputs, behind by the fb delay."""
-        return self.theta - self.frequency() * self.p.fb_delay_s
+        """Ring phase as seen at the divider outputs, behind by the fb delay and the bend."""
+        return self.theta - self.frequency() * (self.p.fb_delay_s + self._bend())
+
+    def _bend(self):
+        """Lateness of the divider edge due now, from the injected ring's bent cycle.
+
+        Counted in half periods from the crossing the last pulse held; a pulse
+        more than one reference period back, or a ratio the bend was not read
+        at, leaves the crossings evenly spaced.
+        """
+        if self.last_inject is None or self.ratio != BEND_RATIO or not self.p.fb_bend_s:
+            return 0.0
+        since = self.t - self.last_inject
+        if since > self.injection_period + 0.5 / self.frequency():
+            return 0.0
+        return self.p.bend(round(since * 2 * self.frequency()))
 
     def win_level(self):
         half = self.ratio / 2
@@ -480,6 +497,7 @@ class Plant:
         pulse and never settle.
         """
         self.injections += 1
+        self.last_inject = self.t
         error = self.theta - round(2 * self.theta) / 2
         # positive error: the crossing came before the pulse, the ring is ahead
         reach = self.p.lock_range_hz[0 if error > 0 else 1] * self.injection_period
@@ -502,7 +520,7 @@ class Plant:
             t_next = min(t_ref, t_queue, t_stop)
             kind = self._integrate(t_next)
             if kind is not None:
-                self._push(self.t + self.p.fb_delay_s, kind)
+                self._push(self.t + self.p.fb_delay_s + self._bend(), kind)
                 continue
             if t_next == t_stop and t_stop < min(t_ref, t_queue):
                 return t_stop, {}

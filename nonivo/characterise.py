@@ -450,6 +450,15 @@ def band_curves(corner, folder, window_volts, pool):
             "centre_hz": dict(sorted(measured.items()))}
 
 
+def lock_point(bands, ratio=15):
+    """Band the search found for the lock ratio and the vctrl of its target on the measured curve."""
+    band = bands["band_for_ratio"][ratio]
+    curve = bands["bands"][band]
+    order = np.argsort(curve["freq"])
+    return band, float(np.interp(TARGETS_HZ[ratio], np.asarray(curve["freq"])[order],
+                                 np.asarray(curve["vctrl"])[order]))
+
+
 # ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
@@ -480,17 +489,13 @@ def characterise(corner, folder=None):
         pump_job = pool.submit(timed, "pump", pump_currents, corner, folder / "pump", centre)
         bands = timed("bands", band_curves, corner, folder, window_volts, pool)
 
-        band = bands["band_for_ratio"][15]
+        band, vctrl_lock = lock_point(bands)
         code = pump_code(band, 15)
-        curve = bands["bands"][band]
-        order = np.argsort(curve["freq"])
-        vctrl_lock = float(np.interp(TARGETS_HZ[15], np.asarray(curve["freq"])[order],
-                                     np.asarray(curve["vctrl"])[order]))
         offset_job = pool.submit(timed, "offset", pump_offset, corner, folder / "offset", centre, code)
         feedback_job = pool.submit(timed, "fb", loop.feedback_delay, _at(corner, folder), band, vctrl_lock)
 
-        pulse_zero, pulse_lsb, refdiv = delay_job.result()
-        fb_delay, half_period = feedback_job.result()
+        pulse_zero, pulse_lsb, refdiv, pulse_half, pulse_area = delay_job.result()
+        fb_delay, half_period, clock_delay = feedback_job.result()
         result = {
             "corner": corner.name,
             "vdd": corner.vdd,
@@ -505,7 +510,10 @@ def characterise(corner, folder=None):
             "pulse_zero_s": pulse_zero,
             "pulse_lsb_s": pulse_lsb,
             "refdiv_s": refdiv,
+            "pulse_half_s": pulse_half,
+            "pulse_area_s": pulse_area,
             "fb_delay_s": fb_delay,
+            "clock_delay_s": clock_delay,
             "half_period_s": half_period,
             "flop_offset_s": flop_job.result(),
             **offset_job.result(),

@@ -251,6 +251,14 @@ def average_power(t, i_supply, vdd, t0, t1):
     return float(energy / (t1 - t0))
 
 
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1], trapezoidal between samples."""
+    t, v = _series(t, v)
+    _window(t, t0, t1)
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    return float((_integral_to(t, v, cumulative, t1) - _integral_to(t, v, cumulative, t0)) / (t1 - t0))
+
+
 # ------------------------------------------------------------------------------
 # Loop response
 # ------------------------------------------------------------------------------

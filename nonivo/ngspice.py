@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from nonivo import runcache
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
                     r"could not find a valid modelname|Timestep too small|"
@@ -62,17 +64,27 @@ def run(deck, folder, name, timeout=None, breakpoints=False):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+
+    def simulate():
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                    capture_output=True, text=True, timeout=timeout)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not installed") from error
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        text = result.stdout + result.stderr
+        log_path.write_text(text)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+        return text
+
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
+        log, kept = runcache.run(deck, folder, name, simulate)
     except FileNotFoundError as error:
-        raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+        raise SimulationError(f"{name}: {error}") from error
+    if kept:
+        log_path.write_text(log)
     paused = False
     for line in log.splitlines():
         if breakpoints and _PAUSE.search(line):

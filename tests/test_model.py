@@ -338,6 +338,33 @@ NOISE = {"ring": {"h2": 1.26e3, "h3": 0.0, "f0": 750e6}, "pulse": {"white": 0.0,
          "pump": {"white": 0.0, "flicker": 0.0}}
 
 
+def clock_edges(delay, bend, pulses=6):
+    """Divider clock edges after the held crossing: one a ring cycle, polarity alternating by pulse."""
+    half = 1 / 1.5e9
+    edges = []
+    for pulse in range(pulses):
+        for h in range(pulse % 2, 15, 2):
+            edges.append(h * half + delay + bend[h])
+    return edges
+
+
+def test_bend_table_reads_each_half_period():
+    bend = [1e-12 * (h - 7) * 3 for h in range(15)]
+    table = fit.bend_table(clock_edges(0.2e-9, bend), 0.2e-9)
+    assert table == [approx(b, abs=1e-15) for b in bend]
+
+
+def test_bend_table_with_a_half_period_unseen_fails():
+    edges = [e for e in clock_edges(0.2e-9, [0.0] * 15) if abs(e - 0.2e-9 - 3 / 1.5e9) > 1e-12]
+    with pytest.raises(ModelError):
+        fit.bend_table(edges, 0.2e-9)
+
+
+def test_bend_table_garbled_offset_fails():
+    with pytest.raises(ModelError):
+        fit.bend_table(clock_edges(0.2e-9, [0.0] * 15) + [float("nan")], 0.2e-9)
+
+
 def test_fit_takes_the_pump_mean_and_mismatch():
     params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12)
     assert params.icp(5) == approx(30e-6)

@@ -11,7 +11,7 @@ import pytest
 from benches import loop as transistor
 from benches import pll
 from model.parameters import BandCurve, Parameters
-from nonivo import measure
+from nonivo import measure, ngspice
 from nonivo.ngspice import SimulationError
 
 KVCO = -400e6          # Hz/V
@@ -232,3 +232,181 @@ def test_comparison_samples_outside_the_record_fail():
         pll.comparison_samples(np.array([0.5e-6, 0.99e-6]), np.array([0.0, 0.1e-6]), t, t)
     with pytest.raises(measure.MeasureError):
         pll.comparison_samples(np.array([]), np.array([]), t, t)
+
+
+# ------------------------------------------------------------------------------
+# Ten transistor cycles
+# ------------------------------------------------------------------------------
+
+def clocks(ratio_counts, period=1 / 750e6, step=20e-12):
+    """Divider clock at 750 MHz and an fb edge after each count of clock edges in ratio_counts."""
+    stop = (sum(ratio_counts) + 2) * period
+    t = np.arange(0, stop, step)
+    fbclk = np.where((t % period) < period / 2, 1.8, 0.0)
+    fb = np.zeros_like(t)
+    edge = period * 0.75            # between clock edges
+    for count in ratio_counts:
+        fb[(t >= edge) & (t < edge + period)] = 1.8
+        edge += count * period
+    fb[(t >= edge) & (t < edge + period)] = 1.8
+    return t, fbclk, fb
+
+
+def test_divider_counts_read_each_period():
+    t, fbclk, fb = clocks([15, 15, 15])
+    assert transistor.divider_counts(t, fbclk, fb, 0.9, 0.0) == [15, 15, 15]
+    t, fbclk, fb = clocks([15, 14, 16])
+    assert transistor.divider_counts(t, fbclk, fb, 0.9, 0.0) == [15, 14, 16]
+
+
+def test_worst_count_takes_the_farthest_in_either_order():
+    assert transistor.worst_count([15, 14, 15]) == 14
+    assert transistor.worst_count([15, 15, 17, 14]) == 17
+    assert transistor.worst_count([17, 15, 14]) == 17
+    assert transistor.worst_count([15, 15]) == 15
+    with pytest.raises(measure.MeasureError):
+        transistor.worst_count([])
+
+
+def test_divider_count_needs_fb_edges():
+    t, fbclk, fb = clocks([15])
+    with pytest.raises(measure.MeasureError):
+        transistor.divider_counts(t, fbclk, np.zeros_like(t), 0.9, 0.0)
+
+
+def step_wave(change, edge=100e-9):
+    t = np.linspace(90e-9, 110e-9, 2001)
+    return t, 1.0 + change * (t > edge + 0.2e-9)
+
+
+def test_correction_sign_follows_error_gain_and_change():
+    t, vctrl = step_wave(-2e-3)
+    # fb late, negative gain: vctrl falling speeds the ring, the right way
+    sign, change = transistor.correction(t, vctrl, 100e-9, 200e-12, -400e6)
+    assert sign == 1 and change == pytest.approx(-2e-3, rel=0.01)
+    # swapped pump: vctrl rises for a late fb
+    t, vctrl = step_wave(2e-3)
+    assert transistor.correction(t, vctrl, 100e-9, 200e-12, -400e6)[0] == -1
+    # early fb wants vctrl up with a negative gain
+    assert transistor.correction(t, vctrl, 100e-9, -200e-12, -400e6)[0] == 1
+
+
+def test_correction_without_a_change_fails():
+    t = np.linspace(90e-9, 110e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        transistor.correction(t, np.ones_like(t), 100e-9, 200e-12, -400e6)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    t = np.linspace(0, 10e-9, 1001)
+    assert measure.window_mean(t, t * 1e9, 2e-9, 4e-9) == pytest.approx(3.0, rel=1e-6)
+    assert measure.window_mean(t, (t > 5e-9) * 1.0, 4e-9, 8e-9) == pytest.approx(0.75, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 8e-9, 12e-9)
+
+
+def test_pulse_shape_of_a_trapezoid():
+    t = np.arange(0, 40e-9, 2e-12)
+    inj = np.zeros_like(t)
+    for start in (5e-9, 15e-9, 25e-9):
+        # 50 ps edges, 300 ps flat top: 350 ps wide at half height, area 350 ps
+        inj += 1.8 * np.clip(np.minimum((t - start) / 50e-12, (start + 400e-12 - t) / 50e-12), 0, 1)
+    half, area = transistor.pulse_shape(t, inj, 1.8)
+    assert half == pytest.approx(175e-12, abs=3e-12)
+    assert area == pytest.approx(350e-12, abs=3e-12)
+    with pytest.raises(SimulationError):
+        transistor.pulse_shape(t, np.zeros_like(t), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural oscillator
+# ------------------------------------------------------------------------------
+
+def test_reach_is_the_locking_range_times_the_reference_period():
+    fast, slow = transistor.reaches(parameters(lock_range=(12e6, 6e6)))
+    assert fast == pytest.approx(0.12) and slow == pytest.approx(0.06)
+
+
+def test_reach_without_a_locking_range_fails():
+    with pytest.raises(SimulationError):
+        transistor.reaches(parameters(lock_range=(12e6, 0.0)))
+
+
+def test_bend_points_wrap_after_one_reference_period():
+    params = parameters()
+    params.fb_bend_s = [1e-12 * h for h in range(15)]
+    points = dict(transistor.bend_points(params, 750e6))
+    assert points[2 * (1e9 / 1.5e9)] == pytest.approx(2e-12)
+    assert points[10.0] == 0.0 == points[-1.0]
+    assert points[1e6] == 0.0
+    assert transistor.bend_points(parameters(), 750e6) == [(-1.0, 0.0), (1e6, 0.0)]
+
+
+def test_standin_carries_the_band_curve_and_the_ratio():
+    params = parameters()
+    params.pulse_area_s = 200e-12
+    lines = "\n".join(transistor.standin_lines(params, 11))
+    assert "pwl(v(vctrl), -9.25000, 8.500000e+08" in lines
+    assert "/ 15 -" in lines
+    assert ".subckt settle " in lines and ".ends settle" in lines
+    placed = [line.split()[-1] for line in lines.split(".subckt settle")[1].splitlines() if line.startswith("x")]
+    assert "ring" not in placed and "fbdiv" not in placed and "tune" not in placed
+    assert "pump" in placed and "pulse" in placed and "osc_fb" in placed
+
+
+def standalone(params, band, detune_hz, folder):
+    """The oscillator alone, pulsed at 100 MHz by ideal pulses centred at 5 ns + k 10 ns.
+
+    Returns the fb rising edges after 200 ns, each less the centre of the pulse before it.
+    """
+    lines = transistor.standin_lines(params, band)
+    oscillator = lines[:lines.index(".ends osc_fb") + 1]
+    curve = params.bands[band]
+    vctrl = curve.vctrl_for(750e6 + detune_hz)
+    width = 2 * params.pulse_half_s
+    deck = "\n".join(["* oscillator alone"] + oscillator + [
+        f"vctrl vctrl 0 {vctrl:.6f}",
+        f"vinj  inj   0 pulse(0 1.8 {5e-9 - width / 2 - 25e-12:.5e} 50p 50p {width - 50e-12:.5e} 10n)",
+        "vdd   vdd   0 1.8",
+        "xosc  vctrl inj fb vdd 0 osc_fb",
+        ".control", "set wr_singlescale", "set wr_vecnames", "tran 5p 400n 0 5p",
+        "wrdata alone.txt v(fb)", "quit", ".endc", ".end"]) + "\n"
+    ngspice.run(deck, folder, "alone")
+    wave = measure.read_wrdata(folder / "alone.txt")
+    edges = measure.crossings(wave["time"], wave["v(fb)"], 0.9, "rise")
+    edges = edges[edges > 200e-9]
+    return [edge - (5e-9 + 10e-9 * np.floor((edge - 5e-9) / 10e-9)) for edge in edges]
+
+
+def oscillator_parameters(bend=()):
+    params = parameters(lock_range=(12e6, 8e6))
+    params.pulse_half_s = 150e-12
+    params.injection_offset_s = 30e-12
+    params.fb_delay_s = 5e-12
+    params.fb_bend_s = list(bend)
+    return params
+
+
+def test_oscillator_holds_the_crossing_the_ring_bench_measured(tmp_path):
+    # at zero detuning every fb edge sits a whole number of half periods after
+    # the held crossing (pulse centre + offset), plus the fb delay
+    half = 1 / 1.5e9
+    for position in standalone(oscillator_parameters(), 11, 0.0, tmp_path / "straight"):
+        late = (position - 30e-12 - 5e-12) % half
+        assert min(late, half - late) < 5e-12
+    # a bend of 100 ps at every half period moves each edge by 100 ps
+    bent = standalone(oscillator_parameters([100e-12] * 15), 11, 0.0, tmp_path / "bent")
+    straight = standalone(oscillator_parameters(), 11, 0.0, tmp_path / "straight")
+    assert np.mean(bent) - np.mean(straight) == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_oscillator_locks_inside_its_range_and_slips_outside(tmp_path):
+    params = oscillator_parameters()
+    held = standalone(params, 11, 0.8 * 12e6, tmp_path / "fast_in")
+    assert max(held) - min(held) < 5e-12
+    slipped = standalone(params, 11, 1.3 * 12e6, tmp_path / "fast_out")
+    assert max(slipped) - min(slipped) > 100e-12
+    held = standalone(params, 11, -0.8 * 8e6, tmp_path / "slow_in")
+    assert max(held) - min(held) < 5e-12
+    slipped = standalone(params, 11, -1.3 * 8e6, tmp_path / "slow_out")
+    assert max(slipped) - min(slipped) > 100e-12

@@ -265,7 +265,7 @@ def fake_injection(monkeypatch, tuning, vlock=0.95, dead=False):
 
     def injection_offset(corner, band, vlock, workers):
         calls["offset_workers"] = workers
-        return 40e-12
+        return 40e-12, [0.1e-9, 0.8e-9]
 
     monkeypatch.setattr(ring, "window", lambda corner: (0.75, 1.25))
     monkeypatch.setattr(ring, "injection_offset", injection_offset)
@@ -285,6 +285,7 @@ def test_injection_figures_fit_sides_and_workers(monkeypatch):
     assert figures["lock_range_slow_mhz"] == 11.0
     assert figures["pushing_mhz_per_mv"] == pytest.approx(0.1)
     assert figures["injection_offset_ps"] == pytest.approx(40.0)
+    assert figures["clock_offsets_s"] == [0.1e-9, 0.8e-9]
     assert max(calls["gain_workers"], calls["lock_workers"], calls["push_workers"], calls["offset_workers"]) <= 2
 
 
@@ -385,3 +386,24 @@ def test_generated_files_agree():
     for (band, ratio), code in generated.PUMP_CODE.items():
         assert f"{{2'd{pump_table.RATIO_SELECT[ratio]}, 6'd{band}}}: pump_code = 4'd{code};" in text
     assert len(generated.PUMP_CODE) == 3 * len(ring.BANDS)
+
+
+def test_clock_offsets_place_each_edge_after_the_last_held_crossing():
+    wave = pulsed_ring(40e-12)
+    t = wave["time"]
+    # divider clock: a rising edge 0.3 ns after every ring cycle's rising crossing
+    period = 1 / 750e6
+    wave["v(out1)"] = np.where(((t - 0.3e-9) % period) < period / 2, 1.8, 0.0)
+    offsets = ring.clock_offsets(wave, 1.8, 100e-9, 40e-12)
+    # held crossings sit on k T/2, so every edge is 0.3 ns past one of them
+    late = [(x - 0.3e-9) % (period / 2) for x in offsets]
+    assert max(min(v, period / 2 - v) for v in late) < 3e-12
+    assert len(offsets) >= 8
+    assert max(offsets) < 10e-9 + 1e-12 and min(offsets) > 0
+
+
+def test_clock_offsets_without_a_clock_fail():
+    wave = pulsed_ring(40e-12)
+    wave["v(out1)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        ring.clock_offsets(wave, 1.8, 100e-9, 40e-12)

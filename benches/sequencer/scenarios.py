@@ -5,7 +5,7 @@
 import importlib.util
 import math
 
-from model.parameters import BandCurve
+from model.parameters import BEND_RATIO, BandCurve
 from model.plant import band_frequency
 from nonivo.codes import RATIO_BITS
 
@@ -84,7 +84,12 @@ def alignment_codes(parameters, ratio, in_range=True):
               - parameters.injection_offset_s)
     step = half / parameters.pulse_lsb_s
     base = offset / parameters.pulse_lsb_s
-    codes = [base + k * step for k in range(-400, 401)]
+    codes = []
+    for k in range(-400, 401):
+        # the crossing that makes fb lies -k half periods from the held one, and
+        # the injected ring's bent cycle moves it by the bend read there
+        bend = parameters.bend(-k) if ratio == BEND_RATIO else 0.0
+        codes.append(base + k * step - bend / parameters.pulse_lsb_s)
     return [c for c in codes if 0 <= c <= 127] if in_range else codes
 
 
