@@ -61,7 +61,7 @@ loop-full:
 	env NONIVO_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_full/$(CORNER)
 
 plots:
-	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/loop/loop.txt doc/plots/lock_tt.png
+	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/settle/loop.txt doc/plots/lock_tt.png settle
 	$(PYTHON) scripts/tuning_plot.py doc/plots/tuning_tt.png
 	$(PYTHON) scripts/noise_plot.py $(SIM).model/spec/model/tt/parameters.json doc/plots/phase_noise_tt.png
 	$(PYTHON) scripts/reset_plot.py $(SIM).model/spec/model/tt/reset_trace.json doc/plots/reset_tt.png

@@ -601,3 +601,14 @@ Even with the delays and the held crossing in the model, the injected loop at tt
 The first ss_hot run after the keepers stopped before its transient with a KeyError: the sequencer's neighbour count settled on band 1, and the block runs had measured curves only for the band nearest each target. Both neighbours of the lock band are now measured, and a band without a curve stops the bench with a plain message. The first model benches after the delay decks gained their real next stages stopped on an unknown subcircuit, because the model bench's cell list lacked the mux; it now lists it.
 
 In the same run the ff_cold loop bench stopped after its transient, because the integer-mode response never settled within 10% of its first error, and it printed no figure at all. The comparison now gives way in that case: the bench prints the loop's figures, says why there is no comparison, and model_agreement reads as not measured. This change was not run again on transistors.
+
+24. Bent cycle in the model, and the loop bench in two runs
+===========================================================
+
+The continuous-integration job of commit 56704a2 did not finish within its two hours. The model bench at tt passed its 45-minute limit while every bench ran at once, and the whole transistor loop took 37 to 55 minutes of transient a corner after 19 to 41 minutes of block runs and presets. The specification asks for two runs in place of one whole loop where it would take over 30 minutes a corner, and the loop bench now makes them (section 7 of the README). Block runs that the ring, model and loop benches of one corner share, and that the fault runs repeat in their copies of the repository, are now made once: each ngspice run is kept under a key made of its deck and the text of the cells it reaches.
+
+The bend of the injected cycle is now measured. The held-crossing run of the ring bench records the divider clock (the slicer on stage 1), and each rising clock edge is placed against the crossing that the last pulse held, less the clock delay of the free-running ring. At tt, band 8 and zero detuning (run of the blocks at commit 581ad4f, outside sign-off on the kit's tt section, schematic) the clock edge comes 135 to 146 ps late at every one of the 15 half periods after the held crossing: injection pins the stage-0 crossing, and the other stages lag it by nearly the same amount all through the cycle. The model's plant now delays each divider edge, and the retiming flop's view of fb, by the bend read at its half period, and the sequencer's trim around the model moved from code 48 to code 37 at tt.
+
+On transistors the new code holds. Ten reference cycles with every block on transistors, started in lock with fb 200 ps late, then injected, held fb -4.9 ps from ref2 at code 37 and 132.9 ps at code 48, the code the model had given without the bend (same runs). The 133 ps agrees with the 130 ps that the whole transistor loop held at tt with code 48 (section 23).
+
+The first behavioural oscillator pulled its phase through the pulse as a continuous rate, sin(4 pi e) scaled so that the pull over a pulse would match the plant's. A pulse 300 ps wide that pulls up to 0.2 cycles is strong enough to stop such an oscillator within the pulse (the pull rate exceeds the ring's own 750 MHz), so its held crossing sat 82 ps late and the settling run at code 37 held 80 ps where the transistors held -5 ps. The oscillator now pulls as the plant does: while inj is high it tracks the crossing error that the pulse centre sees, holds it when inj falls, and pays the plant's pull, sign(e) min(reach |sin 4 pi e|, 1.5 |e|), into its phase over about 50 ps. Alone with ideal pulses it then holds its crossing within 3 ps of the measured point, and it held lock 10 MHz slow and 17 MHz fast and slipped 12 MHz slow and 18.5 MHz fast, against a locking range of 10.9 MHz slow and 19.9 MHz fast (runs of the oscillator alone at the tt parameters, outside sign-off); the fast side thus reads about 10% narrow. The settling run at tt with code 37 then held 16.0 ps, with a drift of 3.7 ps, and the slope of vctrl implied 8.7% of the locking range (same runs).

@@ -79,10 +79,7 @@ def run(deck, folder, name, timeout=None, breakpoints=False):
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
         return text
 
-    try:
-        log, kept = runcache.run(deck, folder, name, simulate)
-    except FileNotFoundError as error:
-        raise SimulationError(f"{name}: {error}") from error
+    log, kept = runcache.run(deck, folder, name, simulate)
     if kept:
         log_path.write_text(log)
     paused = False

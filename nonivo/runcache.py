@@ -12,8 +12,9 @@
 # Files under the kit's root are named, not read: the kit does not change under
 # a run. ngspice runs one thread a deck, so a deck gives the same result twice.
 #
-# A run that fails is not kept. Benches that ask for the same key at once take
-# turns on a lock file: the first runs ngspice, the others copy its files.
+# A run that fails is not kept, nor one whose includes cannot all be read.
+# Benches that ask for the same key at once take turns on a lock file: the
+# first runs ngspice, the others copy its files.
 
 import fcntl
 import hashlib
@@ -26,6 +27,10 @@ import subprocess
 ENVIRONMENT = "NONIVO_RUN_CACHE"   # folder of kept runs, or "off"
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
 _VERSION = None
+
+
+class Unkeyed(Exception):
+    """A deck whose key cannot be made; it runs without being kept."""
 
 
 def folder():
@@ -96,7 +101,7 @@ def _read_includes(lines, base, seen, tops, subcircuits, kit):
         if not match:
             kept.append(line)
             continue
-        path = pathlib.Path(match.group(2).strip("'\""))
+        path = pathlib.Path(os.path.expandvars(match.group(2).strip("'\"")))
         if not path.is_absolute():
             path = base / path
         resolved = path.resolve()
@@ -104,7 +109,7 @@ def _read_includes(lines, base, seen, tops, subcircuits, kit):
             kept.append(f".{match.group(1).lower()} kit:{resolved.relative_to(kit)}{match.group(3)}")
             continue
         if not resolved.is_file():
-            raise FileNotFoundError(f"{resolved} is included but does not exist")
+            raise Unkeyed(f"{resolved} is included but does not exist")
         if resolved in seen:
             continue
         seen.add(resolved)
@@ -163,7 +168,11 @@ def run(deck, work, name, simulate):
     if store is None:
         return simulate(), False
     work = pathlib.Path(work)
-    entry = store / key(deck, work)
+    try:
+        entry = store / key(deck, work)
+    except Unkeyed:
+        # ngspice itself reports the missing file
+        return simulate(), False
     store.mkdir(parents=True, exist_ok=True)
     with open(store / (entry.name + ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

@@ -14,7 +14,7 @@ from nonivo import measure
 INJECTION_ON_US = 3.0
 
 
-def main(source, target, vdd=1.8):
+def main(source, target, title, vdd=1.8):
     wave = measure.read_wrdata(source)
     t = wave["time"]
     edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], vdd / 2)
@@ -29,10 +29,15 @@ def main(source, target, vdd=1.8):
     for axis in (top, bottom):
         axis.axvline(INJECTION_ON_US, color="grey", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    top.set_title("Whole transistor loop at tt, 750 MHz, injection on at 3 us (schematic)", fontsize=9)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
+TITLES = {
+    "settle": "Settling run at tt, 750 MHz, injection on at 3 us (schematic; oscillator and divider behavioural)",
+    "loop": "Whole transistor loop at tt, 750 MHz, injection on at 3 us (schematic)",
+}
+
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], TITLES[sys.argv[3]])

@@ -60,9 +60,27 @@ def test_deck_text_changes_the_key(tmp_path):
         runcache.key(deck(one / "cells.spice").replace("1.8", "1.71"), one)
 
 
-def test_missing_include_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+def test_missing_include_gives_no_key(tmp_path):
+    with pytest.raises(runcache.Unkeyed):
         runcache.key(deck(tmp_path / "absent.spice"), tmp_path)
+
+
+def test_deck_with_a_missing_include_runs_unkept(tmp_path, monkeypatch):
+    monkeypatch.setenv(runcache.ENVIRONMENT, str(tmp_path / "kept"))
+    calls = []
+
+    def simulate():
+        calls.append(1)
+        return "log"
+    for _ in range(2):
+        assert runcache.run(deck(tmp_path / "absent.spice"), tmp_path, "x", simulate) == ("log", False)
+    assert len(calls) == 2
+
+
+def test_include_through_an_environment_variable(tmp_path, monkeypatch):
+    one = write(tmp_path / "a", CELLS)
+    monkeypatch.setenv("CELLS_HOME", str(one))
+    assert runcache.key(deck("$CELLS_HOME/cells.spice"), tmp_path) == runcache.key(deck(one / "cells.spice"), one)
 
 
 def test_second_run_copies_the_first(tmp_path, monkeypatch):
