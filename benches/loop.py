@@ -463,7 +463,8 @@ def check_end(wave, printed, stop, lock):
     """A paused and resumed run must end at a breakpoint or at a guard."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
     end = printed["run_end"]
-    if abs(t[-1] - end) > 1e-12:
+    # ngspice prints the end to six digits
+    if abs(t[-1] - end) > 1e-5 * abs(end):
         raise SimulationError(f"the record ends at {t[-1]:.4e} s, the run at {end:.4e} s")
     breakpoints = [stop + k * EXTEND for k in range(MAX_EXTENSIONS + 1)]
     if any(abs(end - point) < 2 * COMPARE_PERIOD for point in breakpoints):

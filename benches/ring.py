@@ -509,20 +509,26 @@ def locking_range(corner, band, fit, workers=WORKERS):
     return bisect_lock(judge)
 
 
+def pulse_centres(wave, vdd, t0):
+    """Centres of the whole injection pulses that rise after t0, at half vdd; four at least."""
+    t, pulse = wave["time"], wave["v(inj)"]
+    rises = measure.crossings(t, pulse, vdd / 2, "rise")
+    falls = measure.crossings(t, pulse, vdd / 2, "fall")
+    rises = rises[rises > t0]
+    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+    if falls.size < 4:
+        raise measure.MeasureError("fewer than four injection pulses after the settling time")
+    return 0.5 * (rises[:falls.size] + falls)
+
+
 def crossing_offset(wave, vdd, t0):
     """Mean time from each injection pulse centre after t0 to the stage-0 crossing nearest it.
 
     Either polarity counts, because at 7.5 ring cycles a reference period the
     pulses meet rising and falling crossings in turn.
     """
-    t, diff, pulse = wave["time"], wave["v(p0)"] - wave["v(n0)"], wave["v(inj)"]
-    rises = measure.crossings(t, pulse, vdd / 2, "rise")
-    falls = measure.crossings(t, pulse, vdd / 2, "fall")
-    rises = rises[rises > t0]
-    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
-    if falls.size < 4:
-        raise measure.MeasureError("fewer than four injection pulses to read the held crossing")
-    centres = 0.5 * (rises[:falls.size] + falls)
+    t, diff = wave["time"], wave["v(p0)"] - wave["v(n0)"]
+    centres = pulse_centres(wave, vdd, t0)
     crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
                                         measure.crossings(t, diff, 0.0, "fall")]))
     if crossings.size < 2:
@@ -540,15 +546,8 @@ def clock_offsets(wave, vdd, t0, held):
     held is the crossing the ring holds after each pulse centre, so every
     edge is placed against the last pulse before it.
     """
-    t, pulse = wave["time"], wave["v(inj)"]
-    rises = measure.crossings(t, pulse, vdd / 2, "rise")
-    falls = measure.crossings(t, pulse, vdd / 2, "fall")
-    rises = rises[rises > t0]
-    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
-    if falls.size < 4:
-        raise measure.MeasureError("fewer than four injection pulses to place the divider clock")
-    anchors = 0.5 * (rises[:falls.size] + falls) + held
-    edges = measure.crossings(t, wave["v(out1)"], vdd / 2, "rise")
+    anchors = pulse_centres(wave, vdd, t0) + held
+    edges = measure.crossings(wave["time"], wave["v(out1)"], vdd / 2, "rise")
     edges = edges[(edges > anchors[0]) & (edges < anchors[-1])]
     if edges.size < 8:
         raise measure.MeasureError("fewer than eight divider clock edges between pulses")
@@ -654,8 +653,8 @@ def main():
     from nonivo import characterise
     with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
         searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool)
-    lock_band, lock_vctrl = characterise.lock_point(searched)
-    injection = injection_figures(corner, lock_band, lock_vctrl, WORKERS)
+    injection_band, injection_vctrl = characterise.lock_point(searched)
+    injection = injection_figures(corner, injection_band, injection_vctrl, WORKERS)
     headroom, found = drift_headroom(corner, bands[15])
     t = middle["time"]
     # vring carries the ring's supply current from its + node, so its current is positive
@@ -680,8 +679,8 @@ def main():
         "drift_band_hot": found[1],
         "ring_power_mw": ring_power,
     }
-    report["injection_band"] = lock_band
-    report["injection_vctrl_v"] = lock_vctrl
+    report["injection_band"] = injection_band
+    report["injection_vctrl_v"] = injection_vctrl
     for ratio in RATIOS:
         report[f"lock_band_{ratio}"] = fits[ratio]["band"]
         report[f"kvco_{ratio}_mhz_per_v"] = fits[ratio]["kvco"]

@@ -148,7 +148,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
    * - 14
      - At ss_hot the PFD error held 157 to 162 ps while vctrl still ramped at -1.2 to -1.4 mV/µs, because injection pins the phase while the integrator moves.
      - high
-     - The loop bench takes its band, pump code and delay code from the sequencer's own searches around the model fitted at its corner, runs on past injection in 0.5 µs steps until vctrl's slope implies under 5% of the locking range, and prints the slope and the detuning held and still implied. The runs behind it found three more causes, now mended: the run started up to 7.5 ns off its 2 ns step (the reference is now placed from the run's own fb phase), the off units of the band bank floated and drifted the ring by 12 MHz over 2.3 µs at ss_hot (each off bit's bottom plate is now held by a keeper), and the model placed the held crossing at the pulse centre with delays read into lumped loads (the ring bench now reads the held crossing, and the delay decks load each block with its real next stage).
+     - The loop bench takes its band, pump code and delay code from the sequencer's own searches around the model fitted at its corner, runs on past injection in 0.5 µs steps until vctrl's slope implies under 5% of the locking range, and prints the slope and the detuning held and still implied. The runs behind it found three more causes, now mended: the run started up to 7.5 ns off its 2 ns step (the reference is now placed from the run's own fb phase), the off units of the band bank floated and drifted the ring by 12 MHz over 2.3 µs at ss_hot (each off bit's bottom plate is now held by a keeper), the model placed the held crossing at the pulse centre with delays read into lumped loads (the ring bench now reads the held crossing, and the delay decks load each block with its real next stage), and the model took the injected ring's crossings as evenly spaced, while injection bends the cycle so that the divider clock comes about 140 ps late at tt (the ring bench now reads the bend at each half period after the held crossing, and the model's plant carries it, so the trim around the model allows for it).
      - Loop bench row injection_detuning (at most 25% of the locking range) and lock_corners.
    * - 15
      - The loop bench's band search stopped at band 7, so ff_cold locked at 1.18 V instead of near mid-window.
@@ -163,8 +163,8 @@ The first transistor cut was read as a designer reads it, and three short ring r
    * - 17
      - The whole CI run took 51 minutes, mainly because the pump-swap fault reran the whole 4 µs loop.
      - medium
-     - A loop run whose vctrl strays 0.2 V from its lock value stops there and reports no lock.
-     - Whole-run time recorded in the datasheet.
+     - A loop run whose vctrl strays 0.2 V from its lock value stops there and reports no lock. The whole transistor loop, 37 to 55 minutes of transient a corner, is replaced in sign-off by the specification's two runs: a settling run with the oscillator and feedback divider behavioural, fitted at the corner, and ten reference cycles on transistors started in lock. Block runs shared by the benches of a corner and by the fault runs are made once.
+     - Whole-run time recorded in the datasheet; loop bench rows divider_count and correction_sign for the transistor cycles.
    * - 18
      - The fixed loads' gates sat on vss, which alone left about 0.16 MHz per mV.
      - medium

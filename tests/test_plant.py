@@ -198,9 +198,9 @@ def test_reference_without_edges_fails():
         plant.Reference(0.0, 1e-6)
 
 
-def held_error(offset_s):
+def held_error(offset_s=0.0, bend=()):
     """Mean PFD error from 3 to 4 us, pump held, injection on, ring at 750 MHz."""
-    parameters = dataclasses.replace(flat_ring(750e6), injection_offset_s=offset_s)
+    parameters = dataclasses.replace(flat_ring(750e6), injection_offset_s=offset_s, fb_bend_s=list(bend))
     ring = plant.Plant(parameters, reference=plant.Reference(100e6, 5e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
                       band=0, pcode=3, dcode=52, inj_en=1)
@@ -215,28 +215,18 @@ def test_held_crossing_moves_fb_by_the_injection_offset():
     assert held_error(-80e-12) - centred == pytest.approx(-80e-12, abs=3e-12)
 
 
-def bent_error(bend, ratio_check=True):
-    parameters = dataclasses.replace(flat_ring(750e6), fb_bend_s=bend)
-    ring = plant.Plant(parameters, reference=plant.Reference(100e6, 5e-6))
-    ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=52, inj_en=1)
-    ring.align(0.0)
-    ring.run_until(4e-6)
-    return float(np.mean([e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 4e-6]))
-
-
 def test_a_bent_cycle_makes_fb_late_by_its_bend():
-    straight = bent_error([])
-    assert bent_error([60e-12] * 15) - straight == pytest.approx(60e-12, abs=3e-12)
-    assert bent_error([-30e-12] * 15) - straight == pytest.approx(-30e-12, abs=3e-12)
+    straight = held_error()
+    assert held_error(bend=[60e-12] * 15) - straight == pytest.approx(60e-12, abs=3e-12)
+    assert held_error(bend=[-30e-12] * 15) - straight == pytest.approx(-30e-12, abs=3e-12)
 
 
 def test_the_bend_is_read_at_the_half_period_that_makes_fb():
-    straight = bent_error([])
+    straight = held_error()
     shifts = []
     for h in range(15):
         table = [0.0] * 15
         table[h] = 70e-12
-        shifts.append(bent_error(table) - straight)
+        shifts.append(held_error(bend=table) - straight)
     # one half period after the held crossing makes fb, the others leave it
     assert sorted(round(s * 1e12) for s in shifts) == [0] * 14 + [70]

@@ -104,6 +104,8 @@ def test_run_end_at_a_breakpoint_or_a_guard():
     transistor.check_end(wave(stop, None), {"run_end": stop}, stop, 1.0)
     transistor.check_end(wave(stop + transistor.EXTEND, None), {"run_end": stop + transistor.EXTEND}, stop, 1.0)
     transistor.check_end(wave(1.3e-6, 1.0 + transistor.GUARD), {"run_end": 1.3e-6}, stop, 1.0)
+    # the run stops on the step past its breakpoint, which ngspice prints to six digits
+    transistor.check_end(wave(stop + 5e-12, None), {"run_end": 4.00001e-6}, stop, 1.0)
 
 
 def test_run_end_elsewhere_fails():

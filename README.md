@@ -186,7 +186,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run once on a clean clone with an empty HOME, at the lowest priority beside a whole sign-off run on the same eight cores. It ran each bench in turn, printed the table of each (met, missed or not measured) and went on, but every ring and model row read "not measured", because both benches passed their time limits (then 20 and 30 minutes) on the loaded machine, and the loop bench was stopped by hand at the end of the session. The limits have since been raised. On an idle machine the ring and model benches take about 6 minutes a corner and the loop bench 35 to 55 minutes.
 
-Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner, `CORNER=tt` by default), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
@@ -196,10 +196,16 @@ Other targets are `make ring`, `make model`, `make loop` and `make logic` (one b
 |---|---|---|
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, supply pushing, switch overdrive, the locking range on each side by bisection with the refbuf and pulse cell, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay and LSB, refdiv and fb delays, pump and flop offsets, band curves), the injection figures and noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, and lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model |
-| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then the whole transistor loop at 750 MHz: phase_error_ps, phase_drift_ps, duty_pct, power_mw, vctrl against the window, its slope and the detuning it implies, and model_error_pct |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then two runs at 750 MHz in place of one whole transistor loop. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds, duty_pct, power_mw and the output frequency |
 | logic | `benches/logic.py` | 40 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
-The loop run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. The ring starts from rest at an unrepeatable phase, so the run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the transistor loop with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+The whole transistor loop took 37 to 55 minutes of transient a corner in continuous integration, over the 30 minutes a corner above which the specification asks for two runs in its place, so the loop bench makes two.
+
+The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+
+The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
+
+Block runs repeat between the benches of one corner (the band search, the gain fits, the locking-range bisection) and in the fault runs, which run in copies of the repository. Each ngspice run is kept in `build/run_cache` under a key made of the deck, the text of every file it includes and the subcircuits it reaches, so a run is made once, and a fault's patch remakes only the runs that reach the cell it changes. Benches that need the same run at once take turns on a lock file.
 
 Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
