@@ -612,3 +612,5 @@ The bend of the injected cycle is now measured. The held-crossing run of the rin
 On transistors the new code holds. Ten reference cycles with every block on transistors, started in lock with fb 200 ps late, then injected, held fb -4.9 ps from ref2 at code 37 and 132.9 ps at code 48, the code the model had given without the bend (same runs). The 133 ps agrees with the 130 ps that the whole transistor loop held at tt with code 48 (section 23).
 
 The first behavioural oscillator pulled its phase through the pulse as a continuous rate, sin(4 pi e) scaled so that the pull over a pulse would match the plant's. A pulse 300 ps wide that pulls up to 0.2 cycles is strong enough to stop such an oscillator within the pulse (the pull rate exceeds the ring's own 750 MHz), so its held crossing sat 82 ps late and the settling run at code 37 held 80 ps where the transistors held -5 ps. The oscillator now pulls as the plant does: while inj is high it tracks the crossing error that the pulse centre sees, holds it when inj falls, and pays the plant's pull, sign(e) min(reach |sin 4 pi e|, 1.5 |e|), into its phase over about 50 ps. Alone with ideal pulses it then holds its crossing within 3 ps of the measured point, and it held lock 10 MHz slow and 17 MHz fast and slipped 12 MHz slow and 18.5 MHz fast, against a locking range of 10.9 MHz slow and 19.9 MHz fast (runs of the oscillator alone at the tt parameters, outside sign-off); the fast side thus reads about 10% narrow. The settling run at tt with code 37 then held 16.0 ps, with a drift of 3.7 ps, and the slope of vctrl implied 8.7% of the locking range (same runs).
+
+The first whole sign-off run with the two runs (commit 1554cf5, clean clone) failed on two bench faults, both mended: the ring bench named the band it read injection at lock_band, which hid the function of that name, so it stopped before its first figure at every corner; and at tt the settling run ended one 5 ps step past its 4 µs breakpoint, which ngspice prints to six digits as 4.00001 µs, and the bench's end check, which compared the record's end with the printed one to 1 ps, refused it. The check now allows the printed precision. The same run's ss_hot and ff_cold loops held 28.2 and 32.1 ps with 21.6% and 13.7% of the locking range implied, and the ten transistor cycles held 17.1 and -5.7 ps with the trimmed codes 42 and 12; the loop bench at tt alone (commit d9cfdf9, `signoff sim`) then held 9.8 ps with 3.8%, and its transistor cycles 7.2 ps with code 38.

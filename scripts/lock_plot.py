@@ -35,7 +35,7 @@ def main(source, target, title, vdd=1.8):
 
 
 TITLES = {
-    "settle": "Settling run at tt, 750 MHz, injection on at 3 us (schematic; oscillator and divider behavioural)",
+    "settle": "Settling run at tt, 750 MHz, injection on at 3 us\n(schematic; oscillator and feedback divider behavioural)",
     "loop": "Whole transistor loop at tt, 750 MHz, injection on at 3 us (schematic)",
 }
 
