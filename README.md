@@ -2,7 +2,7 @@
 
 Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a pMOS switch across one ring stage, with a cross-coupled boost pair that balances its pull, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range. A SystemVerilog sequencer powers the part up, finds its band, locks, trims the injection delay and hands the output from the reference to the PLL.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The whole loop locks in ngspice with injection on, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. The ring is not drawn yet, so every figure below is from the schematic or the model (section 8 lists what is open).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The loop locks in ngspice with injection on at every corner, in a settling run with the oscillator and feedback divider behavioural and in ten reference cycles with every block on transistors, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. The ring is not drawn yet, so every figure below is from the schematic or the model (section 8 lists what is open).
 
 ## 1. Block diagram
 
@@ -83,11 +83,11 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-All figures in this section come from the sign-off benches on the schematic, with the floorplan's wire loads, run one bench and one corner at a time with `signoff sim` at the commits that each subsection names. None comes from an extracted layout, because the ring is not drawn yet. The logic bench's figures are from the whole sign-off run of commit 232e588.
+All figures in this section come from the whole sign-off run of commit efe460a (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), on the schematic with the floorplan's wire loads, unless a sentence names another run. None comes from an extracted layout, because the ring is not drawn yet.
 
 ### 5.1 Oscillator
 
-The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The figures below are from that bench on the schematic at commit 845cbbb, run one corner at a time with `signoff sim` (not a whole sign-off run), after the band bank gained its keepers.
+The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. Since commit d9cfdf9 the locking range, pushing and held crossing are read at the band and vctrl of the sequencer's band search (band 8 at tt, 2 at ss_hot, 23 at ff_cold), which the model and loop benches use too; the other rows use the bench's own band table.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The ring bench runs the ring with its tune follower, bias and four slicers, and 
 | Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -321, -378, -430 | -273, -318, -358 | -370, -434, -499 | |
 | Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 4.5 | 4.4 | 10.9 | at most 25 (project row) |
 | supply pushing at fixed vdd - vctrl (MHz/mV) | 0.085 | 0.098 | 0.085 | at most 0.1 (project row) |
-| injection locking range, ring faster than 750 MHz (MHz) | 19.5 | 14.3 | 21.4 | 7.5 to 15 (project row) |
+| injection locking range, ring faster than 750 MHz (MHz) | 19.9 | 14.6 | 21.4 | 7.5 to 15 (project row) |
 | injection locking range, ring slower than 750 MHz (MHz) | 10.9 | 13.1 | 7.9 | 7.5 to 15 (project row) |
 | stage-0 crossing (V) | 1.51 | 1.40 | 1.60 | |
 | injection switch overdrive and on-resistance at the crossing | 0.64 V, 553 ohm | 0.67 V, 683 ohm | 0.63 V, 441 ohm | at least 0.3 V (project row) |
@@ -110,7 +110,7 @@ The ring bench runs the ring with its tune follower, bias and four slicers, and 
 
 The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588). The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
 
-The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below. They were drawn before the bank keepers (commit 845cbbb) and were not drawn again.
+The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below. They were drawn by `make lock` on a clean clone of commit d9cfdf9.
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -118,7 +118,7 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The figures below are from the model bench at commit 173bfa6, run one corner at a time with `signoff sim`, with the pump's steering gates alike on both sides and the bank keepers.
+The model now carries the bend of the injected ring's cycle (section 5.3), which moves the trimmed delay code and the lock time from reset at ratio 15; the other figures are as the model bench gave them at commit 173bfa6.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -132,42 +132,46 @@ The figures below are from the model bench at commit 173bfa6, run one corner at 
 | supply pushing used by the model (MHz/mV) | 0.086 | 0.098 | 0.085 | |
 | static phase error after trim (ps) | 9.2 | 11.9 | 9.1 | stretch, at most 30 |
 | output phase step after a 90 mV supply step with a 1 µs edge (ps) | 137 | 136 | 168 | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 23.9 | 22.3, 21.5, 23.9 | 22.8, 21.5, 25.1 | at most 40 |
-| loss of reference, last good edge to injection off (periods) | 2.87 | 2.87 | 2.90 | at most 4 |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 24.7 | 22.3, 21.5, 24.4 | 22.8, 21.5, 25.9 | at most 40 |
+| loss of reference, last good edge to injection off (periods) | 2.86 | 2.86 | 2.88 | at most 4 |
 
 The ring term dominates the jitter at every corner. The free-running ring sits 11 to 17 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and the injection cleans it up to the smaller side of the locking range, which is 10.9 MHz at tt and 7.9 MHz at ff_cold. ss_hot, with 13.1 MHz on its smaller side and the quietest ring, meets the row. The same small slow side sets the supply-step miss at ff_cold. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
-The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn before the pump's steering gates and the bank keepers changed (commits e56a19d and 845cbbb), and not drawn again.
+The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `make lock` on a clean clone of commit d9cfdf9 from the model bench it ran at tt.
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ![lock from reset at tt](doc/plots/reset_tt.png)
 
-### 5.3 Whole transistor loop
+### 5.3 Loop
 
-The loop bench ran the whole transistor loop at 750 MHz from the presets that the sequencer found around the model at each corner (all three trims passed, so injection came on at 3 µs), on the schematic, one corner at a time with `signoff sim`: tt and ff_cold at commit 845cbbb, ss_hot at commit 233a6ed (which also measures the neighbours of the lock band, after the first ss_hot run stopped on a band that the block runs had not measured). Lock figures are read over the last 20 comparisons of the run. The model comparison was computed again from the same records with the sampling of commit cdb706c (vctrl taken where the model records it); the runs themselves printed 37.2%, 27.1% and 49.0%.
+The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| largest PFD phase error, last 20 comparisons (ps) | 129.9 | 167.0 | 117.4 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 2.22 | 2.83 | 3.09 | at most 20 |
-| output duty cycle into 1 pF (%) | 50.6 | 50.5 | 51.5 | 47 to 53 |
-| supply power of the blocks (mW) | 8.15 | 7.49 | 9.17 | at most 14 at tt |
-| output frequency (MHz) | 750.01 | 750.01 | 750.01 |  |
-| band, pump code, delay code from the sequencer around the model | 8, 4, 48 | 1, 5, 49 | 23, 4, 30 |  |
-| phase error at the first comparison, placed at 2 ns (ps) | 1960 | 1940 | 1967 |  |
-| largest phase error in integer mode, last 20 comparisons before injection (ps) | 40.1 | 158.3 | 9.1 |  |
-| end of the run (µs) | 4.5 | 4.5 | 4.5 |  |
-| vctrl at the end against the window centre (% of the window) | 0.4 | 8.7 | 0.7 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | -1.97 | -2.43 | -1.96 |  |
-| static PFD error that slope implies (ps) | 117.2 | 166.6 | 83.9 |  |
-| detuning held by the loop, ring faster positive (MHz) | 1.50 | 0.34 | 2.82 |  |
-| detuning held and still implied, share of the locking range (%) | 63 | 81 | 53 | at most 25 (project row) |
-| time to settle within 10% after the first comparison, transistors and model (µs) | 1.84, 1.94 | 2.38, 2.50 | 1.38, 1.42 |  |
-| peak excursion of vctrl, transistors and model (mV) | 34.1, 31.1 | 34.4, 34.3 | 28.9, 25.8 |  |
-| model against transistors, worse of the two (%) | 8.9 | 5.0 | 10.9 | at most 20 |
+| band, pump code, delay code from the sequencer around the model | 8, 4, 38 | 1, 5, 42 | 23, 4, 12 |  |
+| Settling run |  |  |  |  |
+| phase error at the first comparison, placed at 2 ns (ps) | 1961 | 2019 | 1976 |  |
+| largest PFD phase error, last 20 comparisons (ps) | 9.8 | 28.2 | 32.1 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 2.73 | 2.75 | 2.71 | at most 20 |
+| largest phase error in integer mode, last 20 comparisons before injection (ps) | 76.7 | 179.9 | 44.0 |  |
+| end of the run (µs) | 4.0 | 4.5 | 4.5 |  |
+| vctrl at the end against the window centre (% of the window) | 1.2 | 9.4 | 0.4 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | 0.06 | 0.48 | 0.50 |  |
+| detuning held by the loop, ring faster positive (MHz) | -0.23 | -0.82 | -0.29 |  |
+| detuning held and still implied, share of the locking range (%) | 3.8 | 21.6 | 13.7 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, settling run and model (µs) | 1.98, 1.94 | 2.38, 2.46 | 1.44, 1.42 |  |
+| peak excursion of vctrl, settling run and model (mV) | 35.2, 31.0 | 36.9, 33.6 | 28.7, 25.7 |  |
+| model against the settling run, worse of the two (%) | 11.8 | 8.9 | 10.3 | at most 20 |
+| Ten reference cycles on transistors, started in lock |  |  |  |  |
+| ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.54, right | -1.41, right | -2.23, right | right (project row) |
+| mean PFD error over the last three comparisons, injection on (ps) | 7.2 | 17.1 | -5.7 |  |
+| output duty cycle into 1 pF, last eight reference cycles (%) | 50.7 | 50.6 | 51.5 | 47 to 53 |
+| supply power of the blocks, same cycles (mW) | 8.13 | 7.48 | 9.14 | at most 14 at tt |
+| output frequency, same cycles (MHz) | 750.10 | 749.94 | 749.93 |  |
 
-The integer loop now follows the model closely at every corner. After injection the PFD holds 117 to 167 ps, because the delay code comes from the sequencer around the model, which takes the injected ring's crossings as evenly spaced, while on transistors the crossing that makes fb sits 105 to 125 ps off them (design notes, section 23). At ss_hot that leaves 167 ps, so lock_corners is open there, and the slope the integrator still has gives injection_detuning 53 to 81% against 25 (section 8).
+Before the bend was in the model, the whole transistor loop held 129.9, 167.0 and 117.4 ps with codes 48, 49 and 30 (loop bench at commits 845cbbb and 233a6ed, one corner at a time), and injection_detuning read 63, 81 and 53%: the trim around the model had placed fb 105 to 125 ps late against the injected ring. With the bend, the ten transistor cycles hold -5.7 to 17.1 ps with the new codes, so the trim's code is right on transistors, and the settling run holds 9.8 to 32.1 ps (design notes, section 24). The whole transistor loop has not been run again with the new codes.
 
 ### 5.4 Logic
 
@@ -184,7 +188,7 @@ Two commands do everything from a fresh clone.
 | `make lock` | installs what is missing, parses every cell, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
 | `make test` | installs what is missing, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
 
-`make lock` was run once on a clean clone with an empty HOME, at the lowest priority beside a whole sign-off run on the same eight cores. It ran each bench in turn, printed the table of each (met, missed or not measured) and went on, but every ring and model row read "not measured", because both benches passed their time limits (then 20 and 30 minutes) on the loaded machine, and the loop bench was stopped by hand at the end of the session. The limits have since been raised. On an idle machine the ring and model benches take about 6 minutes a corner and the loop bench 35 to 55 minutes.
+`make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
 
 Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner, `CORNER=tt` by default), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
@@ -215,7 +219,7 @@ Three faults are planted, each a patch applied to a copy of the project. The tab
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 
-The continuous-integration job for commit 51176c3 (`.ci/run` on a clean machine, the whole sign-off with its faults) took 96 minutes (5776 s) on eight cores. The loop benches are the longest part: about 30 minutes of block runs and presets while every bench runs at once, then 30 to 45 minutes of transient. This is well over the 30 minutes that continuous integration aims at, and over the 30 minutes a corner above which the specification asks for the two-run form of the loop check, which is not built (section 8).
+The continuous-integration job for commit efe460a (`.ci/run` on a clean clone with an empty HOME, the whole sign-off with its faults, on an otherwise idle machine with eight cores) took 28 minutes: 27 minutes for `make test`, of which the sign-off's benches took 23 minutes (every bench at its three corners at once) and its three faults 4 minutes, since a fault's patch remakes only the runs that reach the cell it changes. It ended SIGNOFF OPEN, with every failing row under its pending row and all three faults caught.
 
 ## 8. Open items
 
@@ -231,10 +235,10 @@ The repository is laid out as below.
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
 | `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
 | `model/` | the phase-domain model (linear loop, noise, static phase and supply step), the time-step plant and the Icarus co-simulation |
-| `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the transistor loop deck |
+| `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
 | `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
 | `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
-| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner and the code tables |
+| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner with its kept runs, and the code tables |
 | `scripts/` | netlist check, pump-table generator, plots and development checks |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
