@@ -4,12 +4,13 @@
 # ==============================================================================
 
 import math
+import pathlib
 import sys
 
 import numpy as np
 
 from benches import ring
-from nonivo import codes, measure, ngspice
+from nonivo import codes, measure, ngspice, runcache
 from nonivo.ngspice import SimulationError
 
 RATIO = 15
@@ -45,29 +46,20 @@ SHORT_HELD = 3             # last comparisons whose mean is the held error
 # Block delays for the trim plant
 # ------------------------------------------------------------------------------
 
-def pulse_shape(t, inj, vdd):
-    """Half width at vdd/2 and area over vdd of each whole pulse, as two medians."""
-    rise = measure.crossings(t, inj, vdd / 2, "rise")
-    fall = measure.crossings(t, inj, vdd / 2, "fall")
+def half_width(rise, fall):
+    """Median half width of whole pulses, from their rising and later falling edges at vdd/2."""
     fall = fall[fall > rise[0]] if rise.size else fall[:0]
     count = min(rise.size, fall.size)
     if count < 2:
         raise SimulationError("fewer than two whole injection pulses")
-    halves, areas = [], []
-    for start, end in zip(rise[:count], fall[:count]):
-        width = end - start
-        inside = (t > start - width) & (t < end + width)
-        halves.append(width / 2)
-        share, times = np.clip(inj[inside] / vdd, 0, 1), t[inside]
-        areas.append(float(np.sum(np.diff(times) * (share[1:] + share[:-1]) / 2)))
-    return float(np.median(halves)), float(np.median(areas))
+    return float(np.median(fall[:count] - rise[:count])) / 2
 
 
 def pulse_delays(corner):
     """Delay from ref_in to ref2 rising and to the injection pulse centre, by code.
 
     Returns the centre at code 0, the delay step, the ref2 delay, and the half
-    width and area (over vdd) of the pulse at the trim's middle code.
+    width of the pulse at the trim's middle code.
     """
     vdd = corner.vdd
     probe = (0, 64, 127)
@@ -104,9 +96,9 @@ def pulse_delays(corner):
         ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
         refdiv += [r - edges[edges < r][-1] for r in ref2]
         if code == 64:
-            half_width, area = pulse_shape(t, wave["v(inj)"], vdd)
+            middle_half = half_width(rise, fall)
     slope = (pulse_centre[127] - pulse_centre[0]) / 127
-    return pulse_centre[0], slope, float(np.median(refdiv)), half_width, area
+    return pulse_centre[0], slope, float(np.median(refdiv)), middle_half
 
 
 def next_stages(vdd):
@@ -297,7 +289,11 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
                     "  let extensions = extensions + 1",
                     "end",
                     "let run_end = time[length(time)-1]",
-                    'echo "run_end = $&run_end"',
+                    # echo prints six digits, so the end goes out as whole ns and the rest
+                    "let run_end_ns = floor(run_end * 1e9)",
+                    "let run_end_rest = run_end - run_end_ns * 1e-9",
+                    'echo "run_end_ns = $&run_end_ns"',
+                    'echo "run_end_rest = $&run_end_rest"',
                     'echo "extensions = $&extensions"']
     control += [f"wrdata loop.txt {saved}", "quit", ".endc", ".end"]
     return "\n".join(["* nonivo loop"] + [line for line in lines if line] + control) + "\n"
@@ -312,7 +308,9 @@ def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, sto
     placed = ngspice.figures(log, ["fb_period", "ref_shift"])
     check_placement(placed, wave, corner.vdd)
     if settle_rate is not None:
-        check_end(wave, ngspice.figures(log, ["run_end", "extensions"]), stop, vctrl_start - VCTRL_OFFSET)
+        printed = ngspice.figures(log, ["run_end_ns", "run_end_rest", "extensions"])
+        printed["run_end"] = printed["run_end_ns"] * 1e-9 + printed["run_end_rest"]
+        check_end(wave, printed, stop, vctrl_start - VCTRL_OFFSET)
     return wave, log, placed
 
 
@@ -326,6 +324,7 @@ INJECTION_LOAD = "10f"     # gate of the ring's pulse inverter, 6 um at 0.15 um,
 TRACK_TAU = 1e-12          # s, the crossing error follows theta this closely while inj is high
 PULL_TAU = 10e-12          # s, the held pull is paid into the phase over a few of these
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as in the plant
+REPLACED = ("ring", "tune", "d2s", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
 
 
 def reaches(params):
@@ -373,6 +372,8 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     frequency = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in table)
     bend = ", ".join(f"{x:.5f}, {d:.4e}" for x, d in bend_points(params, target))
     fast, slow = reaches(params)
+    if params.pulse_half_s <= 0:
+        raise SimulationError("the pulse width was not measured, so the oscillator cannot place its pull")
     vdd = params.vdd
     # phase the tracked error leads theta by: from the pulse's fall back to the held crossing
     lead = target * (params.injection_offset_s - params.pulse_half_s)
@@ -414,18 +415,33 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
         f"(({theta} - v(freq) * ({params.fb_delay_s:.4e} + v(bent))) / {RATIO} - {FB_DUTY / 2:g})) - {edge_level:.6f})))",
         f"cinj   inj   vss {INJECTION_LOAD}",
         ".ends osc_fb",
+    ] + settle_top()
+
+
+def settle_top():
+    """The product's top level with the oscillator and feedback divider in place of their cells.
+
+    Read from netlist/nonivo.spice, so the settling run keeps the product's
+    wiring: every instance of a replaced cell is dropped, the behavioural
+    oscillator takes vctrl and inj and drives fb, and the output mux and buffer,
+    which nothing in the loop reads, leave clk_out and mux_ack to resistors.
+    The bias outputs that fed the dropped cells stay unloaded.
+    """
+    text = pathlib.Path(ngspice.repository_path("netlist/nonivo.spice")).read_text()
+    lines = runcache.logical_lines(text)
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt nonivo "))
+    end = next(i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends"))
+    header = lines[start].split()
+    body = []
+    for line in lines[start + 1:end]:
+        words = [word for word in line.split() if "=" not in word]
+        if line[:1].lower() == "x" and words[-1].lower() in REPLACED:
+            continue
+        body.append(line)
+    return [
         "* the loop with the oscillator and divider behavioural; no output mux or buffer",
-        ".subckt settle ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
-        "+ pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 ratio0 ratio1 ratio2",
-        "+ bias_en ring_en pump_en pre inj_en win refdiv_rst mux_sel mux_rst mux_ack late vdd vss",
-        "xbias    bias_en ib_tune ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 ib_pump ib_ring vdd vss bias",
-        "xrefbuf  ref_in ref vdd vss refbuf",
-        "xrefdiv  ref refdiv_rst ref2 vdd vss refdiv",
-        "xpfd     ref2 fb up upb dn dnb vdd vss pfd",
-        "xretime  ref2 fb late vdd vss retime",
-        "xpump    up upb dn dnb pcode0 pcode1 pcode2 pcode3 pump_en pre vctrl ib_pump vdd vss pump",
-        "xlpf     vctrl vdd vss lpf",
-        "xpulse   ref dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 inj_en win inj vdd vss pulse",
+        " ".join([".subckt", "settle"] + header[2:]),
+    ] + body + [
         "xosc     vctrl inj fb vdd vss osc_fb",
         "rclk     clk_out vss 1k",
         "rack     mux_ack vss 1k",
@@ -463,8 +479,7 @@ def check_end(wave, printed, stop, lock):
     """A paused and resumed run must end at a breakpoint or at a guard."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
     end = printed["run_end"]
-    # ngspice prints the end to six digits
-    if abs(t[-1] - end) > 1e-5 * abs(end):
+    if abs(t[-1] - end) > 1e-12:
         raise SimulationError(f"the record ends at {t[-1]:.4e} s, the run at {end:.4e} s")
     breakpoints = [stop + k * EXTEND for k in range(MAX_EXTENSIONS + 1)]
     if any(abs(end - point) < 2 * COMPARE_PERIOD for point in breakpoints):

@@ -386,15 +386,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         raise BenchError("usage: pll.py model|loop")
     corner = ngspice.Corner.from_environment()
+    # make loop-full sets NONIVO_LOOP=full: the whole transistor loop, outside sign-off
+    form = os.environ.get("NONIVO_LOOP", "two-run")
+    loops = {"two-run": loop_bench, "full": full_loop_bench}
     if sys.argv[1] == "model":
         model_bench(corner)
-    elif os.environ.get("NONIVO_LOOP", "two-run") == "full":
-        # make loop-full: the whole transistor loop, outside sign-off
-        full_loop_bench(corner)
-    elif os.environ.get("NONIVO_LOOP", "two-run") == "two-run":
-        loop_bench(corner)
+    elif form in loops:
+        loops[form](corner)
     else:
-        raise BenchError(f"NONIVO_LOOP={os.environ['NONIVO_LOOP']} is neither two-run nor full")
+        raise BenchError(f"NONIVO_LOOP={form} is neither two-run nor full")
 
 
 if __name__ == "__main__":

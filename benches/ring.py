@@ -650,6 +650,7 @@ def main():
     # The locking range, pushing and held crossing are read at the band and
     # vctrl that the model and loop benches read them at (the sequencer's band
     # search on the ring), so that the three benches of a corner share these runs.
+    # characterise imports this module, so it is imported here.
     from nonivo import characterise
     with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
         searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool)

@@ -613,4 +613,6 @@ On transistors the new code holds. Ten reference cycles with every block on tran
 
 The first behavioural oscillator pulled its phase through the pulse as a continuous rate, sin(4 pi e) scaled so that the pull over a pulse would match the plant's. A pulse 300 ps wide that pulls up to 0.2 cycles is strong enough to stop such an oscillator within the pulse (the pull rate exceeds the ring's own 750 MHz), so its held crossing sat 82 ps late and the settling run at code 37 held 80 ps where the transistors held -5 ps. The oscillator now pulls as the plant does: while inj is high it tracks the crossing error that the pulse centre sees, holds it when inj falls, and pays the plant's pull, sign(e) min(reach |sin 4 pi e|, 1.5 |e|), into its phase over about 50 ps. Alone with ideal pulses it then holds its crossing within 3 ps of the measured point, and it held lock 10 MHz slow and 17 MHz fast and slipped 12 MHz slow and 18.5 MHz fast, against a locking range of 10.9 MHz slow and 19.9 MHz fast (runs of the oscillator alone at the tt parameters, outside sign-off); the fast side thus reads about 10% narrow. The settling run at tt with code 37 then held 16.0 ps, with a drift of 3.7 ps, and the slope of vctrl implied 8.7% of the locking range (same runs).
 
-The first whole sign-off run with the two runs (commit 1554cf5, clean clone) failed on two bench faults, both mended: the ring bench named the band it read injection at lock_band, which hid the function of that name, so it stopped before its first figure at every corner; and at tt the settling run ended one 5 ps step past its 4 µs breakpoint, which ngspice prints to six digits as 4.00001 µs, and the bench's end check, which compared the record's end with the printed one to 1 ps, refused it. The check now allows the printed precision. The same run's ss_hot and ff_cold loops held 28.2 and 32.1 ps with 21.6% and 13.7% of the locking range implied, and the ten transistor cycles held 17.1 and -5.7 ps with the trimmed codes 42 and 12; the loop bench at tt alone (commit d9cfdf9, `signoff sim`) then held 9.8 ps with 3.8%, and its transistor cycles 7.2 ps with code 38.
+The first whole sign-off run with the two runs (commit 1554cf5, clean clone) failed on two bench faults, both mended: the ring bench named the band it read injection at lock_band, which hid the function of that name, so it stopped before its first figure at every corner; and at tt the settling run ended one 5 ps step past its 4 µs breakpoint, which ngspice prints to six digits as 4.00001 µs, and the bench's end check, which compared the record's end with the printed one to 1 ps, refused it. The run now prints its end as whole nanoseconds and the rest, and the check still holds the record's end to 1 ps of it. The same run's ss_hot and ff_cold loops held 28.2 and 32.1 ps with 21.6% and 13.7% of the locking range implied, and the ten transistor cycles held 17.1 and -5.7 ps with the trimmed codes 42 and 12; the loop bench at tt alone (commit d9cfdf9, `signoff sim`) then held 9.8 ps with 3.8%, and its transistor cycles 7.2 ps with code 38.
+
+Three faults of the new parts were met while they were built, and are mended. The behavioural oscillator's phase sits on a 1 F integrator with no path to ground at DC; with a 1 TΩ leak the operating point put the detuning current across it and gave the phase node about 1e19 V, so the first settling deck read an fb period of 0.19 ns. The integrator's current is now zero until the transient starts. Its pull, held when inj falls, was at first also fed into the phase while inj was high and the error was being tracked, which pulled 0.21 cycles a pulse instead of 0.008 and locked the oscillator 21.5 MHz fast, beyond its 19.9 MHz range; the pull is now paid only after the pulse (runs of the oscillator alone, outside sign-off). And the first continuous-integration run with kept runs stopped in `make build`: the netlist check includes the kit through $PDK_ROOT, which the key did not expand, and a missing include stopped the key. Include paths are now expanded, and a deck whose includes cannot all be read runs unkept, so ngspice reports the missing file itself.

@@ -10,7 +10,8 @@ from model.loop import ModelError
 from model.parameters import BEND_RATIO, BandCurve, Parameters
 
 MEASUREMENTS = ("corner", "vdd", "temp", "window", "pump", "lock_code", "filter", "bands",
-                "pulse_zero_s", "pulse_lsb_s", "refdiv_s", "fb_delay_s", "flop_offset_s",
+                "pulse_zero_s", "pulse_lsb_s", "pulse_half_s", "refdiv_s", "fb_delay_s", "clock_delay_s",
+                "flop_offset_s",
                 "pump_offset_s", "pfd_reset_s")
 
 
@@ -49,7 +50,7 @@ def bend_table(clock_offsets, clock_delay, f_ref=100e6, ratio=BEND_RATIO):
     return [float(np.median(bins[h])) for h in range(ratio)]
 
 
-def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets=None):
+def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets):
     """Parameters of one corner.
 
     measured is what nonivo.characterise.characterise returns, noise the source
@@ -100,11 +101,9 @@ def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offse
         injection_offset_s=_number(injection_offset_s, "injection offset"),
         refdiv_s=_number(measured["refdiv_s"], "refdiv delay"),
         fb_delay_s=_number(measured["fb_delay_s"], "fb delay"),
-        clock_delay_s=_number(measured.get("clock_delay_s", 0.0), "clock delay"),
-        fb_bend_s=(bend_table(clock_offsets, _number(measured["clock_delay_s"], "clock delay"))
-                   if clock_offsets is not None else []),
-        pulse_half_s=_number(measured.get("pulse_half_s", 0.0), "pulse half width"),
-        pulse_area_s=_number(measured.get("pulse_area_s", 0.0), "pulse area"),
+        clock_delay_s=_number(measured["clock_delay_s"], "clock delay"),
+        fb_bend_s=bend_table(clock_offsets, _number(measured["clock_delay_s"], "clock delay")),
+        pulse_half_s=_number(measured["pulse_half_s"], "pulse half width"),
         noise=noise,
         source=f"schematic block benches at {measured['corner']}",
     )

@@ -73,7 +73,6 @@ class Parameters:
     clock_delay_s: float = 0.0           # stage-0 crossing to the divider clock rising, modulo half a period
     fb_bend_s: list = dataclasses.field(default_factory=list)   # see bend()
     pulse_half_s: float = 0.0            # half width of the injection pulse at vdd/2
-    pulse_area_s: float = 0.0            # area of one injection pulse over vdd
     noise: dict = dataclasses.field(default_factory=dict)   # source -> {"white": ., "flicker": ., "unit": .}
     source: str = ""                     # where the figures come from
 

@@ -494,7 +494,7 @@ def characterise(corner, folder=None):
         offset_job = pool.submit(timed, "offset", pump_offset, corner, folder / "offset", centre, code)
         feedback_job = pool.submit(timed, "fb", loop.feedback_delay, _at(corner, folder), band, vctrl_lock)
 
-        pulse_zero, pulse_lsb, refdiv, pulse_half, pulse_area = delay_job.result()
+        pulse_zero, pulse_lsb, refdiv, pulse_half = delay_job.result()
         fb_delay, half_period, clock_delay = feedback_job.result()
         result = {
             "corner": corner.name,
@@ -511,7 +511,6 @@ def characterise(corner, folder=None):
             "pulse_lsb_s": pulse_lsb,
             "refdiv_s": refdiv,
             "pulse_half_s": pulse_half,
-            "pulse_area_s": pulse_area,
             "fb_delay_s": fb_delay,
             "clock_delay_s": clock_delay,
             "half_period_s": half_period,

@@ -330,9 +330,13 @@ def measurements():
             "pump": {"sink": [5e-6 * (code + 1) * 1.02 for code in range(16)],
                      "source": [5e-6 * (code + 1) * 0.98 for code in range(16)]},
             "lock_code": 5, "filter": {"r_ohm": R, "c1_f": C1, "c2_f": 2.4e-12}, "bands": {"1": curve},
-            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 13e-12, "refdiv_s": 0.5e-9, "fb_delay_s": 60e-12,
+            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 13e-12, "pulse_half_s": 150e-12, "refdiv_s": 0.5e-9,
+            "fb_delay_s": 60e-12, "clock_delay_s": 0.2e-9,
             "flop_offset_s": -2e-12, "pump_offset_s": 32e-12, "pfd_reset_s": 200e-12}
 
+
+# divider clock edges of a ring with evenly spaced crossings, 0.2 ns clock delay
+CLOCK = [0.2e-9 + h / 1.5e9 for h in range(15)]
 
 NOISE = {"ring": {"h2": 1.26e3, "h3": 0.0, "f0": 750e6}, "pulse": {"white": 0.0, "flicker": 0.0},
          "pump": {"white": 0.0, "flicker": 0.0}}
@@ -366,7 +370,7 @@ def test_bend_table_garbled_offset_fails():
 
 
 def test_fit_takes_the_pump_mean_and_mismatch():
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
     assert params.icp(5) == approx(30e-6)
     assert params.pump_mismatch == approx(0.04)
     assert params.bands[1].frequency(1.025) == approx(750e6)
@@ -376,34 +380,42 @@ def test_fit_takes_the_pump_mean_and_mismatch():
 
 
 def test_fit_round_trips_through_json(tmp_path):
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
     params.to_json(tmp_path / "p.json")
     again = Parameters.from_json(tmp_path / "p.json")
     assert dataclasses.asdict(again) == dataclasses.asdict(params)
 
 
 def test_fit_with_a_missing_measurement_fails():
-    measured = measurements()
-    del measured["pump_offset_s"]
+    for key in ("pump_offset_s", "clock_delay_s", "pulse_half_s"):
+        measured = measurements()
+        del measured[key]
+        with pytest.raises(ModelError):
+            fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+
+
+def test_fit_reads_the_bend_from_the_clock_edges():
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, [x + 90e-12 for x in CLOCK])
+    assert params.fb_bend_s == [approx(90e-12, abs=1e-15)] * 15
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK[:14])
 
 
 def test_fit_with_garbled_values_fails():
     measured = measurements()
     measured["pulse_lsb_s"] = "13p"
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
     measured = measurements()
     measured["pump"]["sink"] = measured["pump"]["sink"][:15]
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8, 40e-12)
+        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8, 40e-12, CLOCK)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8, 40e-12)
+        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8, 40e-12, CLOCK)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, None)
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, None, CLOCK)
 
 
 # ------------------------------------------------------------------------------

@@ -104,8 +104,8 @@ def test_run_end_at_a_breakpoint_or_a_guard():
     transistor.check_end(wave(stop, None), {"run_end": stop}, stop, 1.0)
     transistor.check_end(wave(stop + transistor.EXTEND, None), {"run_end": stop + transistor.EXTEND}, stop, 1.0)
     transistor.check_end(wave(1.3e-6, 1.0 + transistor.GUARD), {"run_end": 1.3e-6}, stop, 1.0)
-    # the run stops on the step past its breakpoint, which ngspice prints to six digits
-    transistor.check_end(wave(stop + 5e-12, None), {"run_end": 4.00001e-6}, stop, 1.0)
+    # the run stops on the step past its breakpoint, and the end goes out as whole ns and the rest
+    transistor.check_end(wave(stop + 5e-12, None), {"run_end": 4000e-9 + 5e-12}, stop, 1.0)
 
 
 def test_run_end_elsewhere_fails():
@@ -307,17 +307,16 @@ def test_window_mean_of_a_ramp_and_a_step():
         measure.window_mean(t, t, 8e-9, 12e-9)
 
 
-def test_pulse_shape_of_a_trapezoid():
-    t = np.arange(0, 40e-9, 2e-12)
-    inj = np.zeros_like(t)
-    for start in (5e-9, 15e-9, 25e-9):
-        # 50 ps edges, 300 ps flat top: 350 ps wide at half height, area 350 ps
-        inj += 1.8 * np.clip(np.minimum((t - start) / 50e-12, (start + 400e-12 - t) / 50e-12), 0, 1)
-    half, area = transistor.pulse_shape(t, inj, 1.8)
-    assert half == pytest.approx(175e-12, abs=3e-12)
-    assert area == pytest.approx(350e-12, abs=3e-12)
+def test_half_width_of_pulses_from_their_edges():
+    rise = np.array([5e-9, 15e-9, 25e-9])
+    # a fall before the first rise belongs to no whole pulse
+    fall = np.array([1e-9, 5.35e-9, 15.35e-9, 25.35e-9])
+    assert transistor.half_width(rise, fall) == pytest.approx(175e-12)
+    assert transistor.half_width(rise, fall[:2] * 0 + np.array([5.2e-9, 15.4e-9])) == pytest.approx(150e-12)
     with pytest.raises(SimulationError):
-        transistor.pulse_shape(t, np.zeros_like(t), 1.8)
+        transistor.half_width(rise[:1], fall)
+    with pytest.raises(SimulationError):
+        transistor.half_width(np.array([]), fall)
 
 
 # ------------------------------------------------------------------------------
@@ -346,7 +345,7 @@ def test_bend_points_wrap_after_one_reference_period():
 
 def test_standin_carries_the_band_curve_and_the_ratio():
     params = parameters()
-    params.pulse_area_s = 200e-12
+    params.pulse_half_s = 150e-12
     lines = "\n".join(transistor.standin_lines(params, 11))
     assert "pwl(v(vctrl), -9.25000, 8.500000e+08" in lines
     assert "/ 15 -" in lines
@@ -354,6 +353,10 @@ def test_standin_carries_the_band_curve_and_the_ratio():
     placed = [line.split()[-1] for line in lines.split(".subckt settle")[1].splitlines() if line.startswith("x")]
     assert "ring" not in placed and "fbdiv" not in placed and "tune" not in placed
     assert "pump" in placed and "pulse" in placed and "osc_fb" in placed
+    # without a measured pulse width the oscillator cannot place its pull
+    params.pulse_half_s = 0.0
+    with pytest.raises(SimulationError):
+        transistor.standin_lines(params, 11)
 
 
 def standalone(params, band, detune_hz, folder):

@@ -118,7 +118,7 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model now carries the bend of the injected ring's cycle (section 5.3), which moves the trimmed delay code and the lock time from reset at ratio 15; the other figures are as the model bench gave them at commit 173bfa6.
+The model now carries the bend of the injected ring's cycle (section 5.3), which moves the trimmed delay code and the lock time from reset at ratio 15; every other figure in the table is the same as the model bench gave at commit 173bfa6, before the bend.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
