@@ -616,3 +616,5 @@ The first behavioural oscillator pulled its phase through the pulse as a continu
 The first whole sign-off run with the two runs (commit 1554cf5, clean clone) failed on two bench faults, both mended: the ring bench named the band it read injection at lock_band, which hid the function of that name, so it stopped before its first figure at every corner; and at tt the settling run ended one 5 ps step past its 4 µs breakpoint, which ngspice prints to six digits as 4.00001 µs, and the bench's end check, which compared the record's end with the printed one to 1 ps, refused it. The run now prints its end as whole nanoseconds and the rest, and the check still holds the record's end to 1 ps of it. The same run's ss_hot and ff_cold loops held 28.2 and 32.1 ps with 21.6% and 13.7% of the locking range implied, and the ten transistor cycles held 17.1 and -5.7 ps with the trimmed codes 42 and 12; the loop bench at tt alone (commit d9cfdf9, `signoff sim`) then held 9.8 ps with 3.8%, and its transistor cycles 7.2 ps with code 38.
 
 Three faults of the new parts were met while they were built, and are mended. The behavioural oscillator's phase sits on a 1 F integrator with no path to ground at DC; with a 1 TΩ leak the operating point put the detuning current across it and gave the phase node about 1e19 V, so the first settling deck read an fb period of 0.19 ns. The integrator's current is now zero until the transient starts. Its pull, held when inj falls, was at first also fed into the phase while inj was high and the error was being tracked, which pulled 0.21 cycles a pulse instead of 0.008 and locked the oscillator 21.5 MHz fast, beyond its 19.9 MHz range; the pull is now paid only after the pulse (runs of the oscillator alone, outside sign-off). And the first continuous-integration run with kept runs stopped in `make build`: the netlist check includes the kit through $PDK_ROOT, which the key did not expand, and a missing include stopped the key. Include paths are now expanded, and a deck whose includes cannot all be read runs unkept, so ngspice reports the missing file itself.
+
+The continuous-integration run of commit 23a5f36 failed its filter-resistor fault: in the fault's copy the model bench at ff_cold read an empty half-kick record of the ring-noise runs. Those runs go three at a time in one folder, and a kept run took every file that changed in its folder while it ran, so it had kept another run's record half written, and copying it back later overwrote the good one. A kept run now holds only the files that its own wrdata and write commands name, and is not kept unless it wrote them all; entries of the older form are not read.

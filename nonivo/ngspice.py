@@ -79,7 +79,7 @@ def run(deck, folder, name, timeout=None, breakpoints=False):
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
         return text
 
-    log, kept = runcache.run(deck, folder, name, simulate)
+    log, kept = runcache.run(deck, folder, simulate)
     if kept:
         log_path.write_text(log)
     paused = False

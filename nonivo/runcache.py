@@ -12,7 +12,10 @@
 # Files under the kit's root are named, not read: the kit does not change under
 # a run. ngspice runs one thread a deck, so a deck gives the same result twice.
 #
-# A run that fails is not kept, nor one whose includes cannot all be read.
+# A run keeps the files that its own wrdata and write commands name, and
+# nothing else: several decks may run at once in one folder, so what changed
+# in the folder is not all theirs. A run that fails is not kept, nor one whose
+# includes cannot all be read, nor one that did not write every file it names.
 # Benches that ask for the same key at once take turns on a lock file: the
 # first runs ngspice, the others copy its files.
 
@@ -25,6 +28,7 @@ import shutil
 import subprocess
 
 ENVIRONMENT = "NONIVO_RUN_CACHE"   # folder of kept runs, or "off"
+LAYOUT = "named outputs"           # what an entry holds; a change leaves older entries unread
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
 _VERSION = None
 
@@ -136,7 +140,7 @@ def key(deck, base):
         reached.add(name)
         pending |= instance_targets(subcircuits[name])
     digest = hashlib.sha256()
-    for part in [version(), "\n".join(body)] + ["\n".join(t) for t in tops] + \
+    for part in [LAYOUT, version(), "\n".join(body)] + ["\n".join(t) for t in tops] + \
             ["\n".join(subcircuits[name]) for name in sorted(reached)]:
         digest.update(part.encode())
         digest.update(b"\0")
@@ -154,12 +158,17 @@ def version():
     return _VERSION
 
 
-def _listing(path):
-    return {item.name: (item.stat().st_mtime_ns, item.stat().st_size)
-            for item in path.iterdir() if item.is_file()}
+def outputs(deck):
+    """Files the deck's wrdata and write commands name, relative to its folder."""
+    names = []
+    for line in logical_lines(deck):
+        words = line.split()
+        if words[0].lower() in ("wrdata", "write") and len(words) > 1 and words[1] not in names:
+            names.append(words[1])
+    return names
 
 
-def run(deck, work, name, simulate):
+def run(deck, work, simulate):
     """simulate() runs the deck in folder work and returns its log; kept runs are copied instead.
 
     Returns (log, True when the result came from a kept run).
@@ -180,11 +189,10 @@ def run(deck, work, name, simulate):
             for item in (entry / "files").iterdir():
                 shutil.copy2(item, work / item.name)
             return (entry / "log").read_text(), True
-        before = _listing(work)
         log = simulate()
-        after = _listing(work)
-        made = [file for file, stamp in after.items()
-                if before.get(file) != stamp and file not in (f"{name}.sp", f"{name}.log")]
+        made = outputs(deck)
+        if any("/" in file or not (work / file).is_file() for file in made):
+            return log, False
         shutil.rmtree(entry, ignore_errors=True)
         (entry / "files").mkdir(parents=True)
         for file in made:

@@ -24,7 +24,8 @@ r1 out vss 1k
 
 
 def deck(include, body="xb in out vdd 0 buf"):
-    return f"* test\n.include {include}\nvdd vdd 0 1.8\n{body}\n.control\ntran 1p 1n\n.endc\n.end\n"
+    return (f"* test\n.include {include}\nvdd vdd 0 1.8\n{body}\n.control\ntran 1p 1n\n"
+            "wrdata out.txt v(out)\n.endc\n.end\n")
 
 
 def write(folder, text):
@@ -73,7 +74,7 @@ def test_deck_with_a_missing_include_runs_unkept(tmp_path, monkeypatch):
         calls.append(1)
         return "log"
     for _ in range(2):
-        assert runcache.run(deck(tmp_path / "absent.spice"), tmp_path, "x", simulate) == ("log", False)
+        assert runcache.run(deck(tmp_path / "absent.spice"), tmp_path, simulate) == ("log", False)
     assert len(calls) == 2
 
 
@@ -97,8 +98,8 @@ def test_second_run_copies_the_first(tmp_path, monkeypatch):
     first = write(tmp_path / "first", CELLS)
     second = write(tmp_path / "second", CELLS)
     text = deck(first / "cells.spice")
-    assert runcache.run(text, first, "x", simulate_in(first)) == ("log of the run", False)
-    log, kept = runcache.run(deck(second / "cells.spice"), second, "x", simulate_in(second))
+    assert runcache.run(text, first, simulate_in(first)) == ("log of the run", False)
+    log, kept = runcache.run(deck(second / "cells.spice"), second, simulate_in(second))
     assert (log, kept) == ("log of the run", True)
     assert calls == [first]
     assert (second / "out.txt").read_text() == "1 2\n"
@@ -112,13 +113,13 @@ def test_failed_run_is_not_kept(tmp_path, monkeypatch):
         raise RuntimeError("ngspice failed")
 
     with pytest.raises(RuntimeError):
-        runcache.run(deck(work / "cells.spice"), work, "x", failing)
+        runcache.run(deck(work / "cells.spice"), work, failing)
     calls = []
 
     def simulate():
         calls.append(1)
         return "log"
-    assert runcache.run(deck(work / "cells.spice"), work, "x", simulate) == ("log", False)
+    assert runcache.run(deck(work / "cells.spice"), work, simulate) == ("log", False)
     assert calls == [1]
 
 
@@ -131,5 +132,39 @@ def test_off_runs_every_time(tmp_path, monkeypatch):
         calls.append(1)
         return "log"
     for _ in range(2):
-        assert runcache.run(deck(work / "cells.spice"), work, "x", simulate) == ("log", False)
+        assert runcache.run(deck(work / "cells.spice"), work, simulate) == ("log", False)
+    assert len(calls) == 2
+
+
+def test_outputs_are_the_files_the_deck_names():
+    text = deck("cells.spice") + "* wrdata comment.txt v(a)\n"
+    assert runcache.outputs(text) == ["out.txt"]
+    assert runcache.outputs(".control\nwrdata a.txt v(x)\nwrite b.raw v(y)\nwrdata a.txt v(z)\n.endc\n") == \
+        ["a.txt", "b.raw"]
+
+
+def test_a_file_another_run_writes_beside_it_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv(runcache.ENVIRONMENT, str(tmp_path / "kept"))
+    first = write(tmp_path / "first", CELLS)
+
+    def simulate():
+        (first / "out.txt").write_text("1 2\n")
+        (first / "half.txt").write_text("")      # another deck's output, still being written
+        return "log"
+    runcache.run(deck(first / "cells.spice"), first, simulate)
+    second = write(tmp_path / "second", CELLS)
+    assert runcache.run(deck(second / "cells.spice"), second, simulate)[1] is True
+    assert not (second / "half.txt").exists()
+
+
+def test_a_run_without_its_named_output_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv(runcache.ENVIRONMENT, str(tmp_path / "kept"))
+    work = write(tmp_path / "work", CELLS)
+    calls = []
+
+    def simulate():
+        calls.append(1)
+        return "log"
+    for _ in range(2):
+        assert runcache.run(deck(work / "cells.spice"), work, simulate) == ("log", False)
     assert len(calls) == 2
