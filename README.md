@@ -209,7 +209,7 @@ The settling run starts in integer mode with vctrl 50 mV above its lock value an
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
-Block runs repeat between the benches of one corner (the band search, the gain fits, the locking-range bisection) and in the fault runs, which run in copies of the repository. Each ngspice run is kept in `build/run_cache` under a key made of the deck, the text of every file it includes and the subcircuits it reaches, so a run is made once, and a fault's patch remakes only the runs that reach the cell it changes. Benches that need the same run at once take turns on a lock file.
+Block runs repeat between the benches of one corner (the band search, the gain fits, the locking-range bisection) and in the fault runs, which run in copies of the repository. Each ngspice run is kept in `build/run_cache`, with its log and the files its own wrdata and write commands name, under a key made of the deck, the text of every file it includes and the subcircuits it reaches, so a run is made once, and a fault's patch remakes only the runs that reach the cell it changes. Benches that need the same run at once take turns on a lock file.
 
 Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
