@@ -5,19 +5,18 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/nonivo.toml
+DRAWN   := signoff/ring.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
-# ngspice runs kept by what they simulate, shared by the benches of one corner
-# and by the fault runs that signoff makes in copies of the repository
-export NONIVO_RUN_CACHE ?= $(CURDIR)/build/run_cache
 
-.PHONY: all lock deps build test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build layout extract test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
 
 all: lock
 
 # every bench at tt, its rows, then the plots
-lock: deps build
+lock: deps build layout
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench bench at tt"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/lock_$$bench.log 2>&1; \
@@ -29,6 +28,8 @@ lock: deps build
 deps:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v iverilog >/dev/null || (apt-get update && apt-get install -y iverilog)
+	@command -v magic >/dev/null || (apt-get update && apt-get install -y magic)
+	@command -v netgen >/dev/null || (apt-get update && apt-get install -y netgen-lvs)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the sign-off tool this project needs" && false)
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
@@ -40,13 +41,27 @@ build:
 tests: deps
 	$(PYTHON) -m pytest -q tests
 
-# what continuous integration runs
-test: tests build signoff
+# the drawn ring from its script, and its extracted netlist for scripts
+# outside sign-off
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/ring.tcl > build/layout/ring.log 2>&1 || (tail -n 20 build/layout/ring.log && false)
+	@test -s build/layout/ring.gds || (echo "layout/ring.tcl wrote no build/layout/ring.gds" && false)
 
+extract: layout
+	$(SIGNOFF) extract $(DRAWN) ring
+
+# what continuous integration runs
+test: tests build layout signoff
+
+# both configurations run whole; the second runs even when the first fails
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(DRAWN) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 ring model loop:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
@@ -65,6 +80,7 @@ plots:
 	$(PYTHON) scripts/tuning_plot.py doc/plots/tuning_tt.png
 	$(PYTHON) scripts/noise_plot.py $(SIM).model/spec/model/tt/parameters.json doc/plots/phase_noise_tt.png
 	$(PYTHON) scripts/reset_plot.py $(SIM).model/spec/model/tt/reset_trace.json doc/plots/reset_tt.png
+	$(PYTHON) scripts/layout_plot.py build/layout/ring.gds doc/plots/layout_ring.png ring
 
 # integer loop with behavioural stand-ins, development only
 behavioural:
@@ -79,7 +95,7 @@ drift:
 	$(PYTHON) scripts/drift_check.py build/drift_check
 
 # pump code table of the sequencer, from ring runs at every corner
-pump-table:
+pump-table: extract
 	$(PYTHON) scripts/pump_table.py
 
 clean:

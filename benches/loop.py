@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from benches import ring
-from nonivo import codes, measure, ngspice, runcache
+from nonivo import codes, decks, measure, ngspice
 from nonivo.ngspice import SimulationError
 
 RATIO = 15
@@ -418,26 +418,24 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     ] + settle_top()
 
 
-def settle_top():
+def settle_top(path=None):
     """The product's top level with the oscillator and feedback divider in place of their cells.
 
-    Read from netlist/nonivo.spice, so the settling run keeps the product's
+    Read from netlist/nonivo.spice (or path), so the settling run keeps the product's
     wiring: every instance of a replaced cell is dropped, the behavioural
     oscillator takes vctrl and inj and drives fb, and the output mux and buffer,
     which nothing in the loop reads, leave clk_out and mux_ack to resistors.
     The bias outputs that fed the dropped cells stay unloaded.
     """
-    text = pathlib.Path(ngspice.repository_path("netlist/nonivo.spice")).read_text()
-    lines = runcache.logical_lines(text)
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt nonivo "))
-    end = next(i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends"))
-    header = lines[start].split()
-    body = []
-    for line in lines[start + 1:end]:
-        words = [word for word in line.split() if "=" not in word]
-        if line[:1].lower() == "x" and words[-1].lower() in REPLACED:
-            continue
-        body.append(line)
+    path = pathlib.Path(path or ngspice.repository_path("netlist/nonivo.spice"))
+    try:
+        top = decks.subcircuits(path.read_text()).get("nonivo")
+        if top is None:
+            raise decks.DeckError("no subcircuit nonivo")
+        body = [line for line in top[1:-1] if decks.instance_cell(line) not in REPLACED]
+    except (OSError, decks.DeckError) as error:
+        raise SimulationError(f"{path}: {error}") from error
+    header = top[0].split()
     return [
         "* the loop with the oscillator and divider behavioural; no output mux or buffer",
         " ".join([".subckt", "settle"] + header[2:]),

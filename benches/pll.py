@@ -43,7 +43,8 @@ def corner_parameters(corner, with_noise):
     pump_code = measured["lock_code"]
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl)
+        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl,
+                                    window_ends=tuple(measured["window"]))
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()

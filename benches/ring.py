@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from nonivo import codes, measure, ngspice
+from nonivo import codes, hierarchy, measure, ngspice
 from nonivo.ngspice import SimulationError
 
 BANDS = range(64)
@@ -28,6 +28,7 @@ INJECTION_WORKERS = 2      # the loop benches run noise beside the injection fig
 FIT_POINTS = 5
 FIT_SPAN = 0.12            # V, gain fit around the lock point
 PUSH_STEP = 0.05           # V, supply step either side for the pushing
+SWITCH_MODEL = "sky130_fd_pr__pfet_01v8"
 NOMINAL_LOOP_GAIN = 30.0 * 375.0 / 15   # uA MHz/V, Icp x abs(Kvco) / N
 LOCK_BRACKET_MHZ = 24.0
 LOCK_RESOLUTION_MHZ = 0.5
@@ -415,14 +416,16 @@ def crossing_level(wave, t0):
 def switch_figures(corner, band, vctrl, crossing):
     """On-resistance and overdrive of the injection switch at the crossing, pulse input at vdd."""
     vdd = corner.vdd
-    device = "@m.xring.xstage0.xinj.msky130_fd_pr__pfet_01v8"
+    switches = hierarchy.find(hierarchy.flatten(corner.netlist, "ring"), SWITCH_MODEL, "injb", ("p0", "n0"))
+    devices = [f"@m.xring.{switch.path}.m{SWITCH_MODEL}" for switch in switches]
     lines = [line for line in circuit(corner, False) if not line.startswith("vinj")]
     lines += [f"vinj     inj    0  {vdd:g}",
               f"vp0      p0     0  {crossing + 0.005:.4f}",
               f"vn0      n0     0  {crossing - 0.005:.4f}"]
     control = [".control", "set num_threads=1"] + band_sources(band, vdd) + [
         f"alter vctrl dc={vctrl:.4f}", "op",
-        f"let id = {device}[id]", f"let vgs = {device}[vgs]", f"let vth = {device}[vth]",
+        "let id = " + " + ".join(f"{device}[id]" for device in devices),
+        f"let vgs = {devices[0]}[vgs]", f"let vth = {devices[0]}[vth]",
         'echo "id = $&id"', 'echo "vgs = $&vgs"', 'echo "vth = $&vth"',
         "quit", ".endc", ".end"]
     log = ngspice.run("\n".join(["* switch"] + lines + control) + "\n", corner.folder, "switch")
@@ -568,9 +571,13 @@ def injection_offset(corner, band, vlock, workers=INJECTION_WORKERS):
     return held, clock_offsets(wave, corner.vdd, stop - 100e-9, held)
 
 
-def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS):
-    """Locking range on each side, supply pushing and held crossing of one band, with its gain fitted around vctrl."""
-    points = fit_points(vctrl, window(corner))
+def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS, window_ends=None):
+    """Locking range on each side, supply pushing and held crossing of one band, with its gain fitted around vctrl.
+
+    window_ends is the window the caller has already measured at this corner;
+    without it the window is measured here.
+    """
+    points = fit_points(vctrl, window_ends or window(corner))
     runs = [(f"fit{i}", band, v) for i, v in enumerate(points)]
     waves = transient_runs(corner, runs, 30, False, "fit", workers=workers)
     freqs = [ring_frequency(waves[label], 12e-9, 30e-9) for label, _, _ in runs]
@@ -649,13 +656,14 @@ def main():
     switch = switch_figures(corner, bands[15], fit["vlock"], crossing)
     # The locking range, pushing and held crossing are read at the band and
     # vctrl that the model and loop benches read them at (the sequencer's band
-    # search on the ring), so that the three benches of a corner share these runs.
+    # search on the ring), so the range signed off here is the one the model
+    # is fitted with. This bench makes the search's runs itself.
     # characterise imports this module, so it is imported here.
     from nonivo import characterise
     with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
         searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool)
     injection_band, injection_vctrl = characterise.lock_point(searched)
-    injection = injection_figures(corner, injection_band, injection_vctrl, WORKERS)
+    injection = injection_figures(corner, injection_band, injection_vctrl, WORKERS, ends)
     headroom, found = drift_headroom(corner, bands[15])
     t = middle["time"]
     # vring carries the ring's supply current from its + node, so its current is positive

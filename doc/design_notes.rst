@@ -618,3 +618,12 @@ The first whole sign-off run with the two runs (commit 1554cf5, clean clone) fai
 Three faults of the new parts were met while they were built, and are mended. The behavioural oscillator's phase sits on a 1 F integrator with no path to ground at DC; with a 1 TΩ leak the operating point put the detuning current across it and gave the phase node about 1e19 V, so the first settling deck read an fb period of 0.19 ns. The integrator's current is now zero until the transient starts. Its pull, held when inj falls, was at first also fed into the phase while inj was high and the error was being tracked, which pulled 0.21 cycles a pulse instead of 0.008 and locked the oscillator 21.5 MHz fast, beyond its 19.9 MHz range; the pull is now paid only after the pulse (runs of the oscillator alone, outside sign-off). And the first continuous-integration run with kept runs stopped in `make build`: the netlist check includes the kit through $PDK_ROOT, which the key did not expand, and a missing include stopped the key. Include paths are now expanded, and a deck whose includes cannot all be read runs unkept, so ngspice reports the missing file itself.
 
 The continuous-integration run of commit 23a5f36 failed its filter-resistor fault: in the fault's copy the model bench at ff_cold read an empty half-kick record of the ring-noise runs. Those runs go three at a time in one folder, and a kept run took every file that changed in its folder while it ran, so it had kept another run's record half written, and copying it back later overwrote the good one. A kept run now holds only the files that its own wrdata and write commands name, and is not kept unless it wrote them all; entries of the older form are not read.
+
+25. Benches without shared runs
+===============================
+
+The kept runs of section 24 broke a rule of the Notes on signoff, ngspice and the kits (section 1, item 6), that benches share no results and write no cache. Every ngspice run was stored in build/run_cache under a key made of its deck and the cells it reached, and the ring, model and loop benches of a corner, and the fault runs in copies of the repository, read each other's runs from that store. The store and its key are removed. The netlist reading that the settling run needs to take the product's top level is kept on its own, in nonivo/decks.py.
+
+Every bench now makes each run it reads, in its own run folder. The ring bench runs the sequencer's band search itself to find the band and vctrl at which it reads the locking range, and the model and loop benches each make their own block measurements and injection figures. A deck that a bench ran twice in one run is now run once. The tuning window is measured once and also serves the injection figures, and the middle point of each band curve is the band search's run of that band at the window centre.
+
+At tt, one bench at a time through `signoff sim` on the schematic, the ring bench took 12.4 minutes, the model bench 13.7 and the loop bench 16.6, of which 13.4 went to its block measurements and presets (97 s when the runs were kept). Every figure the three benches printed was the same as in the last whole run.

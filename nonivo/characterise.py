@@ -438,7 +438,14 @@ def band_curves(corner, folder, window_volts, pool):
     neighbours = {band for band in (lock_band - 1, lock_band + 1) if 0 <= band < BAND_CODES}
     points = np.linspace(window_volts[0], window_volts[1], CURVE_POINTS)
     runs = [(band, float(v)) for band in sorted(set(chosen.values()) | neighbours) for v in points]
-    results = pool.map(lambda run: _ring_run(corner, folder / "curves", f"curve{run[0]}_{run[1]:.3f}", *run), runs)
+
+    # A curve point at the centre is the search's own run of that band, so it is not made twice.
+    known = {(band, f"{centre:.4f}"): frequency for band, frequency in measured.items()}
+    fresh = [run for run in runs if (run[0], f"{run[1]:.4f}") not in known]
+    made = pool.map(lambda run: _ring_run(corner, folder / "curves", f"curve{run[0]}_{run[1]:.3f}", *run), fresh)
+    known.update({(band, f"{v:.4f}"): frequency for (band, v), frequency in zip(fresh, made)})
+    results = [known[(band, f"{v:.4f}")] for band, v in runs]
+
     curves = {}
     for (band, v), frequency in zip(runs, results):
         curves.setdefault(band, {"vctrl": [], "freq": []})

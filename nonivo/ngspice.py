@@ -8,8 +8,6 @@ import re
 import subprocess
 import sys
 
-from nonivo import runcache
-
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
                     r"could not find a valid modelname|Timestep too small|"
@@ -65,23 +63,18 @@ def run(deck, folder, name, timeout=None, breakpoints=False):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
 
-    def simulate():
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                    capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError as error:
-            raise SimulationError("ngspice is not installed") from error
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
-        text = result.stdout + result.stderr
-        log_path.write_text(text)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-        return text
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
 
-    log, kept = runcache.run(deck, folder, simulate)
-    if kept:
-        log_path.write_text(log)
     paused = False
     for line in log.splitlines():
         if breakpoints and _PAUSE.search(line):
@@ -135,20 +128,31 @@ def bench_main(main, name):
         sys.exit(1)
 
 
-def cells_netlist(path):
-    """Every cell of the repository in one file, for decks run outside sign-off."""
+def cells_netlist(path, drawn=None):
+    """Every cell of the repository in one file, for decks run outside sign-off.
+
+    drawn maps a cell name to its extracted netlist, which then replaces the
+    cell's schematic.
+    """
+    drawn = drawn or {}
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    cells = sorted(pathlib.Path(repository_path("cells")).glob("*.spice"))
-    path.write_text("".join(cell.read_text() for cell in cells))
+    cells = {cell.stem: cell for cell in sorted(pathlib.Path(repository_path("cells")).glob("*.spice"))}
+    for name, extracted in drawn.items():
+        if name not in cells:
+            raise SimulationError(f"no schematic of {name} for its extracted netlist to replace")
+        if not pathlib.Path(extracted).is_file():
+            raise SimulationError(f"{extracted} does not exist; build and extract the layout of {name} first")
+        cells[name] = pathlib.Path(extracted)
+    path.write_text("".join(cells[name].read_text() for name in sorted(cells)))
     return str(path)
 
 
-def kit_corner(folder, name, vdd, temp, process="tt"):
+def kit_corner(folder, name, vdd, temp, process="tt", drawn=None):
     """A corner outside sign-off: the kit's own process section and every cell."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
                       f".temp {temp:g}\n.param vdd={vdd:g}\n")
-    return Corner(name, vdd, temp, str(header), cells_netlist(folder / "cells.spice"), folder)
+    return Corner(name, vdd, temp, str(header), cells_netlist(folder / "cells.spice", drawn), folder)

@@ -433,7 +433,10 @@ def ring_noise(corner, band, vctrl, folder, workers=PROCESSES):
     started = time.monotonic()
 
     # free run for the period and the node voltages round one cycle
-    bias_nodes = ("biasn", "ib_ring") + tuple(f"xring.{node}" for node in shared_nodes(corner.netlist))
+    # The extracted ring is flat, so the stages' shared nets are named from the
+    # schematic. Extraction keeps the names of the ring's own nets.
+    schematic = pathlib.Path(ngspice.repository_path("cells")) / "ring.spice"
+    bias_nodes = ("biasn", "ib_ring") + tuple(f"xring.{node}" for node in shared_nodes(schematic))
     free = _transient(corner, ring_circuit(corner, band, vctrl), 1.0 / FASTEST_HZ, START_S, folder,
                       "free", extra=bias_nodes)
     period = ring_period(free, 0.5 * START_S, START_S)

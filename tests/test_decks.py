@@ -1,0 +1,99 @@
+# ==============================================================================
+# test_decks.py  netlist lines, subcircuits and the settling run's top
+# ==============================================================================
+
+import pathlib
+
+import pytest
+
+from benches import loop
+from nonivo import decks, ngspice
+from nonivo.ngspice import SimulationError
+
+CELLS = """* two cells
+.subckt Inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+
+.ends inv
+vtop top 0 1
+.subckt buf a y vdd vss
+* first stage
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends buf
+"""
+
+
+# ------------------------------------------------------------------------------
+# Lines and subcircuits
+# ------------------------------------------------------------------------------
+
+def test_continuations_join_and_comments_drop():
+    lines = decks.logical_lines(CELLS)
+    assert lines[1] == "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29"
+    assert len(lines) == 9
+    assert not any(line.startswith(("*", "+")) or not line for line in lines)
+
+
+def test_continuation_before_any_line_fails():
+    with pytest.raises(decks.DeckError):
+        decks.logical_lines("+ w=1\nr1 a b 1k\n")
+
+
+def test_subcircuits_hold_their_own_lines():
+    found = decks.subcircuits(CELLS)
+    assert sorted(found) == ["buf", "inv"]
+    assert found["inv"][0].startswith(".subckt Inv") and found["inv"][-1] == ".ends inv"
+    assert len(found["inv"]) == 4 and len(found["buf"]) == 4
+    assert not any("vtop" in line for lines in found.values() for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    CELLS.replace(".ends buf\n", ""),
+    CELLS.replace(".subckt buf a y vdd vss\n", ""),
+    CELLS.replace(".ends inv\n", ""),
+    CELLS + CELLS,
+])
+def test_garbled_subcircuits_fail(text):
+    with pytest.raises(decks.DeckError):
+        decks.subcircuits(text)
+
+
+def test_instance_cell_skips_parameters_and_other_elements():
+    assert decks.instance_cell("xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15") == "sky130_fd_pr__pfet_01v8"
+    assert decks.instance_cell("XRING vctrl biasn RING") == "ring"
+    assert decks.instance_cell("r1 a b 1k") is None
+    with pytest.raises(decks.DeckError):
+        decks.instance_cell("x1 w=2")
+
+
+# ------------------------------------------------------------------------------
+# Settling run's top
+# ------------------------------------------------------------------------------
+
+def test_settle_top_keeps_the_product_wiring_less_the_replaced_cells():
+    text = pathlib.Path(ngspice.repository_path("netlist/nonivo.spice")).read_text()
+    product = decks.subcircuits(text)["nonivo"]
+    settle = loop.settle_top()
+    opening = next(line for line in settle if line.startswith(".subckt"))
+    assert opening.split()[1] == "settle" and opening.split()[2:] == product[0].split()[2:]
+    assert settle[-1] == ".ends settle"
+    placed = [decks.instance_cell(line) for line in settle if decks.instance_cell(line)]
+    expected = [decks.instance_cell(line) for line in product[1:-1]
+                if decks.instance_cell(line) not in loop.REPLACED]
+    assert placed == expected + ["osc_fb"]
+    assert "pump" in placed and "ring" not in placed and "fbdiv" not in placed
+
+
+def test_settle_top_without_the_product_fails(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(CELLS)
+    with pytest.raises(SimulationError):
+        loop.settle_top(path)
+    path.write_text(".subckt nonivo a b\nxring a b ring\n")
+    with pytest.raises(SimulationError):
+        loop.settle_top(path)
+    with pytest.raises(SimulationError):
+        loop.settle_top(tmp_path / "absent.spice")

@@ -209,7 +209,7 @@ The settling run starts in integer mode with vctrl 50 mV above its lock value an
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
-Block runs repeat between the benches of one corner (the band search, the gain fits, the locking-range bisection) and in the fault runs, which run in copies of the repository. Each ngspice run is kept in `build/run_cache`, with its log and the files its own wrdata and write commands name, under a key made of the deck, the text of every file it includes and the subcircuits it reaches, so a run is made once, and a fault's patch remakes only the runs that reach the cell it changes. Benches that need the same run at once take turns on a lock file.
+Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench, of a fault's copy of the repository or of an earlier run. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
 Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
@@ -238,7 +238,7 @@ The repository is laid out as below.
 | `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
 | `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
 | `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
-| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner with its kept runs, and the code tables |
+| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner, the netlist reader, and the code tables |
 | `scripts/` | netlist check, pump-table generator, plots and development checks |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
