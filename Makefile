@@ -47,9 +47,10 @@ layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/ring.tcl > build/layout/ring.log 2>&1 || (tail -n 20 build/layout/ring.log && false)
 	@test -s build/layout/ring.gds || (echo "layout/ring.tcl wrote no build/layout/ring.gds" && false)
+	$(SIGNOFF) extract $(DRAWN) ring
+	$(PYTHON) -m nonivo.parallel build/extracted/ring.spice build/extracted/ring_merged.spice
 
 extract: layout
-	$(SIGNOFF) extract $(DRAWN) ring
 
 # what continuous integration runs
 test: tests build layout signoff

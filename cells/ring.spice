@@ -41,46 +41,41 @@ xkeep5 node   band5  unit5  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 .subckt ring_stage inp inn outp outn vctrl biasn vfix ntail injb boost hold
 + band0 band1 band2 band3 band4 band5 vdd vss
 
+* Every device of the stage is four fingers a side. The drawn wiring and the
+* bank's plates add about 55 fF to every output, and with two fingers the
+* extracted ring ran at 0.58 of its schematic, under 600 MHz at tt.
+
 * input pair and latch
-xinp   outn   inp    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 $ twice the latch, so the input wins
-xinn   outp   inn    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 $ twice the latch, so the input wins
-xlatp  outn   outp   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 $ sharpens the crossing
-xlatn  outp   outn   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2 $ sharpens the crossing
-xtail  tail   ntail  vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 m=2 $ twice the replica tail
+xinp   outn   inp    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 $ twice the latch, so the input wins
+xinn   outp   inn    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 $ twice the latch, so the input wins
+xlatp  outn   outp   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 $ sharpens the crossing
+xlatn  outp   outn   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 $ sharpens the crossing
+xtail  tail   ntail  vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 m=4 $ four replica tails
 
 * loads
-xlcp   outp   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ tuning load, strong at the window bottom
-xlcn   outn   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ tuning load, strong at the window bottom
-xlbp   outp   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ keeps the gain up at the window top
-xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 $ keeps the gain up at the window top
-xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
-xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ fixed load, holds the gain near -400 MHz/V
+xlcp   outp   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ tuning load, strong at the window bottom
+xlcn   outn   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ tuning load, strong at the window bottom
+xlbp   outp   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ keeps the gain up at the window top
+xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ keeps the gain up at the window top
+xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ fixed load, holds the gain near -400 MHz/V
+xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ fixed load, holds the gain near -400 MHz/V
 
 * injection
 * Shorting the outputs alone pulls the ring fast at almost every pulse phase,
 * because it shrinks the swing the next input edge must undo. The boost pair
 * regenerates the outputs apart during the same pulse and delays the next
 * crossing, so the average pull cancels and the phase-dependent part is left.
-xinj   outp   injb   outn  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate at vss leaves about 0.6 V of overdrive at the crossing
-xbstp  outn   outp   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets the delay pull against xinj
-xbstn  outp   outn   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matched to xbstp
-xbsts  bsrc   boost  vss   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ on for the pulse only
-xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the loads while the ring is off
-xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, same drain as xholdp
+xinj   outp   injb   outn  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ gate at vss leaves about 0.6 V of overdrive at the crossing, scaled with the stage
+xbstp  outn   outp   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ sets the delay pull against xinj, scaled with the stage
+xbstn  outp   outn   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ matched to xbstp
+xbsts  bsrc   boost  vss   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ on for the pulse only
+xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ beats the four-finger loads while the ring is off
+xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ dummy, same drain as xholdp
 
 * band banks
 xbankp outp   band0 band1 band2 band3 band4 band5 vdd vss ring_bank $ same bank on both outputs
 xbankn outn   band0 band1 band2 band3 band4 band5 vdd vss ring_bank $ same bank on both outputs
 
-* wire loads
-* Floorplan: the four stages sit folded in two rows of two at a 20 um pitch, so
-* every stage-to-stage run is the same length. Each output has 25 um of met1
-* inside its stage, 25 um of met2 to the next stage, 20 um to its bank beside
-* the stage and 15 um to its slicer, about 12 fF at 0.14 fF/um with fringe.
-cwp    outp   vss    12f $ floorplan: about 100 um of met1 and met2 to the next stage and its slicer
-cwn    outn   vss    12f $ floorplan: about 100 um of met1 and met2 to the next stage and its slicer
-cwtail tail   vss    2f $ 15 um of met1 under the pair
-cwbsrc bsrc   vss    1f $ 8 um of met1 under the boost pair
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -129,24 +124,11 @@ xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 xcapt    ntail  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, dominant pole of the replica loop
 
 * injection driver, the switch gate is active low
-xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xinjn
-xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within the pulse edge
+xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ twice xinjn, for the doubled switch gate
+xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ drives the doubled switch gate within the pulse edge
 
 * enable, holds p0 low while off
 xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static enable input
 xenp     hold   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nMOS, static enable input
 
-* wire loads
-cwntail  ntail  vss    20f $ 150 um of met2 along the four tails and the replica
-cwvfix   vfix   vss    15f $ 120 um of met2 along the fixed loads
-cwvctrl  vctrl  vss    15f $ 120 um of met2 along the tuning loads
-cwbiasn  biasn  vss    15f $ 120 um of met2 along the second loads
-cwinj    inj    vss    3f $ pulse input to the driver and stage 0
-cwinjb   injb   vss    2f $ driver to the stage 0 switch
-cwband0  band0  vss    10f $ 80 um of met1 along the eight banks
-cwband1  band1  vss    10f $ same run as cwband0
-cwband2  band2  vss    10f $ same run as cwband0
-cwband3  band3  vss    10f $ same run as cwband0
-cwband4  band4  vss    10f $ same run as cwband0
-cwband5  band5  vss    10f $ same run as cwband0
 .ends ring

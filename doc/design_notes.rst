@@ -627,3 +627,14 @@ The kept runs of section 24 broke a rule of the Notes on signoff, ngspice and th
 Every bench now makes each run it reads, in its own run folder. The ring bench runs the sequencer's band search itself to find the band and vctrl at which it reads the locking range, and the model and loop benches each make their own block measurements and injection figures. A deck that a bench ran twice in one run is now run once. The tuning window is measured once and also serves the injection figures, and the middle point of each band curve is the band search's run of that band at the window centre.
 
 At tt, one bench at a time through `signoff sim` on the schematic, the ring bench took 12.4 minutes, the model bench 13.7 and the loop bench 16.6, of which 13.4 went to its block measurements and presets (97 s when the runs were kept). Every figure the three benches printed was the same as in the last whole run.
+
+26. Drawn ring
+==============
+
+The ring is drawn by layout/ring.tcl from the kit's Magic device generators: four stage cells in one row in slot order 0, 1, 3, 2, each with its outp bank above the core and its outn bank below as a mirror image, the bias, replica and injection driver at the left end, and metal4 tracks over the cores for the ring nets. The generator refuses a MIM capacitor under 2 x 2 um unless its minimum is given as 1 um, which Magic's own rule (capm.1) allows, so the bank's 1 x 1 um units are drawn with `wmin 1 lmin 1`.
+
+The first layout, with the two-finger stages and a bank whose units each had their own bottom plate joined by metal2 lanes, ran at 0.58 of its schematic in the ring-alone bench: 589 MHz at tt and 777 MHz at ff_cold at band 0, where the schematic without wire loads gave 1020 and 1358 MHz, and under 500 MHz at ss_hot (signoff run of signoff/ring.toml, extracted). Every ring net carried 55 fF of wiring, against the 12 fF that the schematic's floorplan estimate had put there. Two causes were about equal. Removing the ring nets' own wiring from the extracted netlist raised tt to 818 MHz, and removing only the capacitance of the unit bottom-plate nets to everything but the output raised it to 804 MHz. An off bit's bottom plate follows the output through its keeper, so the 1.0 to 3.6 fF per unit from its lanes to vss and the band lines sits in series with the unit and loads the output at every band. Doubling the stage devices in the same extracted netlist gave 923 MHz, and tripling them 1107 MHz.
+
+Three changes followed. The stages now have four fingers a side (input pair, latch, tail and the three loads), with the injection switch, boost pair, boost source switch, hold pair and injection driver doubled with them, which raised the ring's share of the supply from 3.6 to 5.9 mW at tt. The bank was redrawn with neighbouring units of one bit on one bottom plate and each switch drain straight under its plate, which cut the band-0 load from 61.6 to 46.9 fF. The stage and top were redrawn with the banks above and below each core, which halved the slot pitch to 22 um, and the ring nets now carry 32 to 35 fF outside the bank, about 11 fF of it the devices' own diffusion. The ring alone then ran at 933, 729 and 1209 MHz at band 0 (tt, ss_hot, ff_cold). A wider swing diode (0.84 um, swing reference 160 mV lower) gave only 2.5% more (956 and 746 MHz at tt and ss_hot, ring alone) and was not kept.
+
+Magic extracts every finger and every capacitor unit as its own instance, 1466 in the ring, and a band sweep of the ring bench had not finished after 25 minutes at tt. nonivo/parallel.py merges the parallel fingers and units into instances with m, with the junction areas of each net summed, which leaves 235 instances. The ring alone gave 933.065 MHz at tt with both netlists, and the merged one ran in 52 s against over 160 s. The models configuration simulates the merged netlist through its `extracted` key.

@@ -22,8 +22,8 @@ CORNERS = (
 )
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
-# the drawn ring as the sign-off command extracts it (make layout)
-EXTRACTED_RING = ROOT / "build" / "extracted" / "ring.spice"
+# the drawn ring as the sign-off command extracts it, parallel devices merged (make layout)
+EXTRACTED_RING = ROOT / "build" / "extracted" / "ring_merged.spice"
 
 
 # ------------------------------------------------------------------------------
