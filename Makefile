@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build layout extract test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
 
 all: lock
 
@@ -41,12 +41,14 @@ build:
 tests: deps
 	$(PYTHON) -m pytest -q tests
 
-# the drawn ring from its script, and its extracted netlist for scripts
-# outside sign-off
-layout:
+# the drawn ring from its script
+gds:
 	mkdir -p build/layout
 	$(MAGIC) layout/ring.tcl > build/layout/ring.log 2>&1 || (tail -n 20 build/layout/ring.log && false)
 	@test -s build/layout/ring.gds || (echo "layout/ring.tcl wrote no build/layout/ring.gds" && false)
+
+# and its extracted netlist, parallel devices merged, for the benches
+layout: gds
 	$(SIGNOFF) extract $(DRAWN) ring
 	$(PYTHON) -m nonivo.parallel build/extracted/ring.spice build/extracted/ring_merged.spice
 

@@ -99,7 +99,7 @@ A second reading of the plan and the specification found six more cases. Nothing
      - The band is fixed at lock, so supply and temperature drift after lock can use up the tuning window.
      - high
      - Size each band for the worst drift after lock, and check in the oscillator bench that a band found at one extreme holds the target at the others.
-     - Met on the schematic. The ring bench row drift_after_lock runs the band found at 1.89 V and -40 °C at 1.71 V and 125 °C and the reverse at each process corner, and 750 MHz stays inside the measured window (figures in the datasheet).
+     - The ring bench row drift_after_lock runs the band found at 1.89 V and -40 °C at 1.71 V and 125 °C and the reverse at each process corner. It was met on the schematic. On the extracted ring 750 MHz falls 20 to 23 mV outside the window at every corner (ring benches through `signoff sim`), so it is an open item.
    * - 4
      - Lock is declared on a ring that sits at its window end, over 1% off frequency, because a 64-cycle count cannot see it.
      - high
@@ -139,7 +139,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
      - The stage-0 crossing moved from 0.69 V to 1.66 V over corners, and the locking range was lopsided (5.3/0.5 MHz at tt, 0/10.4 MHz at ff_cold).
      - high
      - A replica half stage and amplifier set the tail current so that the low level sits about 1 V below vdd at every corner. The injection shorts stage 0 through a pMOS switch, and a cross-coupled boost pair switched by the same pulse pushes the outputs apart, so that the average pull of the short is cancelled and the range lies on both sides. Every stage carries the switch and the pair, and only stage 0's are driven.
-     - Ring bench rows injection_overdrive (met) and locking_range_fast, locking_range_slow (7.5 to 15 MHz, found by bisection with the refbuf and pulse cell from a 50 ohm source). The range lies on both sides at every corner and the slow side is met everywhere, but the fast side is over 15 MHz at tt and ff_cold. Open item.
+     - Ring bench rows injection_overdrive and locking_range_fast, locking_range_slow (7.5 to 15 MHz, found by bisection with the refbuf and pulse cell from a 50 ohm source). The schematic's fast side was over 15 MHz at tt and ff_cold. On the extracted ring, with the stages doubled, both sides lie between 11.25 and 13.9 MHz at every corner (ring benches through `signoff sim`). Met.
    * - 13
      - Gains read from 20 mV steps scattered by ±50%, and the true gain at the lock point ran from -530 to -1200 MHz/V, which put ff_cold's bandwidth over 4 MHz.
      - high
@@ -163,7 +163,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
    * - 17
      - The whole CI run took 51 minutes, mainly because the pump-swap fault reran the whole 4 µs loop.
      - medium
-     - A loop run whose vctrl strays 0.2 V from its lock value stops there and reports no lock. The whole transistor loop, 37 to 55 minutes of transient a corner, is replaced in sign-off by the specification's two runs: a settling run with the oscillator and feedback divider behavioural, fitted at the corner, and ten reference cycles on transistors started in lock. Block runs shared by the benches of a corner and by the fault runs are made once.
+     - A loop run whose vctrl strays 0.2 V from its lock value stops there and reports no lock. The whole transistor loop, 37 to 55 minutes of transient a corner, is replaced in sign-off by the specification's two runs: a settling run with the oscillator and feedback divider behavioural, fitted at the corner, and ten reference cycles on transistors started in lock. Each bench makes its own block runs, and the extracted ring is simulated with its parallel devices merged.
      - Whole-run time recorded in the datasheet; loop bench rows divider_count and correction_sign for the transistor cycles.
    * - 18
      - The fixed loads' gates sat on vss, which alone left about 0.16 MHz per mV.
@@ -225,5 +225,5 @@ Each repair of the review of the first cut has a row in signoff/nonivo.toml besi
      - supply_step (model)
      - Finding 21
    * - Headroom for extraction
-     - range_high_headroom (ring)
-     - An extracted ring runs at 0.45 to 0.8 of its bare schematic; the wire loads now come from a floorplan of the ring
+     - range_high_headroom, range_high, range_low (ring); ring_fast_end (ring configuration)
+     - An extracted ring runs at 0.45 to 0.8 of its bare schematic. The drawn ring ran at 0.61 to 0.64 of it with four-finger stages, and misses range_high at ss_hot and range_low at ff_cold (open items)

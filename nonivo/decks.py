@@ -54,7 +54,7 @@ def instance_cell(line):
     """Subcircuit that an X line places, or None for any other element."""
     if line[:1].lower() != "x":
         return None
-    words = [word for word in line.split()[1:] if "=" not in word]
+    words = [word for word in line.split("$")[0].split()[1:] if "=" not in word]
     if not words:
         raise DeckError(f"{line.split()[0]} places no subcircuit")
     return words[-1].lower()

@@ -4,8 +4,8 @@
 
 import dataclasses
 import pathlib
-import re
 
+from nonivo import decks
 from nonivo.ngspice import SimulationError
 
 
@@ -22,39 +22,17 @@ class Device:
 
 def subcircuits(text):
     """name -> (ports, instance lines) for every .subckt in a netlist's text."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise HierarchyError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise HierarchyError(f"subcircuit {current} has no .ends")
-            if len(words) < 2:
-                raise HierarchyError("a .subckt line without a name")
-            current = words[1].lower()
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            found[current] = (ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise HierarchyError(".ends without .subckt")
-            current = None
-        elif current is not None and keyword[0] == "x":
-            found[current][1].append([word.lower() for word in words if "=" not in word])
-    if current is not None:
-        raise HierarchyError(f"subcircuit {current} has no .ends")
-    return found
+    try:
+        found = decks.subcircuits(text)
+    except decks.DeckError as error:
+        raise HierarchyError(str(error)) from None
+    table = {}
+    for name, lines in found.items():
+        words = [line.split("$")[0].lower().split() for line in lines]
+        ports = [word for word in words[0][2:] if "=" not in word]
+        instances = [[word for word in line if "=" not in word] for line in words[1:-1] if line and line[0][0] == "x"]
+        table[name] = (ports, instances)
+    return table
 
 
 def flatten(netlist, top):

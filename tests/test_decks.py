@@ -97,3 +97,8 @@ def test_settle_top_without_the_product_fails(tmp_path):
         loop.settle_top(path)
     with pytest.raises(SimulationError):
         loop.settle_top(tmp_path / "absent.spice")
+
+
+def test_instance_cell_ignores_trailing_comment():
+    line = "xstage0 n3 p3 p0 n0 vctrl ring_stage $ one of four equal stages, only stage 0 takes the pulse"
+    assert decks.instance_cell(line) == "ring_stage"

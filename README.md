@@ -2,7 +2,7 @@
 
 Nonivo is a 550 to 750 MHz clock generator for SKY130 at 1.8 V (1.71 to 1.89 V) and -40 to 125 °C. A 100 MHz reference is injected into a four-stage differential ring that runs at 5.5, 6.5 or 7.5 times its rate. Every rising reference edge fires a short pulse into a pMOS switch across one ring stage, with a cross-coupled boost pair that balances its pull, and because successive pulses meet crossings of opposite polarity, the half-integral ratio still locks. A charge-pump loop at 50 MHz (reference divided by two, feedback divided by 11, 13 or 15) sets the frequency, and the injection suppresses the ring's phase noise out to its locking range. A SystemVerilog sequencer powers the part up, finds its band, locks, trims the injection delay and hands the output from the reference to the PLL.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The loop locks in ngspice with injection on at every corner, in a settling run with the oscillator and feedback divider behavioural and in ten reference cycles with every block on transistors, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. The ring is not drawn yet, so every figure below is from the schematic or the model (section 8 lists what is open).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The ring, with its band banks, injection switches and replica bias, is also drawn in Magic from the kit's device generators, and every bench simulates its extracted netlist. The loop locks in ngspice with injection on at every corner, in a settling run with the oscillator and feedback divider behavioural and in ten reference cycles with every block on transistors, and a phase-domain model in Python, fitted at each corner from the blocks' own runs, predicts its bandwidth, margin, jitter and lock time. Section 8 lists what is open.
 
 ## 1. Block diagram
 
@@ -177,24 +177,36 @@ Before the bend was in the model, the whole transistor loop held 129.9, 167.0 an
 
 The logic bench ran its 40 cases around the time-step model with the typical parameter set and the Icarus reset test. It printed failures = 0 and unknown_outputs = 0. The planted loss-of-reference fault makes 15 checks fail in four cases.
 
+### 5.5 Layout
+
+The ring is drawn by `layout/ring.tcl`, which places the kit's Magic device generators and wires them with explicit rectangles and vias. The four stage cells stand in one row in slot order 0, 1, 3, 2, so that the return hop from stage 3 is no longer than the others, and each has its outp band bank above the core and its outn bank below as a mirror image. The ring nets run on metal4 over the cores, and the shorter hops are stretched so that every ring net carries the same wiring within 8%. Each bank places its 63 units of 1 x 1 µm common-centroid on an 8 x 8 grid, with the two largest bits split into mirrored rows. The bias, replica, replica amplifier, their MIM capacitors and the injection driver sit at the left end.
+
+The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's full rules and the kit's KLayout deck find no error, and the extracted netlist matches `cells/ring.spice` in LVS (`signoff run signoff/ring.toml`). The picture below is drawn by `scripts/layout_plot.py` from the GDS that `make layout` builds.
+
+![drawn ring](doc/plots/layout_ring.png)
+
 ## 6. Getting started
 
-The project needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb), and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
+The project needs ngspice, Icarus Verilog, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb, KLayout's Python module), and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
 
 Two commands do everything from a fresh clone.
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs what is missing, parses every cell, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
-| `make test` | installs what is missing, runs the unit tests, parses every cell and runs `signoff run signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
+| `make lock` | installs what is missing, parses every cell, builds and extracts the drawn ring, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
+| `make test` | installs what is missing, runs the unit tests, parses every cell, builds and extracts the drawn ring and runs `signoff run` on `signoff/ring.toml` and `signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
 
 `make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
 
-Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner, `CORNER=tt` by default), `make pump-table` (regenerates the pump table from ring runs at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner, `CORNER=tt` by default), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
-`signoff/nonivo.toml` is a configuration of kind models. It includes `signoff/nonivo.limits.toml`, the project's copy of the locked limits, lists the fourteen leaf cells and adds the rows of the design review. The benches are listed below.
+`signoff/nonivo.toml` is a configuration of kind models. It includes `signoff/nonivo.limits.toml`, the project's copy of the locked limits, lists the fourteen leaf cells and adds the rows of the design review. The ring has its layout key there, so every bench that places the ring simulates its extracted netlist. The benches are listed below.
+
+`signoff/ring.toml` is the drawn ring's configuration, of kind analog. It runs Magic's DRC and the kit's KLayout deck on the GDS, LVS against `cells/ring.spice`, capacitance-only extraction, and one row on the ring alone (`benches/drawn/ring_alone.sp`): band 0 with vctrl at 0.725 V, biasn at 0.2 V and slicer-sized loads must run at 750 MHz or more, the top of the output range.
+
+Magic extracts every finger and every capacitor unit as its own instance, 1466 in the ring, which made a band sweep of the ring bench several times slower. `make layout` therefore merges the parallel ones into instances with m (`nonivo/parallel.py`, which sums the junction areas of each net), leaving 235, and the models configuration simulates that netlist through the cell's `extracted` key; the sign-off command checks that it matches the schematic and holds Magic's capacitance. The ring alone ran at 933.065 MHz at tt from both netlists.
 
 | Bench | Command | What it prints |
 |---|---|---|
@@ -211,13 +223,14 @@ The ten transistor cycles start with vctrl at the preset band's 750 MHz point an
 
 Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench, of a fault's copy of the repository or of an earlier run. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
-Three faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
+Four faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
 | `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped | lock_typical |
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
+| `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
 The continuous-integration job for commit efe460a (`.ci/run` on a clean clone with an empty HOME, the whole sign-off with its faults, on an otherwise idle machine with eight cores) took 28 minutes: 27 minutes for `make test`, of which the sign-off's benches took 23 minutes (every bench at its three corners at once) and its three faults 4 minutes, since a fault's patch remakes only the runs that reach the cell it changes. It ended SIGNOFF OPEN, with every failing row under its pending row and all three faults caught.
 
@@ -232,14 +245,16 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, with the reason for each size beside the device |
+| `layout/ring.tcl` | the Magic script that draws the ring |
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
 | `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
 | `model/` | the phase-domain model (linear loop, noise, static phase and supply step), the time-step plant and the Icarus co-simulation |
 | `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
 | `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
+| `benches/drawn/` | the ring-alone deck of the drawn ring's configuration |
 | `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
-| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner, the netlist reader, and the code tables |
-| `scripts/` | netlist check, pump-table generator, plots and development checks |
+| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner, the netlist readers, the merge of parallel extracted devices, and the code tables |
+| `scripts/` | netlist check, pump-table generator, plots (the layout picture from the built GDS) and development checks |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and plots |
