@@ -638,3 +638,5 @@ The first layout, with the two-finger stages and a bank whose units each had the
 Three changes followed. The stages now have four fingers a side (input pair, latch, tail and the three loads), with the injection switch, boost pair, boost source switch, hold pair and injection driver doubled with them, which raised the ring's share of the supply from 3.6 to 5.9 mW at tt. The bank was redrawn with neighbouring units of one bit on one bottom plate and each switch drain straight under its plate, which cut the band-0 load from 61.6 to 46.9 fF. The stage and top were redrawn with the banks above and below each core, which halved the slot pitch to 22 um, and the ring nets now carry 32 to 35 fF outside the bank, about 11 fF of it the devices' own diffusion. The ring alone then ran at 933, 729 and 1209 MHz at band 0 (tt, ss_hot, ff_cold). A wider swing diode (0.84 um, swing reference 160 mV lower) gave only 2.5% more (956 and 746 MHz at tt and ss_hot, ring alone) and was not kept.
 
 Magic extracts every finger and every capacitor unit as its own instance, 1466 in the ring, and a band sweep of the ring bench had not finished after 25 minutes at tt. nonivo/parallel.py merges the parallel fingers and units into instances with m, with the junction areas of each net summed, which leaves 235 instances. The ring alone gave 933.065 MHz at tt with both netlists, and the merged one ran in 52 s against over 160 s. The models configuration simulates the merged netlist through its `extracted` key.
+
+With the extracted ring in the loop, the settling run at tt (sign-off run of commit ba63e1a, stopped before its end) held 56 ps with a drift of 3.2 ps, but vctrl still moved 0.77 mV/µs at 4.5 µs, the run's end, and the detuning held and still implied read 26.6% of the locking range against 25%. The integrator of the extracted loop settles more slowly, so the run may now go on for up to three 0.5 µs steps while vctrl still moves, to 5.5 µs. The same run's model bench at tt put the jitter estimate at 3.62 ps (ring term 3.47 ps) and the supply step at 109 ps. The doubled stages carry twice the current into the same swing, and the slow side of the locking range widened from 10.9 to 12.4 MHz, so the jitter and supply-step rows are no longer listed as open.

@@ -15,10 +15,11 @@ from nonivo import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 POINTS = 5
+EXTRACTED_RING = ROOT / "build" / "extracted" / "ring_merged.spice"   # make layout
 
 
 def main(target):
-    corner = ngspice.kit_corner(ROOT / "build" / "tuning_tt", "tt", 1.8, 27)
+    corner = ngspice.kit_corner(ROOT / "build" / "tuning_tt", "tt", 1.8, 27, drawn={"ring": EXTRACTED_RING})
     low, high = ring.window(corner)
     volts = [low + (high - low) * i / (POINTS - 1) for i in range(POINTS)]
     probe = ring.probe(corner, low, "probe")
@@ -32,7 +33,7 @@ def main(target):
     axis.set_yscale("log")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title(f"Ring bands 0 (top) to {len(ring.BANDS) - 1} at tt, schematic, measured window", fontsize=9)
+    axis.set_title(f"Ring bands 0 (top) to {len(ring.BANDS) - 1} at tt, extracted ring, measured window", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -83,34 +83,34 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-All figures in this section come from the whole sign-off run of commit efe460a (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), on the schematic with the floorplan's wire loads, unless a sentence names another run. None comes from an extracted layout, because the ring is not drawn yet.
+Every figure in this section names its run. The ring bench, model and loop figures come from the whole sign-off run of commit ba63e1a (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores) on the extracted ring, unless a sentence names another run. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
 
 ### 5.1 Oscillator
 
-The ring bench runs the ring with its tune follower, bias and four slicers, and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. Since commit d9cfdf9 the locking range, pushing and held crossing are read at the band and vctrl of the sequencer's band search (band 8 at tt, 2 at ss_hot, 23 at ff_cold), which the model and loop benches use too; the other rows use the bench's own band table.
+The ring bench runs the extracted ring with its tune follower, bias and four slicers (schematics), and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The locking range, pushing and held crossing are read at the band and vctrl of the sequencer's band search (band 10 at tt, 0 at ss_hot, 34 at ff_cold), which the model and loop benches use too. The other rows use the bench's own band table.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| lowest frequency, band 63 at the window top (MHz) | 275.5 | 208.1 | 377.5 | at most 500 |
-| highest frequency, band 0 at the window bottom (MHz) | 1054 | 860.6 | 1340 | at least 800; 920 for extraction headroom (project row) |
-| smallest overlap of adjacent bands (%) | 26.3 | 17.6 | 37.7 | at least 3 |
-| largest step between adjacent bands (%) | 4.58 | 4.79 | 4.49 | about 4 (plan) |
-| measured window, where biasn is 0.2 V, to vdd - 0.55 V (V) | 0.755 to 1.25 | 0.724 to 1.16 | 0.773 to 1.34 | |
-| band used for 550, 650, 750 MHz | 24, 15, 9 | 12, 6, 2 | 46, 32, 23 | |
-| Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -321, -378, -430 | -273, -318, -358 | -370, -434, -499 | |
-| Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 4.5 | 4.4 | 10.9 | at most 25 (project row) |
-| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.085 | 0.098 | 0.085 | at most 0.1 (project row) |
-| injection locking range, ring faster than 750 MHz (MHz) | 19.9 | 14.6 | 21.4 | 7.5 to 15 (project row) |
-| injection locking range, ring slower than 750 MHz (MHz) | 10.9 | 13.1 | 7.9 | 7.5 to 15 (project row) |
-| stage-0 crossing (V) | 1.51 | 1.40 | 1.60 | |
-| injection switch overdrive and on-resistance at the crossing | 0.64 V, 553 ohm | 0.67 V, 683 ohm | 0.63 V, 441 ohm | at least 0.3 V (project row) |
-| 750 MHz inside the window with the band of the other extreme (mV) | 114 | 180 | 90 | at least 0 (project row) |
-| band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 9, 7 | 2, 2 | 23, 19 | |
-| ring power (mW) | 3.59 | 3.35 | 4.10 | 4.5 at tt (plan) |
+| Figure | tt | ss_hot | ff_cold | Schematic, efe460a (tt, ss_hot, ff_cold) | Limit |
+|---|---|---|---|---|---|
+| lowest frequency, band 63 at the window top (MHz) | 411.4 | 326.5 | 520.8 | 275.5, 208.1, 377.5 | at most 500 |
+| highest frequency, band 0 at the window bottom (MHz) | 956.6 | 792.6 | 1188 | 1054, 860.6, 1340 | at least 800; 920 (project row) |
+| smallest overlap of adjacent bands (%) | 26.6 | 18.2 | 38.0 | 26.3, 17.6, 37.7 | at least 3 |
+| largest step between adjacent bands (%) | 2.34 | 2.63 | 2.28 | 4.58, 4.79, 4.49 | about 4 (plan) |
+| measured window, where biasn is 0.2 V, to vdd - 0.55 V (V) | 0.755 to 1.25 | 0.724 to 1.16 | 0.773 to 1.34 | the same | |
+| band used for 550, 650, 750 MHz | 42, 23, 11 | 20, 8, 0 | 63, 56, 35 | 24 15 9, 12 6 2, 46 32 23 | |
+| Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -301, -354, -402 | -252, -293, -327 | -357, -414, -478 | | |
+| Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 9.0 | 7.0 | 8.2 | 4.5, 4.4, 10.9 | at most 25 (project row) |
+| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.080 | 0.090 | 0.076 | 0.085, 0.098, 0.085 | at most 0.1 (project row) |
+| injection locking range, ring faster than 750 MHz (MHz) | 13.9 | 12.8 | 12.8 | 19.9, 14.6, 21.4 | 7.5 to 15 (project row) |
+| injection locking range, ring slower than 750 MHz (MHz) | 12.4 | 12.8 | 11.3 | 10.9, 13.1, 7.9 | 7.5 to 15 (project row) |
+| stage-0 crossing (V) | 1.57 | 1.46 | 1.65 | 1.51, 1.40, 1.60 | |
+| injection switch overdrive and on-resistance at the crossing | 0.75 V, 270 ohm | 0.80 V, 331 ohm | 0.72 V, 222 ohm | 0.64 V, 0.67 V, 0.63 V | at least 0.3 V (project row) |
+| 750 MHz inside the window with the band of the other extreme (mV) | -23 | -20 | -20 | 114, 180, 90 | at least 0 (project row) |
+| band found at 1.89 V, -40 °C and at 1.71 V, 125 °C | 15, 7 | 4, 0 | 35, 31 | 9 7, 2 2, 23 19 | |
+| ring power (mW) | 5.87 | 5.66 | 6.94 | 3.59, 3.35, 4.10 | 4.5 at tt (plan) |
 
-The locking range lies on both sides of 750 MHz at every corner, because the boost pair cancels the average pull of the short. At ss_hot both sides are now inside 7.5 to 15 MHz. Before the keepers the same bench read 5.6 and 4.9 MHz there (sign-off run of commit 232e588). The ring then drifted by 10 to 20 MHz a microsecond in the first few hundred nanoseconds after its enable (design notes, section 23), so a lock run's phase could not stay within the 10 ps the bench asks for over its last 60 ns. The keepers also lower the off bank's capacitance, and the two effects were not separated. The fast side is still over 15 MHz at tt and ff_cold. The keepers add the same parasitic to every bit whatever its weight, so the largest step, at a major carry, grew from 3.3% to 4.8%. One run outside continuous integration at slow process, 1.71 V and -40 °C (band 20, mid-window, schematic, before the keepers) gave 0.38 V of switch overdrive.
+The drawn ring runs at 0.62 (tt), 0.64 (ss_hot) and 0.61 (ff_cold) of its own schematic. These ratios come from the ring-alone row of `signoff/ring.toml` at band 0 with vctrl at 0.725 V: 933.1, 729.5 and 1209 MHz extracted (sign-off run of signoff/ring.toml, commit ba63e1a) against 1496, 1144 and 1994 MHz on the same schematic without wire loads (`signoff sim --schematic`). Each ring net carries 64 to 66 fF in the extracted netlist, about half of it in its band bank. To bring the ring back near its range, every stage device was doubled, which raised the ring's power by 2.3 mW at tt (design notes, section 26). The locking range now lies inside 7.5 to 15 MHz on both sides at every corner. Four rows miss. range_high misses by 7 MHz at ss_hot, range_low by 21 MHz at ff_cold, and the drift row by 20 to 23 mV at every corner. The ring's range over corners, band 0 at ss_hot against band 63 at ff_cold, is 1.52 to 1, and 800 and 500 MHz need 1.6. The fixed capacitance of the drawn wiring takes that share of the bank's tuning range.
 
-The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the schematic, are below. They were drawn by `make lock` on a clean clone of commit d9cfdf9.
+The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of the ring bench's band sweep on the extracted ring (the layout of commit 9b5c99c, outside sign-off), are below.
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -217,7 +217,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 
 The whole transistor loop took 37 to 55 minutes of transient a corner in continuous integration, over the 30 minutes a corner above which the specification asks for two runs in its place, so the loop bench makes two.
 
-The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on in 0.5 µs steps, at most three, to 5.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
