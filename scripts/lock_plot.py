@@ -35,8 +35,8 @@ def main(source, target, title, vdd=1.8):
 
 
 TITLES = {
-    "settle": "Settling run at tt, 750 MHz, injection on at 3 us\n(schematic; oscillator and feedback divider behavioural)",
-    "loop": "Whole transistor loop at tt, 750 MHz, injection on at 3 us (schematic)",
+    "settle": "Settling run at tt, 750 MHz, injection on at 3 us\n(oscillator and feedback divider behavioural, fitted to the extracted ring)",
+    "loop": "Whole transistor loop at tt, 750 MHz, injection on at 3 us (extracted ring)",
 }
 
 if __name__ == "__main__":

@@ -83,7 +83,7 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-Every figure in this section names its run. The ring bench, model and loop figures come from the whole sign-off run of commit ba63e1a (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores) on the extracted ring, unless a sentence names another run. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
+Every figure in this section names its run. The extracted-ring figures come from the sign-off runs of commits ba63e1a and 83fd474 (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), whose ring bench figures are the same to every printed digit. Neither run had reached its end when this was written, so only the ring bench has all three corners on the extracted ring, and the model and loop benches have tt. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
 
 ### 5.1 Oscillator
 
@@ -118,26 +118,23 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model now carries the bend of the injected ring's cycle (section 5.3), which moves the trimmed delay code and the lock time from reset at ratio 15; every other figure in the table is the same as the model bench gave at commit 173bfa6, before the bend.
+The first column comes from the model bench at tt in the sign-off run of commit 83fd474 (`.ci/run` on a clean clone), on the extracted ring. That run had not reached the other corners' model figures when this was written, so the last three columns are still the schematic figures of commit efe460a, whose ring had two-finger stages and estimated wire loads.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.51 to 1.81 | 1.46 to 1.69 | 1.45 to 2.19 | 1 to 4 |
-| phase margin, same points (deg) | 65.3 to 65.6 | 65.4 to 66.1 | 63.7 to 64.5 | at least 55 |
-| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 9.67 | 5.35 | 13.9 | at most 9 (stretch 7) |
-| its ring term (ps) | 9.62 | 5.15 | 13.9 | |
-| its pulse, pump, resistor and reference terms (ps) | 0.67, 0.69, 0.26, 0.28 | 1.21, 0.72, 0.21, 0.30 | 0.34, 0.71, 0.33, 0.25 | |
-| free-running ring at 1 MHz, near 750 MHz (dBc/Hz) | -76.6 | -81.1 | -75.1 | |
-| locking range used by the model, fast and slow side (MHz) | 19.9, 10.9 | 14.6, 13.1 | 21.4, 7.9 | |
-| supply pushing used by the model (MHz/mV) | 0.086 | 0.098 | 0.085 | |
-| static phase error after trim (ps) | 9.2 | 11.9 | 9.1 | stretch, at most 30 |
-| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 137 | 136 | 168 | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 22.3, 21.5, 24.7 | 22.3, 21.5, 24.4 | 22.8, 21.5, 25.9 | at most 40 |
-| loss of reference, last good edge to injection off (periods) | 2.86 | 2.86 | 2.88 | at most 4 |
+| Figure | tt, extracted (83fd474) | tt, ss_hot, ff_cold, schematic (efe460a) | Limit |
+|---|---|---|---|
+| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.45 to 2.01 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
+| phase margin, same points (deg) | 64.9 to 65.6 | 65.3 to 65.6, 65.4 to 66.1, 63.7 to 64.5 | at least 55 |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.62 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
+| its ring term (ps) | 3.47 | 9.62, 5.15, 13.9 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.68, 0.22, 0.29 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
+| static phase error after trim (ps) | 8.3 | 9.2, 11.9, 9.1 | stretch, at most 30 |
+| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 109 | 137, 136, 168 | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
+| loss of reference, last good edge to injection off (periods) | 2.87 | 2.86, 2.86, 2.88 | at most 4 |
 
-The ring term dominates the jitter at every corner. The free-running ring sits 11 to 17 dB above the plan's -92 dBc/Hz at 1 MHz, set by flicker noise in the bias that every stage shares (the ib mirror, the fixed-load diode and the replica loop), and the injection cleans it up to the smaller side of the locking range, which is 10.9 MHz at tt and 7.9 MHz at ff_cold. ss_hot, with 13.1 MHz on its smaller side and the quietest ring, meets the row. The same small slow side sets the supply-step miss at ff_cold. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
+The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.62 ps and the supply step from 137 to 109 ps. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
-The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `make lock` on a clean clone of commit d9cfdf9 from the model bench it ran at tt.
+The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of the sign-off run of commit 83fd474, on the extracted ring.
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -146,6 +143,30 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 ### 5.3 Loop
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
+
+On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs, and since commit 83fd474 the run may go on to 5.5 µs while vctrl still moves. The other corners on the extracted ring were still running in the sign-off run of commit 83fd474 when this was written.
+
+| Figure, tt, extracted ring (ba63e1a) | Value | Limit |
+|---|---|---|
+| band, pump code, delay code from the sequencer around the model | 11, 5, 34 | |
+| largest PFD phase error, last 20 comparisons (ps) | 56.0 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 3.24 | at most 20 |
+| vctrl at the end against the window centre (% of the window) | 2.5 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons at 4.5 µs (mV/µs) | 0.77 | |
+| detuning held and still implied, share of the locking range (%) | 26.6 | at most 25 (project row) |
+| model against the settling run, worse of the two (%) | 15.3 | at most 20 |
+| ring cycles the divider counts between fb edges, ten transistor cycles | 15 | 15 (project row) |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.25, right | right (project row) |
+| mean PFD error over the last three comparisons, injection on (ps) | 1.9 | |
+| output duty cycle into 1 pF (%) | 50.0 | 47 to 53 |
+| supply power of the blocks (mW) | 10.61 | at most 14 at tt |
+| output frequency (MHz) | 749.92 | |
+
+The settling run at tt, drawn by `scripts/lock_plot.py` from the same run, is below.
+
+![settling run at tt](doc/plots/lock_tt.png)
+
+The table below is still the schematic run of commit efe460a, with two-finger stages and estimated wire loads.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -232,7 +253,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit efe460a (`.ci/run` on a clean clone with an empty HOME, the whole sign-off with its faults, on an otherwise idle machine with eight cores) took 28 minutes: 27 minutes for `make test`, of which the sign-off's benches took 23 minutes (every bench at its three corners at once) and its three faults 4 minutes, since a fault's patch remakes only the runs that reach the cell it changes. It ended SIGNOFF OPEN, with every failing row under its pending row and all three faults caught.
+The continuous-integration job for commit efe460a took 28 minutes, when the benches of a corner and the fault runs still read each other's kept runs. Now that every bench makes its own runs, and the ring is the extracted one, it takes far longer. The job for commit 83fd474 (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) passed its unit tests and `signoff run signoff/ring.toml` in about 12 minutes (SIGNOFF OPEN, DRC and LVS clean, the layout fault caught, the ring-alone row open at ss_hot). Its ring benches took about 50 minutes at their three corners at once, and its model and loop benches were still running 64 minutes into the models configuration, when this was written. The whole job is thus over an hour and a half against the 30 minutes aimed at. Each bench makes its own block runs at its corner, and the locking-range bisections of the ring, model and loop benches at three corners, nine in all, make up most of it. The ring bench's limit was raised from 60 to 90 minutes, since it ran close to 60.
 
 ## 8. Open items
 
