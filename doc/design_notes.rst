@@ -639,4 +639,4 @@ Three changes followed. The stages now have four fingers a side (input pair, lat
 
 Magic extracts every finger and every capacitor unit as its own instance, 1466 in the ring, and a band sweep of the ring bench had not finished after 25 minutes at tt. nonivo/parallel.py merges the parallel fingers and units into instances with m, with the junction areas of each net summed, which leaves 235 instances. The ring alone gave 933.065 MHz at tt with both netlists, and the merged one ran in 52 s against over 160 s. The models configuration simulates the merged netlist through its `extracted` key.
 
-With the extracted ring in the loop, the settling run at tt (sign-off run of commit ba63e1a, stopped before its end) held 56 ps with a drift of 3.2 ps, but vctrl still moved 0.77 mV/µs at 4.5 µs, the run's end, and the detuning held and still implied read 26.6% of the locking range against 25%. The integrator of the extracted loop settles more slowly, so the run may now go on for up to three 0.5 µs steps while vctrl still moves, to 5.5 µs. The same run's model bench at tt put the jitter estimate at 3.62 ps (ring term 3.47 ps) and the supply step at 109 ps. The doubled stages carry twice the current into the same swing, and the slow side of the locking range widened from 10.9 to 12.4 MHz, so the jitter and supply-step rows are no longer listed as open.
+With the extracted ring in the loop, the settling run at tt (sign-off run of commit ba63e1a, stopped before its end) held 56 ps with a drift of 3.2 ps, but vctrl still moved 0.77 mV/µs at 4.5 µs, the run's end, and the detuning held and still implied read 26.6% of the locking range against 25%. The run was allowed to go on for up to three 0.5 µs steps, to 5.5 µs (sign-off run of commit 83fd474). It then held 45.7 ps, but vctrl moved faster at the end (1.19 mV/µs) and the share read 39.3%, so vctrl drifts rather than settles, and the limit of one step was restored. The drift's cause is not found yet. A slow change of the extracted ring's frequency after its enable, as the floating plates gave before the keepers (section 23), is the first suspect, because each off unit's plate now carries about 1 fF more to vss and its band line. The same run's model bench at tt put the jitter estimate at 3.62 ps (ring term 3.47 ps) and the supply step at 109 ps. The doubled stages carry twice the current into the same swing, and the slow side of the locking range widened from 10.9 to 12.4 MHz, so the jitter and supply-step rows are no longer listed as open.

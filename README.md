@@ -144,7 +144,7 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs, and since commit 83fd474 the run may go on to 5.5 µs while vctrl still moves. The other corners on the extracted ring were still running in the sign-off run of commit 83fd474 when this was written.
+On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs with vctrl still moving. The run of commit 83fd474, allowed to go on to 5.5 µs, held 45.7 ps, but vctrl moved 1.19 mV/µs at its end and the detuning share read 39.3%, so the limit of one 0.5 µs step was restored and injection_detuning is an open item. The other corners on the extracted ring were still running in the sign-off run of commit 83fd474 when this was written.
 
 | Figure, tt, extracted ring (ba63e1a) | Value | Limit |
 |---|---|---|
@@ -238,7 +238,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 
 The whole transistor loop took 37 to 55 minutes of transient a corner in continuous integration, over the 30 minutes a corner above which the specification asks for two runs in its place, so the loop bench makes two.
 
-The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on in 0.5 µs steps, at most three, to 5.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
