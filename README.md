@@ -144,7 +144,7 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs with vctrl still moving. The run of commit 83fd474, allowed to go on to 5.5 µs, held 45.7 ps, but vctrl moved 1.19 mV/µs at its end and the detuning share read 39.3%, so the limit of one 0.5 µs step was restored and injection_detuning is an open item. The other corners on the extracted ring were still running in the sign-off run of commit 83fd474 when this was written.
+On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs with vctrl still moving. The run of commit 83fd474, allowed to go on to 5.5 µs, held 45.7 ps, but vctrl moved 1.19 mV/µs at its end and the detuning share read 39.3%, so the limit of one 0.5 µs step was restored and injection_detuning is an open item. The same bench at ff_cold in the sign-off run of commit 83fd474 held 36.7 ps with a drift of 2.5 ps, vctrl 0.8% off centre, a detuning share of 14.6%, a model error of 9.3%, and in the ten transistor cycles a count of 15, the right correction, -7.3 ps held, 50.8% duty and 12.1 mW (band, pump and delay codes 35, 4, 10). ss_hot was still running when this was written.
 
 | Figure, tt, extracted ring (ba63e1a) | Value | Limit |
 |---|---|---|
