@@ -605,7 +605,7 @@ In the same run the ff_cold loop bench stopped after its transient, because the 
 24. Bent cycle in the model, and the loop bench in two runs
 ===========================================================
 
-The continuous-integration job of commit 56704a2 did not finish within its two hours. The model bench at tt passed its 45-minute limit while every bench ran at once, and the whole transistor loop took 37 to 55 minutes of transient a corner after 19 to 41 minutes of block runs and presets. The specification asks for two runs in place of one whole loop where it would take over 30 minutes a corner, and the loop bench now makes them (section 7 of the README). Block runs that the ring, model and loop benches of one corner share, and that the fault runs repeat in their copies of the repository, are now made once: each ngspice run is kept under a key made of its deck and the text of the cells it reaches.
+The continuous-integration job of commit 56704a2 did not finish within its two hours. The model bench at tt passed its 45-minute limit while every bench ran at once, and the whole transistor loop took 37 to 55 minutes of transient a corner after 19 to 41 minutes of block runs and presets. The specification asks for two runs in place of one whole loop where it would take over 30 minutes a corner, and the loop bench now makes them (section 7 of the README). Block runs that the ring, model and loop benches of one corner share, and that the fault runs repeat in their copies of the repository, are now made once: each ngspice run is kept under a key made of its deck and the text of the cells it reaches (removed again, section 25).
 
 The bend of the injected cycle is now measured. The held-crossing run of the ring bench records the divider clock (the slicer on stage 1), and each rising clock edge is placed against the crossing that the last pulse held, less the clock delay of the free-running ring. At tt, band 8 and zero detuning (run of the blocks at commit 581ad4f, outside sign-off on the kit's tt section, schematic) the clock edge comes 135 to 146 ps late at every one of the 15 half periods after the held crossing: injection pins the stage-0 crossing, and the other stages lag it by nearly the same amount all through the cycle. The model's plant now delays each divider edge, and the retiming flop's view of fb, by the bend read at its half period, and the sequencer's trim around the model moved from code 48 to code 37 at tt.
 
