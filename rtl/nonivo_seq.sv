@@ -62,6 +62,10 @@ module nonivo_seq (
   localparam int REFDIV_CYCLES    = 4;
   localparam int BAND_SETTLE      = 16;
   localparam int TARGET           = 64;     // fb cycles in 64 ref2 cycles
+  // An end band short of the target at the preset is still taken when the
+  // window can pull it there: from its centre to either end the window moves
+  // the ring 9 to 10% (6 counts) at the slow corner's gain, so 4 counts.
+  localparam int END_REACH        = 4;
   localparam int LOCK_DEADLINE    = 2000;   // 20 us
   localparam int INJECTION_SETTLE = 200;    // 2 us
   localparam int LOOP_SETTLE      = 100;    // 1 us of integer lock before the trim
@@ -354,7 +358,8 @@ module nonivo_seq (
             end
           end
 
-          // slowest band at or above the target, then the next slower one
+          // slowest band at or above the target, then the next slower one;
+          // band 0 below the target or band 63 above it goes to lock alone
           NEIGHBOUR: begin
             if (timer != 12'(BAND_SETTLE))
               timer <= timer + 12'd1;
@@ -367,10 +372,12 @@ module nonivo_seq (
               timer       <= '0;
               if (!second_neighbour) begin
                 count_low <= window_count;
-                if (window_count < 9'(TARGET - 1) || (band_base == 6'd63 && window_count > 9'(TARGET + 1))) begin
+                if (window_count < 9'(TARGET - END_REACH) ||
+                    (band_base != 6'd0 && window_count < 9'(TARGET - 1)) ||
+                    (band_base == 6'd63 && window_count > 9'(TARGET + END_REACH))) begin
                   cal_failed <= 1'b1;
                   state      <= FAILED;
-                end else if (band_base == 6'd63) begin
+                end else if (band_base == 6'd63 || window_count < 9'(TARGET - 1)) begin
                   pump_pre <= 1'b0;
                   pump_en  <= 1'b1;
                   passes   <= '0;
@@ -557,8 +564,9 @@ module nonivo_seq (
           // Loss of reference: parked until 16 clean cycles
           // -------------------------------------------------------------------
 
-          // A parked ring sits within half a band step of the target, so it
-          // times the returning reference well enough to refuse 70 MHz. With
+          // A parked ring sits within half a band step of the target (an end
+          // band within END_REACH counts, 6%), so it times the returning
+          // reference well enough to refuse 70 MHz. With
           // no ring at all the reference alone is counted.
           LOST: begin
             if (ring_alive && !period_good) begin

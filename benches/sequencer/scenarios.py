@@ -290,6 +290,26 @@ def no_bracket_check(bench, report):
     ]
 
 
+def end_band_case(name, band, offset):
+    """The end band misses 750 MHz at the window centre by offset (a fraction),
+    inside the window's reach, and the sequencer must lock on it."""
+    def setup(bench):
+        p = bench.parameters
+        centre = 0.5 * sum(p.window)
+        target = bench.ratio / 2 * p.f_ref
+        scale_bands(p, target * (1 + offset) / band_frequency(p, band, centre))
+        finish_when(bench, bench.locked, 2e-6)
+
+    def check(bench, report):
+        checks = lock_checks(bench, report, bench.mode, bench.ratio)
+        checks.append(("end_band", report["band"] == band, f"band {report['band']}, expected {band}"))
+        return checks
+
+    side = "fast" if band == 0 else "slow"
+    return Scenario(name, 45e-6, setup, check,
+                    f"{side}est band {100 * abs(offset):.1f}% {'short of' if offset < 0 else 'past'} the target")
+
+
 def gap_bands_setup(bench):
     """Every band misses 750 MHz by 1% or more, so counts pass but edges slip."""
     p = bench.parameters
@@ -665,6 +685,8 @@ def _table():
         Scenario("delay_override", 45e-6, delay_override_setup, delay_override_check, "delay code override"),
         Scenario("no_bracket", 30e-6, no_bracket_setup, no_bracket_check, "no band brackets the target"),
         Scenario("band_gap", 45e-6, gap_bands_setup, gap_bands_check, "best band 1% off the target"),
+        end_band_case("end_band_fast", 0, -0.045),
+        end_band_case("end_band_slow", 63, +0.045),
         trim_case("trim_below_start", -3),
         trim_case("trim_above_start", +3),
         trim_case("trim_end", -100, lsb_s=2e-12, fails=True),
