@@ -657,11 +657,13 @@ def main():
     # The locking range, pushing and held crossing are read at the band and
     # vctrl that the model and loop benches read them at (the sequencer's band
     # search on the ring), so the range signed off here is the one the model
-    # is fitted with. This bench makes the search's runs itself.
+    # is fitted with. This bench makes the search's runs itself, for the
+    # lock ratio alone, and measures the curve of the band it finds.
     # characterise imports this module, so it is imported here.
     from nonivo import characterise
     with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
-        searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool)
+        searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool,
+                                            {15: characterise.TARGETS_HZ[15]}, neighbours=False)
     injection_band, injection_vctrl = characterise.lock_point(searched)
     injection = injection_figures(corner, injection_band, injection_vctrl, WORKERS, ends)
     headroom, found = drift_headroom(corner, bands[15])

@@ -130,9 +130,8 @@ def pump_currents(corner, folder, vctrl):
 def orient_pump(currents):
     """Currents as magnitudes, with "reversed" set where pfd up sources and dn sinks.
 
-    A reversed pump drives the loop away from lock. The loop bench still runs
-    such a part on transistors, where the failure shows, so the polarity is
-    reported rather than refused here.
+    A reversed pump drives the loop away from lock; characterise refuses it
+    (refuse_reversed) as soon as it is measured, before the ring runs.
     """
     sink = np.asarray(currents["sink"], dtype=float)
     source = np.asarray(currents["source"], dtype=float)
@@ -141,6 +140,13 @@ def orient_pump(currents):
         sink, source = -sink, -source
     return {"sink": [float(value) for value in sink], "source": [float(value) for value in source],
             "reversed": reversed_}
+
+
+def refuse_reversed(currents):
+    """A reversed pump closes the loop with positive feedback, so no loop figure can be made."""
+    if currents["reversed"]:
+        raise measure.MeasureError("pfd up sources current into vctrl and dn sinks it: the loop would "
+                                   "run away from lock, so the benches that need the loop stop here")
 
 
 def check_pump(currents):
@@ -399,8 +405,13 @@ def nearest_band(frequencies, target):
     return band, bracketed or at_end
 
 
-def band_curves(corner, folder, window_volts, pool):
-    """Band the sequencer would use for each ratio and its frequency at CURVE_POINTS vctrl values."""
+def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=True):
+    """Band the sequencer would use for each ratio and its frequency at CURVE_POINTS vctrl values.
+
+    targets maps ratio -> Hz (every ratio by default). With neighbours, the
+    bands either side of the lock ratio's band are measured as well.
+    """
+    targets = TARGETS_HZ if targets is None else targets
     centre = 0.5 * sum(window_volts)
     folder = pathlib.Path(folder)
     measured = {}
@@ -414,7 +425,7 @@ def band_curves(corner, folder, window_volts, pool):
     chosen = {}
     for _ in range(6):
         wanted = []
-        for ratio, target in TARGETS_HZ.items():
+        for ratio, target in targets.items():
             if ratio in chosen:
                 continue
             band, settled = nearest_band(measured, target)
@@ -423,7 +434,7 @@ def band_curves(corner, folder, window_volts, pool):
             else:
                 guess = predicted_band(measured, target)
                 wanted += [code for code in (guess - 1, guess, guess + 1) if 0 <= code < BAND_CODES]
-        if len(chosen) == len(TARGETS_HZ):
+        if len(chosen) == len(targets):
             break
         if all(band in measured for band in wanted):
             raise measure.MeasureError("the band search stopped without bracketing every target")
@@ -435,9 +446,9 @@ def band_curves(corner, folder, window_volts, pool):
     # band found for the lock ratio, which the loop bench then runs on
     # transistors, so both are measured as well.
     lock_band = chosen[loop.RATIO]
-    neighbours = {band for band in (lock_band - 1, lock_band + 1) if 0 <= band < BAND_CODES}
+    around = {band for band in (lock_band - 1, lock_band + 1) if 0 <= band < BAND_CODES} if neighbours else set()
     points = np.linspace(window_volts[0], window_volts[1], CURVE_POINTS)
-    runs = [(band, float(v)) for band in sorted(set(chosen.values()) | neighbours) for v in points]
+    runs = [(band, float(v)) for band in sorted(set(chosen.values()) | around) for v in points]
 
     # A curve point at the centre is the search's own run of that band, so it is not made twice.
     known = {(band, f"{centre:.4f}"): frequency for band, frequency in measured.items()}
@@ -451,7 +462,7 @@ def band_curves(corner, folder, window_volts, pool):
         curves.setdefault(band, {"vctrl": [], "freq": []})
         curves[band]["vctrl"].append(v)
         curves[band]["freq"].append(frequency)
-    reached = {ratio: bool(min(curves[band]["freq"]) <= TARGETS_HZ[ratio] <= max(curves[band]["freq"]))
+    reached = {ratio: bool(min(curves[band]["freq"]) <= targets[ratio] <= max(curves[band]["freq"]))
                for ratio, band in chosen.items()}
     return {"bands": curves, "band_for_ratio": chosen, "reached": reached,
             "centre_hz": dict(sorted(measured.items()))}
@@ -493,7 +504,8 @@ def characterise(corner, folder=None):
         flop_job = pool.submit(timed, "flop", flop_offset, corner, folder / "flop")
         window_volts = pool.submit(timed, "window", ring.window, _at(corner, folder)).result()
         centre = 0.5 * sum(window_volts)
-        pump_job = pool.submit(timed, "pump", pump_currents, corner, folder / "pump", centre)
+        pump = timed("pump", pump_currents, corner, folder / "pump", centre)
+        refuse_reversed(pump)
         bands = timed("bands", band_curves, corner, folder, window_volts, pool)
 
         band, vctrl_lock = lock_point(bands)
@@ -508,7 +520,7 @@ def characterise(corner, folder=None):
             "vdd": corner.vdd,
             "temp": corner.temp,
             "window": list(window_volts),
-            "pump": pump_job.result(),
+            "pump": pump,
             "pump_vctrl": centre,
             "lock_code": code,
             "lock_band": band,

@@ -217,6 +217,17 @@ def test_band_search_finds_the_band_of_each_target(monkeypatch, tmp_path):
     assert {lock_band - 1, lock_band + 1} <= set(result["bands"])
 
 
+def test_lock_ratio_alone_finds_the_same_lock_point_with_one_curve(monkeypatch, tmp_path):
+    for scale in (1.0, 0.8, 1.3):
+        monkeypatch.setattr(characterise, "_ring_run", lambda *run: fake_ring(*run) * scale)
+        whole = characterise.band_curves(None, tmp_path, (0.8, 1.2), SerialPool())
+        alone = characterise.band_curves(None, tmp_path, (0.8, 1.2), SerialPool(),
+                                         {15: characterise.TARGETS_HZ[15]}, neighbours=False)
+        assert characterise.lock_point(alone) == characterise.lock_point(whole)
+        assert list(alone["bands"]) == [whole["band_for_ratio"][15]]
+        assert len(alone["centre_hz"]) < len(whole["centre_hz"])
+
+
 def test_band_zero_has_one_neighbour(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "_ring_run", lambda *run: fake_ring(*run) * 0.5)
     result = characterise.band_curves(None, tmp_path, (0.8, 1.2), SerialPool())
@@ -240,3 +251,11 @@ def test_pump_orientation_in_both_senses():
     assert not mixed["reversed"]
     with pytest.raises(MeasureError):
         characterise.check_pump(mixed)
+
+
+def test_a_reversed_pump_is_refused_and_a_right_one_kept():
+    good = [5e-6 * (code + 1) for code in range(16)]
+    characterise.refuse_reversed(characterise.orient_pump({"sink": good, "source": good}))
+    swapped = characterise.orient_pump({"sink": [-value for value in good], "source": [-value for value in good]})
+    with pytest.raises(MeasureError, match="run away"):
+        characterise.refuse_reversed(swapped)
