@@ -640,3 +640,10 @@ Three changes followed. The stages now have four fingers a side (input pair, lat
 Magic extracts every finger and every capacitor unit as its own instance, 1466 in the ring, and a band sweep of the ring bench had not finished after 25 minutes at tt. nonivo/parallel.py merges the parallel fingers and units into instances with m, with the junction areas of each net summed, which leaves 235 instances. The ring alone gave 933.065 MHz at tt with both netlists, and the merged one ran in 52 s against over 160 s. The models configuration simulates the merged netlist through its `extracted` key.
 
 With the extracted ring in the loop, the settling run at tt (sign-off run of commit ba63e1a, stopped before its end) held 56 ps with a drift of 3.2 ps, but vctrl still moved 0.77 mV/µs at 4.5 µs, the run's end, and the detuning held and still implied read 26.6% of the locking range against 25%. The run was allowed to go on for up to three 0.5 µs steps, to 5.5 µs (sign-off run of commit 83fd474). It then held 45.7 ps, but vctrl moved faster at the end (1.19 mV/µs) and the share read 39.3%, so vctrl drifts rather than settles, and the limit of one step was restored. The drift's cause is not found yet. A slow change of the extracted ring's frequency after its enable, as the floating plates gave before the keepers (section 23), is the first suspect, because each off unit's plate now carries about 1 fF more to vss and its band line. The same run's model bench at tt put the jitter estimate at 3.62 ps (ring term 3.47 ps) and the supply step at 109 ps. The doubled stages carry twice the current into the same swing, and the slow side of the locking range widened from 10.9 to 12.4 MHz, so the jitter and supply-step rows are no longer listed as open.
+
+27. End band at the slow corner, and shorter fault runs
+=======================================================
+
+The continuous-integration run of commit 8903d1e failed at ss_hot: the sequencer, run in Icarus around the model fitted there, set cal_failed and never locked, so the model bench had no lock time and the loop bench no presets. The extracted ring's band 0 gives 796.5 MHz at the window bottom but 725.7 MHz at the window centre (0.942 V), where the sequencer presets vctrl for its band search; 64 ref2 cycles then count 61 or 62 fb cycles, and the neighbour step refused any count under 63. Yet 750 MHz lies inside the window on band 0, at 0.869 V. The neighbour step now takes an end band short of the target (band 0 below it, band 63 above it) straight to lock when its count lies within 4 of the target; from its centre to either end the window moves the ring about 6 counts at the slow corner's gain, and the lock deadline still fails a band that the loop cannot pull in. Two sequencer scenarios hold it (end_band_fast and end_band_slow, 4.5% off the target at the centre), and both failed on the former logic. With that change (commit 1d74bd5, `signoff sim` at ss_hot) the model bench locked at every ratio in 21.5 to 23.3 us, with margins of 64.8 to 65.8 deg and a jitter estimate of 2.01 ps, and the loop bench held 23.0 ps with a drift of 0.64 ps, vctrl 16.5% off centre and a detuning share of 6.7% on band 0.
+
+That run's fault stage took 37 minutes, most of it the pump_swap fault, which ran the whole loop bench at tt on a reversed pump to show the loop run away. The block measurements now refuse a reversed pump as soon as its currents are read, before the ring runs, so the loop bench stops there and lock_typical has no figure; the fault's bench took 1.7 minutes (`signoff sim` on a copy with the patch applied). The ring bench ran the sequencer's band search for all three ratios and the neighbours of the lock band only to find the band and vctrl at which it reads the locking range; it now searches for the lock ratio alone and measures that band's curve, which gives the same band and vctrl from fewer runs.
