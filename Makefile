@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full logic plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic plots behavioural blocks drift pump-table clean
 
 all: lock
 
@@ -73,10 +73,20 @@ logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # the whole loop on transistors from the presets until it settles, at one
-# corner (CORNER=tt by default); about an hour a corner, outside sign-off
+# corner (CORNER=tt by default) and ratio (RATIO=15); about an hour a run,
+# outside sign-off
 CORNER ?= tt
+RATIO  ?= 15
 loop-full:
-	env NONIVO_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_full/$(CORNER)
+	env NONIVO_LOOP=full NONIVO_RATIO=$(RATIO) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) \
+	    --out build/loop_full/$(CORNER)_$(RATIO)
+
+# the whole loop at 550 and 650 MHz at tt, both at once
+loop-ratios:
+	$(MAKE) loop-full RATIO=11 > build/loop_full_11.log 2>&1 & \
+	$(MAKE) loop-full RATIO=13 > build/loop_full_13.log 2>&1 & \
+	wait
+	grep -h "" build/loop_full_11.log build/loop_full_13.log
 
 plots:
 	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/settle/loop.txt doc/plots/lock_tt.png settle

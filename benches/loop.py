@@ -179,8 +179,9 @@ class Form:
     """
 
     def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
-                 standin=()):
+                 standin=(), ratio=RATIO):
         self.top = top
+        self.ratio = ratio
         self.step = step
         self.phase_start = phase_start
         self.injection_at = injection_at
@@ -194,7 +195,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 6))}
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
     bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, 7))})
-    bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[RATIO])})
+    bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[form.ratio])})
     bits.update({"bias_en": 1, "win": 1, "pre": 0, "mux_sel": 1})
     edge = "60p"
     top = ([f".include {ngspice.repository_path('netlist/nonivo.spice')}"] if form.top == "nonivo"

@@ -127,13 +127,13 @@ def model_bench(corner):
 # Loop bench
 # ------------------------------------------------------------------------------
 
-def settle_rate(params, code):
+def settle_rate(params, code, ratio=LOCK_RATIO):
     """vctrl rate (V/s) whose implied static error would detune the ring by SETTLE_SHARE."""
-    error = SETTLE_SHARE / (2 * math.pi * linear.target_frequency(params, LOCK_RATIO))
+    error = SETTLE_SHARE / (2 * math.pi * linear.target_frequency(params, ratio))
     return error * params.icp(code) * params.f_ref / params.compare_divider / (params.c1_f + params.c2_f)
 
 
-def injected_figures(params, band, code, t, vctrl, end, injection=True):
+def injected_figures(params, band, code, t, vctrl, end, injection=True, ratio=LOCK_RATIO):
     """vctrl against the window, its slope and, with injection, the detuning it implies.
 
     The detuning is what the loop already holds (vctrl away from the free-running
@@ -141,7 +141,7 @@ def injected_figures(params, band, code, t, vctrl, end, injection=True):
     static error e = C s / (Icp f_compare), which the injected loop closes at a rate
     that carries the ring a further 2 pi f_out e of its locking range.
     """
-    target = linear.target_frequency(params, LOCK_RATIO)
+    target = linear.target_frequency(params, ratio)
     curve = params.bands[band]
     free = curve.vctrl_for(target)
     if free is None:
@@ -199,7 +199,7 @@ def comparison_samples(edges, errors, t, vctrl):
     return later, np.interp(later, t, vctrl)
 
 
-def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, first_error):
+def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, first_error, ratio=LOCK_RATIO):
     """Model against transistors on the integer-mode response, from the same presets.
 
     A response that never settles within 10% of its first error gives no
@@ -208,7 +208,7 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
     """
     first = edges > transistor.FIRST_COMPARE - 1e-9
     # the model starts from the error the transistor run really had at its first comparison
-    modelled = plant.run_from_presets(params, LOCK_RATIO, band, code, vctrl_start, INTEGER_END,
+    modelled = plant.run_from_presets(params, ratio, band, code, vctrl_start, INTEGER_END,
                                       phase_error_s=first_error)
     try:
         times, sampled = comparison_samples(edges[first], errors[first], t, vctrl)
@@ -226,22 +226,24 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
     }
 
 
-def presets(corner):
+def presets(corner, ratio=LOCK_RATIO):
     """Parameters at the corner and the sequencer's codes around the model, for a loop run."""
     params, measured = corner_parameters(corner, with_noise=False)
-    locked = sequencer_run(params, corner, "lock", LOCK_RATIO)
+    locked = sequencer_run(params, corner, "lock", ratio)
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
     band = locked["band"]
     if band not in params.bands:
         raise BenchError(f"the sequencer settled on band {band}, which the block runs did not measure")
-    vctrl_lock = params.bands[band].vctrl_for(linear.target_frequency(params, LOCK_RATIO))
+    target = linear.target_frequency(params, ratio)
+    vctrl_lock = params.bands[band].vctrl_for(target)
     if vctrl_lock is None:
-        raise BenchError(f"band {band} found by the sequencer does not reach 750 MHz")
+        raise BenchError(f"band {band} found by the sequencer does not reach {target / 1e6:.0f} MHz")
     return params, measured, locked, vctrl_lock
 
 
-def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, with_output):
+def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, with_output,
+                    ratio=LOCK_RATIO):
     """Lock, vctrl, detuning and model figures of a run that starts PHASE_START late and settles."""
     t = wave["time"]
     half = corner.vdd / 2
@@ -276,10 +278,10 @@ def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_
             "power_mw": measure.average_power(t, wave["i(vsup)"], corner.vdd, start, end) * 1e3,
             "output_mhz": measure.frequency(t, wave["v(clk_out)"], half, start, end) / 1e6,
         })
-    report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection))
+    report.update(injected_figures(params, band, code, t, wave["v(vctrl)"], end, injection, ratio))
     # model against the run on the integer-mode response, same presets
     report.update(model_comparison(params, band, code, vctrl_start, edges, errors, t, wave["v(vctrl)"],
-                                   report["initial_phase_error_ps"] * 1e-12))
+                                   report["initial_phase_error_ps"] * 1e-12, ratio))
     return report
 
 
@@ -341,18 +343,21 @@ def loop_bench(corner):
     ngspice.print_figures(report)
 
 
-def full_loop_bench(corner):
+def full_loop_bench(corner, ratio=LOCK_RATIO):
     """The whole loop on transistors from the presets until it settles; outside sign-off (make loop-full)."""
     started = time.time()
-    params, measured, locked, vctrl_lock = presets(corner)
+    params, measured, locked, vctrl_lock = presets(corner, ratio)
     preset_time = time.time() - started
     band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
     vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
     injection = not locked["trim_failed"]
     wave, _, placed = transistor.run_loop(corner, "loop", band, code, delay, vctrl_start, measured["refdiv_s"],
                                           transistor.STOP, injection,
-                                          settle_rate(params, code) if injection else None)
-    report = settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, True)
+                                          settle_rate(params, code, ratio) if injection else None,
+                                          transistor.Form(ratio=ratio))
+    report = settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, True,
+                             ratio)
+    report["ratio"] = ratio
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
     ngspice.print_figures(report)
 
@@ -380,15 +385,21 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         raise BenchError("usage: pll.py model|loop")
     corner = ngspice.Corner.from_environment()
-    # make loop-full sets NONIVO_LOOP=full: the whole transistor loop, outside sign-off
+    # make loop-full sets NONIVO_LOOP=full, and NONIVO_RATIO for 550 and 650 MHz:
+    # the whole transistor loop, outside sign-off
     form = os.environ.get("NONIVO_LOOP", "two-run")
-    loops = {"two-run": loop_bench, "full": full_loop_bench}
+    ratio = os.environ.get("NONIVO_RATIO", str(LOCK_RATIO))
+    if ratio not in ("11", "13", "15"):
+        raise BenchError(f"NONIVO_RATIO={ratio} is not 11, 13 or 15")
     if sys.argv[1] == "model":
         model_bench(corner)
-    elif form in loops:
-        loops[form](corner)
+    elif form == "two-run" and ratio == str(LOCK_RATIO):
+        loop_bench(corner)
+    elif form == "full":
+        full_loop_bench(corner, int(ratio))
     else:
-        raise BenchError(f"NONIVO_LOOP={form} is neither two-run nor full")
+        raise BenchError(f"NONIVO_LOOP={form} with NONIVO_RATIO={ratio}: the two-run loop runs at ratio "
+                         f"{LOCK_RATIO} only, and the full loop takes NONIVO_LOOP=full")
 
 
 if __name__ == "__main__":
