@@ -9,7 +9,7 @@ xinvn  enb  en   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=
 
 * beta multiplier
 xn1    nb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching to xn2
-xn2    pb   nb   sr   vss  sky130_fd_pr__nfet_01v8     w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ ratio 4
+xn2    pb   nb   sr   vss  sky130_fd_pr__nfet_01v8     w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ ratio 4
 xp1    nb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps pb above 0.6 V at 1.71 V
 xp2    pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, same as xp1 for a 1:1 loop
 xr1    sr   vss  vss       sky130_fd_pr__res_high_po   w=0.35 l=7.8 $ sets 10 uA at tt

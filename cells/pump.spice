@@ -11,7 +11,7 @@
 xib     ib             ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, 4/2 like the tails
 xtailr  ref_tail       ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xib, loop tail
 xtailf  follow_tail    ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xib, follower tail
-xtailp  preset_foot    ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 $ 120 uA slews the filter from either rail
+xtailp  preset_foot    ib             vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ 120 uA slews the filter from either rail
 xpreon  preset_tail    pre            preset_foot  vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long to keep hot leakage off vctrl
 
 * ------------------------------------------------------------------------------
@@ -35,7 +35,7 @@ xcc     drive          vss                              sky130_fd_pr__cap_mim_m3
 * reference mirrors
 xpr     ref_p          ref_p          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, leaves xrm its headroom
 xpc     ref_n          ref_p          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpr, 1:1 copy into xnd
-xnd     ref_n          ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
+xnd     ref_n          ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ two units
 
 * ------------------------------------------------------------------------------
 * Current DACs, 5 uA x (code + 1)
@@ -44,28 +44,28 @@ xnd     ref_n          ref_n          vss          vss  sky130_fd_pr__nfet_01v8 
 * sink
 xsu     sink           ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on unit, 1/4 against DIBL
 xs0     sink_b0        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, bit 0
-xs1     sink_b1        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units, bit 1
-xs2     sink_b2        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four units, bit 2
-xs3     sink_b3        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ eight units, bit 3
+xs1     sink_b1        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ two units, bit 1
+xs2     sink_b2        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ four units, bit 2
+xs3     sink_b3        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ eight units, bit 3
 xss0    sink           code0          sink_b0      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit, short for low drop
-xss1    sink           code1          sink_b1      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch per unit, short for low drop
-xss2    sink           code2          sink_b2      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch per unit, short for low drop
-xss3    sink           code3          sink_b3      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch per unit, short for low drop
+xss1    sink           code1          sink_b1      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ one switch per unit, short for low drop
+xss2    sink           code2          sink_b2      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ one switch per unit, short for low drop
+xss3    sink           code3          sink_b3      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ one switch per unit, short for low drop
 
 * replica of the sink, feeds the source mirror
 xru     replica        ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xsu, replica tracks the sink
 xr0     replica_b0     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0, replica tracks the sink
-xr1     replica_b1     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ same as xs1, replica tracks the sink
-xr2     replica_b2     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ same as xs2, replica tracks the sink
-xr3     replica_b3     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ same as xs3, replica tracks the sink
+xr1     replica_b1     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ same as xs1, replica tracks the sink
+xr2     replica_b2     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ same as xs2, replica tracks the sink
+xr3     replica_b3     ref_n          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ same as xs3, replica tracks the sink
 xrs0    replica        code0          replica_b0   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xss0, replica tracks the sink
-xrs1    replica        code1          replica_b1   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ same as xss1, replica tracks the sink
-xrs2    replica        code2          replica_b2   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ same as xss2, replica tracks the sink
-xrs3    replica        code3          replica_b3   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ same as xss3, replica tracks the sink
+xrs1    replica        code1          replica_b1   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ same as xss1, replica tracks the sink
+xrs2    replica        code2          replica_b2   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ same as xss2, replica tracks the sink
+xrs3    replica        code3          replica_b3   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ same as xss3, replica tracks the sink
 
 * source
-xmr     replica        replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ 80/4 in all, against DIBL
-xms     source         replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ same as xmr, 1:1 source copy
+xmr     replica        replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10 $ 80/4 in all, against DIBL
+xms     source         replica        vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10 $ same as xmr, 1:1 source copy
 
 * ------------------------------------------------------------------------------
 * Steering

@@ -19,12 +19,12 @@ xcap2  node   unit2  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ binary weight of t
 xcap3  node   unit3  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ binary weight of the 1 x 1 um unit
 xcap4  node   unit4  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ binary weight of the 1 x 1 um unit
 xcap5  node   unit5  sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 $ binary weight of the 1 x 1 um unit
-xsw0   unit0  band0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ minimum, 3 kohm on, under 10 ps with its unit
-xsw1   unit1  band1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one minimum switch a unit, same RC as bit 0
-xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one minimum switch a unit, same RC as bit 0
-xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one minimum switch a unit, same RC as bit 0
-xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one minimum switch a unit, same RC as bit 0
-xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ one minimum switch a unit, same RC as bit 0
+xsw0   unit0  band0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ minimum, 3 kohm on, under 10 ps with its unit
+xsw1   unit1  band1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one minimum switch a unit, same RC as bit 0
+xsw2   unit2  band2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one minimum switch a unit, same RC as bit 0
+xsw3   unit3  band3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ one minimum switch a unit, same RC as bit 0
+xsw4   unit4  band4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ one minimum switch a unit, same RC as bit 0
+xsw5   unit5  band5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ one minimum switch a unit, same RC as bit 0
 xkeep0 node   band0  unit0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, on while the bit is off, off while it is on
 xkeep1 node   band1  unit1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
 xkeep2 node   band2  unit2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum keeper a bit, whatever its weight
@@ -46,31 +46,31 @@ xkeep5 node   band5  unit5  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 * extracted ring ran at 0.58 of its schematic, under 600 MHz at tt.
 
 * input pair and latch
-xinp   outn   inp    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 $ twice the latch, so the input wins
-xinn   outp   inn    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 $ twice the latch, so the input wins
-xlatp  outn   outp   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 $ sharpens the crossing
-xlatn  outp   outn   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 $ sharpens the crossing
-xtail  tail   ntail  vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 m=4 $ four replica tails
+xinp   outn   inp    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 mult=4 $ twice the latch, so the input wins
+xinn   outp   inn    tail  vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=4 mult=4 $ twice the latch, so the input wins
+xlatp  outn   outp   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 mult=4 $ sharpens the crossing
+xlatn  outp   outn   tail  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4 mult=4 $ sharpens the crossing
+xtail  tail   ntail  vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 m=4 mult=4 $ four replica tails
 
 * loads
-xlcp   outp   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ tuning load, strong at the window bottom
-xlcn   outn   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ tuning load, strong at the window bottom
-xlbp   outp   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ keeps the gain up at the window top
-xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 $ keeps the gain up at the window top
-xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ fixed load, holds the gain near -400 MHz/V
-xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ fixed load, holds the gain near -400 MHz/V
+xlcp   outp   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ tuning load, strong at the window bottom
+xlcn   outn   vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ tuning load, strong at the window bottom
+xlbp   outp   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ keeps the gain up at the window top
+xlbn   outn   biasn  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ keeps the gain up at the window top
+xlfp   outp   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ fixed load, holds the gain near -400 MHz/V
+xlfn   outn   vfix   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ fixed load, holds the gain near -400 MHz/V
 
 * injection
 * Shorting the outputs alone pulls the ring fast at almost every pulse phase,
 * because it shrinks the swing the next input edge must undo. The boost pair
 * regenerates the outputs apart during the same pulse and delays the next
 * crossing, so the average pull cancels and the phase-dependent part is left.
-xinj   outp   injb   outn  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ gate at vss leaves about 0.6 V of overdrive at the crossing, scaled with the stage
-xbstp  outn   outp   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ sets the delay pull against xinj, scaled with the stage
-xbstn  outp   outn   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ matched to xbstp
-xbsts  bsrc   boost  vss   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 $ on for the pulse only
-xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ beats the four-finger loads while the ring is off
-xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ dummy, same drain as xholdp
+xinj   outp   injb   outn  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ gate at vss leaves about 0.6 V of overdrive at the crossing, scaled with the stage
+xbstp  outn   outp   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2 $ sets the delay pull against xinj, scaled with the stage
+xbstn  outp   outn   bsrc  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2 $ matched to xbstp
+xbsts  bsrc   boost  vss   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2 $ on for the pulse only
+xholdp outp   hold   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ beats the four-finger loads while the ring is off
+xholdn outn   vss    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ dummy, same drain as xholdp
 
 * band banks
 xbankp outp   band0 band1 band2 band3 band4 band5 vdd vss ring_bank $ same bank on both outputs
@@ -124,8 +124,8 @@ xampo    ntail  ampd   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 xcapt    ntail  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, dominant pole of the replica loop
 
 * injection driver, the switch gate is active low
-xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ twice xinjn, for the doubled switch gate
-xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ drives the doubled switch gate within the pulse edge
+xinjp    injb   inj    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ twice xinjn, for the doubled switch gate
+xinjn    injb   inj    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ drives the doubled switch gate within the pulse edge
 
 * enable, holds p0 low while off
 xenn     hold   en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static enable input

@@ -7,7 +7,8 @@ usage: python3 -m nonivo.parallel EXTRACTED.spice MERGED.spice
 
 MOSFETs with the same model, gate, body, length and width whose drain and
 source join the same two nets become one instance with m equal to their
-count. The junction areas and perimeters of each net are summed over the
+count, and mult as well, because the kit scales mismatch by mult and not by
+m. The junction areas and perimeters of each net are summed over the
 fingers and shared out evenly, so the total junction capacitance on every net
 is unchanged. Capacitor devices with the same model, nets and size merge the
 same way. Every other line is copied as it is.
@@ -96,7 +97,7 @@ def merge_lines(lines):
             text.append(f"{group['name']} {first} {gate} {second} {body} {model} "
                         f"ad={area[first] / count:.6g} pd={perimeter[first] / count:.6g} "
                         f"as={area[second] / count:.6g} ps={perimeter[second] / count:.6g} "
-                        f"w={width} l={length} m={count}")
+                        f"w={width} l={length} m={count} mult={count}")
         else:
             _, model, nets, width, length = item
             text.append(f"{group['name']} {' '.join(nets)} {model} l={length} w={width} m={count}")

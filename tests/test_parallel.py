@@ -26,6 +26,8 @@ def test_fingers_merge_with_junctions_kept(tmp_path):
     merged = instances(tmp_path / "merged.spice")
     nets, model, params = merged["X0"]
     assert nets == ["a", "g", "b", "vss"] and params["m"] == "2"
+    # the kit scales mismatch by mult, so a merged group carries it too
+    assert params["mult"] == "2"
     # net a: 0.2 + 0.3 um2 over two fingers, net b: 0.1 + 0.1
     assert float(params["ad"]) == pytest.approx(0.25)
     assert float(params["as"]) == pytest.approx(0.1)
