@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic flow plots behavioural blocks drift pump-table clean
 
 all: lock
 
@@ -71,6 +71,10 @@ ring model loop:
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the sequencer through the OpenROAD flow, routed and timed, about 8 minutes
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # the whole loop on transistors from the presets until it settles, at one
 # corner (CORNER=tt by default) and ratio (RATIO=15); about an hour a run,
