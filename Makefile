@@ -57,13 +57,18 @@ extract: layout
 # what continuous integration runs
 test: tests build layout signoff
 
-# both configurations run whole; the second runs even when the first fails
+# both configurations run whole and at once, the drawn ring's into a log that
+# is printed after the other; either failing fails the target
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run $(DRAWN) || status=1; \
+	( $(SIGNOFF) run $(DRAWN) > build/signoff_ring.log 2>&1; echo $$? > build/signoff_ring.status ) & \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	cat build/signoff_ring.log; \
+	test "$$(cat build/signoff_ring.status)" = 0 || status=1; \
 	exit $$status
 
 ring model loop:
