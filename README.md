@@ -206,6 +206,53 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ![drawn ring](doc/plots/layout_ring.png)
 
+### 5.6 Output mux
+
+The mux bench places the mux between refbuf, the stage-3 slicer and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two more cases hold clk_pll high or low through the power-on reset, and six stop the ring while it is passed or during a switch in either direction, after which a chip reset restores the output. A case that does not pass the ring clock, carry the reference after power-up and after its last switch, and raise and clear ack fails the bench. The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit df54024, schematic cells; the bench has no ring).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.5 | at least 550 |
+| shortest high pulse (ps) | 665.4 | 657.4 | 677.4 | |
+| shortest low pulse (ps) | 651.2 | 649.9 | 643.5 | |
+| cases that produced their pulses | 48 of 48 | 48 of 48 | 48 of 48 | every case |
+
+The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse. The bench takes 4.5 to 5.5 minutes at one corner on one thread. A chip reset while the ring clock is passed is not among these cases, and section 8 lists it.
+
+### 5.7 Output duty
+
+The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (commit 9a33095, extracted ring).
+
+| Figure | Samples 1 to 5 | Limit |
+|---|---|---|
+| duty at clk_out (%) | 47.9 to 57.2 | 47 to 53 |
+| duty of the stage-3 difference (%) | 49.2 to 51.4 | |
+| duty after the slicer (%) | 47.7 to 56.6 | |
+| duty after the mux (%) | 48.2 to 57.0 | |
+
+Two of the five samples miss the row. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
+
+The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
+
+### 5.8 Logic flow
+
+The sequencer is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run.py`, the flow bench. Yosys reads the SystemVerilog with its built-in slang front end. The flow repairs setup and hold at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners together, with a hold margin of 0.1 ns. The routed design is then timed by OpenSTA at each corner alone, on the parasitics extracted from it, with 5% early and late derates on cells and nets. Power is read at the typical corner (tt, 25 °C, 1.80 V) with fb and fbq at their 50 MHz in lock and OpenSTA's default input activity of 0.1.
+
+The constraints (`flow/constraint.sdc`) time clk_ref at 10 ns, and fb and fbq at 9 ns, the fastest that the divider gives during the band search. Every crossing between the three clocks, and every analog input, ends on a two-flop synchroniser and is bounded to 3 ns. The band count is bounded to one reference period, as is the gating of inj_en, pump_en and pump_pre from the fbq flops.
+
+The flow bench (`signoff sim signoff/nonivo.toml flow`, working tree of commit df54024) gave the figures below. It ran in 7.5 minutes.
+
+| Figure | Value | Limit |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow and fast (ns) | 1.14 (slow; fast 2.48) | at least 0 |
+| worst hold slack, slow and fast (ns) | 0.12 (fast; slow 0.22) | at least 0 |
+| power at typical (mW) | 3.41 | at most 1 |
+| cells without fill and taps, of which flops | 1598, 243 | |
+| cell area (µm²) and utilisation | 15789, 47% | |
+
+The power row is missed. With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of the 243 flops and 0.94 mW in the clock tree, so the row needs clock gating or fewer flops on clk_ref rather than a quieter activity. A trial synthesis with Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis, outside sign-off.
+
 ## 6. Getting started
 
 The project needs ngspice, Icarus Verilog, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb, KLayout's Python module), and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
@@ -219,7 +266,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner, `CORNER=tt` by default), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
@@ -234,7 +281,10 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, supply pushing, switch overdrive, the locking range on each side by bisection with the refbuf and pulse cell, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay and LSB, refdiv and fb delays, pump and flop offsets, band curves), the injection figures and noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, and lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model |
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then two runs at 750 MHz in place of one whole transistor loop. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds, duty_pct, power_mw and the output frequency |
-| logic | `benches/logic.py` | 40 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
+| mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
+| output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
+| flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
+| logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
 The whole transistor loop took 37 to 55 minutes of transient a corner in continuous integration, over the 30 minutes a corner above which the specification asks for two runs in its place, so the loop bench makes two.
 
@@ -248,7 +298,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
-| `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped | lock_typical |
+| `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped; the block measurements refuse the reversed pump, so the loop bench stops within two minutes | lock_typical |
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
@@ -270,8 +320,9 @@ The repository is laid out as below.
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
 | `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
 | `model/` | the phase-domain model (linear loop, noise, static phase and supply step), the time-step plant and the Icarus co-simulation |
-| `benches/ring.py`, `benches/pll.py`, `benches/logic.py` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
+| `benches/ring.py`, `benches/pll.py`, `benches/logic.py`, `benches/mux.sp`, `benches/output.sp`, `benches/spur.py` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
 | `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
+| `flow/` | the OpenROAD flow script of the sequencer, its settings, constraints and timing script |
 | `benches/drawn/` | the ring-alone deck of the drawn ring's configuration |
 | `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
 | `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner, the netlist readers, the merge of parallel extracted devices, and the code tables |
