@@ -63,9 +63,10 @@ module nonivo_seq (
   localparam int BAND_SETTLE      = 16;
   localparam int TARGET           = 64;     // fb cycles in 64 ref2 cycles
   // An end band short of the target at the preset is still taken when the
-  // window can pull it there: from its centre to either end the window moves
-  // the ring 9 to 10% (6 counts) at the slow corner's gain, so 4 counts.
-  localparam int END_REACH        = 4;
+  // window can pull it there. From its centre to its end the window moves the
+  // ring 6 counts (band 0 at 750 MHz, ss_hot) to 11 counts (band 63 at 550 MHz,
+  // ff_cold); the lock deadline fails a band that the loop cannot pull in.
+  localparam int END_REACH        = 10;
   localparam int LOCK_DEADLINE    = 2000;   // 20 us
   localparam int INJECTION_SETTLE = 200;    // 2 us
   localparam int LOOP_SETTLE      = 100;    // 1 us of integer lock before the trim
@@ -565,7 +566,7 @@ module nonivo_seq (
           // -------------------------------------------------------------------
 
           // A parked ring sits within half a band step of the target (an end
-          // band within END_REACH counts, 6%), so it times the returning
+          // band within END_REACH counts, 16%), so it times the returning
           // reference well enough to refuse 70 MHz. With
           // no ring at all the reference alone is counted.
           LOST: begin

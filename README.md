@@ -75,7 +75,7 @@ Reset leaves the part in injected mode at ratio 15 with no override.
 
 ## 4. Operation
 
-After reset the output runs on the reference. The sequencer powers the bias for 2 µs and then searches the band with injection off and vctrl preset to mid-window. The search is binary over all 64 bands, counting fb cycles in windows of 64 ref2 cycles, and ends with a count of the two neighbours of the band found. Band 0 short of the target at the preset, or band 63 past it, goes to lock on its own when its count lies within 4 of the target, because the window can pull the ring about 6 counts from its centre; further off, calibration fails at once. The pump code then comes from a table indexed by band and ratio, generated from ring runs at the three corners, which holds Icp x |Kvco| / N near its nominal value. Lock is declared when two successive windows count 64 ± 1 and every reference edge falls inside the divider window. After 1 µs in integer lock the pump is held, injection is turned on at delay code 64, and the delay is trimmed by steps of 8 toward the loop's phase and three halvings, reading the retime flop as the majority of 16 samples. The pump is released with injection on, and the mux moves to the PLL after its acknowledge. A trim that reaches either end of the code range leaves the part locked in integer mode, with the trim-failed flag set.
+After reset the output runs on the reference. The sequencer powers the bias for 2 µs and then searches the band with injection off and vctrl preset to mid-window. The search is binary over all 64 bands, counting fb cycles in windows of 64 ref2 cycles, and ends with a count of the two neighbours of the band found. Band 0 short of the target at the preset, or band 63 past it, goes to lock on its own when its count lies within 10 of the target, because the window can pull the ring 6 to 11 counts from its centre; further off, calibration fails at once, and a band that the loop cannot pull in fails at the lock deadline. The pump code then comes from a table indexed by band and ratio, generated from ring runs at the three corners, which holds Icp x |Kvco| / N near its nominal value. Lock is declared when two successive windows count 64 ± 1 and every reference edge falls inside the divider window. After 1 µs in integer lock the pump is held, injection is turned on at delay code 64, and the delay is trimmed by steps of 8 toward the loop's phase and three halvings, reading the retime flop as the majority of 16 samples. The pump is released with injection on, and the mux moves to the PLL after its acknowledge. A trim that reaches either end of the code range leaves the part locked in integer mode, with the trim-failed flag set.
 
 In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
 
