@@ -36,9 +36,13 @@ class BenchError(RuntimeError):
 # Parameters at the corner
 # ------------------------------------------------------------------------------
 
-def corner_parameters(corner, with_noise):
-    """Block measurements, injection figures and (for the model) noise, fitted into Parameters."""
-    measured = characterise.characterise(corner, corner.folder)
+def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
+    """Block measurements, injection figures and (for the model) noise, fitted into Parameters.
+
+    The bands either side of lock_ratio's band are measured too, because the
+    sequencer may settle on either.
+    """
+    measured = characterise.characterise(corner, corner.folder, lock_ratio)
     band, vctrl = measured["lock_band"], measured["lock_vctrl"]
     pump_code = measured["lock_code"]
 
@@ -228,7 +232,7 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
 
 def presets(corner, ratio=LOCK_RATIO):
     """Parameters at the corner and the sequencer's codes around the model, for a loop run."""
-    params, measured = corner_parameters(corner, with_noise=False)
+    params, measured = corner_parameters(corner, with_noise=False, lock_ratio=ratio)
     locked = sequencer_run(params, corner, "lock", ratio)
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")

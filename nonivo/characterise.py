@@ -405,11 +405,11 @@ def nearest_band(frequencies, target):
     return band, bracketed or at_end
 
 
-def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=True):
+def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=True, lock_ratio=loop.RATIO):
     """Band the sequencer would use for each ratio and its frequency at CURVE_POINTS vctrl values.
 
     targets maps ratio -> Hz (every ratio by default). With neighbours, the
-    bands either side of the lock ratio's band are measured as well.
+    bands either side of lock_ratio's band are measured as well.
     """
     targets = TARGETS_HZ if targets is None else targets
     centre = 0.5 * sum(window_volts)
@@ -445,7 +445,7 @@ def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=Tru
     # The sequencer's neighbour count may settle on either neighbour of the
     # band found for the lock ratio, which the loop bench then runs on
     # transistors, so both are measured as well.
-    lock_band = chosen[loop.RATIO]
+    lock_band = chosen[lock_ratio]
     around = {band for band in (lock_band - 1, lock_band + 1) if 0 <= band < BAND_CODES} if neighbours else set()
     points = np.linspace(window_volts[0], window_volts[1], CURVE_POINTS)
     runs = [(band, float(v)) for band in sorted(set(chosen.values()) | around) for v in points]
@@ -481,7 +481,7 @@ def lock_point(bands, ratio=15):
 # Whole set
 # ------------------------------------------------------------------------------
 
-def characterise(corner, folder=None):
+def characterise(corner, folder=None, lock_ratio=loop.RATIO):
     """Every block measurement the model needs at one corner, as a JSON-ready dict.
 
     "reached" says for each ratio whether its band holds the target inside the
@@ -506,7 +506,7 @@ def characterise(corner, folder=None):
         centre = 0.5 * sum(window_volts)
         pump = timed("pump", pump_currents, corner, folder / "pump", centre)
         refuse_reversed(pump)
-        bands = timed("bands", band_curves, corner, folder, window_volts, pool)
+        bands = timed("bands", band_curves, corner, folder, window_volts, pool, None, True, lock_ratio)
 
         band, vctrl_lock = lock_point(bands)
         code = pump_code(band, 15)
