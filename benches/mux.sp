@@ -12,6 +12,7 @@ mux sign-off bench: shortest output pulse across every switch
 .param sel_off    = 30n
 .param rst_off    = 3n
 .param rst_on     = 1
+.param rst_width  = 5n
 .param ring_top   = 0.02
 .param ring_swing = 0.55
 .param ring_edge  = 300p
@@ -64,7 +65,7 @@ xd2s  ring_p ring_n clk_pll ib_d2s vdd vss d2s
 vsel  sel_src 0 pwl(0 0 {sel_on} 0 {sel_on + 60p} {vdd} {sel_off} {vdd} {sel_off + 60p} 0)
 rsel  sel_src sel 500
 vrst  rst_src 0 pwl(0 {vdd} {rst_off} {vdd} {rst_off + 60p} 0 {rst_on} 0 {rst_on + 60p} {vdd}
-+     {rst_on + 5n} {vdd} {rst_on + 5.06n} 0)
++     {rst_on + rst_width} {vdd} {rst_on + rst_width + 60p} 0)
 rrst  rst_src rst 500
 
 * ------------------------------------------------------------------------------
@@ -86,7 +87,6 @@ set high_all = 1
 set low_all  = 1
 let period   = 1 / 750e6
 let t_start  = 1n
-let t_stop   = 60n
 
 * ------------------------------------------------------------------------------
 * Cases
@@ -96,14 +96,13 @@ let t_stop   = 60n
 * ring by 13/80 of its period, so sel also moves by 1/40 of a ring period
 * against clk_pll. sel rises and falls 25 ns apart.
 *
-* The other eight, one column each:
+* The next eight, one column each:
 * powerup      clk_pll stopped until 8 ns, through rst and its release
 * dies         ring stops while passed, sel falls at 36 ns
 * select_dies  ring stops as en_ref drops on the way to the ring
 * release_dies sel falls during the ring's last cycle
-* A chip reset (sel low, rst high) ends each stalled case. It comes only once
-* the ring has stopped, because rst clears en_pll at once and would cut a
-* running ring pulse short. A chip reset time of 1 s means none.
+* A chip reset (sel low, rst high) ends each stalled case once the ring has
+* stopped. A chip reset time of 1 s means none.
 set others = ( powerup_high powerup_low dies_high dies_low select_dies_high select_dies_low release_dies_high release_dies_low )
 compose other_delay values 8n  8n  0   0   0   0   0     0
 compose other_count values 1e4 1e4 24  24  13  13  27    27
@@ -117,8 +116,25 @@ compose other_ring  values 8   8   8   8   0   0   8     8
 compose other_ack   values 1   1   1   1   0   0   1     1
 compose other_due   values 37n 37n 45n 45n 30n 30n 45n   45n
 
+* Cases 48 to 63 assert a chip reset (sel low, rst high) with the ring
+* passed, at 16 phases 1/16 of a ring period apart, and rst stays high. The
+* reset comes 1.8 ns before a falling reference edge, so the mux's delayed
+* reset lands in the low half of the reference at every corner. It sets en_ref
+* asynchronously, which must not race a rising reference edge.
+*
+* The last two reset at the first phase and stop the ring after 19 cycles:
+* reset_stops_high  clk_pll falls 0.1 ns before the reset, rises once more
+*                   and stays high until the delayed reset clears en_pll
+* reset_stops_low   clk_pll falls once more 0.1 ns after the reset
+let reset_at = 25.5n
+set stops = ( reset_stops_high reset_stops_low )
+compose stop_delay values 0.96n 0.5n
+compose stop_high  values 1     0
+
 let k = 0
-while k < 48
+while k < 66
+  let t_stop    = 60n
+  let rst_hold  = 5n
   if k < 40
     let step      = 13 * k - 80 * floor(13 * k / 80)
     let delay     = period * step / 80
@@ -131,7 +147,8 @@ while k < 48
     let need_ack  = 1
     let due       = off
     set name = "phase{$&k}"
-  else
+  end
+  if (k >= 40) & (k < 48)
     let i         = k - 40
     let delay     = other_delay[i]
     let count     = other_count[i]
@@ -145,14 +162,41 @@ while k < 48
     let j = i + 1
     set name = $others[$&j]
   end
+  if (k >= 48) & (k < 64)
+    let delay     = 0
+    let count     = 1e4
+    let high      = 0
+    let off       = reset_at + period * (k - 48) / 16
+    let p = k - 48
+    set name = "reset{$&p}"
+  end
+  if k >= 64
+    let i         = k - 64
+    let delay     = stop_delay[i]
+    let count     = 19
+    let high      = stop_high[i]
+    let off       = reset_at
+    let j = i + 1
+    set name = $stops[$&j]
+  end
+  if k >= 48
+    let on        = 5n
+    let chip_rst  = off
+    let need_ring = 8
+    let need_ack  = 1
+    let due       = off
+    let t_stop    = 40n
+    let rst_hold  = 1
+  end
   alterparam pll_delay = $&delay
   alterparam pll_count = $&count
   alterparam pll_high  = $&high
   alterparam sel_on    = $&on
   alterparam sel_off   = $&off
   alterparam rst_on    = $&chip_rst
+  alterparam rst_width = $&rst_hold
   reset
-  tran 5p 60n 0 20p
+  tran 5p $&t_stop 0 20p
 
   * ngspice can end a transient early without a message
   let t_last = time[length(time) - 1]

@@ -6,9 +6,26 @@
 * Every flop samples on the falling edge of its own clock, so each enable
 * changes only while that clock is low. Masters close a full-strength
 * clocked loop, so a marginal sample resolves quickly. Slaves are held by
-* weak keepers because either clock can stop. rst clears the ring side at once
-* and can cut a running ring pulse short, so the reference must be selected
-* and acknowledged before a reset while the ring clock is passed.
+* weak keepers because either clock can stop.
+*
+* A chip reset drops sel and raises rst together at any phase of a passed
+* ring. Every reset path therefore takes rst_late, which follows rst by
+* 1.9 ns (ff_cold) to 4.5 ns (ss_hot) and releases within 0.5 ns. By then a
+* running ring has taken the low sel at a clk_pll fall, so only a ring that
+* has stopped is cleared asynchronously, and a ring stopped high keeps at
+* least the delay less half a ring period. Forcing the ring master by rst
+* itself would clear en_pll through the open slave and cut a pulse to 475 ps
+* when rst lands just before a clk_pll rise.
+
+* ------------------------------------------------------------------------------
+* Reset delay
+* ------------------------------------------------------------------------------
+
+xdl1p         rst_slow   rst        vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   nf=1 $ short, fast release
+xdl1n         rst_slow   rst        vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=3.0  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ 3 um long, sets the delay
+xdlc          vss        rst_slow   vss        vss  sky130_fd_pr__nfet_01v8     w=3.0   l=2.0  ad=0.87   as=0.87   pd=6.58   ps=6.58   nf=1 $ gate capacitor on rst_slow, about 50 fF
+xdl2p         rst_late   rst_slow   vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   nf=1 $ restores the slow edge, twice xdl2n
+xdl2n         rst_late   rst_slow   vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, drives five gates
 
 * ------------------------------------------------------------------------------
 * Clock inversion
@@ -29,22 +46,22 @@ xpreqpb       pll_d_b    en_ref_b   vdd        vdd  sky130_fd_pr__pfet_01v8     
 xpreqna       pll_d_b    sel        preq_i     vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ series pair, as wide as the pass gate
 xpreqnb       preq_i     en_ref_b   vss        vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ same as xpreqna, series pair
 
-* master, open while clk_pll is high, forced off by rst
+* master, open while clk_pll is high, forced off by rst_late
 xpm_tn        pm         clk_pll    pll_d_b    vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ pass gate, widened to 0.64 um
 xpm_tp        pm         pll_b      pll_d_b    vdd  sky130_fd_pr__pfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ same as xpm_tn, full transmission gate
 xpm_gpa       pm_i       pm         vdd        vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ two in series, widened to 1.68 um
-xpm_gpb       pm_b       rst        pm_i       vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ same as xpm_gpa, series pair
+xpm_gpb       pm_b       rst_late   pm_i       vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ same as xpm_gpa, series pair
 xpm_gna       pm_b       pm         vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, parallel nor pull-down
-xpm_gnb       pm_b       rst        vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, rst pull-down
+xpm_gnb       pm_b       rst_late   vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, reset pull-down
 xpm_fp        pm_f       pm_b       vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ full strength for fast resolution
 xpm_fn        pm_f       pm_b       vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ same as xpm_fp, full strength
 xpm_ftn       pm         pll_b      pm_f       vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, clocked feedback switch
 xpm_ftp       pm         clk_pll    pm_f       vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ same as xpm_ftn, clocked feedback
 
-* slave, open while clk_pll is low, cleared by rst
+* slave, open while clk_pll is low, cleared by rst_late
 xps_tn        en_pll     pll_b      pm_b       vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ pass gate, 0.64 um to beat the keeper
 xps_tp        en_pll     clk_pll    pm_b       vdd  sky130_fd_pr__pfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ same as xps_tn, full transmission gate
-xps_rn        en_pll     rst        vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ clears without clk_pll
+xps_rn        en_pll     rst_late   vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ clears without clk_pll
 xps_gp        en_pll_b   en_pll     vdd        vdd  sky130_fd_pr__pfet_01v8     w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    nf=1 $ drives the OAI22 and the ack copy
 xps_gn        en_pll_b   en_pll     vss        vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ about half the pMOS for equal edges
 xps_kp        en_pll     en_pll_b   vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2.0  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ keeper, weak against the gate
@@ -64,13 +81,13 @@ xrreqpb       ref_d      en_pll     rreq_i     vdd  sky130_fd_pr__pfet_01v8     
 xrreqna       ref_d      sel        vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, parallel nor pull-down
 xrreqnb       ref_d      en_pll     vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, reads the ring slave node
 
-* master, open while clk_ref is high, forced on by rst
+* master, open while clk_ref is high, forced on by rst_late
 xrm_tn        rm         clk_ref    ref_d      vss  sky130_fd_pr__nfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ pass gate, same as xpm_tn
 xrm_tp        rm         ref_b      ref_d      vdd  sky130_fd_pr__pfet_01v8     w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   nf=1 $ same as xrm_tn, full transmission gate
 xrm_gpa       rm_i       rm         vdd        vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ series pull-up, same as xpm_gpa
-xrm_gpb       rm_b       rst        rm_i       vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ same as xrm_gpa, series pair
+xrm_gpb       rm_b       rst_late   rm_i       vdd  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   nf=1 $ same as xrm_gpa, series pair
 xrm_gna       rm_b       rm         vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, parallel nor pull-down
-xrm_gnb       rm_b       rst        vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, rst pull-down
+xrm_gnb       rm_b       rst_late   vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, reset pull-down
 xrm_fp        rm_f       rm_b       vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ full strength for fast resolution
 xrm_fn        rm_f       rm_b       vss        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ same as xrm_fp, full strength
 xrm_ftn       rm         ref_b      rm_f       vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   nf=1 $ minimum, clocked feedback switch

@@ -171,11 +171,11 @@ A 1 um / 1 um bias diode held ib at 0.88 V, above the range the bias cell is des
 16. mux
 =======
 
-The mux contains three falling-edge master-slave flops and one OAI22 gate, 71 transistors in all against 154 in the first version. The ring flop is clocked by clk_pll and sets en_pll when sel is high and the reference path is off. The reference flop is clocked by clk_ref and sets en_ref when sel is low and the ring path is off. Each enable therefore changes only while its own clock is low, and the OAI22 gate passes clk_pll & en_pll | clk_ref & en_ref without slicing a pulse. A third flop on clk_ref samples en_pll and drives ack.
+The mux contains three falling-edge master-slave flops and one OAI22 gate, 71 transistors in all against 154 in the first version (76 with the reset delay of section 28). The ring flop is clocked by clk_pll and sets en_pll when sel is high and the reference path is off. The reference flop is clocked by clk_ref and sets en_ref when sel is low and the ring path is off. Each enable therefore changes only while its own clock is low, and the OAI22 gate passes clk_pll & en_pll | clk_ref & en_ref without slicing a pulse. A third flop on clk_ref samples en_pll and drives ack.
 
 Each side has one synchronising flop instead of two. A marginal sample in the ring flop must resolve within the low half of a ring cycle, about 0.55 ns at 750 MHz once the clock-to-output delay is taken off, where the first version allowed one and a half cycles. A sample still unresolved at the next rising edge gives a runt on clk. The mux switches only a few times per lock sequence, so the exposure is small, but the failure rate has not been simulated. The reference-side flops have half a reference period (5 ns) to resolve. Every master closes a full-strength clocked feedback loop, so a marginal sample regenerates as fast as in a normal cross-coupled pair. The slaves are held by weak keepers (0.42 um / 2 um), because either clock can stop in either state.
 
-rst clears en_pll through the ring slave and forces the ring master off, so it needs no clk_pll. This can cut a running ring pulse short. The sequencer must therefore select the reference and wait for ack before it asserts rst while the ring clock is passed. rst also forces the reference master on, and en_ref follows as soon as the reference slave is open, which is only while clk_ref is low. The reference therefore always returns with a full pulse.
+rst acts through a delayed copy, rst_late (section 28). rst_late clears en_pll through the ring slave and forces the ring master off, so it needs no clk_pll. It also forces the reference master on, and en_ref follows once the reference slave is open, which is only while clk_ref is low.
 
 The reference request reads the ring slave node directly, while the acknowledge flop reads a copy of en_pll two inverters later. When en_pll falls close to a reference edge and the two flops disagree, ack falls one reference period after the reference is passed, never before.
 
@@ -647,3 +647,16 @@ With the extracted ring in the loop, the settling run at tt (sign-off run of com
 The continuous-integration run of commit 8903d1e failed at ss_hot: the sequencer, run in Icarus around the model fitted there, set cal_failed and never locked, so the model bench had no lock time and the loop bench no presets. The extracted ring's band 0 gives 796.5 MHz at the window bottom but 725.7 MHz at the window centre (0.942 V), where the sequencer presets vctrl for its band search; 64 ref2 cycles then count 61 or 62 fb cycles, and the neighbour step refused any count under 63. Yet 750 MHz lies inside the window on band 0, at 0.869 V. The neighbour step now takes an end band short of the target (band 0 below it, band 63 above it) straight to lock when its count lies within 4 of the target; from its centre to either end the window moves the ring about 6 counts at the slow corner's gain, and the lock deadline still fails a band that the loop cannot pull in. Two sequencer scenarios hold it (end_band_fast and end_band_slow, 4.5% off the target at the centre), and both failed on the former logic. The model bench at ff_cold then failed the same way at ratio 11: band 63 gives 624 MHz at the window centre and reaches 550 MHz only at 1.25 V, near the window top (1.34 V), 9 counts past the target at the preset. The limit was raised to 10 counts, since the window moves the ring 6 counts (band 0 at 750 MHz, ss_hot) to 11 counts (band 63 at 550 MHz, ff_cold) from its centre to its end. Around the model fitted at ff_cold (commit 39216a9, the sequencer in Icarus outside the bench on the parameters that the model bench fitted) the sequencer then locked at ratio 11 on band 63 with vctrl at 1.25 V, outside the middle half of the window, which the range_low shortfall explains. A ring parked at the preset after a loss of reference on such a band runs 13% fast, and the sequencer's count of two reference edges in each fb period cannot qualify the returning reference; that case is listed open. With the first change (commit 1d74bd5, `signoff sim` at ss_hot) the model bench locked at every ratio in 21.5 to 23.3 us, with margins of 64.8 to 65.8 deg and a jitter estimate of 2.01 ps, and the loop bench held 23.0 ps with a drift of 0.64 ps, vctrl 16.5% off centre and a detuning share of 6.7% on band 0.
 
 That run's fault stage took 37 minutes, most of it the pump_swap fault, which ran the whole loop bench at tt on a reversed pump to show the loop run away. The block measurements now refuse a reversed pump as soon as its currents are read, before the ring runs, so the loop bench stops there and lock_typical has no figure; the fault's bench took 1.7 minutes (`signoff sim` on a copy with the patch applied). The ring bench ran the sequencer's band search for all three ratios and the neighbours of the lock band only to find the band and vctrl at which it reads the locking range; it now searches for the lock ratio alone and measures that band's curve, which gives the same band and vctrl from fewer runs.
+
+28. Chip reset with the ring passed
+===================================
+
+The sequencer's asynchronous reset raises mux_rst and drops mux_sel together at any phase of a ring that the mux is passing, and it cannot select the reference and wait for ack first. rst cleared en_pll through the ring slave at once, so a reset during a high half of clk_pll cut that pulse short. A copy of the mux deck with sel low and rst high together at 16 phases of one ring period gave high pulses of 211, 170 and 141 ps (tt, ss_hot, ff_cold, schematic, outside sign-off).
+
+Every reset path in the mux now takes rst_late, made by a slow inverter and a restoring inverter. The slow inverter's nMOS is 0.42 um / 3 um and drives a 3 um / 2 um gate capacitor, while its pMOS is short, so only the assertion is delayed. rst_late follows rst by 2.92, 4.49 and 1.87 ns and releases 0.36, 0.45 and 0.28 ns after it (tt, ss_hot, ff_cold; the cell alone with the sign-off header of each corner). Meanwhile the low sel reaches the ring master through its request gate, and a running ring is turned off at a clk_pll fall as in any other switch. The delayed clear therefore acts only on a ring that has stopped. A ring that stops high keeps its last pulse until rst_late, at least the delay less half a ring period. A 2 um nMOS gave 1.24 ns at ff_cold and would leave about 0.6 ns, so the length is 3 um.
+
+The ring master also takes rst_late. Forced by rst itself, it cleared en_pll through the slave, which is open while clk_pll is low, and a reset just before a clk_pll rise left en_pll half cleared as the slave closed. A sweep of the reset in 2 ps steps at tt gave high pulses of 474.6, 565.9, 594.3 and 609.0 ps on four successive steps (a copy of the mux deck outside sign-off). With the master on rst_late, sweeps in 2 ps and 15 ps steps over the same edge gave no pulse shorter than the ring's own.
+
+The mux bench resets a passed ring at 16 phases, 1/16 of a ring period apart, and twice more with the ring stopping high or low just after the reset. Each case must end on the reference with ack clear. All 66 cases passed, with shortest pulses of 651.2, 649.9 and 643.2 ps (`signoff sim` at tt, ss_hot and ff_cold, working tree of commit 72de81b, schematic). The pulse that the delayed reset ends in reset_stops_high lasted 2.75, 4.44 and 1.64 ns.
+
+rst_late still sets en_ref asynchronously, as rst did before. In a sweep of the reset in 2.5 ps steps at tt, one step started the first reference pulse 1.0 ns late and it lasted 3.99 ns, and from the next step on the reference returned one period later. The window is under 2.5 ps in a 10 ns period. The bench places its resets so that rst_late lands in the low half of the reference at every corner.

@@ -24,11 +24,16 @@ def pwl(pulses, stop=60e-9, level=1.8):
     return "pwl(" + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"
 
 
-def output(ring=True, late_reference=True, high_runt=None, low_runt=None):
-    """Reference pulses of 5 ns, ring pulses of 700 ps from 20 ns, the reference again from 42 ns."""
+def output(ring=True, reset_reference=True, late_reference=True, high_runt=None, low_runt=None):
+    """Reference pulses of 5 ns, ring pulses of 700 ps from 18 ns, the reference again from 32 ns.
+
+    The reset cases stop at 40 ns and read the pulse at 32 ns, the others read those from 42 ns.
+    """
     pulses = [(2e-9, 5e-9), (12e-9, 5e-9)]
     if ring:
-        pulses += [(20e-9 + 1.4e-9 * n, 0.7e-9) for n in range(10)]
+        pulses += [(18e-9 + 1.4e-9 * n, 0.7e-9) for n in range(10)]
+    if reset_reference:
+        pulses.append((32e-9, 5e-9))
     if late_reference:
         if low_runt:
             pulses += [(42e-9, 2e-9), (44e-9 + low_runt, 3e-9 - low_runt)]
@@ -36,7 +41,7 @@ def output(ring=True, late_reference=True, high_runt=None, low_runt=None):
             pulses.append((42e-9, 5e-9))
         pulses.append((52e-9, 5e-9))
     if high_runt:
-        pulses.append((36e-9, high_runt))
+        pulses.append((38.5e-9, high_runt))
     return pwl(pulses)
 
 
@@ -44,7 +49,7 @@ def run_bench(tmp_path, clk_out, ack=None, node="clk_out"):
     """The bench's own control section on ideal sources in place of the circuit."""
     params = [line for line in BENCH.splitlines() if line.startswith(".param")]
     control = re.search(r"(?ms)^\.control$.*?^\.endc$", BENCH)[0]
-    ack = ack or pwl([(15e-9, 26e-9)])
+    ack = ack or pwl([(15e-9, 23e-9)])
     deck = "\n".join(["* mux bench measurements on ideal sources", *params,
                       "vdd vdd 0 {vdd}", f"vout {node} 0 {clk_out}", f"vack ack 0 {ack}",
                       control, ".end", ""])
@@ -99,6 +104,19 @@ def test_missing_pulses_or_acknowledge_fail(tmp_path, clk_out, ack):
     assert re.search(r"(?m)^min_pulse_ps = failed$", log)
     with pytest.raises(SimulationError):
         ngspice.figures(log, ["min_pulse_ps"])
+
+
+@pytest.mark.parametrize("clk_out, ack", [
+    (output(reset_reference=False), None),
+    (output(), pwl([(15e-9, 28e-9)])),
+])
+def test_reset_cases_need_the_reference_and_a_clear_ack_by_40_ns(tmp_path, clk_out, ack):
+    log = run_bench(tmp_path, clk_out, ack)
+    verdicts = dict(re.findall(r"(?m)^(\w+): shortest .*, (.+)$", log))
+    assert len(verdicts) == 66
+    for name, verdict in verdicts.items():
+        assert (verdict == "passes") == (not name.startswith("reset")), name
+    assert re.search(r"(?m)^min_pulse_ps = failed$", log)
 
 
 def test_missing_output_node_fails(tmp_path):

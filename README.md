@@ -79,7 +79,7 @@ After reset the output runs on the reference. The sequencer powers the bias for 
 
 In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
 
-Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change, restart or reset first selects the reference and waits for the mux's acknowledge.
+Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change or restart first selects the reference and waits for the mux's acknowledge. A chip reset cannot wait, so the mux delays its own reset (section 5.6).
 
 ## 5. Results
 
@@ -208,16 +208,16 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ### 5.6 Output mux
 
-The mux bench places the mux between refbuf, the stage-3 slicer and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two more cases hold clk_pll high or low through the power-on reset, and six stop the ring while it is passed or during a switch in either direction, after which a chip reset restores the output. A case that does not pass the ring clock, carry the reference after power-up and after its last switch, and raise and clear ack fails the bench. The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit df54024, schematic cells; the bench has no ring).
+The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the stage-3 slicer, refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit 72de81b, schematic cells; the bench has no ring).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.5 | at least 550 |
-| shortest high pulse (ps) | 665.4 | 657.4 | 677.4 | |
-| shortest low pulse (ps) | 651.2 | 649.9 | 643.5 | |
-| cases that produced their pulses | 48 of 48 | 48 of 48 | 48 of 48 | every case |
+| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.2 | at least 550 |
+| shortest high and low pulse (ps) | 665.4, 651.2 | 657.4, 649.9 | 677.4, 643.2 | |
+| cases passing | 66 of 66 | 66 of 66 | 66 of 66 | every case |
+| wall time, three corners at once (s) | 309 | 301 | 372 | |
 
-The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse. The bench takes 4.5 to 5.5 minutes at one corner on one thread. A chip reset while the ring clock is passed is not among these cases, and section 8 lists it.
+The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse.
 
 ### 5.7 Output duty
 
