@@ -565,10 +565,11 @@ module nonivo_seq (
           // Loss of reference: parked until 16 clean cycles
           // -------------------------------------------------------------------
 
-          // A parked ring sits within half a band step of the target (an end
-          // band within END_REACH counts, 16%), so it times the returning
-          // reference well enough to refuse 70 MHz. With
-          // no ring at all the reference alone is counted.
+          // A parked ring sits within half a band step of the target, so it
+          // times the returning reference well enough to refuse 70 MHz. With
+          // no ring at all the reference alone is counted. An end band taken
+          // through END_REACH can park up to 16% off, and then two reference
+          // edges an fb period are not seen in every period.
           LOST: begin
             if (ring_alive && !period_good) begin
               qualify_count <= '0;
