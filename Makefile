@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic flow plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic flow crossings plots behavioural blocks drift pump-table clean
 
 all: lock
 
@@ -103,6 +103,31 @@ plots:
 	$(PYTHON) scripts/noise_plot.py $(SIM).model/spec/model/tt/parameters.json doc/plots/phase_noise_tt.png
 	$(PYTHON) scripts/reset_plot.py $(SIM).model/spec/model/tt/reset_trace.json doc/plots/reset_tt.png
 	$(PYTHON) scripts/layout_plot.py build/layout/ring.gds doc/plots/layout_ring.png ring
+
+# ------------------------------------------------------------------------------
+# Crossings, outside sign-off
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := crossings/crossings.toml
+CROSSING_BENCHES := ring mux model
+CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
+
+# each block's shortest bench once at every crossing, one run at a time
+crossings: deps layout
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        run=build/crossings/$${bench}_$$corner; \
+	        echo "== $$bench bench at $$corner"; \
+	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$run > $$run.log 2>&1; \
+	        code=$$?; \
+	        grep "^row " $$run.log || echo "no rows: the $$bench bench did not finish"; \
+	        echo "signoff sim exited $$code (log: $$run.log)"; \
+	        test $$code = 0 || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 # integer loop with behavioural stand-ins, development only
 behavioural:

@@ -253,6 +253,53 @@ The flow bench (`signoff sim signoff/nonivo.toml flow`, working tree of commit d
 
 The power row is missed. With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of the 243 flops and 0.94 mW in the clock tree, so the row needs clock gating or fewer flops on clk_ref rather than a quieter activity. A trial synthesis with Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis, outside sign-off.
 
+### 5.9 Crossings
+
+The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing, one run after another, and prints the rows of each run.
+
+The crossings are listed below.
+
+| Corner | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_hot_low | ff | 1.71 | 125 | low |
+| ss_hot_passives_low | ss | 1.71 | 125 | low |
+| ff_cold_passives_high | ff | 1.89 | -40 | high |
+
+The oscillator figures below come from `signoff sim crossings/crossings.toml ring --corner CORNER --samples 0` on commit 54c73f4, on the extracted ring with the tune follower, bias, slicers, refbuf and pulse cell as schematics. Each run took 11 to 12 minutes with three ngspice processes.
+
+| Row | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
+|---|---|---|---|---|---|
+| range_low (MHz) | 330.3 | 492.8 | 508.8, missed | 337.4 | at most 500 |
+| range_high (MHz) | 805.4 | 985.9 | 920.2 | 1067.5 | at least 800 |
+| band_overlap (%) | 15.5 | 23.7 | 13.8 | 45.1 | at least 3 |
+| supply_pushing (MHz/mV) | 0.102, missed | 0.091 | 0.166, missed | 0.435, missed | at most 0.1 |
+| locking_range_fast (MHz) | 19.1, missed | 9.4 | 10.1 | 15.0 | 7.5 to 15 |
+| locking_range_slow (MHz) | 10.9 | 13.1 | 12.0 | 10.9 | 7.5 to 15 |
+| injection_overdrive (V) | 0.52 | 0.86 | 0.73 | 0.74 | at least 0.3 |
+| loop_gain_spread (%) | 17.9 | 11.7 | 35.9, missed | 44.1, missed | at most 25 |
+| drift_after_lock (mV) | -20.1, missed | 86.3 | -26.9, missed | -40.9, missed | at least 0 |
+| range_high_headroom (MHz) | 805.4, missed | 985.9 | 920.2 | 1067.5 | at least 920 |
+| band for 750 MHz, and its vctrl (V) | 0, 0.96 | 18, 0.93 | 16, 0.94 | 10, 1.05 | |
+| ring power (mW) | 4.09 | 7.08 | 7.66 | 5.87 | |
+
+ff_hot_low meets every row. Besides the drift and headroom rows, which are open at the sign-off corners too, the other three crossings miss rows that the sign-off corners meet. Supply pushing rises to 0.102 MHz/mV at ss_cold and to 0.166 and 0.435 MHz/mV at the two passive crossings, against 0.076 to 0.090 at the sign-off corners, and grows most where the passives are set against the transistors. The bias cell's resistor sets the current in this bench, which is therefore the likely cause, but no run has yet separated the resistor and capacitor corners. The loop-gain spread reaches 35.9% at ss_hot_passives_low, where Icp x |Kvco| / N is 36% low at ratio 11 (band 63, -211 MHz/V), and 44.1% at ff_cold_passives_high, 44% high at ratio 13 (band 20, -468 MHz/V). The pump table, indexed by band and ratio, was made at the three sign-off corners, where the band implies the gain, and with the capacitors against the transistors it no longer does. The locking range on the fast side is 19.1 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. The slowest band reaches 508.8 MHz at ss_hot_passives_low, where low capacitors shorten the bank's range as at ff_cold. The drift row is met at ff_hot_low, with bands 21 and 18 found at the two extremes, where ff_cold, with the same process and passives, found bands 35 and 31 (section 5.1). The bench searches four bands either side of the corner's own band and 31 lies at the edge of that search, so the drift figure depends on the corner it is run from.
+
+The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit ef923d6 (66 cases, schematic cells). Each run took 4 to 5 minutes on one thread.
+
+| Figure | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
+|---|---|---|---|---|---|
+| shortest pulse at clk_out, any case (ps) | 584.5 | 595.9 | 645.7 | 651.7 | at least 550 |
+| shortest high pulse (ps) | 584.5 | 718.5 | 661.1 | 668.6 | |
+| shortest low pulse (ps) | 686.1 | 595.9 | 645.7 | 651.7 | |
+| cases that produced their pulses | 66 of 66 | 66 of 66 | 66 of 66 | 66 of 66 | every case |
+
+Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
+
+The model bench (`signoff sim crossings/crossings.toml model --corner CORNER --samples 0`, commit ef923d6, extracted ring and schematic blocks) ran at ss_cold and ff_hot_low, and was not run at the two passive crossings. At ss_cold it took 13 minutes with two ngspice processes and met every row but one: bandwidth 1.59 to 2.23 MHz, margin 63.8 to 65.8 deg, jitter estimate 6.10 ps, static phase 16.8 ps, lock in 21.5 to 23.5 µs, loss of reference in 2.86 periods, and a supply step of 166.6 ps against at most 150, which follows from the pushing there. At ff_hot_low the bench stopped before its figures, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured.
+
+Section 8 lists each of these misses.
+
 ## 6. Getting started
 
 The project needs ngspice, Icarus Verilog, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb, KLayout's Python module), and the sign-off command `signoff`, which is the project's sign-off tool and is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. Today the whole run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built or not met.
@@ -266,7 +313,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.9, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
