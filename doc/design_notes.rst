@@ -660,3 +660,10 @@ The ring master also takes rst_late. Forced by rst itself, it cleared en_pll thr
 The mux bench resets a passed ring at 16 phases, 1/16 of a ring period apart, and twice more with the ring stopping high or low just after the reset. Each case must end on the reference with ack clear. All 66 cases passed, with shortest pulses of 651.2, 649.9 and 643.2 ps (`signoff sim` at tt, ss_hot and ff_cold, working tree of commit 72de81b, schematic). The pulse that the delayed reset ends in reset_stops_high lasted 2.75, 4.44 and 1.64 ns.
 
 rst_late still sets en_ref asynchronously, as rst did before. In a sweep of the reset in 2.5 ps steps at tt, one step started the first reference pulse 1.0 ns late and it lasted 3.99 ns, and from the next step on the reference returned one period later. The window is under 2.5 ps in a 10 ns period. The bench places its resets so that rst_late lands in the low half of the reference at every corner.
+
+29. Output duty with mismatch, and the sequencer's power
+========================================================
+
+The output bench runs the extracted ring free at band 10 through the stage-3 slicer, the mux and outbuf into 1 pF, with the kit's mismatch enabled. Its first runs put the ring's own duty at 47.8 to 53.4% over the five samples, because the kit scales a transistor's mismatch by 1/sqrt(l w mult) and ignores ngspice's m, so every merged group of fingers and every m device in the cells had the mismatch of one finger. A check with 40 nfet_01v8 of 1 x 0.15 um at 0.9 V gave a current spread of 16.1% with m=4 against 9.2% with m=4 mult=4. Every MOSFET with m now carries mult as well, in the cells and in the merged extracted netlist (LVS still matches, because the kit's Netgen set-up drops mult). The ring's duty then spread 49.2 to 51.4%, but the output still read 47.9 to 57.2% (commit 9a33095, `signoff sim` at tt, five samples). The slicer adds up to 7 points. Its comparator node is pulled up and down through minimum-length mirrors, whose mismatch unbalances the node's 170 to 290 ps edges. Mirrors twice as long and twice as wide at the same current made the slicer too slow to swing that node fully (34.8% duty without mismatch, a copy outside the repository), so the fix needs another slicer design, and duty_mismatch is open.
+
+The sequencer through the OpenROAD flow routes cleanly with 1.14 ns of setup and 0.12 ns of hold slack at the slow and fast corners, but takes 3.41 mW at typical against 1 mW (flow bench, working tree of commit df54024). With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of 243 flops and 0.94 mW in the clock tree. Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis in a trial outside sign-off, with -0.03 ns of hold slack before repair, and was not kept. logic_power and the total-power goal are open.
