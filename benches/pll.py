@@ -79,6 +79,8 @@ def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):
 
 def model_bench(corner):
     params, measured = corner_parameters(corner, with_noise=True)
+    if measured["pump"]["reversed"]:
+        raise BenchError("pfd up sources current into vctrl, so the model's loop has the wrong sign")
     report = {}
 
     rows = linear.sweep(params)
@@ -233,6 +235,10 @@ def model_comparison(params, band, code, vctrl_start, edges, errors, t, vctrl, f
 def presets(corner, ratio=LOCK_RATIO):
     """Parameters at the corner and the sequencer's codes around the model, for a loop run."""
     params, measured = corner_parameters(corner, with_noise=False, lock_ratio=ratio)
+    if measured["pump"]["reversed"]:
+        # The presets then come from a model with the pump the right way round,
+        # and the transistor loop shows what the reversed pump does.
+        print("pfd up sources current into vctrl: the loop is run to show the result", file=sys.stderr)
     locked = sequencer_run(params, corner, "lock", ratio)
     if not locked["locked"]:
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
@@ -369,6 +375,7 @@ def full_loop_bench(corner, ratio=LOCK_RATIO):
 def preset_report(params, measured, locked, vctrl_lock, preset_time, loop_time):
     return {
         "injection": int(not locked["trim_failed"]),
+        "pump_reversed": int(measured["pump"]["reversed"]),
         "band": locked["band"],
         "pump_code": locked["pump_code"],
         "delay_code": locked["delay_code"],

@@ -646,7 +646,7 @@ With the extracted ring in the loop, the settling run at tt (sign-off run of com
 
 The continuous-integration run of commit 8903d1e failed at ss_hot: the sequencer, run in Icarus around the model fitted there, set cal_failed and never locked, so the model bench had no lock time and the loop bench no presets. The extracted ring's band 0 gives 796.5 MHz at the window bottom but 725.7 MHz at the window centre (0.942 V), where the sequencer presets vctrl for its band search; 64 ref2 cycles then count 61 or 62 fb cycles, and the neighbour step refused any count under 63. Yet 750 MHz lies inside the window on band 0, at 0.869 V. The neighbour step now takes an end band short of the target (band 0 below it, band 63 above it) straight to lock when its count lies within 4 of the target; from its centre to either end the window moves the ring about 6 counts at the slow corner's gain, and the lock deadline still fails a band that the loop cannot pull in. Two sequencer scenarios hold it (end_band_fast and end_band_slow, 4.5% off the target at the centre), and both failed on the former logic. The model bench at ff_cold then failed the same way at ratio 11: band 63 gives 624 MHz at the window centre and reaches 550 MHz only at 1.25 V, near the window top (1.34 V), 9 counts past the target at the preset. The limit was raised to 10 counts, since the window moves the ring 6 counts (band 0 at 750 MHz, ss_hot) to 11 counts (band 63 at 550 MHz, ff_cold) from its centre to its end. Around the model fitted at ff_cold (commit 39216a9, the sequencer in Icarus outside the bench on the parameters that the model bench fitted) the sequencer then locked at ratio 11 on band 63 with vctrl at 1.25 V, outside the middle half of the window, which the range_low shortfall explains. The model bench at ff_cold then passed every row (commit 39216a9, `signoff sim`): margins of 64.1 to 64.5 deg, bandwidths of 1.77 to 2.40 MHz, a jitter estimate of 6.00 ps, lock in 20.8 to 26.0 us and a supply step of 110 ps. A ring parked at the preset after a loss of reference on such a band runs 13% fast, and the sequencer's count of two reference edges in each fb period cannot qualify the returning reference; that case is listed open. With the first change (commit 1d74bd5, `signoff sim` at ss_hot) the model bench locked at every ratio in 21.5 to 23.3 us, with margins of 64.8 to 65.8 deg and a jitter estimate of 2.01 ps, and the loop bench held 23.0 ps with a drift of 0.64 ps, vctrl 16.5% off centre and a detuning share of 6.7% on band 0.
 
-That run's fault stage took 37 minutes, most of it the pump_swap fault, which ran the whole loop bench at tt on a reversed pump to show the loop run away. The block measurements now refuse a reversed pump as soon as its currents are read, before the ring runs, so the loop bench stops there and lock_typical has no figure; the fault's bench took 1.7 minutes (`signoff sim` on a copy with the patch applied). The ring bench ran the sequencer's band search for all three ratios and the neighbours of the lock band only to find the band and vctrl at which it reads the locking range; it now searches for the lock ratio alone and measures that band's curve, which gives the same band and vctrl from fewer runs.
+That run's fault stage took 37 minutes, most of it the pump_swap fault, which runs the whole loop bench at tt on a reversed pump to show the loop run away. For a while the block measurements refused a reversed pump as soon as its currents were read, so the loop bench stopped within 1.7 minutes (`signoff sim` on a copy with the patch applied). The sign-off run of commit 7ed9cd1 then failed that fault, because a row that reads no value does not count as a row that went from pass to fail, so the refusal was taken out and the loop bench again runs the reversed pump until the loop slips. The ring bench ran the sequencer's band search for all three ratios and the neighbours of the lock band only to find the band and vctrl at which it reads the locking range; it now searches for the lock ratio alone and measures that band's curve, which gives the same band and vctrl from fewer runs.
 
 28. Chip reset with the ring passed
 ===================================

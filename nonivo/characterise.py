@@ -130,8 +130,9 @@ def pump_currents(corner, folder, vctrl):
 def orient_pump(currents):
     """Currents as magnitudes, with "reversed" set where pfd up sources and dn sinks.
 
-    A reversed pump drives the loop away from lock; characterise refuses it
-    (refuse_reversed) as soon as it is measured, before the ring runs.
+    A reversed pump drives the loop away from lock. The loop bench still runs
+    such a part on transistors, where the failure shows, so the polarity is
+    reported rather than refused here.
     """
     sink = np.asarray(currents["sink"], dtype=float)
     source = np.asarray(currents["source"], dtype=float)
@@ -140,13 +141,6 @@ def orient_pump(currents):
         sink, source = -sink, -source
     return {"sink": [float(value) for value in sink], "source": [float(value) for value in source],
             "reversed": reversed_}
-
-
-def refuse_reversed(currents):
-    """A reversed pump closes the loop with positive feedback, so no loop figure can be made."""
-    if currents["reversed"]:
-        raise measure.MeasureError("pfd up sources current into vctrl and dn sinks it: the loop would "
-                                   "run away from lock, so the benches that need the loop stop here")
 
 
 def check_pump(currents):
@@ -504,8 +498,7 @@ def characterise(corner, folder=None, lock_ratio=loop.RATIO):
         flop_job = pool.submit(timed, "flop", flop_offset, corner, folder / "flop")
         window_volts = pool.submit(timed, "window", ring.window, _at(corner, folder)).result()
         centre = 0.5 * sum(window_volts)
-        pump = timed("pump", pump_currents, corner, folder / "pump", centre)
-        refuse_reversed(pump)
+        pump_job = pool.submit(timed, "pump", pump_currents, corner, folder / "pump", centre)
         bands = timed("bands", band_curves, corner, folder, window_volts, pool, None, True, lock_ratio)
 
         band, vctrl_lock = lock_point(bands)
@@ -520,7 +513,7 @@ def characterise(corner, folder=None, lock_ratio=loop.RATIO):
             "vdd": corner.vdd,
             "temp": corner.temp,
             "window": list(window_volts),
-            "pump": pump,
+            "pump": pump_job.result(),
             "pump_vctrl": centre,
             "lock_code": code,
             "lock_band": band,

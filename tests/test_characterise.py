@@ -251,11 +251,3 @@ def test_pump_orientation_in_both_senses():
     assert not mixed["reversed"]
     with pytest.raises(MeasureError):
         characterise.check_pump(mixed)
-
-
-def test_a_reversed_pump_is_refused_and_a_right_one_kept():
-    good = [5e-6 * (code + 1) for code in range(16)]
-    characterise.refuse_reversed(characterise.orient_pump({"sink": good, "source": good}))
-    swapped = characterise.orient_pump({"sink": [-value for value in good], "source": [-value for value in good]})
-    with pytest.raises(MeasureError, match="run away"):
-        characterise.refuse_reversed(swapped)

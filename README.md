@@ -83,7 +83,7 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-Every figure in this section names its run. The extracted-ring figures come from the sign-off runs of commits ba63e1a and 83fd474 (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), whose ring bench figures are the same to every printed digit. Neither run had reached its end when this was written, so only the ring bench has all three corners on the extracted ring, and the model and loop benches have tt. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
+Every figure in this section names its run. The extracted-ring figures of sections 5.1 to 5.3 come from the sign-off run of commit 7ed9cd1 (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), whose ring bench figures are the same to every printed digit as those of the runs of commits ba63e1a and 83fd474. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
 
 ### 5.1 Oscillator
 
@@ -118,21 +118,21 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The first column comes from the model bench at tt in the sign-off run of commit 83fd474 (`.ci/run` on a clean clone), on the extracted ring. That run had not reached the other corners' model figures when this was written, so the last three columns are still the schematic figures of commit efe460a, whose ring had two-finger stages and estimated wire loads.
+The table below comes from the model bench in the sign-off run of commit 7ed9cd1, on the extracted ring, and the last column from the schematic run of commit efe460a.
 
-| Figure | tt, extracted (83fd474) | tt, ss_hot, ff_cold, schematic (efe460a) | Limit |
-|---|---|---|---|
-| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.45 to 2.01 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
-| phase margin, same points (deg) | 64.9 to 65.6 | 65.3 to 65.6, 65.4 to 66.1, 63.7 to 64.5 | at least 55 |
-| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.62 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
-| its ring term (ps) | 3.47 | 9.62, 5.15, 13.9 | |
-| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.68, 0.22, 0.29 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
-| static phase error after trim (ps) | 8.3 | 9.2, 11.9, 9.1 | stretch, at most 30 |
-| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 109 | 137, 136, 168 | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
-| loss of reference, last good edge to injection off (periods) | 2.87 | 2.86, 2.86, 2.88 | at most 4 |
+| Figure | tt | ss_hot | ff_cold | Schematic, efe460a (tt, ss_hot, ff_cold) | Limit |
+|---|---|---|---|---|---|
+| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.45 to 2.01 | 1.58 to 1.87 | 1.77 to 2.40 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
+| phase margin, same points (deg) | 64.9 to 65.6 | 64.8 to 65.8 | 64.1 to 64.5 | 65.3 to 65.6, 65.4 to 66.1, 63.7 to 64.5 | at least 55 |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.62 | 2.01 | 6.00 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
+| its ring term (ps) | 3.47 | 1.38 | 5.94 | 9.62, 5.15, 13.9 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.68, 0.22, 0.29 | 1.19, 0.75, 0.20, 0.29 | 0.39, 0.62, 0.25, 0.28 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
+| static phase error after trim (ps) | 8.3 | 13.1 | 9.1 | 9.2, 11.9, 9.1 | stretch, at most 30 |
+| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 109 | 125 | 110 | 137, 136, 168 | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 21.9, 21.5, 23.3 | 20.8, 21.9, 26.0 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
+| loss of reference, last good edge to injection off (periods) | 2.87 | 2.86 | 2.88 | 2.86, 2.86, 2.88 | at most 4 |
 
-The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.62 ps and the supply step from 137 to 109 ps. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
+At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.62 ps and the supply step from 137 to 109 ps. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
 The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of the sign-off run of commit 83fd474, on the extracted ring.
 
@@ -144,59 +144,60 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-On the extracted ring, the loop bench at tt of the sign-off run of commit ba63e1a (clean clone, stopped after its tt loop bench had finished, because a layout fault's build failed in the same run) gave the figures below. That run ended its settling run at 4.5 µs with vctrl still moving. The run of commit 83fd474, allowed to go on to 5.5 µs, held 45.7 ps, but vctrl moved 1.19 mV/µs at its end and the detuning share read 39.3%, so the limit of one 0.5 µs step was restored and injection_detuning is an open item. The same bench at ff_cold in the sign-off run of commit 83fd474 held 36.7 ps with a drift of 2.5 ps, vctrl 0.8% off centre, a detuning share of 14.6%, a model error of 9.3%, and in the ten transistor cycles a count of 15, the right correction, -7.3 ps held, 50.8% duty and 12.1 mW (band, pump and delay codes 35, 4, 10). ss_hot was still running when this was written.
+The table below comes from the loop bench in the sign-off run of commit 7ed9cd1, on the extracted ring. Its tt figures are the same to every printed digit as those of the run of commit ba63e1a. At tt the settling run ends at 4.5 µs with vctrl still moving 0.77 mV/µs, and the detuning share reads 26.6%. Allowed to go on to 5.5 µs (commit 83fd474) it held 45.7 ps, but vctrl then moved 1.19 mV/µs and the share read 39.3%, so vctrl drifts rather than settles there, and injection_detuning is an open item.
 
-| Figure, tt, extracted ring (ba63e1a) | Value | Limit |
-|---|---|---|
-| band, pump code, delay code from the sequencer around the model | 11, 5, 34 | |
-| largest PFD phase error, last 20 comparisons (ps) | 56.0 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 3.24 | at most 20 |
-| vctrl at the end against the window centre (% of the window) | 2.5 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons at 4.5 µs (mV/µs) | 0.77 | |
-| detuning held and still implied, share of the locking range (%) | 26.6 | at most 25 (project row) |
-| model against the settling run, worse of the two (%) | 15.3 | at most 20 |
-| ring cycles the divider counts between fb edges, ten transistor cycles | 15 | 15 (project row) |
-| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.25, right | right (project row) |
-| mean PFD error over the last three comparisons, injection on (ps) | 1.9 | |
-| output duty cycle into 1 pF (%) | 50.0 | 47 to 53 |
-| supply power of the blocks (mW) | 10.61 | at most 14 at tt |
-| output frequency (MHz) | 749.92 | |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| band, pump code, delay code from the sequencer around the model | 11, 5, 34 | 0, 6, 70 | 35, 4, 10 | |
+| Settling run | | | | |
+| phase error at the first comparison, placed at 2 ns (ps) | 2019 | 1972 | 1990 | |
+| largest PFD phase error, last 20 comparisons (ps) | 56.0 | 20.4 | 43.7 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 3.24 | 1.48 | 3.72 | at most 20 |
+| largest phase error in integer mode, last 20 comparisons before injection (ps) | 72.7 | 175.3 | 52.4 | |
+| end of the run (µs) | 4.5 | 4.5 | 4.5 | |
+| vctrl at the end against the window centre (% of the window) | 2.5 | 16.5 | 0.8 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | 0.77 | 0.24 | 0.14 | |
+| detuning held by the loop, ring faster positive (MHz) | -1.05 | -0.81 | -0.68 | |
+| detuning held and still implied, share of the locking range (%) | 26.6 | 12.9 | 8.8 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, settling run and model (µs) | 1.88, 1.84 | 2.30, 2.36 | 1.40, 1.42 | |
+| peak excursion of vctrl, settling run and model (mV) | 31.4, 26.6 | 35.3, 31.2 | 27.9, 25.8 | |
+| model against the settling run, worse of the two (%) | 15.3 | 11.8 | 7.5 | at most 20 |
+| Ten reference cycles on transistors, started in lock | | | | |
+| ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.35, right | -1.14, right | -1.59, right | right (project row) |
+| mean PFD error over the last three comparisons, injection on (ps) | -0.8 | 34.7 | -10.1 | |
+| output duty cycle into 1 pF, last eight reference cycles (%) | 50.0 | 49.9 | 50.8 | 47 to 53 |
+| supply power of the blocks, same cycles (mW) | 10.61 | 10.00 | 12.11 | at most 14 at tt |
+| output frequency, same cycles (MHz) | 749.91 | 750.16 | 749.95 | |
 
 The settling run at tt, drawn by `scripts/lock_plot.py` from the same run, is below.
 
 ![settling run at tt](doc/plots/lock_tt.png)
 
-The table below is still the schematic run of commit efe460a, with two-finger stages and estimated wire loads.
+Before the bend was in the model, the whole transistor loop held 129.9, 167.0 and 117.4 ps with codes 48, 49 and 30 (loop bench at commits 845cbbb and 233a6ed, one corner at a time), and injection_detuning read 63, 81 and 53%: the trim around the model had placed fb 105 to 125 ps late against the injected ring. With the bend, the ten transistor cycles held -5.7 to 17.1 ps with the new codes on the schematic ring (sign-off run of commit efe460a), so the trim's code is right on transistors (design notes, section 24). The whole transistor loop at 750 MHz has not been run again on the extracted ring.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| band, pump code, delay code from the sequencer around the model | 8, 4, 38 | 1, 5, 42 | 23, 4, 12 |  |
-| Settling run |  |  |  |  |
-| phase error at the first comparison, placed at 2 ns (ps) | 1961 | 2019 | 1976 |  |
-| largest PFD phase error, last 20 comparisons (ps) | 9.8 | 28.2 | 32.1 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 2.73 | 2.75 | 2.71 | at most 20 |
-| largest phase error in integer mode, last 20 comparisons before injection (ps) | 76.7 | 179.9 | 44.0 |  |
-| end of the run (µs) | 4.0 | 4.5 | 4.5 |  |
-| vctrl at the end against the window centre (% of the window) | 1.2 | 9.4 | 0.4 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | 0.06 | 0.48 | 0.50 |  |
-| detuning held by the loop, ring faster positive (MHz) | -0.23 | -0.82 | -0.29 |  |
-| detuning held and still implied, share of the locking range (%) | 3.8 | 21.6 | 13.7 | at most 25 (project row) |
-| time to settle within 10% after the first comparison, settling run and model (µs) | 1.98, 1.94 | 2.38, 2.46 | 1.44, 1.42 |  |
-| peak excursion of vctrl, settling run and model (mV) | 35.2, 31.0 | 36.9, 33.6 | 28.7, 25.7 |  |
-| model against the settling run, worse of the two (%) | 11.8 | 8.9 | 10.3 | at most 20 |
-| Ten reference cycles on transistors, started in lock |  |  |  |  |
-| ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
-| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.54, right | -1.41, right | -2.23, right | right (project row) |
-| mean PFD error over the last three comparisons, injection on (ps) | 7.2 | 17.1 | -5.7 |  |
-| output duty cycle into 1 pF, last eight reference cycles (%) | 50.7 | 50.6 | 51.5 | 47 to 53 |
-| supply power of the blocks, same cycles (mW) | 8.13 | 7.48 | 9.14 | at most 14 at tt |
-| output frequency, same cycles (MHz) | 750.10 | 749.94 | 749.93 |  |
+The whole transistor loop ran once at 550 and 650 MHz at tt on the extracted ring (`make loop-ratios`, commit 67e1e76, outside sign-off), from presets that the sequencer found around the model at that ratio. The two runs are judged by the loop bench's rows. The divider-count and correction rows belong to the ten transistor cycles, which the whole loop does not make, so they read as not measured there.
 
-Before the bend was in the model, the whole transistor loop held 129.9, 167.0 and 117.4 ps with codes 48, 49 and 30 (loop bench at commits 845cbbb and 233a6ed, one corner at a time), and injection_detuning read 63, 81 and 53%: the trim around the model had placed fb 105 to 125 ps late against the injected ring. With the bend, the ten transistor cycles hold -5.7 to 17.1 ps with the new codes, so the trim's code is right on transistors, and the settling run holds 9.8 to 32.1 ps (design notes, section 24). The whole transistor loop has not been run again with the new codes.
+| Figure, whole transistor loop at tt | 550 MHz | 650 MHz | Limit |
+|---|---|---|---|
+| band, pump code, delay code | 42, 4, 79 | 23, 5, 57 | |
+| phase error at the first comparison (ps) | 1932 | 1921 | |
+| largest PFD phase error, last 20 comparisons (ps) | 25.0 | 49.7 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 0.64 | 0.50 | at most 20 |
+| vctrl at the end against the window centre (% of the window) | 1.1 | 3.1 | at most 25 (project row) |
+| vctrl slope at the end, 4.5 µs (mV/µs) | 0.50 | -0.96 | |
+| detuning share, against the locking range measured at 750 MHz (%) | 27.8 | 29.9 | at most 25 at 750 MHz (project row) |
+| model against the run (%) | 9.1 | 6.9 | at most 20 |
+| output duty cycle into 1 pF (%) | 49.7 | 49.8 | 47 to 53 |
+| supply power of the blocks (mW) | 9.61 | 10.01 | |
+| output frequency (MHz) | 549.99 | 650.01 | |
+| presets and loop, wall time with the machine loaded (min) | 23.7, 29.8 | 23.9, 30.4 | |
+
+Both lock with injection on. The detuning share is taken against the locking range at 750 MHz, which the bench measures, so it is only a guide at the other ratios, where it reads as high as at 750 MHz.
 
 ### 5.4 Logic
 
-The logic bench ran its 40 cases around the time-step model with the typical parameter set and the Icarus reset test. It printed failures = 0 and unknown_outputs = 0. The planted loss-of-reference fault makes 15 checks fail in four cases.
+The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit 7ed9cd1). It printed failures = 0 and unknown_outputs = 0. The two newest cases hold the end-band rule: band 0 4.5% short of the target and band 63 4.5% past it at the window centre must each lock on that band. The planted loss-of-reference fault makes 15 checks fail in four cases.
 
 ### 5.5 Layout
 
@@ -230,7 +231,7 @@ The output bench runs the extracted ring free at band 10 with vctrl held at 1.01
 | duty after the slicer (%) | 47.7 to 56.6 | |
 | duty after the mux (%) | 48.2 to 57.0 | |
 
-Two of the five samples miss the row. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
+The sign-off run of commit 7ed9cd1, with the mux's reset delay of section 5.6, read 52.2, 52.4, 54.8, 48.1 and 58.7% for the five samples. Two of the five samples miss the row in both runs. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
@@ -251,7 +252,7 @@ The flow bench (`signoff sim signoff/nonivo.toml flow`, working tree of commit d
 | cells without fill and taps, of which flops | 1598, 243 | |
 | cell area (µm²) and utilisation | 15789, 47% | |
 
-The power row is missed. With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of the 243 flops and 0.94 mW in the clock tree, so the row needs clock gating or fewer flops on clk_ref rather than a quieter activity. A trial synthesis with Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis, outside sign-off.
+The sign-off run of commit 7ed9cd1 read 0 violations, 1.16 ns of setup slack, 0.12 ns of hold slack and 3.45 mW. The power row is missed. With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of the 243 flops and 0.94 mW in the clock tree, so the row needs clock gating or fewer flops on clk_ref rather than a quieter activity. A trial synthesis with Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis, outside sign-off.
 
 ### 5.9 Crossings
 
@@ -345,7 +346,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
-| `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped; the block measurements refuse the reversed pump, so the loop bench stops within two minutes | lock_typical |
+| `tests/faults/pump_swap.patch` | the pump's up and down inputs swapped | lock_typical |
 | `tests/faults/filter_resistor_half.patch` | the filter's zero resistor drawn at half its length | phase_margin |
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
