@@ -351,7 +351,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit efe460a took 28 minutes, when the benches of a corner and the fault runs still read each other's kept runs. Now that every bench makes its own runs, and the ring is the extracted one, it takes far longer. The job for commit 83fd474 (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) passed its unit tests and `signoff run signoff/ring.toml` in about 12 minutes (SIGNOFF OPEN, DRC and LVS clean, the layout fault caught, the ring-alone row open at ss_hot). Its ring benches took about 50 minutes at their three corners at once, and its model and loop benches were still running 64 minutes after the job started, when this was written. The whole job is thus over an hour and a half against the 30 minutes aimed at. Each bench makes its own block runs at its corner, and the locking-range bisections of the ring, model and loop benches at three corners, nine in all, make up most of it. The ring bench's limit was raised from 60 to 90 minutes, since it ran close to 60.
+The continuous-integration job for commit efe460a took 28 minutes, when the benches of a corner and the fault runs still read each other's kept runs. Now every bench makes its own runs on the extracted ring, and the job for commit 7ed9cd1 (`.ci/run` on a clean clone with an empty HOME, on a machine with eight cores that also ran two whole-loop runs of `make loop-ratios`) took 81 minutes against the 30 aimed at: 1 minute of unit tests, 50 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (11 minutes) beside them, and 24 minutes for the faults. The ring, model and loop benches each make their own block runs at their corner, and their nine locking-range bisections make up most of it. The faults rerun the loop bench at tt (pump_swap) and the model bench at three corners (filter_resistor_half). That job failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
 ## 8. Open items
 
