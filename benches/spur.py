@@ -1,0 +1,494 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# spur.py  output sidebands at 50 and 100 MHz in injected lock
+# ==============================================================================
+
+import concurrent.futures
+import pathlib
+import re
+import sys
+import time
+import types
+
+import numpy as np
+
+from benches import loop, ring
+from model.loop import fitted_gain, pump_code
+from nonivo import characterise, codes, decks, measure, ngspice, spur
+from nonivo.ngspice import SimulationError
+
+OUTPUT_HZ = 750e6
+SIDEBANDS = {"50m": 50e6, "100m": 100e6}
+REFERENCE_PERIOD = loop.REFERENCE_PERIOD
+WORKERS = 3                # ngspice processes at once
+
+TRIM_START = 64
+TRIM_STEP = 8
+TRIM_HALVINGS = 3
+CODE_MAX = codes.DELAY_CODES - 1
+
+REFDIV_GUESS = 0.5e-9      # s, ref_in to ref2; only places fb before injection
+DETUNE_HZ = 2e6            # second probe, ring this much faster than 750 MHz
+MIN_MOVE = 5e-12           # s, least shift of fb that the detuned probe must show
+SETTLED = 10e-12           # s, largest change between its two comparisons
+FB_HIGH_CYCLES = 6         # ring cycles fb stays high, near the divider's 3/8
+
+# Times after the reference domain's release (loop.FIRST_COMPARE is the first
+# ref2 edge); every run turns injection on at loop.SHORT_INJECTION. The pulse
+# captures the ring within two comparisons and a code step within one, so the
+# trim reads the flop at every comparison, 3 ns after its ref2 edge, and sets
+# the next code there.
+COMPARE = loop.COMPARE_PERIOD
+FREE_FROM = 40e-9          # s, free-running ring, 20 ns after its enable
+FREE_TO = loop.PHASE_READ
+READ_DELAY = 3e-9
+FIRST_READING = loop.FIRST_COMPARE + 2 * COMPARE + READ_DELAY
+MAX_TRIALS = 2 + CODE_MAX // TRIM_STEP + TRIM_HALVINGS
+HOLD = 4 * COMPARE         # trimmed code held with the pump still off; the ring term is read over its end
+RING_RECORD = 3 * COMPARE
+PUMP_RELEASE = loop.SHORT_INJECTION + 4 * REFERENCE_PERIOD
+RECORD_START = PUMP_RELEASE + 2 * REFERENCE_PERIOD
+RECORD = 12 * REFERENCE_PERIOD             # an even number of injections
+MARGIN = 3e-9
+SAVED = "v(xtop.ref2) v(xtop.fb) v(late) v(xtop.clk_pll) v(xtop.inj) v(xtop.p0) v(xtop.n0) v(vctrl)"
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def divider_lines(vdd):
+    """Event-driven divide-by-15 from the feedback slicer, driven out through a logic stage.
+
+    fbdiv is not among this bench's cells. Its count alone matters here,
+    because the trim and the pump read the same fb edge, so its delay drops
+    out of the misalignment.
+    """
+    return characterise.EDGE_DRIVER + [
+        f".model spur_sense adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model spur_count d_fdiv(div_factor={loop.RATIO} high_cycles={FB_HIGH_CYCLES} i_count=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        f".model spur_drive dac_bridge(out_low=0 out_high={vdd:g} t_rise=60p t_fall=60p)",
+    ]
+
+
+def top_lines(path=None):
+    """The product's top level with fbdiv, mux and outbuf left out and the bench divider in fbdiv's place.
+
+    The output is read at clk_pll, the slicer that feeds the mux; 20 fF on it
+    and on fbclk stand for the mux and divider inputs.
+    """
+    path = pathlib.Path(path or ngspice.repository_path("netlist/nonivo.spice"))
+    try:
+        top = decks.subcircuits(path.read_text()).get("nonivo")
+        if top is None:
+            raise decks.DeckError("no subcircuit nonivo")
+        body = [line for line in top[1:-1] if decks.instance_cell(line) not in ("fbdiv", "mux", "outbuf")]
+    except (OSError, decks.DeckError) as error:
+        raise SimulationError(f"{path}: {error}") from error
+    header = top[0].split()
+    return [" ".join([".subckt", "spur_top"] + header[2:])] + body + [
+        "abridge  [fbclk] [fbclk_d] spur_sense",
+        "adivide  fbclk_d fb_d spur_count",
+        "adrive   [fb_d] [fb_a] spur_drive",
+        "xfbout   fb_a fb vdd vss edge_driver",
+        "cfbclk   fbclk vss 20f",
+        "cpll     clk_pll vss 20f",
+        "rclk     clk_out vss 1k",
+        "rack     mux_ack vss 1k",
+        ".ends spur_top",
+    ]
+
+
+def timed(name, vdd, steps):
+    """A logic input through 1 kOhm following steps [(time after release, 0 or 1), ...] with the reference."""
+    level = f"{vdd * steps[0][1]:g}"
+    for start, value in steps[1:]:
+        edge = loop.ramp(f"time - v(shift) - {start:.4e}", "60p")
+        level = f"({level} + ({vdd * value:g} - {level}) * {edge})"
+    return [f"b{name}  {name}_s 0 v = {level}", f"r{name}  {name}_s {name} 1k"]
+
+
+def trim_script(vdd):
+    """Control lines that run the sequencer's trim on the flop, one trial a comparison, then hold the code.
+
+    They take the place of the loop deck's last resume. Each trial prints
+    trial_code and trial_late; the end prints trim_code, trim_failed and
+    trim_end_ns, the time the last code was set.
+    """
+    bits = []
+    for bit in range(7):
+        bits += [f"  let trim_bit = floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)})",
+                 f"  let trim_level = trim_bit * {vdd:g}",
+                 f"  alter vdcode{bit} dc = $&trim_level"]
+    return [
+        f"let trim_code = {TRIM_START}",
+        "let trim_phase = 0",
+        "let trim_first = 0",
+        "let trim_last = 0",
+        "let trim_same = 0",
+        "let trim_other = 0",
+        "let trim_halving = 0",
+        "let trim_failed = 0",
+        "let trim_trials = 0",
+        f"let trim_reading_at = ref_shift + {FIRST_READING:.4e}",
+        f"while trim_phase lt 3",
+        "  delete all",
+        "  stop when time > $&trim_reading_at",
+        "  resume",
+        "  meas tran trim_flop find v(late) at=$&trim_reading_at",
+        f"  if trim_flop gt {vdd / 2:g}",
+        "    let trim_late = 1",
+        "  else",
+        "    let trim_late = 0",
+        "  end",
+        '  echo "trial_code = $&trim_code"',
+        '  echo "trial_late = $&trim_late"',
+        "  let trim_trials = trim_trials + 1",
+        f"  let trim_down = trim_code - {TRIM_STEP}",
+        "  if trim_down lt 0",
+        "    let trim_down = 0",
+        "  end",
+        f"  let trim_up = trim_code + {TRIM_STEP}",
+        f"  if trim_up gt {CODE_MAX}",
+        f"    let trim_up = {CODE_MAX}",
+        "  end",
+        "  if trim_phase eq 0",
+        "    let trim_first = trim_late",
+        "    let trim_last = trim_code",
+        "    let trim_phase = 1",
+        "    if trim_late eq 1",
+        "      let trim_code = trim_down",
+        "    else",
+        "      let trim_code = trim_up",
+        "    end",
+        "  else",
+        "    if trim_phase eq 1",
+        "      if trim_late ne trim_first",
+        "        let trim_same = trim_last",
+        "        let trim_other = trim_code",
+        "        let trim_code = floor((trim_same + trim_other) / 2)",
+        "        let trim_phase = 2",
+        "      else",
+        f"        if trim_code eq 0 or trim_code eq {CODE_MAX}",
+        "          let trim_failed = 1",
+        "          let trim_phase = 3",
+        "        else",
+        "          let trim_last = trim_code",
+        "          if trim_first eq 1",
+        "            let trim_code = trim_down",
+        "          else",
+        "            let trim_code = trim_up",
+        "          end",
+        "        end",
+        "      end",
+        "    else",
+        f"      if trim_halving eq {TRIM_HALVINGS - 1}",
+        "        if trim_late eq trim_first",
+        "          let trim_code = trim_other",
+        "        end",
+        "        let trim_phase = 3",
+        "      else",
+        "        if trim_late ne trim_first",
+        "          let trim_other = trim_code",
+        "        else",
+        "          let trim_same = trim_code",
+        "        end",
+        "        let trim_code = floor((trim_same + trim_other) / 2)",
+        "        let trim_halving = trim_halving + 1",
+        "      end",
+        "    end",
+        "  end",
+        f"  if trim_trials ge {MAX_TRIALS}",
+        "    let trim_failed = 1",
+        "    let trim_phase = 3",
+        "  end",
+    ] + bits + [
+        f"  let trim_reading_at = trim_reading_at + {COMPARE:.4e}",
+        "end",
+        "let trim_end = trim_reading_at - " + f"{COMPARE + READ_DELAY:.4e}",
+        "let trim_end_ns = trim_end * 1e9",
+        'echo "trim_code = $&trim_code"',
+        'echo "trim_failed = $&trim_failed"',
+        'echo "trim_end_ns = $&trim_end_ns"',
+        "delete all",
+        f"let hold_end = trim_end + {HOLD + READ_DELAY:.4e}",
+        "stop when time > $&hold_end",
+        "resume",
+    ]
+
+
+def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False):
+    """The loop deck of the loop bench on the bench's top, with the pump timed and, with trim, the trim run in it.
+
+    pump_release None holds the pump throughout.
+    """
+    vdd = corner.vdd
+    form = loop.Form(top="spur_top", phase_start=0.0, injection_at=loop.SHORT_INJECTION,
+                     standin=divider_lines(vdd) + top_lines())
+    deck = loop.loop_deck(corner, band, pump_code(band, loop.RATIO), code, vctrl, REFDIV_GUESS,
+                          stop, True, None, form)
+    pump = [(0.0, 0)] + ([(pump_release, 1)] if pump_release is not None else [])
+    replaced = {"bpump_en ": timed("pump_en", vdd, pump), "rpump_en ": []}
+    if trim:
+        replaced["resume"] = trim_script(vdd)
+    lines = []
+    for line in deck.splitlines():
+        key = next((prefix for prefix in replaced if line.startswith(prefix)), None)
+        if key is None:
+            lines.append(line)
+        else:
+            lines += replaced.pop(key)
+    if replaced:
+        raise SimulationError("the loop deck lacks " + ", ".join(key.strip() for key in replaced))
+    text = "\n".join(lines) + "\n"
+    saved = re.search(r"^save (.*)$", text, re.MULTILINE)
+    if saved is None:
+        raise SimulationError("the loop deck saves nothing")
+    return text.replace(saved.group(1), SAVED)
+
+
+def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False):
+    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim)
+    folder = corner.folder / name
+    log = ngspice.run(deck, folder, name, breakpoints=True)
+    wave = measure.read_wrdata(folder / "loop.txt")
+    placed = ngspice.figures(log, ["fb_period", "ref_shift"])
+    loop.check_placement(placed, wave, corner.vdd)
+    return wave, placed["ref_shift"], log
+
+
+def free_frequency(corner, band, vctrl):
+    """Output frequency of the loop deck's ring before the reference domain starts, pump held."""
+    wave, _, _ = run_loop(corner, "free", band, TRIM_START, vctrl, FREE_TO + MARGIN + 2e-9)
+    return measure.frequency(wave["time"], wave["v(xtop.clk_pll)"], corner.vdd / 2, FREE_FROM, FREE_TO)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def trim_code(late):
+    """Delay code the sequencer's trim ends on, given late(code) for the flop's majority reading.
+
+    From TRIM_START the code steps by TRIM_STEP toward the loop's phase (down
+    when late) until the reading changes, then the last interval is halved
+    TRIM_HALVINGS times. Returns None where a range end is reached first.
+    """
+    first = late(TRIM_START)
+    last, code = TRIM_START, step(TRIM_START, first)
+    while late(code) == first:
+        if code in (0, CODE_MAX):
+            return None
+        last, code = code, step(code, first)
+    same, other = last, code
+    for halving in range(TRIM_HALVINGS):
+        code = (same + other) // 2
+        changed = late(code) != first
+        if halving == TRIM_HALVINGS - 1:
+            return code if changed else other
+        if changed:
+            other = code
+        else:
+            same = code
+    return other
+
+
+def step(code, down):
+    return max(0, code - TRIM_STEP) if down else min(CODE_MAX, code + TRIM_STEP)
+
+
+def trim_trials(log):
+    """(code, late) of every trial the trim script printed, in order, and the code it ended on.
+
+    The trials are replayed through trim_code, so a script that strayed from
+    the rule raises. None stands for a trim that reached a range end.
+    """
+    codes_read = [int(float(value)) for value in re.findall(r"^trial_code = (\S+)\s*$", log, re.MULTILINE)]
+    lates = [float(value) == 1 for value in re.findall(r"^trial_late = (\S+)\s*$", log, re.MULTILINE)]
+    if not codes_read or len(codes_read) != len(lates):
+        raise SimulationError("the trim printed no trials, or codes and readings differ in number")
+    ended = ngspice.figures(log, ["trim_code", "trim_failed", "trim_end_ns"])
+    readings = dict(zip(codes_read, lates))
+    visited = []
+
+    def late(code):
+        if code not in readings:
+            raise SimulationError(f"the trim rule asks for code {code}, which the run did not try")
+        visited.append(code)
+        return readings[code]
+
+    expected = trim_code(late)
+    if visited != codes_read:
+        raise SimulationError(f"the run tried codes {codes_read}, the trim rule {visited}")
+    failed = ended["trim_failed"] == 1
+    if failed != (expected is None) or (not failed and int(ended["trim_code"]) != expected):
+        raise SimulationError(f"the run ended on code {ended['trim_code']:g}, the trim rule on {expected}")
+    return list(zip(codes_read, lates)), expected, ended["trim_end_ns"] * 1e-9
+
+
+def crossing_shift(delta, half_period):
+    """A change of fb's place taken within half a ring half-period of zero.
+
+    The pulses meet rising and falling stage-0 crossings in turn, so an injected
+    ring holds its phase only to within a ring half-period, and a run started
+    elsewhere can settle one crossing over.
+    """
+    if not (np.isfinite(delta) and half_period > 0):
+        raise measure.MeasureError("the shift and the half-period must be finite, the half-period positive")
+    return float((delta + half_period / 2) % half_period - half_period / 2)
+
+
+def comparison_errors(wave, vdd, start, end):
+    """fb after ref2 at every comparison inside [start, end]."""
+    edges, errors = measure.phase_errors(wave["time"], wave["v(xtop.ref2)"], wave["v(xtop.fb)"], vdd / 2)
+    inside = (edges >= start) & (edges < end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no comparison between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return errors[inside]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def output_phase(wave, vdd, start, end):
+    """{key: peak phase amplitude in rad} of the output's rising edges inside [start, end]."""
+    edges = spur.rising_edges(wave["time"], wave["v(xtop.clk_pll)"], vdd / 2, start, end)
+    found = spur.edge_components(edges, OUTPUT_HZ, SIDEBANDS.values())
+    return {key: found[frequency] for key, frequency in SIDEBANDS.items()}
+
+
+def crossing_asymmetry(wave, vdd, start, end):
+    """Held stage-0 crossing after the pulse centre, pulses meeting rising crossings less those meeting falling."""
+    t, diff = wave["time"], wave["v(xtop.p0)"] - wave["v(xtop.n0)"]
+    rises = measure.crossings(t, wave["v(xtop.inj)"], vdd / 2, "rise")
+    falls = measure.crossings(t, wave["v(xtop.inj)"], vdd / 2, "fall")
+    rises = rises[(rises >= start) & (rises < end)]
+    centres = np.array([0.5 * (rise + falls[falls > rise][0]) for rise in rises if np.any(falls > rise)])
+    if centres.size < 4 or centres.size % 2:
+        raise measure.MeasureError(f"{centres.size} whole injection pulses, an even number of at least four needed")
+    up = measure.crossings(t, diff, 0.0, "rise")
+    down = measure.crossings(t, diff, 0.0, "fall")
+    offsets = {"rise": [], "fall": []}
+    for centre in centres:
+        nearest = {side: crossings[np.argmin(np.abs(crossings - centre))] for side, crossings in
+                   (("rise", up), ("fall", down))}
+        side = min(nearest, key=lambda key: abs(nearest[key] - centre))
+        offsets[side].append(nearest[side] - centre)
+    if not offsets["rise"] or not offsets["fall"]:
+        raise measure.MeasureError("the pulses met crossings of one polarity only")
+    return float(np.mean(offsets["rise"]) - np.mean(offsets["fall"]))
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    corner = ngspice.Corner.from_environment()
+    started = time.time()
+    timings = {}
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        ends = ring.window(corner)
+        searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool,
+                                            {loop.RATIO: characterise.TARGETS_HZ[loop.RATIO]}, neighbours=False)
+        band, vlock = characterise.lock_point(searched)
+        curve = types.SimpleNamespace(**searched["bands"][band])
+        kvco = fitted_gain(curve, vlock)
+        offset_job = pool.submit(characterise.pump_offset, corner, corner.folder / "offset", vlock,
+                                 pump_code(band, loop.RATIO))
+        timings["search"] = time.time() - started
+
+        # The band curve puts the 750 MHz point a few mV off in the loop's own
+        # deck, and a trim made detuned leaves that detuning's sawtooth in the
+        # closed loop, so the point is found again from the loop's free run.
+        # With mismatch every deck of another form draws its own devices, so the
+        # detuned run waits for the free run of the loop's deck as well.
+        free = free_frequency(corner, band, vlock)
+        vcentre = vlock - (free - OUTPUT_HZ) / kvco
+        detuned = vcentre + DETUNE_HZ / kvco
+        detuned_job = pool.submit(run_loop, corner, "detuned", band, TRIM_START, detuned,
+                                  FIRST_READING + 2 * COMPARE + MARGIN)
+        stop = FIRST_READING + MAX_TRIALS * COMPARE + HOLD + MARGIN + COMPARE
+        trim_wave, trim_shift, trim_log = run_loop(corner, "trim", band, TRIM_START, vcentre, stop, None, True)
+        detuned_wave, detuned_shift, _ = detuned_job.result()
+        pump = offset_job.result()
+    timings["trim"] = time.time() - started - timings["search"]
+
+    trials, code, trim_end = trim_trials(trim_log)
+    if code is None:
+        raise measure.MeasureError(f"the trim reached an end of the code range after {trials}")
+    first = FIRST_READING - READ_DELAY
+    centred = comparison_errors(trim_wave, corner.vdd, trim_shift + first - 1e-9, trim_shift + first + 2.5e-9)[0]
+    detuned_errors = comparison_errors(detuned_wave, corner.vdd, detuned_shift + first - 1e-9,
+                                       detuned_shift + first + COMPARE + 2.5e-9)
+    if detuned_errors.size != 2:
+        raise measure.MeasureError(f"{detuned_errors.size} comparisons in the detuned run, two expected")
+    shifted, following = detuned_errors
+    if abs(following - shifted) > SETTLED:
+        raise measure.MeasureError(f"the detuned run moved {abs(following - shifted) * 1e12:.1f} ps between "
+                                   "comparisons, so injection does not hold it")
+    moved = crossing_shift(shifted - centred, 0.5 / OUTPUT_HZ)
+    if abs(moved) < MIN_MOVE:
+        raise measure.MeasureError(f"a {DETUNE_HZ / 1e6:g} MHz detuning moved fb by {moved * 1e12:.2f} ps only")
+    sensitivity = moved / (detuned - vcentre)
+    held = comparison_errors(trim_wave, corner.vdd, trim_end + COMPARE, trim_end + HOLD)
+    misalignment = float(np.mean(held)) - pump["pump_offset_s"]
+    vsteady = vcentre - misalignment / sensitivity
+
+    # ring term at the trimmed code, pump held, over the end of the hold
+    ring_term = output_phase(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, trim_end + HOLD)["50m"]
+    asymmetry = crossing_asymmetry(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, trim_end + HOLD)
+
+    # closed loop at the trimmed code, from the steady-state vctrl
+    stop = RECORD_START + RECORD + MARGIN
+    wave, shift, _ = run_loop(corner, "closed", band, code, vsteady, stop + COMPARE, PUMP_RELEASE)
+    timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
+    start, end = shift + RECORD_START, shift + RECORD_START + RECORD
+    t = wave["time"]
+    closed = output_phase(wave, corner.vdd, start, end)
+    pump_term, ripple = spur.ripple_spur(t, wave["v(vctrl)"], SIDEBANDS["50m"], kvco, start, end)
+    pump_100m, ripple_100m = spur.ripple_spur(t, wave["v(vctrl)"], SIDEBANDS["100m"], kvco, start, end)
+    edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], corner.vdd / 2)
+    inside = (edges >= start) & (edges < end)
+    if not np.any(inside):
+        raise measure.MeasureError("no comparison inside the closed-loop record")
+
+    report = {
+        "spur_50m_dbc": spur.worse_dbc(closed["50m"], [pump_term, ring_term]),
+        "spur_100m_dbc": spur.sideband_dbc(closed["100m"]),
+        "spur_50m_closed_dbc": spur.sideband_dbc(closed["50m"]),
+        "spur_50m_sum_dbc": spur.sideband_dbc(pump_term + ring_term),
+        "spur_pump_50m_dbc": spur.sideband_dbc(pump_term),
+        "spur_pump_100m_dbc": spur.sideband_dbc(pump_100m),
+        "spur_ring_50m_dbc": spur.sideband_dbc(ring_term),
+        "vctrl_ripple_50m_uv": ripple * 1e6,
+        "vctrl_ripple_100m_uv": ripple_100m * 1e6,
+        "crossing_asymmetry_ps": asymmetry * 1e12,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "band": band,
+        "vctrl_lock_v": vlock,
+        "vctrl_steady_v": vsteady,
+        "delay_code": code,
+        "trim_trials": len(trials),
+        "held_phase_error_ps": float(np.mean(held)) * 1e12,
+        "fb_per_mhz_ps": sensitivity / kvco * 1e18,
+        "free_run_mhz": free / 1e6,
+        "vctrl_centre_v": vcentre,
+        "pump_offset_ps": pump["pump_offset_s"] * 1e12,
+        "misalignment_ps": misalignment * 1e12,
+        "closed_phase_error_ps": float(np.mean(errors[inside])) * 1e12,
+        "vctrl_slope_mv_per_us": measure.slope(t, wave["v(vctrl)"], start, end) * 1e-3,
+        "search_seconds": timings["search"],
+        "trim_seconds": timings["trim"],
+        "closed_seconds": timings["closed"],
+    }
+    print("trim trials: " + ", ".join(f"{trial} {'late' if late else 'early'}" for trial, late in trials),
+          file=sys.stderr)
+    ngspice.print_figures(report)
+
+
+if __name__ == "__main__":
+    ngspice.bench_main(main, "spur")

@@ -1,0 +1,176 @@
+# ==============================================================================
+# test_spur.py  sidebands from edge times and the trim rule
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import spur as bench
+from nonivo import spur
+from nonivo.measure import MeasureError
+
+CLOCK = 750e6
+
+
+def modulated_edges(count, modulation, start=3.1e-9, drift=0.0):
+    """Rising edges of a CLOCK clock; modulation: [(sideband Hz, peak phase rad, angle rad), ...].
+
+    drift adds a slow phase ramp in rad/s, which the measurement must ignore.
+    """
+    ideal = start + np.arange(count) / CLOCK
+    phase = sum(peak * np.sin(2 * math.pi * sideband * ideal + angle) for sideband, peak, angle in modulation)
+    phase = phase + drift * (ideal - start)
+    return ideal + phase / (2 * math.pi * CLOCK)
+
+
+def expected_dbc(peak):
+    return 20 * math.log10(peak / 2)
+
+
+# ------------------------------------------------------------------------------
+# Edge sidebands
+# ------------------------------------------------------------------------------
+
+def test_each_sideband_is_read_at_its_own_offset():
+    edges = modulated_edges(240, [(50e6, 0.02, 0.3), (100e6, 0.08, 1.1)], drift=2e5)
+    found = spur.edge_spurs(edges, CLOCK, (50e6, 100e6))
+    assert found[50e6] == pytest.approx(expected_dbc(0.02), abs=0.5)
+    assert found[100e6] == pytest.approx(expected_dbc(0.08), abs=0.5)
+    assert found[100e6] - found[50e6] == pytest.approx(12.04, abs=0.5)
+
+
+def test_the_other_order_of_strengths():
+    edges = modulated_edges(180, [(50e6, 0.1, 2.0), (100e6, 0.005, -0.4)])
+    found = spur.edge_spurs(edges, CLOCK, (50e6, 100e6))
+    assert found[50e6] == pytest.approx(-26.02, abs=0.5)
+    assert found[100e6] == pytest.approx(-52.04, abs=0.5)
+
+
+def test_sawtooth_gives_its_fundamental():
+    # a 10 ns sawtooth of 0.2 rad peak to peak has a fundamental of 0.2 / pi
+    ideal = np.arange(150) / CLOCK
+    phase = 0.2 * ((ideal * 100e6) % 1 - 0.5)
+    edges = ideal + phase / (2 * math.pi * CLOCK)
+    found = spur.edge_spurs(edges, CLOCK, (100e6,))
+    assert found[100e6] == pytest.approx(expected_dbc(0.2 / math.pi), abs=0.5)
+
+
+def test_clean_clock_reads_far_down():
+    found = spur.edge_spurs(modulated_edges(60, [], drift=1e6), CLOCK, (50e6, 100e6))
+    assert max(found.values()) < -100
+
+
+def test_record_of_no_whole_number_of_periods_raises():
+    edges = modulated_edges(50, [(50e6, 0.02, 0.0)])
+    with pytest.raises(MeasureError, match="whole"):
+        spur.edge_spurs(edges, CLOCK, (50e6,))
+
+
+def test_record_of_one_period_raises():
+    edges = modulated_edges(15, [(50e6, 0.02, 0.0)])
+    with pytest.raises(MeasureError, match="at least"):
+        spur.edge_spurs(edges, CLOCK, (50e6,))
+
+
+def test_missing_edge_raises():
+    edges = np.delete(modulated_edges(60, [(50e6, 0.02, 0.0)]), 20)
+    with pytest.raises(MeasureError, match="apart"):
+        spur.grid_phase(edges, CLOCK)
+
+
+def test_doubled_edge_raises():
+    edges = modulated_edges(60, [(50e6, 0.02, 0.0)])
+    edges = np.sort(np.append(edges, edges[30] + 0.1e-9))
+    with pytest.raises(MeasureError):
+        spur.grid_phase(edges, CLOCK)
+
+
+def test_empty_or_garbled_wave_raises():
+    with pytest.raises(MeasureError):
+        spur.rising_edges([], [], 0.9, 0.0, 1e-9)
+    t = np.linspace(0, 100e-9, 2001)
+    v = 0.9 + 0.9 * np.sin(2 * math.pi * CLOCK * t)
+    v[700] = np.nan
+    with pytest.raises(MeasureError):
+        spur.rising_edges(t, v, 0.9, 0.0, 100e-9)
+    with pytest.raises(MeasureError):
+        spur.grid_phase([1e-9, np.inf], CLOCK)
+
+
+def test_sideband_level_needs_a_positive_amplitude():
+    assert spur.sideband_dbc(0.02) == pytest.approx(-40.0)
+    for amplitude in (0.0, -0.01, math.nan):
+        with pytest.raises(MeasureError):
+            spur.sideband_dbc(amplitude)
+
+
+# ------------------------------------------------------------------------------
+# Ripple through the oscillator gain
+# ------------------------------------------------------------------------------
+
+def test_ripple_through_the_gain():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 1.0 + 1e-3 * np.sin(2 * math.pi * 50e6 * t + 0.7) + 0.4e-3 * np.cos(2 * math.pi * 100e6 * t) + 2e3 * t
+    phase, amplitude = spur.ripple_spur(t, v, 50e6, -400e6, 10e-9, 90e-9)
+    assert amplitude == pytest.approx(1e-3, rel=0.02)
+    assert spur.sideband_dbc(phase) == pytest.approx(expected_dbc(400e6 * 1e-3 / 50e6), abs=0.5)
+    phase, amplitude = spur.ripple_spur(t, v, 100e6, -400e6, 10e-9, 90e-9)
+    assert amplitude == pytest.approx(0.4e-3, rel=0.02)
+    assert spur.sideband_dbc(phase) == pytest.approx(expected_dbc(400e6 * 0.4e-3 / 100e6), abs=0.5)
+
+
+def test_ripple_record_must_be_whole_and_inside():
+    t = np.linspace(0, 100e-9, 2001)
+    v = 1.0 + 1e-3 * np.sin(2 * math.pi * 50e6 * t)
+    with pytest.raises(MeasureError):
+        spur.ripple_spur(t, v, 50e6, -400e6, 10e-9, 75e-9)
+    with pytest.raises(MeasureError):
+        spur.ripple_spur(t, v, 50e6, -400e6, 70e-9, 110e-9)
+    with pytest.raises(MeasureError):
+        spur.ripple_spur(t, v, 50e6, 0.0, 10e-9, 90e-9)
+
+
+def test_worse_of_measured_and_summed_terms_in_either_order():
+    assert spur.worse_dbc(0.02, [0.004, 0.006]) == pytest.approx(-40.0)
+    assert spur.worse_dbc(0.004, [0.012, 0.008]) == pytest.approx(-40.0)
+    assert spur.worse_dbc(0.004, [0.008, 0.012]) == pytest.approx(-40.0)
+    with pytest.raises(MeasureError):
+        spur.worse_dbc(0.0, [0.0])
+
+
+# ------------------------------------------------------------------------------
+# Trim rule
+# ------------------------------------------------------------------------------
+
+def test_trim_steps_down_from_a_late_start():
+    # late above code 30: 64, 56, 48, 40, 32 read late, 24 early, then 28, 30, 31
+    tried = []
+
+    def late(code):
+        tried.append(code)
+        return code > 30
+
+    assert bench.trim_code(late) == 30
+    assert tried == [64, 56, 48, 40, 32, 24, 28, 30, 31]
+
+
+def test_trim_steps_up_from_an_early_start():
+    assert bench.trim_code(lambda code: code > 90) == 91
+    assert bench.trim_code(lambda code: code >= 67) == 67
+
+
+def test_trim_that_reaches_a_range_end_fails():
+    assert bench.trim_code(lambda code: True) is None
+    assert bench.trim_code(lambda code: False) is None
+
+
+def test_crossing_shift_folds_a_crossing_slip_either_way():
+    half = 0.5 / 750e6
+    assert bench.crossing_shift(-716e-12, half) == pytest.approx(-716e-12 + half)
+    assert bench.crossing_shift(700e-12, half) == pytest.approx(700e-12 - half)
+    assert bench.crossing_shift(-38e-12, half) == pytest.approx(-38e-12)
+    assert bench.crossing_shift(38e-12, half) == pytest.approx(38e-12)
+    with pytest.raises(MeasureError):
+        bench.crossing_shift(float("nan"), half)
