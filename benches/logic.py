@@ -11,8 +11,7 @@ import subprocess
 import sys
 import time
 
-from benches.sequencer import scenarios
-from model import cosim
+from benches.sequencer import cosim, scenarios
 from model.parameters import Parameters
 
 REPOSITORY = pathlib.Path(__file__).resolve().parent.parent

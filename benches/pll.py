@@ -13,9 +13,9 @@ import time
 import numpy as np
 
 from benches import loop as transistor
-from benches import ring
-from model import cosim, fit, loop as linear, noise as jitter, plant, step
-from nonivo import characterise, measure, ngspice, noise
+from benches.sequencer import cosim
+from model import fit, loop as linear, noise as jitter, plant, step
+from nonivo import characterise, measure, ngspice, noise, ring
 from nonivo.ngspice import SimulationError
 
 RATIOS = (11, 13, 15)

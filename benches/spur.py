@@ -12,9 +12,9 @@ import types
 
 import numpy as np
 
-from benches import loop, ring
+from benches import loop
 from model.loop import fitted_gain, pump_code
-from nonivo import characterise, codes, decks, measure, ngspice, spur
+from nonivo import characterise, codes, decks, measure, ngspice, ring, spur
 from nonivo.ngspice import SimulationError
 
 OUTPUT_HZ = 750e6

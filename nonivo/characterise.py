@@ -9,12 +9,12 @@ import time
 
 import numpy as np
 
-from benches import loop, ring
 from model.loop import pump_code
-from nonivo import codes, measure, ngspice
+from nonivo import codes, delays, measure, ngspice, ring
 
 WORKERS        = 2                    # ngspice processes at once
 TARGETS_HZ     = {11: 550e6, 13: 650e6, 15: 750e6}
+LOCK_RATIO     = 15
 CURVE_POINTS   = 7
 RING_STOP_NS   = 40
 SEARCH_BANDS   = (0, 16)              # bands that seed the period fit
@@ -399,7 +399,7 @@ def nearest_band(frequencies, target):
     return band, bracketed or at_end
 
 
-def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=True, lock_ratio=loop.RATIO):
+def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=True, lock_ratio=LOCK_RATIO):
     """Band the sequencer would use for each ratio and its frequency at CURVE_POINTS vctrl values.
 
     targets maps ratio -> Hz (every ratio by default). With neighbours, the
@@ -475,7 +475,7 @@ def lock_point(bands, ratio=15):
 # Whole set
 # ------------------------------------------------------------------------------
 
-def characterise(corner, folder=None, lock_ratio=loop.RATIO):
+def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
     """Every block measurement the model needs at one corner, as a JSON-ready dict.
 
     "reached" says for each ratio whether its band holds the target inside the
@@ -494,7 +494,7 @@ def characterise(corner, folder=None, lock_ratio=loop.RATIO):
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         filter_job = pool.submit(timed, "filter", filter_values, corner, folder / "filter")
-        delay_job = pool.submit(timed, "pulse", loop.pulse_delays, _at(corner, folder))
+        delay_job = pool.submit(timed, "pulse", delays.pulse_delays, _at(corner, folder))
         flop_job = pool.submit(timed, "flop", flop_offset, corner, folder / "flop")
         window_volts = pool.submit(timed, "window", ring.window, _at(corner, folder)).result()
         centre = 0.5 * sum(window_volts)
@@ -504,7 +504,7 @@ def characterise(corner, folder=None, lock_ratio=loop.RATIO):
         band, vctrl_lock = lock_point(bands)
         code = pump_code(band, 15)
         offset_job = pool.submit(timed, "offset", pump_offset, corner, folder / "offset", centre, code)
-        feedback_job = pool.submit(timed, "fb", loop.feedback_delay, _at(corner, folder), band, vctrl_lock)
+        feedback_job = pool.submit(timed, "fb", delays.feedback_delay, _at(corner, folder), band, vctrl_lock)
 
         pulse_zero, pulse_lsb, refdiv, pulse_half = delay_job.result()
         fb_delay, half_period, clock_delay = feedback_job.result()

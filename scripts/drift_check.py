@@ -8,7 +8,7 @@
 import pathlib
 import sys
 
-from benches import ring
+from nonivo import ring
 from nonivo import ngspice
 
 

@@ -7,7 +7,7 @@ import os
 import pathlib
 import sys
 
-from benches import ring
+from nonivo import ring
 from nonivo import codes, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

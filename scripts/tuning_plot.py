@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from benches import ring
+from nonivo import ring
 from nonivo import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from benches import loop, ring
-from nonivo import measure, ngspice
+from benches import loop
+from nonivo import measure, ngspice, ring
 from nonivo.ngspice import SimulationError
 
 

@@ -7,8 +7,7 @@ import shutil
 
 import pytest
 
-from benches.sequencer import scenarios
-from model import cosim
+from benches.sequencer import cosim, scenarios
 from model.parameters import Parameters
 from nonivo.ngspice import repository_path
 

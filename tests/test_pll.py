@@ -11,7 +11,7 @@ import pytest
 from benches import loop as transistor
 from benches import pll
 from model.parameters import BandCurve, Parameters
-from nonivo import measure, ngspice
+from nonivo import delays, measure, ngspice
 from nonivo.ngspice import SimulationError
 
 KVCO = -400e6          # Hz/V
@@ -311,12 +311,12 @@ def test_half_width_of_pulses_from_their_edges():
     rise = np.array([5e-9, 15e-9, 25e-9])
     # a fall before the first rise belongs to no whole pulse
     fall = np.array([1e-9, 5.35e-9, 15.35e-9, 25.35e-9])
-    assert transistor.half_width(rise, fall) == pytest.approx(175e-12)
-    assert transistor.half_width(rise, fall[:2] * 0 + np.array([5.2e-9, 15.4e-9])) == pytest.approx(150e-12)
+    assert delays.half_width(rise, fall) == pytest.approx(175e-12)
+    assert delays.half_width(rise, fall[:2] * 0 + np.array([5.2e-9, 15.4e-9])) == pytest.approx(150e-12)
     with pytest.raises(SimulationError):
-        transistor.half_width(rise[:1], fall)
+        delays.half_width(rise[:1], fall)
     with pytest.raises(SimulationError):
-        transistor.half_width(np.array([]), fall)
+        delays.half_width(np.array([]), fall)
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import ring
+from nonivo import ring
 from nonivo import measure
 from nonivo.ngspice import SimulationError
 from scripts import pump_table

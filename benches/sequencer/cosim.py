@@ -7,7 +7,7 @@ import os
 import pathlib
 import sys
 
-REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
+REPOSITORY = pathlib.Path(__file__).resolve().parents[2]
 RTL = REPOSITORY / "rtl"
 TOPLEVEL = "nonivo_ctrl"
 TEST_MODULE = "benches.sequencer.harness"
@@ -46,7 +46,7 @@ def build(folder, include_dirs=()):
 
 def run(parameters, scenario, folder, ratio=15, mode="injected", seed=1, build_dir=None,
         include_dirs=(), **options):
-    """Run one named scenario of benches/sequencer/scenarios.py around the plant.
+    """Run one named scenario of scenarios.py around the plant.
 
     Returns the scenario's result dict: locked, lock_time_us, band, pump_code,
     delay_code, cal_failed, trim_failed, lor_periods, vctrl, checks (each with

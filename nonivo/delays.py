@@ -1,0 +1,132 @@
+# ==============================================================================
+# delays.py  pulse, reference divider and feedback divider delays
+# ==============================================================================
+
+import numpy as np
+
+from nonivo import codes, measure, ngspice, ring
+from nonivo.ngspice import SimulationError
+
+# ------------------------------------------------------------------------------
+# Pulse and reference divider
+# ------------------------------------------------------------------------------
+
+def half_width(rise, fall):
+    """Median half width of whole pulses, from their rising and later falling edges at vdd/2."""
+    fall = fall[fall > rise[0]] if rise.size else fall[:0]
+    count = min(rise.size, fall.size)
+    if count < 2:
+        raise SimulationError("fewer than two whole injection pulses")
+    return float(np.median(fall[:count] - rise[:count])) / 2
+
+
+def pulse_delays(corner):
+    """Delay from ref_in to ref2 rising and to the injection pulse centre, by code.
+
+    Returns the centre at code 0, the delay step, the ref2 delay, and the half
+    width of the pulse at the trim's middle code.
+    """
+    vdd = corner.vdd
+    probe = (0, 64, 127)
+    lines = ngspice.header_lines(corner) + [
+        f"vdd     vdd   0  {vdd:g}",
+        f"vref    ref_s 0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
+        "rref    ref_s ref_in 50",
+        "vrst    rst   0  0",
+        f"ven     en    0  {vdd:g}",
+        f"vwin    win   0  {vdd:g}",
+    ] + [f"vcode{bit} code{bit} 0 0" for bit in range(7)] + [
+        "xrefbuf ref_in ref vdd 0 refbuf",
+        "xrefdiv ref rst ref2 vdd 0 refdiv",
+        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
+    ] + next_stages(vdd)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in probe:
+        control += ["reset"] + [f"alter vcode{bit} dc={vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
+            "tran 5p 40n 0 5p", f"wrdata delay{code}.txt v(ref_in) v(ref2) v(inj)"]
+    control += ["quit", ".endc", ".end"]
+    folder = corner.folder / "delay"
+    ngspice.run("\n".join(["* delay"] + lines + control) + "\n", folder, "delay")
+    half = vdd / 2
+    pulse_centre, refdiv = {}, []
+    for code in probe:
+        wave = measure.read_wrdata(folder / f"delay{code}.txt")
+        t = wave["time"]
+        edges = measure.crossings(t, wave["v(ref_in)"], half, "rise")
+        rise = measure.crossings(t, wave["v(inj)"], half, "rise")
+        fall = measure.crossings(t, wave["v(inj)"], half, "fall")
+        fall = fall[fall > rise[0]]
+        centres = 0.5 * (rise[:fall.size] + fall[:rise.size])
+        pulse_centre[code] = float(np.median([c - edges[edges < c][-1] for c in centres[1:]]))
+        ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
+        refdiv += [r - edges[edges < r][-1] for r in ref2]
+        if code == 64:
+            middle_half = half_width(rise, fall)
+    slope = (pulse_centre[127] - pulse_centre[0]) / 127
+    return pulse_centre[0], slope, float(np.median(refdiv)), middle_half
+
+
+def next_stages(vdd):
+    """The blocks that load ref, ref2 and inj in the product, with their other inputs held.
+
+    Lumped capacitors in their place put the pulse 36 ps early against ref2
+    at tt, about three delay LSB.
+    """
+    return [
+        "vfbq    fbq   0  0",
+        "xpfd    ref2 fbq up upb dn dnb vdd 0 pfd",
+        "xretime ref2 fbq late vdd 0 retime",
+        "vmuxsel muxsel 0 0",
+        f"vmuxrst muxrst 0 {vdd:g}",
+        "vpll    pll   0  0",
+        "xmux    ref pll muxsel muxrst clk ack vdd 0 mux",
+        "vctrl   vctrl 0  1.0",
+        "vbiasn  biasn 0  0.5",
+        "vringen ringen 0 0",
+        "iring   vdd   ib 10u",
+    ] + [f"vband{bit} band{bit} 0 0" for bit in range(6)] + [
+        "xring   vctrl biasn band0 band1 band2 band3 band4 band5 inj ringen ib",
+        "+       p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Feedback divider
+# ------------------------------------------------------------------------------
+
+def feedback_delay(corner, band, vctrl):
+    """Delays from a stage-0 crossing to the fb edge and to the divider clock edge, modulo half a ring period.
+
+    Returns (fb delay, half period, clock delay).
+    """
+    vdd = corner.vdd
+    lines = [line for line in ring.circuit(corner, False) if not line.startswith("cout1")]
+    lines += [f"vratio  ratio 0 {vdd:g}",
+              "xfbdiv  out1 ratio ratio ratio fb vdd 0 fbdiv",
+              "vref2   ref2q 0 0",
+              "xpfd    ref2q fb up upb dn dnb vdd 0 pfd",
+              "xretime ref2q fb late vdd 0 retime"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control += ring.band_sources(band, vdd) + [f"alter vctrl dc={vctrl:.4f}",
+                                                "tran 16p 120n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb) v(out1)",
+                                                "quit", ".endc", ".end"]
+    folder = corner.folder / "fbdelay"
+    ngspice.run("\n".join(["* fbdelay"] + lines + control) + "\n", folder, "fbdelay")
+    wave = measure.read_wrdata(folder / "fbdelay.txt")
+    t = wave["time"]
+    diff = wave["v(p0)"] - wave["v(n0)"]
+    crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
+                                        measure.crossings(t, diff, 0.0, "fall")]))
+    crossings = crossings[crossings > 40e-9]
+    half_period = float(np.median(np.diff(crossings)))
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > 60e-9]
+    if fb.size < 2:
+        raise SimulationError("the divider gave fewer than two edges")
+    delays = [(edge - crossings[crossings < edge][-1]) % half_period for edge in fb]
+    clock = measure.crossings(t, wave["v(out1)"], vdd / 2, "rise")
+    clock = clock[clock > 60e-9]
+    if clock.size < 4:
+        raise SimulationError("the divider clock gave fewer than four edges")
+    clock_delays = [(edge - crossings[crossings < edge][-1]) % half_period for edge in clock]
+    return float(np.median(delays)), half_period, float(np.median(clock_delays))
