@@ -93,10 +93,12 @@ def main():
         raise BenchError("unknown scenarios: " + ", ".join(unknown))
     folder = pathlib.Path(arguments.folder).resolve()
 
+    started = time.time()
     unknown_outputs = reset_test(folder / "reset", arguments.include)
     failures = run_scenarios(folder, arguments.include, names)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":

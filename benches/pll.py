@@ -15,6 +15,7 @@ import numpy as np
 from benches import loop as transistor
 from benches.sequencer import cosim
 from model import fit, loop as linear, noise as jitter, plant, step
+from model.parameters import BandCurve
 from nonivo import characterise, measure, ngspice, noise, ring
 from nonivo.ngspice import SimulationError
 
@@ -94,7 +95,11 @@ def model_bench(corner):
     estimate = jitter.jitter(params)
     static = step.static_phase(params)
     supply = step.supply_step(params)
+    # the ring's injection rows, measured at the sequencer's band for the model
     report.update({
+        "lock_range_fast_mhz": params.lock_range_hz[0] / 1e6,
+        "lock_range_slow_mhz": params.lock_range_hz[1] / 1e6,
+        "pushing_mhz_per_mv": params.pushing_hz_per_v / 1e9,
         "jitter_ps": estimate["total"] * 1e12,
         "static_phase_ps": abs(static) * 1e12,
         "supply_step_ps": abs(supply["phase_step"]) * 1e12,
@@ -244,7 +249,14 @@ def presets(corner, ratio=LOCK_RATIO):
         raise BenchError("the sequencer did not lock around the model, so there are no presets")
     band = locked["band"]
     if band not in params.bands:
-        raise BenchError(f"the sequencer settled on band {band}, which the block runs did not measure")
+        # the sequencer may land away from the bands the block runs chose
+        print(f"the sequencer settled on band {band}, which the block runs had not measured; measuring it",
+              file=sys.stderr)
+        with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
+            entry = characterise.band_curve(corner, corner.folder / "settled", band, params.window, pool)
+        params.bands[band] = BandCurve(vctrl=entry["vctrl"], freq=entry["freq"])
+        measured["bands"][band] = entry
+        params.to_json(corner.folder / "parameters.json")
     target = linear.target_frequency(params, ratio)
     vctrl_lock = params.bands[band].vctrl_for(target)
     if vctrl_lock is None:

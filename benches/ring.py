@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# ring.py  oscillator bench, bands, gain, pushing, injection and drift
+# ring.py  oscillator bench, bands, gain, overdrive and drift
 # ==============================================================================
 
-import concurrent.futures
 import sys
 
-from nonivo import characterise, measure, ngspice
-from nonivo.ring import (BANDS, COMPARE_MHZ, FIT_POINTS, RATIOS, WORKERS, band_table, committed_pump_codes,
-                         crossing_level, drift_headroom, gain_fits, injection_figures, largest_step, lock_band,
-                         loop_gain_spread, overlap, switch_figures, window)
+from nonivo import measure, ngspice
+from nonivo.ring import (BANDS, COMPARE_MHZ, FIT_POINTS, RATIOS, band_table, committed_pump_codes, crossing_level,
+                         drift_headroom, gain_fits, largest_step, lock_band, loop_gain_spread, overlap,
+                         switch_figures, window)
 
 
 def main():
@@ -22,16 +21,6 @@ def main():
     middle = gain_waves[f"gain15_{FIT_POINTS // 2}"]
     crossing = crossing_level(middle, 15e-9)
     switch = switch_figures(corner, bands[15], fit["vlock"], crossing)
-    # The locking range, pushing and held crossing are read at the band and
-    # vctrl that the model and loop benches read them at (the sequencer's band
-    # search on the ring), so the range signed off here is the one the model
-    # is fitted with. This bench makes the search's runs itself, for the
-    # lock ratio alone, and measures the curve of the band it finds.
-    with concurrent.futures.ThreadPoolExecutor(characterise.WORKERS) as pool:
-        searched = characterise.band_curves(corner, corner.folder / "characterise", ends, pool,
-                                            {15: characterise.TARGETS_HZ[15]}, neighbours=False)
-    injection_band, injection_vctrl = characterise.lock_point(searched)
-    injection = injection_figures(corner, injection_band, injection_vctrl, WORKERS, ends)
     headroom, found = drift_headroom(corner, bands[15])
     t = middle["time"]
     # vring carries the ring's supply current from its + node, so its current is positive
@@ -44,9 +33,6 @@ def main():
         "step_max_pct": largest_step(table),
         "window_low_v": ends[0],
         "window_high_v": ends[1],
-        "pushing_mhz_per_mv": injection["pushing_mhz_per_mv"],
-        "lock_range_fast_mhz": injection["lock_range_fast_mhz"],
-        "lock_range_slow_mhz": injection["lock_range_slow_mhz"],
         "inj_overdrive_v": switch["overdrive"],
         "inj_ron_ohm": switch["ron"],
         "crossing_v": crossing,
@@ -56,8 +42,6 @@ def main():
         "drift_band_hot": found[1],
         "ring_power_mw": ring_power,
     }
-    report["injection_band"] = injection_band
-    report["injection_vctrl_v"] = injection_vctrl
     for ratio in RATIOS:
         report[f"lock_band_{ratio}"] = fits[ratio]["band"]
         report[f"kvco_{ratio}_mhz_per_v"] = fits[ratio]["kvco"]

@@ -227,3 +227,103 @@ Each repair of the review of the first cut has a row in signoff/nonivo.toml besi
    * - Headroom for extraction
      - range_high_headroom, range_high, range_low (ring); ring_fast_end (ring configuration)
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic. The drawn ring ran at 0.61 to 0.64 of it with four-finger stages, and misses range_high at ss_hot and range_low at ff_cold (open items)
+
+5. Review of the drawn ring, the sequencer and the model
+========================================================
+
+The landed design was read as a designer reads it: the cells, the top level, the RTL, the benches, the model, the sign-off configuration and the datasheet's figures. Four short schematic ring runs at ss_hot and ff_cold, with three, four and five fixed-load fingers, were made for finding 26, and the whole sign-off was run again on a clean clone. The plan was revised in sections 2 to 5, and the revision was read again by a reviewer with no part in it (findings 31 to 35). Findings 36 to 39 come from transistor runs on the extracted ring: the ten transistor cycles of the tt loop bench run again for 1.25 µs with a 90 mV supply ramp or one extra reference edge, and the loop bench at one supply and temperature inside the specification's ranges. No requirement was eased. "Not built yet" means that the fix is a later part of the work, and the test column names the row that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The sequencer cannot be wired to the analog top. It reads clk_ref, fb, fbq and win, but the top keeps fb and the buffered reference inside, takes win as an input that feeds only the pulse cell, and no cell makes fbq or win. Wired as it stands, the loss-of-reference flops (clocked by fbq) never clock, and every transistor loop run has win tied high, so the pulse is never gated.
+     - blocking
+     - fbdiv decodes fbq and win on ring edges, and the top brings out every signal the sequencer reads. A test matches the ports, and a co-simulation bench (d_cosim) runs the sequencer against the transistors.
+     - Not built yet; a port-matching test, and transistor bench rows lor_transistor_periods and glitch_pulses at every corner.
+   * - 24
+     - On a loss of reference the sequencer presets vctrl to mid-window, so the kept clock jumps to the band's window-centre frequency: 624 against 550 MHz (13.5% fast) on band 63 at ff_cold, about 3% at ss_hot.
+     - serious
+     - vctrl is held. After a long loss it is walked toward the slow end only.
+     - Not built yet; model-with-logic row holdover_overspeed_pct at every corner, and logic bench cases.
+   * - 25
+     - The loop bench took the slope-implied detuning as 2π f e fL while the plant pulls by fL sin(4π e), so its share was half the true one: 26.6% at tt is 44.7%. With injection on, the loop is first order with τ = 4π f fL C / (abs(Kvco) Icp f_cmp) = 14.5 µs at tt, and the settling run stops 1.5 µs after injection; its extrapolated end grew from 45% to 67% between 4.5 and 5.5 µs.
+     - blocking
+     - The detuning is read through the plant's own relation, tested against a plant run. The model runs the injected loop for five time constants, and the held detuning on transistors becomes a row.
+     - Loop bench row injection_detuning, now computed from the plant's own held-phase relation. A model run of the injected loop over five time constants with the in-service retrim acting (model bench figures of the settled vctrl and the held detuning). A unit test against a plant run.
+   * - 26
+     - The extracted ring runs at 0.61 to 0.64 of its schematic and covers 1.52 to 1 over corners (band 0 at ss_hot 792.6 MHz, band 63 at ff_cold 520.8 MHz), where 1.6 to 1 is needed. Half of each output's 64 to 66 fF is fixed, so more bank capacitance costs the fast end. On the schematic (33 fF a net), five fixed-load fingers in place of four raised band 0 at ss_hot from 910.7 to 1008.6 MHz, and three lowered band 63 at ff_cold from 438.8 to 360.4 MHz.
+     - serious
+     - A coarse range of fixed-load fingers, each switched between vfix and vdd, searched before the band.
+     - Not built yet; ring bench rows range_low, range_high and range_high_headroom at every corner and crossing.
+   * - 27
+     - The sequencer draws 3.41 mW routed against 1 mW, and the part 14.06 mW against 14 mW. 243 flops and their clock tree at 100 MHz take 1.86 mW with every data input still.
+     - serious
+     - Sequence, timers and windows on a slow clock from the reference, or gated once locked. Loss of reference and the bus stay on the fast clocks.
+     - Not built yet; flow bench row logic_power and the total-power goal.
+   * - 28
+     - Two of five mismatch samples at tt read 54.8 and 58.7% output duty while the stage-3 difference stays at 49.2 to 51.4%. The slicer's comparator node is pulled down one minimum-size mirror later than it is pulled up, and slews in 170 to 290 ps.
+     - serious
+     - A duty-cycle corrector that senses the output and trims the slicer.
+     - Not built yet; output bench row duty_mismatch with five mismatch samples.
+   * - 29
+     - Sign-off of commit 7ed9cd1 took 81 minutes against the 30-minute aim and a 120-minute hard limit: three benches characterise the ring and bisect the locking range at every corner, and the faults rerun the loop and model benches. In a clean-clone run with three to six more ngspice processes on the machine, the mux bench was stopped at its 20-minute limit and the ring and model benches at their 90-minute limits, so every row of those benches read not measured, and the whole run passed two hours.
+     - serious
+     - Each bench measures by the cheapest run that gives its figure. The ring's injection rows move to the model bench, faults run on the shortest bench, and each bench's limit is at least twice its time inside a whole run.
+     - Each bench prints its wall time and its ngspice run count. The whole continuous-integration run's time and the slowest benches are recorded in the datasheet (section 7, Sign-off).
+   * - 30
+     - The block measurements imported the ring and loop benches, closing a circle of three files, so the measurement layer depended on the benches above it.
+     - low
+     - Block measurements in nonivo/.
+     - By construction: the ring runs and the pulse and divider delays live in nonivo/ (nonivo/ring.py, nonivo/delays.py), and the co-simulation runner sits beside the sequencer harness in benches/sequencer/. Nothing in nonivo/ or model/ imports a bench.
+   * - 31
+     - The closed loop holds a detuning Δ = fL sin(4π f m), and the 100 MHz sideband is Δ x 10 ns, so -30 dBc allows 3.16 MHz whatever fL is; at fL = 14 MHz the old bound of a quarter of the locking range already fails it. A 90 mV step at 0.1 MHz per mV adds 9 MHz, which with 2.75 MHz held exceeds an 11 MHz range. The ten transistor cycles hold 34.7 ps at ss_hot, about 4.1 MHz, a -28 dBc spur. The plan's spur formula used sin(2π f m).
+     - serious
+     - Held detuning at most 1.5 MHz (about 12 ps of m). Spur formula with sin(4π f m). The retrim reads the drift with injection gated off, which sees m. The spur bench measures at the held detuning.
+     - Loop bench row injection_equilibrium_mhz (at most 1.5 MHz at every corner). The spur bench is not in sign-off yet.
+   * - 32
+     - One fb count in 1.28 µs is 11.7 MHz, so a 100 mV step at ss_hot (32.7 MHz) reads 2, 3 or 4 counts (-28%, +8%, +43%). A pump code corrected from it leaves the spread at 0.68 to 1.36, and a one-count reading asks for 2.2 times the current.
+     - serious
+     - No gain correction from fb counts. The model bench runs at the passive crossings, and only where its rows miss is the gain counted in ring cycles by a gated TSPC counter.
+     - Not built yet; model bench rows bandwidth and phase_margin at the crossings.
+   * - 33
+     - The reference clock and anything derived from it stop with the reference, so a holdover timer or walk on that clock never runs, and the last edges of a decaying reference can leave a slow domain half updated.
+     - blocking
+     - Timer and walk in the fb domain. The slow clock is gated glitch-free on loss, and its domain is reset before restart.
+     - Not built yet; logic bench cases for a long loss and a decaying reference.
+   * - 34
+     - A walked ring never qualifies the returning reference. Windows tiled on fb hold two reference edges every 1/δ windows when the ring is δ slow, so sixteen good windows in a row need δ under 6%. After the walk at tt the ring is 16.7% slow (every sixth window bad), and a clean reference is never taken back.
+     - blocking
+     - Qualify on the reference's own regularity: ring cycles counted between reference edges, sixteen periods agreeing within one cycle.
+     - Not built yet; logic bench case with a long loss, the walk, a clean return and relock.
+   * - 35
+     - Range search 2.56 µs, gain counts 2.56 µs, slow-clock hand-offs 2.8 µs and a trim whose 16 samples come 80 ns apart on ref/8 (16.3 µs) give 44.5 µs against 40 µs, and a 20 µs lock timeout from reset would fail every part.
+     - serious
+     - Trim majority in the fast domain (0.4 µs a trial), timeout counted from the end of the band search, lock budget rewritten at 32 µs.
+     - Not built yet; model-with-logic row lock_time.
+   * - 36
+     - At one supply and temperature inside the specification's ranges, the sequencer around the model locked on band 20 while the bench's block runs had measured bands 17 to 19, so the bench stopped after 42 minutes with every lock row unmeasured. Run by hand on band 20's measured curve the loop held lock (41.6 ps), but the detuning share read 27.7% (with the 2π form) and the output duty 53.7%.
+     - serious
+     - A bench measures the band the sequencer settles on, whichever it is.
+     - The loop bench measures the band the sequencer settles on when its block runs did not.
+   * - 37
+     - A 90 mV supply ramp over 1 µs on the ten transistor cycles at tt held 266 ps of PFD error and moved the output 225 to 230 ps, where the model bench gives 109 ps for the same step (limit 150 ps). The transistors held 0.2 of a cycle without slipping, past the 0.125-cycle peak of the model's sin(4π e), so the held phase against detuning is not a sine.
+     - serious
+     - Measure the held phase against detuning on transistors (one slow detuning ramp a side gives the whole curve and the slip point) and use that curve in the model, the spur budget and the supply-step row. Confirm the step once on transistors.
+     - The held-phase curve from one slow detuning ramp a side (model and loop benches), used by the plant, the settling run's oscillator and the supply-step row.
+   * - 38
+     - One extra reference edge 1 ns before a true one, injection on, tt: the pulse cell put no pulse into the ring, but refdiv counted the edge and ref2 moved by 10 ns. With no logic acting, the pump ran the ring about 4% fast for 230 ns (7.1 ring periods) and left the loop pinned about 470 ps off 1 µs later, vctrl 37 mV from its lock value.
+     - serious
+     - The loss-of-reference path on transistors holds the pump within the glitch's own window, so the ring keeps its frequency, and then relocks.
+     - Not built yet; glitch case of the co-simulation transistor bench: no pulse, and the ring frequency within 1% through the next microsecond.
+   * - 39
+     - In the run of finding 36 the step from band 19 to band 20 was 14.2 MHz at the window centre, where its neighbours stepped 3.4 to 4.4 MHz: about three steps at the bit-2 carry.
+     - low
+     - Bank weights checked in the extracted ring. The ring bench prints the largest band step against the median.
+     - Not built yet; ring bench row of the largest band step against the median.

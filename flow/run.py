@@ -190,11 +190,13 @@ def main():
     if "FLOW_HOME" not in os.environ:
         print("FLOW_HOME is not set; it must point at the flow folder of OpenROAD-flow-scripts", file=sys.stderr)
         return 1
+    started = time.time()
     try:
         run(work)
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
+    print(f"bench_seconds = {time.time() - started:.0f}")
     return 0
 
 

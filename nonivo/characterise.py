@@ -462,6 +462,14 @@ def band_curves(corner, folder, window_volts, pool, targets=None, neighbours=Tru
             "centre_hz": dict(sorted(measured.items()))}
 
 
+def band_curve(corner, folder, band, window_volts, pool):
+    """One band's frequency at CURVE_POINTS vctrl values over the window."""
+    points = [float(v) for v in np.linspace(window_volts[0], window_volts[1], CURVE_POINTS)]
+    made = pool.map(lambda v: _ring_run(corner, pathlib.Path(folder) / "curves", f"curve{band}_{v:.3f}", band, v),
+                    points)
+    return {"vctrl": points, "freq": list(made)}
+
+
 def lock_point(bands, ratio=15):
     """Band the search found for the lock ratio and the vctrl of its target on the measured curve."""
     band = bands["band_for_ratio"][ratio]

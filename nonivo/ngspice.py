@@ -7,6 +7,8 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
+import time
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
@@ -16,6 +18,9 @@ _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
 
 _PAUSE = re.compile(r"condition met: stop|pause requested")
 _INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
+
+
+_runs = {"count": 0, "lock": threading.Lock()}
 
 
 class SimulationError(RuntimeError):
@@ -62,6 +67,8 @@ def run(deck, folder, name, timeout=None, breakpoints=False):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    with _runs["lock"]:
+        _runs["count"] += 1
 
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
@@ -118,14 +125,30 @@ def print_figures(report):
         print(f"{key} = {value:.6g}")
 
 
+def run_count():
+    """ngspice runs this process has started."""
+    with _runs["lock"]:
+        return _runs["count"]
+
+
 def bench_main(main, name):
-    """Run a bench; a failed simulation or measurement exits non-zero with its reason."""
+    """Run a bench; a failed simulation or measurement exits non-zero with its reason.
+
+    The wall time and the ngspice run count go to the log either way, and as
+    figures after a bench that finished.
+    """
     from nonivo.measure import MeasureError
+    started = time.time()
     try:
         main()
     except (SimulationError, MeasureError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    else:
+        print_figures({"bench_seconds": time.time() - started, "ngspice_runs": run_count()})
+    finally:
+        print(f"{name} bench: {time.time() - started:.0f} s of wall time, {run_count()} ngspice runs",
+              file=sys.stderr)
 
 
 def cells_netlist(path, drawn=None):
