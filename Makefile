@@ -11,16 +11,20 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios logic flow crossings plots behavioural blocks drift pump-table clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios supply-ramp logic flow crossings plots behavioural blocks drift pump-table lock-range-check clean
 
 all: lock
 
-# every bench at tt, its rows, then the plots
+# every bench at tt, all at once, its rows, then the plots
 lock: deps build layout
 	@for bench in $(BENCHES); do \
+	    ( $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out $(SIM).$$bench > build/lock_$$bench.log 2>&1; \
+	      echo $$? > build/lock_$$bench.status ) & \
+	done; \
+	wait; \
+	for bench in $(BENCHES); do \
 	    echo "== $$bench bench at tt"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/lock_$$bench.log 2>&1; \
-	    echo "signoff sim exited $$? (log: build/lock_$$bench.log)"; \
+	    echo "signoff sim exited $$(cat build/lock_$$bench.status) (log: build/lock_$$bench.log)"; \
 	    cat $(SIM).$$bench/spec/table.md 2>/dev/null || echo "no table: the $$bench bench did not run"; \
 	done
 	$(MAKE) plots
@@ -72,7 +76,7 @@ signoff:
 	exit $$status
 
 ring model loop:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out $(SIM).$@
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
@@ -96,6 +100,18 @@ loop-ratios:
 	$(MAKE) loop-full RATIO=13 > build/loop_full_13.log 2>&1 & \
 	wait
 	grep -h "" build/loop_full_11.log build/loop_full_13.log
+
+# the ten transistor cycles held through a 90 mV supply ramp of each sign, at
+# each corner in turn (RAMP_CORNERS); outside sign-off
+RAMP_CORNERS := tt ss_hot ff_cold
+supply-ramp:
+	@status=0; \
+	for corner in $(RAMP_CORNERS); do \
+	    echo "== supply ramp at $$corner"; \
+	    env NONIVO_LOOP=supply-ramp $(SIGNOFF) sim $(CONFIG) loop --corner $$corner \
+	        --out build/supply_ramp/$$corner || status=1; \
+	done; \
+	exit $$status
 
 plots:
 	$(PYTHON) scripts/lock_plot.py $(SIM).loop/spec/loop/tt/settle/loop.txt doc/plots/lock_tt.png settle
@@ -144,6 +160,11 @@ drift:
 # pump code table of the sequencer, from ring runs at every corner
 pump-table: extract
 	$(PYTHON) scripts/pump_table.py
+
+# locking range from the detuning ramps against the bisection, at tt on the
+# extracted ring (make layout first)
+lock-range-check:
+	$(PYTHON) scripts/lock_range_check.py build/lock_range_check
 
 clean:
 	rm -rf build

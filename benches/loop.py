@@ -53,17 +53,23 @@ class Form:
     slicers and fbdiv, and leaves out the output mux and buffer, which nothing
     in the loop reads. injection_at None switches injection on at INJECTION_ON;
     a time switches it on that long after the reference domain's release,
-    moved with the reference like the pump release.
+    moved with the reference like the pump release. supply holds pwl points
+    for vsup as (time in s, volts above the corner's vdd), in absolute time and
+    not moved with the reference. Without points vsup stays at vdd.
     """
 
     def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
-                 standin=(), ratio=RATIO):
+                 standin=(), ratio=RATIO, supply=()):
         self.top = top
         self.ratio = ratio
         self.step = step
         self.phase_start = phase_start
         self.injection_at = injection_at
         self.standin = list(standin)
+        self.supply = [(float(time), float(volts)) for time, volts in supply]
+        times = [time for time, _ in self.supply]
+        if times and (times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:]))):
+            raise SimulationError("supply points must start at or after zero and rise in time")
 
 
 def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, injection, settle_rate=None,
@@ -78,8 +84,12 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     edge = "60p"
     top = ([f".include {ngspice.repository_path('netlist/nonivo.spice')}"] if form.top == "nonivo"
            else form.standin)
+    supply = f"{vdd:g}"
+    if form.supply:
+        points = ([] if form.supply[0][0] == 0 else [(0.0, 0.0)]) + form.supply
+        supply = "pwl(" + " ".join(f"{time:.6e} {vdd + volts:.5f}" for time, volts in points) + ")"
     lines = ngspice.header_lines(corner) + top + [
-        f"vsup     vdd    0  {vdd:g}",
+        f"vsup     vdd    0  {supply}",
         # The reference and its reset and pump release move by v(shift), which
         # the control block sets once the ring's fb phase is known.
         "vshift   shift  0  0",
@@ -119,6 +129,8 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     saved = "v(xtop.ref2) v(xtop.fb) v(clk_out) v(vctrl) i(vsup) v(xtop.inj)"
     if form.top == "nonivo":
         saved += " v(xtop.fbclk)"
+    if form.supply:
+        saved += " v(ref_in) v(vdd)"
     half = vdd / 2
     first_reference = FIRST_COMPARE + REFERENCE_EDGE / 2 + refdiv_delay
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -240,8 +252,9 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     plant's pulse does: while inj is high the crossing error e that the pulse
     centre will see is tracked (as the sine and cosine of 4 pi e, from theta
     less the time from the pulse centre to its fall), and when inj falls the
-    pull sign(e) min(reach |sin 4 pi e|, 1.5 |e|) is held and fed into psi
-    over a few PULL_TAU. fb rises when theta, less the fb delay and the bend
+    pull sign(e) min(|g(e)| T, 1.5 |e|) is held and fed into psi over a few
+    PULL_TAU, with g the held detuning of Parameters.held_detuning and T the
+    reference period. fb rises when theta, less the fb delay and the bend
     since the last pulse, passes a multiple of the ratio.
     """
     curve = params.bands[band]
@@ -250,7 +263,9 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     table = [(volts[0] - 10.0, freqs[0])] + list(zip(volts, freqs)) + [(volts[-1] + 10.0, freqs[-1])]
     frequency = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in table)
     bend = ", ".join(f"{x:.5f}, {d:.4e}" for x, d in bend_points(params, target))
-    fast, slow = reaches(params)
+    reaches(params)         # refuses a zero locking range
+    period = 1.0 / params.f_ref
+    pull = ", ".join(f"{e:.6f}, {d * period:.6e}" for e, d in zip(*params.held_points()))
     if params.pulse_half_s <= 0:
         raise SimulationError("the pulse width was not measured, so the oscillator cannot place its pull")
     vdd = params.vdd
@@ -277,11 +292,11 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
         f"bhc    vss   hc  i = {high} ? (cos(4 * pi * ({theta} + {lead:.6f})) - v(hc)) * 1e-12 / {TRACK_TAU:.1e} : 0",
         "chc    hc    vss 1e-12",
         "rhc    hc    vss 1e12",
-        "bhn    hn    vss v = v(hs) / sqrt(v(hs) * v(hs) + v(hc) * v(hc) + 1e-12)",
         f"berr   err   vss v = {angle} / (4 * pi)",
         # the pull of this pulse in cycles: tracked while inj is high, paid into psi after
-        f"bjump  jump  vss v = v(err) > 0 ? min({fast:.6e} * abs(v(hn)), {OVERSHOOT:g} * v(err)) "
-        f": -min({slow:.6e} * abs(v(hn)), -{OVERSHOOT:g} * v(err))",
+        f"bheld  held  vss v = pwl(v(err), {pull})",
+        f"bjump  jump  vss v = v(err) > 0 ? min(abs(v(held)), {OVERSHOOT:g} * v(err)) "
+        f": -min(abs(v(held)), -{OVERSHOOT:g} * v(err))",
         f"brem   vss   rem i = {high} ? (v(jump) - v(rem)) * 1e-12 / {TRACK_TAU:.1e} : -v(rem) * 1e-12 / {PULL_TAU:.3e}",
         "crem   rem   vss 1e-12",
         "rrem   rem   vss 1e12",

@@ -58,7 +58,7 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     lock_range = (injection["lock_range_fast_mhz"] * 1e6, injection["lock_range_slow_mhz"] * 1e6)
     pushing = injection["pushing_mhz_per_mv"] * 1e9
     params = fit.parameters(measured, sources, lock_range, pushing, injection["injection_offset_ps"] * 1e-12,
-                            injection["clock_offsets_s"])
+                            injection["clock_offsets_s"], injection.get("held_curve"))
     params.to_json(corner.folder / "parameters.json")
     return params, measured
 
@@ -118,6 +118,17 @@ def model_bench(corner):
     lost = sequencer_run(params, corner, "lor_stop", LOCK_RATIO)
     if lost.get("lor_periods") is None:
         raise BenchError("the stopped-reference run gave no loss-of-reference latency")
+
+    # injected loop over five time constants, retrim acting
+    started = time.time()
+    settled = sequencer_run(params, corner, "injected_settle", LOCK_RATIO)
+    figures = ("injected_tau_us", "injected_settle_vctrl_v", "injected_settle_detuning_mhz",
+               "injected_delay_code", "injected_code_moved")
+    if any(settled.get(name) is None for name in figures):
+        raise BenchError("the injected settling run did not lock, so it gave no settling figures")
+    print(f"injected settling run: {settled['injected_run_us']:.1f} us after lock in {time.time() - started:.0f} s, "
+          f"code held for the last {settled['injected_code_held_us']:.1f} us", file=sys.stderr)
+    report.update({name: settled[name] for name in figures})
     (corner.folder / "reset_trace.json").write_text(json.dumps(trace, indent=1, default=float))
 
     for ratio in RATIOS:
@@ -139,8 +150,16 @@ def model_bench(corner):
 # ------------------------------------------------------------------------------
 
 def settle_rate(params, code, ratio=LOCK_RATIO):
-    """vctrl rate (V/s) whose implied static error would detune the ring by SETTLE_SHARE."""
-    error = SETTLE_SHARE / (2 * math.pi * linear.target_frequency(params, ratio))
+    """vctrl rate (V/s) whose implied static error would detune the ring by SETTLE_SHARE of its locking range.
+
+    The error is read through the held detuning, as in injected_figures, and
+    the side that holds that share at the smaller error sets the rate.
+    """
+    errors = [abs(params.held_error(sign * SETTLE_SHARE * reach))
+              for sign, reach in zip((1, -1), params.lock_range_hz) if reach > 0]
+    if not errors:
+        raise BenchError("no locking range on either side to settle against")
+    error = min(errors) / linear.target_frequency(params, ratio)
     return error * params.icp(code) * params.f_ref / params.compare_divider / (params.c1_f + params.c2_f)
 
 
@@ -148,9 +167,12 @@ def injected_figures(params, band, code, t, vctrl, end, injection=True, ratio=LO
     """vctrl against the window, its slope and, with injection, the detuning it implies.
 
     The detuning is what the loop already holds (vctrl away from the free-running
-    750 MHz point, through Kvco) plus what the slope still adds: a slope s means a
-    static error e = C s / (Icp f_compare), which the injected loop closes at a rate
-    that carries the ring a further 2 pi f_out e of its locking range.
+    750 MHz point, through Kvco) plus what the slope still adds. A slope s means a
+    static error C s / (Icp f_compare) at the PFD, which with injection on is a
+    crossing held e = f_out C s / (Icp f_compare) ring cycles early, and the pulses
+    hold it only at the detuning g(e) of Parameters.held_detuning, as in the plant.
+    A rising vctrl means an early fb, so a ring ahead and a positive e. An error
+    past the slip point reads as the locking range on its side.
     """
     target = linear.target_frequency(params, ratio)
     curve = params.bands[band]
@@ -175,10 +197,12 @@ def injected_figures(params, band, code, t, vctrl, end, injection=True, ratio=LO
     lock_range = params.lock_range_hz[side]
     if lock_range <= 0:
         raise BenchError("the locking range on the held side is zero")
-    error = (params.c1_f + params.c2_f) * abs(rate) / (params.icp(code) * params.f_ref / params.compare_divider)
-    share = (abs(held) + 2 * math.pi * target * error * lock_range) / lock_range
+    error = (params.c1_f + params.c2_f) * rate / (params.icp(code) * params.f_ref / params.compare_divider)
+    implied = params.clamped_detuning(target * error)
+    share = (abs(held) + abs(implied)) / lock_range
     figures.update({
-        "implied_error_ps": error * 1e12,
+        "implied_error_ps": abs(error) * 1e12,
+        "implied_detuning_mhz": implied / 1e6,
         "detuning_mhz": held / 1e6,
         "detuning_share_pct": 100 * share,
     })
@@ -357,10 +381,18 @@ def loop_bench(corner):
         cycles_job = pool.submit(transistor_cycles, params, corner, locked, vctrl_lock, measured["refdiv_s"])
         report = settle_job.result()
         report.update(cycles_job.result())
+
+    # detuning the injected loop settles to, from the error the ten cycles hold
+    if not locked["trim_failed"]:
+        lateness = report["held_phase_error_ps"] * 1e-12 - params.pump_offset_s
+        equilibrium = params.clamped_detuning(linear.target_frequency(params, LOCK_RATIO) * lateness)
+        report["injection_equilibrium_mhz"] = abs(equilibrium) / 1e6
+        report["injection_equilibrium_signed_mhz"] = equilibrium / 1e6
+
     print("note: phase, drift, vctrl, detuning and model figures are from the settling run (oscillator and "
           "feedback divider behavioural, fitted at this corner; every other block on transistors)", file=sys.stderr)
-    print("note: fb_ring_cycles, correction, held_phase_error, duty, power and output figures are from ten "
-          "reference cycles with every block on transistors, started in lock", file=sys.stderr)
+    print("note: fb_ring_cycles, correction, held_phase_error, injection_equilibrium, duty, power and output "
+          "figures are from ten reference cycles with every block on transistors, started in lock", file=sys.stderr)
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
     ngspice.print_figures(report)
 
@@ -380,6 +412,95 @@ def full_loop_bench(corner, ratio=LOCK_RATIO):
     report = settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, True,
                              ratio)
     report["ratio"] = ratio
+    report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
+    ngspice.print_figures(report)
+
+
+RAMP_START = transistor.FIRST_COMPARE + transistor.COMPARE_PERIOD + 200e-9   # s, after injection has settled
+RAMP_TAIL = 250e-9         # s, run on after the ramp
+RAMP_HELD = 100e-9         # s, before the ramp, where the held error and the output grid are read
+
+
+def supply_ramp_bench(corner):
+    """The ten-cycle transistor run held through a supply ramp of each sign; outside sign-off (make supply-ramp).
+
+    The ramp is the model's supply step (step.SUPPLY_STEP over step.STEP_EDGE)
+    and starts at least 200 ns after the first comparison. Edges are read at
+    half the moving supply.
+    """
+    started = time.time()
+    params, measured, locked, vctrl_lock = presets(corner)
+    preset_time = time.time() - started
+    if locked["trim_failed"]:
+        raise BenchError("the sequencer's trim failed around the model, so there is no injected loop to push")
+    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    period = 1.0 / linear.target_frequency(params, LOCK_RATIO)
+    stop = RAMP_START + step.STEP_EDGE + RAMP_TAIL
+    settled = (RAMP_START - RAMP_HELD, RAMP_START)
+
+    def ramp_run(direction, sign):
+        begun = time.time()
+        points = [(RAMP_START, 0.0), (RAMP_START + step.STEP_EDGE, sign * step.SUPPLY_STEP)]
+        form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION,
+                               supply=points)
+        wave, _, _ = transistor.run_loop(corner, f"ramp_{direction}", band, code, delay, vctrl_lock,
+                                         measured["refdiv_s"], stop, True, None, form)
+        t, supply = wave["time"], wave["v(vdd)"]
+        if abs(supply[0] - corner.vdd) > 1e-3:
+            raise BenchError(f"{direction} ramp: the supply starts at {supply[0]:.3f} V, not {corner.vdd:.3f} V")
+        if t[-1] > RAMP_START + step.STEP_EDGE and abs(supply[-1] - corner.vdd - sign * step.SUPPLY_STEP) > 1e-3:
+            raise BenchError(f"{direction} ramp: the supply ends at {supply[-1]:.3f} V")
+
+        # PFD error against its held value
+        ref2, fb = wave["v(xtop.ref2)"] - supply / 2, wave["v(xtop.fb)"] - supply / 2
+        edges, errors = measure.phase_errors(t, ref2, fb, 0.0)
+        first = errors[edges > transistor.FIRST_COMPARE - 1e-9]
+        if first.size == 0 or abs(first[0] - transistor.SHORT_PHASE) > SHORT_TOLERANCE:
+            raise BenchError(f"{direction} ramp: the first comparison was not placed "
+                             f"{transistor.SHORT_PHASE * 1e12:.0f} ps late")
+        held = errors[(edges >= settled[0]) & (edges < settled[1])]
+        if held.size < 3:
+            raise BenchError(f"{direction} ramp: {held.size} comparisons before the ramp, 3 needed")
+        # A reference edge too close to the end may have its fb edge after it, so it is left out.
+        last = t[-1] - transistor.COMPARE_PERIOD / 2
+        change = errors[(edges >= RAMP_START) & (edges < last)] - np.mean(held)
+        if change.size == 0:
+            raise BenchError(f"{direction} ramp: no comparison after the ramp started")
+        references = measure.crossings(t, ref2, 0.0, "rise")
+        lost = np.count_nonzero((references >= RAMP_START) & (references < last)) - change.size
+
+        # output edges against the 750 MHz grid
+        movement = measure.grid_movement(t, wave["v(clk_out)"] - supply / 2, 0.0, period, *settled, t[-1])
+        early = t[-1] < stop - transistor.COMPARE_PERIOD
+        if early:
+            print(f"{direction} ramp: vctrl left its guard band at {t[-1] * 1e6:.3f} us", file=sys.stderr)
+        return {
+            f"{direction}_held_error_ps": float(np.mean(held)) * 1e12,
+            f"{direction}_error_change_ps": float(change[np.argmax(np.abs(change))]) * 1e12,
+            f"{direction}_output_movement_ps": movement * 1e12,
+            f"{direction}_slipped": int(early or lost > 0 or abs(movement) >= period / 2),
+            f"{direction}_seconds": time.time() - begun,
+        }
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(ramp_run, "rising", 1), pool.submit(ramp_run, "falling", -1)]
+        report = {}
+        for job in jobs:
+            report.update(job.result())
+
+    modelled = step.supply_step(params)
+    report.update({
+        "model_rising_ps": modelled["rising"] * 1e12,
+        "model_falling_ps": modelled["falling"] * 1e12,
+        "model_slipped": int(modelled["slipped"]),
+        "model_supply_step_ps": abs(modelled["phase_step"]) * 1e12,
+    })
+    for direction in ("rising", "falling"):
+        print(f"{direction} {step.SUPPLY_STEP * 1e3:.0f} mV ramp at {corner.name}: PFD error moved "
+              f"{report[f'{direction}_error_change_ps']:.0f} ps, output moved "
+              f"{report[f'{direction}_output_movement_ps']:.0f} ps, "
+              f"{'slipped' if report[f'{direction}_slipped'] else 'no slip'}; the model gives "
+              f"{report[f'model_{direction}_ps']:.0f} ps", file=sys.stderr)
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
     ngspice.print_figures(report)
 
@@ -409,7 +530,8 @@ def main():
         raise BenchError("usage: pll.py model|loop")
     corner = ngspice.Corner.from_environment()
     # make loop-full sets NONIVO_LOOP=full, and NONIVO_RATIO for 550 and 650 MHz:
-    # the whole transistor loop, outside sign-off
+    # the whole transistor loop, outside sign-off. make supply-ramp sets
+    # NONIVO_LOOP=supply-ramp.
     form = os.environ.get("NONIVO_LOOP", "two-run")
     ratio = os.environ.get("NONIVO_RATIO", str(LOCK_RATIO))
     if ratio not in ("11", "13", "15"):
@@ -420,9 +542,11 @@ def main():
         loop_bench(corner)
     elif form == "full":
         full_loop_bench(corner, int(ratio))
+    elif form == "supply-ramp" and ratio == str(LOCK_RATIO):
+        supply_ramp_bench(corner)
     else:
-        raise BenchError(f"NONIVO_LOOP={form} with NONIVO_RATIO={ratio}: the two-run loop runs at ratio "
-                         f"{LOCK_RATIO} only, and the full loop takes NONIVO_LOOP=full")
+        raise BenchError(f"NONIVO_LOOP={form} with NONIVO_RATIO={ratio}: the two-run loop and the supply ramp run "
+                         f"at ratio {LOCK_RATIO} only, and the full loop takes NONIVO_LOOP=full")
 
 
 if __name__ == "__main__":

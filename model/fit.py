@@ -13,6 +13,8 @@ MEASUREMENTS = ("corner", "vdd", "temp", "window", "pump", "lock_code", "filter"
                 "pulse_zero_s", "pulse_lsb_s", "pulse_half_s", "refdiv_s", "fb_delay_s", "clock_delay_s",
                 "flop_offset_s",
                 "pump_offset_s", "pfd_reset_s")
+SLIP_TOLERANCE = 0.05      # share of the locking range a slip point may miss it by
+ZERO_TOLERANCE = 0.02      # share of the smaller locking range the curve may miss (0, 0) by
 
 
 def _number(value, name):
@@ -50,13 +52,42 @@ def bend_table(clock_offsets, clock_delay, f_ref=100e6, ratio=BEND_RATIO):
     return [float(np.median(bins[h])) for h in range(ratio)]
 
 
-def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets):
+def held_curve(curve, lock_range):
+    """The measured held phase against detuning, checked against the locking range.
+
+    Both lists must ascend from the slow side's slip point through (0, 0) to
+    the fast side's, inside a quarter cycle, and the slip points must sit at
+    the locking range of their side.
+    """
+    if not isinstance(curve, dict) or not all(isinstance(curve.get(key), (list, tuple))
+                                              for key in ("error_cycles", "detuning_hz")):
+        raise ModelError("the held-phase curve needs lists error_cycles and detuning_hz")
+    errors = [_number(value, "held error") for value in curve["error_cycles"]]
+    detunings = [_number(value, "held detuning") for value in curve["detuning_hz"]]
+    if len(errors) < 3 or len(errors) != len(detunings):
+        raise ModelError("the held-phase curve needs three or more (error, detuning) points")
+    if any(b <= a for a, b in zip(errors, errors[1:])) or any(b <= a for a, b in zip(detunings, detunings[1:])):
+        raise ModelError("the held-phase curve does not ascend in both error and detuning")
+    if not (-0.25 < errors[0] < 0 < errors[-1] < 0.25 and detunings[0] < 0 < detunings[-1]):
+        raise ModelError("the held-phase curve must run from the slow side to the fast side inside a quarter cycle")
+
+    fast, slow = lock_range
+    through = float(np.interp(0.0, errors, detunings))
+    if abs(through) > ZERO_TOLERANCE * min(fast, slow):
+        raise ModelError(f"the held-phase curve holds {through / 1e6:.3f} MHz at zero error")
+    if abs(detunings[-1] - fast) > SLIP_TOLERANCE * fast or abs(detunings[0] + slow) > SLIP_TOLERANCE * slow:
+        raise ModelError(f"the held-phase curve slips at {detunings[-1] / 1e6:.2f} and {detunings[0] / 1e6:.2f} MHz, "
+                         f"the locking range is +{fast / 1e6:.2f} and -{slow / 1e6:.2f} MHz")
+    return {"error_cycles": errors, "detuning_hz": detunings}
+
+
+def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets, held):
     """Parameters of one corner.
 
     measured is what nonivo.characterise.characterise returns, noise the source
     dict of nonivo.noise, lock_range_hz (ring faster, ring slower), the pushing
-    at fixed vdd - vctrl and the crossing held after the pulse centre come from
-    the ring bench at the same corner.
+    at fixed vdd - vctrl, the crossing held after the pulse centre and the held
+    phase against detuning come from the ring bench at the same corner.
     """
     missing = [key for key in MEASUREMENTS if key not in measured]
     if missing:
@@ -104,6 +135,7 @@ def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offse
         clock_delay_s=_number(measured["clock_delay_s"], "clock delay"),
         fb_bend_s=bend_table(clock_offsets, _number(measured["clock_delay_s"], "clock delay")),
         pulse_half_s=_number(measured["pulse_half_s"], "pulse half width"),
+        held_curve=held_curve(held, lock_range),
         noise=noise,
         source=f"schematic block benches at {measured['corner']}",
     )

@@ -4,10 +4,14 @@
 
 import dataclasses
 import json
+import math
 
 import numpy as np
 
-BEND_RATIO = 15            # the injected ring's crossings are read at the lock ratio
+BEND_RATIO   = 15          # the injected ring's crossings are read at the lock ratio
+QUARTER      = 0.25        # ring cycles, where the held detuning is back at zero
+SINE_POINTS  = 65          # samples of the sine over half a cycle, when no curve was measured
+SLOPE_STEP   = 1e-6        # ring cycles, either side of zero for the small-signal slope
 
 
 @dataclasses.dataclass
@@ -73,6 +77,7 @@ class Parameters:
     clock_delay_s: float = 0.0           # stage-0 crossing to the divider clock rising, modulo half a period
     fb_bend_s: list = dataclasses.field(default_factory=list)   # see bend()
     pulse_half_s: float = 0.0            # half width of the injection pulse at vdd/2
+    held_curve: dict = dataclasses.field(default_factory=dict)   # see held_detuning()
     noise: dict = dataclasses.field(default_factory=dict)   # source -> {"white": ., "flicker": ., "unit": .}
     source: str = ""                     # where the figures come from
 
@@ -90,6 +95,75 @@ class Parameters:
         if not self.fb_bend_s:
             return 0.0
         return float(self.fb_bend_s[int(half_cycles) % len(self.fb_bend_s)])
+
+    # --------------------------------------------------------------------------
+    # Held phase against detuning
+    # --------------------------------------------------------------------------
+
+    def held_detuning(self, error):
+        """Free-running detuning in Hz that injection holds at a crossing error in ring cycles.
+
+        The error is positive when the crossing comes before its zero-detuning
+        place, as a fast ring holds it. Inside the measured curve the detuning
+        is interpolated; past either slip point it falls linearly to zero at a
+        quarter cycle, since the pull repeats every half cycle. Without a curve
+        it is the locking range on the error's side times sin(4 pi e).
+        """
+        error = error - round(2 * error) / 2
+        if not self.held_curve:
+            return self.lock_range_hz[0 if error > 0 else 1] * math.sin(4 * math.pi * error)
+        errors, detunings = self.held_points()
+        return float(np.interp(error, errors, detunings))
+
+    def clamped_detuning(self, error):
+        """held_detuning for an error read from a loop, taken no further than the slip point on its side.
+
+        An error past the slip point cannot be held, so it reads as the largest
+        detuning of its side rather than the smaller one the curve falls to.
+        """
+        fast, slow = self.slip_errors()
+        return self.held_detuning(min(max(error, slow), fast))
+
+    def held_error(self, detuning):
+        """Crossing error in ring cycles that holds a detuning in Hz, or None past the slip point."""
+        if detuning == 0:
+            return 0.0
+        if not self.held_curve:
+            reach = self.lock_range_hz[0 if detuning > 0 else 1]
+            if abs(detuning) > reach:
+                return None
+            return math.asin(detuning / reach) / (4 * math.pi)
+        errors = self.held_curve["error_cycles"]
+        detunings = self.held_curve["detuning_hz"]
+        if not detunings[0] <= detuning <= detunings[-1]:
+            return None
+        return float(np.interp(detuning, detunings, errors))
+
+    def held_slopes(self):
+        """Small-signal slopes of the held detuning at zero error (ring faster, ring slower) in Hz per ring cycle."""
+        zero = self.held_detuning(0.0)
+        return ((self.held_detuning(SLOPE_STEP) - zero) / SLOPE_STEP,
+                (zero - self.held_detuning(-SLOPE_STEP)) / SLOPE_STEP)
+
+    def slip_errors(self):
+        """Crossing errors of the largest held detuning (ring faster, ring slower) in ring cycles."""
+        if not self.held_curve:
+            return 0.125, -0.125
+        errors = self.held_curve["error_cycles"]
+        return float(errors[-1]), float(errors[0])
+
+    def held_points(self):
+        """(errors, detunings) of the held detuning over half a cycle, ascending in error."""
+        if not self.held_curve:
+            errors = [float(e) for e in np.linspace(-QUARTER, QUARTER, SINE_POINTS)]
+            return errors, [self.held_detuning(e) if abs(e) < QUARTER else 0.0 for e in errors]
+        errors = [-QUARTER] + [float(e) for e in self.held_curve["error_cycles"]] + [QUARTER]
+        detunings = [0.0] + [float(d) for d in self.held_curve["detuning_hz"]] + [0.0]
+        return errors, detunings
+
+    # --------------------------------------------------------------------------
+    # Files
+    # --------------------------------------------------------------------------
 
     def to_json(self, path):
         data = dataclasses.asdict(self)

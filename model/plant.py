@@ -490,18 +490,17 @@ class Plant:
     def _inject(self):
         """Pull the nearest crossing of either polarity toward the pulse centre.
 
-        The pull follows sin(4 pi e) with the locking range as its peak, so a
-        free-running detuning locks exactly when it lies inside that range on
-        its own side. It is capped at 1.5 e, because a discrete pulse stronger
-        than 1/(4 pi) of a cycle would otherwise throw the crossing past the
-        pulse and never settle.
+        The pull is the held detuning at the crossing error (Parameters.held_detuning)
+        times the reference period, so a free-running detuning locks exactly when
+        the measured curve can hold it. It is capped at 1.5 e, because a discrete
+        pulse that pulls by more than twice the error would throw the crossing
+        ever further past the pulse and never settle.
         """
         self.injections += 1
         self.last_inject = self.t
         error = self.theta - round(2 * self.theta) / 2
         # positive error: the crossing came before the pulse, the ring is ahead
-        reach = self.p.lock_range_hz[0 if error > 0 else 1] * self.injection_period
-        pull = min(reach * abs(math.sin(4 * math.pi * error)), OVERSHOOT * abs(error))
+        pull = min(abs(self.p.held_detuning(error)) * self.injection_period, OVERSHOOT * abs(error))
         self.theta -= math.copysign(pull, error)
         self._next_thresholds()
 

@@ -30,34 +30,33 @@ def static_phase(params):
     return 0.5 * params.pulse_lsb_s + abs(params.flop_offset_s - params.pump_offset_s)
 
 
-def phase_equations(model, pushing, lock_range, supply):
-    """Right-hand side of the loop with injection: states vctrl, C1 node (V) and output phase (rad).
+def phase_equations(model, pushing, held, supply):
+    """Right-hand side of the loop with injection: states vctrl, C1 node (V) and output phase (ring cycles).
 
-    Injection follows Adler's equation with the measured locking range on the
-    side the ring is pushed to. The pump sources current when fb leads, and the
-    gain is negative, so that current slows the ring.
+    Injection pulls the phase back by held(e), the free-running detuning in Hz
+    that the pulses hold at a crossing error of e ring cycles, as the plant's
+    pulses do on average. The pump sources current when fb leads, and the gain
+    is negative, so that current slows the ring.
     """
-    fast, slow = lock_range
     r, c1, c2 = model.r, model.c1, model.c2
 
     def derivative(t, state):
-        vctrl, zero, phase = state
-        current = model.icp * phase / (2 * math.pi * model.ratio)
+        vctrl, zero, error = state
+        current = model.icp * error / model.ratio
         resistor = (vctrl - zero) / r
-        pull = 2 * math.pi * (fast if phase > 0 else slow) * math.sin(phase)
         detuning = model.kvco * vctrl + pushing * supply(t)
-        return [(current - resistor) / c2, resistor / c1, 2 * math.pi * detuning - pull]
+        return [(current - resistor) / c2, resistor / c1, detuning - held(error)]
 
     return derivative
 
 
-def supply_response(model, pushing, lock_range, step=SUPPLY_STEP, edge=STEP_EDGE, settle=SETTLE):
-    """Output phase (rad) against time after a supply ramp of step volts over edge seconds."""
+def supply_response(model, pushing, held, step=SUPPLY_STEP, edge=STEP_EDGE, settle=SETTLE):
+    """Output phase (ring cycles) against time after a supply ramp of step volts over edge seconds."""
     def supply(t):
         return step * min(max(t / edge, 0.0), 1.0)
 
-    solution = integrate.solve_ivp(phase_equations(model, pushing, lock_range, supply), (0.0, edge + settle),
-                                   [0.0, 0.0, 0.0], max_step=2e-9, rtol=1e-8, atol=[1e-9, 1e-9, 1e-9])
+    solution = integrate.solve_ivp(phase_equations(model, pushing, held, supply), (0.0, edge + settle),
+                                   [0.0, 0.0, 0.0], max_step=2e-9, rtol=1e-8, atol=[1e-9, 1e-9, 1e-10])
     if not solution.success:
         raise loop.ModelError(f"the supply-step run failed: {solution.message}")
     return solution.t, solution.y[2]
@@ -67,8 +66,9 @@ def supply_step(params, step=SUPPLY_STEP, edge=STEP_EDGE, ratio=RATIO):
     """Largest output phase step in s for a supply step of either sign, injection on, loop closed.
 
     Returns {"phase_step": s, "rising": s, "falling": s, "slipped": bool}; the
-    ring slips when the phase passes a quarter cycle, where Adler's pull is
-    largest, and the figure is then meaningless as a step.
+    ring slips when the phase passes the peak of the held detuning on its side
+    (the slip point of the measured curve), and the figure is then meaningless
+    as a step.
     """
     if not math.isfinite(params.pushing_hz_per_v):
         raise loop.ModelError("the supply pushing must be a finite number")
@@ -77,12 +77,14 @@ def supply_step(params, step=SUPPLY_STEP, edge=STEP_EDGE, ratio=RATIO):
     band, code, vctrl = loop.lock_point(params, ratio)
     model = loop.loop_at(params, ratio, vctrl, band, code)
     carrier = loop.target_frequency(params, ratio)
+    fast, slow = params.slip_errors()
     peaks = {}
+    slipped = False
     for name, sign in (("rising", 1), ("falling", -1)):
-        _, phase = supply_response(model, params.pushing_hz_per_v, params.lock_range_hz, sign * step, edge)
-        peaks[name] = float(np.max(np.abs(phase)))
-    worst = max(peaks.values())
-    return {"phase_step": worst / (2 * math.pi * carrier),
-            "rising": peaks["rising"] / (2 * math.pi * carrier),
-            "falling": peaks["falling"] / (2 * math.pi * carrier),
-            "slipped": worst >= math.pi / 2}
+        _, error = supply_response(model, params.pushing_hz_per_v, params.held_detuning, sign * step, edge)
+        peaks[name] = float(np.max(np.abs(error)))
+        slipped = slipped or np.max(error) >= fast or np.min(error) <= slow
+    return {"phase_step": max(peaks.values()) / carrier,
+            "rising": peaks["rising"] / carrier,
+            "falling": peaks["falling"] / carrier,
+            "slipped": bool(slipped)}

@@ -309,3 +309,36 @@ def response_error(reference, candidate):
             raise MeasureError(f"{key}: cannot compare {candidate[key]} with {value}")
         worst = max(worst, 100.0 * abs(candidate[key] - value) / abs(value))
     return worst
+
+
+def grid_movement(t, v, level, period, t0, t1, t2):
+    """Largest movement in s of the rising edges in (t1, t2] from the grid that those in [t0, t1] set.
+
+    The grid has the given period and the mean phase of the edges in [t0, t1].
+    Edges are counted from t0 rather than matched to the nearest grid point,
+    so a lost or added cycle shows as a whole period. The result is signed,
+    positive when the edges are late.
+    """
+    t, v = _series(t, v)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} must be a positive number")
+    _window(t, t0, t2)
+    if not t0 < t1 < t2:
+        raise MeasureError(f"t1 = {t1:g} must lie inside ({t0:g}, {t2:g})")
+
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= t0) & (edges <= t2)]
+    before = edges <= t1
+    if np.count_nonzero(before) < 3:
+        raise MeasureError(f"{np.count_nonzero(before)} rising edges in [{t0:g}, {t1:g}], at least 3 needed")
+    if np.count_nonzero(~before) == 0:
+        raise MeasureError(f"no rising edge in ({t1:g}, {t2:g}]")
+
+    # grid from the edges before t1
+    residuals = edges - period * np.arange(edges.size)
+    settled = residuals[before]
+    if np.ptp(settled) > period / 4:
+        raise MeasureError(f"the edges in [{t0:g}, {t1:g}] spread {np.ptp(settled):g} s about a grid of "
+                           f"period {period:g} s")
+    movement = residuals[~before] - np.mean(settled)
+    return float(movement[np.argmax(np.abs(movement))])

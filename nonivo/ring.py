@@ -490,7 +490,11 @@ def bisect_lock(judge, sides=("fast", "slow"), bracket=LOCK_BRACKET_MHZ, resolut
 
 
 def locking_range(corner, band, fit, workers=WORKERS):
-    """Largest free-running offset on each side at which the pulse cell holds 750 MHz."""
+    """Largest free-running offset on each side at which the pulse cell holds 750 MHz, by bisection.
+
+    The benches read the locking range from the detuning ramps instead; this
+    serves the check of the ramps against it.
+    """
     slope, vlock = fit["kvco"], fit["vlock"]
 
     def judge(pending):
@@ -556,26 +560,16 @@ def clock_offsets(wave, vdd, t0, held):
     return [float(edge - anchors[anchors < edge][-1]) for edge in edges]
 
 
-def injection_offset(corner, band, vlock, workers=INJECTION_WORKERS):
-    """Crossing the injected ring holds at zero detuning, after the pulse centre, and the
-    divider clock's rising edges after that crossing."""
-    control = band_sources(band, corner.vdd) + [
-        f"alter vctrl dc={vlock:.4f}", f"tran 0.026n {LOCK_STOP_NS}n 0 0.026n",
-        "wrdata centred.txt v(p0) v(n0) v(inj) v(out1)"]
-    wave = run_jobs(corner, [("centred", circuit(corner, True), control)], "centred", 1)["centred"]
-    stop = LOCK_STOP_NS * 1e-9
-    if not held_phase(wave, stop):
-        raise measure.MeasureError("the ring at its 750 MHz point did not lock to the pulses")
-    held = crossing_offset(wave, corner.vdd, stop - 100e-9)
-    return held, clock_offsets(wave, corner.vdd, stop - 100e-9, held)
-
-
 def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS, window_ends=None):
-    """Locking range on each side, supply pushing and held crossing of one band, with its gain fitted around vctrl.
+    """Locking range on each side, supply pushing, held crossing and held-phase curve of one band,
+    with its gain fitted around vctrl.
 
     window_ends is the window the caller has already measured at this corner;
-    without it the window is measured here.
+    without it the window is measured here. The locking range, held crossing
+    and curve come from one detuning ramp a side (nonivo.injection).
     """
+    from nonivo import injection
+
     points = fit_points(vctrl, window_ends or window(corner))
     runs = [(f"fit{i}", band, v) for i, v in enumerate(points)]
     waves = transient_runs(corner, runs, 30, False, "fit", workers=workers)
@@ -583,12 +577,12 @@ def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS, window_end
     slope, vlock = fit_gain(points, freqs, TARGET_MHZ)
     fit = {"band": band, "kvco": slope, "vlock": vlock, "volts": points, "freqs": freqs}
 
-    reach = locking_range(corner, band, fit, workers)
+    ramps = injection.ramp_figures(corner, band, fit, workers)
     push, _ = pushing_runs(corner, band, vlock, workers)
-    held, clock = injection_offset(corner, band, vlock, workers)
-    return {"lock_range_fast_mhz": reach["fast"], "lock_range_slow_mhz": reach["slow"],
+    return {"lock_range_fast_mhz": ramps["lock_range_fast_mhz"], "lock_range_slow_mhz": ramps["lock_range_slow_mhz"],
             "pushing_mhz_per_mv": pushing(push, PUSH_STEP),
-            "injection_offset_ps": held * 1e12, "clock_offsets_s": clock}
+            "injection_offset_ps": ramps["injection_offset_ps"], "clock_offsets_s": ramps["clock_offsets_s"],
+            "held_curve": ramps["held_curve"], "ramp_mhz_per_period": ramps["ramp_mhz_per_period"]}
 
 
 # ------------------------------------------------------------------------------

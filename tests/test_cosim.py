@@ -5,9 +5,11 @@
 import copy
 import shutil
 
+import numpy as np
 import pytest
 
 from benches.sequencer import cosim, scenarios
+from model import plant
 from model.parameters import Parameters
 from nonivo.ngspice import repository_path
 
@@ -38,6 +40,23 @@ def test_alignment_code_of_the_typical_set():
 def test_expected_band_of_the_typical_set():
     assert scenarios.expected_band(TT, 15) == 4
     assert 4 in scenarios.expected_bands(TT, 15)
+
+
+def test_injected_time_constant_of_the_plant():
+    # a flat curve near zero, 45 MHz per cycle either side; band 4 runs at 750 MHz at 0.99 V
+    parameters = copy.deepcopy(TT)
+    parameters.lock_range_hz = (6e6, 6e6)
+    parameters.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2],
+                             "detuning_hz": [-6e6, -4.5e6, 0.0, 4.5e6, 6e6]}
+    run = plant.run_from_presets(parameters, 15, 4, 3, 0.995, 15e-6, phase_error_s=0.0, injection_s=0.0,
+                                 delay_code=52)
+    t, vctrl = run["time"], run["vctrl"]
+    inside = (t > 2e-6) & (t < 14e-6)
+    decay = -1 / np.polyfit(t[inside], np.log(np.abs(vctrl[inside] - 0.99)), 1)[0]
+    # 750 MHz x 74.4 pF x 45 MHz / (600 MHz/V x 20 uA x 50 MHz) + 10 kohm x 72 pF = 4.9 us
+    tau = scenarios.injected_tau(parameters, 4, 3, 0.99, 15)
+    assert tau == pytest.approx(4.905e-6, rel=1e-3)
+    assert decay == pytest.approx(tau, rel=0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -88,6 +107,29 @@ def test_stopped_reference(tmp_path):
     result = cosim.run(TT, "lor_stop", tmp_path, include_dirs=[FLAT_TABLE])
     assert 1.0 < result["lor_periods"] <= 4.0
     assert result["failures"] == 0, [c for c in result["checks"] if not c["passed"]]
+
+
+def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
+    parameters = copy.deepcopy(TT)
+    parameters.lock_range_hz = (10e6, 10e6)
+    # no code sits on the alignment, now at 52.3
+    parameters.pulse_zero_s -= 0.3 * parameters.pulse_lsb_s
+    result = cosim.run(parameters, "injected_settle", tmp_path, include_dirs=[FLAT_TABLE])
+    assert result["failures"] == 0, [c for c in result["checks"] if not c["passed"]]
+
+    tau = scenarios.injected_tau(parameters, result["band"], result["pump_code"], result["injected_lock_vctrl_v"], 15)
+    assert result["injected_tau_us"] == pytest.approx(tau * 1e6, rel=1e-9)
+    assert result["injected_run_us"] >= 5 * result["injected_tau_us"]
+    free = plant.band_frequency(parameters, result["band"], result["injected_settle_vctrl_v"])
+    assert result["injected_settle_detuning_mhz"] == pytest.approx((free - 750e6) / 1e6, abs=0.01)
+
+    # a code above the alignment delays the pulse, fb comes late, and the loop
+    # speeds the ring until the crossing is held that much early
+    code = result["injected_delay_code"]
+    alignment = min(scenarios.alignment_codes(parameters, 15), key=lambda c: abs(c - code))
+    held = parameters.held_detuning(750e6 * (code - alignment) * parameters.pulse_lsb_s)
+    assert abs(held) > 0.3e6
+    assert result["injected_settle_detuning_mhz"] == pytest.approx(held / 1e6, rel=0.2)
 
 
 def test_ratio_bits_follow_the_code_table():

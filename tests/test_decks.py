@@ -102,3 +102,36 @@ def test_settle_top_without_the_product_fails(tmp_path):
 def test_instance_cell_ignores_trailing_comment():
     line = "xstage0 n3 p3 p0 n0 vctrl ring_stage $ one of four equal stages, only stage 0 takes the pulse"
     assert decks.instance_cell(line) == "ring_stage"
+
+
+# ------------------------------------------------------------------------------
+# Loop deck supply
+# ------------------------------------------------------------------------------
+
+def loop_lines(tmp_path, form=None):
+    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
+    deck = loop.loop_deck(corner, 20, 3, 64, 0.9, 1e-9, loop.SHORT_STOP, True, None, form)
+    return deck.splitlines()
+
+
+def test_loop_deck_supply_is_constant_by_default(tmp_path):
+    lines = loop_lines(tmp_path)
+    assert "vsup     vdd    0  1.8" in lines
+    assert not any("v(ref_in)" in line for line in lines)
+
+
+def test_loop_deck_supply_ramp(tmp_path):
+    form = loop.Form(phase_start=loop.SHORT_PHASE, injection_at=loop.SHORT_INJECTION,
+                     supply=[(325e-9, 0.0), (1.325e-6, -0.09)])
+    lines = loop_lines(tmp_path, form)
+    source = next(line for line in lines if line.startswith("vsup"))
+    values = source.split("pwl(")[1].rstrip(")").split()
+    assert [float(value) for value in values] == pytest.approx([0, 1.8, 325e-9, 1.8, 1.325e-6, 1.71])
+    saved = next(line for line in lines if line.startswith("save "))
+    assert "v(ref_in)" in saved and "v(vdd)" in saved and "v(clk_out)" in saved
+
+
+@pytest.mark.parametrize("points", [[(-1e-9, 0.0)], [(2e-7, 0.0), (1e-7, 0.09)]])
+def test_loop_form_rejects_unordered_supply(points):
+    with pytest.raises(SimulationError):
+        loop.Form(supply=points)

@@ -538,3 +538,95 @@ def test_response_error_bad_input():
         measure.response_error({"settle": 0.0}, {"settle": 1.0})
     with pytest.raises(measure.MeasureError):
         measure.response_error({"settle": 1.0}, {"settle": float("nan")})
+
+
+# ------------------------------------------------------------------------------
+# grid_movement
+# ------------------------------------------------------------------------------
+
+OUT_PERIOD = NS / 0.75
+GRID_START = 1 * NS + 37 * PS
+GRID_WINDOW = (5 * NS, 60 * NS, 195 * NS)
+
+
+def edge_clock(t, rises, falls):
+    """Clock crossing mid-swing at the given rising and falling edge times."""
+    knots = [(r - EDGE / 2, 0.0) for r in rises] + [(r + EDGE / 2, VDD) for r in rises]
+    knots += [(f - EDGE / 2, VDD) for f in falls] + [(f + EDGE / 2, 0.0) for f in falls]
+    knots.sort()
+    return np.interp(t, [k[0] for k in knots], [k[1] for k in knots])
+
+
+def grid_edges(stop=200 * NS):
+    return GRID_START + OUT_PERIOD * np.arange(int((stop - GRID_START) / OUT_PERIOD) - 1)
+
+
+def bump(edges, centre, height, width=20 * NS):
+    """Triangle of delay, height at the edge nearest centre and zero width away."""
+    peak = edges[np.argmin(np.abs(edges - centre))]
+    return height * np.clip(1 - np.abs(edges - peak) / width, 0, None)
+
+
+def test_grid_movement_known_answer_on_rising_edges():
+    # rises move 120 ps late, falls 150 ps early, over a 2.5 ps pattern before the window
+    t = time_axis(200 * NS)
+    grid = grid_edges()
+    pattern = np.where(np.arange(grid.size) % 2, 2.5 * PS, -2.5 * PS)
+    rises = grid + pattern + bump(grid, 120 * NS, 120 * PS)
+    falls = grid + OUT_PERIOD / 2 + bump(grid, 120 * NS, -150 * PS)
+    clock = edge_clock(t, rises, falls)
+    movement = measure.grid_movement(t, clock, MID, OUT_PERIOD, *GRID_WINDOW)
+    assert movement == pytest.approx(120 * PS, abs=3 * PS)
+    assert abs(measure.grid_movement(t, clock, MID, OUT_PERIOD, 5 * NS, 60 * NS, 100 * NS)) < 5 * PS
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (30 * PS, -70 * PS, -70 * PS),
+    (-70 * PS, 30 * PS, -70 * PS),
+    (-30 * PS, 70 * PS, 70 * PS),
+])
+def test_grid_movement_worst_in_both_orders(first, second, worst):
+    t = time_axis(200 * NS)
+    grid = grid_edges()
+    rises = grid + bump(grid, 90 * NS, first) + bump(grid, 150 * NS, second)
+    clock = edge_clock(t, rises, rises + OUT_PERIOD / 2)
+    assert measure.grid_movement(t, clock, MID, OUT_PERIOD, *GRID_WINDOW) == pytest.approx(worst, abs=1 * PS)
+
+
+def test_grid_movement_lost_cycle_is_a_whole_period():
+    t = time_axis(200 * NS)
+    grid = grid_edges()
+    rises = np.delete(grid, np.searchsorted(grid, 100 * NS))
+    clock = edge_clock(t, rises, rises + OUT_PERIOD / 2)
+    assert measure.grid_movement(t, clock, MID, OUT_PERIOD, *GRID_WINDOW) == pytest.approx(OUT_PERIOD, abs=1 * PS)
+
+
+def grid_clock():
+    t = time_axis(200 * NS)
+    grid = grid_edges()
+    return t, edge_clock(t, grid, grid + OUT_PERIOD / 2)
+
+
+@pytest.mark.parametrize("period, window", [
+    (2 * OUT_PERIOD, GRID_WINDOW),
+    (0.5 * OUT_PERIOD, GRID_WINDOW),
+    (float("nan"), GRID_WINDOW),
+    (0.0, GRID_WINDOW),
+    (OUT_PERIOD, (5 * NS, 60 * NS, 250 * NS)),
+    (OUT_PERIOD, (5 * NS, 195 * NS, 60 * NS)),
+    (OUT_PERIOD, (5 * NS, 6 * NS, 195 * NS)),
+])
+def test_grid_movement_bad_period_or_window(period, window):
+    t, clock = grid_clock()
+    with pytest.raises(MeasureError):
+        measure.grid_movement(t, clock, MID, period, *window)
+
+
+def test_grid_movement_missing_or_garbled_clock():
+    t, clock = grid_clock()
+    stopped = np.where(t < 59 * NS, clock, 0.0)
+    spoiled = clock.copy()
+    spoiled[1000] = np.nan
+    for signal in (np.zeros(t.size), stopped, spoiled, clock[:-1]):
+        with pytest.raises(MeasureError):
+            measure.grid_movement(t, signal, MID, OUT_PERIOD, *GRID_WINDOW)

@@ -293,12 +293,13 @@ def test_static_phase_with_garbled_input_fails():
 
 
 def test_supply_step_holds_adler_phase_on_each_side():
-    # no loop, a ramp far slower than the injection: the phase sits at asin(detuning / locking range)
+    # no loop, a ramp far slower than the injection: the pull is the locking range times
+    # sin(4 pi e), so the phase sits at asin(detuning / locking range) / (4 pi) cycles
     params = parameters(icp=1e-15, lock_range=(7.5e6, 15e6), pushing_hz_per_v=5e6 / 0.09)
     result = step.supply_step(params)
     period = 1 / 750e6
-    assert result["rising"] == approx(math.asin(5 / 7.5) / (2 * math.pi) * period, rel=0.02)
-    assert result["falling"] == approx(math.asin(5 / 15) / (2 * math.pi) * period, rel=0.02)
+    assert result["rising"] == approx(math.asin(5 / 7.5) / (4 * math.pi) * period, rel=0.02)
+    assert result["falling"] == approx(math.asin(5 / 15) / (4 * math.pi) * period, rel=0.02)
     assert result["phase_step"] == result["rising"]
     assert not result["slipped"]
 
@@ -312,6 +313,31 @@ def test_negative_pushing_swaps_the_sides():
 def test_supply_step_beyond_the_locking_range_slips():
     params = parameters(icp=1e-15, lock_range=(7.5e6, 7.5e6), pushing_hz_per_v=10e6 / 0.09)
     assert step.supply_step(params)["slipped"]
+
+
+# held past the sine's peak of 0.125 cycle, slipping at 0.2 cycle and 7.5 MHz
+HELD_PAST_PEAK = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-7.5e6, -5e6, 0.0, 5e6, 7.5e6]}
+
+
+def test_supply_step_follows_the_measured_curve():
+    params = parameters(icp=1e-15, lock_range=(7.5e6, 7.5e6), pushing_hz_per_v=6.25e6 / 0.09,
+                        held_curve=HELD_PAST_PEAK)
+    result = step.supply_step(params)
+    # 6.25 MHz lies half way up the segment from 5 to 7.5 MHz, so 0.15 cycle
+    assert result["rising"] == approx(0.15 / 750e6, rel=0.02)
+    assert result["falling"] == approx(0.15 / 750e6, rel=0.02)
+    assert not result["slipped"]
+
+
+def test_supply_step_slips_past_the_curve_not_the_sine():
+    near = parameters(icp=1e-15, lock_range=(7.5e6, 7.5e6), pushing_hz_per_v=7.3e6 / 0.09,
+                      held_curve=HELD_PAST_PEAK)
+    result = step.supply_step(near)
+    assert result["rising"] * 750e6 > 0.18
+    assert not result["slipped"]
+    beyond = parameters(icp=1e-15, lock_range=(7.5e6, 7.5e6), pushing_hz_per_v=8e6 / 0.09,
+                        held_curve=HELD_PAST_PEAK)
+    assert step.supply_step(beyond)["slipped"]
 
 
 def test_loop_shrinks_the_supply_step():
@@ -340,6 +366,9 @@ CLOCK = [0.2e-9 + h / 1.5e9 for h in range(15)]
 
 NOISE = {"ring": {"h2": 1.26e3, "h3": 0.0, "f0": 750e6}, "pulse": {"white": 0.0, "flicker": 0.0},
          "pump": {"white": 0.0, "flicker": 0.0}}
+
+# held phase of a ring with a locking range of 7 MHz fast and 8 MHz slow
+HELD = {"error_cycles": [-0.2, -0.09, 0.0, 0.1, 0.19], "detuning_hz": [-8e6, -6e6, 0.0, 5e6, 7e6]}
 
 
 def clock_edges(delay, bend, pulses=6):
@@ -370,17 +399,18 @@ def test_bend_table_garbled_offset_fails():
 
 
 def test_fit_takes_the_pump_mean_and_mismatch():
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
     assert params.icp(5) == approx(30e-6)
     assert params.pump_mismatch == approx(0.04)
     assert params.bands[1].frequency(1.025) == approx(750e6)
     assert params.lock_range_hz == (7e6, 8e6)
     assert params.injection_offset_s == 40e-12
+    assert params.held_curve == HELD
     assert "schematic" in params.source
 
 
 def test_fit_round_trips_through_json(tmp_path):
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
     params.to_json(tmp_path / "p.json")
     again = Parameters.from_json(tmp_path / "p.json")
     assert dataclasses.asdict(again) == dataclasses.asdict(params)
@@ -391,31 +421,63 @@ def test_fit_with_a_missing_measurement_fails():
         measured = measurements()
         del measured[key]
         with pytest.raises(ModelError):
-            fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+            fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
 
 
 def test_fit_reads_the_bend_from_the_clock_edges():
-    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, [x + 90e-12 for x in CLOCK])
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, [x + 90e-12 for x in CLOCK], HELD)
     assert params.fb_bend_s == [approx(90e-12, abs=1e-15)] * 15
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK[:14])
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK[:14], HELD)
 
 
 def test_fit_with_garbled_values_fails():
     measured = measurements()
     measured["pulse_lsb_s"] = "13p"
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
     measured = measurements()
     measured["pump"]["sink"] = measured["pump"]["sink"][:15]
     with pytest.raises(ModelError):
-        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8, 40e-12, CLOCK)
+        fit.parameters(measurements(), NOISE, (7e6, -1.0), 1e8, 40e-12, CLOCK, HELD)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8, 40e-12, CLOCK)
+        fit.parameters(measurements(), {}, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
     with pytest.raises(ModelError):
-        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, None, CLOCK)
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, None, CLOCK, HELD)
+
+
+def garbled(change):
+    curve = {key: list(values) for key, values in HELD.items()}
+    change(curve)
+    return curve
+
+
+@pytest.mark.parametrize("curve", [
+    None,
+    {},
+    {"error_cycles": HELD["error_cycles"]},
+    garbled(lambda c: c.update(error_cycles=[-0.2, -0.09, 0.0, 0.1, 0.09])),
+    garbled(lambda c: c.update(detuning_hz=[-8e6, -6e6, 0.0, 5e6, 4e6])),
+    garbled(lambda c: c["detuning_hz"].__setitem__(1, float("nan"))),
+    garbled(lambda c: c["error_cycles"].__setitem__(0, "-0.2")),
+    garbled(lambda c: c["error_cycles"].pop()),
+    garbled(lambda c: c.update(error_cycles=[-0.3, -0.09, 0.0, 0.1, 0.19])),
+    garbled(lambda c: c.update(error_cycles=[-0.2, -0.1], detuning_hz=[-8e6, -6e6])),
+    garbled(lambda c: c.update(detuning_hz=[-8e6, -6e6, 1e6, 5e6, 7e6])),
+    garbled(lambda c: c.update(detuning_hz=[-8e6, -6e6, 0.0, 5e6, 6e6])),
+    garbled(lambda c: c.update(detuning_hz=[-7e6, -6e6, 0.0, 5e6, 8e6])),
+], ids=["none", "empty", "no_detuning", "error_falls", "detuning_falls", "not_finite", "text",
+        "lengths", "past_a_quarter", "one_side", "off_zero", "fast_slip", "sides_swapped"])
+def test_fit_with_a_missing_or_garbled_held_curve_fails(curve):
+    with pytest.raises(ModelError):
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, curve)
+
+
+def test_fit_needs_the_held_curve():
+    with pytest.raises(TypeError):
+        fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK)
 
 
 # ------------------------------------------------------------------------------

@@ -154,6 +154,68 @@ def test_locking_range_edge(offset_hz, locks):
         assert drift > 1000
 
 
+# held past the sine's peak: slips at 0.2 cycle and 5.3 MHz fast, 0.15 cycle and 0.5 MHz slow
+CURVE = {"error_cycles": [-0.15, -0.05, 0.0, 0.1, 0.2], "detuning_hz": [-0.5e6, -0.3e6, 0.0, 2.5e6, 5.3e6]}
+
+
+def pulled(parameters, error):
+    """Crossing error in cycles after one pulse that finds the crossing error cycles early."""
+    ring = plant.Plant(parameters)
+    ring.set_controls(bias_en=1, ring_en=1, band=4)
+    ring.theta = 30.0 + error
+    ring._inject()
+    return ring.theta - 30.0
+
+
+@pytest.mark.parametrize("error, after", [
+    (0.05, 0.05 - 1.25e6 * 10e-9),       # fast side, inside the curve
+    (0.15, 0.15 - 3.9e6 * 10e-9),
+    (-0.1, -0.1 + 0.4e6 * 10e-9),        # slow side
+    (0.225, 0.225 - 2.65e6 * 10e-9),     # past the slip point, half way down to zero
+])
+def test_pulse_pulls_by_the_held_detuning_of_the_curve(error, after):
+    parameters = dataclasses.replace(TT, held_curve=CURVE)
+    assert pulled(parameters, error) == pytest.approx(after, rel=1e-9)
+
+
+def test_pulse_pull_is_capped_at_one_and_a_half_errors():
+    steep = {"error_cycles": [-0.15, 0.0, 0.2], "detuning_hz": [-0.5e6, 0.0, 53e6]}
+    parameters = dataclasses.replace(TT, held_curve=steep)
+    # 0.01 cycle holds 2.65 MHz, a pull of 0.0265 cycle, which the cap holds to 0.015
+    assert pulled(parameters, 0.01) == pytest.approx(0.01 - 0.015, rel=1e-9)
+
+
+def test_pulse_without_a_curve_follows_the_sine():
+    assert pulled(TT, 0.05) == pytest.approx(0.05 - 5.3e6 * math.sin(0.2 * math.pi) * 10e-9, rel=1e-9)
+    assert pulled(TT, -0.05) == pytest.approx(-0.05 + 0.5e6 * math.sin(0.2 * math.pi) * 10e-9, rel=1e-9)
+
+
+def curved_hold(offset_hz):
+    """Mean PFD error from 3 to 7 us and its wander, pump held, injection on, with the curve."""
+    parameters = dataclasses.replace(flat_ring(750e6 + offset_hz), held_curve=CURVE)
+    ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
+    ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
+                      band=0, pcode=3, dcode=52, inj_en=1)
+    ring.align(0.0)
+    ring.run_until(7e-6)
+    window = [e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 7e-6]
+    return float(np.mean(window)), (max(window) - min(window)) * 1e12
+
+
+def test_curve_holds_past_the_sines_peak_and_slips_past_its_own():
+    centred, _ = curved_hold(0.0)
+    shift, wander = curved_hold(0.9 * 5.3e6)
+    assert wander < 20
+    # 4.77 MHz is held 0.18 cycle early, where the sine would slip at 0.125. The
+    # pulse pulls it back by 4.77 MHz x 10 ns, and fb comes 8.92 ns after the pulse.
+    held = 0.1 + 0.1 * (0.9 * 5.3e6 - 2.5e6) / 2.8e6
+    expected = -(held - 0.9 * 5.3e6 * (10e-9 - 8.92e-9)) / 750e6
+    assert shift - centred == pytest.approx(expected, rel=0.05)
+    assert curved_hold(1.1 * 5.3e6)[1] > 1000
+    assert curved_hold(-0.9 * 0.5e6)[1] < 20
+    assert curved_hold(-1.1 * 0.5e6)[1] > 1000
+
+
 # ------------------------------------------------------------------------------
 # Reference schedule
 # ------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ import pytest
 
 from benches import loop as transistor
 from benches import pll
+from model import plant
 from model.parameters import BandCurve, Parameters
 from nonivo import delays, measure, ngspice
 from nonivo.ngspice import SimulationError
@@ -36,9 +37,23 @@ def ramp(level, rate, end=4e-6):
 # ------------------------------------------------------------------------------
 
 def test_settle_rate_is_five_percent_of_the_range():
-    # e = 0.05 / (2 pi 750 MHz) = 10.6 ps; rate = e Icp f / C = 10.6 ps x 30 uA x 50 MHz / 74.4 pF
-    expected = 0.05 / (2 * math.pi * 750e6) * 30e-6 * 50e6 / 74.4e-12
+    # range x sin(4 pi e) = 5% of the range: e = asin(0.05) / (4 pi 750 MHz) = 5.3 ps;
+    # rate = e Icp f / C = 5.3 ps x 30 uA x 50 MHz / 74.4 pF
+    expected = math.asin(0.05) / (4 * math.pi * 750e6) * 30e-6 * 50e6 / 74.4e-12
     assert pll.settle_rate(parameters(), 5) == pytest.approx(expected, rel=1e-6)
+
+
+def test_settle_rate_takes_the_side_that_holds_its_share_soonest():
+    params = parameters()
+    # 5% of 10 MHz fast is held at 0.001 cycle, 5% of 8 MHz slow at 0.002
+    params.held_curve = {"error_cycles": [-0.2, -0.02, 0.0, 0.01, 0.2], "detuning_hz": [-8e6, -4e6, 0.0, 5e6, 10e6]}
+    expected = 0.001 / 750e6 * 30e-6 * 50e6 / 74.4e-12
+    assert pll.settle_rate(params, 5) == pytest.approx(expected, rel=1e-6)
+
+
+def test_settle_rate_without_a_locking_range_fails():
+    with pytest.raises(pll.BenchError):
+        pll.settle_rate(parameters((0.0, 0.0)), 5)
 
 
 def test_held_detuning_and_its_side():
@@ -54,17 +69,53 @@ def test_held_detuning_and_its_side():
 
 
 def test_slope_adds_its_implied_detuning_either_sign():
-    # 1 mV/us implies e = 74.4 pF x 1000 V/s / (30 uA x 50 MHz) = 49.6 ps
+    # 1 mV/us implies 74.4 pF x 1000 V/s / (30 uA x 50 MHz) = 49.6 ps, a crossing
+    # 0.0372 cycle early when vctrl rises (fb early) and late when it falls
     error = 74.4e-12 * 1e3 / (30e-6 * 50e6)
-    for rate in (1e3, -1e3):
+    for rate, reach in ((1e3, 10e6), (-1e3, -8e6)):
         t, vctrl = ramp(FREE, rate)
         figures = pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])
         assert figures["implied_error_ps"] == pytest.approx(error * 1e12, rel=1e-3)
         assert figures["vctrl_slope_mv_per_us"] == pytest.approx(rate * 1e-3, rel=1e-3)
+        implied = reach * math.sin(4 * math.pi * 750e6 * error)
+        assert figures["implied_detuning_mhz"] == pytest.approx(implied / 1e6, rel=1e-3)
         held = abs(figures["detuning_mhz"]) * 1e6
         side = 10e6 if figures["detuning_mhz"] >= 0 else 8e6
-        expected = 100 * (held + 2 * math.pi * 750e6 * error * side) / side
+        expected = 100 * (held + abs(implied)) / side
         assert figures["detuning_share_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_slope_past_the_slip_point_reads_the_whole_range():
+    # 5 mV/us implies 0.186 cycle, past the sine's peak at 0.125
+    t, vctrl = ramp(FREE, 5e3)
+    figures = pll.injected_figures(parameters(), 11, 5, t, vctrl, t[-1])
+    assert figures["implied_detuning_mhz"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["detuning_share_pct"] > 100
+
+
+# a plant loop held by injection, the pump on: a flat curve near zero, 6 MHz either side
+PLANT_CURVE = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-6e6, -4.5e6, 0.0, 4.5e6, 6e6]}
+
+
+@pytest.mark.parametrize("curve, lock_range, offset_v", [
+    ({}, None, -0.005),                          # the fixed set's sine, 5.3 MHz fast
+    (PLANT_CURVE, (6e6, 6e6), -0.005),           # ring 3 MHz fast
+    (PLANT_CURVE, (6e6, 6e6), +0.005),           # ring 3 MHz slow
+])
+def test_injected_figures_recover_the_detuning_the_plant_holds(curve, lock_range, offset_v):
+    params = Parameters.from_json(ngspice.repository_path("tests/cases/plant_tt.json"))
+    params.held_curve = curve
+    params.lock_range_hz = lock_range or params.lock_range_hz
+    # band 4 runs at 750 MHz at 0.99 V; the smallest pump keeps the loop slow beside
+    # the slope span, and the pulses hold the crossing from the first reference edge
+    run = plant.run_from_presets(params, 15, 4, 0, 0.99 + offset_v, 2e-6, phase_error_s=0.0,
+                                 injection_s=0.0, delay_code=52)
+    t, vctrl = run["time"], run["vctrl"]
+    figures = pll.injected_figures(params, 4, 0, t, vctrl, t[-1])
+    detuning = plant.band_frequency(params, 4, figures["vctrl_end_v"]) - 750e6
+    assert abs(detuning) > 2e6
+    assert figures["detuning_mhz"] == pytest.approx(detuning / 1e6, rel=1e-3)
+    assert figures["implied_detuning_mhz"] == pytest.approx(detuning / 1e6, rel=0.15)
 
 
 def test_vctrl_offset_from_the_window_centre():
@@ -359,6 +410,20 @@ def test_standin_carries_the_band_curve_and_the_ratio():
         transistor.standin_lines(params, 11)
 
 
+def test_standin_pulls_by_the_held_curve():
+    params = parameters(lock_range=(12e6, 8e6))
+    params.pulse_half_s = 150e-12
+    params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
+    lines = "\n".join(transistor.standin_lines(params, 11))
+    # pull in ring cycles per pulse: the detuning times the 10 ns reference period
+    assert ("pwl(v(err), -0.250000, 0.000000e+00, -0.200000, -8.000000e-02, -0.100000, -5.000000e-02, "
+            "0.000000, 0.000000e+00, 0.100000, 6.000000e-02, 0.200000, 1.200000e-01, 0.250000, 0.000000e+00)") in lines
+    # without a curve, the sine of each side, peaking at an eighth of a cycle
+    params.held_curve = {}
+    lines = "\n".join(transistor.standin_lines(params, 11))
+    assert "-0.125000, -8.000000e-02" in lines and "0.125000, 1.200000e-01" in lines
+
+
 def standalone(params, band, detune_hz, folder):
     """The oscillator alone, pulsed at 100 MHz by ideal pulses centred at 5 ns + k 10 ns.
 
@@ -415,3 +480,54 @@ def test_oscillator_locks_inside_its_range_and_slips_outside(tmp_path):
     assert max(held) - min(held) < 5e-12
     slipped = standalone(params, 11, -1.3 * 8e6, tmp_path / "slow_out")
     assert max(slipped) - min(slipped) > 100e-12
+
+
+def test_oscillator_holds_the_phase_of_the_measured_curve(tmp_path):
+    # 9.6 MHz fast is held 0.16 cycle early by the curve and asin(0.8) / (4 pi) =
+    # 0.074 cycle by the sine, so every fb edge comes 0.086 cycle sooner
+    sine = standalone(oscillator_parameters(), 11, 0.8 * 12e6, tmp_path / "sine")
+    params = oscillator_parameters()
+    params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
+    curved = standalone(params, 11, 0.8 * 12e6, tmp_path / "curve")
+    assert max(curved) - min(curved) < 5e-12
+    shift = -(0.16 - math.asin(0.8) / (4 * math.pi)) / 750e6
+    assert np.mean(curved) - np.mean(sine) == pytest.approx(shift, abs=10e-12)
+
+
+# ------------------------------------------------------------------------------
+# Injection equilibrium of the loop bench
+# ------------------------------------------------------------------------------
+
+def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False):
+    params = parameters(lock_range=(12e6, 8e6))
+    params.pump_offset_s = 10e-12
+    params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
+    locked = {"trim_failed": trim_failed}
+    monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
+    monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
+    monkeypatch.setattr(pll, "transistor_cycles", lambda *arguments: {"held_phase_error_ps": held_error_ps})
+    monkeypatch.setattr(pll, "preset_report", lambda *arguments: {})
+    pll.loop_bench(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("held_error_ps, signed_mhz", [
+    (50.0, 0.03 * 6e6 / 0.1 / 1e6),       # fb 40 ps late past the offset: the loop speeds the ring
+    (-30.0, -0.03 * 5e6 / 0.1 / 1e6),     # fb 40 ps early: the ring is slowed, on the slow side
+])
+def test_equilibrium_is_the_held_detuning_of_the_held_error(monkeypatch, capsys, held_error_ps, signed_mhz):
+    figures = equilibrium_figures(monkeypatch, capsys, held_error_ps)
+    assert figures["injection_equilibrium_signed_mhz"] == pytest.approx(signed_mhz, rel=1e-6)
+    assert figures["injection_equilibrium_mhz"] == pytest.approx(abs(signed_mhz), rel=1e-6)
+
+
+def test_equilibrium_past_the_slip_point_reads_the_locking_range(monkeypatch, capsys):
+    # 400 ps is 0.3 cycle, which no pulse can hold
+    figures = equilibrium_figures(monkeypatch, capsys, 410.0)
+    assert figures["injection_equilibrium_mhz"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_no_equilibrium_without_injection(monkeypatch, capsys):
+    figures = equilibrium_figures(monkeypatch, capsys, 50.0, trim_failed=True)
+    assert "injection_equilibrium_mhz" not in figures

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from nonivo import ring
+from nonivo import injection, ring
 from nonivo import measure
 from nonivo.ngspice import SimulationError
 from scripts import pump_table
@@ -255,22 +255,20 @@ def fake_injection(monkeypatch, tuning, vlock=0.95, dead=False):
             waves[runs[-1][0]]["v(n0)"] = waves[runs[-1][0]]["v(p0)"]
         return waves
 
-    def locking_range(corner, band, fit, workers):
-        calls["fit"], calls["lock_workers"] = fit, workers
-        return {"fast": 8.5, "slow": 11.0}
+    def ramp_figures(corner, band, fit, workers):
+        calls["fit"], calls["ramp_workers"] = fit, workers
+        return {"lock_range_fast_mhz": 8.5, "lock_range_slow_mhz": 11.0, "injection_offset_ps": 40.0,
+                "clock_offsets_s": [0.1e-9, 0.8e-9], "ramp_mhz_per_period": 0.4, "sides": {},
+                "held_curve": {"error_cycles": [-0.1, 0.0, 0.08], "detuning_hz": [-11e6, 0.0, 8.5e6]}}
 
     def pushing_runs(corner, band, vctrl, workers):
         calls["push_vctrl"], calls["push_workers"] = vctrl, workers
         return [747.0, 750.0, 755.0], {}
 
-    def injection_offset(corner, band, vlock, workers):
-        calls["offset_workers"] = workers
-        return 40e-12, [0.1e-9, 0.8e-9]
-
     monkeypatch.setattr(ring, "window", lambda corner: (0.75, 1.25))
-    monkeypatch.setattr(ring, "injection_offset", injection_offset)
     monkeypatch.setattr(ring, "transient_runs", transient_runs)
-    monkeypatch.setattr(ring, "locking_range", locking_range)
+    monkeypatch.setattr(injection, "ramp_figures", ramp_figures)
+    monkeypatch.setattr(ring, "locking_range", lambda *arguments: pytest.fail("the bisection ran"))
     monkeypatch.setattr(ring, "pushing_runs", pushing_runs)
     return calls
 
@@ -286,7 +284,10 @@ def test_injection_figures_fit_sides_and_workers(monkeypatch):
     assert figures["pushing_mhz_per_mv"] == pytest.approx(0.1)
     assert figures["injection_offset_ps"] == pytest.approx(40.0)
     assert figures["clock_offsets_s"] == [0.1e-9, 0.8e-9]
-    assert max(calls["gain_workers"], calls["lock_workers"], calls["push_workers"], calls["offset_workers"]) <= 2
+    assert figures["held_curve"]["detuning_hz"] == [-11e6, 0.0, 8.5e6]
+    assert figures["ramp_mhz_per_period"] == 0.4
+    assert "sides" not in figures
+    assert max(calls["gain_workers"], calls["ramp_workers"], calls["push_workers"]) <= 2
 
 
 def pulsed_ring(offset, stop=200e-9, step=2e-12, missing_after=None):

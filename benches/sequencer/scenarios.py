@@ -29,6 +29,14 @@ STATE_BYPASS = 1
 LOCK_STATE = 5
 TRIM_STATE = 6
 DELAY_OVERRIDE_CODE = 53
+SETTLE_TIME_CONSTANTS = 5
+SETTLE_LIMIT = 400e-6          # s, longest injected settling run, lock included
+SETTLE_SPAN = 1e-6             # s, vctrl is averaged over the last comparisons of this span
+GAIN_STEP = 0.05               # V, either side of vctrl for the oscillator gain
+RUN_STATE = 9
+RETRIM_CYCLES = 2048           # reference cycles of service between retrims
+RUN_QUIET = 50                 # reference cycles clear of a retrim either side of the end
+READ_MARGIN = 0.3e-6           # s, the register reads and the end, shorter than a retrim
 
 
 class Scenario:
@@ -670,6 +678,93 @@ def retrim_check(bench, report):
 
 
 # ------------------------------------------------------------------------------
+# Injected settling
+# ------------------------------------------------------------------------------
+
+def injected_tau(parameters, band, code, vctrl, ratio):
+    """Time constant in s of the injected loop, tau = f C g'(0) / (|Kvco| Icp f_compare) + R C1.
+
+    With injection on, the pulses hold the crossing error e = detuning / g'(0),
+    the pump integrates that error, and the loop is first order. g'(0) is
+    taken on the steeper side of the held curve, which settles slower. The
+    filter zero adds R C1, because vctrl also carries the pump current's drop
+    across R, which decays with the error.
+    """
+    target = ratio / 2 * parameters.f_ref
+    gain = (band_frequency(parameters, band, vctrl + GAIN_STEP)
+            - band_frequency(parameters, band, vctrl - GAIN_STEP)) / (2 * GAIN_STEP)
+    compare = parameters.f_ref / parameters.compare_divider
+    capacitance = parameters.c1_f + parameters.c2_f
+    slope = max(parameters.held_slopes())
+    return (target * capacitance * slope / (abs(gain) * parameters.icp(code) * compare)
+            + parameters.r_ohm * parameters.c1_f)
+
+
+def injected_settle_setup(bench):
+    """Lock in injected mode and run on for five time constants, retrim acting.
+
+    The run ends in service clear of a retrim, so that the code read back is
+    the one the loop settled with.
+    """
+    bench.mode, bench.ratio = "injected", 15
+    bench.stop_s = (LOCK_LIMIT_US + 5) * 1e-6
+
+    def finish():
+        bench.stop_s = min(bench.now + READ_MARGIN, SETTLE_LIMIT)
+        for register in ("status", "band", "delay"):
+            bench.read(register, lambda value, key=register: bench.notes.__setitem__(key, value))
+
+    def locked():
+        tau = injected_tau(bench.parameters, bench.values["band"], bench.values["pcode"],
+                           bench.plant.filter.vctrl, bench.ratio)
+        due = bench.now + SETTLE_TIME_CONSTANTS * tau
+        bench.notes.update(first_lock=bench.now, tau=tau, code_at_lock=bench.values["dcode"],
+                           vctrl_at_lock=bench.plant.filter.vctrl)
+        bench.stop_s = SETTLE_LIMIT
+        bench.when(lambda: bench.now >= due and bench.internal("seq.state") == RUN_STATE
+                   and RUN_QUIET <= bench.internal("seq.timer") < RETRIM_CYCLES - RUN_QUIET, finish)
+
+    bench.when(bench.locked, locked)
+
+
+def injected_settle_check(bench, report):
+    notes = bench.notes
+    if "first_lock" not in notes:
+        return [("locked", False, "lock never declared, so the injected loop was never followed")]
+    p = bench.parameters
+    plant = bench.plant
+    tau = notes["tau"]
+    run = bench.stop_s - notes["first_lock"]
+    tail = [v for t, _, v in plant.comparisons if t >= bench.stop_s - SETTLE_SPAN]
+    vctrl = sum(tail) / len(tail) if tail else math.nan
+    detuning = plant.frequency(vctrl) - bench.ratio / 2 * p.f_ref
+    code = report["delay_code"]
+    report.update({
+        "injected_tau_us": tau * 1e6,
+        "injected_run_us": run * 1e6,
+        "injected_lock_vctrl_v": notes["vctrl_at_lock"],
+        "injected_settle_vctrl_v": vctrl,
+        "injected_settle_detuning_mhz": detuning / 1e6,
+        "injected_delay_code": code,
+        "injected_code_moved": code - notes["code_at_lock"],
+        "injected_code_held_us": (bench.stop_s - bench.trace["dcode"][-1][0]) * 1e6,
+        "injected_code_steps": [(round(t * 1e6, 3), value) for t, value in bench.trace["dcode"]
+                                if t >= notes["first_lock"]],
+    })
+    checks = lock_checks(bench, report, "injected", bench.ratio)
+    checks += [
+        ("five_time_constants", run >= SETTLE_TIME_CONSTANTS * tau,
+         f"{run * 1e6:.1f} us after lock, tau {tau * 1e6:.2f} us"),
+        ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["first_lock"], math.inf),
+         "lock and output kept"),
+        ("detuning_held", bool(tail) and p.held_error(detuning) is not None,
+         f"ring {detuning / 1e6:+.3f} MHz from the target, locking range +{p.lock_range_hz[0] / 1e6:.2f} "
+         f"and -{p.lock_range_hz[1] / 1e6:.2f} MHz"),
+    ]
+    return checks
+
+
+# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
@@ -713,6 +808,8 @@ def _table():
         Scenario("bad_write_bypass", 6e-6, bad_bypass_setup, bad_bypass_check,
                  "refused register write in bypass"),
         Scenario("retrim", 200e-6, retrim_setup, retrim_check, "retrim in service after a delay drift"),
+        Scenario("injected_settle", SETTLE_LIMIT, injected_settle_setup, injected_settle_check,
+                 "injected loop over five time constants after lock, retrim acting"),
     ]
     return {case.name: case for case in cases}
 
