@@ -471,6 +471,7 @@ def supply_ramp_bench(corner):
 
         # output edges against the 750 MHz grid
         movement = measure.grid_movement(t, wave["v(clk_out)"] - supply / 2, 0.0, period, *settled, t[-1])
+        # The pulses land on alternate crossings, so a slip moves the edges by half a period.
         early = t[-1] < stop - transistor.COMPARE_PERIOD
         if early:
             print(f"{direction} ramp: vctrl left its guard band at {t[-1] * 1e6:.3f} us", file=sys.stderr)

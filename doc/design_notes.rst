@@ -667,3 +667,26 @@ rst_late still sets en_ref asynchronously, as rst did before. In a sweep of the 
 The output bench runs the extracted ring free at band 10 through the stage-3 slicer, the mux and outbuf into 1 pF, with the kit's mismatch enabled. Its first runs put the ring's own duty at 47.8 to 53.4% over the five samples, because the kit scales a transistor's mismatch by 1/sqrt(l w mult) and ignores ngspice's m, so every merged group of fingers and every m device in the cells had the mismatch of one finger. A check with 40 nfet_01v8 of 1 x 0.15 um at 0.9 V gave a current spread of 16.1% with m=4 against 9.2% with m=4 mult=4. Every MOSFET with m now carries mult as well, in the cells and in the merged extracted netlist (LVS still matches, because the kit's Netgen set-up drops mult). The ring's duty then spread 49.2 to 51.4%, but the output still read 47.9 to 57.2% (commit 9a33095, `signoff sim` at tt, five samples). The slicer adds up to 7 points. Its comparator node is pulled up and down through minimum-length mirrors, whose mismatch unbalances the node's 170 to 290 ps edges. Mirrors twice as long and twice as wide at the same current made the slicer too slow to swing that node fully (34.8% duty without mismatch, a copy outside the repository), so the fix needs another slicer design, and duty_mismatch is open.
 
 The sequencer through the OpenROAD flow routes cleanly with 1.14 ns of setup and 0.12 ns of hold slack at the slow and fast corners, but takes 3.41 mW at typical against 1 mW (flow bench, working tree of commit df54024). With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of 243 flops and 0.94 mW in the clock tree. Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis in a trial outside sign-off, with -0.03 ns of hold slack before repair, and was not kept. logic_power and the total-power goal are open.
+
+30. Locking range from a detuning ramp, and the time of a whole run
+===================================================================
+
+The sign-off run of commit 7ed9cd1 took 81 minutes in continuous integration against the 30 aimed at. The ring, model and loop benches each measured the injection locking range at their corner by bisection, 18 injected runs of 240 ns a corner and bench, and at tt, with the three benches at once on eight cores (`signoff sim`, commit 4c21094), the bisection alone took 5.7 of the model bench's 10.8 minutes. The ring bench also ran the sequencer's band search only to find the band at which it read the locking range, which the model bench reads again at the same band.
+
+The locking range and the held phase now come from one run a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target, 0.4 MHz a reference period, against a locking time of about 80 ns. Each pulse's crossing offset gives the held error, and the recorded vctrl through the gain fit gives the detuning. A ring that passes its edge on a ramp lingers there for several pulses before it visibly slips, so the detuning of the last held pulse read 1.6 to 2 MHz high (15.90 and 13.95 MHz at tt). Each pulse pulls the crossing back by the detuning's advance less the walk that remains, so the detuning less the walk is what the pull holds still, and its peak is the locking range. At tt, band 10, the ramp gave 14.21 and 12.51 MHz (fast, slow) in 112 s of wall time, and bisection 13.875 and 12.375 MHz, with final brackets of 13.875 to 14.25 and 12.375 to 12.75 MHz, in 235 s (`make lock-range-check`, once, extracted ring, the machine loaded by other runs). The ring held 0.128 cycles on the fast side and 0.126 on the slow side at the slip, close to the 0.125 of the sine. The 0.2 of a cycle that a supply ramp held on transistors is therefore not the curve's own reach.
+
+The injection rows (locking range on each side and supply pushing) are printed by the model bench, which measures them at the sequencer's band for the model, and the ring bench keeps the band table, the gain fits, the overdrive, the loop-gain spread and the drift row. At tt with the three benches at once (`signoff sim`, commit 6778294) the ring bench took 3.0 minutes instead of 7.8, the model bench 7.5 instead of 10.8 and the loop bench 9.4 instead of 13.2. Every bench now prints its wall time and its ngspice run count, and `make lock` runs its three benches at once.
+
+31. Held detuning
+=================
+
+The loop bench took the detuning that the slope of vctrl implies as 2 pi f e fL, while the plant and the settling run's oscillator pull by fL sin(4 pi e), whose small-signal term is twice that. The share of the locking range is now read through the held-phase curve, as the plant reads it, and its test takes its known answer from a plant run. At tt the share read 48.0% where the former relation gave 26.6% (loop bench, `signoff sim`, commit 6778294), so injection_detuning is further from its limit than it seemed.
+
+The plant, the settling run's oscillator and the supply-step row now pull by the measured curve. With the restoring pull twice what the former supply-step equations used (sin(2 pi e) with the locking range), the model's supply step at tt fell from 109 to 53.1 ps (model bench, same run).
+
+With injection on the loop is first order. Its time constant, from the curve's small-signal slope with the filter zero's R C1 added, is 35.5 us at tt, and the sequencer in Icarus around the model ran on for five of them after lock with the in-service retrim acting. The retrim moved the delay code 3 steps, from 34 to 31, and the held detuning settled at -5.3 MHz (model bench, same run), where the transistors' held error at code 34 implies 0.13 MHz. The retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant. The retrim interval of 20.48 us is shorter than that, so each retrim reads the detuning that its own last step has not yet removed, and steps again. trim_in_service stays open with this case.
+
+32. The band the sequencer settles on
+=====================================
+
+At one supply and temperature inside the specification's ranges the sequencer around the model locked on band 20, while the loop bench's block runs had measured bands 17 to 19, and the bench stopped after 42 minutes with every lock row unmeasured. A band without a curve is now measured when the sequencer settles on it (seven points over the window), and the loop runs on it. The injection figures stay those of the band nearest the window centre, which is the lock band or its neighbour.

@@ -13,9 +13,9 @@ REFERENCE_HZ    = ring.REFERENCE_MHZ * 1e6
 BRACKET_HZ      = ring.LOCK_BRACKET_MHZ * 1e6
 SIDES           = {"fast": 1, "slow": -1}
 
-HOLD_NS         = 140      # vctrl at the zero-detuning point
+HOLD_NS         = 120      # vctrl at the zero-detuning point
 READ_NS         = 80       # last part of the hold, read for the held crossing
-RAMP_MHZ        = 0.4      # detuning per reference period
+RAMP_MHZ        = 0.6      # detuning per reference period
 RAMP_NS         = ring.LOCK_BRACKET_MHZ / RAMP_MHZ * 1e3 / ring.REFERENCE_MHZ
 TAIL_NS         = 10       # one more pulse at the bracket's end
 STEP_NS         = 0.026    # 50 steps a cycle of the fastest band
@@ -126,7 +126,8 @@ def zero_detuning(centres, offsets, directions, start, stop):
             raise measure.MeasureError(f"the ring did not hold its phase at zero detuning "
                                        f"({np.ptp(chosen) * 1e12:.1f} ps spread)")
         baseline[direction] = float(np.mean(chosen))
-    return {"offset": float(np.mean(offsets[inside])), "baseline": baseline}
+    # both directions weigh alike, whatever the count of each in the window
+    return {"offset": 0.5 * (baseline[1] + baseline[-1]), "baseline": baseline}
 
 
 def held_errors(offsets, directions, baseline):
