@@ -577,8 +577,12 @@ def injection_figures(corner, band, vctrl, workers=INJECTION_WORKERS, window_end
     slope, vlock = fit_gain(points, freqs, TARGET_MHZ)
     fit = {"band": band, "kvco": slope, "vlock": vlock, "volts": points, "freqs": freqs}
 
-    ramps = injection.ramp_figures(corner, band, fit, workers)
-    push, _ = pushing_runs(corner, band, vlock, workers)
+    # the pushing runs go beside the two ramps
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ramp_job = pool.submit(injection.ramp_figures, corner, band, fit, workers)
+        push_job = pool.submit(pushing_runs, corner, band, vlock, workers)
+        ramps = ramp_job.result()
+        push, _ = push_job.result()
     return {"lock_range_fast_mhz": ramps["lock_range_fast_mhz"], "lock_range_slow_mhz": ramps["lock_range_slow_mhz"],
             "pushing_mhz_per_mv": pushing(push, PUSH_STEP),
             "injection_offset_ps": ramps["injection_offset_ps"], "clock_offsets_s": ramps["clock_offsets_s"],
