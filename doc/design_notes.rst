@@ -690,3 +690,12 @@ With injection on the loop is first order. Its time constant, from the curve's s
 =====================================
 
 At one supply and temperature inside the specification's ranges the sequencer around the model locked on band 20, while the loop bench's block runs had measured bands 17 to 19, and the bench stopped after 42 minutes with every lock row unmeasured. A band without a curve is now measured when the sequencer settles on it (seven points over the window), and the loop runs on it. The injection figures stay those of the band nearest the window centre, which is the lock band or its neighbour.
+
+33. Supply step on transistors
+==============================
+
+Ten reference cycles with every block on transistors, held through a 90 mV supply ramp over 1 us that starts 200 ns after injection is on (`make supply-ramp`, once a corner, extracted ring, commit 6778294 with the target's own code), moved the output against the 750 MHz grid by -258 and +313 ps at tt (rising and falling supply), -399 and +506 ps at ss_hot and -176 and +207 ps at ff_cold, and the PFD error by -206 and +272, -337 and +447, and -147 and +169 ps. None slipped within the run, and the output stayed where the ramp left it. The model bench gave 31 to 91 ps for the same ramp.
+
+The ring follows the pulses, and the pulses follow the supply. At tt and code 64 the reference buffer and pulse cell put the pulse centre 2273.9, 2018.3 and 1826.2 ps after the reference edge at 1.71, 1.80 and 1.89 V, a slope of -2.49 ns/V, while ref2 moves by only -0.18 ns/V (nonivo/supply.py, model bench at tt). The model now shifts the held crossing by the pulse delay's slope and the PFD's reference by ref2's, and its supply step at tt rose from 53.1 to 256.7 ps (246 ps rising, 257 ps falling), against 258 and 313 ps on transistors (model bench, `signoff sim` on the working tree after commit 8c41ef8). The delay curve is not straight (256 ps for -90 mV, 192 ps for +90 mV), and the divider and output delays also move with the supply, which the model does not carry, so it still reads 12 to 56 ps short at tt. supply_step is open.
+
+Left to run on for 60 us, the model slips about 16 us after the ramp in either direction: the loop pulls fb back onto ref2, which did not move, against pulses that moved 224 ps, so the held error heads for -0.156 cycles, past the slip points of 0.132 and -0.142 cycles at tt. The five microseconds over which the row is read do not show it. A pulse delay that follows the supply is therefore a fault of the design and not only of the figure. The pulse path needs a delay that does not follow the supply, or the ref2 path one that follows it alike.

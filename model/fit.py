@@ -7,14 +7,15 @@ import math
 import numpy as np
 
 from model.loop import ModelError
-from model.parameters import BEND_RATIO, BandCurve, Parameters
+from model.parameters import BEND_RATIO, TOP_CODE, BandCurve, Parameters, pulse_points
 
 MEASUREMENTS = ("corner", "vdd", "temp", "window", "pump", "lock_code", "filter", "bands",
-                "pulse_zero_s", "pulse_lsb_s", "pulse_half_s", "refdiv_s", "fb_delay_s", "clock_delay_s",
-                "flop_offset_s",
-                "pump_offset_s", "pfd_reset_s")
-SLIP_TOLERANCE = 0.05      # share of the locking range a slip point may miss it by
-ZERO_TOLERANCE = 0.02      # share of the smaller locking range the curve may miss (0, 0) by
+                "pulse_zero_s", "pulse_lsb_s", "pulse_table", "pulse_half_s",
+                "refdiv_s", "fb_delay_s", "clock_delay_s", "flop_offset_s",
+                "pump_offset_s", "pfd_reset_s", "pulse_supply_s_per_v", "refdiv_supply_s_per_v")
+SLIP_TOLERANCE  = 0.05     # share of the locking range a slip point may miss it by
+TABLE_TOLERANCE = 1e-9     # relative, the pulse table against the code 0 delay and mean LSB
+ZERO_TOLERANCE  = 0.02     # share of the smaller locking range the curve may miss (0, 0) by
 
 
 def _number(value, name):
@@ -81,6 +82,21 @@ def held_curve(curve, lock_range):
     return {"error_cycles": errors, "detuning_hz": detunings}
 
 
+def pulse_table(table, zero, lsb):
+    """The measured pulse centres by code, checked against the delay at code 0 and the mean LSB.
+
+    Both figures come from the same runs as the table, so a disagreement means
+    the measurements were mixed or garbled.
+    """
+    codes, centres = pulse_points(table)
+    mean = (centres[-1] - centres[0]) / TOP_CODE
+    if not (math.isclose(centres[0], zero, rel_tol=TABLE_TOLERANCE)
+            and math.isclose(mean, lsb, rel_tol=TABLE_TOLERANCE)):
+        raise ModelError(f"the pulse table starts at {centres[0] * 1e12:.2f} ps with a {mean * 1e12:.3f} ps mean step, "
+                         f"the delay measured is {zero * 1e12:.2f} ps with a {lsb * 1e12:.3f} ps LSB")
+    return [[code, centre] for code, centre in zip(codes, centres)]
+
+
 def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offset_s, clock_offsets, held):
     """Parameters of one corner.
 
@@ -129,8 +145,12 @@ def parameters(measured, noise, lock_range_hz, pushing_hz_per_v, injection_offse
         flop_offset_s=_number(measured["flop_offset_s"], "flop offset"),
         pulse_zero_s=_number(measured["pulse_zero_s"], "pulse delay"),
         pulse_lsb_s=_number(measured["pulse_lsb_s"], "pulse LSB"),
+        pulse_table=pulse_table(measured["pulse_table"], _number(measured["pulse_zero_s"], "pulse delay"),
+                                _number(measured["pulse_lsb_s"], "pulse LSB")),
         injection_offset_s=_number(injection_offset_s, "injection offset"),
         refdiv_s=_number(measured["refdiv_s"], "refdiv delay"),
+        pulse_supply_s_per_v=_number(measured["pulse_supply_s_per_v"], "pulse supply slope"),
+        refdiv_supply_s_per_v=_number(measured["refdiv_supply_s_per_v"], "refdiv supply slope"),
         fb_delay_s=_number(measured["fb_delay_s"], "fb delay"),
         clock_delay_s=_number(measured["clock_delay_s"], "clock delay"),
         fb_bend_s=bend_table(clock_offsets, _number(measured["clock_delay_s"], "clock delay")),

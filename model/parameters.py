@@ -2,16 +2,60 @@
 # parameters.py  loop parameters measured from the blocks at one corner
 # ==============================================================================
 
+import bisect
 import dataclasses
 import json
 import math
 
 import numpy as np
 
+from model.loop import ModelError
+
 BEND_RATIO   = 15          # the injected ring's crossings are read at the lock ratio
 QUARTER      = 0.25        # ring cycles, where the held detuning is back at zero
 SINE_POINTS  = 65          # samples of the sine over half a cycle, when no curve was measured
 SLOPE_STEP   = 1e-6        # ring cycles, either side of zero for the small-signal slope
+SMALL_SIGNAL = 0.6         # share of a side's range fitted for its small-signal slope
+TOP_CODE     = 127         # last code of the 7-bit pulse delay
+TABLE_POINTS = 3           # codes the pulse table needs, so that it carries the bow
+
+
+# ------------------------------------------------------------------------------
+# Pulse table
+# ------------------------------------------------------------------------------
+
+def pulse_points(table):
+    """(codes, centres) of a pulse table, checked.
+
+    The codes must be whole numbers ascending from 0 to 127, and the centres
+    finite and ascending too, since the trim inverts the table.
+    """
+    if not isinstance(table, (list, tuple)) or not all(isinstance(pair, (list, tuple)) and len(pair) == 2
+                                                       for pair in table):
+        raise ModelError("the pulse table must be a list of [code, centre] pairs")
+    if len(table) < TABLE_POINTS:
+        raise ModelError(f"the pulse table needs {TABLE_POINTS} or more codes, not {len(table)}")
+    codes, centres = [], []
+    for code, centre in table:
+        for value in (code, centre):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"the pulse table holds {value!r}, not a finite number")
+        if code != int(code):
+            raise ModelError(f"the pulse table holds code {code}, not a whole number")
+        codes.append(int(code))
+        centres.append(float(centre))
+    if codes[0] != 0 or codes[-1] != TOP_CODE:
+        raise ModelError(f"the pulse table runs from code {codes[0]} to {codes[-1]}, not 0 to {TOP_CODE}")
+    if any(b <= a for a, b in zip(codes, codes[1:])) or any(b <= a for a, b in zip(centres, centres[1:])):
+        raise ModelError("the pulse table does not ascend in both code and centre")
+    return codes, centres
+
+
+def _interpolate(x, xs, ys):
+    """Piecewise-linear in ascending xs, the end segments carried on beyond them."""
+    index = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    share = (x - xs[index]) / (xs[index + 1] - xs[index])
+    return (1 - share) * ys[index] + share * ys[index + 1]
 
 
 @dataclasses.dataclass
@@ -70,9 +114,12 @@ class Parameters:
     pump_offset_s: float = 0.0           # static PFD/pump offset seen as phase
     flop_offset_s: float = 0.0           # retime flop offset
     pulse_zero_s: float = 0.0            # ref_in edge to injection pulse centre at code 0
-    pulse_lsb_s: float = 0.0             # delay step of the pulse cell
+    pulse_lsb_s: float = 0.0             # mean delay step of the pulse cell, code 0 to 127
+    pulse_table: list = dataclasses.field(default_factory=list)   # [code, centre in s], see pulse_centre()
     injection_offset_s: float = 0.0      # pulse centre to the crossing it holds at zero detuning
     refdiv_s: float = 0.0                # ref_in edge to ref2 rising
+    pulse_supply_s_per_v: float = 0.0    # pulse centre delay against vdd, at code 64
+    refdiv_supply_s_per_v: float = 0.0   # ref2 delay against vdd
     fb_delay_s: float = 0.0              # stage-0 crossing to fb rising, modulo half a ring period
     clock_delay_s: float = 0.0           # stage-0 crossing to the divider clock rising, modulo half a period
     fb_bend_s: list = dataclasses.field(default_factory=list)   # see bend()
@@ -95,6 +142,47 @@ class Parameters:
         if not self.fb_bend_s:
             return 0.0
         return float(self.fb_bend_s[int(half_cycles) % len(self.fb_bend_s)])
+
+    # --------------------------------------------------------------------------
+    # Injection pulse delay
+    # --------------------------------------------------------------------------
+
+    def pulse_centre(self, code):
+        """ref_in edge to the injection pulse centre at a delay code, in s.
+
+        The measured table is interpolated piecewise-linearly in the code, and
+        its end segments are carried on past codes 0 and 127 for the alignment
+        search. Without a table the delay is the straight line from code 0 with
+        the mean step.
+        """
+        if not self.pulse_table:
+            return self.pulse_zero_s + code * self.pulse_lsb_s
+        codes, centres = pulse_points(self.pulse_table)
+        return _interpolate(code, codes, centres)
+
+    def pulse_code(self, delay):
+        """Fractional delay code whose pulse centre falls delay s after the ref_in edge."""
+        if not self.pulse_table:
+            if not self.pulse_lsb_s > 0:
+                raise ModelError("the delay LSB must be positive")
+            return (delay - self.pulse_zero_s) / self.pulse_lsb_s
+        codes, centres = pulse_points(self.pulse_table)
+        return _interpolate(delay, centres, codes)
+
+    def shift_pulse(self, seconds):
+        """Make the pulse later by seconds at every code."""
+        self.pulse_zero_s += seconds
+        self.pulse_table = [[code, centre + seconds] for code, centre in self.pulse_table]
+
+    def scale_pulse(self, lsb_s):
+        """Set the mean delay step, scaling the table about code 0 so that its bow keeps its share."""
+        if self.pulse_table:
+            if not self.pulse_lsb_s > 0:
+                raise ModelError("the delay LSB must be positive to scale the pulse table")
+            ratio = lsb_s / self.pulse_lsb_s
+            zero = self.pulse_zero_s
+            self.pulse_table = [[code, zero + (centre - zero) * ratio] for code, centre in self.pulse_table]
+        self.pulse_lsb_s = lsb_s
 
     # --------------------------------------------------------------------------
     # Held phase against detuning
@@ -140,10 +228,30 @@ class Parameters:
         return float(np.interp(detuning, detunings, errors))
 
     def held_slopes(self):
-        """Small-signal slopes of the held detuning at zero error (ring faster, ring slower) in Hz per ring cycle."""
-        zero = self.held_detuning(0.0)
-        return ((self.held_detuning(SLOPE_STEP) - zero) / SLOPE_STEP,
-                (zero - self.held_detuning(-SLOPE_STEP)) / SLOPE_STEP)
+        """Small-signal slopes of the held detuning at zero error (ring faster, ring slower) in Hz per ring cycle.
+
+        A measured curve's points near zero carry the crossing's few ps of
+        scatter, so each side's slope is a line through the origin fitted to
+        its points up to SMALL_SIGNAL of that side's range (its first point at
+        least).
+        """
+        if not self.held_curve:
+            zero = self.held_detuning(0.0)
+            return ((self.held_detuning(SLOPE_STEP) - zero) / SLOPE_STEP,
+                    (zero - self.held_detuning(-SLOPE_STEP)) / SLOPE_STEP)
+        errors = np.asarray(self.held_curve["error_cycles"], dtype=float)
+        detunings = np.asarray(self.held_curve["detuning_hz"], dtype=float)
+        slopes = []
+        for sign in (1, -1):
+            side = sign * errors > 0
+            side_errors, side_detunings = errors[side], detunings[side]
+            if side_errors.size == 0:
+                raise ModelError("the held-phase curve has no point on one side of zero")
+            reach = np.max(np.abs(side_detunings))
+            near = np.abs(side_detunings) <= SMALL_SIGNAL * reach
+            near[np.argmin(np.abs(side_errors))] = True
+            slopes.append(float(np.sum(side_errors[near] * side_detunings[near]) / np.sum(side_errors[near] ** 2)))
+        return tuple(slopes)
 
     def slip_errors(self):
         """Crossing errors of the largest held detuning (ring faster, ring slower) in ring cycles."""

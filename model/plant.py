@@ -444,8 +444,7 @@ class Plant:
 
         # injection, only inside the divider window
         if self.controls["inj_en"] and visible["win"]:
-            delay = (self.p.pulse_zero_s + self.p.injection_offset_s
-                     + int(self.controls["dcode"]) * self.p.pulse_lsb_s)
+            delay = self.p.pulse_centre(int(self.controls["dcode"])) + self.p.injection_offset_s
             self._push(t + delay, "inject")
             self.injection_times.append(t)
 

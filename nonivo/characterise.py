@@ -10,13 +10,14 @@ import time
 import numpy as np
 
 from model.loop import pump_code
-from nonivo import codes, delays, measure, ngspice, ring
+from nonivo import codes, delays, measure, ngspice, ring, supply
 
-WORKERS        = 2                    # ngspice processes at once
+WORKERS        = 3                    # ngspice processes at once
 TARGETS_HZ     = {11: 550e6, 13: 650e6, 15: 750e6}
 LOCK_RATIO     = 15
 CURVE_POINTS   = 7
-RING_STOP_NS   = 40
+RING_STOP_NS   = 30
+RING_SETTLE_NS = 12                   # read from here, as the ring bench's gain fits
 SEARCH_BANDS   = (0, 16)              # bands that seed the period fit
 BAND_CODES     = 64
 PUMP_CODES     = range(16)
@@ -362,7 +363,7 @@ def flip_delay(delays, late):
 def _ring_run(corner, folder, label, band, vctrl):
     """One free-running ring run (slicers on), its frequency in Hz."""
     waves = ring.transient_runs(_at(corner, folder), [(label, band, vctrl)], RING_STOP_NS, False, label)
-    return ring.ring_frequency(waves[label], 15e-9, RING_STOP_NS * 1e-9) * 1e6
+    return ring.ring_frequency(waves[label], RING_SETTLE_NS * 1e-9, RING_STOP_NS * 1e-9) * 1e6
 
 
 def predicted_band(frequencies, target):
@@ -513,8 +514,9 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
         code = pump_code(band, 15)
         offset_job = pool.submit(timed, "offset", pump_offset, corner, folder / "offset", centre, code)
         feedback_job = pool.submit(timed, "fb", delays.feedback_delay, _at(corner, folder), band, vctrl_lock)
+        supply_job = pool.submit(timed, "supply", supply.supply_slopes, _at(corner, folder))
 
-        pulse_zero, pulse_lsb, refdiv, pulse_half = delay_job.result()
+        pulse_zero, pulse_lsb, refdiv, pulse_half, pulse_table = delay_job.result()
         fb_delay, half_period, clock_delay = feedback_job.result()
         result = {
             "corner": corner.name,
@@ -529,7 +531,10 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
             "filter": filter_job.result(),
             "pulse_zero_s": pulse_zero,
             "pulse_lsb_s": pulse_lsb,
+            "pulse_table": [[code, centre] for code, centre in sorted(pulse_table.items())],
             "refdiv_s": refdiv,
+            "pulse_supply_s_per_v": supply_job.result()[0],
+            "refdiv_supply_s_per_v": supply_job.result()[1],
             "pulse_half_s": pulse_half,
             "fb_delay_s": fb_delay,
             "clock_delay_s": clock_delay,

@@ -23,11 +23,14 @@ def half_width(rise, fall):
 def pulse_delays(corner):
     """Delay from ref_in to ref2 rising and to the injection pulse centre, by code.
 
-    Returns the centre at code 0, the delay step, the ref2 delay, and the half
-    width of the pulse at the trim's middle code.
+    Returns the centre at code 0, the mean delay step from code 0 to 127, the
+    ref2 delay, the half width of the pulse at the trim's middle code, and the
+    centre at each probed code as {code: s}. The delay line bows by more than
+    one LSB near mid-range, so the model interpolates the table rather than
+    the mean step.
     """
     vdd = corner.vdd
-    probe = (0, 64, 127)
+    probe = (0, 32, 64, 96, 127)
     lines = ngspice.header_lines(corner) + [
         f"vdd     vdd   0  {vdd:g}",
         f"vref    ref_s 0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
@@ -55,15 +58,17 @@ def pulse_delays(corner):
         edges = measure.crossings(t, wave["v(ref_in)"], half, "rise")
         rise = measure.crossings(t, wave["v(inj)"], half, "rise")
         fall = measure.crossings(t, wave["v(inj)"], half, "fall")
-        fall = fall[fall > rise[0]]
+        fall = fall[fall > rise[0]] if rise.size else fall[:0]
         centres = 0.5 * (rise[:fall.size] + fall[:rise.size])
+        if centres.size < 3:
+            raise SimulationError(f"fewer than two whole injection pulses after the first at code {code}")
         pulse_centre[code] = float(np.median([c - edges[edges < c][-1] for c in centres[1:]]))
         ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
         refdiv += [r - edges[edges < r][-1] for r in ref2]
         if code == 64:
             middle_half = half_width(rise, fall)
     slope = (pulse_centre[127] - pulse_centre[0]) / 127
-    return pulse_centre[0], slope, float(np.median(refdiv)), middle_half
+    return pulse_centre[0], slope, float(np.median(refdiv)), middle_half, pulse_centre
 
 
 def next_stages(vdd):
@@ -108,7 +113,7 @@ def feedback_delay(corner, band, vctrl):
               "xretime ref2q fb late vdd 0 retime"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     control += ring.band_sources(band, vdd) + [f"alter vctrl dc={vctrl:.4f}",
-                                                "tran 16p 120n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb) v(out1)",
+                                                "tran 16p 100n 0 16p", "wrdata fbdelay.txt v(p0) v(n0) v(fb) v(out1)",
                                                 "quit", ".endc", ".end"]
     folder = corner.folder / "fbdelay"
     ngspice.run("\n".join(["* fbdelay"] + lines + control) + "\n", folder, "fbdelay")

@@ -222,8 +222,10 @@ def _thinned(errors, detuning, sign, width):
     last_error, last_detuning = errors[-1], detuning[-1]
     keep = (detuning[:-1] > 0) & (detuning[:-1] < last_detuning)
     errors, detuning = errors[:-1][keep], detuning[:-1][keep]
+    # The first bin's errors are a few ps, the crossing's own scatter, so the
+    # curve runs straight from the origin to the second bin.
     bins = np.floor(detuning / width).astype(int)
-    points = [(float(np.mean(errors[bins == b])), float(np.mean(detuning[bins == b]))) for b in np.unique(bins)]
+    points = [(float(np.mean(errors[bins == b])), float(np.mean(detuning[bins == b]))) for b in np.unique(bins) if b >= 1]
     return points + [(float(last_error), float(last_detuning))]
 
 

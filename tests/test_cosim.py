@@ -113,7 +113,7 @@ def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
     parameters = copy.deepcopy(TT)
     parameters.lock_range_hz = (10e6, 10e6)
     # no code sits on the alignment, now at 52.3
-    parameters.pulse_zero_s -= 0.3 * parameters.pulse_lsb_s
+    parameters.shift_pulse(-0.3 * parameters.pulse_lsb_s)
     result = cosim.run(parameters, "injected_settle", tmp_path, include_dirs=[FLAT_TABLE])
     assert result["failures"] == 0, [c for c in result["checks"] if not c["passed"]]
 
@@ -127,7 +127,7 @@ def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
     # speeds the ring until the crossing is held that much early
     code = result["injected_delay_code"]
     alignment = min(scenarios.alignment_codes(parameters, 15), key=lambda c: abs(c - code))
-    held = parameters.held_detuning(750e6 * (code - alignment) * parameters.pulse_lsb_s)
+    held = parameters.held_detuning(750e6 * (parameters.pulse_centre(code) - parameters.pulse_centre(alignment)))
     assert abs(held) > 0.3e6
     assert result["injected_settle_detuning_mhz"] == pytest.approx(held / 1e6, rel=0.2)
 

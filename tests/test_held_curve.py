@@ -113,3 +113,15 @@ def test_curve_round_trips_through_json(tmp_path):
     again = Parameters.from_json(tmp_path / "held.json")
     assert again.held_curve == CURVE
     assert again.held_detuning(0.15) == pytest.approx(6e6)
+
+
+def test_slopes_fit_the_small_signal_points_not_the_first_alone():
+    # a first point with 0.1 ps of error would alone give 5 GHz a cycle
+    errors = [-0.12, -0.06, -0.03, -0.0001, 0.0, 0.01, 0.02, 0.04, 0.1]
+    detunings = [-10e6, -6e6, -3e6, -0.5e6, 0.0, 2e6, 4e6, 8e6, 10e6]
+    fast, slow = held({"error_cycles": errors, "detuning_hz": detunings}, (10e6, 10e6)).held_slopes()
+    assert fast == pytest.approx(2e8, rel=1e-6)
+    # -0.0001, -0.03 and -0.06 at most 6 MHz: sum(e d) / sum(e e)
+    expected = (0.0001 * 0.5e6 + 0.03 * 3e6 + 0.06 * 6e6) / (0.0001 ** 2 + 0.03 ** 2 + 0.06 ** 2)
+    assert slow == pytest.approx(expected, rel=1e-6)
+    assert slow < 1.1e8

@@ -346,9 +346,83 @@ def test_loop_shrinks_the_supply_step():
     assert closed < alone
 
 
+def ramp(params, settle=step.SETTLE, sign=1):
+    """(t, phase, error) in ring cycles at the lock point of ratio 15, the delays' supply slopes from params."""
+    band, code, vctrl = loop.lock_point(params, 15)
+    model = loop.loop_at(params, 15, vctrl, band, code)
+    return step.supply_response(model, params.pushing_hz_per_v, params.held_detuning, sign * 0.09,
+                                settle=settle, pulse_slope=params.pulse_supply_s_per_v,
+                                refdiv_slope=params.refdiv_supply_s_per_v)
+
+
+def test_pulse_shift_alone_moves_the_output_by_the_shift():
+    # no pushing, no loop: the ring follows the pulses, 1.5 ns/V x 90 mV = 135 ps late on a rising supply
+    params = parameters(icp=1e-15, pushing_hz_per_v=0.0, pulse_supply_s_per_v=1.5e-9)
+    _, phase, error = ramp(params)
+    assert phase[-1] == approx(-135e-12 * 750e6, rel=1e-3)
+    assert abs(error[-1]) < 1e-6
+    result = step.supply_step(params)
+    assert result["rising"] == approx(135e-12, rel=1e-3)
+    assert result["falling"] == approx(135e-12, rel=1e-3)
+    assert not result["slipped"]
+
+
+def test_pulse_shift_with_ref2_alike_passes_the_loop():
+    # ref2 moving with the pulses leaves the PFD nothing to correct
+    params = parameters(pushing_hz_per_v=0.0, pulse_supply_s_per_v=-1.5e-9, refdiv_supply_s_per_v=-1.5e-9)
+    _, phase, _ = ramp(params)
+    assert phase[-1] == approx(135e-12 * 750e6, rel=1e-3)
+    assert step.supply_step(params)["phase_step"] == approx(135e-12, rel=0.005)
+
+
+def test_pulse_shift_adds_to_the_held_pushing_by_its_sign():
+    # pulses 90 ps early on a rising supply, with the Adler hold of a fast ring, also early;
+    # on a falling supply both are late, the hold read on the slow side
+    params = parameters(icp=1e-15, lock_range=(7.5e6, 15e6), pushing_hz_per_v=5e6 / 0.09,
+                        pulse_supply_s_per_v=-1e-9)
+    period = 1 / 750e6
+    result = step.supply_step(params)
+    assert result["rising"] == approx(90e-12 + math.asin(5 / 7.5) / (4 * math.pi) * period, rel=0.02)
+    assert result["falling"] == approx(90e-12 + math.asin(5 / 15) / (4 * math.pi) * period, rel=0.02)
+
+
+def test_pulse_shift_past_the_slip_point_is_followed_without_a_slip():
+    # 0.3 cycle at 750 MHz is past the 0.125 cycle slip point, but the pulses move slowly enough to be followed
+    params = parameters(icp=1e-15, pushing_hz_per_v=0.0, pulse_supply_s_per_v=0.3 / 750e6 / 0.09)
+    result = step.supply_step(params)
+    assert result["phase_step"] == approx(0.3 / 750e6, rel=1e-3)
+    assert not result["slipped"]
+
+
+def test_loop_pulls_the_output_to_ref2_against_the_injection():
+    # ref2 alone 45 ps late: the loop detunes the ring until fb meets ref2, the injection holding that error
+    params = parameters(pushing_hz_per_v=0.0, refdiv_supply_s_per_v=0.5e-9)
+    _, phase, error = ramp(params, settle=60e-6)
+    assert phase[-1] == approx(-45e-12 * 750e6, rel=0.01)
+    assert error[-1] == phase[-1]
+
+
+def test_loop_pulling_past_the_slip_point_slips():
+    # 225 ps is 0.17 cycle, which the injection follows alone; the loop holding fb on ref2 drags the ring past 0.125
+    shift = dict(pushing_hz_per_v=0.0, pulse_supply_s_per_v=-2.5e-9)
+    assert not step.supply_step(parameters(icp=1e-15, **shift))["slipped"]
+    assert step.supply_step(parameters(**shift))["slipped"]
+
+
+def test_supply_slopes_must_be_finite():
+    for name in ("pulse_supply_s_per_v", "refdiv_supply_s_per_v"):
+        with pytest.raises(ModelError):
+            step.supply_step(parameters(**{name: float("nan")}))
+
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
+
+# pulse centres 1.1 ns + 13 ps a code, bowed 20 ps late at code 64
+PULSE_TABLE = [[0, 1.1e-9], [32, 1.1e-9 + 32 * 13e-12 + 10e-12], [64, 1.1e-9 + 64 * 13e-12 + 20e-12],
+               [96, 1.1e-9 + 96 * 13e-12 + 10e-12], [127, 1.1e-9 + 127 * 13e-12]]
+
 
 def measurements():
     curve = {"vctrl": list(np.linspace(0.8, 1.25, 7)), "freq": list(750e6 - 500e6 * (np.linspace(0.8, 1.25, 7) - 1.025))}
@@ -356,9 +430,11 @@ def measurements():
             "pump": {"sink": [5e-6 * (code + 1) * 1.02 for code in range(16)],
                      "source": [5e-6 * (code + 1) * 0.98 for code in range(16)]},
             "lock_code": 5, "filter": {"r_ohm": R, "c1_f": C1, "c2_f": 2.4e-12}, "bands": {"1": curve},
-            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 13e-12, "pulse_half_s": 150e-12, "refdiv_s": 0.5e-9,
+            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 13e-12, "pulse_table": [list(pair) for pair in PULSE_TABLE],
+            "pulse_half_s": 150e-12, "refdiv_s": 0.5e-9,
             "fb_delay_s": 60e-12, "clock_delay_s": 0.2e-9,
-            "flop_offset_s": -2e-12, "pump_offset_s": 32e-12, "pfd_reset_s": 200e-12}
+            "flop_offset_s": -2e-12, "pump_offset_s": 32e-12, "pfd_reset_s": 200e-12,
+            "pulse_supply_s_per_v": -2.4e-9, "refdiv_supply_s_per_v": -0.2e-9}
 
 
 # divider clock edges of a ring with evenly spaced crossings, 0.2 ns clock delay
@@ -406,6 +482,8 @@ def test_fit_takes_the_pump_mean_and_mismatch():
     assert params.lock_range_hz == (7e6, 8e6)
     assert params.injection_offset_s == 40e-12
     assert params.held_curve == HELD
+    assert params.pulse_table == PULSE_TABLE
+    assert params.pulse_centre(64) == approx(1.1e-9 + 64 * 13e-12 + 20e-12)
     assert "schematic" in params.source
 
 
@@ -417,7 +495,23 @@ def test_fit_round_trips_through_json(tmp_path):
 
 
 def test_fit_with_a_missing_measurement_fails():
-    for key in ("pump_offset_s", "clock_delay_s", "pulse_half_s"):
+    for key in ("pump_offset_s", "clock_delay_s", "pulse_half_s", "pulse_table"):
+        measured = measurements()
+        del measured[key]
+        with pytest.raises(ModelError):
+            fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
+
+
+def test_fit_takes_the_supply_slopes():
+    params = fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
+    assert params.pulse_supply_s_per_v == -2.4e-9
+    assert params.refdiv_supply_s_per_v == -0.2e-9
+    for key in ("pulse_supply_s_per_v", "refdiv_supply_s_per_v"):
+        for value in (None, float("nan"), float("inf"), "fast"):
+            measured = measurements()
+            measured[key] = value
+            with pytest.raises(ModelError):
+                fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
         measured = measurements()
         del measured[key]
         with pytest.raises(ModelError):
@@ -473,6 +567,41 @@ def garbled(change):
 def test_fit_with_a_missing_or_garbled_held_curve_fails(curve):
     with pytest.raises(ModelError):
         fit.parameters(measurements(), NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, curve)
+
+
+def garbled_table(change):
+    table = [list(pair) for pair in PULSE_TABLE]
+    change(table)
+    return table
+
+
+@pytest.mark.parametrize("table", [
+    None,
+    [],
+    "0 1.1e-9 127 2.751e-9",
+    {0: 1.1e-9, 64: 2e-9, 127: 2.751e-9},
+    garbled_table(lambda t: t.__delitem__(slice(1, 4))),
+    garbled_table(lambda t: t.pop()),
+    garbled_table(lambda t: t.pop(0)),
+    garbled_table(lambda t: t[1].__setitem__(1, float("nan"))),
+    garbled_table(lambda t: t[2].__setitem__(1, float("inf"))),
+    garbled_table(lambda t: t[2].__setitem__(1, "2p")),
+    garbled_table(lambda t: t[2].__setitem__(0, 64.5)),
+    garbled_table(lambda t: t[2].__setitem__(0, True)),
+    garbled_table(lambda t: t[2].append(0.0)),
+    garbled_table(lambda t: t.__setitem__(slice(1, 3), [t[2], t[1]])),
+    garbled_table(lambda t: t[2].__setitem__(1, t[1][1] - 1e-12)),
+    garbled_table(lambda t: t[-1].__setitem__(0, 128)),
+    garbled_table(lambda t: [pair.__setitem__(1, pair[1] + 5e-12) for pair in t]),
+    garbled_table(lambda t: t[-1].__setitem__(1, t[-1][1] + 5e-12)),
+], ids=["none", "empty", "text", "dict", "two_codes", "no_top", "no_bottom", "nan", "inf", "string_centre",
+        "half_code", "bool_code", "triple", "codes_descend", "centres_descend", "past_top", "other_zero",
+        "other_lsb"])
+def test_fit_with_a_missing_or_garbled_pulse_table_fails(table):
+    measured = measurements()
+    measured["pulse_table"] = table
+    with pytest.raises(ModelError):
+        fit.parameters(measured, NOISE, (7e6, 8e6), 1e8, 40e-12, CLOCK, HELD)
 
 
 def test_fit_needs_the_held_curve():

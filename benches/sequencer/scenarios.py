@@ -88,16 +88,13 @@ def relocked_after(bench, key):
 def alignment_codes(parameters, ratio, in_range=True):
     """Delay codes at which the injected crossing puts fb on ref2."""
     half = 0.5 / (ratio / 2 * parameters.f_ref)
-    offset = (parameters.refdiv_s - parameters.fb_delay_s - parameters.pulse_zero_s
-              - parameters.injection_offset_s)
-    step = half / parameters.pulse_lsb_s
-    base = offset / parameters.pulse_lsb_s
+    base = parameters.refdiv_s - parameters.fb_delay_s - parameters.injection_offset_s
     codes = []
     for k in range(-400, 401):
         # the crossing that makes fb lies -k half periods from the held one, and
         # the injected ring's bent cycle moves it by the bend read there
         bend = parameters.bend(-k) if ratio == BEND_RATIO else 0.0
-        codes.append(base + k * step - bend / parameters.pulse_lsb_s)
+        codes.append(parameters.pulse_code(base + k * half - bend))
     return [c for c in codes if 0 <= c <= 127] if in_range else codes
 
 
@@ -356,11 +353,11 @@ def trim_case(name, offset_lsb, lsb_s=None, fails=False):
     def setup(bench):
         p = bench.parameters
         if lsb_s is not None:
-            p.pulse_lsb_s = lsb_s
+            p.scale_pulse(lsb_s)
         # put the alignment code offset_lsb from the start code
         codes = alignment_codes(p, bench.ratio, in_range=False)
         nearest = min(codes, key=lambda c: abs(c - 64))
-        p.pulse_zero_s += (nearest - (64 + offset_lsb)) * p.pulse_lsb_s
+        p.shift_pulse(p.pulse_centre(nearest) - p.pulse_centre(64 + offset_lsb))
         bench.notes["alignment"] = 64 + offset_lsb
         finish_when(bench, bench.locked, 2e-6)
 
@@ -642,8 +639,9 @@ def retrim_setup(bench):
         p = bench.parameters
         bench.notes["drift"] = bench.now
         bench.notes["code_before"] = bench.values["dcode"]
+        bench.notes["centre_before"] = p.pulse_centre(bench.values["dcode"])
         # the pulse arrives later, as after a temperature change
-        p.pulse_zero_s += RETRIM_DRIFT_LSB * p.pulse_lsb_s
+        p.shift_pulse(RETRIM_DRIFT_LSB * p.pulse_lsb_s)
         bench.at(bench.now + RETRIM_ROUNDS * RETRIM_INTERVAL, lambda: setattr(bench, "stop_s", bench.now + 0.1e-6))
 
     after_lock(bench, 1e-6, drift)
@@ -656,7 +654,7 @@ def retrim_check(bench, report):
     # the reading settles where the loop needs no detuning, which is the PFD's
     # null rather than the retime flop's, so the static offset between them moves it
     p = bench.parameters
-    expected = notes["code_before"] - RETRIM_DRIFT_LSB - (p.pump_offset_s - p.flop_offset_s) / p.pulse_lsb_s
+    expected = p.pulse_code(notes["centre_before"] - (p.pump_offset_s - p.flop_offset_s))
     holds = []
     start = None
     for t, value in bench.trace["pump_en"]:
