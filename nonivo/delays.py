@@ -31,18 +31,7 @@ def pulse_delays(corner):
     """
     vdd = corner.vdd
     probe = (0, 32, 64, 96, 127)
-    lines = ngspice.header_lines(corner) + [
-        f"vdd     vdd   0  {vdd:g}",
-        f"vref    ref_s 0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
-        "rref    ref_s ref_in 50",
-        "vrst    rst   0  0",
-        f"ven     en    0  {vdd:g}",
-        f"vwin    win   0  {vdd:g}",
-    ] + [f"vcode{bit} code{bit} 0 0" for bit in range(7)] + [
-        "xrefbuf ref_in ref vdd 0 refbuf",
-        "xrefdiv ref rst ref2 vdd 0 refdiv",
-        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
-    ] + next_stages(vdd)
+    lines = pulse_path(corner, 0)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in probe:
         control += ["reset"] + [f"alter vcode{bit} dc={vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
@@ -69,6 +58,23 @@ def pulse_delays(corner):
             middle_half = half_width(rise, fall)
     slope = (pulse_centre[127] - pulse_centre[0]) / 127
     return pulse_centre[0], slope, float(np.median(refdiv)), middle_half, pulse_centre
+
+
+def pulse_path(corner, code):
+    """refbuf, refdiv and the pulse cell at one code, fed through 50 ohm and loaded by their next stages."""
+    vdd = corner.vdd
+    return ngspice.header_lines(corner) + [
+        f"vdd     vdd   0  {vdd:g}",
+        f"vref    ref_s 0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
+        "rref    ref_s ref_in 50",
+        "vrst    rst   0  0",
+        f"ven     en    0  {vdd:g}",
+        f"vwin    win   0  {vdd:g}",
+    ] + [f"vcode{bit} code{bit} 0 {vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
+        "xrefbuf ref_in ref vdd 0 refbuf",
+        "xrefdiv ref rst ref2 vdd 0 refdiv",
+        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
+    ] + next_stages(vdd)
 
 
 def next_stages(vdd):

@@ -8,7 +8,7 @@ import numpy as np
 
 from model.step import SUPPLY_STEP
 from nonivo import codes, measure, ngspice
-from nonivo.delays import next_stages
+from nonivo.delays import pulse_path
 from nonivo.measure import MeasureError
 
 CODE    = 64                                      # trim start
@@ -82,18 +82,7 @@ def supply_slopes(corner):
     """
     vdd = corner.vdd
     high = codes.bits(CODE, 7)
-    lines = ngspice.header_lines(corner) + [
-        f"vdd     vdd   0  {vdd:g}",
-        f"vref    ref_s 0  pulse(0 {vdd:g} 5n 200p 200p 4.8n 10n)",
-        "rref    ref_s ref_in 50",
-        "vrst    rst   0  0",
-        f"ven     en    0  {vdd:g}",
-        f"vwin    win   0  {vdd:g}",
-    ] + [f"vcode{bit} code{bit} 0 {vdd * b:g}" for bit, b in enumerate(high)] + [
-        "xrefbuf ref_in ref vdd 0 refbuf",
-        "xrefdiv ref rst ref2 vdd 0 refdiv",
-        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
-    ] + next_stages(vdd)
+    lines = pulse_path(corner, CODE)
 
     # inputs tied high
     tied = ["vdd", "ven", "vwin", "vmuxrst"] + [f"vcode{bit}" for bit, b in enumerate(high) if b]
