@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios supply-ramp logic flow crossings plots behavioural blocks drift pump-table lock-range-check clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios supply-ramp logic flow crossings plots behavioural blocks drift pump-table lock-range-check held-plot clean
 
 all: lock
 
@@ -122,6 +122,13 @@ plots:
 	$(PYTHON) scripts/noise_plot.py $(SIM).model/spec/model/tt/parameters.json doc/plots/phase_noise_tt.png
 	$(PYTHON) scripts/reset_plot.py $(SIM).model/spec/model/tt/reset_trace.json doc/plots/reset_tt.png
 	$(PYTHON) scripts/layout_plot.py build/layout/ring.gds doc/plots/layout_ring.png ring
+
+# held phase against detuning at the three corners, from the model benches of
+# the last signoff run
+RUN := build/signoff/nonivo/spec/model
+held-plot:
+	$(PYTHON) scripts/held_plot.py doc/plots/held_phase.png tt=$(RUN)/tt/parameters.json \
+	    ss_hot=$(RUN)/ss_hot/parameters.json ff_cold=$(RUN)/ff_cold/parameters.json
 
 # ------------------------------------------------------------------------------
 # Crossings, outside sign-off

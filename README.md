@@ -314,7 +314,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.9, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.9, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
@@ -326,9 +326,9 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 
 | Bench | Command | What it prints |
 |---|---|---|
-| ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, supply pushing, switch overdrive, the locking range on each side by bisection with the refbuf and pulse cell, the pump table's loop-gain spread and the drift row |
-| model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay and LSB, refdiv and fb delays, pump and flop offsets, band curves), the injection figures and noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, and lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model |
-| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code, then two runs at 750 MHz in place of one whole transistor loop. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds, duty_pct, power_mw and the output frequency |
+| ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
+| model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
@@ -367,13 +367,13 @@ The repository is laid out as below.
 | `layout/ring.tcl` | the Magic script that draws the ring |
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
 | `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
-| `model/` | the phase-domain model (linear loop, noise, static phase and supply step), the time-step plant and the Icarus co-simulation |
+| `model/` | the phase-domain model (linear loop, noise, static phase and supply step) and the time-step plant |
 | `benches/ring.py`, `benches/pll.py`, `benches/logic.py`, `benches/mux.sp`, `benches/output.sp` | the sign-off benches (`benches/spur.py`, the spur bench, is not in the configuration yet); `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
-| `benches/sequencer/` | the cocotb harness, its cases and the Icarus reset testbench |
+| `benches/sequencer/` | the cocotb harness, its cases, the co-simulation runner and the Icarus reset testbench |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings, constraints and timing script |
 | `benches/drawn/` | the ring-alone deck of the drawn ring's configuration |
 | `benches/blocks/`, `benches/dev/` | development benches of each block and the behavioural integer loop |
-| `nonivo/` | measurement code, block characterisation, noise estimates, the ngspice runner, the netlist readers, the merge of parallel extracted devices, and the code tables |
+| `nonivo/` | block measurements (ring runs, detuning ramps, pulse and divider delays, supply slopes, characterisation), noise estimates, the ngspice runner, the netlist readers, the merge of parallel extracted devices, and the code tables; nothing here imports a bench |
 | `scripts/` | netlist check, pump-table generator, plots (the layout picture from the built GDS) and development checks |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
