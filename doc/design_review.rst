@@ -316,7 +316,7 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - A 90 mV supply ramp over 1 µs on the ten transistor cycles at tt held 266 ps of PFD error and moved the output 225 to 230 ps, where the model bench gives 109 ps for the same step (limit 150 ps). The transistors held 0.2 of a cycle without slipping, past the 0.125-cycle peak of the model's sin(4π e), so the held phase against detuning is not a sine.
      - serious
      - Measure the held phase against detuning on transistors (one slow detuning ramp a side gives the whole curve and the slip point) and use that curve in the model, the spur budget and the supply-step row. Confirm the step once on transistors.
-     - The held-phase curve from one slow detuning ramp a side (model and loop benches), used by the plant, the settling run's oscillator and the supply-step row.
+     - The held-phase curve from one slow detuning ramp a side (model and loop benches), used by the plant, the settling run's oscillator and the supply-step row. The ramp held 0.13 cycles at tt before it slipped, like the sine, so the 0.2 cycles of the supply ramp is not the curve's. The transistor ramp, run once a corner (make supply-ramp), moved the output 176 to 506 ps, because the pulse delay follows the supply (-2.49 ns/V at tt). The model now carries that slope, and supply_step is open (design notes, section 33).
    * - 38
      - One extra reference edge 1 ns before a true one, injection on, tt: the pulse cell put no pulse into the ring, but refdiv counted the edge and ref2 moved by 10 ns. With no logic acting, the pump ran the ring about 4% fast for 230 ns (7.1 ring periods) and left the loop pinned about 470 ps off 1 µs later, vctrl 37 mV from its lock value.
      - serious
