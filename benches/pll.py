@@ -27,6 +27,7 @@ PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
 SETTLE_STEP = 50e-12       # s, longest step of the settling run; its fastest edges are the pulse cell's
 SHORT_TOLERANCE = 0.1e-9   # s, first transistor comparison against the placed error
+TOP_CODE = 127             # last code of the 7-bit pulse delay
 
 
 class BenchError(RuntimeError):
@@ -343,17 +344,19 @@ def settling_run(params, corner, locked, vctrl_lock, refdiv_s):
     return settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, False)
 
 
-def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s):
+def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s, delay=None, name="cycles"):
     """Ten reference cycles with every block on transistors, started in lock.
 
     vctrl starts at the band's 750 MHz point and fb SHORT_PHASE late; the first
     comparison is integer, and injection follows, so the run shows the divider's
     count, the sign of the pump's correction and the error that injection holds.
+    delay is the sequencer's code unless given.
     """
-    band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
+    band, code = locked["band"], locked["pump_code"]
+    delay = locked["delay_code"] if delay is None else delay
     injection = not locked["trim_failed"]
     form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION)
-    wave, _, placed = transistor.run_loop(corner, "cycles", band, code, delay, vctrl_lock, refdiv_s,
+    wave, _, placed = transistor.run_loop(corner, name, band, code, delay, vctrl_lock, refdiv_s,
                                           transistor.SHORT_STOP, injection, None, form)
     kvco = linear.fitted_gain(params.bands[band], vctrl_lock)
     figures = transistor.short_figures(wave, corner.vdd, kvco)
@@ -362,6 +365,22 @@ def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s):
                          f"{transistor.SHORT_PHASE * 1e12:.0f} ps the reference was placed for")
     figures.pop("first_error")
     return figures
+
+
+def refined_code(params, code, held_error):
+    """Code whose pulse puts fb where the retime flop turns, from the fb lateness held at code.
+
+    On the part the trim reads the retime flop on the transistors themselves and
+    ends within half a step of its turn; the model's code can be a step or two
+    off that, so the first ten cycles' held error moves it once. A later pulse
+    holds the crossing, and fb with it, later.
+    """
+    low, high = max(code - 1, 0), min(code + 1, TOP_CODE)
+    step = (params.pulse_centre(high) - params.pulse_centre(low)) / (high - low)
+    if not step > 0:
+        raise BenchError(f"the pulse delay does not grow with the code at code {code}")
+    moved = code - round((held_error - params.flop_offset_s) / step)
+    return int(min(max(moved, 0), TOP_CODE))
 
 
 def loop_bench(corner):
@@ -380,7 +399,18 @@ def loop_bench(corner):
         settle_job = pool.submit(settling_run, params, corner, locked, vctrl_lock, measured["refdiv_s"])
         cycles_job = pool.submit(transistor_cycles, params, corner, locked, vctrl_lock, measured["refdiv_s"])
         report = settle_job.result()
-        report.update(cycles_job.result())
+        cycles = cycles_job.result()
+    code = locked["delay_code"]
+    if not locked["trim_failed"]:
+        refined = refined_code(params, code, cycles["held_phase_error_ps"] * 1e-12)
+        report.update({"model_delay_code": code, "model_held_phase_error_ps": cycles["held_phase_error_ps"]})
+        if refined != code:
+            print(f"ten transistor cycles at code {code} held fb {cycles['held_phase_error_ps']:.1f} ps late; "
+                  f"run again at code {refined}", file=sys.stderr)
+            cycles = transistor_cycles(params, corner, locked, vctrl_lock, measured["refdiv_s"], refined,
+                                       "cycles_refined")
+            code = refined
+    report.update(cycles)
 
     # detuning the injected loop settles to, from the error the ten cycles hold
     if not locked["trim_failed"]:
@@ -392,8 +422,10 @@ def loop_bench(corner):
     print("note: phase, drift, vctrl, detuning and model figures are from the settling run (oscillator and "
           "feedback divider behavioural, fitted at this corner; every other block on transistors)", file=sys.stderr)
     print("note: fb_ring_cycles, correction, held_phase_error, injection_equilibrium, duty, power and output "
-          "figures are from ten reference cycles with every block on transistors, started in lock", file=sys.stderr)
+          "figures are from ten reference cycles with every block on transistors, started in lock, at delay_code "
+          "(model_delay_code moved once by the error its own ten cycles held)", file=sys.stderr)
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
+    report["delay_code"] = code
     ngspice.print_figures(report)
 
 

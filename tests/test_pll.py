@@ -502,7 +502,8 @@ def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False):
     params = parameters(lock_range=(12e6, 8e6))
     params.pump_offset_s = 10e-12
     params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
-    locked = {"trim_failed": trim_failed}
+    params.pulse_zero_s, params.pulse_lsb_s = 1.15e-9, 13e-12
+    locked = {"trim_failed": trim_failed, "delay_code": 64}
     monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
     monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
     monkeypatch.setattr(pll, "transistor_cycles", lambda *arguments: {"held_phase_error_ps": held_error_ps})
@@ -531,3 +532,27 @@ def test_equilibrium_past_the_slip_point_reads_the_locking_range(monkeypatch, ca
 def test_no_equilibrium_without_injection(monkeypatch, capsys):
     figures = equilibrium_figures(monkeypatch, capsys, 50.0, trim_failed=True)
     assert "injection_equilibrium_mhz" not in figures
+
+
+def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
+    # 13 ps a code: fb 39 ps late at code 64 moves the code to 61, where it holds 0
+    params = parameters(lock_range=(12e6, 8e6))
+    params.pulse_zero_s, params.pulse_lsb_s = 1.15e-9, 13e-12
+    locked = {"trim_failed": False, "delay_code": 64}
+    runs = []
+
+    def cycles(params, corner, locked, vctrl, refdiv, delay=None, name="cycles"):
+        code = locked["delay_code"] if delay is None else delay
+        runs.append((code, name))
+        return {"held_phase_error_ps": 13.0 * (code - 61)}
+
+    monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
+    monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
+    monkeypatch.setattr(pll, "transistor_cycles", cycles)
+    monkeypatch.setattr(pll, "preset_report", lambda *arguments: {"delay_code": 64})
+    pll.loop_bench(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert runs == [(64, "cycles"), (61, "cycles_refined")]
+    assert float(printed["delay_code"]) == 61 and float(printed["model_delay_code"]) == 64
+    assert float(printed["model_held_phase_error_ps"]) == pytest.approx(39.0)
+    assert float(printed["held_phase_error_ps"]) == 0.0

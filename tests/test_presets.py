@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import pll
+from model.loop import ModelError
 from model.parameters import BandCurve, Parameters
 from nonivo import characterise
 
@@ -60,3 +61,46 @@ def test_settled_band_that_misses_the_target_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "band_curve", lambda *arguments: curve(2.0))
     with pytest.raises(pll.BenchError):
         pll.presets(corner)
+
+
+# ------------------------------------------------------------------------------
+# Code refined on transistors
+# ------------------------------------------------------------------------------
+
+def pulse_parameters(flop=0.0, step=13e-12):
+    table = [[code, 1.15e-9 + code * step] for code in (0, 32, 64, 96, 127)]
+    return Parameters(corner="tt", vdd=1.8, temp=27, window=(0.75, 1.25), bands={}, pump_a=[1e-6] * 16,
+                      r_ohm=10e3, c1_f=72e-12, c2_f=2.4e-12, pulse_zero_s=1.15e-9, pulse_lsb_s=step,
+                      pulse_table=table, flop_offset_s=flop)
+
+
+@pytest.mark.parametrize("held, code", [(-22.6e-12, 35), (22.6e-12, 31), (5e-12, 33), (-5e-12, 33), (-7e-12, 34)])
+def test_refined_code_moves_by_the_held_error_over_the_step(held, code):
+    assert pll.refined_code(pulse_parameters(), 33, held) == code
+
+
+def test_refined_code_aims_at_the_flop_turn():
+    assert pll.refined_code(pulse_parameters(flop=26e-12), 33, 26e-12) == 33
+    assert pll.refined_code(pulse_parameters(flop=26e-12), 33, 0.0) == 35
+
+
+def test_refined_code_uses_the_local_step_of_a_bowed_line():
+    params = pulse_parameters()
+    params.pulse_table = [[0, 1.0e-9], [32, 1.0e-9 + 32 * 20e-12], [64, 1.0e-9 + 32 * 20e-12 + 32 * 10e-12],
+                          [96, 2.6e-9], [127, 3.0e-9]]
+    assert pll.refined_code(params, 40, 40e-12) == 36        # 10 ps a code past code 32
+    assert pll.refined_code(params, 20, 40e-12) == 18        # 20 ps a code below it
+
+
+def test_refined_code_stays_inside_the_range():
+    assert pll.refined_code(pulse_parameters(), 1, 200e-12) == 0
+    assert pll.refined_code(pulse_parameters(), 126, -200e-12) == 127
+
+
+def test_refined_code_needs_a_rising_delay():
+    params = pulse_parameters(step=0.0)
+    params.pulse_table = []
+    with pytest.raises(pll.BenchError):
+        pll.refined_code(params, 33, 10e-12)
+    with pytest.raises(ModelError):
+        pll.refined_code(pulse_parameters(step=0.0), 33, 10e-12)
