@@ -13,7 +13,7 @@ REFERENCE_HZ    = ring.REFERENCE_MHZ * 1e6
 BRACKET_HZ      = ring.LOCK_BRACKET_MHZ * 1e6
 SIDES           = {"fast": 1, "slow": -1}
 
-HOLD_NS         = 120      # vctrl at the zero-detuning point
+HOLD_NS         = 140      # vctrl at the zero-detuning point
 READ_NS         = 80       # last part of the hold, read for the held crossing
 RAMP_MHZ        = 0.6      # detuning per reference period
 RAMP_NS         = ring.LOCK_BRACKET_MHZ / RAMP_MHZ * 1e3 / ring.REFERENCE_MHZ
