@@ -673,7 +673,7 @@ The sequencer through the OpenROAD flow routes cleanly with 1.14 ns of setup and
 
 The sign-off run of commit 7ed9cd1 took 81 minutes in continuous integration against the 30 aimed at. The ring, model and loop benches each measured the injection locking range at their corner by bisection, 18 injected runs of 240 ns a corner and bench, and at tt, with the three benches at once on eight cores (`signoff sim`, commit 4c21094), the bisection alone took 5.7 of the model bench's 10.8 minutes. The ring bench also ran the sequencer's band search only to find the band at which it read the locking range, which the model bench reads again at the same band.
 
-The locking range and the held phase now come from one run a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target, 0.4 MHz a reference period, against a locking time of about 80 ns. Each pulse's crossing offset gives the held error, and the recorded vctrl through the gain fit gives the detuning. A ring that passes its edge on a ramp lingers there for several pulses before it visibly slips, so the detuning of the last held pulse read 1.6 to 2 MHz high (15.90 and 13.95 MHz at tt). Each pulse pulls the crossing back by the detuning's advance less the walk that remains, so the detuning less the walk is what the pull holds still, and its peak is the locking range. At tt, band 10, the ramp gave 14.21 and 12.51 MHz (fast, slow) in 112 s of wall time, and bisection 13.875 and 12.375 MHz, with final brackets of 13.875 to 14.25 and 12.375 to 12.75 MHz, in 235 s (`make lock-range-check`, once, extracted ring, the machine loaded by other runs). To save time in continuous integration the ramp was then shortened to 400 ns, 0.6 MHz a reference period, and the held crossing is now the mean of its rising and falling values, which an odd count of pulses in the read span had biased. With the hold also cut to 120 ns it gave 14.41 and 12.50 MHz in 90 s (the same check, run once more at commit 8c41ef8), 0.16 MHz above the bisection's final bracket on the fast side and inside it on the slow side, so the faster ramp reads the fast side about 0.2 MHz high. A hold cut to 120 ns (read from 40 ns) stopped the loop bench at ss_hot, where the ring's crossings still spread 13.8 ps over the read span against the 10 ps allowed (`signoff sim`, commit 7d6e997), so the hold stays at 140 ns. At tt the ring held 0.128 cycles on the fast side and 0.126 on the slow side at the slip, close to the 0.125 of the sine, and at ss_hot the slow side reached 0.18 cycles (model benches of the sign-off run of commit 6778294). Near zero the curve is about twice as steep as the sine of the same range at tt and ff_cold (doc/plots/held_phase.png). The 0.2 of a cycle that a supply ramp held on transistors at tt is therefore not the curve's own reach (section 33).
+The locking range and the held phase now come from one run a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target, 0.4 MHz a reference period, against a locking time of about 80 ns. Each pulse's crossing offset gives the held error, and the recorded vctrl through the gain fit gives the detuning. A ring that passes its edge on a ramp lingers there for several pulses before it visibly slips, so the detuning of the last held pulse read 1.6 to 2 MHz high (15.90 and 13.95 MHz at tt). Each pulse pulls the crossing back by the detuning's advance less the walk that remains, so the detuning less the walk is what the pull holds still, and its peak is the locking range. At tt, band 10, the ramp gave 14.21 and 12.51 MHz (fast, slow) in 112 s of wall time, and bisection 13.875 and 12.375 MHz, with final brackets of 13.875 to 14.25 and 12.375 to 12.75 MHz, in 235 s (`make lock-range-check`, once, extracted ring, the machine loaded by other runs). To save time in continuous integration the ramp was then tried at 400 ns, 0.6 MHz a reference period, and the held crossing is now the mean of its rising and falling values, which an odd count of pulses in the read span had biased. With the hold also cut to 120 ns it gave 14.41 and 12.50 MHz in 90 s (the same check, run once more at commit 8c41ef8), 0.16 MHz above the bisection's final bracket on the fast side and inside it on the slow side, so the faster ramp reads the fast side about 0.2 MHz high. Neither shortening was kept. The hold cut to 120 ns (read from 40 ns) stopped the loop bench at ss_hot, where the ring's crossings still spread 13.8 ps over the read span against the 10 ps allowed, and at 0.6 MHz a period the 1 MHz bins of the held-phase curve held one or two pulses each, so that at ff_cold the held error did not rise with the detuning and the bench stopped (`signoff sim`, commit 7d6e997). The ramp is back at 140 ns and 0.4 MHz a period. At tt the ring held 0.128 cycles on the fast side and 0.126 on the slow side at the slip, close to the 0.125 of the sine, and at ss_hot the slow side reached 0.18 cycles (model benches of the sign-off run of commit 6778294). Near zero the curve is about twice as steep as the sine of the same range at tt and ff_cold (doc/plots/held_phase.png). The 0.2 of a cycle that a supply ramp held on transistors at tt is therefore not the curve's own reach (section 33).
 
 The injection rows (locking range on each side and supply pushing) are printed by the model bench, which measures them at the sequencer's band for the model, and the ring bench keeps the band table, the gain fits, the overdrive, the loop-gain spread and the drift row. At tt with the three benches at once (`signoff sim`, commit 6778294) the ring bench took 3.0 minutes instead of 7.8, the model bench 7.5 instead of 10.8 and the loop bench 9.4 instead of 13.2. Every bench now prints its wall time and its ngspice run count, and `make lock` runs its three benches at once.
 

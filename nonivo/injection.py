@@ -15,7 +15,7 @@ SIDES           = {"fast": 1, "slow": -1}
 
 HOLD_NS         = 140      # vctrl at the zero-detuning point
 READ_NS         = 80       # last part of the hold, read for the held crossing
-RAMP_MHZ        = 0.6      # detuning per reference period
+RAMP_MHZ        = 0.4      # detuning per reference period
 RAMP_NS         = ring.LOCK_BRACKET_MHZ / RAMP_MHZ * 1e3 / ring.REFERENCE_MHZ
 TAIL_NS         = 10       # one more pulse at the bracket's end
 STEP_NS         = 0.026    # 50 steps a cycle of the fastest band

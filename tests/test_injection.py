@@ -286,8 +286,8 @@ def test_ramp_job_holds_then_ramps_vctrl(tmp_path):
     label, lines, control = injection.ramp_job(corner, 10, "fast", 1.0006, 0.9413)
     assert label == "ramp_fast"
     sources = [line for line in lines if line.startswith("vctrl ")]
-    assert sources == ["vctrl    vctrl  0  pwl(0 1.00060 140n 1.00060 540n 0.94130)"]
+    assert sources == ["vctrl    vctrl  0  pwl(0 1.00060 140n 1.00060 740n 0.94130)"]
     assert any(line.startswith("xpulse ") for line in lines)
-    assert "tran 0.026n 550n 0 0.026n" in control
+    assert "tran 0.026n 750n 0 0.026n" in control
     assert control[-1] == "wrdata ramp_fast.txt v(p0) v(n0) v(inj) v(out1) v(vctrl)"
     assert not any("alter vctrl" in line for line in control)
