@@ -699,3 +699,12 @@ Ten reference cycles with every block on transistors, held through a 90 mV suppl
 The ring follows the pulses, and the pulses follow the supply. At tt and code 64 the reference buffer and pulse cell put the pulse centre 2273.9, 2018.3 and 1826.2 ps after the reference edge at 1.71, 1.80 and 1.89 V, a slope of -2.49 ns/V, while ref2 moves by only -0.18 ns/V (nonivo/supply.py, model bench at tt). The model now shifts the held crossing by the pulse delay's slope and the PFD's reference by ref2's, and its supply step at tt rose from 53.1 to 256.7 ps (246 ps rising, 257 ps falling), against 258 and 313 ps on transistors (model bench, `signoff sim` on the working tree after commit 8c41ef8). The delay curve is not straight (256 ps for -90 mV, 192 ps for +90 mV), and the divider and output delays also move with the supply, which the model does not carry, so it still reads 12 to 56 ps short at tt. supply_step is open.
 
 Left to run on for 60 us, the model slips about 16 us after the ramp in either direction: the loop pulls fb back onto ref2, which did not move, against pulses that moved 224 ps, so the held error heads for -0.156 cycles, past the slip points of 0.132 and -0.142 cycles at tt. The five microseconds over which the row is read do not show it. A pulse delay that follows the supply is therefore a fault of the design and not only of the figure. The pulse path needs a delay that does not follow the supply, or the ref2 path one that follows it alike.
+
+34. Held detuning after trim
+============================
+
+The closed injected loop settles with the ring detuned by the held-phase curve at the error between the injected phase and the loop's own zero (injection_equilibrium, at most 1.5 MHz). The ten transistor cycles of the loop bench show that error at the code that the sequencer's trim found around the model. Three attempts were made.
+
+1. The trim around the plant with the measured held-phase curve (sign-off run of commit 6778294) chose codes 34, 70 and 11 (tt, ss_hot, ff_cold). The transistors held fb -0.8, 34.7 and 1.0 ps late, and the row read 0.13, 5.81 and 0.55 MHz. The curve is about twice as steep near zero as the sine, so 1.5 MHz allows only about 6 ps, while the delay step is 13.3, 20.8 and 7.8 ps.
+2. The pulse delay bows by 16.1, 27.2 and 8.7 ps at code 64 against the straight line through codes 0 and 127, which the plant had used. Measured at five codes and interpolated, it moved the codes to 33, 68 and 10, and the transistors held -22.6, -13.3 and -16.1 ps (`make lock` at tt on commit c292523, `signoff sim` at ss_hot and ff_cold on commit 7d6e997). At tt the row read 3.60 MHz. The plant's trim thus lands one or two steps from the transistors' best code, on either side, and a better delay model alone does not close that.
+3. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn. The loop bench now moves the model's code once by the error that its first ten cycles held, over the local delay step, and runs the ten cycles again at that code. The codes became 35, 69 and 12, the transistors held 2.9, 6.3 and -2.2 ps, and the row read 0.58, 1.13 and 1.42 MHz (`signoff sim`, commit 7d6e997 at tt and commit 0c414d5 at ss_hot and ff_cold). The row is met, with ff_cold close to its limit, and the delay step at ss_hot (20.8 ps) leaves no margin for a code one step off.
