@@ -79,7 +79,7 @@ After reset the output runs on the reference. The sequencer powers the bias for 
 
 In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
 
-Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change or restart first selects the reference and waits for the mux's acknowledge. A chip reset cannot wait, so the mux delays its own reset (section 5.6).
+Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change or restart first selects the reference and waits for the mux's acknowledge. A chip reset cannot wait, so the mux delays its own reset (section 5.7).
 
 ## 5. Results
 
@@ -87,7 +87,7 @@ Every figure in this section names its run. The extracted-ring figures of sectio
 
 ### 5.1 Oscillator
 
-The ring bench runs the extracted ring with its tune follower, bias and four slicers (schematics), and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The locking range, pushing and held crossing are read at the band and vctrl of the sequencer's band search (band 10 at tt, 0 at ss_hot, 34 at ff_cold), which the model and loop benches use too. The other rows use the bench's own band table.
+The ring bench runs the extracted ring with its tune follower, bias and four slicers (schematics), and drives the injection switch from the refbuf and pulse cell fed through 50 ohm. The locking range and the supply pushing in the table are printed by the model bench, which measures them at the band and vctrl of the sequencer's band search (band 10 at tt, 0 at ss_hot, 34 at ff_cold) with one detuning ramp a side (section 5.4). The other rows are the ring bench's, from its own band table.
 
 | Figure | tt | ss_hot | ff_cold | Schematic, efe460a (tt, ss_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|
@@ -195,11 +195,11 @@ The whole transistor loop ran once at 550 and 650 MHz at tt on the extracted rin
 
 Both lock with injection on. The detuning share is taken against the locking range at 750 MHz, which the bench measures, so it is only a guide at the other ratios, where it reads as high as at 750 MHz.
 
-### 5.4 Logic
+### 5.5 Logic
 
 The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit 7ed9cd1). It printed failures = 0 and unknown_outputs = 0. The two newest cases hold the end-band rule: band 0 4.5% short of the target and band 63 4.5% past it at the window centre must each lock on that band. The planted loss-of-reference fault makes 15 checks fail in four cases.
 
-### 5.5 Layout
+### 5.6 Layout
 
 The ring is drawn by `layout/ring.tcl`, which places the kit's Magic device generators and wires them with explicit rectangles and vias. The four stage cells stand in one row in slot order 0, 1, 3, 2, so that the return hop from stage 3 is no longer than the others, and each has its outp band bank above the core and its outn bank below as a mirror image. The ring nets run on metal4 over the cores, and the shorter hops are stretched so that every ring net carries the same wiring within 8%. Each bank places its 63 units of 1 x 1 µm common-centroid on an 8 x 8 grid, with the two largest bits split into mirrored rows. The bias, replica, replica amplifier, their MIM capacitors and the injection driver sit at the left end.
 
@@ -207,7 +207,7 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ![drawn ring](doc/plots/layout_ring.png)
 
-### 5.6 Output mux
+### 5.7 Output mux
 
 The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the stage-3 slicer, refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit 72de81b, schematic cells; the bench has no ring).
 
@@ -220,7 +220,7 @@ The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the s
 
 The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse.
 
-### 5.7 Output duty
+### 5.8 Output duty
 
 The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (commit 9a33095, extracted ring).
 
@@ -231,11 +231,11 @@ The output bench runs the extracted ring free at band 10 with vctrl held at 1.01
 | duty after the slicer (%) | 47.7 to 56.6 | |
 | duty after the mux (%) | 48.2 to 57.0 | |
 
-The sign-off run of commit 7ed9cd1, with the mux's reset delay of section 5.6, read 52.2, 52.4, 54.8, 48.1 and 58.7% for the five samples. Two of the five samples miss the row in both runs. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
+The sign-off run of commit 7ed9cd1, with the mux's reset delay of section 5.7, read 52.2, 52.4, 54.8, 48.1 and 58.7% for the five samples. Two of the five samples miss the row in both runs. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
-### 5.8 Logic flow
+### 5.9 Logic flow
 
 The sequencer is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run.py`, the flow bench. Yosys reads the SystemVerilog with its built-in slang front end. The flow repairs setup and hold at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners together, with a hold margin of 0.1 ns. The routed design is then timed by OpenSTA at each corner alone, on the parasitics extracted from it, with 5% early and late derates on cells and nets. Power is read at the typical corner (tt, 25 °C, 1.80 V) with fb and fbq at their 50 MHz in lock and OpenSTA's default input activity of 0.1.
 
@@ -254,7 +254,7 @@ The flow bench (`signoff sim signoff/nonivo.toml flow`, working tree of commit d
 
 The sign-off run of commit 7ed9cd1 read 0 violations, 1.16 ns of setup slack, 0.12 ns of hold slack and 3.45 mW. The power row is missed. With every data input held still the clocks alone take 1.86 mW, 0.92 mW in the clock pins of the 243 flops and 0.94 mW in the clock tree, so the row needs clock gating or fewer flops on clk_ref rather than a quieter activity. A trial synthesis with Yosys's clockgate pass (21 gates) read 2.67 mW after clock tree synthesis, outside sign-off.
 
-### 5.9 Crossings
+### 5.10 Crossings
 
 The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing, one run after another, and prints the rows of each run.
 
@@ -312,9 +312,9 @@ Two commands do everything from a fresh clone.
 | `make lock` | installs what is missing, parses every cell, builds and extracts the drawn ring, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
 | `make test` | installs what is missing, runs the unit tests, parses every cell, builds and extracts the drawn ring and runs `signoff run` on `signoff/ring.toml` and `signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
 
-`make lock` was run on a clean clone of commit d9cfdf9 with an empty HOME, on an otherwise idle machine with eight cores. It ran to its end in 28 minutes and exited 0, and drew the four plots of section 5. Of the 29 rows it printed at tt, 26 were met (one of them a stretch row) and 3 were missed: locking_range_fast (19.9 MHz against at most 15), jitter (9.67 ps against 9) and the jitter stretch row (against 7). `signoff sim` exits 1 after the ring and model benches because of those misses, and `make lock` says so and goes on.
+`make lock` was run on a clean clone of commit c292523 with an empty HOME, on an otherwise idle machine with eight cores. It now runs its three benches at once. It ran to its end in 11.6 minutes (the ring, model and loop benches took 3.0, 6.5 and 8.1 minutes) and exited 0, and drew the plots of section 5. Of the 30 rows it printed at tt, 26 were met (two of them stretch rows) and 4 were missed: drift_after_lock (-23.2 mV against at least 0), supply_step (256.6 ps against 150), injection_detuning (96.0% against 25) and injection_equilibrium (3.60 MHz against 1.5, at the model's code before the loop bench moved it on transistors, design notes, section 34). `signoff sim` exits 1 after a bench with a missed row, and `make lock` says so and goes on. Before the benches ran at once and the locking range came from a ramp, `make lock` took 108 minutes on a clean clone, part of it beside another run.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.9, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
