@@ -686,6 +686,8 @@ The plant, the settling run's oscillator and the supply-step row now pull by the
 
 With injection on the loop is first order. Its time constant, from the curve's small-signal slope with the filter zero's R C1 added, is 35.5 us at tt, and the sequencer in Icarus around the model ran on for five of them after lock with the in-service retrim acting. The retrim moved the delay code 3 steps, from 34 to 31, and the held detuning settled at -5.3 MHz (model bench, same run), where the transistors' held error at code 34 implies 0.13 MHz. The retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant. The retrim interval of 20.48 us is shorter than that, so each retrim reads the detuning that its own last step has not yet removed, and steps again. trim_in_service stays open with this case.
 
+That time constant came from a slope read over 1e-6 cycles either side of zero, where a first curve point of 0.1 ps and 0.65 MHz, inside the crossing's own scatter, made it 565 us at tt in one run (model bench, working tree after commit 8c41ef8). The small-signal slope is now a line through the origin fitted to each side's points up to 60% of its range, and the curve's first 1 MHz bin is left out, so the curve runs straight from the origin to its second bin. The time constant then read 28.2, 28.1 and 21.7 us, and the retrim moved the code 1, 1 and 5 steps down and left the held detuning at -2.0, -1.7 and -5.3 MHz (tt, ss_hot, ff_cold; model bench, sign-off run of commit 20c2f83).
+
 32. The band the sequencer settles on
 =====================================
 

@@ -83,7 +83,7 @@ Loss of reference is counted in the fb domain, in two windows per fb period boun
 
 ## 5. Results
 
-Every figure in this section names its run. The extracted-ring figures of sections 5.1 to 5.3 come from the sign-off run of commit 7ed9cd1 (`.ci/run` on a clean clone with an empty HOME, every bench at its three corners at once on eight cores), whose ring bench figures are the same to every printed digit as those of the runs of commits ba63e1a and 83fd474. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
+Every figure in this section names its run. The extracted-ring figures of sections 5.1 to 5.4 come from the sign-off run of commit 20c2f83 (`.ci/run` on a clean clone with an empty HOME, on eight cores), whose ring bench figures are the same to every printed digit as those of the runs of commits ba63e1a, 83fd474 and 7ed9cd1. The schematic figures beside them come from the sign-off run of commit efe460a, whose ring had two-finger stages and the floorplan's estimated wire loads in place of a layout.
 
 ### 5.1 Oscillator
 
@@ -99,9 +99,9 @@ The ring bench runs the extracted ring with its tune follower, bias and four sli
 | band used for 550, 650, 750 MHz | 42, 23, 11 | 20, 8, 0 | 63, 56, 35 | 24 15 9, 12 6 2, 46 32 23 | |
 | Kvco at the lock point, ratios 11, 13, 15, fitted over 120 mV at five points (MHz/V) | -301, -354, -402 | -252, -293, -327 | -357, -414, -478 | | |
 | Icp x \|Kvco\| / N against nominal, worst of the three ratios (%) | 9.0 | 7.0 | 8.2 | 4.5, 4.4, 10.9 | at most 25 (project row) |
-| supply pushing at fixed vdd - vctrl (MHz/mV) | 0.080 | 0.090 | 0.076 | 0.085, 0.098, 0.085 | at most 0.1 (project row) |
-| injection locking range, ring faster than 750 MHz (MHz) | 13.9 | 12.8 | 12.8 | 19.9, 14.6, 21.4 | 7.5 to 15 (project row) |
-| injection locking range, ring slower than 750 MHz (MHz) | 12.4 | 12.8 | 11.3 | 10.9, 13.1, 7.9 | 7.5 to 15 (project row) |
+| supply pushing at fixed vdd - vctrl, model bench (MHz/mV) | 0.080 | 0.090 | 0.076 | 0.085, 0.098, 0.085 | at most 0.1 (project row) |
+| injection locking range, ring faster than 750 MHz, model bench, detuning ramp (MHz) | 14.2 | 13.2 | 13.2 | 19.9, 14.6, 21.4 (bisection) | 7.5 to 15 (project row) |
+| injection locking range, ring slower than 750 MHz, model bench, detuning ramp (MHz) | 12.6 | 12.9 | 11.2 | 10.9, 13.1, 7.9 (bisection) | 7.5 to 15 (project row) |
 | stage-0 crossing (V) | 1.57 | 1.46 | 1.65 | 1.51, 1.40, 1.60 | |
 | injection switch overdrive and on-resistance at the crossing | 0.75 V, 270 ohm | 0.80 V, 331 ohm | 0.72 V, 222 ohm | 0.64 V, 0.67 V, 0.63 V | at least 0.3 V (project row) |
 | 750 MHz inside the window with the band of the other extreme (mV) | -23 | -20 | -20 | 114, 180, 90 | at least 0 (project row) |
@@ -118,21 +118,21 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The table below comes from the model bench in the sign-off run of commit 7ed9cd1, on the extracted ring, and the last column from the schematic run of commit efe460a.
+The table below comes from the model bench in the sign-off run of commit 20c2f83, on the extracted ring, and the last column from the schematic run of commit efe460a.
 
 | Figure | tt | ss_hot | ff_cold | Schematic, efe460a (tt, ss_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|
-| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.45 to 2.01 | 1.58 to 1.87 | 1.77 to 2.40 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
+| closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.44 to 2.00 | 1.57 to 1.86 | 1.76 to 2.38 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
 | phase margin, same points (deg) | 64.9 to 65.6 | 64.8 to 65.8 | 64.1 to 64.5 | 65.3 to 65.6, 65.4 to 66.1, 63.7 to 64.5 | at least 55 |
-| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.62 | 2.01 | 6.00 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
-| its ring term (ps) | 3.47 | 1.38 | 5.94 | 9.62, 5.15, 13.9 | |
-| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.68, 0.22, 0.29 | 1.19, 0.75, 0.20, 0.29 | 0.39, 0.62, 0.25, 0.28 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.57 | 2.00 | 6.03 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
+| its ring term (ps) | 3.42 | 1.37 | 5.97 | 9.62, 5.15, 13.9 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.67, 0.22, 0.29 | 1.20, 0.74, 0.19, 0.30 | 0.39, 0.62, 0.25, 0.28 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
 | static phase error after trim (ps) | 8.3 | 13.1 | 9.1 | 9.2, 11.9, 9.1 | stretch, at most 30 |
-| output phase step after a 90 mV supply step with a 1 µs edge (ps) | 109 | 125 | 110 | 137, 136, 168 | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 21.9, 21.5, 23.3 | 20.8, 21.9, 26.0 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
+| output phase step after a 90 mV supply step with a 1 µs edge, with the pulse delay's supply slope (ps) | 258 | 362 | 168 | 137, 136, 168 (without it) | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 22.0, 21.6, 22.0 | 20.8, 22.3, 26.0 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
 | loss of reference, last good edge to injection off (periods) | 2.87 | 2.86 | 2.88 | 2.86, 2.86, 2.88 | at most 4 |
 
-At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.62 ps and the supply step from 137 to 109 ps. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
+At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.57 ps. The supply step misses its row once the model carries the pulse delay's supply slope, which the transistors show (section 5.4). The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
 The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of the sign-off run of commit 83fd474, on the extracted ring.
 
@@ -144,37 +144,40 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-The table below comes from the loop bench in the sign-off run of commit 7ed9cd1, on the extracted ring. Its tt figures are the same to every printed digit as those of the run of commit ba63e1a. At tt the settling run ends at 4.5 µs with vctrl still moving 0.77 mV/µs, and the detuning share reads 26.6%. Allowed to go on to 5.5 µs (commit 83fd474) it held 45.7 ps, but vctrl then moved 1.19 mV/µs and the share read 39.3%, so vctrl drifts rather than settles there, and injection_detuning is an open item.
+The table below comes from the loop bench in the sign-off run of commit 20c2f83, on the extracted ring. The settling run ends at 4.5 µs with vctrl still moving, because the injected loop's time constant is 22 to 28 µs (section 5.4), and the detuning share, read through the held-phase curve, is an open item.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| band, pump code, delay code from the sequencer around the model | 11, 5, 34 | 0, 6, 70 | 35, 4, 10 | |
+| band, pump code, delay code from the sequencer around the model | 11, 5, 33 | 0, 6, 68 | 35, 4, 10 | |
 | Settling run | | | | |
-| phase error at the first comparison, placed at 2 ns (ps) | 2019 | 1972 | 1990 | |
-| largest PFD phase error, last 20 comparisons (ps) | 56.0 | 20.4 | 43.7 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 3.24 | 1.48 | 3.72 | at most 20 |
-| largest phase error in integer mode, last 20 comparisons before injection (ps) | 72.7 | 175.3 | 52.4 | |
+| phase error at the first comparison, placed at 2 ns (ps) | 1998 | 1978 | 1960 | |
+| largest PFD phase error, last 20 comparisons (ps) | 60.4 | 66.7 | 42.5 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 0.04 | 2.73 | 5.15 | at most 20 |
+| largest phase error in integer mode, last 20 comparisons before injection (ps) | 80.6 | 151.5 | 44.9 | |
 | end of the run (µs) | 4.5 | 4.5 | 4.5 | |
-| vctrl at the end against the window centre (% of the window) | 2.5 | 16.5 | 0.8 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | 0.77 | 0.24 | 0.14 | |
-| detuning held by the loop, ring faster positive (MHz) | -1.05 | -0.81 | -0.68 | |
-| detuning held and still implied, share of the locking range (%) | 26.6 | 12.9 | 8.8 | at most 25 (project row) |
-| time to settle within 10% after the first comparison, settling run and model (µs) | 1.88, 1.84 | 2.30, 2.36 | 1.40, 1.42 | |
-| peak excursion of vctrl, settling run and model (mV) | 31.4, 26.6 | 35.3, 31.2 | 27.9, 25.8 | |
-| model against the settling run, worse of the two (%) | 15.3 | 11.8 | 7.5 | at most 20 |
+| vctrl at the end against the window centre (% of the window) | 2.9 | 16.6 | 1.1 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | 0.95 | 1.07 | 0.35 | |
+| detuning held by the loop, ring faster positive (MHz) | -1.35 | -1.52 | -0.76 | |
+| detuning the slope implies through the held-phase curve (MHz) | 9.31 | 9.93 | 4.05 | |
+| detuning held and still implied, share of the locking range (%) | 85.0 | 88.5 | 43.1 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, settling run and model (µs) | 1.88, 1.84 | 2.30, 2.36 | 1.42, 1.42 | |
+| peak excursion of vctrl, settling run and model (mV) | 31.7, 26.8 | 35.2, 31.1 | 28.3, 25.9 | |
+| model against the settling run, worse of the two (%) | 15.5 | 11.6 | 8.6 | at most 20 |
 | Ten reference cycles on transistors, started in lock | | | | |
+| PFD error held at the model's delay code (ps) | -22.6 | -13.3 | -16.1 | |
+| delay code moved by that error, and the error held there (ps) | 35, 2.9 | 69, 6.3 | 12, -2.2 | |
+| detuning the closed loop settles to from that error (MHz) | 0.78 | 1.14 | 1.42 | at most 1.5 (project row) |
 | ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
-| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.35, right | -1.14, right | -1.59, right | right (project row) |
-| mean PFD error over the last three comparisons, injection on (ps) | -0.8 | 34.7 | -10.1 | |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.35, right | -1.15, right | -1.55, right | right (project row) |
 | output duty cycle into 1 pF, last eight reference cycles (%) | 50.0 | 49.9 | 50.8 | 47 to 53 |
-| supply power of the blocks, same cycles (mW) | 10.61 | 10.00 | 12.11 | at most 14 at tt |
-| output frequency, same cycles (MHz) | 749.91 | 750.16 | 749.95 | |
+| supply power of the blocks, same cycles (mW) | 10.62 | 10.01 | 12.12 | at most 14 at tt |
+| output frequency, same cycles (MHz) | 749.9 | 750.3 | 750.0 | |
 
-The settling run at tt, drawn by `scripts/lock_plot.py` from the same run, is below.
+The settling run at tt, drawn by `scripts/lock_plot.py` from the loop bench of `make lock` on a clean clone of commit c292523 (the same settling run as above but for the delay code, 33), is below.
 
 ![settling run at tt](doc/plots/lock_tt.png)
 
-Before the bend was in the model, the whole transistor loop held 129.9, 167.0 and 117.4 ps with codes 48, 49 and 30 (loop bench at commits 845cbbb and 233a6ed, one corner at a time), and injection_detuning read 63, 81 and 53%: the trim around the model had placed fb 105 to 125 ps late against the injected ring. With the bend, the ten transistor cycles held -5.7 to 17.1 ps with the new codes on the schematic ring (sign-off run of commit efe460a), so the trim's code is right on transistors (design notes, section 24). The whole transistor loop at 750 MHz has not been run again on the extracted ring.
+Before the bend was in the model, the whole transistor loop held 129.9, 167.0 and 117.4 ps with codes 48, 49 and 30 (loop bench at commits 845cbbb and 233a6ed, one corner at a time), and injection_detuning read 63, 81 and 53%: the trim around the model had placed fb 105 to 125 ps late against the injected ring. With the bend, the ten transistor cycles held -5.7 to 17.1 ps with the new codes on the schematic ring (sign-off run of commit efe460a), and on the extracted ring the model's code lands one or two delay steps from the transistors' best code (design notes, sections 24 and 34). The whole transistor loop at 750 MHz has not been run again on the extracted ring.
 
 The whole transistor loop ran once at 550 and 650 MHz at tt on the extracted ring (`make loop-ratios`, commit 67e1e76, outside sign-off), from presets that the sequencer found around the model at that ratio. The two runs are judged by the loop bench's rows. The divider-count and correction rows belong to the ten transistor cycles, which the whole loop does not make, so they read as not measured there.
 
@@ -194,6 +197,35 @@ The whole transistor loop ran once at 550 and 650 MHz at tt on the extracted rin
 | presets and loop, wall time with the machine loaded (min) | 23.7, 29.8 | 23.9, 30.4 | |
 
 Both lock with injection on. The detuning share is taken against the locking range at 750 MHz, which the bench measures, so it is only a guide at the other ratios, where it reads as high as at 750 MHz.
+
+### 5.4 Held injection
+
+Injection holds the ring's stage-0 crossing near the pulse centre, and the detuning it can hold grows with how far the crossing moves. The model and loop benches measure that curve at their corner with one slow detuning ramp a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target (0.4 MHz a reference period). Each pulse gives the held error from its crossing and the detuning from the recorded vctrl through the gain fit. A ring that passes its edge on a ramp lingers there for a few pulses, so the locking range is the peak of the detuning less the walk that each pulse leaves. At tt this gave 14.21 and 12.51 MHz (fast and slow), where bisection found 13.875 to 14.25 and 12.375 to 12.75 MHz (`make lock-range-check`, once, commit 6778294, extracted ring), in half the wall time.
+
+The curves below, drawn by `scripts/held_plot.py` from the parameters that the model bench fitted at each corner in the sign-off run of commit 20c2f83, are model inputs measured on the extracted ring. Near zero they are about twice as steep as the sine of the same range at tt and ff_cold, and they reach about 0.13 cycles at the slip, 0.18 on the slow side at ss_hot. The plant, the settling run's oscillator and the supply-step row pull by these curves.
+
+![held phase against detuning](doc/plots/held_phase.png)
+
+The figures below come from the sign-off run of commit 20c2f83 on the extracted ring. The model figures are marked as such, and the transistor ramp comes from `make supply-ramp` (commit 6778294 with the target's own code, once a corner).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| locking range, ring faster and slower, model bench (MHz) | 14.2, 12.6 | 13.2, 12.9 | 13.2, 11.2 | 7.5 to 15 (project rows) |
+| injected loop's time constant (model, µs) | 28.2 | 28.1 | 21.7 | |
+| after five time constants with the retrim acting: delay code moved, held detuning (model, MHz) | -1, -2.02 | -1, -1.69 | -5, -5.28 | |
+| detuning held and implied by the settling run's slope, share of the locking range (%) | 85.0 | 88.5 | 43.1 | at most 25 (project row) |
+| detuning the closed loop settles to, ten transistor cycles at the moved code (MHz) | 0.78 | 1.14 | 1.42 | at most 1.5 (project row) |
+| output step after a 90 mV supply ramp, model with the pulse delay's slope (ps) | 258 | 362 | 168 | at most 150 (project row) |
+| output movement on transistors, rising and falling supply (ps) | -258, +313 | -399, +506 | -176, +207 | |
+| model before it carried the pulse delay's slope, rising and falling (ps) | 31, 53 | 49, 91 | 28, 37 | |
+
+With injection on the loop is first order, with a time constant of 22 to 28 µs (model). The settling run stops 1 to 1.5 µs after injection, so its vctrl still moves at its end, and the detuning that the slope implies, read through the curve as the plant reads it, takes 43 to 89% of the locking range. Read with the former 2 pi f e fL, half the plant's small-signal term, the tt share was 26.6%. injection_detuning is open.
+
+The sequencer in Icarus around the model ran on for five time constants after lock with the in-service retrim acting. The retrim moved the delay code down by 1, 1 and 5 steps and left the held detuning at -2.0, -1.7 and -5.3 MHz (model). Each retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant, while retrims come every 20.48 µs. trim_in_service stays open with this case.
+
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 13 to 23 ps off on transistors, which would leave the loop up to 3.6 MHz detuned (design notes, section 34), and the moved code holds 0.78, 1.14 and 1.42 MHz.
+
+A 90 mV supply ramp moves the output by 176 to 506 ps on transistors, four to ten times what the model gave before it carried the pulse path's supply slope. At tt the reference buffer and pulse cell delay the pulse by 2.49 ns/V less as the supply rises (code 64), and ref2 by only 0.18 ns/V, so the pulses move about 224 ps and the ring follows them. The model now carries both slopes and reads 258, 362 and 168 ps (rising and falling, worse of the two per corner above). Run on for 60 µs the model slips about 16 µs after the ramp, because the loop pulls fb back onto ref2 against the moved pulses (design notes, section 33). supply_step is open, and the fix is a pulse delay that does not follow the supply.
 
 ### 5.5 Logic
 
