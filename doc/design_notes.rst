@@ -710,3 +710,5 @@ The closed injected loop settles with the ring detuned by the held-phase curve a
 1. The trim around the plant with the measured held-phase curve (sign-off run of commit 6778294) chose codes 34, 70 and 11 (tt, ss_hot, ff_cold). The transistors held fb -0.8, 34.7 and 1.0 ps late, and the row read 0.13, 5.81 and 0.55 MHz. The curve is about twice as steep near zero as the sine, so 1.5 MHz allows only about 6 ps, while the delay step is 13.3, 20.8 and 7.8 ps.
 2. The pulse delay bows by 16.1, 27.2 and 8.7 ps at code 64 against the straight line through codes 0 and 127, which the plant had used. Measured at five codes and interpolated, it moved the codes to 33, 68 and 10, and the transistors held -22.6, -13.3 and -16.1 ps (`make lock` at tt on commit c292523, `signoff sim` at ss_hot and ff_cold on commit 7d6e997). At tt the row read 3.60 MHz. The plant's trim thus lands one or two steps from the transistors' best code, on either side, and a better delay model alone does not close that.
 3. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn. The loop bench now moves the model's code once by the error that its first ten cycles held, over the local delay step, and runs the ten cycles again at that code. The codes became 35, 69 and 12, the transistors held 2.9, 6.3 and -2.2 ps, and the row read 0.58, 1.13 and 1.42 MHz (`signoff sim`, commit 7d6e997 at tt and commit 0c414d5 at ss_hot and ff_cold). The row is met, with ff_cold close to its limit, and the delay step at ss_hot (20.8 ps) leaves no margin for a code one step off.
+
+A first redesign of the pulse delay was tried outside the repository's sign-off. The ramp became a NAND whose pull-down runs through a res_high_po resistor (0.69 um by 6 um, about 3.4 kOhm) and two 6 um / 0.15 um nMOS in series, so the bank discharges from vdd with a time constant R C. A common-gate nMOS (16 um / 0.5 um) senses it against a trip node made by a res_xhigh_po resistor (0.35 um by 17 um, about 100 kOhm) into two stacked 8 um / 1 um diode nMOS and a 5 x 5 um MIM capacitor, which moves only 0.07 V per V of supply, and drives a precharged node with a long keeper. The time to trip, R C ln(vdd / Vtrip), then grows with the supply and cancels the faster gates around it. At code 64 the slope fell from -2.49, -3.34 and -1.59 ns/V to -0.26, -0.35 and -0.19 ns/V (tt, ss_hot, ff_cold), with a mean step of 12.2, 19.4 and 7.5 ps, a range of 1544, 2468 and 950 ps and the pulse width unchanged, for 3.6 uA of standing current (decks of the pulse path outside the repository, extracted ring, at commit 20c2f83). It was not kept in this change, because the pulse-noise estimate of the model bench reads the former cell's inner nodes (start_b, edge_b) and must be made anew for the resistor and the trip reference, and the delay tables, trim codes and loop figures must all be run again with it. It is the first attempt on supply_step.
