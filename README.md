@@ -383,7 +383,21 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit efe460a took 28 minutes, when the benches of a corner and the fault runs still read each other's kept runs. Now every bench makes its own runs on the extracted ring, and the job for commit 7ed9cd1 (`.ci/run` on a clean clone with an empty HOME, on a machine with eight cores that also ran two whole-loop runs of `make loop-ratios`) took 81 minutes against the 30 aimed at: 1 minute of unit tests, 50 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (11 minutes) beside them, and 24 minutes for the faults. The ring, model and loop benches each make their own block runs at their corner, and their nine locking-range bisections make up most of it. The faults rerun the loop bench at tt (pump_swap) and the model bench at three corners (filter_resistor_half). That job failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
+The continuous-integration job for commit 20c2f83 (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) took 56 minutes against the 30 aimed at: 1.3 minutes of unit tests, 37 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (11 minutes) beside them, and 18 minutes for the faults. The job for commit 7ed9cd1 took 81 minutes, and the first with the detuning ramps (commit 6778294) 50.5 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit 20c2f83, its ngspice run count and its limit, which is at least twice that time.
+
+| Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
+|---|---|---|---|---|---|
+| ring | 11.1 | 10.9 | 11.0 | 53 | 30 |
+| model | 26.4 | 26.1 | 27.2 | 61 to 75 | 70 |
+| loop | 23.9 | 23.1 | 24.5 | 54 to 68 | 60 |
+| mux | 10.8 | 10.7 | 14.7 | 1 | 35 |
+| output, five mismatch samples at tt | 1.0 to 2.6 | | | 1 | 20 |
+| logic | 7.5 | | | none (Icarus) | 20 |
+| flow | 10.3 | | | none (OpenROAD) | 40 |
+
+The model and loop benches cost most. Each makes its own block measurements and its own detuning ramps at its corner, which took 18 of the loop bench's 24 minutes at tt, and the benches share no results, so both pay for them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap, 14 minutes) and the model bench at every corner (filter_resistor_half, 18 minutes). A machine with two cores would take about four times as long, near 3.7 hours, which is over the 120 minutes a landing may take, so the block measurements that the model and loop benches each make are the next place to cut.
+
+The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
 ## 8. Open items
 
