@@ -134,7 +134,7 @@ The table below comes from the model bench in the sign-off run of commit 20c2f83
 
 At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.57 ps. The supply step misses its row once the model carries the pulse delay's supply slope, which the transistors show (section 5.4). The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
-The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of the sign-off run of commit 83fd474, on the extracted ring.
+The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of `make lock` on a clean clone of commit c292523, on the extracted ring.
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
