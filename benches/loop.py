@@ -218,15 +218,6 @@ OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as i
 REPLACED = ("ring", "tune", "d2s", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
 
 
-def reaches(params):
-    """Largest pull of one pulse in ring cycles on each side: the locking range times the
-    reference period, as in the plant."""
-    period = 1.0 / params.f_ref
-    if min(params.lock_range_hz) <= 0:
-        raise SimulationError("a locking range of zero leaves the oscillator's pull without a scale")
-    return tuple(reach * period for reach in params.lock_range_hz)
-
-
 def bend_points(params, target):
     """(time since the held crossing in ns, lateness of the divider edge in s) as a pwl table.
 
@@ -263,7 +254,8 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     table = [(volts[0] - 10.0, freqs[0])] + list(zip(volts, freqs)) + [(volts[-1] + 10.0, freqs[-1])]
     frequency = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in table)
     bend = ", ".join(f"{x:.5f}, {d:.4e}" for x, d in bend_points(params, target))
-    reaches(params)         # refuses a zero locking range
+    if min(params.lock_range_hz) <= 0:
+        raise SimulationError("a locking range of zero leaves the oscillator's pull without a scale")
     period = 1.0 / params.f_ref
     pull = ", ".join(f"{e:.6f}, {d * period:.6e}" for e, d in zip(*params.held_points()))
     if params.pulse_half_s <= 0:

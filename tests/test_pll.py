@@ -374,14 +374,11 @@ def test_half_width_of_pulses_from_their_edges():
 # Behavioural oscillator
 # ------------------------------------------------------------------------------
 
-def test_reach_is_the_locking_range_times_the_reference_period():
-    fast, slow = transistor.reaches(parameters(lock_range=(12e6, 6e6)))
-    assert fast == pytest.approx(0.12) and slow == pytest.approx(0.06)
-
-
-def test_reach_without_a_locking_range_fails():
-    with pytest.raises(SimulationError):
-        transistor.reaches(parameters(lock_range=(12e6, 0.0)))
+def test_oscillator_without_a_locking_range_fails():
+    params = parameters(lock_range=(12e6, 0.0))
+    params.pulse_half_s = 150e-12
+    with pytest.raises(SimulationError, match="locking range of zero"):
+        transistor.standin_lines(params, 11)
 
 
 def test_bend_points_wrap_after_one_reference_period():
