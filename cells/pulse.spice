@@ -18,22 +18,23 @@ xri2   ref_b    ref      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * that lands after the reference edge can neither cut a pulse nor start one.
 xlt1   d_b      ref_b    hold     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pass gate, latch input
 xlt2   d_b      ref      hold     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pass gate, latch input
-xlg1   g        hold     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xlg2, drives the start nand
+xlg1   g        hold     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xlg2, drives the ramp gate
 xlg2   g        hold     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, half of xlg1
 xlf1   hold_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clocked feedback holds the gate
 xlf2   hold     ref_b    hold_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clocked feedback holds the gate
 xlf3   hold     ref      hold_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clocked feedback holds the gate
 xlf4   hold_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clocked feedback holds the gate
 
-* start
-xst1   start_b  ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the ramp driver gates
-xst2   start_b  g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xst1, g input of the nand
-xst3   start_b  ref      start_n  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ ref at the output node for speed
-xst4   start_n  g        vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xst3, series stack
-
-* ramp driver
-xrp    ramp     start_b  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.7 l=0.35 ad=0.783 as=0.783 pd=5.98 ps=5.98 nf=1 $ sets the ramp current and so the LSB
-xrn    ramp     start_b  vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ empties the bank within the low phase
+* ramp gate
+* The ramp is a NAND whose pull-down runs through xrr, so it falls from vdd
+* with a time constant R x C. It is sensed at a trip point that hardly moves
+* with vdd, so the delay grows with the supply and cancels the faster gates
+* around it.
+xrp1   ramp     ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ precharges the full bank within the low phase
+xrp2   ramp     g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as xrp1, holds the ramp high while gated off
+xrr    ramp     tail     vss      sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3.4 kOhm, sets the LSB with the unit capacitor
+xrn1   tail     ref      tail_n   vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide, so its resistance stays small beside xrr
+xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as xrn1, series stack
 
 * binary capacitor bank
 * Every bit is built from 2^k copies of one 1 x 1 um capacitor and one switch,
@@ -55,11 +56,21 @@ xcap4  ramp     bank4    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ 16 unit caps,
 xcap5  ramp     bank5    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 $ 32 unit caps, bit 5 weight
 xcap6  ramp     bank6    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 $ 64 unit caps, bit 6 weight
 
+* trip reference
+xtr    trip     vdd      vss      sky130_fd_pr__res_xhigh_po w=0.35 l=17 $ about 100 kOhm, near 4 uA into the diodes
+xtd1   trip     trip     mid      vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ wide diode, trip moves little with vdd
+xtd2   mid      mid      vss      vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ same as xtd1, stacked
+xtc    trip     vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 $ about 55 fF, limits the dip as the ramp falls
+
 * threshold detector
-xde1   edge_b   ramp     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ small, ramp crosses slowly
-xde2   edge_b   ramp     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, light load on the ramp
-xde3   edge     edge_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ twice the nMOS, drives the chain and nand
-xde4   edge     edge_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of xde3
+* xde1 turns on one gate-source voltage below trip, near 0.4 V on the ramp at
+* tt. sensed is a dynamic node: xde2 precharges it while ref is low and xde3
+* only keeps it against leakage.
+xde1   sensed   trip     ramp     vss  sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ common gate, wide for a sharp turn-on
+xde2   sensed   ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, precharge within the low phase
+xde3   sensed   vss      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ keeper, about 1 uA at most
+xde4   edge     sensed   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the chain and nand
+xde5   edge     sensed   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ resets edge at precharge, same width as xde4
 
 * pulse width delay
 xdl1   late1    edge     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the pulse width
@@ -81,6 +92,5 @@ xob2   inj      inj_b    vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0
 
 * wire loads
 cw_ramp  ramp     vss  6f $ top plates of the 127-unit array, about 60 um of met4
-cw_start start_b  vss  2f $ about 20 um of met1 to the ramp driver
 cw_edge  edge     vss  1f $ local to the pulse NAND
 .ends pulse

@@ -159,24 +159,32 @@ def shift_from_bias(kick_phases, sensitivity, bias_phases, change, nodes=len(RIN
 
 
 def ramp_timing(current, duration, current_white, current_flicker,
-                edge_variance, detector_flicker, ramp_slope, edge_rate=REFERENCE_HZ):
+                edge_variance, detector_flicker, ramp_slope, edge_rate=REFERENCE_HZ,
+                time_constant=math.inf):
     """Edge-time PSD of a ramp and threshold delay, white + flicker / f in s^2/Hz.
 
-    The ramp current noise is integrated over the ramp, so its white part
-    gives an edge variance current_white * duration / (2 current^2). Edges are
-    independent from one reference cycle to the next, and a white sequence of
-    variance s^2 at edge_rate has the one-sided density 2 s^2 / edge_rate.
-    Flicker is slow against the ramp and passes as (duration / current)^2.
+    The ramp current noise is integrated over the ramp. A bank discharged
+    through a resistor forgets old noise with the time constant tau, so the
+    ramp counts for tau / 2 (1 - exp(-2 duration / tau)), which is the duration
+    itself when tau is infinite (a current source). The edge variance is then
+    current_white * length / (2 current^2), with current the ramp's current at
+    the trip. Edges are independent from one reference cycle to the next, and
+    a white sequence of variance s^2 at edge_rate has the one-sided density
+    2 s^2 / edge_rate. Flicker is slow against the ramp and passes as
+    (duration / current)^2.
     """
     values = (current, duration, current_white, current_flicker, edge_variance,
               detector_flicker, ramp_slope, edge_rate)
-    if not all(math.isfinite(value) for value in values):
+    if not all(math.isfinite(value) for value in values) or math.isnan(time_constant):
         raise NoiseError("ramp figures contain NaN or inf")
-    if current <= 0 or duration <= 0 or ramp_slope <= 0 or edge_rate <= 0:
-        raise NoiseError("ramp current, duration, slope and edge rate must be positive")
+    if current <= 0 or duration <= 0 or ramp_slope <= 0 or edge_rate <= 0 or time_constant <= 0:
+        raise NoiseError("ramp current, duration, slope, edge rate and time constant must be positive")
     if min(current_white, current_flicker, edge_variance, detector_flicker) < 0:
         raise NoiseError("negative noise figure")
-    variance = current_white * duration / (2 * current ** 2) + edge_variance
+    length = duration
+    if math.isfinite(time_constant):
+        length = time_constant / 2 * -math.expm1(-2 * duration / time_constant)
+    variance = current_white * length / (2 * current ** 2) + edge_variance
     white = 2 * variance / edge_rate
     flicker = current_flicker * (duration / current) ** 2 + detector_flicker / ramp_slope ** 2
     return {"white": white, "flicker": flicker}
@@ -566,9 +574,12 @@ def pulse_circuit(corner, code, edge=None):
 def pulse_noise(corner, code, folder):
     """Edge-time noise of the injection pulse, S_t = white + flicker / f in s^2/Hz.
 
-    The ramp is timed in a transient. .noise then runs with the ramp held at
-    the detector's trip point and its driver on, for the current noise into
-    the ramp and the detector's noise at edge_b.
+    The ramp is timed in a transient: the bank falls from vdd through the
+    resistor once ref rises, and the common-gate detector pulls sensed down
+    as the ramp passes below the trip reference. .noise then runs with the
+    ramp held where the detector turns and the discharge path on, for the
+    current noise into the ramp and the detector's noise at sensed, which
+    carries the trip reference's own noise too.
     """
     folder = pathlib.Path(folder)
     started = time.monotonic()
@@ -577,28 +588,34 @@ def pulse_noise(corner, code, folder):
     # ramp of the second reference edge
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "tran 2p 24n 10n 2p",
-               "wrdata ramp.txt v(xdut.start_b) v(xdut.ramp) v(xdut.edge_b)",
+               "wrdata ramp.txt v(ref) v(xdut.ramp) v(xdut.sensed)",
                "quit", ".endc", ".end"]
     _run("\n".join(["* pulse ramp"] + pulse_circuit(corner, code) + control) + "\n", folder, "ramp")
     wave = measure.read_wrdata(folder / "ramp.txt")
     t = wave["time"]
-    starts = measure.crossings(t, wave["v(xdut.start_b)"], half, "fall")
+    starts = measure.crossings(t, wave["v(ref)"], half, "rise")
     if starts.size == 0:
         raise NoiseError("the ramp did not start")
-    trips = measure.crossings(t, wave["v(xdut.edge_b)"], half, "fall")
+    trips = measure.crossings(t, wave["v(xdut.sensed)"], half, "fall")
     trips = trips[trips > starts[0]]
     if trips.size == 0:
         raise NoiseError("the detector did not trip after the ramp started")
     trip_time = trips[0]
     duration = trip_time - starts[0]
     middle = t[:-1] + np.diff(t) / 2
-    ramp_slope = float(np.interp(trip_time, middle, np.diff(wave["v(xdut.ramp)"]) / np.diff(t)))
-    edge_slope = -float(np.interp(trip_time, middle, np.diff(wave["v(xdut.edge_b)"]) / np.diff(t)))
+    ramp_slope = -float(np.interp(trip_time, middle, np.diff(wave["v(xdut.ramp)"]) / np.diff(t)))
+    edge_slope = -float(np.interp(trip_time, middle, np.diff(wave["v(xdut.sensed)"]) / np.diff(t)))
     if not (ramp_slope > 0 and edge_slope > 0):
         raise NoiseError("ramp or detector output runs the wrong way at the trip")
+    # the bank discharges through the resistor, v / (-dv/dt) at the trip
+    ramp_at_trip = float(np.interp(trip_time, t, wave["v(xdut.ramp)"]))
+    time_constant = ramp_at_trip / ramp_slope
 
     # Held ramp. A source on the cell's internal node stands in for the charge
-    # the ramp would hold at the trip, so .noise sees the driver on.
+    # the ramp holds, so .noise sees the discharge path on. The current noise
+    # is read at the ramp's level at the trip; the detector is read where it
+    # turns in dc, since in the transient it trips on the charge that sensed
+    # loses, below that level.
     lines = pulse_circuit(corner, code, edge=f"{vdd:g}") + [
         f"vramp    xdut.ramp 0 dc {half:g} ac 1",
         "hsense   sense  0  vramp 1",
@@ -608,45 +625,48 @@ def pulse_noise(corner, code, folder):
     control = [".control", "set num_threads=1",
                "let crossing = -1",
                f"dc vramp 0 {vdd:g} 0.002",
-               f"meas dc crossing when v(xdut.edge_b)={half:g} fall=1",
+               f"meas dc crossing when v(xdut.sensed)={half:g} rise=1",
                'echo "trip = $&crossing"',
-               "alter vramp dc=$&crossing",
+               f"alter vramp dc={ramp_at_trip:.6g}",
                "op",
-               "let current = i(vramp)",
-               "let start = v(xdut.start_b)",
+               "let current = -i(vramp)",
+               "let tail = v(xdut.tail_n)",
                'echo "current = $&current"',
-               'echo "start = $&start"']
+               'echo "tail = $&tail"']
     control += _spectrum_lines("v(sense)", "vramp", ("ilow", "ihigh"))
-    control += _spectrum_lines("v(xdut.edge_b)", "vramp", ("vlow", "vhigh"), kind="inoise")
-    control += ["noise v(xdut.edge_b) vramp dec 10 1e6 1e11",
+    control += ["alter vramp dc=$&crossing", "op"]
+    control += _spectrum_lines("v(xdut.sensed)", "vramp", ("vlow", "vhigh"), kind="inoise")
+    control += ["noise v(xdut.sensed) vramp dec 10 1e6 1e11",
                 "let edge_rms = onoise_total",
                 'echo "edge_rms = $&edge_rms"',
                 "quit", ".endc", ".end"]
     log = _run("\n".join(["* pulse noise"] + lines + control) + "\n", folder, "pulse_noise")
-    found = ngspice.figures(log, ["trip", "current", "start", "ilow", "ihigh",
+    found = ngspice.figures(log, ["trip", "current", "tail", "ilow", "ihigh",
                                   "vlow", "vhigh", "edge_rms"])
     if not 0 < found["trip"] < vdd:
         raise NoiseError("the detector trip point was not found")
-    if found["start"] > 0.1 * vdd:
-        raise NoiseError("the ramp driver is off at the held bias point")
+    if found["tail"] > 0.1 * vdd or found["current"] <= 0:
+        raise NoiseError("the discharge path is off at the held bias point")
 
     current_white, current_flicker = split_spectrum(found["ilow"], found["ihigh"])
     _, detector_flicker = split_spectrum(found["vlow"], found["vhigh"])
     edge_variance = (found["edge_rms"] / edge_slope) ** 2
     result = ramp_timing(found["current"], duration, current_white, current_flicker,
-                         edge_variance, detector_flicker, ramp_slope)
+                         edge_variance, detector_flicker, ramp_slope, time_constant=time_constant)
     result.update({
         "unit": "s^2/Hz",
         "ramp_s": duration,
+        "ramp_time_constant_s": time_constant,
         "ramp_current_a": found["current"],
         "ramp_slope_v_per_s": ramp_slope,
+        "ramp_at_trip_v": ramp_at_trip,
         "trip_v": found["trip"],
         "detector_rms_s": math.sqrt(edge_variance),
         "edge_rms_s": math.sqrt(result["white"] * REFERENCE_HZ / 2),
         "seconds": time.monotonic() - started,
-        "method": ("Estimate. The ramp current noise is integrated over the ramp and the "
-                   "detector's output noise is divided by its edge slope, both from .noise with "
-                   "the ramp held at the trip point."),
+        "method": ("Estimate. The ramp current noise is integrated over the resistor discharge and "
+                   "the detector's output noise is divided by its edge slope, both from .noise with "
+                   "the ramp held where the detector turns."),
     })
     return result
 

@@ -206,6 +206,29 @@ def test_ramp_timing_known_answer():
     assert detector["white"] == exact(2e-24 / 1e8, 1e-9)
 
 
+def test_ramp_timing_resistor_discharge():
+    # dv/dt = -v / tau + i_n / C: the capacitor voltage's variance at the trip,
+    # summed step by step, against the closed form that ramp_timing uses
+    tau, duration, current, density, cap = 2e-9, 1e-9, 100e-6, 1e-22, 1e-12
+    dt = duration / 200000
+    variance = 0.0
+    for _ in range(200000):
+        variance = variance * (1 - dt / tau) ** 2 + density / 2 * dt / cap ** 2
+    slope = current / cap
+    expected = 2 * (variance / slope ** 2) / 100e6
+    result = ramp_timing(current, duration, density, 0.0, 0.0, 0.0, 1e9, time_constant=tau)
+    assert result["white"] == pytest.approx(expected, rel=1e-3)
+    # a resistor forgets early noise, so the same ramp from a current source reads more
+    source = ramp_timing(current, duration, density, 0.0, 0.0, 0.0, 1e9)
+    assert source["white"] > 1.3 * result["white"]
+
+
+@pytest.mark.parametrize("bad", [0.0, -2e-9, math.nan])
+def test_ramp_timing_rejects_bad_time_constant(bad):
+    with pytest.raises(NoiseError):
+        ramp_timing(100e-6, 1e-9, 1e-22, 0.0, 0.0, 0.0, 1e9, time_constant=bad)
+
+
 @pytest.mark.parametrize("bad", [0.0, -1e-4, math.nan])
 def test_ramp_timing_rejects_bad_current(bad):
     with pytest.raises(NoiseError):
