@@ -27,7 +27,6 @@ INJECTION_ON = 3e-6
 STOP = 4e-6
 EXTEND = 0.5e-6            # s, added while vctrl still moves after injection
 MAX_EXTENSIONS = 1
-MAX_STOP = STOP + MAX_EXTENSIONS * EXTEND
 SLOPE_SPAN = 20 * 20e-9   # s, the last 20 comparisons
 CYCLES = 20
 GUARD = 0.2                # V, a run whose vctrl strays this far from lock has slipped
@@ -53,13 +52,19 @@ class Form:
     slicers and fbdiv, and leaves out the output mux and buffer, which nothing
     in the loop reads. injection_at None switches injection on at INJECTION_ON;
     a time switches it on that long after the reference domain's release,
-    moved with the reference like the pump release. supply holds pwl points
+    moved with the reference like the pump release. trim, a pair (time,
+    hold), does what the sequencer does at its trim instead: injection on and
+    the pump held from that time after the release, the pump on again hold
+    later. supply holds pwl points
     for vsup as (time in s, volts above the corner's vdd), in absolute time and
     not moved with the reference. Without points vsup stays at vdd.
     """
 
     def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
-                 standin=(), ratio=RATIO, supply=()):
+                 standin=(), ratio=RATIO, supply=(), trim=None):
+        if trim is not None and (injection_at is not None or not (trim[0] > 0 and trim[1] > 0)):
+            raise SimulationError("a trim needs a positive time and hold, and no injection time of its own")
+        self.trim = trim
         self.top = top
         self.ratio = ratio
         self.step = step
@@ -103,7 +108,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
         "ring_en": f"pulse(0 {vdd:g} {RING_START:.4e} {edge} {edge} 1 2)",
         "mux_rst": f"pulse({vdd:g} 0 10n {edge} {edge} 1 2)",
     }
-    if form.injection_at is None:
+    if form.injection_at is None and form.trim is None:
         timed["inj_en"] = f"pulse(0 {vdd:g} {INJECTION_ON:.4e} {edge} {edge} 1 2)" if injection else "0"
     for name, source in timed.items():
         lines += [f"v{name}  {name}_s 0 {source}", f"r{name}  {name}_s {name} 1k"]
@@ -114,6 +119,15 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     if form.injection_at is not None:
         shifted["inj_en"] = (f"{vdd:g} * {ramp(f'time - v(shift) - {form.injection_at:.4e}', edge)}"
                              if injection else "0")
+    if form.trim is not None:
+        at, hold = form.trim
+        if injection:
+            shifted["inj_en"] = f"{vdd:g} * {ramp(f'time - v(shift) - {at:.4e}', edge)}"
+            shifted["pump_en"] = (f"{vdd:g} * ({ramp(f'time - v(shift) - {PUMP_RELEASE:.4e}', edge)}"
+                                  f" - {ramp(f'time - v(shift) - {at:.4e}', edge)}"
+                                  f" + {ramp(f'time - v(shift) - {at + hold:.4e}', edge)})")
+        else:
+            shifted["inj_en"] = "0"
     for name, expression in shifted.items():
         lines += [f"b{name}  {name}_s 0 v = {expression}", f"r{name}  {name}_s {name} 1k"]
     lines += [
@@ -136,7 +150,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"save {saved}",
                f"stop when time > {PHASE_READ:.4e}",
-               f"tran {step:.4e} {(stop if settle_rate is None else MAX_STOP):.4e} 0 {step:.4e}",
+               f"tran {step:.4e} {(stop if settle_rate is None else stop + MAX_EXTENSIONS * EXTEND):.4e} 0 {step:.4e}",
 
                # place the reference so that fb is phase_start late at the first comparison
                f"meas tran fb_last when v(xtop.fb)={half:g} rise=last",
@@ -211,7 +225,7 @@ def run_loop(corner, name, band, pump_code, code, vctrl_start, refdiv_delay, sto
 
 EDGE_SHARPNESS = 300       # tanh gain of the fb edge, about 40 ps from 10% to 90%
 FB_DUTY = 3 / 8            # fb high for 3/8 of its period, as in the divider
-INJECTION_LOAD = "10f"     # gate of the ring's pulse inverter, 6 um at 0.15 um, with its wiring
+INJECTION_LOAD = "10f"     # in place of the ring's pulse inverter; the pull is moved by delays.load_shift
 TRACK_TAU = 1e-12          # s, the crossing error follows theta this closely while inj is high
 PULL_TAU = 10e-12          # s, the held pull is paid into the phase over a few of these
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as in the plant
@@ -234,7 +248,7 @@ def bend_points(params, target):
     return points
 
 
-def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
+def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1, fall_shift=0.0):
     """Subcircuits of the settling run: the oscillator with its divider, and the loop around it.
 
     The ring's phase is theta = target t + psi in ring cycles, with stage-0
@@ -247,6 +261,10 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
     PULL_TAU, with g the held detuning of Parameters.held_detuning and T the
     reference period. fb rises when theta, less the fb delay and the bend
     since the last pulse, passes a multiple of the ratio.
+
+    INJECTION_LOAD stands in for the ring on inj, and the pulse falls into it
+    earlier than into the ring; fall_shift, that difference from
+    delays.load_shift, places the pull where the product's pulse falls.
     """
     curve = params.bands[band]
     volts, freqs = list(curve.vctrl), list(curve.freq)
@@ -262,8 +280,8 @@ def standin_lines(params, band, target=RATIO * COMPARE_PERIOD ** -1):
         raise SimulationError("the pulse width was not measured, so the oscillator cannot place its pull")
     vdd = params.vdd
     # phase the tracked error leads theta by: from the pulse's fall back to the held crossing
-    lead = target * (params.injection_offset_s - params.pulse_half_s)
-    since = (params.pulse_half_s - params.injection_offset_s) * 1e9
+    lead = target * (params.injection_offset_s - params.pulse_half_s + fall_shift)
+    since = (params.pulse_half_s - params.injection_offset_s - fall_shift) * 1e9
     edge_level = math.cos(2 * math.pi * FB_DUTY / 2)
     theta = f"({target:.6e} * time + v(psi))"
     high = f"v(inj, vss) > {vdd / 2:g}"

@@ -16,7 +16,7 @@ from benches import loop as transistor
 from benches.sequencer import cosim
 from model import fit, loop as linear, noise as jitter, plant, step
 from model.parameters import BandCurve
-from nonivo import characterise, measure, ngspice, noise, ring
+from nonivo import characterise, delays, measure, ngspice, noise, ring
 from nonivo.ngspice import SimulationError
 
 RATIOS = (11, 13, 15)
@@ -27,6 +27,9 @@ PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
 SETTLE_STEP = 50e-12       # s, longest step of the settling run; its fastest edges are the pulse cell's
 SHORT_TOLERANCE = 0.1e-9   # s, first transistor comparison against the placed error
+LOCK_STATE, TRIM_STATE = 5, 6   # the sequencer's LOCK and TRIM states
+LOOP_SETTLE = 1e-6         # s, integer lock the sequencer keeps in TRIM before injection goes on
+TRIM_HOLD = 0.3e-6         # s, the trim's pump hold, cut short
 TOP_CODE = 127             # last code of the 7-bit pulse delay
 
 
@@ -290,7 +293,7 @@ def presets(corner, ratio=LOCK_RATIO):
 
 
 def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, with_output,
-                    ratio=LOCK_RATIO):
+                    ratio=LOCK_RATIO, stop=transistor.STOP):
     """Lock, vctrl, detuning and model figures of a run that starts PHASE_START late and settles."""
     t = wave["time"]
     half = corner.vdd / 2
@@ -301,7 +304,7 @@ def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_
     report = {"initial_phase_error_ps": first * 1e12, "reference_shift_ns": placed["ref_shift"] * 1e9}
     end = t[-1]
     slipped = abs(wave["v(vctrl)"][-1] - vctrl_lock) > transistor.GUARD - 0.005
-    if slipped or end < transistor.STOP - transistor.COMPARE_PERIOD:
+    if slipped or end < stop - transistor.COMPARE_PERIOD:
         # vctrl strayed out of its guards, so the loop slipped; half a comparison
         # period is the largest error the PFD can show
         print(f"vctrl left its guard band at {end * 1e6:.3f} us, the loop slipped", file=sys.stderr)
@@ -332,16 +335,46 @@ def settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_
     return report
 
 
+def integer_span(states):
+    """Time in s from the sequencer's last entry into LOCK until its trim turns injection on.
+
+    states is the trace of (ns, state) pairs that a sequencer run records.
+    """
+    states = [(float(time), int(state)) for time, state in states]
+    trims = [index for index, (_, state) in enumerate(states) if state == TRIM_STATE]
+    if not trims:
+        raise BenchError("the sequencer's trace has no trim")
+    locks = [time for time, state in states[:trims[0]] if state == LOCK_STATE]
+    if not locks:
+        raise BenchError("the sequencer's trace has no lock before its trim")
+    return (states[trims[0]][0] - locks[-1]) * 1e-9 + LOOP_SETTLE
+
+
 def settling_run(params, corner, locked, vctrl_lock, refdiv_s):
-    """The loop with behavioural oscillator and divider, from the presets until it settles."""
+    """The loop with behavioural oscillator and divider, from the presets until it settles.
+
+    Injection goes on as the sequencer turns it on around the model: after its
+    integer lock, with the pump held while it trims, the pump on again after.
+    The trim's hold is cut to TRIM_HOLD, since only the ring's phase moves
+    while the pump is held, and injection pulls it in within about 100 ns.
+    """
     band, code, delay = locked["band"], locked["pump_code"], locked["delay_code"]
     vctrl_start = vctrl_lock + transistor.VCTRL_OFFSET
     injection = not locked["trim_failed"]
-    form = transistor.Form(top="settle", step=SETTLE_STEP, standin=transistor.standin_lines(params, band))
+    at = transistor.PUMP_RELEASE + integer_span(locked["states"])
+    stop = at + TRIM_HOLD + (transistor.STOP - transistor.INJECTION_ON)
+    shift = delays.load_shift(corner, delay, transistor.INJECTION_LOAD)
+    form = transistor.Form(top="settle", step=SETTLE_STEP,
+                           standin=transistor.standin_lines(params, band, fall_shift=shift), trim=(at, TRIM_HOLD))
+    print(f"settling run: injection on and pump held at {at * 1e6:.2f} us, as the sequencer's trim, "
+          f"pump on again at {(at + TRIM_HOLD) * 1e6:.2f} us", file=sys.stderr)
     wave, _, placed = transistor.run_loop(corner, "settle", band, code, delay, vctrl_start, refdiv_s,
-                                          transistor.STOP, injection,
-                                          settle_rate(params, code) if injection else None, form)
-    return settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, False)
+                                          stop, injection, settle_rate(params, code) if injection else None, form)
+    report = settled_figures(params, corner, wave, placed, band, code, vctrl_lock, vctrl_start, injection, False,
+                             stop=stop)
+    report["injection_on_us"] = at * 1e6
+    report["standin_fall_shift_ps"] = shift * 1e12
+    return report
 
 
 def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s, delay=None, name="cycles"):
@@ -395,21 +428,26 @@ def loop_bench(corner):
     preset_time = time.time() - started
     if locked["trim_failed"]:
         print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        settle_job = pool.submit(settling_run, params, corner, locked, vctrl_lock, measured["refdiv_s"])
-        cycles_job = pool.submit(transistor_cycles, params, corner, locked, vctrl_lock, measured["refdiv_s"])
-        report = settle_job.result()
-        cycles = cycles_job.result()
+    # the code the part's trim would end at, then both runs at it
+    cycles = transistor_cycles(params, corner, locked, vctrl_lock, measured["refdiv_s"])
     code = locked["delay_code"]
+    moved = {}
     if not locked["trim_failed"]:
         refined = refined_code(params, code, cycles["held_phase_error_ps"] * 1e-12)
-        report.update({"model_delay_code": code, "model_held_phase_error_ps": cycles["held_phase_error_ps"]})
+        moved = {"model_delay_code": code, "model_held_phase_error_ps": cycles["held_phase_error_ps"]}
         if refined != code:
             print(f"ten transistor cycles at code {code} held fb {cycles['held_phase_error_ps']:.1f} ps late; "
-                  f"run again at code {refined}", file=sys.stderr)
-            cycles = transistor_cycles(params, corner, locked, vctrl_lock, measured["refdiv_s"], refined,
-                                       "cycles_refined")
+                  f"run again at code {refined}, and settle at it", file=sys.stderr)
             code = refined
+    trimmed = dict(locked, delay_code=code)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling_run, params, corner, trimmed, vctrl_lock, measured["refdiv_s"])
+        if code != locked["delay_code"]:
+            cycles_job = pool.submit(transistor_cycles, params, corner, trimmed, vctrl_lock, measured["refdiv_s"],
+                                     None, "cycles_refined")
+            cycles = cycles_job.result()
+        report = settle_job.result()
+    report.update(moved)
     report.update(cycles)
 
     # detuning the injected loop settles to, from the error the ten cycles hold
@@ -420,7 +458,8 @@ def loop_bench(corner):
         report["injection_equilibrium_signed_mhz"] = equilibrium / 1e6
 
     print("note: phase, drift, vctrl, detuning and model figures are from the settling run (oscillator and "
-          "feedback divider behavioural, fitted at this corner; every other block on transistors)", file=sys.stderr)
+          "feedback divider behavioural, fitted at this corner; every other block on transistors) at delay_code",
+          file=sys.stderr)
     print("note: fb_ring_cycles, correction, held_phase_error, injection_equilibrium, duty, power and output "
           "figures are from ten reference cycles with every block on transistors, started in lock, at delay_code "
           "(model_delay_code moved once by the error its own ten cycles held)", file=sys.stderr)

@@ -711,4 +711,23 @@ The closed injected loop settles with the ring detuned by the held-phase curve a
 2. The pulse delay bows by 16.1, 27.2 and 8.7 ps at code 64 against the straight line through codes 0 and 127, which the plant had used. Measured at five codes and interpolated, it moved the codes to 33, 68 and 10, and the transistors held -22.6, -13.3 and -16.1 ps (`make lock` at tt on commit c292523, `signoff sim` at ss_hot and ff_cold on commit 7d6e997). At tt the row read 3.60 MHz. The plant's trim thus lands one or two steps from the transistors' best code, on either side, and a better delay model alone does not close that.
 3. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn. The loop bench now moves the model's code once by the error that its first ten cycles held, over the local delay step, and runs the ten cycles again at that code. The codes became 35, 69 and 12, the transistors held 2.9, 6.3 and -2.2 ps, and the row read 0.58, 1.13 and 1.42 MHz (`signoff sim`, commit 7d6e997 at tt and commit 0c414d5 at ss_hot and ff_cold). The row is met, with ff_cold close to its limit, and the delay step at ss_hot (20.8 ps) leaves no margin for a code one step off.
 
-A first redesign of the pulse delay was tried outside the repository's sign-off. The ramp became a NAND whose pull-down runs through a res_high_po resistor (0.69 um by 6 um, about 3.4 kOhm) and two 6 um / 0.15 um nMOS in series, so the bank discharges from vdd with a time constant R C. A common-gate nMOS (16 um / 0.5 um) senses it against a trip node made by a res_xhigh_po resistor (0.35 um by 17 um, about 100 kOhm) into two stacked 8 um / 1 um diode nMOS and a 5 x 5 um MIM capacitor, which moves only 0.07 V per V of supply, and drives a precharged node with a long keeper. The time to trip, R C ln(vdd / Vtrip), then grows with the supply and cancels the faster gates around it. At code 64 the slope fell from -2.49, -3.34 and -1.59 ns/V to -0.26, -0.35 and -0.19 ns/V (tt, ss_hot, ff_cold), with a mean step of 12.2, 19.4 and 7.5 ps, a range of 1544, 2468 and 950 ps and the pulse width unchanged, for 3.6 uA of standing current (decks of the pulse path outside the repository, extracted ring, at commit 20c2f83). It was not kept in this change, because the pulse-noise estimate of the model bench reads the former cell's inner nodes (start_b, edge_b) and must be made anew for the resistor and the trip reference, and the delay tables, trim codes and loop figures must all be run again with it. It is the first attempt on supply_step.
+35. A pulse delay that does not follow the supply
+=================================================
+
+The pulse cell's ramp was a pMOS current source charging the capacitor bank, sensed by an inverter. A higher supply drove the source harder and lowered nothing else, so the delay fell 2.49 ns/V at tt and code 64 (section 33). The ramp is now a NAND whose pull-down runs through a res_high_po resistor (0.69 um by 6 um, about 3.4 kOhm) and two 6 um / 0.15 um nMOS in series, so the bank falls from vdd with the time constant R C. A common-gate nMOS (16 um / 0.5 um) senses it against a trip node made by a res_xhigh_po resistor (0.35 um by 17 um, about 100 kOhm) into two stacked 8 um / 1 um diode nMOS and a 5 x 5 um MIM capacitor, which moves only 0.07 V per V of supply, and pulls down a node precharged while ref is low and kept by a 0.42 um / 16 um pMOS. The time to trip, R C ln(vdd / Vtrip), grows with the supply and cancels the faster gates around it.
+
+Tried first in decks of the pulse path outside the repository (extracted ring, commit 20c2f83), the slope at code 64 fell from -2.49, -3.34 and -1.59 ns/V to -0.26, -0.35 and -0.19 ns/V (tt, ss_hot, ff_cold), with a mean step of 12.2, 19.4 and 7.5 ps, a range of 1544, 2468 and 950 ps and the pulse width unchanged, for 3.6 uA of standing current. The development bench of the cell at tt (benches/blocks/pulse.sp, schematic) reads a step of 11.7 to 13.2 ps, a range of 1535 ps, a width of 301 ps at every code and no pulse with en or win low.
+
+The pulse-noise estimate read the former cell's inner nodes. It now times the resistor discharge in a transient, holds the ramp at its level at the trip for the current noise, and holds it where the detector turns in dc for the detector's noise, which carries the trip reference's own noise. A resistor forgets early noise with the time constant R C, so the ramp counts for tau / 2 (1 - exp(-2 T / tau)) of its duration T, which a unit test checks against the variance summed step by step. At code 64 the pulse's edge noise is 1.01, 1.09 and 0.94 ps rms (tt, ss_hot, ff_cold, against 1.10, 1.61 and 0.75 ps for the former cell), and the jitter estimate's pulse term 0.68, 1.00 and 0.48 ps (model benches, `signoff sim` on the working tree after commit 72e05dc, extracted ring).
+
+With the new cell the model's supply step reads 76.4, 121.2 and 53.9 ps against at most 150 (the same model benches), and the row is met. Ten transistor cycles held through the same 90 mV ramps (`make supply-ramp`, same working tree, at the sequencer's code around the model) moved the output -152 and +162 ps at tt, -179 and +222 ps at ss_hot and -138 and +139 ps at ff_cold, and the PFD error -89 and +114, -105 and +154, and -91 and +98 ps, with no slip, where the former cell gave -258 and +313, -399 and +506, and -176 and +207 ps. The transistors still move the output about twice as far as the model says. The output moves 41 to 74 ps more than the PFD error, which is the supply slope of the ring's slicer, the mux and the output buffer into 1 pF; the model carries the slopes of the pulse path and of ref2 only, and neither those output delays nor the feedback divider's. Until the model carries them the transistor figure stays listed open (supply_step_transistor).
+
+36. Injection in the settling run
+=================================
+
+The settling run turned injection on at 3 us with the pump running, while the sequencer around the model keeps the integer loop in LOCK for 4.08 us at tt and 1 us more before its trim, and holds the pump while it trims. At 3 us the integer loop still held 38 ps (model) to 80 ps (settling run) of its 2 ns step, and injection froze that into vctrl's slope, which the detuning share reads. Attempts on injection_detuning (at most 25%), all with the pulse cell of section 35 and `signoff sim` on the working tree after commit 72e05dc, extracted ring:
+
+1. Injection placed as the sequencer places it: after its own time in LOCK and its 1 us of integer lock (5.18 us at tt), the pump held 0.3 us in place of the trim's hold, then 1 us with the pump on. At tt the integer loop had settled to 17 to 19 ps before injection, but the share read 122.5%: the injected phase sat 50 ps before ref2, where the ten transistor cycles at the same code 67 held fb 1.6 ps early.
+2. The settling run put a 10 fF capacitor in place of the ring on the pulse cell's output. The ring's input there is the gate of its pulse inverter (two 4 um pMOS, two 2 um nMOS) with its wiring, heavier than that. In the pulse-path deck at code 67 the pulse centre sits 1831 ps after ref2 with the ring in place and 1773 ps into 10 fF, and the pulse falls 43 ps later into the ring. The plant and the trim take the pulse from the deck with the ring, so the settling run's pulses came about 60 ps early against the model that chose their code. With the former cell the same load put them the other way, 60 ps late at tt against -22.6 ps on transistors (sign-off run of commit 20c2f83), which was most of that run's 85% share. The idle ring itself as the load put the pulse within 7 ps of the deck, but made a 600 ns slice of the run 2.7 times slower (62 s against 23 s). The bench therefore measures the fall's difference at the corner in two short runs of the pulse path (43.2, 66.1 and 29.1 ps at tt, ss_hot and ff_cold) and the oscillator places its pull that much later. The share then read 69.2, 6.1 and 4.8% (tt, ss_hot, ff_cold), and every other row of the loop bench was met.
+3. At tt the settling run's integer loop settles with fb 18 to 20 ps late, while the pump offset that the model takes, measured with both pfd inputs from the same edge driver, is -0.4 ps, and the injected phase held fb 6 ps early, so the pump kept pulling. The behavioural fb edge rises in 54 ps from 10 to 90%, the divider's in 85 ps. With the behavioural edge slowed to match, the share read 69.4% at tt, unchanged, and the edge was left as it was.
+4. On the part the trim ends at the code that the ten transistor cycles move the model's code to (section 34), so the settling run now runs at that code too, after the first ten cycles. The share read 39.8, 41.1 and 48.3% (tt, ss_hot, ff_cold), against 69.2, 6.1 and 4.8% at the model's code: one delay step (12, 19 and 8 ps) moved the share by 30 to 44 points at every corner, and toward the limit only at tt. Near zero the held-phase curve is about twice as steep as the sine, so 25% of the locking range is about 10 ps of held error, and the settling run's own zero, set by a behavioural fb edge against a transistor ref2, sits 13 to 39 ps from the pump offset that the model takes. The settling run cannot resolve the row to that error. The ten transistor cycles, every block on transistors, leave the closed loop 0.23, 0.32 and 0.56 MHz from the target at the same code (injection_equilibrium), 1.6 to 5% of the locking range. The settling run stays at the moved code, which holds the worst corner lowest, and injection_detuning is listed open with 39.8 to 48.3%.

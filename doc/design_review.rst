@@ -68,7 +68,7 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 10
      - The loop run is too short at ss_hot, and its CPU time was never measured.
      - medium
-     - Injection at 3 us, stop at 4 us. A 100 ns slice at ss_hot is timed first.
+     - Injection at 3 us, stop at 4 us. A 100 ns slice at ss_hot is timed first. The settling run now turns injection on when the sequencer's trim does around the model (5.18 us at tt) and stops 1.3 us later (design notes, section 36).
      - Loop bench at tt. The CPU times are recorded in the README.
 
 2. Second review of the plan
@@ -256,7 +256,7 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - The loop bench took the slope-implied detuning as 2π f e fL while the plant pulls by fL sin(4π e), so its share was half the true one: 26.6% at tt is 44.7%. With injection on, the loop is first order with τ = 4π f fL C / (abs(Kvco) Icp f_cmp) = 14.5 µs at tt, and the settling run stops 1.5 µs after injection; its extrapolated end grew from 45% to 67% between 4.5 and 5.5 µs.
      - blocking
      - The detuning is read through the plant's own relation, tested against a plant run. The model runs the injected loop for five time constants, and the held detuning on transistors becomes a row.
-     - Loop bench row injection_detuning, now computed from the plant's own held-phase relation. A model run of the injected loop over five time constants with the in-service retrim acting (model bench figures of the settled vctrl and the held detuning). A unit test against a plant run.
+     - Loop bench row injection_detuning, now computed from the plant's own held-phase relation. A model run of the injected loop over five time constants with the in-service retrim acting (model bench figures of the settled vctrl and the held detuning). A unit test against a plant run. The settling run now turns injection on when the sequencer's trim does and places its pull where the pulse falls into the ring (design notes, section 36).
    * - 26
      - The extracted ring runs at 0.61 to 0.64 of its schematic and covers 1.52 to 1 over corners (band 0 at ss_hot 792.6 MHz, band 63 at ff_cold 520.8 MHz), where 1.6 to 1 is needed. Half of each output's 64 to 66 fF is fixed, so more bank capacitance costs the fast end. On the schematic (33 fF a net), five fixed-load fingers in place of four raised band 0 at ss_hot from 910.7 to 1008.6 MHz, and three lowered band 63 at ff_cold from 438.8 to 360.4 MHz.
      - serious
@@ -316,7 +316,7 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - A 90 mV supply ramp over 1 µs on the ten transistor cycles at tt held 266 ps of PFD error and moved the output 225 to 230 ps, where the model bench gives 109 ps for the same step (limit 150 ps). The transistors held 0.2 of a cycle without slipping, past the 0.125-cycle peak of the model's sin(4π e), so the held phase against detuning is not a sine.
      - serious
      - Measure the held phase against detuning on transistors (one slow detuning ramp a side gives the whole curve and the slip point) and use that curve in the model, the spur budget and the supply-step row. Confirm the step once on transistors.
-     - The held-phase curve from one slow detuning ramp a side (model and loop benches), used by the plant, the settling run's oscillator and the supply-step row. The ramp held 0.13 cycles at tt before it slipped, like the sine, so the 0.2 cycles of the supply ramp is not the curve's. The transistor ramp, run once a corner (make supply-ramp), moved the output 176 to 506 ps, because the pulse delay follows the supply (-2.49 ns/V at tt). The model now carries that slope, and supply_step is open (design notes, section 33).
+     - The held-phase curve from one slow detuning ramp a side (model and loop benches), used by the plant, the settling run's oscillator and the supply-step row. The ramp held 0.13 cycles at tt before it slipped, like the sine, so the 0.2 cycles of the supply ramp is not the curve's. The transistor ramp, run once a corner (make supply-ramp), moved the output 176 to 506 ps, because the pulse delay follows the supply (-2.49 ns/V at tt). The model now carries that slope. The pulse cell's bank now discharges through a resistor to a trip point that hardly moves with the supply (-0.26 ns/V at tt), and the model's step reads 76, 121 and 54 ps (met), while the transistor ramps move the output 138 to 222 ps, which the model's missing output-path and divider slopes leave open (design notes, sections 33 and 35).
    * - 38
      - One extra reference edge 1 ns before a true one, injection on, tt: the pulse cell put no pulse into the ring, but refdiv counted the edge and ref2 moved by 10 ns. With no logic acting, the pump ran the ring about 4% fast for 230 ns (7.1 ring periods) and left the loop pinned about 470 ps off 1 µs later, vctrl 37 mV from its lock value.
      - serious

@@ -77,6 +77,36 @@ def pulse_path(corner, code):
     ] + next_stages(vdd)
 
 
+def load_shift(corner, code, load):
+    """How much later the injection pulse falls into the ring than into a capacitor load, in s.
+
+    Both decks are the pulse path at code; in the second a capacitor of value
+    load (a SPICE value) stands in for the ring on inj. A bench that puts the
+    capacitor in place of the ring reads its pulse this much late.
+    """
+    vdd = corner.vdd
+    full = pulse_path(corner, code)
+    lumped = [line for line in full if not line.startswith(("xring", "+       p0"))] + [f"cinj    inj   0  {load}"]
+    if len(lumped) != len(full) - 1:
+        raise SimulationError("the pulse path deck has no ring on inj to replace")
+    falls = {}
+    for name, lines in (("ring", full), ("lumped", lumped)):
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   "tran 5p 40n 0 5p", "wrdata shift.txt v(ref_in) v(inj)", "quit", ".endc", ".end"]
+        folder = corner.folder / "load_shift" / name
+        ngspice.run("\n".join(["* load shift"] + lines + control) + "\n", folder, "shift")
+        wave = measure.read_wrdata(folder / "shift.txt")
+        t = wave["time"]
+        edges = measure.crossings(t, wave["v(ref_in)"], vdd / 2, "rise")
+        fall = measure.crossings(t, wave["v(inj)"], vdd / 2, "fall")
+        # the first pulse after the operating point comes late, as in pulse_delays
+        fall = [f - edges[edges < f][-1] for f in fall if np.any(edges < f)][1:]
+        if len(fall) < 2:
+            raise SimulationError(f"fewer than two injection pulses after the first into the {name} load")
+        falls[name] = float(np.median(fall))
+    return falls["ring"] - falls["lumped"]
+
+
 def next_stages(vdd):
     """The blocks that load ref, ref2 and inj in the product, with their other inputs held.
 

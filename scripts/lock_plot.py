@@ -11,13 +11,11 @@ import matplotlib.pyplot as plt
 
 from nonivo import measure
 
-INJECTION_ON_US = 3.0
-
-
 def main(source, target, title, vdd=1.8):
     wave = measure.read_wrdata(source)
     t = wave["time"]
     edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], vdd / 2)
+    pulses = measure.crossings(t, wave["v(xtop.inj)"], vdd / 2, "rise")
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(t * 1e6, wave["v(vctrl)"], linewidth=0.8)
@@ -27,7 +25,8 @@ def main(source, target, title, vdd=1.8):
     bottom.set_xlabel("time (us)")
     bottom.set_yscale("symlog", linthresh=100)
     for axis in (top, bottom):
-        axis.axvline(INJECTION_ON_US, color="grey", linestyle="--", linewidth=0.8)
+        if pulses.size:
+            axis.axvline(pulses[0] * 1e6, color="grey", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
     top.set_title(title, fontsize=9)
     figure.tight_layout()
@@ -35,8 +34,8 @@ def main(source, target, title, vdd=1.8):
 
 
 TITLES = {
-    "settle": "Settling run at tt, 750 MHz, injection on at 3 us\n(oscillator and feedback divider behavioural, fitted to the extracted ring)",
-    "loop": "Whole transistor loop at tt, 750 MHz, injection on at 3 us (extracted ring)",
+    "settle": "Settling run at tt, 750 MHz, injection on at the dashed line\n(oscillator and feedback divider behavioural, fitted to the extracted ring)",
+    "loop": "Whole transistor loop at tt, 750 MHz, injection on at the dashed line (extracted ring)",
 }
 
 if __name__ == "__main__":

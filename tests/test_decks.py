@@ -135,3 +135,23 @@ def test_loop_deck_supply_ramp(tmp_path):
 def test_loop_form_rejects_unordered_supply(points):
     with pytest.raises(SimulationError):
         loop.Form(supply=points)
+
+
+def test_loop_deck_trim_holds_the_pump_while_injection_goes_on(tmp_path):
+    lines = loop_lines(tmp_path, loop.Form(trim=(5e-6, 0.3e-6)))
+    pump = next(line for line in lines if line.startswith("bpump_en"))
+    inj = next(line for line in lines if line.startswith("binj_en"))
+    # released, held at the trim, released again after the hold
+    assert "1.0400e-07" in pump and "- min(1, max(0, (time - v(shift) - 5.0000e-06)" in pump
+    assert "+ min(1, max(0, (time - v(shift) - 5.3000e-06)" in pump
+    assert "5.0000e-06" in inj
+    assert not any(line.startswith("vinj_en") for line in lines)
+
+
+def test_loop_form_trim_needs_a_hold_and_no_injection_time():
+    with pytest.raises(SimulationError):
+        loop.Form(trim=(5e-6, 0.0))
+    with pytest.raises(SimulationError):
+        loop.Form(trim=(-1e-6, 0.3e-6))
+    with pytest.raises(SimulationError):
+        loop.Form(trim=(5e-6, 0.3e-6), injection_at=1e-7)

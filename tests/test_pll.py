@@ -421,12 +421,12 @@ def test_standin_pulls_by_the_held_curve():
     assert "-0.125000, -8.000000e-02" in lines and "0.125000, 1.200000e-01" in lines
 
 
-def standalone(params, band, detune_hz, folder):
+def standalone(params, band, detune_hz, folder, fall_shift=0.0):
     """The oscillator alone, pulsed at 100 MHz by ideal pulses centred at 5 ns + k 10 ns.
 
     Returns the fb rising edges after 200 ns, each less the centre of the pulse before it.
     """
-    lines = transistor.standin_lines(params, band)
+    lines = transistor.standin_lines(params, band, fall_shift=fall_shift)
     oscillator = lines[:lines.index(".ends osc_fb") + 1]
     curve = params.bands[band]
     vctrl = curve.vctrl_for(750e6 + detune_hz)
@@ -465,6 +465,13 @@ def test_oscillator_holds_the_crossing_the_ring_bench_measured(tmp_path):
     bent = standalone(oscillator_parameters([100e-12] * 15), 11, 0.0, tmp_path / "bent")
     straight = standalone(oscillator_parameters(), 11, 0.0, tmp_path / "straight")
     assert np.mean(bent) - np.mean(straight) == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_oscillator_pull_follows_the_load_shift(tmp_path):
+    # a pulse that would fall 60 ps later into the ring holds every fb edge 60 ps later
+    straight = standalone(oscillator_parameters(), 11, 0.0, tmp_path / "straight")
+    shifted = standalone(oscillator_parameters(), 11, 0.0, tmp_path / "shifted", fall_shift=60e-12)
+    assert np.mean(shifted) - np.mean(straight) == pytest.approx(60e-12, abs=5e-12)
 
 
 def test_oscillator_locks_inside_its_range_and_slips_outside(tmp_path):
@@ -543,13 +550,66 @@ def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
         runs.append((code, name))
         return {"held_phase_error_ps": 13.0 * (code - 61)}
 
+    settled = []
     monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
-    monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
+    monkeypatch.setattr(pll, "settling_run",
+                        lambda params, corner, locked, *rest: settled.append(locked["delay_code"]) or {})
     monkeypatch.setattr(pll, "transistor_cycles", cycles)
     monkeypatch.setattr(pll, "preset_report", lambda *arguments: {"delay_code": 64})
     pll.loop_bench(None)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert runs == [(64, "cycles"), (61, "cycles_refined")]
+    # the settling run goes at the moved code, as the part's trim would leave it
+    assert settled == [61]
     assert float(printed["delay_code"]) == 61 and float(printed["model_delay_code"]) == 64
     assert float(printed["model_held_phase_error_ps"]) == pytest.approx(39.0)
     assert float(printed["held_phase_error_ps"]) == 0.0
+
+
+def test_integer_span_from_the_sequencer_trace():
+    # LOCK entered twice (a relock), TRIM 4.08 us after the last entry
+    states = [(5.0, 0), (55.0, 2), (2095.0, 3), (9000.0, 5), (11000.0, 3), (14305.0, 5), (18385.0, 6),
+              (22745.0, 7)]
+    assert pll.integer_span(states) == pytest.approx(4.08e-6 + pll.LOOP_SETTLE, abs=1e-12)
+
+
+@pytest.mark.parametrize("states", [[], [(5.0, 0), (14305.0, 5)], [(5.0, 0), (18385.0, 6), (19000.0, 5)]])
+def test_integer_span_needs_lock_then_trim(states):
+    with pytest.raises(pll.BenchError):
+        pll.integer_span(states)
+
+
+
+def pulse_wave(fall_at):
+    """ref_in rising at 5 ns + k 10 ns and inj pulses falling fall_at after each."""
+    t = np.arange(0, 40e-9, 1e-12)
+    phase = (t - 5e-9) % 10e-9
+    ref = np.where((t >= 5e-9) & (phase < 5e-9), 1.8, 0.0)
+    inj = np.where((t >= 5e-9) & (phase > fall_at - 300e-12) & (phase < fall_at), 1.8, 0.0)
+    return {"time": t, "v(ref_in)": ref, "v(inj)": inj}
+
+
+def test_load_shift_reads_the_ring_fall_less_the_lumped_one(monkeypatch, tmp_path):
+    falls = {"ring": 2.35e-9, "lumped": 2.30e-9}
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name, **kw: "")
+    monkeypatch.setattr(measure, "read_wrdata", lambda path: pulse_wave(falls[path.parent.name]))
+    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
+    assert delays.load_shift(corner, 64, "10f") == pytest.approx(50e-12, abs=2e-12)
+    falls.update(ring=2.30e-9, lumped=2.35e-9)
+    assert delays.load_shift(corner, 64, "10f") == pytest.approx(-50e-12, abs=2e-12)
+
+
+def test_load_shift_needs_the_ring_on_inj(monkeypatch, tmp_path):
+    monkeypatch.setattr(delays, "pulse_path", lambda corner, code: ["vdd vdd 0 1.8"])
+    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
+    with pytest.raises(SimulationError):
+        delays.load_shift(corner, 64, "10f")
+
+
+def test_load_shift_needs_whole_pulses(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name, **kw: "")
+    flat = {"time": np.linspace(0, 40e-9, 100), "v(ref_in)": np.zeros(100), "v(inj)": np.zeros(100)}
+    monkeypatch.setattr(measure, "read_wrdata", lambda path: flat)
+    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
+    with pytest.raises(SimulationError):
+        delays.load_shift(corner, 64, "10f")

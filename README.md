@@ -118,21 +118,21 @@ The tuning curves at tt, drawn by `scripts/tuning_plot.py` from its own runs of 
 
 The model bench measures every block at its corner through the sign-off's header and netlist, fits the phase-domain model to those runs, and runs the sequencer's RTL in Icarus around the time-step model. Its figures are model figures. Jitter and phase noise are estimates from simulated sensitivities (the impulse sensitivity function from 20 to 50 charge kicks in one transient) and device noise (.noise at bias points of the cycle), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The table below comes from the model bench in the sign-off run of commit 20c2f83, on the extracted ring, and the last column from the schematic run of commit efe460a.
+The table below comes from the model bench run alone at each corner (`signoff sim`) on the working tree after commit 72e05dc, with the pulse cell whose delay does not follow the supply (design notes, section 35), on the extracted ring, and the last column from the schematic run of commit efe460a.
 
 | Figure | tt | ss_hot | ff_cold | Schematic, efe460a (tt, ss_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|
 | closed-loop bandwidth, three ratios at seven points of the window (MHz) | 1.44 to 2.00 | 1.57 to 1.86 | 1.76 to 2.38 | 1.51 to 1.81, 1.46 to 1.69, 1.45 to 2.19 | 1 to 4 |
 | phase margin, same points (deg) | 64.9 to 65.6 | 64.8 to 65.8 | 64.1 to 64.5 | 65.3 to 65.6, 65.4 to 66.1, 63.7 to 64.5 | at least 55 |
-| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.57 | 2.00 | 6.03 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
-| its ring term (ps) | 3.42 | 1.37 | 5.97 | 9.62, 5.15, 13.9 | |
-| its pulse, pump, resistor and reference terms (ps) | 0.70, 0.67, 0.22, 0.29 | 1.20, 0.74, 0.19, 0.30 | 0.39, 0.62, 0.25, 0.28 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
-| static phase error after trim (ps) | 8.3 | 13.1 | 9.1 | 9.2, 11.9, 9.1 | stretch, at most 30 |
-| output phase step after a 90 mV supply step with a 1 µs edge, with the pulse delay's supply slope (ps) | 258 | 362 | 168 | 137, 136, 168 (without it) | at most 150 (project row) |
-| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.9, 21.5, 24.7 | 22.0, 21.6, 22.0 | 20.8, 22.3, 26.0 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
+| random jitter estimate, 10 kHz to 50 MHz, 750 MHz, injection on (ps) | 3.56 | 1.89 | 6.03 | 9.67, 5.35, 13.9 | at most 9 (stretch 7) |
+| its ring term (ps) | 3.41 | 1.37 | 5.97 | 9.62, 5.15, 13.9 | |
+| its pulse, pump, resistor and reference terms (ps) | 0.68, 0.67, 0.22, 0.29 | 1.00, 0.75, 0.19, 0.30 | 0.48, 0.62, 0.25, 0.28 | 0.67 0.69 0.26 0.28, 1.21 0.72 0.21 0.30, 0.34 0.71 0.33 0.25 | |
+| static phase error after trim (ps) | 7.7 | 12.4 | 9.0 | 9.2, 11.9, 9.1 | stretch, at most 30 |
+| output phase step after a 90 mV supply step with a 1 µs edge, with the pulse delay's supply slope (ps) | 76.4 | 121.2 | 53.9 | 137, 136, 168 (former cell, without the slope) | at most 150 (project row) |
+| lock from reset to the output on the PLL, ratios 11, 13, 15 (µs) | 21.5, 22.7, 23.5 | 21.6, 22.0, 22.4 | 20.4, 23.6, 23.4 | 22.3 21.5 24.7, 22.3 21.5 24.4, 22.8 21.5 25.9 | at most 40 |
 | loss of reference, last good edge to injection off (periods) | 2.87 | 2.86 | 2.88 | 2.86, 2.86, 2.88 | at most 4 |
 
-At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.57 ps. The supply step misses its row once the model carries the pulse delay's supply slope, which the transistors show (section 5.4). The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
+At ss_hot the sequencer locks at 750 MHz on band 0, which gives 725.7 MHz at the window centre, and at ff_cold at 550 MHz on band 63 with vctrl at 1.25 V, outside the middle half of the window, both through the end-band rule of section 4. The ring term still dominates the jitter. On the schematic it missed the row at tt and ff_cold, where the injection cleaned the free-running ring only out to a slow side of 10.9 and 7.9 MHz. The doubled stages of the drawn ring carry twice the current into the same swing, and their slow side is 11.3 to 12.8 MHz at every corner, so the estimate at tt fell from 9.67 to 3.57 ps. The supply step met its row only once the pulse delay stopped following the supply (section 5.4); with the former cell the model read 258, 362 and 168 ps once it carried that cell's slope. The static phase error fell from 36 to 41 ps (model bench in the sign-off run of commit 7b5a81d) to 9 to 12 ps once the pump's steering gates were made alike on both sides.
 
 The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the parameters the model bench fitted at tt, and the lock from reset of the sequencer around the model at tt, drawn by `scripts/reset_plot.py`, are below. Both are model figures, drawn by `scripts/noise_plot.py` and `scripts/reset_plot.py` from the model bench at tt of `make lock` on a clean clone of commit c292523, on the extracted ring.
 
@@ -144,36 +144,39 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-The table below comes from the loop bench in the sign-off run of commit 20c2f83, on the extracted ring. The settling run ends at 4.5 µs with vctrl still moving, because the injected loop's time constant is 22 to 28 µs (section 5.4), and the detuning share, read through the held-phase curve, is an open item.
+The table below comes from the loop bench run alone at each corner (`signoff sim`) on the working tree after commit 72e05dc, with the pulse cell whose delay does not follow the supply, on the extracted ring. Both runs go at the code that the ten transistor cycles move the model's code to. The settling run turns injection on as the sequencer's trim does (5.18 to 5.19 µs) and ends 1.3 µs later with vctrl still moving, because the injected loop's time constant is 22 to 28 µs (section 5.4); the detuning share, read through the held-phase curve, is an open item (design notes, section 36).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| band, pump code, delay code from the sequencer around the model | 11, 5, 33 | 0, 6, 68 | 35, 4, 10 | |
-| Settling run | | | | |
-| phase error at the first comparison, placed at 2 ns (ps) | 1998 | 1978 | 1960 | |
-| largest PFD phase error, last 20 comparisons (ps) | 60.4 | 66.7 | 42.5 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 0.04 | 2.73 | 5.15 | at most 20 |
-| largest phase error in integer mode, last 20 comparisons before injection (ps) | 80.6 | 151.5 | 44.9 | |
-| end of the run (µs) | 4.5 | 4.5 | 4.5 | |
-| vctrl at the end against the window centre (% of the window) | 2.9 | 16.6 | 1.1 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | 0.95 | 1.07 | 0.35 | |
-| detuning held by the loop, ring faster positive (MHz) | -1.35 | -1.52 | -0.76 | |
-| detuning the slope implies through the held-phase curve (MHz) | 9.31 | 9.93 | 4.05 | |
-| detuning held and still implied, share of the locking range (%) | 85.0 | 88.5 | 43.1 | at most 25 (project row) |
-| time to settle within 10% after the first comparison, settling run and model (µs) | 1.88, 1.84 | 2.30, 2.36 | 1.42, 1.42 | |
-| peak excursion of vctrl, settling run and model (mV) | 31.7, 26.8 | 35.2, 31.1 | 28.3, 25.9 | |
-| model against the settling run, worse of the two (%) | 15.5 | 11.6 | 8.6 | at most 20 |
+| band, pump code, delay code from the sequencer around the model | 11, 5, 67 | 0, 6, 51 | 35, 4, 68 | |
 | Ten reference cycles on transistors, started in lock | | | | |
-| PFD error held at the model's delay code (ps) | -22.6 | -13.3 | -16.1 | |
-| delay code moved by that error, and the error held there (ps) | 35, 2.9 | 69, 6.3 | 12, -2.2 | |
-| detuning the closed loop settles to from that error (MHz) | 0.78 | 1.14 | 1.42 | at most 1.5 (project row) |
+| PFD error held at the model's delay code (ps) | -15.9 | -26.2 | -11.0 | |
+| delay code moved by that error, and the error held there (ps) | 68, -1.6 | 52, -5.1 | 69, 0.5 | |
+| detuning the closed loop settles to from that error (MHz) | 0.23 | 0.32 | 0.56 | at most 1.5 (project row) |
 | ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
-| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.35, right | -1.15, right | -1.55, right | right (project row) |
-| output duty cycle into 1 pF, last eight reference cycles (%) | 50.0 | 49.9 | 50.8 | 47 to 53 |
-| supply power of the blocks, same cycles (mW) | 10.62 | 10.01 | 12.12 | at most 14 at tt |
-| output frequency, same cycles (MHz) | 749.9 | 750.3 | 750.0 | |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.16, right | -1.20, right | -1.79, right | right (project row) |
+| output duty cycle into 1 pF, last eight reference cycles (%) | 50.0 | 49.9 | 50.9 | 47 to 53 |
+| supply power of the blocks, same cycles (mW) | 10.67 | 10.01 | 12.19 | at most 14 at tt |
+| output frequency, same cycles (MHz) | 750.0 | 750.3 | 751.5 | |
+| Settling run, at the moved code | | | | |
+| phase error at the first comparison, placed at 2 ns (ps) | 1999 | 1988 | 1992 | |
+| largest PFD phase error, last 20 comparisons (ps) | 27.6 | 19.4 | 21.2 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 8.3 | 8.1 | 5.6 | at most 20 |
+| largest phase error in integer mode, last 20 comparisons before 3 µs (ps) | 90.8 | 144.1 | 27.5 | |
+| injection on, and the end of the run (µs) | 5.18, 6.98 | 5.19, 6.99 | 5.19, 6.99 | |
+| pulse's fall into the ring after its fall into the run's 10 fF stand-in (ps) | 43.2 | 66.1 | 29.1 | |
+| vctrl at the end against the window centre (% of the window) | 3.3 | 17.3 | 1.3 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | 0.43 | 0.56 | 0.49 | |
+| detuning held by the loop, ring faster positive (MHz) | -0.37 | -0.43 | -0.17 | |
+| detuning the slope implies through the held-phase curve (MHz) | 4.64 | 4.87 | 5.22 | |
+| detuning held and still implied, share of the locking range (%) | 39.8 | 41.1 | 48.3 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, settling run and model (µs) | 1.90, 1.84 | 2.30, 2.36 | 1.38, 1.42 | |
+| peak excursion of vctrl, settling run and model (mV) | 31.7, 26.8 | 35.1, 31.0 | 28.1, 25.9 | |
+| model against the settling run, worse of the two (%) | 15.4 | 11.7 | 7.8 | at most 20 |
 
-The settling run at tt, drawn by `scripts/lock_plot.py` from the loop bench of `make lock` on a clean clone of commit c292523 (the same settling run as above but for the delay code, 33), is below.
+At ff_cold the output ran at 751.5 MHz over the last eight of the ten transistor cycles, where it read 750.0 MHz at the former code: the cycles end about 100 ns after injection, so the ring may still be pulling in. The settling run's detuning share was 69.2, 6.1 and 4.8% with the same runs at the model's code; one delay step moves it by 30 to 44 points, about ten times what the ten transistor cycles' equilibrium moves (design notes, section 36).
+
+The settling run at tt, drawn by `scripts/lock_plot.py` from the loop bench at tt of the table above, is below; the dashed line is the first injection pulse.
 
 ![settling run at tt](doc/plots/lock_tt.png)
 
@@ -206,26 +209,27 @@ The curves below, drawn by `scripts/held_plot.py` from the parameters that the m
 
 ![held phase against detuning](doc/plots/held_phase.png)
 
-The figures below come from the sign-off run of commit 20c2f83 on the extracted ring. The model figures are marked as such, and the transistor ramp comes from `make supply-ramp` (commit 6778294 with the target's own code, once a corner).
+The figures below come from the model and loop benches run alone at each corner (`signoff sim`) on the working tree after commit 72e05dc, with the pulse cell whose delay does not follow the supply, on the extracted ring, and the transistor ramps from `make supply-ramp` on the same tree, once a corner at the sequencer's code around the model. The model figures are marked as such.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| locking range, ring faster and slower, model bench (MHz) | 14.2, 12.6 | 13.2, 12.9 | 13.2, 11.2 | 7.5 to 15 (project rows) |
-| injected loop's time constant (model, µs) | 28.2 | 28.1 | 21.7 | |
-| after five time constants with the retrim acting: delay code moved, held detuning (model, MHz) | -1, -2.02 | -1, -1.69 | -5, -5.28 | |
-| detuning held and implied by the settling run's slope, share of the locking range (%) | 85.0 | 88.5 | 43.1 | at most 25 (project row) |
-| detuning the closed loop settles to, ten transistor cycles at the moved code (MHz) | 0.78 | 1.14 | 1.42 | at most 1.5 (project row) |
-| output step after a 90 mV supply ramp, model with the pulse delay's slope (ps) | 258 | 362 | 168 | at most 150 (project row) |
-| output movement on transistors, rising and falling supply (ps) | -258, +313 | -399, +506 | -176, +207 | |
-| model before it carried the pulse delay's slope, rising and falling (ps) | 31, 53 | 49, 91 | 28, 37 | |
+| locking range, ring faster and slower, model bench (MHz) | 14.3, 12.6 | 13.3, 12.9 | 13.2, 11.2 | 7.5 to 15 (project rows) |
+| injected loop's time constant (model, µs) | 26.8 | 27.6 | 21.9 | |
+| after five time constants with the retrim acting: delay code moved, held detuning (model, MHz) | 0, 0.07 | -1, -2.37 | -5, -3.40 | |
+| detuning held and implied by the settling run's slope, share of the locking range (%) | 39.8 | 41.1 | 48.3 | at most 25 (project row) |
+| detuning the closed loop settles to, ten transistor cycles at the moved code (MHz) | 0.23 | 0.32 | 0.56 | at most 1.5 (project row) |
+| output step after a 90 mV supply ramp (model, ps) | 76.4 | 121.2 | 53.9 | at most 150 (project row) |
+| output movement on transistors, rising and falling supply (ps) | -152, +162 | -179, +222 | -138, +139 | |
+| PFD error's change on transistors, rising and falling supply (ps) | -89, +114 | -105, +154 | -91, +98 | |
+| former pulse cell: model step, and output movement on transistors (ps) | 258; -258, +313 | 362; -399, +506 | 168; -176, +207 | |
 
-With injection on the loop is first order, with a time constant of 22 to 28 µs (model). The settling run stops 1 to 1.5 µs after injection, so its vctrl still moves at its end, and the detuning that the slope implies, read through the curve as the plant reads it, takes 43 to 89% of the locking range. Read with the former 2 pi f e fL, half the plant's small-signal term, the tt share was 26.6%. injection_detuning is open.
+With injection on the loop is first order, with a time constant of 22 to 28 µs (model). The settling run stops 1.3 µs after the pump comes back on, so its vctrl still moves at its end, and the detuning that the slope implies, read through the curve as the plant reads it, takes 40 to 48% of the locking range. That share moves by 30 to 44 points for one delay step, and the settling run's own zero, set by its behavioural fb edge, sits 13 to 39 ps from the model's pump offset, where 25% of the range is about 10 ps of held error; injection_detuning is open with four attempts (design notes, section 36).
 
-The sequencer in Icarus around the model ran on for five time constants after lock with the in-service retrim acting. The retrim moved the delay code down by 1, 1 and 5 steps and left the held detuning at -2.0, -1.7 and -5.3 MHz (model). Each retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant, while retrims come every 20.48 µs. trim_in_service stays open with this case.
+The sequencer in Icarus around the model ran on for five time constants after lock with the in-service retrim acting. The retrim moved the delay code by 0, -1 and -5 steps and left the held detuning at 0.07, -2.37 and -3.40 MHz (model). Each retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant, while retrims come every 20.48 µs. trim_in_service stays open with this case.
 
-The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 13 to 23 ps off on transistors, which would leave the loop up to 3.6 MHz detuned (design notes, section 34), and the moved code holds 0.78, 1.14 and 1.42 MHz.
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 11 to 26 ps early on transistors, and the moved code holds 0.23, 0.32 and 0.56 MHz.
 
-A 90 mV supply ramp moves the output by 176 to 506 ps on transistors, four to ten times what the model gave before it carried the pulse path's supply slope. At tt the reference buffer and pulse cell delay the pulse by 2.49 ns/V less as the supply rises (code 64), and ref2 by only 0.18 ns/V, so the pulses move about 224 ps and the ring follows them. The model now carries both slopes and reads 258, 362 and 168 ps (rising and falling, worse of the two per corner above). Run on for 60 µs the model slips about 16 µs after the ramp, because the loop pulls fb back onto ref2 against the moved pulses (design notes, section 33). supply_step is open, and the fix is a pulse delay that does not follow the supply.
+With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
 ### 5.5 Logic
 
@@ -360,7 +364,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 |---|---|---|
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting |
-| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
@@ -368,7 +372,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 
 The whole transistor loop took 37 to 55 minutes of transient a corner in continuous integration, over the 30 minutes a corner above which the specification asks for two runs in its place, so the loop bench makes two.
 
-The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, turns injection on at 3 µs, and runs to 4 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step, to 4.5 µs. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
+The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, and turns injection on as the sequencer around the model does at that corner: after its time in LOCK and the 1 µs of integer lock before its trim (5.08 µs at tt), with the pump held while it trims. The trim's hold is cut to 0.3 µs, since only the ring's phase moves while the pump is held and injection pulls it in within about 100 ns. The pump then comes on again and the run goes on for 1 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. A 10 fF capacitor stands in for the ring on the pulse cell's output, into which the pulse falls about 43 ps earlier than into the ring at tt; the bench measures that difference at the corner in two runs of the pulse path and places the pull where the ring's pulse would fall. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
