@@ -348,7 +348,7 @@ Two commands do everything from a fresh clone.
 | `make lock` | installs what is missing, parses every cell, builds and extracts the drawn ring, runs the ring, model and loop benches at tt through `signoff sim`, prints the table of rows that signoff leaves for each (met, missed or not measured) and draws the plots into `doc/plots/` |
 | `make test` | installs what is missing, runs the unit tests, parses every cell, builds and extracts the drawn ring and runs `signoff run` on `signoff/ring.toml` and `signoff/nonivo.toml`, the whole sign-off at every corner (what continuous integration runs, through `.ci/run`) |
 
-`make lock` was run on a clean clone of commit c292523 with an empty HOME, on an otherwise idle machine with eight cores. It now runs its three benches at once. It ran to its end in 11.6 minutes (the ring, model and loop benches took 3.0, 6.5 and 8.1 minutes) and exited 0, and drew the plots of section 5. Of the 30 rows it printed at tt, 26 were met (two of them stretch rows) and 4 were missed: drift_after_lock (-23.2 mV against at least 0), supply_step (256.6 ps against 150), injection_detuning (96.0% against 25) and injection_equilibrium (3.60 MHz against 1.5, at the model's code before the loop bench moved it on transistors, design notes, section 34). `signoff sim` exits 1 after a bench with a missed row, and `make lock` says so and goes on. Before the benches ran at once and the locking range came from a ramp, `make lock` took 108 minutes on a clean clone, part of it beside another run.
+`make lock` was run on a clean clone of commit e01605d with an empty HOME, on an otherwise idle machine with eight cores. It runs its three benches at once. It ran to its end in 16.2 minutes (the ring, model and loop benches took 2.8, 6.8 and 12.1 minutes) and exited 0, and drew the plots of section 5. Of the 30 rows it printed at tt, 28 were met (two of them stretch rows) and 2 were missed: drift_after_lock (-23.2 mV against at least 0) and injection_detuning (39.8% against 25). `signoff sim` exits 1 after a bench with a missed row, and `make lock` says so and goes on. On commit c292523 it took 11.6 minutes; the loop bench's settling run is now longer (section 7). Before the benches ran at once and the locking range came from a ramp, `make lock` took 108 minutes on a clean clone, part of it beside another run.
 
 `make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
@@ -387,19 +387,19 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit 20c2f83 (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) took 56 minutes against the 30 aimed at: 1.3 minutes of unit tests, 37 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (11 minutes) beside them, and 18 minutes for the faults. The job for commit 7ed9cd1 took 81 minutes, and the first with the detuning ramps (commit 6778294) 50.5 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit 20c2f83, its ngspice run count and its limit, which is at least twice that time.
+The continuous-integration job for commit e01605d (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) took 52 minutes against the 30 aimed at: 1.4 minutes of unit tests, 35 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 15.6 minutes for the faults. The job for commit 20c2f83 took 56 minutes, that for commit 7ed9cd1 81 minutes, and the first with the detuning ramps (commit 6778294) 50.5 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e01605d as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 11.1 | 10.9 | 11.0 | 53 | 30 |
-| model | 26.4 | 26.1 | 27.2 | 61 to 75 | 70 |
-| loop | 23.9 | 23.1 | 24.5 | 54 to 68 | 60 |
-| mux | 10.8 | 10.7 | 14.7 | 1 | 35 |
-| output, five mismatch samples at tt | 1.0 to 2.6 | | | 1 | 20 |
-| logic | 7.5 | | | none (Icarus) | 20 |
-| flow | 10.3 | | | none (OpenROAD) | 40 |
+| ring | 10.1 | 9.7 | 10.2 | 53 | 30 |
+| model | 22.1 | 21.6 | 22.6 | 61 to 75 | 70 |
+| loop | 22.2 | 21.4 | 23.9 | 56 to 70 | 60 |
+| mux (job of commit 20c2f83) | 10.8 | 10.7 | 14.7 | 1 | 35 |
+| output, five mismatch samples at tt (job of commit 20c2f83) | 1.0 to 2.6 | | | 1 | 20 |
+| logic | 6.5 | | | none (Icarus) | 20 |
+| flow | 7.9 | | | none (OpenROAD) | 40 |
 
-The model and loop benches cost most. Each makes its own block measurements and its own detuning ramps at its corner, which took 18 of the loop bench's 24 minutes at tt, and the benches share no results, so both pay for them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap, 14 minutes) and the model bench at every corner (filter_resistor_half, 18 minutes). A machine with two cores would take about four times as long, near 3.7 hours, which is over the 120 minutes a landing may take, so the block measurements that the model and loop benches each make are the next place to cut.
+The model and loop benches cost most. Each makes its own block measurements and its own detuning ramps at its corner, and the benches share no results, so both pay for them. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, near 3.5 hours, which is over the 120 minutes a landing may take, so the block measurements that the model and loop benches each make are the next place to cut.
 
 The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
