@@ -60,8 +60,11 @@ def pulse_delays(corner):
     return pulse_centre[0], slope, float(np.median(refdiv)), middle_half, pulse_centre
 
 
-def pulse_path(corner, code):
-    """refbuf, refdiv and the pulse cell at one code, fed through 50 ohm and loaded by their next stages."""
+def pulse_path(corner, code, inj_load=None):
+    """refbuf, refdiv and the pulse cell at one code, fed through 50 ohm and loaded by their next stages.
+
+    inj_load, a SPICE capacitance, stands in for the ring on inj when given.
+    """
     vdd = corner.vdd
     return ngspice.header_lines(corner) + [
         f"vdd     vdd   0  {vdd:g}",
@@ -74,7 +77,7 @@ def pulse_path(corner, code):
         "xrefbuf ref_in ref vdd 0 refbuf",
         "xrefdiv ref rst ref2 vdd 0 refdiv",
         "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
-    ] + next_stages(vdd)
+    ] + next_stages(vdd, inj_load)
 
 
 def load_shift(corner, code, load):
@@ -85,12 +88,8 @@ def load_shift(corner, code, load):
     capacitor in place of the ring reads its pulse this much late.
     """
     vdd = corner.vdd
-    full = pulse_path(corner, code)
-    lumped = [line for line in full if not line.startswith(("xring", "+       p0"))] + [f"cinj    inj   0  {load}"]
-    if len(lumped) != len(full) - 1:
-        raise SimulationError("the pulse path deck has no ring on inj to replace")
     falls = {}
-    for name, lines in (("ring", full), ("lumped", lumped)):
+    for name, lines in (("ring", pulse_path(corner, code)), ("lumped", pulse_path(corner, code, load))):
         control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                    "tran 5p 40n 0 5p", "wrdata shift.txt v(ref_in) v(inj)", "quit", ".endc", ".end"]
         folder = corner.folder / "load_shift" / name
@@ -107,13 +106,14 @@ def load_shift(corner, code, load):
     return falls["ring"] - falls["lumped"]
 
 
-def next_stages(vdd):
+def next_stages(vdd, inj_load=None):
     """The blocks that load ref, ref2 and inj in the product, with their other inputs held.
 
     Lumped capacitors in their place put the pulse 36 ps early against ref2
-    at tt, about three delay LSB.
+    at tt, about three delay LSB. inj_load, when given, is a capacitor in
+    place of the idle ring.
     """
-    return [
+    lines = [
         "vfbq    fbq   0  0",
         "xpfd    ref2 fbq up upb dn dnb vdd 0 pfd",
         "xretime ref2 fbq late vdd 0 retime",
@@ -121,6 +121,10 @@ def next_stages(vdd):
         f"vmuxrst muxrst 0 {vdd:g}",
         "vpll    pll   0  0",
         "xmux    ref pll muxsel muxrst clk ack vdd 0 mux",
+    ]
+    if inj_load is not None:
+        return lines + [f"cinj    inj   0  {inj_load}"]
+    return lines + [
         "vctrl   vctrl 0  1.0",
         "vbiasn  biasn 0  0.5",
         "vringen ringen 0 0",

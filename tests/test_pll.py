@@ -599,11 +599,13 @@ def test_load_shift_reads_the_ring_fall_less_the_lumped_one(monkeypatch, tmp_pat
     assert delays.load_shift(corner, 64, "10f") == pytest.approx(-50e-12, abs=2e-12)
 
 
-def test_load_shift_needs_the_ring_on_inj(monkeypatch, tmp_path):
-    monkeypatch.setattr(delays, "pulse_path", lambda corner, code: ["vdd vdd 0 1.8"])
-    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
-    with pytest.raises(SimulationError):
-        delays.load_shift(corner, 64, "10f")
+def test_pulse_path_puts_the_load_in_place_of_the_ring():
+    ring = delays.next_stages(1.8)
+    lumped = delays.next_stages(1.8, "10f")
+    assert any(line.startswith("xring") for line in ring)
+    assert not any(line.startswith(("xring", "+", "iring", "vctrl")) for line in lumped)
+    assert lumped[-1].split() == ["cinj", "inj", "0", "10f"]
+    assert lumped[:-1] == ring[:len(lumped) - 1]
 
 
 def test_load_shift_needs_whole_pulses(monkeypatch, tmp_path):
