@@ -31,23 +31,24 @@ REFDIV_GUESS = 0.5e-9      # s, ref_in to ref2; only places fb before injection
 DETUNE_HZ = 2e6            # second probe, ring this much faster than 750 MHz
 MIN_MOVE = 5e-12           # s, least shift of fb that the detuned probe must show
 SETTLED = 10e-12           # s, largest change between its two comparisons
-FB_HIGH_CYCLES = 6         # ring cycles fb stays high, near the divider's 3/8
 
 # Times after the reference domain's release (loop.FIRST_COMPARE is the first
-# ref2 edge); every run turns injection on at loop.SHORT_INJECTION. The pulse
-# captures the ring within two comparisons and a code step within one, so the
-# trim reads the flop at every comparison, 3 ns after its ref2 edge, and sets
-# the next code there.
+# ref2 edge); every run turns injection on at loop.SHORT_INJECTION. From a
+# free ring the pulses took three comparisons to capture the phase at ss_hot,
+# so the first reading waits four. A code step is followed within one, so the
+# trim then reads the flop at every comparison, 3 ns after its ref2 edge, and
+# sets the next code there.
 COMPARE = loop.COMPARE_PERIOD
 FREE_FROM = 40e-9          # s, free-running ring, 20 ns after its enable
 FREE_TO = loop.PHASE_READ
 READ_DELAY = 3e-9
-FIRST_READING = loop.FIRST_COMPARE + 2 * COMPARE + READ_DELAY
+FIRST_READING = loop.FIRST_COMPARE + 4 * COMPARE + READ_DELAY
 MAX_TRIALS = 2 + CODE_MAX // TRIM_STEP + TRIM_HALVINGS
 HOLD = 4 * COMPARE         # trimmed code held with the pump still off; the ring term is read over its end
 RING_RECORD = 3 * COMPARE
-PUMP_RELEASE = loop.SHORT_INJECTION + 4 * REFERENCE_PERIOD
-RECORD_START = PUMP_RELEASE + 2 * REFERENCE_PERIOD
+SETTLE_AFTER_RELEASE = 2 * REFERENCE_PERIOD
+SERVO_TIME = 20e-9         # s, vctrl and the filter's zero node drawn to the steady state, pump held
+SERVO_GAIN = {"vctrl": 2e-3, "xtop.xlpf.zero": 20e-3}   # S, about 1 and 4 ns on 2.4 and 72 pF
 RECORD = 12 * REFERENCE_PERIOD             # an even number of injections
 MARGIN = 3e-9
 SAVED = "v(xtop.ref2) v(xtop.fb) v(late) v(xtop.clk_pll) v(xtop.inj) v(xtop.p0) v(xtop.n0) v(vctrl)"
@@ -57,42 +58,22 @@ SAVED = "v(xtop.ref2) v(xtop.fb) v(late) v(xtop.clk_pll) v(xtop.inj) v(xtop.p0) 
 # Deck parts
 # ------------------------------------------------------------------------------
 
-def divider_lines(vdd):
-    """Event-driven divide-by-15 from the feedback slicer, driven out through a logic stage.
-
-    fbdiv is not among this bench's cells. Its count alone matters here,
-    because the trim and the pump read the same fb edge, so its delay drops
-    out of the misalignment.
-    """
-    return characterise.EDGE_DRIVER + [
-        f".model spur_sense adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model spur_count d_fdiv(div_factor={loop.RATIO} high_cycles={FB_HIGH_CYCLES} i_count=0 "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        f".model spur_drive dac_bridge(out_low=0 out_high={vdd:g} t_rise=60p t_fall=60p)",
-    ]
-
-
 def top_lines(path=None):
-    """The product's top level with fbdiv, mux and outbuf left out and the bench divider in fbdiv's place.
+    """The product's top level with the mux and output buffer left out.
 
-    The output is read at clk_pll, the slicer that feeds the mux; 20 fF on it
-    and on fbclk stand for the mux and divider inputs.
+    The output is read at clk_pll, the slicer that feeds the mux, with 20 fF
+    on it for the mux input.
     """
     path = pathlib.Path(path or ngspice.repository_path("netlist/nonivo.spice"))
     try:
         top = decks.subcircuits(path.read_text()).get("nonivo")
         if top is None:
             raise decks.DeckError("no subcircuit nonivo")
-        body = [line for line in top[1:-1] if decks.instance_cell(line) not in ("fbdiv", "mux", "outbuf")]
+        body = [line for line in top[1:-1] if decks.instance_cell(line) not in ("mux", "outbuf")]
     except (OSError, decks.DeckError) as error:
         raise SimulationError(f"{path}: {error}") from error
     header = top[0].split()
     return [" ".join([".subckt", "spur_top"] + header[2:])] + body + [
-        "abridge  [fbclk] [fbclk_d] spur_sense",
-        "adivide  fbclk_d fb_d spur_count",
-        "adrive   [fb_d] [fb_a] spur_drive",
-        "xfbout   fb_a fb vdd vss edge_driver",
-        "cfbclk   fbclk vss 20f",
         "cpll     clk_pll vss 20f",
         "rclk     clk_out vss 1k",
         "rack     mux_ack vss 1k",
@@ -218,25 +199,42 @@ def trim_script(vdd):
     ]
 
 
-def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False):
+def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None):
     """The loop deck of the loop bench on the bench's top, with the pump timed and, with trim, the trim run in it.
 
-    pump_release None holds the pump throughout.
+    pump_release None holds the pump throughout. code_steps [(time after
+    release, code), ...] moves the delay code from code at those times.
+    servo (time after release, volts) draws both filter nodes to volts for
+    SERVO_TIME from that time.
     """
     vdd = corner.vdd
     form = loop.Form(top="spur_top", phase_start=0.0, injection_at=loop.SHORT_INJECTION,
-                     standin=divider_lines(vdd) + top_lines())
+                     standin=top_lines())
     deck = loop.loop_deck(corner, band, pump_code(band, loop.RATIO), code, vctrl, REFDIV_GUESS,
                           stop, True, None, form)
     pump = [(0.0, 0)] + ([(pump_release, 1)] if pump_release is not None else [])
     replaced = {"bpump_en ": timed("pump_en", vdd, pump), "rpump_en ": []}
+    if code_steps:
+        steps = [(0.0, code)] + list(code_steps)
+        for bit in range(7):
+            levels = [(start, codes.bits(value, 7)[bit]) for start, value in steps]
+            replaced[f"vdcode{bit} "] = timed(f"dcode{bit}", vdd, levels)
+            replaced[f"rdcode{bit} "] = []
     if trim:
         replaced["resume"] = trim_script(vdd)
+    if servo is not None:
+        start, target = servo
+        window = (f"({loop.ramp(f'time - v(shift) - {start:.4e}', '60p')}"
+                  f" - {loop.ramp(f'time - v(shift) - {start + SERVO_TIME:.4e}', '60p')})")
+        replaced["cload "] = [f"bservo{index} 0 {node} i = {gain:g} * ({target:.5f} - v({node})) * {window}"
+                             for index, (node, gain) in enumerate(SERVO_GAIN.items())]
     lines = []
     for line in deck.splitlines():
         key = next((prefix for prefix in replaced if line.startswith(prefix)), None)
         if key is None:
             lines.append(line)
+        elif key == "cload ":
+            lines += [line] + replaced.pop(key)
         else:
             lines += replaced.pop(key)
     if replaced:
@@ -248,8 +246,8 @@ def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False):
     return text.replace(saved.group(1), SAVED)
 
 
-def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False):
-    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim)
+def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None):
+    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim, code_steps, servo)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name, breakpoints=True)
     wave = measure.read_wrdata(folder / "loop.txt")
@@ -327,6 +325,14 @@ def trim_trials(log):
     return list(zip(codes_read, lates)), expected, ended["trim_end_ns"] * 1e-9
 
 
+def replayed_steps(trials, code):
+    """[(time after release, code), ...] that the trim set after each reading, ending on code."""
+    if not trials:
+        raise SimulationError("no trim trials to replay")
+    following = [tried for tried, _ in trials[1:]] + [code]
+    return [(FIRST_READING + index * COMPARE, value) for index, value in enumerate(following)]
+
+
 def crossing_shift(delta, half_period):
     """A change of fb's place taken within half a ring half-period of zero.
 
@@ -352,9 +358,10 @@ def comparison_errors(wave, vdd, start, end):
 # Figures
 # ------------------------------------------------------------------------------
 
-def output_phase(wave, vdd, start, end):
-    """{key: peak phase amplitude in rad} of the output's rising edges inside [start, end]."""
-    edges = spur.rising_edges(wave["time"], wave["v(xtop.clk_pll)"], vdd / 2, start, end)
+def output_phase(wave, vdd, start, duration):
+    """{key: peak phase amplitude in rad} of the output's rising edges over duration from start."""
+    edges = spur.edge_record(wave["time"], wave["v(xtop.clk_pll)"], vdd / 2, start,
+                             int(round(duration * OUTPUT_HZ)))
     found = spur.edge_components(edges, OUTPUT_HZ, SIDEBANDS.values())
     return {key: found[frequency] for key, frequency in SIDEBANDS.items()}
 
@@ -439,16 +446,26 @@ def main():
     vsteady = vcentre - misalignment / sensitivity
 
     # ring term at the trimmed code, pump held, over the end of the hold
-    ring_term = output_phase(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, trim_end + HOLD)["50m"]
+    ring_term = output_phase(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, RING_RECORD)["50m"]
     asymmetry = crossing_asymmetry(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, trim_end + HOLD)
 
-    # closed loop at the trimmed code, from the steady-state vctrl
-    stop = RECORD_START + RECORD + MARGIN
-    wave, shift, _ = run_loop(corner, "closed", band, code, vsteady, stop + COMPARE, PUMP_RELEASE)
+    # closed loop, its code moved as the trim moved it, then drawn to the steady state
+    # The pulses capture a free ring on whichever crossing their first kicks
+    # reach, and at ff_cold a start 1.2 mV off the trim's vctrl landed one
+    # crossing over (fb 650 ps late). The run therefore repeats the trim from
+    # its vctrl, then draws the filter to the steady-state vctrl with the pump
+    # held, which moves the held phase by the misalignment only.
+    steps = replayed_steps(trials, code)
+    trim_done = steps[-1][0] - READ_DELAY
+    pump_release = trim_done + HOLD - 1e-9
+    record_start = pump_release + SETTLE_AFTER_RELEASE
+    stop = record_start + RECORD + MARGIN
+    wave, shift, _ = run_loop(corner, "closed", band, TRIM_START, vcentre, stop + COMPARE, pump_release,
+                              code_steps=steps, servo=(trim_done + 2 * COMPARE, vsteady))
     timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
-    start, end = shift + RECORD_START, shift + RECORD_START + RECORD
+    start, end = shift + record_start, shift + record_start + RECORD
     t = wave["time"]
-    closed = output_phase(wave, corner.vdd, start, end)
+    closed = output_phase(wave, corner.vdd, start, RECORD)
     pump_term, ripple = spur.ripple_spur(t, wave["v(vctrl)"], SIDEBANDS["50m"], kvco, start, end)
     pump_100m, ripple_100m = spur.ripple_spur(t, wave["v(vctrl)"], SIDEBANDS["100m"], kvco, start, end)
     edges, errors = measure.phase_errors(t, wave["v(xtop.ref2)"], wave["v(xtop.fb)"], corner.vdd / 2)

@@ -731,3 +731,14 @@ The settling run turned injection on at 3 us with the pump running, while the se
 2. The settling run put a 10 fF capacitor in place of the ring on the pulse cell's output. The ring's input there is the gate of its pulse inverter (two 4 um pMOS, two 2 um nMOS) with its wiring, heavier than that. In the pulse-path deck at code 67 the pulse centre sits 1831 ps after ref2 with the ring in place and 1773 ps into 10 fF, and the pulse falls 43 ps later into the ring. The plant and the trim take the pulse from the deck with the ring, so the settling run's pulses came about 60 ps early against the model that chose their code. With the former cell the same load put them the other way, 60 ps late at tt against -22.6 ps on transistors (sign-off run of commit 20c2f83), which was most of that run's 85% share. The idle ring itself as the load put the pulse within 7 ps of the deck, but made a 600 ns slice of the run 2.7 times slower (62 s against 23 s). The bench therefore measures the fall's difference at the corner in two short runs of the pulse path (43.2, 66.1 and 29.1 ps at tt, ss_hot and ff_cold) and the oscillator places its pull that much later. The share then read 69.2, 6.1 and 4.8% (tt, ss_hot, ff_cold), and every other row of the loop bench was met.
 3. At tt the settling run's integer loop settles with fb 18 to 20 ps late, while the pump offset that the model takes, measured with both pfd inputs from the same edge driver, is -0.4 ps, and the injected phase held fb 6 ps early, so the pump kept pulling. The behavioural fb edge rises in 54 ps from 10 to 90%, the divider's in 85 ps. With the behavioural edge slowed to match, the share read 69.4% at tt, unchanged, and the edge was left as it was.
 4. On the part the trim ends at the code that the ten transistor cycles move the model's code to (section 34), so the settling run now runs at that code too, after the first ten cycles. The share read 39.8, 41.1 and 48.3% (tt, ss_hot, ff_cold), against 69.2, 6.1 and 4.8% at the model's code: one delay step (12, 19 and 8 ps) moved the share by 30 to 44 points at every corner, and toward the limit only at tt. Near zero the held-phase curve is about twice as steep as the sine, so 25% of the locking range is about 10 ps of held error, and the settling run's own zero, set by a behavioural fb edge against a transistor ref2, sits 13 to 39 ps from the pump offset that the model takes. The settling run cannot resolve the row to that error. The ten transistor cycles, every block on transistors, leave the closed loop 0.23, 0.32 and 0.56 MHz from the target at the same code (injection_equilibrium), 1.6 to 5% of the locking range. The settling run stays at the moved code, which holds the worst corner lowest, and injection_detuning is listed open with 39.8 to 48.3%.
+
+37. Spur bench
+==============
+
+The spur bench trims the delay on transistors as the sequencer does (pump held, injection on at code 64, steps of 8 codes toward the loop's phase, three halvings), reads the injected ring's alternating-crossing term over the end of the trim's hold, and then runs the closed loop at the trimmed code. The sidebands come from the output's rising edge times against an ideal 750 MHz grid, and the 50 MHz figure is the worse of the closed loop's own sideband and the in-phase sum of the pump's term (vctrl ripple through the measured gain) and the ring term. Three faults were found and mended before the bench went into the configuration.
+
+1. A time window over the record could gain or lose an edge at either end, so with mismatch a record did not span a whole number of 50 MHz periods and the sample stopped. A record is now a set count of edges from its start (90 edges, twelve injections, in the closed loop and 45 over the hold).
+2. The first trim reading came two comparisons after injection went on. From a free ring the first pulses took three comparisons to capture the phase at ss_hot, so the detuned probe that gives the held phase's sensitivity still moved 27.6 ps between its two comparisons and the bench stopped, and at ff_cold the sensitivity came out ten times too large. The first reading now waits four comparisons.
+3. The closed run started at the trimmed code and the steady-state vctrl, and at ff_cold its first pulses captured the ring one crossing over, so fb sat 650 ps late with injection holding the ring and the pump pulling against it (spur_50m -25.2 dBc, 2.4 mV of 50 MHz ripple). The trim run started 1.2 mV away had landed on the right crossing: near the middle between two crossings the first kicks of a strong pulse (15 MHz of locking range) decide the crossing by small differences. The closed run now repeats the trim's code steps from the trim's own vctrl, so the ring follows the same crossing, and then draws both filter nodes to the steady-state vctrl for 20 ns with the pump held before the pump is released. Its comparisons then follow the trim run's to within 3 ps at tt and ss_hot and within 78 ps during the capture at ff_cold, on the same crossing, and settle within 9 ps of the pump offset at every corner (`signoff sim` at each corner, working tree after commit 2f1b005, extracted ring).
+
+The transistor feedback divider replaced an event-driven divide-by-15 in the same change, and the bench now reads the whole top level but the mux and output buffer.

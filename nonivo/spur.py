@@ -22,6 +22,24 @@ def rising_edges(t, v, level, t0, t1):
     return edges[(edges >= t0) & (edges < t1)]
 
 
+def edge_record(t, v, level, t0, count):
+    """The first count rising crossings of v through level at or after t0.
+
+    A record of a set number of edges spans exactly the wanted number of
+    sideband periods on a locked clock, where a time window can gain or lose
+    an edge at either end.
+    """
+    if not (isinstance(count, (int, np.integer)) and count >= 2):
+        raise measure.MeasureError(f"an edge record needs a whole count of at least two, not {count!r}")
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise measure.MeasureError("the time record must be a 1-D array of at least two points")
+    edges = rising_edges(t, v, level, t0, t[-1])
+    if edges.size < count:
+        raise measure.MeasureError(f"{edges.size} rising edges after {t0 * 1e9:.2f} ns, {count} needed")
+    return edges[:count]
+
+
 def grid_phase(edges, frequency):
     """Phase in rad of each edge against an ideal grid at frequency, anchored at the first edge.
 

@@ -87,6 +87,26 @@ def test_doubled_edge_raises():
         spur.grid_phase(edges, CLOCK)
 
 
+def test_edge_record_takes_a_set_count_from_its_start():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where((t % 1e-9) < 0.5e-9, 1.8, 0.0)
+    edges = spur.edge_record(t, v, 0.9, 2.3e-9, 5)
+    assert edges.size == 5
+    assert edges[0] == pytest.approx(3e-9, abs=2e-12)
+    assert np.diff(edges) == pytest.approx(np.full(4, 1e-9), abs=2e-12)
+
+
+def test_edge_record_that_runs_out_raises():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where((t % 1e-9) < 0.5e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="needed"):
+        spur.edge_record(t, v, 0.9, 16.3e-9, 5)
+    with pytest.raises(MeasureError):
+        spur.edge_record(t, v, 0.9, 2.3e-9, 1)
+    with pytest.raises(MeasureError):
+        spur.edge_record(t, v, 0.9, 2.3e-9, 4.5)
+
+
 def test_empty_or_garbled_wave_raises():
     with pytest.raises(MeasureError):
         spur.rising_edges([], [], 0.9, 0.0, 1e-9)
@@ -174,3 +194,14 @@ def test_crossing_shift_folds_a_crossing_slip_either_way():
     assert bench.crossing_shift(38e-12, half) == pytest.approx(38e-12)
     with pytest.raises(MeasureError):
         bench.crossing_shift(float("nan"), half)
+
+
+def test_replay_sets_each_trial_code_after_the_reading_before_it():
+    trials = [(64, True), (56, True), (48, False), (52, True)]
+    steps = bench.replayed_steps(trials, 50)
+    assert [code for _, code in steps] == [56, 48, 52, 50]
+    times = [time for time, _ in steps]
+    assert times[0] == pytest.approx(bench.FIRST_READING)
+    assert np.diff(times) == pytest.approx(np.full(3, bench.COMPARE))
+    with pytest.raises(Exception):
+        bench.replayed_steps([], 50)

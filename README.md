@@ -292,7 +292,7 @@ The sign-off run of commit 7ed9cd1 read 0 violations, 1.16 ns of setup slack, 0.
 
 ### 5.10 Crossings
 
-The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing, one run after another, and prints the rows of each run.
+The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing and prints the rows of each run. The figures below come from the same `signoff sim` commands that the target runs, started two at a time on an eight-core machine that was also running other benches, which took about 45 minutes for the twelve runs (3 to 10 minutes each).
 
 The crossings are listed below.
 
@@ -303,26 +303,39 @@ The crossings are listed below.
 | ss_hot_passives_low | ss | 1.71 | 125 | low |
 | ff_cold_passives_high | ff | 1.89 | -40 | high |
 
-The oscillator figures below come from `signoff sim crossings/crossings.toml ring --corner CORNER --samples 0` on commit 54c73f4, on the extracted ring with the tune follower, bias, slicers, refbuf and pulse cell as schematics. Each run took 11 to 12 minutes with three ngspice processes.
+The oscillator figures below come from `signoff sim crossings/crossings.toml ring --corner CORNER --samples 0` on commit 2f1b005, on the extracted ring with the tune follower, bias, slicers, refbuf and pulse cell as schematics. Each run took 3 to 3.5 minutes with three ngspice processes, two benches at a time. The supply pushing and locking range rows are now measured by the model bench and are in the second table.
 
 | Row | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
 |---|---|---|---|---|---|
 | range_low (MHz) | 330.3 | 492.8 | 508.8, missed | 337.4 | at most 500 |
 | range_high (MHz) | 805.4 | 985.9 | 920.2 | 1067.5 | at least 800 |
 | band_overlap (%) | 15.5 | 23.7 | 13.8 | 45.1 | at least 3 |
-| supply_pushing (MHz/mV) | 0.102, missed | 0.091 | 0.166, missed | 0.435, missed | at most 0.1 |
-| locking_range_fast (MHz) | 19.1, missed | 9.4 | 10.1 | 15.0 | 7.5 to 15 |
-| locking_range_slow (MHz) | 10.9 | 13.1 | 12.0 | 10.9 | 7.5 to 15 |
 | injection_overdrive (V) | 0.52 | 0.86 | 0.73 | 0.74 | at least 0.3 |
 | loop_gain_spread (%) | 17.9 | 11.7 | 35.9, missed | 44.1, missed | at most 25 |
 | drift_after_lock (mV) | -20.1, missed | 86.3 | -26.9, missed | -40.9, missed | at least 0 |
 | range_high_headroom (MHz) | 805.4, missed | 985.9 | 920.2 | 1067.5 | at least 920 |
-| band for 750 MHz, and its vctrl (V) | 0, 0.96 | 18, 0.93 | 16, 0.94 | 10, 1.05 | |
+| band for 750 MHz, and its vctrl (V) | 0, 0.96 | 19, 0.92 | 16, 0.94 | 11, 1.03 | |
 | ring power (mW) | 4.09 | 7.08 | 7.66 | 5.87 | |
 
-ff_hot_low meets every row. Besides the drift and headroom rows, which are open at the sign-off corners too, the other three crossings miss rows that the sign-off corners meet. Supply pushing rises to 0.102 MHz/mV at ss_cold and to 0.166 and 0.435 MHz/mV at the two passive crossings, against 0.076 to 0.090 at the sign-off corners, and grows most where the passives are set against the transistors. The bias cell's resistor sets the current in this bench, which is therefore the likely cause, but no run has yet separated the resistor and capacitor corners. The loop-gain spread reaches 35.9% at ss_hot_passives_low, where Icp x |Kvco| / N is 36% low at ratio 11 (band 63, -211 MHz/V), and 44.1% at ff_cold_passives_high, 44% high at ratio 13 (band 20, -468 MHz/V). The pump table, indexed by band and ratio, was made at the three sign-off corners, where the band implies the gain, and with the capacitors against the transistors it no longer does. The locking range on the fast side is 19.1 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. The slowest band reaches 508.8 MHz at ss_hot_passives_low, where low capacitors shorten the bank's range as at ff_cold. The drift row is met at ff_hot_low, with bands 21 and 18 found at the two extremes, where ff_cold, with the same process and passives, found bands 35 and 31 (section 5.1). The bench searches four bands either side of the corner's own band and 31 lies at the edge of that search, so the drift figure depends on the corner it is run from.
+ff_hot_low meets every row. Besides the drift and headroom rows, which are open at the sign-off corners too, the other three crossings miss rows that the sign-off corners meet. The loop-gain spread reaches 35.9% at ss_hot_passives_low, where Icp x |Kvco| / N is 36% low at ratio 11 (band 63), and 44.1% at ff_cold_passives_high, 44% high at ratio 13 (band 20). The pump table, indexed by band and ratio, was made at the three sign-off corners, where the band implies the gain, and with the capacitors against the transistors it no longer does. The slowest band reaches 508.8 MHz at ss_hot_passives_low, where low capacitors shorten the bank's range as at ff_cold. The drift row is met at ff_hot_low, where ff_cold, with the same process and passives, misses it (section 5.1). The bench searches four bands either side of the corner's own band, so the drift figure depends on the corner it is run from.
 
-The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit ef923d6 (66 cases, schematic cells). Each run took 4 to 5 minutes on one thread.
+The model figures below come from `signoff sim crossings/crossings.toml model --corner CORNER --samples 0` on commit 2f1b005 (extracted ring, schematic blocks, the pulse cell with the resistor discharge). Each run took 7.5 to 9 minutes, two benches at a time.
+
+| Row | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
+|---|---|---|---|---|---|
+| supply_pushing (MHz/mV) | 0.102, missed | not measured | 0.166, missed | 0.435, missed | at most 0.1 |
+| locking_range_fast (MHz) | 19.7, missed | not measured | 10.4 | 15.5, missed | 7.5 to 15 |
+| locking_range_slow (MHz) | 11.2 | not measured | 12.1 | 10.8 | 7.5 to 15 |
+| bandwidth (MHz) | 1.60 to 2.23 | not measured | 1.04 to 1.28 | 1.85 to 3.08 | 1 to 4 |
+| phase_margin (deg) | 63.8 to 65.8 | not measured | 60.9 to 63.0 | 59.6 to 64.9 | at least 55 |
+| jitter (ps) | 5.86 | not measured | 1.68 | 6.54 | at most 9 |
+| lock_time (µs) | 21.9 to 23.5 | not measured | 20.0 to 23.9 | 21.5 to 23.9 | at most 40 |
+| loss_of_reference (periods) | 2.86 | not measured | 2.87 | 2.87 | at most 4 |
+| supply_step (ps) | 181.3, missed | not measured | 1440, missed | 2740, missed | at most 150 |
+
+At ff_hot_low the bench stopped before its figures, as it did with the former pulse cell, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured. Supply pushing sets the other misses. The 90 mV step moves the free ring by 9.2 MHz at ss_cold, by 15.0 MHz at ss_hot_passives_low and by 39.2 MHz at ff_cold_passives_high, and at the two passive crossings that is more than the locking range on its side, so the ring slips past the pulses before the loop can follow, and the supply step reads one or two ring periods. The locking range on the fast side is 19.7 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. Bandwidth and phase margin stay within their rows at every crossing that ran, although the pump table leaves the loop gain 36% low and 44% high at the passive crossings.
+
+The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit 2f1b005 (66 cases, schematic cells), and are the same to the digits shown as on commit ef923d6. Each run took 6.5 to 10 minutes on one thread, two benches at a time.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
 |---|---|---|---|---|---|
@@ -333,9 +346,24 @@ The mux figures come from `signoff sim crossings/crossings.toml mux --corner COR
 
 Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
 
-The model bench (`signoff sim crossings/crossings.toml model --corner CORNER --samples 0`, commit ef923d6, extracted ring and schematic blocks) ran at ss_cold and ff_hot_low, and was not run at the two passive crossings. At ss_cold it took 13 minutes with two ngspice processes and met every row but one: bandwidth 1.59 to 2.23 MHz, margin 63.8 to 65.8 deg, jitter estimate 6.10 ps, static phase 16.8 ps, lock in 21.5 to 23.5 µs, loss of reference in 2.86 periods, and a supply step of 166.6 ps against at most 150, which follows from the pushing there. At ff_hot_low the bench stopped before its figures, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured.
-
 Section 8 lists each of these misses.
+
+### 5.11 Spurs
+
+The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The figures below come from `signoff sim signoff/nonivo.toml spur` at each corner (working tree after commit 2f1b005, extracted ring, schematic blocks).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| spur_50m (dBc) | -52.2 | -51.8 | -35.8 | at most -30 |
+| spur_100m (dBc) | -40.4 | -40.6 | -41.2 | at most -30 |
+| pump term at 50 MHz (dBc) | -69.4 | -86.6 | -70.2 | |
+| ring term at 50 MHz (dBc) | -53.5 | -67.5 | -40.1 | |
+| vctrl ripple at 50 and 100 MHz (µV) | 84, 60 | 14, 39 | 64, 47 | |
+| held crossing, rising less falling (ps) | 1.3 | 0.5 | -4.0 | |
+| band, trimmed code, trials | 10, 67, 5 | 0, 86, 7 | 34, 66, 5 | |
+| wall time, three corners at once (min) | 5.2 | 7.1 | 6.2 | |
+
+With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -34.6, -33.8, -36.2, -35.2 and -34.3 dBc (spur_50m_mismatch, at most -30) and spur_100m -32.2, -39.3, -33.0, -32.9 and -31.1 dBc. The ring term carries the 50 MHz sideband in every sample: mismatch makes the pulses hold rising and falling crossings up to 11 ps apart, against 1.3 ps without it. The six runs at tt took 7.7 minutes together.
 
 ## 6. Getting started
 
@@ -350,7 +378,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run on a clean clone of commit e01605d with an empty HOME, on an otherwise idle machine with eight cores. It runs its three benches at once. It ran to its end in 16.2 minutes (the ring, model and loop benches took 2.8, 6.8 and 12.1 minutes) and exited 0, and drew the plots of section 5. Of the 30 rows it printed at tt, 28 were met (two of them stretch rows) and 2 were missed: drift_after_lock (-23.2 mV against at least 0) and injection_detuning (39.8% against 25). `signoff sim` exits 1 after a bench with a missed row, and `make lock` says so and goes on. On commit c292523 it took 11.6 minutes; the loop bench's settling run is now longer (section 7). Before the benches ran at once and the locking range came from a ramp, `make lock` took 108 minutes on a clean clone, part of it beside another run.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about two hours, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about 80 minutes one run after another, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
@@ -367,6 +395,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
+| spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 | logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
@@ -418,7 +447,7 @@ The repository is laid out as below.
 | `netlist/nonivo.spice` | the top level, which only wires the blocks |
 | `rtl/` | the sequencer in SystemVerilog, one module a file; `pump_table.svh` is generated by `scripts/pump_table.py` |
 | `model/` | the phase-domain model (linear loop, noise, static phase and supply step) and the time-step plant |
-| `benches/ring.py`, `benches/pll.py`, `benches/logic.py`, `benches/mux.sp`, `benches/output.sp` | the sign-off benches (`benches/spur.py`, the spur bench, is not in the configuration yet); `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
+| `benches/ring.py`, `benches/pll.py`, `benches/spur.py`, `benches/logic.py`, `benches/mux.sp`, `benches/output.sp` | the sign-off benches; `benches/loop.py` holds the loop decks and the behavioural oscillator of the settling run |
 | `benches/sequencer/` | the cocotb harness, its cases, the co-simulation runner and the Icarus reset testbench |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings, constraints and timing script |
 | `benches/drawn/` | the ring-alone deck of the drawn ring's configuration |
