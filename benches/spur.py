@@ -199,13 +199,15 @@ def trim_script(vdd):
     ]
 
 
-def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None):
+def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None,
+              narrow_at=None):
     """The loop deck of the loop bench on the bench's top, with the pump timed and, with trim, the trim run in it.
 
     pump_release None holds the pump throughout. code_steps [(time after
     release, code), ...] moves the delay code from code at those times.
     servo (time after release, volts) draws both filter nodes to volts for
-    SERVO_TIME from that time.
+    SERVO_TIME from that time. narrow_at raises the pulse cell's narrow window
+    select then, as the sequencer does when its trim ends.
     """
     vdd = corner.vdd
     form = loop.Form(top="spur_top", phase_start=0.0, injection_at=loop.SHORT_INJECTION,
@@ -222,6 +224,9 @@ def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, co
             replaced[f"rdcode{bit} "] = []
     if trim:
         replaced["resume"] = trim_script(vdd)
+    if narrow_at is not None:
+        replaced["vnarrow "] = timed("narrow", vdd, [(0.0, 0), (narrow_at, 1)])
+        replaced["rnarrow "] = []
     if servo is not None:
         start, target = servo
         window = (f"({loop.ramp(f'time - v(shift) - {start:.4e}', '60p')}"
@@ -246,8 +251,9 @@ def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, co
     return text.replace(saved.group(1), SAVED)
 
 
-def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None):
-    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim, code_steps, servo)
+def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None,
+             narrow_at=None):
+    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim, code_steps, servo, narrow_at)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name, breakpoints=True)
     wave = measure.read_wrdata(folder / "loop.txt")
@@ -454,14 +460,15 @@ def main():
     # reach, and at ff_cold a start 1.2 mV off the trim's vctrl landed one
     # crossing over (fb 650 ps late). The run therefore repeats the trim from
     # its vctrl, then draws the filter to the steady-state vctrl with the pump
-    # held, which moves the held phase by the misalignment only.
+    # held, which moves the held phase by the misalignment only. The narrow
+    # window comes on with the pump, as after the sequencer's trim.
     steps = replayed_steps(trials, code)
     trim_done = steps[-1][0] - READ_DELAY
     pump_release = trim_done + HOLD - 1e-9
     record_start = pump_release + SETTLE_AFTER_RELEASE
     stop = record_start + RECORD + MARGIN
     wave, shift, _ = run_loop(corner, "closed", band, TRIM_START, vcentre, stop + COMPARE, pump_release,
-                              code_steps=steps, servo=(trim_done + 2 * COMPARE, vsteady))
+                              code_steps=steps, servo=(trim_done + 2 * COMPARE, vsteady), narrow_at=pump_release)
     timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
     start, end = shift + record_start, shift + record_start + RECORD
     t = wave["time"]
@@ -472,6 +479,8 @@ def main():
     inside = (edges >= start) & (edges < end)
     if not np.any(inside):
         raise measure.MeasureError("no comparison inside the closed-loop record")
+    pulses = measure.crossings(t, wave["v(xtop.inj)"], corner.vdd / 2, "rise")
+    pulses = int(np.count_nonzero((pulses >= start) & (pulses < end)))
 
     report = {
         "spur_50m_dbc": spur.worse_dbc(closed["50m"], [pump_term, ring_term]),
@@ -497,6 +506,7 @@ def main():
         "pump_offset_ps": pump["pump_offset_s"] * 1e12,
         "misalignment_ps": misalignment * 1e12,
         "closed_phase_error_ps": float(np.mean(errors[inside])) * 1e12,
+        "closed_pulses": pulses,
         "vctrl_slope_mv_per_us": measure.slope(t, wave["v(vctrl)"], start, end) * 1e-3,
         "search_seconds": timings["search"],
         "trim_seconds": timings["trim"],

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pulse.spice  trimmable delay and injection pulse generator
 * ==============================================================================
-.subckt pulse ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd vss
+.subckt pulse ref code0 code1 code2 code3 code4 code5 code6 en win narrow phase_a phase_b inj vdd vss
 
 * enable and window
 xen1   d_b      en       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
@@ -69,7 +69,7 @@ xtc    trip     vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 $ about 55 fF, l
 xde1   sensed   trip     ramp     vss  sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ common gate, wide for a sharp turn-on
 xde2   sensed   ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, precharge within the low phase
 xde3   sensed   vss      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ keeper, about 1 uA at most
-xde4   edge     sensed   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the chain and nand
+xde4   edge     sensed   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 nf=1 $ 1.12 um holds the delay with the window's load added
 xde5   edge     sensed   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ resets edge at precharge, same width as xde4
 
 * pulse width delay
@@ -84,7 +84,47 @@ xdl6   late_b   late2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=
 xpg1   inj_b    edge     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the output stage gates
 xpg2   inj_b    late_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xpg1, late_b input
 xpg3   inj_b    edge     inj_n    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ edge at the output node for speed
-xpg4   inj_n    late_b   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xpg3, series stack
+xpg4   inj_n    late_b   inj_m    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xpg3, series stack
+xpg5   inj_b    allow    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds inj_b while shut
+xpg6   inj_m    allow    vss      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ six times xpg4, so the stack is hardly slower
+
+* narrow window phases
+xwa1   phase_a_b phase_a   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xwa2, light load on the slicer
+xwa2   phase_a_b phase_a   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, light load on the slicer
+xwa3   phase_a_d phase_a_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives two window gates
+xwa4   phase_a_d phase_a_b vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xwa3
+xwb1   phase_b_b phase_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives two window gates
+xwb2   phase_b_b phase_b   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xwb1
+xwm1   narrow_b  narrow    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
+xwm2   narrow_b  narrow    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
+
+* window clock
+* edge_b is precharged while ref is low and falls as edge rises, so edge
+* carries one small gate. With narrow low the clock stays off and allow is
+* held high.
+xwc1   edge_p    ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, precharge within the low phase
+xwc2   edge_b    narrow_b  edge_p    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, no precharge with narrow low
+xwc3   edge_b    edge      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the only load on edge
+xwc4   edge_b    narrow_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clock off with narrow low
+xwc5   fired     edge_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xwc6 for equal edges
+xwc6   fired     edge_b    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, one clock gate
+
+* narrow window latch, open until edge rises
+* allow follows the window, low while the phases differ, and floats once
+* edge_b and fired have switched, a gate delay after edge rises. A window edge
+* after that can neither start a pulse nor cut one, and allow has to hold only
+* until late_b ends the pulse.
+xwn1   allow     edge_b    shut_c    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ clock next to allow, no charge sharing
+xwn2   shut_c    phase_a_d shut_a    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ three-high stack into xpg6
+xwn3   shut_a    phase_b_b vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same as xwn2
+xwn4   shut_c    phase_a_b shut_b    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same as xwn2
+xwn5   shut_b    phase_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same as xwn2
+xwp1   allow     narrow    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ static, holds allow high with narrow low
+xwp2   allow     fired     open_c    vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ clock next to allow, no charge sharing
+xwp3   open_c    phase_a_d open_m    vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ three-high stack into xpg6
+xwp4   open_c    phase_b_b open_m    vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ same as xwp3
+xwp5   open_m    phase_a_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ same as xwp3
+xwp6   open_m    phase_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ same as xwp3
 
 * output driver
 xob1   inj      inj_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ inj edges near 60 ps into 25 fF

@@ -742,3 +742,10 @@ The spur bench trims the delay on transistors as the sequencer does (pump held, 
 3. The closed run started at the trimmed code and the steady-state vctrl, and at ff_cold its first pulses captured the ring one crossing over, so fb sat 650 ps late with injection holding the ring and the pump pulling against it (spur_50m -25.2 dBc, 2.4 mV of 50 MHz ripple). The trim run started 1.2 mV away had landed on the right crossing: near the middle between two crossings the first kicks of a strong pulse (15 MHz of locking range) decide the crossing by small differences. The closed run now repeats the trim's code steps from the trim's own vctrl, so the ring follows the same crossing, and then draws both filter nodes to the steady-state vctrl for 20 ns with the pump held before the pump is released. Its comparisons then follow the trim run's to within 3 ps at tt and ss_hot and within 78 ps during the capture at ff_cold, on the same crossing, and settle within 9 ps of the pump offset at every corner (`signoff sim` at each corner, working tree after commit 2f1b005, extracted ring).
 
 The transistor feedback divider replaced an event-driven divide-by-15 in the same change, and the bench now reads the whole top level but the mux and output buffer.
+
+38. Narrow injection window
+===========================
+
+After the trim the sequencer raises inj_narrow, and the pulse cell may then start a pulse only inside a window made from ring phases, so that a stray reference edge puts no pulse into the ring. The wide divider window stays alone during the trim, while the ring is not yet held to the pulse. The cell latches the window at the rise of its internal edge, which starts the pulse, so a window edge after that can neither start a pulse nor cut one. The window is open while the stage-1 slicer (fbclk) and the stage-2 slicer (clk2) agree, 135 degrees of every half ring cycle, because successive pulses meet stage-0 crossings of opposite polarity. With narrow low the cell is as before: the pulse delay moves by +0.5, +0.7 to +1.1 and -3.6 ps and the width by -2.7, -4.1 and -1.4 ps (tt, ss_hot, ff_cold, benches/blocks/pulse.sp).
+
+Attempt 1 misses its row. The window bench (benches/window.py) holds the extracted ring at 750 MHz with the pulse cell and raises narrow after six pulses of the wide window. Every true edge still gave its pulse at every corner (window_missed_pulses 0), but the extra edge 1 ns early fired at every corner, and a runt of 0.6 vdd for 3 ns fired through the reference buffer at tt and ff_cold (stray pulses 2, 1 and 2 at tt, ss_hot and ff_cold; `signoff sim` on the working tree after commit 0f709e2, extracted ring). The latched instant comes a fixed time before the crossing that the pulse meets, and the slicers add their own delay, 565 ps at ff_cold, 645 ps at tt and 777 ps at ss_hot in all. Against the ring's phases that instant therefore moves by about 100 degrees over the corners and from 550 to 750 MHz (runs of the kit's process corners with typical passives at each ratio). A 90-degree window of the stage-0 and stage-2 slicers cannot hold that spread, and the 135-degree window that holds every true pulse leaves a closed gap of 37 degrees, about 137 ps at 750 MHz. An extra edge 1 ns early lands 270 degrees, or 90 degrees modulo the half cycle, from the true pulse, outside that gap. A faster latch that closed the gap at ss_hot blocked true pulses at 750 MHz and was dropped. Rejecting the extra edge needs a window chosen by ratio, which the sequencer knows, or phases with much less fixed delay than the slicers.

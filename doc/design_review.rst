@@ -39,7 +39,7 @@ The plan was read against the specification by reviewers with no part in it, who
      - The 100 MHz spur fails at ss_hot with a 6-bit delay line (44 ps misalignment, -29.6 dBc).
      - high
      - 7-bit delay with a 13.3 ps LSB at tt (1.69 ns range, 0.99 ns at ff_cold).
-     - Pulse development bench at tt, ss_hot and ff_cold. The spur bench is not built yet.
+     - Pulse development bench at tt, ss_hot and ff_cold. Spur bench rows spur_50m and spur_100m at every corner (met, README section 5.11).
    * - 5
      - The loop bandwidth exceeds 4 MHz at ss_hot with the first filter values and a 10 uA pump step.
      - high
@@ -109,12 +109,12 @@ A second reading of the plan and the specification found six more cases. Nothing
      - Alternate injections meet opposite crossings, so a ring duty error of a few percent gives a 50 MHz spur near -30 dBc that the budget omits.
      - high
      - Compute spur_50m from the pump and the injected ring together, with mismatch in the ring, switches and pump.
-     - Not built yet (spur bench). Listed as an open item.
+     - Spur bench: spur_50m is the worse of the closed loop's sideband and the in-phase sum of the pump and ring terms, and spur_50m_mismatch runs five samples with mismatch in every block (met, README section 5.11).
    * - 6
      - The injection window spans about two ring cycles, so a glitch near the expected edge injects at a ring peak.
      - medium
      - After trim, gate the pulse with a window shorter than half a ring period, centred on the wanted crossing.
-     - Not built yet (divider window). Listed as an open item.
+     - Built in the pulse cell and the sequencer (inj_narrow). Window bench rows window_stray_pulses and window_missed_pulses at every corner: every true pulse passes, but the extra edge 1 ns early is not stopped (open, design notes section 38).
 
 3. Review of the first transistor cut
 =====================================
@@ -159,7 +159,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
      - The enable hold device loaded p0 only.
      - low
      - Every stage output carries the same hold device and injection switch, driven or tied off.
-     - By construction in cells/ring.spice (ring_stage is placed four times). No bench measures the duty error yet (spur bench, open item).
+     - By construction in cells/ring.spice (ring_stage is placed four times). The spur bench prints the held crossings' rising-less-falling difference and the ring term at 50 MHz (README section 5.11).
    * - 17
      - The whole CI run took 51 minutes, mainly because the pump-swap fault reran the whole 4 µs loop.
      - medium
@@ -189,7 +189,7 @@ The first transistor cut was read as a designer reads it, and three short ring r
      - The 100 MHz spur grows with the locking range, so an 18 ps budget gave -32.5 dBc at 27.9 MHz.
      - high
      - Locking range 1 to 2% on each side. The retrim in service holds the misalignment.
-     - Ring bench locking-range rows. The spur bench is not built yet (open item).
+     - Model bench locking-range rows and spur bench row spur_100m at every corner (README section 5.11).
 
 4. Repairs of the first cut
 ===========================
@@ -286,7 +286,7 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - The closed loop holds a detuning Δ = fL sin(4π f m), and the 100 MHz sideband is Δ x 10 ns, so -30 dBc allows 3.16 MHz whatever fL is; at fL = 14 MHz the old bound of a quarter of the locking range already fails it. A 90 mV step at 0.1 MHz per mV adds 9 MHz, which with 2.75 MHz held exceeds an 11 MHz range. The ten transistor cycles hold 34.7 ps at ss_hot, about 4.1 MHz, a -28 dBc spur. The plan's spur formula used sin(2π f m).
      - serious
      - Held detuning at most 1.5 MHz (about 12 ps of m). Spur formula with sin(4π f m). The retrim reads the drift with injection gated off, which sees m. The spur bench measures at the held detuning.
-     - Loop bench row injection_equilibrium_mhz (at most 1.5 MHz at every corner). The spur bench is not in sign-off yet.
+     - Loop bench row injection_equilibrium_mhz (at most 1.5 MHz at every corner). The spur bench draws its closed run to the steady-state vctrl from the held phase's measured sensitivity (spur_100m, README section 5.11).
    * - 32
      - One fb count in 1.28 µs is 11.7 MHz, so a 100 mV step at ss_hot (32.7 MHz) reads 2, 3 or 4 counts (-28%, +8%, +43%). A pump code corrected from it leaves the spread at 0.68 to 1.36, and a one-count reading asks for 2.2 times the current.
      - serious

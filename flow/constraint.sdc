@@ -76,10 +76,10 @@ set band_count_target [get_cells window.count*]
 set_max_delay 10.0 -ignore_clock_latency -from $band_count_source -to $band_count_target
 set_false_path -hold -from $band_count_source -to $band_count_target
 
-# A lost reference gates injection and holds the pump straight from the fbq
-# flops, and the analog blocks take these levels without a clock. One
-# reference period, the port's output delay included, bounds the gating, and
-# hold is not checked.
-set gated_outputs [get_ports {inj_en pump_en pump_pre}]
+# A lost reference gates injection and its narrow window and holds the pump
+# straight from the fbq flops, and the analog blocks take these levels without
+# a clock. One reference period, the port's output delay included, bounds the
+# gating, and hold is not checked.
+set gated_outputs [get_ports {inj_en inj_narrow pump_en pump_pre}]
 set_max_delay 10.0 -ignore_clock_latency -from [get_clocks fbq] -to $gated_outputs
 set_false_path -hold -from [get_clocks fbq] -to $gated_outputs

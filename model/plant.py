@@ -17,6 +17,7 @@ from model.parameters import BEND_RATIO
 PRESET_TAU = 1e-6          # s, preset settling to the window centre
 SUBSTEP = 0.5e-9           # s, longest phase-integration step
 WINDOW_HALF_CYCLES = 1.0   # win is high this many ring cycles either side
+NARROW_HALF_CYCLES = 0.125 # narrow window, one stage either side of each stage-0 crossing
 MUX_REF_EDGES = 3          # reference edges before the mux acknowledges
 MUX_RING_CYCLES = 3        # ring cycles before the mux acknowledges
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error
@@ -192,7 +193,7 @@ def band_frequency(parameters, band, vctrl):
 class Plant:
     """Reference, refdiv, PFD, pump, filter, ring, dividers, retime flop, mux."""
 
-    CONTROLS = ("bias_en", "ring_en", "pump_en", "pump_pre", "inj_en", "refdiv_rst",
+    CONTROLS = ("bias_en", "ring_en", "pump_en", "pump_pre", "inj_en", "inj_narrow", "refdiv_rst",
                 "mux_sel", "mux_rst", "band", "pcode", "dcode", "ratio")
 
     def __init__(self, parameters, ratio=15, reference=None, vctrl=None):
@@ -241,6 +242,7 @@ class Plant:
         self.injections = 0
         self.last_inject = None     # time of the last pull, at the crossing it held
         self.injection_times = []   # reference edges that fired a pulse
+        self.blocked_times = []     # reference edges whose pulse the narrow window stopped
         self.ref_rises = []
 
     # --------------------------------------------------------------------------
@@ -445,8 +447,7 @@ class Plant:
         # injection, only inside the divider window
         if self.controls["inj_en"] and visible["win"]:
             delay = self.p.pulse_centre(int(self.controls["dcode"])) + self.p.injection_offset_s
-            self._push(t + delay, "inject")
-            self.injection_times.append(t)
+            self._push(t + delay, "inject", t)
 
         # mux back to the reference counts reference edges
         if self.mux_target == 0 and self.levels["mux_ack"] and not self.controls["mux_rst"]:
@@ -486,6 +487,10 @@ class Plant:
             if self.last_ref2 is not None and self.last_fb is not None:
                 self.comparisons.append((self.last_ref2, self.last_fb, self.filter.vctrl))
 
+    def crossing_error(self):
+        """Ring cycles from the nearest stage-0 crossing of either polarity, positive past it."""
+        return self.theta - round(2 * self.theta) / 2
+
     def _inject(self):
         """Pull the nearest crossing of either polarity toward the pulse centre.
 
@@ -497,7 +502,7 @@ class Plant:
         """
         self.injections += 1
         self.last_inject = self.t
-        error = self.theta - round(2 * self.theta) / 2
+        error = self.crossing_error()
         # positive error: the crossing came before the pulse, the ring is ahead
         pull = min(abs(self.p.held_detuning(error)) * self.injection_period, OVERSHOOT * abs(error))
         self.theta -= math.copysign(pull, error)
@@ -566,7 +571,12 @@ class Plant:
             self.reset_pending = False
             return {}
         if kind == "inject":
-            self._inject()
+            # narrow window at the pulse
+            if self.controls["inj_narrow"] and abs(self.crossing_error()) > NARROW_HALF_CYCLES:
+                self.blocked_times.append(value)
+            else:
+                self.injection_times.append(value)
+                self._inject()
             return {}
         if kind == "mux_ring":
             if self.mux_target == 1 and self.mux_ring_due == value and self.ring_running():

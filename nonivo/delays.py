@@ -76,7 +76,7 @@ def pulse_path(corner, code, inj_load=None):
     ] + [f"vcode{bit} code{bit} 0 {vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
         "xrefbuf ref_in ref vdd 0 refbuf",
         "xrefdiv ref rst ref2 vdd 0 refdiv",
-        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
+        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win 0 0 0 inj vdd 0 pulse",
     ] + next_stages(vdd, inj_load)
 
 

@@ -565,7 +565,7 @@ def pulse_circuit(corner, code, edge=None):
         lines += [f"vc{bit}      c{bit}_s   0  {vdd if (code >> bit) & 1 else 0:g}",
                   f"rc{bit}      c{bit}_s   code{bit} 1k"]
     lines += [
-        "xdut     ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse",
+        "xdut     ref code0 code1 code2 code3 code4 code5 code6 en win 0 0 0 inj vdd 0 pulse",
         "cinj     inj    0  25f",
     ]
     return lines

@@ -45,8 +45,14 @@ COUNT_CYCLES = 5
 # Deck parts
 # ------------------------------------------------------------------------------
 
-def circuit(corner, injection, vdd=None, code=DELAY_CODE):
-    """Ring with tune, bias and four slicers; the pulse cell drives inj when injecting."""
+def circuit(corner, injection, vdd=None, code=DELAY_CODE, reference=None, narrow=None):
+    """Ring with tune, bias and four slicers; the pulse cell drives inj when injecting.
+
+    reference, a source for ref_in, replaces the 100 MHz pulse. narrow, a source
+    for the pulse cell's narrow input, also gives the cell its window phases
+    from the stage-1 and stage-2 slicers, as the top level does; without it
+    narrow is held low and the phases are grounded.
+    """
     vdd = corner.vdd if vdd is None else vdd
     lines = ngspice.header_lines(corner) + [
         f"vdd      vdd    0  {vdd:g}",
@@ -58,13 +64,16 @@ def circuit(corner, injection, vdd=None, code=DELAY_CODE):
     ]
     lines += [f"vband{bit}   band{bit}  0  0" for bit in range(6)]
     if injection:
-        lines += [f"vref     ref_s  0  pulse(0 {vdd:g} 5n 100p 100p 4.9n 10n)",
+        phases = "out1 out2" if narrow else "0 0"
+        lines += [f"vref     ref_s  0  {reference or f'pulse(0 {vdd:g} 5n 100p 100p 4.9n 10n)'}",
                   "rref     ref_s  ref_in 50",
-                  f"vpulseen pulse_en 0 {vdd:g}"]
+                  f"vpulseen pulse_en 0 {vdd:g}",
+                  f"vnarrow  narrow 0 {narrow or 0}"]
         lines += [f"vcode{bit}   code{bit}  0  {vdd if bit_value else 0:g}"
                   for bit, bit_value in enumerate(codes.bits(code, 7))]
         lines += ["xrefbuf  ref_in ref vdd 0 refbuf",
-                  "xpulse   ref code0 code1 code2 code3 code4 code5 code6 pulse_en pulse_en inj vdd 0 pulse",
+                  "xpulse   ref code0 code1 code2 code3 code4 code5 code6 pulse_en pulse_en narrow",
+                  f"+        {phases} inj vdd 0 pulse",
                   "cref     ref    0  20f"]
     else:
         lines.append("vinj     inj    0  0")

@@ -19,6 +19,7 @@ module nonivo_ctrl (
   output logic        pump_en,
   output logic        pump_pre,
   output logic        inj_en,
+  output logic        inj_narrow,
   output logic        refdiv_rst,
   output logic        mux_sel,
   output logic        mux_rst,
@@ -41,7 +42,7 @@ module nonivo_ctrl (
   logic [6:0] delay_value;
   logic [3:0] state_code;
   logic       locked, cal_failed, trim_failed, lor_event, lor_arm;
-  logic       seq_pump_en, seq_pump_pre, seq_inj_en;
+  logic       seq_pump_en, seq_pump_pre, seq_inj_en, seq_inj_narrow;
   logic [3:0] table_code;
 
   logic       window_start, window_done, window_inside, window_ready, window_run;
@@ -167,6 +168,7 @@ module nonivo_ctrl (
     .pump_en       (seq_pump_en),
     .pump_pre      (seq_pump_pre),
     .inj_en        (seq_inj_en),
+    .inj_narrow    (seq_inj_narrow),
     .refdiv_rst    (refdiv_rst),
     .mux_sel       (mux_sel),
     .mux_rst       (mux_rst),
@@ -185,11 +187,13 @@ module nonivo_ctrl (
   // Outputs
   // ---------------------------------------------------------------------------
 
-  // A lost reference gates injection and holds the pump straight from the
-  // fbq flops, because the reference-side logic may have no clock at all.
-  assign inj_en   = seq_inj_en & ~hold;
-  assign pump_en  = seq_pump_en & ~hold;
-  assign pump_pre = seq_pump_pre | lost;
+  // A lost reference gates injection, drops the narrow window and holds the
+  // pump straight from the fbq flops, because the reference-side logic may
+  // have no clock at all.
+  assign inj_en     = seq_inj_en & ~hold;
+  assign inj_narrow = seq_inj_narrow & ~hold;
+  assign pump_en    = seq_pump_en & ~hold;
+  assign pump_pre   = seq_pump_pre | lost;
 
   nonivo_pump_code pump_table (.band_code(band), .ratio_code(ratio_active), .code(table_code));
 

@@ -35,6 +35,7 @@ module nonivo_seq (
   output logic       pump_en,
   output logic       pump_pre,
   output logic       inj_en,
+  output logic       inj_narrow,
   output logic       refdiv_rst,
   output logic       mux_sel,
   output logic       mux_rst,
@@ -237,6 +238,7 @@ module nonivo_seq (
       pump_en          <= 1'b0;
       pump_pre         <= 1'b1;
       inj_en           <= 1'b0;
+      inj_narrow       <= 1'b0;
       refdiv_rst       <= 1'b1;
       mux_sel          <= 1'b0;
       mux_rst          <= 1'b1;
@@ -258,6 +260,7 @@ module nonivo_seq (
         timer   <= '0;
         mux_sel     <= 1'b0;
         inj_en      <= 1'b0;
+        inj_narrow  <= 1'b0;
         locked      <= 1'b0;
         lor_arm     <= 1'b0;
 
@@ -265,6 +268,7 @@ module nonivo_seq (
         state         <= LOST;
         lor_event     <= 1'b1;
         inj_en        <= 1'b0;
+        inj_narrow    <= 1'b0;
         pump_en       <= 1'b0;
         pump_pre      <= 1'b1;
         locked        <= 1'b0;
@@ -287,6 +291,7 @@ module nonivo_seq (
                 pump_en      <= 1'b0;
                 pump_pre     <= 1'b1;
                 inj_en       <= 1'b0;
+                inj_narrow   <= 1'b0;
                 refdiv_rst   <= 1'b1;
                 cal_failed   <= 1'b0;
                 trim_failed  <= 1'b0;
@@ -423,6 +428,8 @@ module nonivo_seq (
                 if (mode_active != MODE_INJECTED) begin
                   state <= SETTLE;
                 end else if (delay_override) begin
+                  // no trim puts an override code on the crossing, so the
+                  // pulse keeps the wide window
                   dcode  <= delay_value;
                   inj_en <= 1'b1;
                   state  <= SETTLE;
@@ -483,11 +490,14 @@ module nonivo_seq (
 
                 default: begin
                   halvings <= halvings + 2'd1;
+                  // The ring is now held by the pulse at its crossing, so the
+                  // pulse cell may gate with the narrow window from here on.
                   if (halvings == 2'd2) begin
-                    dcode   <= (trial_late != first_late) ? dcode : code_high;
-                    pump_en <= 1'b1;
-                    timer   <= '0;
-                    state   <= SETTLE;
+                    dcode      <= (trial_late != first_late) ? dcode : code_high;
+                    inj_narrow <= 1'b1;
+                    pump_en    <= 1'b1;
+                    timer      <= '0;
+                    state      <= SETTLE;
                   end else if (trial_late == first_late) begin
                     code_low    <= dcode;
                     dcode       <= middle(dcode, code_high);
@@ -541,6 +551,11 @@ module nonivo_seq (
           // gap shows which way the pulse sits. A ring that drifts early was
           // held back by a late pulse. The gap is short so that the crossing
           // cannot slip by a quarter period.
+          //
+          // inj_narrow stays high throughout. The ring drifts a few degrees in
+          // each gap and the code moves one step at the end, so the returning
+          // pulse still falls inside the narrow window, and the wide one would
+          // let a stray reference edge through for 64 cycles of every 2112.
           RETRIM: begin
             retrim_cycle <= retrim_cycle + 4'd1;
             inj_en       <= (retrim_cycle >= 4'(RETRIM_GATE)) || (retrim_cycle == 4'd15);

@@ -190,6 +190,41 @@ def test_pulse_without_a_curve_follows_the_sine():
     assert pulled(TT, -0.05) == pytest.approx(-0.05 + 0.5e6 * math.sin(0.2 * math.pi) * 10e-9, rel=1e-9)
 
 
+def pulse_at(error, narrow):
+    """Plant after one pulse that finds the crossing error cycles early, the narrow window selected or not."""
+    ring = plant.Plant(TT)
+    ring.set_controls(bias_en=1, ring_en=1, band=4, inj_narrow=int(narrow))
+    ring.theta = 30.0 + error
+    ring._queue_event("inject", 1e-6)
+    return ring
+
+
+@pytest.mark.parametrize("error, narrow, pulled", [
+    (0.1, True, True), (-0.1, True, True),
+    (0.45, True, True),                          # the crossing of the other polarity
+    (0.2, True, False), (-0.2, True, False),
+    (0.2, False, True),
+])
+def test_narrow_window_passes_only_pulses_near_a_crossing(error, narrow, pulled):
+    ring = pulse_at(error, narrow)
+    assert ring.injections == int(pulled)
+    assert (ring.injection_times, ring.blocked_times) == (([1e-6], []) if pulled else ([], [1e-6]))
+    assert (ring.theta != 30.0 + error) == pulled
+
+
+def test_narrow_window_keeps_every_pulse_of_a_held_ring():
+    # 0.9 of the fast range holds the crossing 0.089 cycle early, inside the window
+    parameters = flat_ring(750e6 + 0.9 * 5.3e6)
+    ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
+    ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
+                      band=0, pcode=3, dcode=52, inj_en=1, inj_narrow=1)
+    ring.align(0.0)
+    ring.run_until(7e-6)
+    assert not ring.blocked_times
+    assert len(ring.injection_times) > 600
+    assert drift_ps(ring.phase_errors(), 3e-6, 7e-6) < 20
+
+
 def curved_hold(offset_hz):
     """Mean PFD error from 3 to 7 us and its wander, pump held, injection on, with the curve."""
     parameters = dataclasses.replace(flat_ring(750e6 + offset_hz), held_curve=CURVE)

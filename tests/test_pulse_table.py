@@ -51,7 +51,7 @@ class StubBench:
         self.parameters = parameters
         self.ratio = 15
         self.notes = {}
-        self.values = {}
+        self.values = {"inj_narrow": 1}
         self.trace = {"pump_en": []}
         self.now = 0.0
         self.stop_s = 1.0
@@ -67,7 +67,7 @@ class StubBench:
         self.actions.append(action)
 
     def changes_between(self, name, start, stop):
-        return False
+        return []
 
 
 # ------------------------------------------------------------------------------
@@ -232,12 +232,12 @@ def test_retrim_expects_the_code_of_the_bowed_table():
     # centre(c) + 50 ps = centre(52) - 12 ps on the segment below code 64
     expected = 52 - (4 * LSB + 12e-12) / (LSB + 27e-12 / 64)
     checks = {name: (passed, text) for name, passed, text in
-              scenarios.retrim_check(bench, {"delay_code": 47, "locked": True})}
+              scenarios.retrim_check(bench, {"delay_code": 47, "locked": True, "narrow_stopped": 0})}
     passed, text = checks["retrim_followed"]
     assert passed
     assert float(re.search(r"expected (-?[\d.]+)", text).group(1)) == pytest.approx(expected, abs=0.05)
     checks = {name: passed for name, passed, _ in
-              scenarios.retrim_check(bench, {"delay_code": 49, "locked": True})}
+              scenarios.retrim_check(bench, {"delay_code": 49, "locked": True, "narrow_stopped": 0})}
     assert not checks["retrim_followed"]
 
 

@@ -43,11 +43,16 @@ ren    en_s   en     1k
 vwin   win_s  0      pulse({vdd} {vdd} 13n 80p 80p 9.92n 100n)
 rwin   win_s  win    1k
 
+* narrow window off, its phases held
+vnar   narrow 0      0
+vpha   phase_a 0     0
+vphb   phase_b 0     0
+
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
 
-xdut   ref code0 code1 code2 code3 code4 code5 code6 en win inj vdd 0 pulse
+xdut   ref code0 code1 code2 code3 code4 code5 code6 en win narrow phase_a phase_b inj vdd 0 pulse
 cinj   inj    0      15f $ injection switch gates
 cw_inj inj    0      10f
 

@@ -49,9 +49,10 @@ def run(parameters, scenario, folder, ratio=15, mode="injected", seed=1, build_d
     """Run one named scenario of scenarios.py around the plant.
 
     Returns the scenario's result dict: locked, lock_time_us, band, pump_code,
-    delay_code, cal_failed, trim_failed, lor_periods, vctrl, checks (each with
-    name, passed and detail) and failures. Raises CosimError when the
-    simulation cannot run or writes no result.
+    delay_code, cal_failed, trim_failed, lor_periods, narrow_stopped (pulses
+    the narrow window stopped), vctrl, checks (each with name, passed and
+    detail) and failures. Raises CosimError when the simulation cannot run or
+    writes no result.
     """
     from benches.sequencer import scenarios
     from cocotb_tools.runner import get_runner

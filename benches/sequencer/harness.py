@@ -14,8 +14,8 @@ from benches.sequencer import scenarios
 from model.parameters import Parameters
 from model.plant import Plant, Reference
 
-OUTPUTS = ("bias_en", "ring_en", "pump_en", "pump_pre", "inj_en", "refdiv_rst", "mux_sel",
-           "mux_rst", "band", "pcode", "dcode", "ratio")
+OUTPUTS = ("bias_en", "ring_en", "pump_en", "pump_pre", "inj_en", "inj_narrow", "refdiv_rst",
+           "mux_sel", "mux_rst", "band", "pcode", "dcode", "ratio")
 INPUTS = ("clk_ref", "fb", "fbq", "win", "late", "mux_ack")
 RESET_RELEASE = 20e-9
 BUS_START = 60e-9          # s, after the reset synchroniser has let go
@@ -229,6 +229,7 @@ class Bench:
             "cal_failed": self.internal("seq.cal_failed") == 1,
             "trim_failed": self.internal("seq.trim_failed") == 1,
             "lor_periods": self.notes.get("lor_periods"),
+            "narrow_stopped": len(plant.blocked_times),
             "vctrl": plant.filter.vctrl,
             "final_phase_error_ps": [e[1] / PICOSECOND for e in errors[-20:]],
             "unknown_outputs": sorted(self.unknown),

@@ -34,6 +34,9 @@ SETTLE_LIMIT = 400e-6          # s, longest injected settling run, lock included
 SETTLE_SPAN = 1e-6             # s, vctrl is averaged over the last comparisons of this span
 GAIN_STEP = 0.05               # V, either side of vctrl for the oscillator gain
 RUN_STATE = 9
+NARROW_STATES = {7, 8, 9, 10}  # settle, switch, run and retrim, after a trim
+NARROW_DROP_PERIODS = 6        # reference periods from a mode write to the wide window
+STRAY_DELAY = 0.33e-9          # s, a quarter ring cycle at 750 MHz, still inside win
 RETRIM_CYCLES = 2048           # reference cycles of service between retrims
 RUN_QUIET = 50                 # reference cycles clear of a retrim either side of the end
 READ_MARGIN = 0.3e-6           # s, the register reads and the end, shorter than a retrim
@@ -140,6 +143,28 @@ def largest_error(errors):
     return max((abs(e) for e in errors), default=math.inf)
 
 
+def narrow_outside(bench):
+    """States in which inj_narrow was high, other than those that follow a trim."""
+    times = sorted({t for t, _ in bench.trace["inj_narrow"]} | {t for t, _ in bench.trace["state"]})
+    states = {bench.level_at("state", t) for t in times if bench.level_at("inj_narrow", t) == 1}
+    return sorted(states - NARROW_STATES)
+
+
+def narrow_state_check(bench):
+    outside = narrow_outside(bench)
+    return ("narrow_after_trim", not outside, f"inj_narrow high in states {outside}")
+
+
+def narrow_kept_check(bench, report):
+    return ("narrow_kept_pulses", report["narrow_stopped"] == 0,
+            f"pulses stopped by the narrow window: {report['narrow_stopped']}")
+
+
+def narrow_never_check(bench, name, why):
+    raised = bench.first_time("inj_narrow", 1)
+    return (name, raised is None, f"inj_narrow raised at {raised}" if raised is not None else why)
+
+
 def lock_checks(bench, report, mode, ratio):
     p = bench.parameters
     checks = []
@@ -172,8 +197,12 @@ def lock_checks(bench, report, mode, ratio):
                        "inj_en high, trim passed"))
         checks.append(("delay_code", near <= DELAY_TOLERANCE,
                        f"code {report['delay_code']}, alignment at {[round(c, 1) for c in codes]}"))
+        checks.append(("narrow_window", bench.values["inj_narrow"] == 1, "inj_narrow high after the trim"))
+        checks.append(narrow_kept_check(bench, report))
     else:
         checks.append(("injection_off", bench.values["inj_en"] == 0, "inj_en low in integer mode"))
+        checks.append(("narrow_off", bench.values["inj_narrow"] == 0, "inj_narrow low in integer mode"))
+    checks.append(narrow_state_check(bench))
     checks.append(("no_calibration_failure", not report["cal_failed"], "cal_failed low"))
     band_read, delay_read = bench.notes.get("band"), bench.notes.get("delay")
     checks.append(("band_readback", band_read is not None and band_read & 0x3F == report["band"],
@@ -270,7 +299,8 @@ def delay_override_setup(bench):
 
 
 def delay_override_check(bench, report):
-    checks = [c for c in lock_checks(bench, report, "injected", bench.ratio) if c[0] != "delay_code"]
+    checks = [c for c in lock_checks(bench, report, "injected", bench.ratio)
+              if c[0] not in ("delay_code", "narrow_window")]
     trimmed = any(state == TRIM_STATE for _, state in bench.trace["state"])
     injecting = bench.first_time("inj_en", 1)
     codes = {bench.level_at("dcode", injecting)} if injecting is not None else set()
@@ -279,6 +309,7 @@ def delay_override_check(bench, report):
                    f"codes used with injection on {sorted(codes)}, trim run {trimmed}"))
     checks.append(("override_readback", bench.notes.get("delay") == 1 << 7 | DELAY_OVERRIDE_CODE,
                    f"DELAY read {bench.notes.get('delay')}"))
+    checks.append(narrow_never_check(bench, "override_wide_window", "inj_narrow low with the code overridden"))
     return checks
 
 
@@ -367,6 +398,7 @@ def trim_case(name, offset_lsb, lsb_s=None, fails=False):
                 ("trim_failed", report["trim_failed"], "trim_failed high"),
                 ("integer_mode", bench.values["inj_en"] == 0, "injection off"),
                 ("locked_integer", report["locked"] and bench.values["mux_sel"] == 1, "locked on the PLL"),
+                narrow_never_check(bench, "failed_trim_wide_window", "inj_narrow low after the failed trim"),
             ]
         checks = lock_checks(bench, report, "injected", bench.ratio)
         code = report["delay_code"]
@@ -381,12 +413,13 @@ def trim_case(name, offset_lsb, lsb_s=None, fails=False):
 # Loss of reference
 # ------------------------------------------------------------------------------
 
-def lor_case(name, disturb, outage_s, shift_periods=0):
+def lor_case(name, disturb, outage_s, shift_periods=0, blocked=False):
     """disturb(reference, t, outage, seed) edits the schedule and returns the last good edge.
 
     The option outage_s of the run overrides the outage. shift_periods moves
     the disturbance by whole reference periods, so that it falls in the other
-    of the two windows of an fb period.
+    of the two windows of an fb period. With blocked, the narrow window must
+    have stopped a pulse after the disturbance.
     """
 
     def setup(bench):
@@ -419,6 +452,9 @@ def lor_case(name, disturb, outage_s, shift_periods=0):
         else:
             inj_off = pump_off
         periods = None if inj_off is None else (inj_off - last_good) / REFERENCE_PERIOD
+        narrow_on = bench.level_at("inj_narrow", notes["disturbed"]) == 1
+        narrow_off = bench.first_time("inj_narrow", 0, after=notes["disturbed"]) if narrow_on else None
+        narrow_periods = None if narrow_off is None else (narrow_off - last_good) / REFERENCE_PERIOD
         if name == "lor_stop":
             bench.notes["lor_periods"] = periods
             report["lor_periods"] = periods
@@ -431,7 +467,8 @@ def lor_case(name, disturb, outage_s, shift_periods=0):
         parked = notes.get("vctrl_parked")
         refdiv = bench.first_time("refdiv_rst", 1, after=notes["disturbed"])
         status = notes.get("status")
-        return [
+        stopped = [t for t in bench.plant.blocked_times if t >= notes["disturbed"]]
+        checks = [
             ("lor_injection_off", periods is not None and periods <= LOR_LIMIT_PERIODS,
              f"{periods} reference periods from the last good edge"),
             ("lor_pump_held", pump_periods is not None and pump_periods <= LOR_LIMIT_PERIODS,
@@ -444,7 +481,16 @@ def lor_case(name, disturb, outage_s, shift_periods=0):
             ("refdiv_reset", refdiv is not None and refdiv >= notes["returned"], f"refdiv reset at {refdiv}"),
             ("relocked", report["locked"] and bench.values["mux_sel"] == 1, "locked on the PLL again"),
             ("lor_status", status is not None and bool(status & STATUS_LOR), f"STATUS {status}"),
+            ("lor_narrow_off", not narrow_on or (narrow_periods is not None and narrow_periods <= LOR_LIMIT_PERIODS),
+             f"{narrow_periods} reference periods from the last good edge" if narrow_on else "inj_narrow already low"),
+            narrow_state_check(bench),
+            ("narrow_after_relock", bench.values["inj_narrow"] == int(not report["trim_failed"]),
+             f"inj_narrow {bench.values['inj_narrow']}, trim failed {report['trim_failed']}"),
         ]
+        if blocked:
+            checks.append(("stray_pulse_blocked", bool(stopped),
+                           f"pulses stopped by the narrow window: {len(stopped)}"))
+        return checks
 
     return Scenario(name, 110e-6, setup, check, f"loss of reference: {name[4:]}")
 
@@ -501,6 +547,12 @@ def extra_disturb(ref, t, outage, seed):
     return edge
 
 
+def stray_disturb(ref, t, outage, seed):
+    edge = ref.good_edge_after(t)
+    ref.extra_edge(t, delay=STRAY_DELAY, width=0.5e-9)
+    return edge
+
+
 def missing_disturb(ref, t, outage, seed):
     last = ref.rises[ref.rises < t][-1]
     ref.missing(t)
@@ -554,10 +606,17 @@ def mode_change_case(name, start_mode, new_mode, new_ratio, restart=False):
     def check(bench, report):
         if "changed" not in bench.notes:
             return [("changed", False, "no lock before the mode write")]
-        checks = order_checks(bench, bench.notes["changed"])
+        changed = bench.notes["changed"]
+        checks = order_checks(bench, changed)
+        if bench.level_at("inj_narrow", changed) == 1:
+            dropped = bench.first_time("inj_narrow", 0, after=changed)
+            periods = None if dropped is None else (dropped - changed) / REFERENCE_PERIOD
+            checks.append(("narrow_dropped", periods is not None and periods <= NARROW_DROP_PERIODS,
+                           f"inj_narrow low {periods} reference periods after the write"))
         if new_mode == "bypass":
             checks.append(("bypass", bench.values["mux_sel"] == 0 and bench.values["ring_en"] == 0
                            and bench.values["bias_en"] == 0, "output on the reference, ring and bias off"))
+            checks.append(("narrow_off", bench.values["inj_narrow"] == 0, "inj_narrow low in bypass"))
         else:
             relock = bench.first_time("mux_ack", 1, after=bench.notes["changed"])
             checks += lock_checks(bench, report, new_mode, new_ratio)
@@ -665,6 +724,7 @@ def retrim_check(bench, report):
         elif start is not None:
             holds.append(t - start)
             start = None
+    narrow_moves = bench.changes_between("inj_narrow", notes["drift"], math.inf)
     return [
         ("retrim_followed", abs(report["delay_code"] - expected) <= 1.5,
          f"code {notes['code_before']} -> {report['delay_code']}, expected {expected:.1f}"),
@@ -672,6 +732,9 @@ def retrim_check(bench, report):
          f"{len(holds)} holds, longest {max(holds, default=0) * 1e6:.2f} us"),
         ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["drift"], math.inf),
          "lock and output kept"),
+        narrow_kept_check(bench, report),
+        ("narrow_held_through_retrim", bench.values["inj_narrow"] == 1 and not narrow_moves,
+         f"{len(narrow_moves)} changes of inj_narrow after the drift, last level {bench.values['inj_narrow']}"),
     ]
 
 
@@ -755,6 +818,8 @@ def injected_settle_check(bench, report):
          f"{run * 1e6:.1f} us after lock, tau {tau * 1e6:.2f} us"),
         ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["first_lock"], math.inf),
          "lock and output kept"),
+        ("narrow_held", not bench.changes_between("inj_narrow", notes["first_lock"], math.inf),
+         "inj_narrow kept through every retrim"),
         ("detuning_held", bool(tail) and p.held_error(detuning) is not None,
          f"ring {detuning / 1e6:+.3f} MHz from the target, locking range +{p.lock_range_hz[0] / 1e6:.2f} "
          f"and -{p.lock_range_hz[1] / 1e6:.2f} MHz"),
@@ -786,6 +851,7 @@ def _table():
         lor_case("lor_stop", stop_disturb, OUTAGE),
         lor_case("lor_extra_edge", extra_disturb, 0.0),
         lor_case("lor_extra_edge_next", extra_disturb, 0.0, shift_periods=1),
+        lor_case("lor_stray_edge", stray_disturb, 0.0, blocked=True),
         lor_case("lor_missing_edge", missing_disturb, 0.0),
         lor_case("lor_missing_edge_next", missing_disturb, 0.0, shift_periods=1),
         lor_case("lor_runt", runt_disturb, 0.0),

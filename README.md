@@ -15,7 +15,7 @@ The signal path is shown below. Each analog box is one cell in `cells/`, `netlis
                      │                  ▲         │               band ──► ring (4 stages) ◄──┘
                      │                  └── fbdiv ÷11/13/15 ◄── d2s ◄──── stage 1  │
                      ├──► pulse ── inj ──────────────────────────────────► stage 0 │
-                     │   (7-bit delay)                                             │
+                     │   (7-bit delay, window of stages 1, 2)                      │
                      │                                      d2s ◄──────── stage 3 ─┘
                      │                                       │
                      ├───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
@@ -43,7 +43,7 @@ The analog top level (`netlist/nonivo.spice`, subcircuit `nonivo`) has the ports
 | ratio0..ratio2 | in | feedback ratio 11, 13 or 15 |
 | bias_en, ring_en | in | bias and ring enables |
 | pump_en, pre | in | pump enable (low holds the filter) and preset of vctrl to mid-window |
-| inj_en, win | in | injection enable and divider window |
+| inj_en, win, narrow | in | injection enable, divider window, and the select of the narrow window from ring phases after the trim |
 | refdiv_rst | in | reset of the reference divider |
 | mux_sel, mux_rst, mux_ack | in, in, out | output mux select, power-on reset and acknowledge |
 | late | out | retime flop, fb later than ref2 |
@@ -57,7 +57,7 @@ The sequencer `nonivo_ctrl` runs on the buffered reference. Its ports are listed
 | fb, fbq, win | in | feedback clock, a 50% clock rising a quarter reference period before fb, divider window |
 | late, mux_ack | in | retime flop and mux acknowledge |
 | bus_we, bus_addr[1:0], bus_wdata[15:0], bus_rdata[15:0] | in, out | register bus on clk_ref |
-| bias_en, ring_en, pump_en, pump_pre, inj_en, refdiv_rst, mux_sel, mux_rst | out | analog enables |
+| bias_en, ring_en, pump_en, pump_pre, inj_en, inj_narrow, refdiv_rst, mux_sel, mux_rst | out | analog enables; inj_narrow drives the top level's narrow |
 | band[5:0], pcode[3:0], dcode[6:0], ratio[2:0] | out | codes |
 
 ## 3. Registers
@@ -80,6 +80,14 @@ After reset the output runs on the reference. The sequencer powers the bias for 
 In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
 
 Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change or restart first selects the reference and waits for the mux's acknowledge. A chip reset cannot wait, so the mux delays its own reset (section 5.7).
+
+After a successful trim the sequencer also raises inj_narrow, which gates each pulse by a window of ring phases (section 5.12).
+
+### 4.1 Integration
+
+The part runs from one 1.8 V supply (1.71 to 1.89 V) for the analog blocks and the sequencer, and takes a 100 MHz CMOS reference at ref_in. clk_out is specified into 1 pF and carries the reference until the sequencer has locked and trimmed, then the ring clock. Every mux handover keeps its shortest pulse at 550 ps or more, so a clock tree can be fed from it from reset. The register bus is synchronous to the buffered reference, so the SoC must write it from that clock domain or through its own synchroniser. STATUS reports lock, calibration and trim failures, and a sticky loss-of-reference flag. The model puts the lock 20.4 to 23.6 µs after reset at the sign-off corners (section 5.2), within the 40 µs of the specification.
+
+Today the analog top (`netlist/nonivo.spice`) and the sequencer are delivered apart. The analog blocks are schematics, except the ring, which is drawn and extracted. The sequencer is built by `make flow` on sky130hd, and its GDS is not kept in the repository. The top level keeps fb and the buffered reference internal and no cell makes fbq or win yet (fbdiv_windows in `signoff/pending`), so the two halves cannot yet be wired together as they stand.
 
 ## 5. Results
 
@@ -363,7 +371,21 @@ The spur bench (`benches/spur.py`) runs the whole top level but the mux and outp
 | band, trimmed code, trials | 10, 67, 5 | 0, 86, 7 | 34, 66, 5 | |
 | wall time, three corners at once (min) | 5.2 | 7.1 | 6.2 | |
 
-With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -34.6, -33.8, -36.2, -35.2 and -34.3 dBc (spur_50m_mismatch, at most -30) and spur_100m -32.2, -39.3, -33.0, -32.9 and -31.1 dBc. The ring term carries the 50 MHz sideband in every sample: mismatch makes the pulses hold rising and falling crossings up to 11 ps apart, against 1.3 ps without it. The six runs at tt took 7.7 minutes together.
+With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -34.6, -33.8, -36.2, -35.2 and -34.3 dBc (spur_50m_mismatch, at most -30) and spur_100m -32.2, -39.3, -33.0, -32.9 and -31.1 dBc. The ring term carries the 50 MHz sideband in every sample: mismatch makes the pulses hold rising and falling crossings up to 11 ps apart, against 1.3 ps without it. The six runs at tt took 7.7 minutes together. These runs had no narrow window. With the window of section 5.12 raised when the pump is released, tt and ff_cold read spur_50m -54.5 and -51.2 dBc and spur_100m -41.0 and -43.8 dBc, with all twelve pulses of the record at inj (`signoff sim` at each corner, working tree after commit 0f709e2, extracted ring). At ff_cold the trim then ended one code higher (67), and the ring term fell from -40.1 to -60.5 dBc.
+
+### 5.12 Narrow injection window
+
+Once a trim has ended well the sequencer raises inj_narrow, and it stays high through the retrims until a loss of reference, a mode change or a relock. The pulse cell then starts a pulse only if the window from ring phases is open when its internal edge rises. The window is open while the stage-1 and stage-2 slicers agree, 135 degrees of every half ring cycle, since successive pulses meet crossings of opposite polarity. The window bench (`benches/window.py`) holds the extracted ring at 750 MHz with the pulse cell, raises narrow after six pulses of the wide window and then sends an extra reference edge 1 ns before a true one, two runts of 150 ps and one of 0.6 vdd for 3 ns. The figures below come from `signoff sim signoff/nonivo.toml window` at each corner (working tree after commit 0f709e2, extracted ring, schematic blocks).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| window_stray_pulses | 2 | 1 | 2 | at most 0 |
+| window_missed_pulses | 0 | 0 | 0 | at most 0 |
+| stray pulses with narrow low | 2 | 1 | 2 | |
+| margin of the true pulse's start inside the window, open and close side (ps) | 251, 255 | 100, 405 | 393, 119 | |
+| wall time (s) | 50 | 52 | 59 | |
+
+The window passes every true pulse and stops no stray one, so window_stray_pulses is open (design notes, section 38). The instant it latches sits a fixed time before the crossing and behind the slicers' delay, so it moves about 100 degrees against the ring's phases over the corners and ratios, and no pair of slicers gives a window that holds every true pulse and shuts out an edge 1 ns early. The spur bench runs its closed loop with narrow high. The ten transistor cycles of the loop bench and its settling run keep narrow low.
 
 ## 6. Getting started
 
@@ -396,6 +418,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings |
+| window | `benches/window.py` | the extracted ring held at 750 MHz by the pulse cell with narrow high, an extra reference edge 1 ns early and three runts: stray_pulses, missed_pulses and the window margins |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 | logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
