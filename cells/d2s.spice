@@ -14,15 +14,17 @@ xm4   da    da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 
 xm5   db    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ matched to xm4
 
 * pull-down mirror
-xm6   nb    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ same as xm5, 1:1 copy of db
-xm7   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   nf=1 $ mirrored up 2x below
+xm6   nb    db    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1 $ 4x copy of db, loads db as xm8 loads da
+xm7   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.4  ad=0.435  as=0.435  pd=3.58   ps=3.58   nf=1 $ 0.4 um long for matching, 4x current keeps nb fast
 
 * current comparator
-* x is pulled up by twice the da current and down by twice the db current, so it
-* swings rail to rail. The pull-down arrives one mirror later, and the inverter
-* trip point is set above mid-supply to take that delay back at tt.
-xm8   x     da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1 $ twice xm4, twice the da current
-xm9   x     nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1 $ twice xm7, twice the db current
+* x is pulled up by four times the da current and down by about five times
+* the db current, one mirror later. Both paths carry four times the pair's
+* current so that they switch quickly, and nb is mirrored through long
+* devices, since a current mismatch moves an edge by its share of the time x
+* takes to slew. The extra pull-down takes back the lag of the nb mirror.
+xm8   x     da    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1 $ four times xm4, same gate load as xm6
+xm9   x     nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.95  l=0.4  ad=0.5655 as=0.5655 pd=4.48   ps=4.48   nf=1 $ 1.3 times xm7, centres the duty over corners
 
 * inverter and driver
 xm10  xb    x     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58   nf=1 $ trip above mid-supply

@@ -749,3 +749,22 @@ The transistor feedback divider replaced an event-driven divide-by-15 in the sam
 After the trim the sequencer raises inj_narrow, and the pulse cell may then start a pulse only inside a window made from ring phases, so that a stray reference edge puts no pulse into the ring. The wide divider window stays alone during the trim, while the ring is not yet held to the pulse. The cell latches the window at the rise of its internal edge, which starts the pulse, so a window edge after that can neither start a pulse nor cut one. The window is open while the stage-1 slicer (fbclk) and the stage-2 slicer (clk2) agree, 135 degrees of every half ring cycle, because successive pulses meet stage-0 crossings of opposite polarity. With narrow low the cell is as before: the pulse delay moves by +0.5, +0.7 to +1.1 and -3.6 ps and the width by -2.7, -4.1 and -1.4 ps (tt, ss_hot, ff_cold, benches/blocks/pulse.sp).
 
 Attempt 1 misses its row. The window bench (benches/window.py) holds the extracted ring at 750 MHz with the pulse cell and raises narrow after six pulses of the wide window. Every true edge still gave its pulse at every corner (window_missed_pulses 0), but the extra edge 1 ns early fired at every corner, and a runt of 0.6 vdd for 3 ns fired through the reference buffer at tt and ff_cold (stray pulses 2, 1 and 2 at tt, ss_hot and ff_cold; `signoff sim` on the working tree after commit 0f709e2, extracted ring). The latched instant comes a fixed time before the crossing that the pulse meets, and the slicers add their own delay, 565 ps at ff_cold, 645 ps at tt and 777 ps at ss_hot in all. Against the ring's phases that instant therefore moves by about 100 degrees over the corners and from 550 to 750 MHz (runs of the kit's process corners with typical passives at each ratio). A 90-degree window of the stage-0 and stage-2 slicers cannot hold that spread, and the 135-degree window that holds every true pulse leaves a closed gap of 37 degrees, about 137 ps at 750 MHz. An extra edge 1 ns early lands 270 degrees, or 90 degrees modulo the half cycle, from the true pulse, outside that gap. A faster latch that closed the gap at ss_hot blocked true pulses at 750 MHz and was dropped. Rejecting the extra edge needs a window chosen by ratio, which the sequencer knows, or phases with much less fixed delay than the slicers.
+
+39. Sequencer power
+===================
+
+The routed sequencer reads 3.23 mW at typical in the flow bench against the 1 mW of logic_power (flow/run.py on the working tree after commit 2f1b005 with the inj_narrow output, before the gating below). OpenSTA takes its default input activity of 0.1 on every data input, and with every data input held still the clocks alone take 1.85 mW, 0.92 mW in the clock pins of the flops and 0.93 mW in the clock tree. Two attempts were made, both outside the repository.
+
+1. Yosys's clockgate pass put 21 gates into the netlist, and the routed design read 2.67 mW after clock tree synthesis (commit 7ed9cd1's RTL).
+2. Explicit gates of the kit's sky130_fd_sc_hd__dlclkp_1 on four groups: the sequence block, enabled in every state but bypass, failed and run, and in run one reference cycle in eight (its timer then steps by eight); the 16-sample majority, enabled only during a trial; the count window, enabled while it counts; and the register writes, enabled on a write, a change or a loss of reference. 171 of 247 flops sit behind the gates; 44 stay on clk_ref (synchronisers, read-back, reset and reference count) and 32 on fb and fbq. Timing held (setup 1.15 ns, hold 0.10 ns, no routing violation) and the logic bench passed (lock at ratio 15 in 24.0 µs), but the flow figure rose to 3.39 mW. OpenSTA derives each gate's enable from signal probabilities, puts the sequence gate on 0.84 of the time and the window gate on all of it, and so credits little of the gating, while the four gates and their enable logic add about 0.2 mW. With the enables set as they stand in lock (sequence one cycle in eight, the other three off) and data held still, the clocks take 0.86 mW, 0.33 mW in the flop pins and 0.53 mW in the tree. The data activity of the default estimate, 1.2 to 1.4 mW of the figure, is then above the limit by itself.
+
+The row therefore needs both fewer clocked flops in lock, as a slow clock from the reference would give, and a power figure read with the sequencer's own activity in lock rather than the default estimate.
+
+40. Slicer duty under mismatch
+==============================
+
+In the output bench two of five mismatch samples at tt missed the duty row (52.2, 52.4, 54.8, 48.1 and 58.7%, sign-off run of commit 7ed9cd1), while the stage-3 difference stayed within 49.2 to 51.4%. In the slicer, x is pulled up by a pMOS copy of the da current and pulled down through a second, nMOS mirror of db (nb), and the nb mirror was made of minimum-length devices (0.5 and 1 µm wide, 0.15 µm long). A current mismatch moves an edge by its share of the time x takes to slew, so a few percent in the small mirror moved one edge by tens of picoseconds, and one point of duty is 13.3 ps at 750 MHz.
+
+1. Mirrors twice as long and wide at the same current made the slicer too slow to swing x fully (duty 34.8% without mismatch).
+2. Twin comparator nodes with cross-coupled inverters between their outputs, so that both edges pass the same number of mirrors, were slower (417 to 488 ps against 291 ps) and spread the duty 2.0 to 2.7 points over mismatch draws in a bench of the slicer alone, against 4.9 points for the original.
+3. The original structure at four times the pair's current in both comparator paths, with the nb mirror 0.4 µm long: xm6 4 µm (a 4x copy of db, loading db as xm8 loads da), xm7 1.5 / 0.4 µm, xm8 4 µm, and xm9 1.95 / 0.4 µm, 1.3 times xm7, which centres the duty over the corners. The spread in the slicer-alone bench fell to about 1.2 points over 24 draws. The output bench's five samples at tt read 50.1, 48.8, 52.5, 51.1 and 52.3% and the row is met, with 0.5 points of margin at sample 3 (`signoff sim signoff/nonivo.toml output --corner tt` on the working tree after commit fd8a9f3, extracted ring). Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The slicer's delay at tt went from 299 and 288 ps to 304 and 288 ps (rise and fall), the mux bench at tt still reads 652.6 ps, and each slicer draws about 159 µA in place of 112 µA, about 0.34 mW more for the four.

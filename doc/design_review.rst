@@ -266,12 +266,12 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - The sequencer draws 3.41 mW routed against 1 mW, and the part 14.06 mW against 14 mW. 243 flops and their clock tree at 100 MHz take 1.86 mW with every data input still.
      - serious
      - Sequence, timers and windows on a slow clock from the reference, or gated once locked. Loss of reference and the bus stay on the fast clocks.
-     - Not built yet; flow bench row logic_power and the total-power goal.
+     - Not built yet. Two gating attempts outside the repository read 2.67 and 3.39 mW in the flow bench (design notes section 39); row logic_power and the total-power goal stay open.
    * - 28
      - Two of five mismatch samples at tt read 54.8 and 58.7% output duty while the stage-3 difference stays at 49.2 to 51.4%. The slicer's comparator node is pulled down one minimum-size mirror later than it is pulled up, and slews in 170 to 290 ps.
      - serious
      - A duty-cycle corrector that senses the output and trims the slicer.
-     - Not built yet; output bench row duty_mismatch with five mismatch samples.
+     - The duty-cycle corrector is not built. The slicer's comparator paths now run at four times the pair's current with a 0.4 µm pull-down mirror, and the output bench's five samples at tt read 48.8 to 52.5% (row duty_mismatch met; design notes section 40).
    * - 29
      - Sign-off of commit 7ed9cd1 took 81 minutes against the 30-minute aim and a 120-minute hard limit: three benches characterise the ring and bisect the locking range at every corner, and the faults rerun the loop and model benches. In a clean-clone run with three to six more ngspice processes on the machine, the mux bench was stopped at its 20-minute limit and the ring and model benches at their 90-minute limits, so every row of those benches read not measured, and the whole run passed two hours.
      - serious

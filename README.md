@@ -266,16 +266,16 @@ The shortest pulses are the ring's own half periods after the slicer and outbuf,
 
 ### 5.8 Output duty
 
-The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (commit 9a33095, extracted ring).
+The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (working tree after commit fd8a9f3, with the slicer of design notes section 40, extracted ring).
 
-| Figure | Samples 1 to 5 | Limit |
-|---|---|---|
-| duty at clk_out (%) | 47.9 to 57.2 | 47 to 53 |
-| duty of the stage-3 difference (%) | 49.2 to 51.4 | |
-| duty after the slicer (%) | 47.7 to 56.6 | |
-| duty after the mux (%) | 48.2 to 57.0 | |
+| Figure | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
+|---|---|---|---|---|---|---|
+| duty at clk_out (%) | 50.1 | 48.8 | 52.5 | 51.1 | 52.3 | 47 to 53 |
+| duty of the stage-3 difference (%) | 51.1 | 49.5 | 50.1 | 51.4 | 49.2 | |
+| duty after the slicer (%) | 49.4 | 47.7 | 51.9 | 50.6 | 50.2 | |
+| duty after the mux (%) | 49.9 | 48.2 | 52.5 | 51.1 | 50.8 | |
 
-The sign-off run of commit 7ed9cd1, with the mux's reset delay of section 5.7, read 52.2, 52.4, 54.8, 48.1 and 58.7% for the five samples. Two of the five samples miss the row in both runs. The slicer moves the duty by up to 7 points, and the mux and outbuf together add about one. Runs of the same sample decks with the slicer's inner nodes written out place the slicer's share at its comparator node, which is charged and discharged through minimum-length mirrors whose mismatch unbalances its 170 to 290 ps edges. Larger mirrors at the same current (twice the length and width) made the slicer too slow to swing that node fully (duty 34.8% without mismatch, a copy outside the repository), so the slicer needs another design.
+The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The four slicers draw about 0.34 mW more than before.
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
