@@ -241,7 +241,7 @@ With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps
 
 ### 5.5 Logic
 
-The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit 7ed9cd1). It printed failures = 0 and unknown_outputs = 0. The two newest cases hold the end-band rule: band 0 4.5% short of the target and band 63 4.5% past it at the window centre must each lock on that band. The planted loss-of-reference fault makes 15 checks fail in four cases.
+The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit e68fd50, 230 s). It printed failures = 0 and unknown_outputs = 0. The newest case, lor_stray_edge, puts an extra reference edge a quarter ring cycle after a good one and requires the model's narrow window to stop its pulse, and the lock, trim, mode-change, override, loss-of-reference and retrim cases check inj_narrow: low through the trim, high after a good trim, never with an override code or after a failed trim, low within four reference periods of a lost reference and unchanged through a retrim. The model gates a pulse with the narrow window when the ring is more than 45 degrees from the nearest stage-0 crossing, which the transistor window does not match (section 5.12). The planted loss-of-reference fault makes 15 checks fail in four cases (sign-off run of commit 7ed9cd1).
 
 ### 5.6 Layout
 
@@ -358,32 +358,32 @@ Section 8 lists each of these misses.
 
 ### 5.11 Spurs
 
-The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The figures below come from `signoff sim signoff/nonivo.toml spur` at each corner (working tree after commit 2f1b005, extracted ring, schematic blocks).
+The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump. The figures below come from the sign-off run of commit e68fd50 (`.ci/run` on a clean clone, extracted ring, schematic blocks).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| spur_50m (dBc) | -52.2 | -51.8 | -35.8 | at most -30 |
-| spur_100m (dBc) | -40.4 | -40.6 | -41.2 | at most -30 |
-| pump term at 50 MHz (dBc) | -69.4 | -86.6 | -70.2 | |
-| ring term at 50 MHz (dBc) | -53.5 | -67.5 | -40.1 | |
-| vctrl ripple at 50 and 100 MHz (µV) | 84, 60 | 14, 39 | 64, 47 | |
-| held crossing, rising less falling (ps) | 1.3 | 0.5 | -4.0 | |
-| band, trimmed code, trials | 10, 67, 5 | 0, 86, 7 | 34, 66, 5 | |
-| wall time, three corners at once (min) | 5.2 | 7.1 | 6.2 | |
+| spur_50m (dBc) | -53.5 | -55.8 | -49.2 | at most -30 |
+| spur_100m (dBc) | -43.5 | -43.4 | -44.1 | at most -30 |
+| pump term at 50 MHz (dBc) | -95.2 | -96.2 | -90.0 | |
+| ring term at 50 MHz (dBc) | -53.6 | -57.3 | -51.6 | |
+| vctrl ripple at 50 and 100 MHz (µV) | 4.3, 29.4 | 4.8, 36.1 | 6.6, 14.8 | |
+| held crossing, rising less falling (ps) | 1.1 | 1.5 | -1.6 | |
+| band, trimmed code, trials | 10, 66, 5 | 0, 85, 7 | 34, 67, 5 | |
+| pulses in the 12-injection record | 12 | 12 | 12 | |
 
-With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -34.6, -33.8, -36.2, -35.2 and -34.3 dBc (spur_50m_mismatch, at most -30) and spur_100m -32.2, -39.3, -33.0, -32.9 and -31.1 dBc. The ring term carries the 50 MHz sideband in every sample: mismatch makes the pulses hold rising and falling crossings up to 11 ps apart, against 1.3 ps without it. The six runs at tt took 7.7 minutes together. These runs had no narrow window. With the window of section 5.12 raised when the pump is released, tt and ff_cold read spur_50m -54.5 and -51.2 dBc and spur_100m -41.0 and -43.8 dBc, with all twelve pulses of the record at inj (`signoff sim` at each corner, working tree after commit 0f709e2, extracted ring). At ff_cold the trim then ended one code higher (67), and the ring term fell from -40.1 to -60.5 dBc.
+With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
 
 ### 5.12 Narrow injection window
 
-Once a trim has ended well the sequencer raises inj_narrow, and it stays high through the retrims until a loss of reference, a mode change or a relock. The pulse cell then starts a pulse only if the window from ring phases is open when its internal edge rises. The window is open while the stage-1 and stage-2 slicers agree, 135 degrees of every half ring cycle, since successive pulses meet crossings of opposite polarity. The window bench (`benches/window.py`) holds the extracted ring at 750 MHz with the pulse cell, raises narrow after six pulses of the wide window and then sends an extra reference edge 1 ns before a true one, two runts of 150 ps and one of 0.6 vdd for 3 ns. The figures below come from `signoff sim signoff/nonivo.toml window` at each corner (working tree after commit 0f709e2, extracted ring, schematic blocks).
+Once a trim has ended well the sequencer raises inj_narrow, and it stays high through the retrims until a loss of reference, a mode change or a relock. The pulse cell then starts a pulse only if the window from ring phases is open when its internal edge rises. The window is open while the stage-1 and stage-2 slicers agree, 135 degrees of every half ring cycle, since successive pulses meet crossings of opposite polarity. The window bench (`benches/window.py`) holds the extracted ring at 750 MHz with the pulse cell, raises narrow after six pulses of the wide window and then sends an extra reference edge 1 ns before a true one, two runts of 150 ps and one of 0.6 vdd for 3 ns. The figures below come from the sign-off run of commit e68fd50 (extracted ring, schematic blocks); the runs of the working tree after commit 0f709e2, before the slicer change, gave the same pulse counts.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | window_stray_pulses | 2 | 1 | 2 | at most 0 |
 | window_missed_pulses | 0 | 0 | 0 | at most 0 |
 | stray pulses with narrow low | 2 | 1 | 2 | |
-| margin of the true pulse's start inside the window, open and close side (ps) | 251, 255 | 100, 405 | 393, 119 | |
-| wall time (s) | 50 | 52 | 59 | |
+| margin of the true pulse's start inside the window, open and close side (ps) | 246, 255 | 88, 423 | 395, 110 | |
+| wall time alone, working tree after commit 0f709e2 (s) | 50 | 52 | 59 | |
 
 The window passes every true pulse and stops no stray one, so window_stray_pulses is open (design notes, section 38). The instant it latches sits a fixed time before the crossing and behind the slicers' delay, so it moves about 100 degrees against the ring's phases over the corners and ratios, and no pair of slicers gives a window that holds every true pulse and shuts out an edge 1 ns early. The spur bench runs its closed loop with narrow high. The ten transistor cycles of the loop bench and its settling run keep narrow low.
 
@@ -439,17 +439,21 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit e01605d (`.ci/run` on a clean clone with an empty HOME, on an otherwise idle machine with eight cores) took 52 minutes against the 30 aimed at: 1.4 minutes of unit tests, 35 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 15.6 minutes for the faults. The job for commit 20c2f83 took 56 minutes, that for commit 7ed9cd1 81 minutes, and the first with the detuning ramps (commit 6778294) 50.5 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e01605d as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
+The continuous-integration job for commit e68fd50 (`.ci/run` on a clean clone with an empty HOME, on eight cores) took 64 minutes against the 30 aimed at: 1.6 minutes of unit tests, 48.6 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 13.7 minutes for the faults. The machine was not idle: for its first 25 minutes the job of commit fd8a9f3 and a loop bench ran beside it. The job for commit e01605d, on an idle machine and without the spur and window benches, took 52 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e68fd50 as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 10.1 | 9.7 | 10.2 | 53 | 30 |
-| model | 22.1 | 21.6 | 22.6 | 61 to 75 | 70 |
-| loop | 22.2 | 21.4 | 23.9 | 56 to 70 | 60 |
+| ring | 10.7 | 10.3 | 10.5 | 53 | 30 |
+| model | 22.4 | 21.0 | 23.3 | 61 to 75 | 70 |
+| loop | 16.6 | 15.7 | 18.6 | 56 to 70 | 60 |
+| spur (five mismatch samples at tt: 7.6 to 16.3) | 24.1 | 26.8 | 24.9 | 14 to 19 | 40 |
+| window | 2.0 | 2.2 | 2.1 | 5 | 10 |
 | mux (job of commit 20c2f83) | 10.8 | 10.7 | 14.7 | 1 | 35 |
 | output, five mismatch samples at tt (job of commit 20c2f83) | 1.0 to 2.6 | | | 1 | 20 |
-| logic | 6.5 | | | none (Icarus) | 20 |
-| flow | 7.9 | | | none (OpenROAD) | 40 |
+| logic | 3.8 | | | none (Icarus) | 20 |
+| flow | 6.9 | | | none (OpenROAD) | 40 |
+
+The spur bench's limit is less than twice its time in this loaded job; alone it took 5 to 7 minutes a corner.
 
 The model and loop benches cost most. Each makes its own block measurements and its own detuning ramps at its corner, and the benches share no results, so both pay for them. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, near 3.5 hours, which is over the 120 minutes a landing may take, so the block measurements that the model and loop benches each make are the next place to cut.
 
