@@ -767,4 +767,6 @@ In the output bench two of five mismatch samples at tt missed the duty row (52.2
 
 1. Mirrors twice as long and wide at the same current made the slicer too slow to swing x fully (duty 34.8% without mismatch).
 2. Twin comparator nodes with cross-coupled inverters between their outputs, so that both edges pass the same number of mirrors, were slower (417 to 488 ps against 291 ps) and spread the duty 2.0 to 2.7 points over mismatch draws in a bench of the slicer alone, against 4.9 points for the original.
-3. The original structure at four times the pair's current in both comparator paths, with the nb mirror 0.4 µm long: xm6 4 µm (a 4x copy of db, loading db as xm8 loads da), xm7 1.5 / 0.4 µm, xm8 4 µm, and xm9 1.95 / 0.4 µm, 1.3 times xm7, which centres the duty over the corners. The spread in the slicer-alone bench fell to about 1.2 points over 24 draws. The output bench's five samples at tt read 50.1, 48.8, 52.5, 51.1 and 52.3% and the row is met, with 0.5 points of margin at sample 3 (`signoff sim signoff/nonivo.toml output --corner tt` on the working tree after commit fd8a9f3, extracted ring). Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The slicer's delay at tt went from 299 and 288 ps to 304 and 288 ps (rise and fall), the mux bench at tt still reads 652.6 ps, and each slicer draws about 159 µA in place of 112 µA, about 0.34 mW more for the four.
+3. The original structure at four times the pair's current in both comparator paths, with the nb mirror 0.4 µm long: xm6 4 µm (a 4x copy of db, loading db as xm8 loads da), xm7 1.5 / 0.4 µm, xm8 4 µm, and xm9 1.95 / 0.4 µm, 1.3 times xm7, which centres the duty over the corners. The spread in the slicer-alone bench fell to about 1.2 points over 24 draws. The output bench's five samples at tt read 50.1, 48.8, 52.5, 51.1 and 52.3% and the row is met, with 0.5 points of margin at sample 3 (`signoff sim signoff/nonivo.toml output --corner tt` on the working tree after commit fd8a9f3, extracted ring). Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The slicer's delay at tt went from 299 and 288 ps to 304 and 288 ps (rise and fall), the mux bench at tt still reads 652.6 ps, and each slicer draws about 159 µA in place of 112 µA in the slicer-alone bench (schematic). The loop bench's supply power at tt rose from 10.74 to 11.08 mW (sign-off runs of commits fd8a9f3 and e68fd50), which put the total-power goal at 14.31 mW against 14.
+
+The pulse cell's new nets of section 38 (allow, edge_b, fired and the buffered phases) carry no wire load, where ramp and edge do. They are local to the cell, about 1 fF each, and were left out because every figure of that section and of the sign-off run of commit e68fd50 comes from the cell without them.

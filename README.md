@@ -85,7 +85,7 @@ After a successful trim the sequencer also raises inj_narrow, which gates each p
 
 ### 4.1 Integration
 
-The part runs from one 1.8 V supply (1.71 to 1.89 V) for the analog blocks and the sequencer, and takes a 100 MHz CMOS reference at ref_in. clk_out is specified into 1 pF and carries the reference until the sequencer has locked and trimmed, then the ring clock. Every mux handover keeps its shortest pulse at 550 ps or more, so a clock tree can be fed from it from reset. The register bus is synchronous to the buffered reference, so the SoC must write it from that clock domain or through its own synchroniser. STATUS reports lock, calibration and trim failures, and a sticky loss-of-reference flag. The model puts the lock 20.4 to 23.6 µs after reset at the sign-off corners (section 5.2), within the 40 µs of the specification.
+The part runs from one 1.8 V supply (1.71 to 1.89 V) for the analog blocks and the sequencer, and takes a 100 MHz CMOS reference at ref_in. clk_out is specified into 1 pF and carries the reference until the sequencer has locked and trimmed, then the ring clock. Every mux handover keeps its shortest pulse at 550 ps or more (mux bench, section 5.7, schematic), so a clock tree can be fed from it from reset. The register bus is synchronous to the buffered reference, so the SoC must write it from that clock domain or through its own synchroniser. STATUS reports lock, calibration and trim failures, and a sticky loss-of-reference flag. The model puts the lock 20.4 to 23.6 µs after reset at the sign-off corners (section 5.2), within the 40 µs of the specification.
 
 Today the analog top (`netlist/nonivo.spice`) and the sequencer are delivered apart. The analog blocks are schematics, except the ring, which is drawn and extracted. The sequencer is built by `make flow` on sky130hd, and its GDS is not kept in the repository. The top level keeps fb and the buffered reference internal and no cell makes fbq or win yet (fbdiv_windows in `signoff/pending`), so the two halves cannot yet be wired together as they stand.
 
@@ -275,7 +275,7 @@ The output bench runs the extracted ring free at band 10 with vctrl held at 1.01
 | duty after the slicer (%) | 49.4 | 47.7 | 51.9 | 50.6 | 50.2 | |
 | duty after the mux (%) | 49.9 | 48.2 | 52.5 | 51.1 | 50.8 | |
 
-The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The four slicers draw about 0.34 mW more than before.
+The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The loop bench's supply power at tt rose from 10.74 to 11.08 mW with the new slicers (sign-off runs of commits fd8a9f3 and e68fd50, extracted ring).
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
@@ -358,7 +358,7 @@ Section 8 lists each of these misses.
 
 ### 5.11 Spurs
 
-The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump. The figures below come from the sign-off run of commit e68fd50 (`.ci/run` on a clean clone, extracted ring, schematic blocks).
+The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump. The figures below come from the sign-off run of commit e68fd50 (`.ci/run` on a clean clone, extracted ring, schematic blocks).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
