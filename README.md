@@ -39,11 +39,12 @@ The analog top level (`netlist/nonivo.spice`, subcircuit `nonivo`) has the ports
 | vctrl | analog | filter node, brought out for the benches |
 | band0..band5 | in | ring band code, band5 most significant, higher code slower |
 | pcode0..pcode3 | in | pump current code, 5 µA x (code + 1) |
-| dcode0..dcode6 | in | injection delay code |
+| dcode0..dcode7 | in | injection delay code, 256 steps of at most 11 ps |
 | ratio0..ratio2 | in | feedback ratio 11, 13 or 15 |
 | bias_en, ring_en | in | bias and ring enables |
 | pump_en, pre | in | pump enable (low holds the filter) and preset of vctrl to mid-window |
-| inj_en, win, narrow | in | injection enable, divider window, and the select of the narrow window from ring phases after the trim |
+| inj_en, narrow | in | injection enable, and the select of the divider's narrow window in place of its wide one after the trim |
+| fbq, win | out | the feedback divider's quarter-period clock and wide window, for the sequencer |
 | refdiv_rst | in | reset of the reference divider |
 | mux_sel, mux_rst, mux_ack | in, in, out | output mux select, power-on reset and acknowledge |
 | late | out | retime flop, fb later than ref2 |
@@ -58,7 +59,7 @@ The sequencer `nonivo_ctrl` runs on the buffered reference. Its ports are listed
 | late, mux_ack | in | retime flop and mux acknowledge |
 | bus_we, bus_addr[1:0], bus_wdata[15:0], bus_rdata[15:0] | in, out | register bus on clk_ref |
 | bias_en, ring_en, pump_en, pump_pre, inj_en, inj_narrow, refdiv_rst, mux_sel, mux_rst | out | analog enables; inj_narrow drives the top level's narrow |
-| band[5:0], pcode[3:0], dcode[6:0], ratio[2:0] | out | codes |
+| band[5:0], pcode[3:0], dcode[7:0], ratio[2:0] | out | codes |
 
 ## 3. Registers
 
@@ -68,7 +69,7 @@ The registers are written and read over the synchronous bus. A write of an unsup
 |---|---|---|
 | 0 | MODE | [1:0] mode (0 bypass, 1 integer, 2 injected), [3:2] ratio (0 for 11, 1 for 13, 2 for 15), [4] restart (write) |
 | 1 | BAND | [5:0] band (reads the band in use), [6] override |
-| 2 | DELAY | [6:0] delay code (reads the code in use), [7] override |
+| 2 | DELAY | [7:0] delay code (reads the code in use), [8] override |
 | 3 | STATUS | [3:0] state, [4] locked, [5] calibration failed, [6] trim failed, [7] loss of reference (sticky, write 1 to clear), [8] bad write (write 1 to clear), [12:9] pump code |
 
 Reset leaves the part in injected mode at ratio 15 with no override.
