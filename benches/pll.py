@@ -67,14 +67,28 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     return params, measured
 
 
+def failed_checks(result, scenario, ratio):
+    """Failed checks of one co-simulation; a result without sound checks cannot be counted."""
+    checks = result.get("checks")
+    if not isinstance(checks, list) or not checks:
+        raise BenchError(f"the co-simulation {scenario} at ratio {ratio} reported no check")
+    if not all(isinstance(check, dict) and isinstance(check.get("passed"), bool) for check in checks):
+        raise BenchError(f"the co-simulation {scenario} at ratio {ratio} reported a check without a verdict")
+    return [check for check in checks if not check["passed"]]
+
+
 def sequencer_run(params, corner, scenario, ratio=LOCK_RATIO, **options):
-    """The sequencer's RTL in Icarus around the model at this corner."""
+    """The sequencer's RTL in Icarus around the model at this corner.
+
+    The result carries check_failures, the count of its failed checks.
+    """
     folder = corner.folder / f"cosim_{scenario}_{ratio}"
     result = cosim.run(params, scenario, folder, ratio=ratio, mode="injected", **options)
-    failed = [check for check in result.get("checks", []) if not check["passed"]]
+    failed = failed_checks(result, scenario, ratio)
     for check in failed:
         print(f"sequencer check failed in {scenario} at ratio {ratio}: {check['name']}: {check['detail']}",
               file=sys.stderr)
+    result["check_failures"] = len(failed)
     return result
 
 
@@ -112,20 +126,25 @@ def model_bench(corner):
         report[f"jitter_{source}_ps"] = value * 1e12
 
     lock_times = {}
+    runs = []
     for ratio in RATIOS:
         result = sequencer_run(params, corner, "lock", ratio)
+        runs.append(result)
         if not result["locked"]:
             raise BenchError(f"the sequencer did not lock around the model at ratio {ratio}")
         lock_times[ratio] = result["lock_time_us"]
         if ratio == LOCK_RATIO:
             trace = result
     lost = sequencer_run(params, corner, "lor_stop", LOCK_RATIO)
+    runs.append(lost)
     if lost.get("lor_periods") is None:
         raise BenchError("the stopped-reference run gave no loss-of-reference latency")
 
     # injected loop over five time constants, retrim acting
     started = time.time()
     settled = sequencer_run(params, corner, "injected_settle", LOCK_RATIO)
+    runs.append(settled)
+    print(f"in-service codes after lock: {settled.get('injected_code_steps')}", file=sys.stderr)
     figures = ("injected_tau_us", "injected_settle_vctrl_v", "injected_settle_detuning_mhz",
                "injected_delay_code", "injected_code_moved")
     if any(settled.get(name) is None for name in figures):
@@ -138,6 +157,7 @@ def model_bench(corner):
     for ratio in RATIOS:
         report[f"lock_time_{ratio}_us"] = lock_times[ratio]
     report["lor_periods"] = lost["lor_periods"]
+    report["sequencer_check_failures"] = sum(run["check_failures"] for run in runs)
     ngspice.print_figures(report)
     # repeated names carry one figure for each ratio and point of the window
     for value in bandwidths:
@@ -465,6 +485,7 @@ def loop_bench(corner):
           "(model_delay_code moved once by the error its own ten cycles held)", file=sys.stderr)
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
     report["delay_code"] = code
+    report["sequencer_check_failures"] = locked["check_failures"]
     ngspice.print_figures(report)
 
 

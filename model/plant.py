@@ -12,12 +12,13 @@ import math
 
 import numpy as np
 
-from model.parameters import BEND_RATIO
+from model.parameters import BEND_RATIO, TOP_CODE
 
 PRESET_TAU = 1e-6          # s, preset settling to the window centre
 SUBSTEP = 0.5e-9           # s, longest phase-integration step
-WINDOW_HALF_CYCLES = 1.0   # win is high this many ring cycles either side
-NARROW_HALF_CYCLES = 0.125 # narrow window, one stage either side of each stage-0 crossing
+WINDOW_HALF_CYCLES = 1.0   # wide window, either side of the expected reference edge
+NARROW_HALF_CYCLES = 0.5   # narrow window, either side of the expected reference edge
+DELAY_CODES = 256          # codes of the sequencer's delay
 MUX_REF_EDGES = 3          # reference edges before the mux acknowledges
 MUX_RING_CYCLES = 3        # ring cycles before the mux acknowledges
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error
@@ -26,6 +27,24 @@ RATIOS = (11, 13, 15)
 
 class PlantError(ValueError):
     """A plant that cannot be built or run as asked."""
+
+
+# ------------------------------------------------------------------------------
+# Delay codes
+# ------------------------------------------------------------------------------
+
+# The pulse table may hold fewer codes than the sequencer drives (a 7-bit
+# cell under the 8-bit sequencer), so the sequencer's code is read as the same
+# share of the table's span, interpolated between its codes.
+
+def table_code(code):
+    """Pulse-table code for a sequencer delay code."""
+    return code * (TOP_CODE + 1) / DELAY_CODES
+
+
+def sequencer_code(code):
+    """Sequencer delay code for a pulse-table code."""
+    return code * DELAY_CODES / (TOP_CODE + 1)
 
 
 # ------------------------------------------------------------------------------
@@ -214,7 +233,7 @@ class Plant:
         self.curves = {}
         self.stalled = False
         self.controls = {name: 0 for name in self.CONTROLS}
-        self.controls.update(pump_pre=1, refdiv_rst=1, mux_rst=1, dcode=64, ratio=ratio)
+        self.controls.update(pump_pre=1, refdiv_rst=1, mux_rst=1, dcode=DELAY_CODES // 2, ratio=ratio)
 
         # logic-visible levels
         self.levels = {"clk_ref": 0, "fb": 0, "fbq": 0, "late": 0, "mux_ack": 0, "win": 0}
@@ -242,7 +261,7 @@ class Plant:
         self.injections = 0
         self.last_inject = None     # time of the last pull, at the crossing it held
         self.injection_times = []   # reference edges that fired a pulse
-        self.blocked_times = []     # reference edges whose pulse the narrow window stopped
+        self.blocked_times = []     # reference edges that the narrow window stopped
         self.ref_rises = []
 
     # --------------------------------------------------------------------------
@@ -371,11 +390,21 @@ class Plant:
             return 0.0
         return self.p.bend(round(since * 2 * self.frequency()))
 
-    def win_level(self):
+    def edge_offset(self):
+        """Ring cycles from the divider's expected reference edge to now, positive when now is later.
+
+        The divider expects an edge every half ratio of ring cycles, where a
+        reference edge falls when fb meets ref2 at the PFD.
+        """
         half = self.ratio / 2
-        phase = self.fb_phase()
-        distance = abs(phase - round(phase / half) * half)
-        return int(self.ring_running() and distance <= WINDOW_HALF_CYCLES)
+        phase = self.fb_phase() + self.frequency() * self.p.refdiv_s
+        return phase - round(phase / half) * half
+
+    def win_level(self):
+        return int(self.ring_running() and abs(self.edge_offset()) <= WINDOW_HALF_CYCLES)
+
+    def narrow_level(self):
+        return int(self.ring_running() and abs(self.edge_offset()) <= NARROW_HALF_CYCLES)
 
     # --------------------------------------------------------------------------
     # Continuous part: filter and ring phase
@@ -444,10 +473,12 @@ class Plant:
             else:
                 self._push(t + self.p.refdiv_s, "ref2_fall")
 
-        # injection, only inside the divider window
+        # injection, gated by the window the gate latch samples at the edge
         if self.controls["inj_en"] and visible["win"]:
-            delay = self.p.pulse_centre(int(self.controls["dcode"])) + self.p.injection_offset_s
-            self._push(t + delay, "inject", t)
+            if self.controls["inj_narrow"] and not self.narrow_level():
+                self.blocked_times.append(t)
+            else:
+                self._push(t + self.pulse_delay(), "inject", t)
 
         # mux back to the reference counts reference edges
         if self.mux_target == 0 and self.levels["mux_ack"] and not self.controls["mux_rst"]:
@@ -486,6 +517,10 @@ class Plant:
             self._push(self.t + self.p.pfd_reset_s, "pfd_reset")
             if self.last_ref2 is not None and self.last_fb is not None:
                 self.comparisons.append((self.last_ref2, self.last_fb, self.filter.vctrl))
+
+    def pulse_delay(self):
+        """ref_in edge to the crossing the pulse holds at the present delay code, in s."""
+        return self.p.pulse_centre(table_code(int(self.controls["dcode"]))) + self.p.injection_offset_s
 
     def crossing_error(self):
         """Ring cycles from the nearest stage-0 crossing of either polarity, positive past it."""
@@ -571,12 +606,8 @@ class Plant:
             self.reset_pending = False
             return {}
         if kind == "inject":
-            # narrow window at the pulse
-            if self.controls["inj_narrow"] and abs(self.crossing_error()) > NARROW_HALF_CYCLES:
-                self.blocked_times.append(value)
-            else:
-                self.injection_times.append(value)
-                self._inject()
+            self.injection_times.append(value)
+            self._inject()
             return {}
         if kind == "mux_ring":
             if self.mux_target == 1 and self.mux_ring_due == value and self.ring_running():
@@ -604,7 +635,7 @@ class Plant:
 # ------------------------------------------------------------------------------
 
 def run_from_presets(parameters, ratio, band, pump_code, vctrl, stop_s,
-                     phase_error_s=2e-9, injection_s=None, delay_code=64):
+                     phase_error_s=2e-9, injection_s=None, delay_code=DELAY_CODES // 2):
     """Integer loop from preset codes, injection on from injection_s if given.
 
     Returns a dict of per-comparison arrays: time (s), phase_error (s, positive

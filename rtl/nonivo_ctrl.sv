@@ -25,7 +25,7 @@ module nonivo_ctrl (
   output logic        mux_rst,
   output logic [5:0]  band,
   output logic [3:0]  pcode,
-  output logic [6:0]  dcode,
+  output logic [7:0]  dcode,
   output logic [2:0]  ratio
 );
 
@@ -39,7 +39,7 @@ module nonivo_ctrl (
   logic [1:0] mode, ratio_sel, ratio_active;
   logic       change, band_override, delay_override;
   logic [5:0] band_value;
-  logic [6:0] delay_value;
+  logic [7:0] delay_value;
   logic [3:0] state_code;
   logic       locked, cal_failed, trim_failed, lor_event, lor_arm;
   logic       seq_pump_en, seq_pump_pre, seq_inj_en, seq_inj_narrow;

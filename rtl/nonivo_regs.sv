@@ -17,7 +17,7 @@ module nonivo_regs (
   input  logic        trim_failed,
   input  logic        lor_event,
   input  logic [5:0]  band,
-  input  logic [6:0]  dcode,
+  input  logic [7:0]  dcode,
   input  logic [3:0]  pcode,
 
   // settings to the sequencer
@@ -27,7 +27,7 @@ module nonivo_regs (
   output logic        band_override,
   output logic [5:0]  band_value,
   output logic        delay_override,
-  output logic [6:0]  delay_value
+  output logic [7:0]  delay_value
 );
 
   localparam logic [1:0] ADDR_MODE   = 2'd0;
@@ -57,7 +57,7 @@ module nonivo_regs (
       band_override  <= 1'b0;
       band_value     <= '0;
       delay_override <= 1'b0;
-      delay_value    <= 7'd64;
+      delay_value    <= 8'd128;
       lor_sticky     <= 1'b0;
       bad_write      <= 1'b0;
     end else begin
@@ -84,8 +84,8 @@ module nonivo_regs (
           end
 
           ADDR_DELAY: begin
-            delay_override <= bus_wdata[7];
-            delay_value    <= bus_wdata[6:0];
+            delay_override <= bus_wdata[8];
+            delay_value    <= bus_wdata[7:0];
           end
 
           // write one to clear the sticky flags
@@ -113,7 +113,7 @@ module nonivo_regs (
       case (bus_addr)
         ADDR_MODE:   bus_rdata <= {12'd0, ratio_sel, mode};
         ADDR_BAND:   bus_rdata <= {9'd0, band_override, band};
-        ADDR_DELAY:  bus_rdata <= {8'd0, delay_override, dcode};
+        ADDR_DELAY:  bus_rdata <= {7'd0, delay_override, dcode};
         ADDR_STATUS: bus_rdata <= {3'd0, pcode, bad_write, lor_sticky, trim_failed, cal_failed, locked, state};
         default:     bus_rdata <= '0;
       endcase

@@ -13,7 +13,7 @@ module nonivo_seq (
   input  logic       band_override,
   input  logic [5:0] band_value,
   input  logic       delay_override,
-  input  logic [6:0] delay_value,
+  input  logic [7:0] delay_value,
 
   // synchronised inputs
   input  logic       ack,
@@ -40,7 +40,7 @@ module nonivo_seq (
   output logic       mux_sel,
   output logic       mux_rst,
   output logic [5:0] band,
-  output logic [6:0] dcode,
+  output logic [7:0] dcode,
   output logic [1:0] ratio_active,
 
   // status
@@ -73,12 +73,15 @@ module nonivo_seq (
   localparam int LOOP_SETTLE      = 100;    // 1 us of integer lock before the trim
   localparam int QUALIFY          = 16;
   localparam int RETRIM_PERIOD    = 2048;   // 20.48 us between in-service steps
-  localparam int TRIM_START       = 64;
+  localparam int TRIM_START       = 128;
+  localparam int TOP_CODE         = 255;
   localparam int TRIM_STEP        = 8;
   localparam int TRIM_WAIT        = 8;
   localparam int TRIM_SAMPLES     = 16;     // one a ref2 cycle
   localparam int RETRIM_GATE      = 3;      // reference cycles without injection
   localparam int RETRIM_SAMPLE    = 5;      // flop reading of the gap through the synchroniser
+  localparam int NARROW_RETURN    = 8;      // injected cycles before the narrow window returns
+  localparam int READING_GAP      = 2;      // retrims between two readings that move the code
   localparam int BEAT_TIMEOUT     = 15;     // reference cycles without an fbq edge
 
   typedef enum logic [3:0] {
@@ -111,9 +114,9 @@ module nonivo_seq (
   logic [1:0]  passes;
   logic [4:0]  qualify_count;
   logic        first_late;
-  logic [6:0]  code_last;
-  logic [6:0]  code_low;
-  logic [6:0]  code_high;
+  logic [7:0]  code_last;
+  logic [7:0]  code_low;
+  logic [7:0]  code_high;
   logic [1:0]  halvings;
 
   logic        trial_start;
@@ -125,6 +128,12 @@ module nonivo_seq (
   logic [3:0]  retrim_cycle;
   logic [1:0]  retrim_round;
   logic [2:0]  retrim_votes;
+  logic        retrim_up;
+  logic        retrim_down;
+  logic        reading_valid;
+  logic        reading_up;
+  logic [1:0]  reading_age;
+  logic        narrow_return;
   logic        beat_last;
   logic [3:0]  beat_quiet;
   logic        ring_alive;
@@ -143,17 +152,17 @@ module nonivo_seq (
     distance = (count >= 9'(TARGET)) ? count - 9'(TARGET) : 9'(TARGET) - count;
   endfunction
 
-  function automatic logic [6:0] middle(input logic [6:0] a, input logic [6:0] b);
-    logic [7:0] sum;
+  function automatic logic [7:0] middle(input logic [7:0] a, input logic [7:0] b);
+    logic [8:0] sum;
     sum    = {1'b0, a} + {1'b0, b};
-    middle = sum[7:1];
+    middle = sum[8:1];
   endfunction
 
-  function automatic logic [6:0] coarse_step(input logic [6:0] code, input logic down);
+  function automatic logic [7:0] coarse_step(input logic [7:0] code, input logic down);
     if (down)
-      coarse_step = (code >= 7'(TRIM_STEP)) ? code - 7'(TRIM_STEP) : 7'd0;
+      coarse_step = (code >= 8'(TRIM_STEP)) ? code - 8'(TRIM_STEP) : 8'd0;
     else
-      coarse_step = (code <= 7'(127 - TRIM_STEP)) ? code + 7'(TRIM_STEP) : 7'd127;
+      coarse_step = (code <= 8'(TOP_CODE - TRIM_STEP)) ? code + 8'(TRIM_STEP) : 8'(TOP_CODE);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -205,6 +214,10 @@ module nonivo_seq (
 
   assign ring_alive = (beat_quiet != 4'(BEAT_TIMEOUT));
 
+  // sign of a retrim, read after its last round
+  assign retrim_up   = (retrim_votes >= 3'd3);
+  assign retrim_down = (retrim_votes <= 3'd1);
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
@@ -225,7 +238,7 @@ module nonivo_seq (
       passes           <= '0;
       qualify_count    <= '0;
       first_late       <= 1'b0;
-      code_last        <= 7'(TRIM_START);
+      code_last        <= 8'(TRIM_START);
       code_low         <= '0;
       code_high        <= '0;
       halvings         <= '0;
@@ -233,6 +246,10 @@ module nonivo_seq (
       retrim_cycle     <= '0;
       retrim_round     <= '0;
       retrim_votes     <= '0;
+      reading_valid    <= 1'b0;
+      reading_up       <= 1'b0;
+      reading_age      <= '0;
+      narrow_return    <= 1'b0;
       bias_en          <= 1'b0;
       ring_en          <= 1'b0;
       pump_en          <= 1'b0;
@@ -243,7 +260,7 @@ module nonivo_seq (
       mux_sel          <= 1'b0;
       mux_rst          <= 1'b1;
       band             <= '0;
-      dcode            <= 7'(TRIM_START);
+      dcode            <= 8'(TRIM_START);
       locked           <= 1'b0;
       cal_failed       <= 1'b0;
       trim_failed      <= 1'b0;
@@ -263,6 +280,8 @@ module nonivo_seq (
         inj_narrow  <= 1'b0;
         locked      <= 1'b0;
         lor_arm     <= 1'b0;
+        narrow_return <= 1'b0;
+        reading_valid <= 1'b0;
 
       end else if (lost && lor_arm && state != LOST) begin
         state         <= LOST;
@@ -273,6 +292,8 @@ module nonivo_seq (
         pump_pre      <= 1'b1;
         locked        <= 1'b0;
         qualify_count <= '0;
+        narrow_return <= 1'b0;
+        reading_valid <= 1'b0;
 
       end else begin
         case (state)
@@ -434,8 +455,9 @@ module nonivo_seq (
                   inj_en <= 1'b1;
                   state  <= SETTLE;
                 end else begin
-                  dcode      <= 7'(TRIM_START);
-                  trim_phase <= TRIM_SETTLE;
+                  dcode         <= 8'(TRIM_START);
+                  reading_valid <= 1'b0;
+                  trim_phase    <= TRIM_SETTLE;
                   state      <= TRIM;
                 end
               end
@@ -473,12 +495,12 @@ module nonivo_seq (
                     halvings    <= '0;
                     trim_phase  <= TRIM_FINE;
                     trial_start <= 1'b1;
-                  end else if (dcode == 7'd0 || dcode == 7'd127) begin
+                  end else if (dcode == 8'd0 || dcode == 8'(TOP_CODE)) begin
                     // no crossing in range, so the part stays in integer mode
                     trim_failed <= 1'b1;
                     inj_en      <= 1'b0;
                     pump_en     <= 1'b1;
-                    dcode       <= 7'(TRIM_START);
+                    dcode       <= 8'(TRIM_START);
                     timer       <= '0;
                     state       <= SETTLE;
                   end else begin
@@ -535,8 +557,13 @@ module nonivo_seq (
           RUN: begin
             if (mode_active == MODE_INJECTED && !trim_failed && !delay_override) begin
               timer <= timer + 12'd1;
+              if (narrow_return && timer == 12'(NARROW_RETURN - 1)) begin
+                inj_narrow    <= 1'b1;
+                narrow_return <= 1'b0;
+              end
               if (timer == 12'(RETRIM_PERIOD - 1)) begin
                 pump_en      <= 1'b0;
+                inj_narrow   <= 1'b0;
                 retrim_cycle <= '0;
                 retrim_round <= '0;
                 retrim_votes <= '0;
@@ -552,10 +579,16 @@ module nonivo_seq (
           // held back by a late pulse. The gap is short so that the crossing
           // cannot slip by a quarter period.
           //
-          // inj_narrow stays high throughout. The ring drifts a few degrees in
-          // each gap and the code moves one step at the end, so the returning
-          // pulse still falls inside the narrow window, and the wide one would
-          // let a stray reference edge through for 64 cycles of every 2112.
+          // The wide window replaces the narrow one for the whole retrim. A
+          // ring held 4 MHz off drifts 0.12 of a cycle in one gap, which the
+          // narrow window would refuse, so it returns only NARROW_RETURN
+          // injected cycles after the last gap.
+          //
+          // The held detuning follows a code step over the injected time
+          // constant (22 to 28 us), longer than the retrim period. The code
+          // therefore moves only when two readings READING_GAP retrims apart
+          // (42 us) agree, and a step clears the first reading, so every step
+          // rests on a reading taken at least 42 us after the step before.
           RETRIM: begin
             retrim_cycle <= retrim_cycle + 4'd1;
             inj_en       <= (retrim_cycle >= 4'(RETRIM_GATE)) || (retrim_cycle == 4'd15);
@@ -564,14 +597,26 @@ module nonivo_seq (
             if (retrim_cycle == 4'd15) begin
               retrim_round <= retrim_round + 2'd1;
               if (retrim_round == 2'd3) begin
-                if (retrim_votes <= 3'd1 && dcode != 7'd0)
-                  dcode <= dcode - 7'd1;
-                else if (retrim_votes >= 3'd3 && dcode != 7'd127)
-                  dcode <= dcode + 7'd1;
-                inj_en  <= 1'b1;
-                pump_en <= 1'b1;
-                timer   <= '0;
-                state   <= RUN;
+                if (!(retrim_up || retrim_down)) begin
+                  reading_valid <= 1'b0;
+                end else if (!reading_valid || reading_up != retrim_up) begin
+                  reading_valid <= 1'b1;
+                  reading_up    <= retrim_up;
+                  reading_age   <= '0;
+                end else if (reading_age != 2'(READING_GAP - 1)) begin
+                  reading_age <= reading_age + 2'd1;
+                end else begin
+                  reading_valid <= 1'b0;
+                  if (retrim_down && dcode != 8'd0)
+                    dcode <= dcode - 8'd1;
+                  else if (retrim_up && dcode != 8'(TOP_CODE))
+                    dcode <= dcode + 8'd1;
+                end
+                inj_en        <= 1'b1;
+                pump_en       <= 1'b1;
+                narrow_return <= 1'b1;
+                timer         <= '0;
+                state         <= RUN;
               end
             end
           end

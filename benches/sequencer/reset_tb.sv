@@ -22,11 +22,11 @@ module reset_tb;
   logic        bias_en, ring_en, pump_en, pump_pre, inj_en, inj_narrow, refdiv_rst, mux_sel, mux_rst;
   logic [5:0]  band;
   logic [3:0]  pcode;
-  logic [6:0]  dcode;
+  logic [7:0]  dcode;
   logic [2:0]  ratio;
 
-  logic [50:0] outputs;
-  logic [50:0] unknown = '0;
+  logic [51:0] outputs;
+  logic [51:0] unknown = '0;
   integer      count;
 
   nonivo_ctrl dut (.*);
@@ -52,7 +52,7 @@ module reset_tb;
 
   task automatic sample(input string label);
     integer bit_index;
-    for (bit_index = 0; bit_index < 51; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 52; bit_index = bit_index + 1)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
         unknown[bit_index] = 1'b1;
     $display("%s: outputs %b", label, outputs);
@@ -70,7 +70,7 @@ module reset_tb;
     #1000 sample("reset again while running");
 
     count = 0;
-    for (int bit_index = 0; bit_index < 51; bit_index = bit_index + 1)
+    for (int bit_index = 0; bit_index < 52; bit_index = bit_index + 1)
       count = count + unknown[bit_index];
     $display("unknown_outputs = %0d", count);
     $finish;

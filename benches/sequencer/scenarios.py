@@ -6,7 +6,7 @@ import importlib.util
 import math
 
 from model.parameters import BEND_RATIO, BandCurve
-from model.plant import band_frequency
+from model.plant import DELAY_CODES, band_frequency, sequencer_code, table_code
 from nonivo.codes import RATIO_BITS
 
 REFERENCE_PERIOD = 10e-9
@@ -20,7 +20,7 @@ DISTURB_AFTER_LOCK = 2e-6
 OUTAGE = 2e-6
 RETRIM_DRIFT_LSB = 4
 RETRIM_INTERVAL = 21.12e-6     # s, 2048 reference cycles of service and 64 of reading
-RETRIM_ROUNDS = 7
+RETRIM_ROUNDS = 13             # a step takes three readings, 42 us apart at the ends
 RETRIM_HOLD = 0.7e-6           # s, longest pump hold of one reading
 STATUS_LOCKED = 1 << 4
 STATUS_BAD_WRITE = 1 << 8
@@ -28,18 +28,27 @@ STATUS_LOR = 1 << 7
 STATE_BYPASS = 1
 LOCK_STATE = 5
 TRIM_STATE = 6
-DELAY_OVERRIDE_CODE = 53
+TRIM_START = 128
+DELAY_OVERRIDE_OFFSET = 1        # LSB from the alignment code nearest the trim start
 SETTLE_TIME_CONSTANTS = 5
 SETTLE_LIMIT = 400e-6          # s, longest injected settling run, lock included
 SETTLE_SPAN = 1e-6             # s, vctrl is averaged over the last comparisons of this span
 GAIN_STEP = 0.05               # V, either side of vctrl for the oscillator gain
 RUN_STATE = 9
+RETRIM_STATE = 10
 NARROW_STATES = {7, 8, 9, 10}  # settle, switch, run and retrim, after a trim
 NARROW_DROP_PERIODS = 6        # reference periods from a mode write to the wide window
-STRAY_DELAY = 0.33e-9          # s, a quarter ring cycle at 750 MHz, still inside win
+STRAY_DELAY = 1e-9             # s, 0.75 ring cycle at 750 MHz, inside win and outside the narrow window
 RETRIM_CYCLES = 2048           # reference cycles of service between retrims
 RUN_QUIET = 50                 # reference cycles clear of a retrim either side of the end
 READ_MARGIN = 0.3e-6           # s, the register reads and the end, shorter than a retrim
+NARROW_RETURN_PERIODS = 4      # injected reference cycles before the narrow window may return
+RETRIM_GATE_PERIODS = 3        # reference cycles of each gap in injection
+HELD_DETUNING = 4e6            # Hz, least the ring is held faster when the retrim starts
+HELD_APPLIED = 4.25e6          # Hz, set HELD_LEAD cycles before, as the loop takes some back
+HELD_LEAD = 30                 # reference cycles before the retrim that the ring is detuned
+HELD_LOCK_RANGE = 7.5e6        # Hz, either side, the specification's least locking range
+HELD_TAIL = 2e-6               # s, run on after the retrim's narrow window returns
 
 
 class Scenario:
@@ -97,8 +106,8 @@ def alignment_codes(parameters, ratio, in_range=True):
         # the crossing that makes fb lies -k half periods from the held one, and
         # the injected ring's bent cycle moves it by the bend read there
         bend = parameters.bend(-k) if ratio == BEND_RATIO else 0.0
-        codes.append(parameters.pulse_code(base + k * half - bend))
-    return [c for c in codes if 0 <= c <= 127] if in_range else codes
+        codes.append(sequencer_code(parameters.pulse_code(base + k * half - bend)))
+    return [c for c in codes if 0 <= c <= DELAY_CODES - 1] if in_range else codes
 
 
 def expected_bands(parameters, ratio):
@@ -160,6 +169,46 @@ def narrow_kept_check(bench, report):
             f"pulses stopped by the narrow window: {report['narrow_stopped']}")
 
 
+def pump_holds(bench, since):
+    """(hold, release) of every pump hold that starts after since and ends in the run."""
+    spans, start = [], None
+    for t, value in bench.trace["pump_en"]:
+        if t < since:
+            continue
+        if value == 0:
+            start = t
+        elif start is not None:
+            spans.append((start, t))
+            start = None
+    return spans
+
+
+def retrim_narrow_check(bench, since, name="narrow_wide_in_retrims"):
+    """Every retrim gates injection on the wide window, and narrow returns only after
+    NARROW_RETURN_PERIODS cycles with injection on again."""
+    holds = pump_holds(bench, since)
+    faults = []
+    for hold, release in holds:
+        moves = bench.changes_between("inj_en", hold, release + 1e-12)
+        gates = [t for t, v in moves if v == 0]
+        back = [t for t, v in moves if v == 1]
+        if not gates or not back:
+            faults.append(f"no gap in injection in the hold at {hold * 1e6:.2f} us")
+            continue
+        if bench.level_at("inj_narrow", gates[0]) != 0:
+            faults.append(f"narrow high at the gap at {gates[0] * 1e6:.2f} us")
+        risen = bench.first_time("inj_narrow", 1, after=gates[0])
+        if risen is None:
+            if bench.stop_s - release > 1e-6:
+                faults.append(f"narrow never returned after the hold at {hold * 1e6:.2f} us")
+            continue
+        periods = (risen - back[-1]) / REFERENCE_PERIOD
+        if periods < NARROW_RETURN_PERIODS:
+            faults.append(f"narrow back {periods:.1f} cycles after injection at {risen * 1e6:.2f} us")
+    detail = "; ".join(faults) if faults else f"{len(holds)} retrims on the wide window"
+    return (name, bool(holds) and not faults, detail if holds else "no retrim in the run")
+
+
 def narrow_never_check(bench, name, why):
     raised = bench.first_time("inj_narrow", 1)
     return (name, raised is None, f"inj_narrow raised at {raised}" if raised is not None else why)
@@ -207,7 +256,7 @@ def lock_checks(bench, report, mode, ratio):
     band_read, delay_read = bench.notes.get("band"), bench.notes.get("delay")
     checks.append(("band_readback", band_read is not None and band_read & 0x3F == report["band"],
                    f"BAND read {band_read}, band {report['band']}"))
-    checks.append(("delay_readback", delay_read is not None and delay_read & 0x7F == report["delay_code"],
+    checks.append(("delay_readback", delay_read is not None and delay_read & 0xFF == report["delay_code"],
                    f"DELAY read {delay_read}, code {report['delay_code']}"))
     return checks
 
@@ -293,8 +342,15 @@ def scale_bands(parameters, factor):
         parameters.bands[band] = BandCurve(list(curve.vctrl), [f * factor for f in curve.freq])
 
 
+def override_code(parameters, ratio):
+    codes = alignment_codes(parameters, ratio)
+    return round(min(codes, key=lambda c: abs(c - TRIM_START))) + DELAY_OVERRIDE_OFFSET
+
+
 def delay_override_setup(bench):
-    bench.write("delay", 1 << 7 | DELAY_OVERRIDE_CODE)
+    code = override_code(bench.parameters, bench.ratio)
+    bench.notes["override_code"] = code
+    bench.write("delay", 1 << 8 | code)
     finish_when(bench, bench.locked, 2e-6)
 
 
@@ -305,9 +361,10 @@ def delay_override_check(bench, report):
     injecting = bench.first_time("inj_en", 1)
     codes = {bench.level_at("dcode", injecting)} if injecting is not None else set()
     codes |= {code for t, code in bench.trace["dcode"] if injecting is not None and t >= injecting}
-    checks.append(("override_code", codes == {DELAY_OVERRIDE_CODE} and not trimmed,
-                   f"codes used with injection on {sorted(codes)}, trim run {trimmed}"))
-    checks.append(("override_readback", bench.notes.get("delay") == 1 << 7 | DELAY_OVERRIDE_CODE,
+    code = bench.notes["override_code"]
+    checks.append(("override_code", codes == {code} and not trimmed,
+                   f"codes used with injection on {sorted(codes)}, override {code}, trim run {trimmed}"))
+    checks.append(("override_readback", bench.notes.get("delay") == 1 << 8 | code,
                    f"DELAY read {bench.notes.get('delay')}"))
     checks.append(narrow_never_check(bench, "override_wide_window", "inj_narrow low with the code overridden"))
     return checks
@@ -387,9 +444,9 @@ def trim_case(name, offset_lsb, lsb_s=None, fails=False):
             p.scale_pulse(lsb_s)
         # put the alignment code offset_lsb from the start code
         codes = alignment_codes(p, bench.ratio, in_range=False)
-        nearest = min(codes, key=lambda c: abs(c - 64))
-        p.shift_pulse(p.pulse_centre(nearest) - p.pulse_centre(64 + offset_lsb))
-        bench.notes["alignment"] = 64 + offset_lsb
+        nearest = min(codes, key=lambda c: abs(c - TRIM_START))
+        p.shift_pulse(p.pulse_centre(table_code(nearest)) - p.pulse_centre(table_code(TRIM_START + offset_lsb)))
+        bench.notes["alignment"] = TRIM_START + offset_lsb
         finish_when(bench, bench.locked, 2e-6)
 
     def check(bench, report):
@@ -692,15 +749,15 @@ def bad_bypass_check(bench, report):
 
 
 def retrim_setup(bench):
-    bench.stop_s = 200e-6
+    bench.stop_s = 320e-6
 
     def drift():
         p = bench.parameters
         bench.notes["drift"] = bench.now
         bench.notes["code_before"] = bench.values["dcode"]
-        bench.notes["centre_before"] = p.pulse_centre(bench.values["dcode"])
+        bench.notes["centre_before"] = p.pulse_centre(table_code(bench.values["dcode"]))
         # the pulse arrives later, as after a temperature change
-        p.shift_pulse(RETRIM_DRIFT_LSB * p.pulse_lsb_s)
+        p.shift_pulse(RETRIM_DRIFT_LSB * table_code(1) * p.pulse_lsb_s)
         bench.at(bench.now + RETRIM_ROUNDS * RETRIM_INTERVAL, lambda: setattr(bench, "stop_s", bench.now + 0.1e-6))
 
     after_lock(bench, 1e-6, drift)
@@ -713,7 +770,8 @@ def retrim_check(bench, report):
     # the reading settles where the loop needs no detuning, which is the PFD's
     # null rather than the retime flop's, so the static offset between them moves it
     p = bench.parameters
-    expected = p.pulse_code(notes["centre_before"] - (p.pump_offset_s - p.flop_offset_s))
+    aligned = min(alignment_codes(p, bench.ratio), key=lambda c: abs(c - notes["code_before"]))
+    expected = sequencer_code(p.pulse_code(p.pulse_centre(table_code(aligned)) - (p.pump_offset_s - p.flop_offset_s)))
     holds = []
     start = None
     for t, value in bench.trace["pump_en"]:
@@ -724,7 +782,6 @@ def retrim_check(bench, report):
         elif start is not None:
             holds.append(t - start)
             start = None
-    narrow_moves = bench.changes_between("inj_narrow", notes["drift"], math.inf)
     return [
         ("retrim_followed", abs(report["delay_code"] - expected) <= 1.5,
          f"code {notes['code_before']} -> {report['delay_code']}, expected {expected:.1f}"),
@@ -733,8 +790,75 @@ def retrim_check(bench, report):
         ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["drift"], math.inf),
          "lock and output kept"),
         narrow_kept_check(bench, report),
-        ("narrow_held_through_retrim", bench.values["inj_narrow"] == 1 and not narrow_moves,
-         f"{len(narrow_moves)} changes of inj_narrow after the drift, last level {bench.values['inj_narrow']}"),
+        retrim_narrow_check(bench, notes["drift"]),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Retrim with the ring held off
+# ------------------------------------------------------------------------------
+
+def held_retrim_setup(bench):
+    """The ring is detuned fast just before the first retrim after lock, to HELD_DETUNING or more.
+
+    The locking range is widened to the specification's least, because the
+    typical set holds only 0.5 MHz on its slow side and a sine of 5.3 MHz on
+    its fast side, which a 4 MHz ring drifting 0.12 cycle in a gap would leave.
+    """
+    bench.mode, bench.ratio = "injected", 15
+    p = bench.parameters
+    p.lock_range_hz = (HELD_LOCK_RANGE, HELD_LOCK_RANGE)
+    target = bench.ratio / 2 * p.f_ref
+
+    def detune():
+        notes = bench.notes
+        notes["detuned"] = bench.now
+        notes["code_before"] = bench.values["dcode"]
+        # read at the C1 node, clear of the pump's ripple across R
+        scale_bands(p, (target + HELD_APPLIED) / bench.plant.frequency(bench.plant.filter.vc1))
+        bench.plant.curves.clear()
+        bench.stop_s = bench.now + (HELD_LEAD + 4 * 16 + 8) * REFERENCE_PERIOD + HELD_TAIL
+
+    def retrim():
+        bench.notes["held_at_retrim"] = bench.plant.frequency(bench.plant.filter.vc1) - target
+
+    bench.when(lambda: bench.locked() and bench.internal("seq.state") == RUN_STATE
+               and bench.internal("seq.timer") == RETRIM_CYCLES - HELD_LEAD, detune)
+    bench.when(lambda: "detuned" in bench.notes and bench.internal("seq.state") == RETRIM_STATE, retrim)
+
+
+def held_retrim_check(bench, report):
+    notes = bench.notes
+    if "held_at_retrim" not in notes:
+        return [("retrim", False, "no retrim after the detuning")]
+    since = notes["detuned"]
+    plant = bench.plant
+    held = notes["held_at_retrim"]
+    gaps, low = [], None
+    for t, value in bench.changes_between("inj_en", since, math.inf):
+        if value == 0:
+            low = t
+        elif low is not None:
+            gaps.append((t - low) / REFERENCE_PERIOD)
+            low = None
+    stopped = [t for t in plant.blocked_times if t >= since]
+    errors = [abs(f - r) for r, f, _ in plant.comparisons if r >= since]
+    states = {v for _, v in bench.changes_between("state", since, math.inf)}
+    codes = {v for _, v in bench.changes_between("dcode", since, math.inf)}
+    reading = bench.internal("seq.reading_valid")
+    return [
+        ("held_detuning", held >= HELD_DETUNING,
+         f"ring {held / 1e6:+.2f} MHz from the target as the retrim starts"),
+        ("injection_kept", bench.values["inj_en"] == 1 and not stopped and low is None
+         and max(gaps, default=math.inf) <= RETRIM_GATE_PERIODS + 0.5,
+         f"{len(gaps)} gaps, longest {max(gaps, default=0):.1f} cycles, {len(stopped)} pulses stopped"),
+        ("no_slip", bool(errors) and max(errors) < 0.25 / plant.frequency(),
+         f"largest PFD error {max(errors, default=math.inf) * 1e12:.0f} ps after the detuning"),
+        ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", since, math.inf)
+         and states <= {RUN_STATE, RETRIM_STATE}, f"states after the detuning {sorted(states)}"),
+        retrim_narrow_check(bench, since),
+        ("code_held_on_one_reading", not codes and reading == 1,
+         f"code {notes['code_before']}, later codes {sorted(codes)}, reading kept {reading}"),
     ]
 
 
@@ -818,8 +942,7 @@ def injected_settle_check(bench, report):
          f"{run * 1e6:.1f} us after lock, tau {tau * 1e6:.2f} us"),
         ("stayed_locked", report["locked"] and not bench.changes_between("mux_sel", notes["first_lock"], math.inf),
          "lock and output kept"),
-        ("narrow_held", not bench.changes_between("inj_narrow", notes["first_lock"], math.inf),
-         "inj_narrow kept through every retrim"),
+        retrim_narrow_check(bench, notes["first_lock"], "narrow_held"),
         ("detuning_held", bool(tail) and p.held_error(detuning) is not None,
          f"ring {detuning / 1e6:+.3f} MHz from the target, locking range +{p.lock_range_hz[0] / 1e6:.2f} "
          f"and -{p.lock_range_hz[1] / 1e6:.2f} MHz"),
@@ -847,7 +970,7 @@ def _table():
         end_band_case("end_band_slow", 63, +0.045),
         trim_case("trim_below_start", -3),
         trim_case("trim_above_start", +3),
-        trim_case("trim_end", -100, lsb_s=2e-12, fails=True),
+        trim_case("trim_end", -200, lsb_s=2e-12, fails=True),
         lor_case("lor_stop", stop_disturb, OUTAGE),
         lor_case("lor_extra_edge", extra_disturb, 0.0),
         lor_case("lor_extra_edge_next", extra_disturb, 0.0, shift_periods=1),
@@ -871,7 +994,9 @@ def _table():
         Scenario("bad_writes", 60e-6, bad_write_setup, bad_write_check, "refused register writes"),
         Scenario("bad_write_bypass", 6e-6, bad_bypass_setup, bad_bypass_check,
                  "refused register write in bypass"),
-        Scenario("retrim", 200e-6, retrim_setup, retrim_check, "retrim in service after a delay drift"),
+        Scenario("retrim", 320e-6, retrim_setup, retrim_check, "retrim in service after a delay drift"),
+        Scenario("retrim_held", 80e-6, held_retrim_setup, held_retrim_check,
+                 "retrim with the ring held 4 MHz off"),
         Scenario("injected_settle", SETTLE_LIMIT, injected_settle_setup, injected_settle_check,
                  "injected loop over five time constants after lock, retrim acting"),
     ]
