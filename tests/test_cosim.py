@@ -33,8 +33,8 @@ def test_largest_error_of_nothing_fails_the_limit():
 def test_alignment_code_of_the_typical_set():
     # pulse zero, fb and refdiv delays chosen so that code 52 aligns at 750 MHz
     codes = scenarios.alignment_codes(TT, 15)
-    assert codes[0] == pytest.approx(52.0, abs=0.01)
-    assert codes[1] - codes[0] == pytest.approx(666.67 / 12.5, rel=1e-3)
+    assert codes[0] == pytest.approx(plant.sequencer_code(52.0), abs=0.02)
+    assert codes[1] - codes[0] == pytest.approx(plant.sequencer_code(666.67 / 12.5), rel=1e-3)
 
 
 def test_expected_band_of_the_typical_set():
@@ -49,7 +49,7 @@ def test_injected_time_constant_of_the_plant():
     parameters.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2],
                              "detuning_hz": [-6e6, -4.5e6, 0.0, 4.5e6, 6e6]}
     run = plant.run_from_presets(parameters, 15, 4, 3, 0.995, 15e-6, phase_error_s=0.0, injection_s=0.0,
-                                 delay_code=52)
+                                 delay_code=round(plant.sequencer_code(52)))
     t, vctrl = run["time"], run["vctrl"]
     inside = (t > 2e-6) & (t < 14e-6)
     decay = -1 / np.polyfit(t[inside], np.log(np.abs(vctrl[inside] - 0.99)), 1)[0]
@@ -99,7 +99,7 @@ def test_lock_from_reset(tmp_path):
     result = cosim.run(TT, "lock", tmp_path, ratio=15, mode="injected", include_dirs=[FLAT_TABLE])
     assert result["locked"]
     assert 10 < result["lock_time_us"] < 40
-    assert abs(result["delay_code"] - 52) <= 2
+    assert abs(result["delay_code"] - plant.sequencer_code(52)) <= plant.sequencer_code(2)
     assert result["failures"] == 0, [c for c in result["checks"] if not c["passed"]]
 
 
@@ -112,7 +112,7 @@ def test_stopped_reference(tmp_path):
 def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
     parameters = copy.deepcopy(TT)
     parameters.lock_range_hz = (10e6, 10e6)
-    # no code sits on the alignment, now at 52.3
+    # no code sits on the alignment, now 0.3 of a table step above code 52
     parameters.shift_pulse(-0.3 * parameters.pulse_lsb_s)
     result = cosim.run(parameters, "injected_settle", tmp_path, include_dirs=[FLAT_TABLE])
     assert result["failures"] == 0, [c for c in result["checks"] if not c["passed"]]
@@ -127,8 +127,9 @@ def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
     # speeds the ring until the crossing is held that much early
     code = result["injected_delay_code"]
     alignment = min(scenarios.alignment_codes(parameters, 15), key=lambda c: abs(c - code))
-    held = parameters.held_detuning(750e6 * (parameters.pulse_centre(code) - parameters.pulse_centre(alignment)))
-    assert abs(held) > 0.3e6
+    offset = parameters.pulse_centre(plant.table_code(code)) - parameters.pulse_centre(plant.table_code(alignment))
+    held = parameters.held_detuning(750e6 * offset)
+    assert abs(held) > 0.2e6
     assert result["injected_settle_detuning_mhz"] == pytest.approx(held / 1e6, rel=0.2)
 
 

@@ -14,6 +14,7 @@ from model.parameters import BandCurve, Parameters
 from nonivo.ngspice import repository_path
 
 TT = Parameters.from_json(repository_path("tests/cases/plant_tt.json"))
+ALIGNED = round(plant.sequencer_code(52))     # the sequencer's code at the tt set's alignment
 
 
 def flat_ring(frequency):
@@ -135,7 +136,7 @@ def injected_drift(offset_hz):
     parameters = flat_ring(750e6 + offset_hz)
     ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=52, inj_en=1)
+                      band=0, pcode=3, dcode=ALIGNED, inj_en=1)
     ring.align(0.0)
     ring.run_until(7e-6)
     return drift_ps(ring.phase_errors(), 3e-6, 7e-6)
@@ -190,26 +191,31 @@ def test_pulse_without_a_curve_follows_the_sine():
     assert pulled(TT, -0.05) == pytest.approx(-0.05 + 0.5e6 * math.sin(0.2 * math.pi) * 10e-9, rel=1e-9)
 
 
-def pulse_at(error, narrow):
-    """Plant after one pulse that finds the crossing error cycles early, the narrow window selected or not."""
+def edge_at(offset, narrow, half_periods=8):
+    """Plant after one reference edge offset ring cycles after the edge its divider expects."""
     ring = plant.Plant(TT)
-    ring.set_controls(bias_en=1, ring_en=1, band=4, inj_narrow=int(narrow))
-    ring.theta = 30.0 + error
-    ring._queue_event("inject", 1e-6)
+    ring.set_controls(bias_en=1, ring_en=1, band=4, inj_en=1, inj_narrow=int(narrow))
+    f = ring.frequency()
+    ring.theta = 7.5 * half_periods + offset + f * (TT.fb_delay_s - TT.refdiv_s)
+    ring.t = 1e-6
+    ring._reference_edge(1)
     return ring
 
 
-@pytest.mark.parametrize("error, narrow, pulled", [
-    (0.1, True, True), (-0.1, True, True),
-    (0.45, True, True),                          # the crossing of the other polarity
-    (0.2, True, False), (-0.2, True, False),
-    (0.2, False, True),
+@pytest.mark.parametrize("offset, narrow, passed", [
+    (0.3, True, True), (-0.45, True, True),
+    (-0.75, True, False),                        # an edge 1 ns early at 750 MHz
+    (0.6, True, False),
+    (0.75, False, True), (-0.95, False, True),   # the wide window
+    (1.2, False, False), (-1.2, True, False),    # outside both
 ])
-def test_narrow_window_passes_only_pulses_near_a_crossing(error, narrow, pulled):
-    ring = pulse_at(error, narrow)
-    assert ring.injections == int(pulled)
-    assert (ring.injection_times, ring.blocked_times) == (([1e-6], []) if pulled else ([], [1e-6]))
-    assert (ring.theta != 30.0 + error) == pulled
+@pytest.mark.parametrize("half_periods", [8, 9])
+def test_narrow_window_passes_only_edges_near_the_expected_one(offset, narrow, passed, half_periods):
+    ring = edge_at(offset, narrow, half_periods)
+    assert ring.edge_offset() == pytest.approx(offset, abs=1e-9)
+    pulses = [event for event in ring.queue if event[2] == "inject"]
+    assert len(pulses) == int(passed)
+    assert ring.blocked_times == ([1e-6] if narrow and not passed and abs(offset) <= 1 else [])
 
 
 def test_narrow_window_keeps_every_pulse_of_a_held_ring():
@@ -217,7 +223,7 @@ def test_narrow_window_keeps_every_pulse_of_a_held_ring():
     parameters = flat_ring(750e6 + 0.9 * 5.3e6)
     ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=52, inj_en=1, inj_narrow=1)
+                      band=0, pcode=3, dcode=ALIGNED, inj_en=1, inj_narrow=1)
     ring.align(0.0)
     ring.run_until(7e-6)
     assert not ring.blocked_times
@@ -230,7 +236,7 @@ def curved_hold(offset_hz):
     parameters = dataclasses.replace(flat_ring(750e6 + offset_hz), held_curve=CURVE)
     ring = plant.Plant(parameters, reference=plant.Reference(100e6, 8e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=52, inj_en=1)
+                      band=0, pcode=3, dcode=ALIGNED, inj_en=1)
     ring.align(0.0)
     ring.run_until(7e-6)
     window = [e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 7e-6]
@@ -300,7 +306,7 @@ def held_error(offset_s=0.0, bend=()):
     parameters = dataclasses.replace(flat_ring(750e6), injection_offset_s=offset_s, fb_bend_s=list(bend))
     ring = plant.Plant(parameters, reference=plant.Reference(100e6, 5e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=52, inj_en=1)
+                      band=0, pcode=3, dcode=ALIGNED, inj_en=1)
     ring.align(0.0)
     ring.run_until(4e-6)
     return float(np.mean([e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 4e-6]))

@@ -109,7 +109,7 @@ def test_injected_figures_recover_the_detuning_the_plant_holds(curve, lock_range
     # band 4 runs at 750 MHz at 0.99 V; the smallest pump keeps the loop slow beside
     # the slope span, and the pulses hold the crossing from the first reference edge
     run = plant.run_from_presets(params, 15, 4, 0, 0.99 + offset_v, 2e-6, phase_error_s=0.0,
-                                 injection_s=0.0, delay_code=52)
+                                 injection_s=0.0, delay_code=round(plant.sequencer_code(52)))
     t, vctrl = run["time"], run["vctrl"]
     figures = pll.injected_figures(params, 4, 0, t, vctrl, t[-1])
     detuning = plant.band_frequency(params, 4, figures["vctrl_end_v"]) - 750e6
@@ -507,7 +507,7 @@ def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False):
     params.pump_offset_s = 10e-12
     params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
     params.pulse_zero_s, params.pulse_lsb_s = 1.15e-9, 13e-12
-    locked = {"trim_failed": trim_failed, "delay_code": 64}
+    locked = {"trim_failed": trim_failed, "delay_code": 64, "check_failures": 2}
     monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
     monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
     monkeypatch.setattr(pll, "transistor_cycles", lambda *arguments: {"held_phase_error_ps": held_error_ps})
@@ -527,6 +527,38 @@ def test_equilibrium_is_the_held_detuning_of_the_held_error(monkeypatch, capsys,
     assert figures["injection_equilibrium_mhz"] == pytest.approx(abs(signed_mhz), rel=1e-6)
 
 
+def test_loop_bench_prints_the_failed_checks_of_its_cosimulation(monkeypatch, capsys):
+    assert equilibrium_figures(monkeypatch, capsys, 50.0)["sequencer_check_failures"] == 2
+
+
+def checked(*verdicts):
+    return {"checks": [{"name": f"check{index}", "passed": verdict, "detail": ""}
+                       for index, verdict in enumerate(verdicts)]}
+
+
+@pytest.mark.parametrize("verdicts, failed", [
+    ((True, False, True), 1), ((False, True, False), 2), ((True,), 0), ((False,), 1),
+])
+def test_failed_checks_are_counted(verdicts, failed):
+    assert len(pll.failed_checks(checked(*verdicts), "lock", 15)) == failed
+
+
+@pytest.mark.parametrize("result", [
+    {}, {"checks": []}, {"checks": None}, {"checks": [{"name": "locked"}]},
+    {"checks": [{"name": "locked", "passed": "yes"}]}, {"checks": ["locked"]},
+])
+def test_a_cosimulation_without_sound_checks_fails(result):
+    with pytest.raises(pll.BenchError):
+        pll.failed_checks(result, "lock", 15)
+
+
+def test_sequencer_run_counts_its_failures(monkeypatch, tmp_path, capsys):
+    corner = type("Corner", (), {"folder": tmp_path})()
+    monkeypatch.setattr(pll.cosim, "run", lambda *arguments, **options: checked(False, True, False))
+    assert pll.sequencer_run(None, corner, "lock")["check_failures"] == 2
+    assert capsys.readouterr().err.count("sequencer check failed") == 2
+
+
 def test_equilibrium_past_the_slip_point_reads_the_locking_range(monkeypatch, capsys):
     # 400 ps is 0.3 cycle, which no pulse can hold
     figures = equilibrium_figures(monkeypatch, capsys, 410.0)
@@ -542,7 +574,7 @@ def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
     # 13 ps a code: fb 39 ps late at code 64 moves the code to 61, where it holds 0
     params = parameters(lock_range=(12e6, 8e6))
     params.pulse_zero_s, params.pulse_lsb_s = 1.15e-9, 13e-12
-    locked = {"trim_failed": False, "delay_code": 64}
+    locked = {"trim_failed": False, "delay_code": 64, "check_failures": 0}
     runs = []
 
     def cycles(params, corner, locked, vctrl, refdiv, delay=None, name="cycles"):

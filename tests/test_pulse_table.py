@@ -20,7 +20,7 @@ from nonivo.ngspice import SimulationError, repository_path
 TT = Parameters.from_json(repository_path("tests/cases/plant_tt.json"))
 ZERO = TT.pulse_zero_s
 LSB = TT.pulse_lsb_s
-ALIGNMENT = scenarios.alignment_codes(TT, 15)[0]        # 52.003 on the straight line
+ALIGNMENT = plant.table_code(scenarios.alignment_codes(TT, 15)[0])   # 52.003 on the straight line
 
 
 def approx(expected, abs=1e-18):
@@ -85,8 +85,9 @@ def test_without_a_table_the_alignment_is_the_old_linear_form():
     half = 0.5 / (7.5 * TT.f_ref)
     offset = TT.refdiv_s - TT.fb_delay_s - ZERO - TT.injection_offset_s
     old = [(offset + k * half - TT.bend(-k)) / LSB for k in range(-400, 401)]
-    assert scenarios.alignment_codes(TT, 15, in_range=False) == pytest.approx(old, rel=1e-9, abs=1e-6)
-    assert scenarios.alignment_codes(TT, 15)[0] == pytest.approx(52.0, abs=0.01)
+    codes = [plant.table_code(c) for c in scenarios.alignment_codes(TT, 15, in_range=False)]
+    assert codes == pytest.approx(old, rel=1e-9, abs=1e-6)
+    assert plant.table_code(scenarios.alignment_codes(TT, 15)[0]) == pytest.approx(52.0, abs=0.01)
 
 
 def test_without_a_table_a_zero_lsb_has_no_code():
@@ -121,11 +122,16 @@ def test_table_that_misses_either_end_fails():
         parameters.pulse_code(1e-9)
 
 
+def sequencer(code):
+    """The sequencer's delay code for a table code."""
+    return round(plant.sequencer_code(code))
+
+
 def first_injection_delay(parameters, code):
     """Time from the reference edge to the first pull, injection on from the start."""
     ring = plant.Plant(flat_ring(parameters), reference=plant.Reference(100e6, 2e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=code, inj_en=1)
+                      band=0, pcode=3, dcode=sequencer(code), inj_en=1)
     ring.align(0.0)
     while ring.injections == 0 and ring.t < 1.5e-6:
         ring.next_event(1.5e-6)
@@ -146,7 +152,7 @@ def test_bow_moves_the_alignment_code_down():
     low = LSB + 27e-12 / 64
     high = LSB - 27e-12 / 63
     half = 0.5 / (7.5 * TT.f_ref)
-    codes = scenarios.alignment_codes(parameters, 15)
+    codes = [plant.table_code(c) for c in scenarios.alignment_codes(parameters, 15)]
     assert codes[0] == pytest.approx(ALIGNMENT * LSB / low, abs=1e-6)
     assert codes[1] == pytest.approx(64 + (ALIGNMENT * LSB + half - 64 * LSB - 27e-12) / high, abs=1e-6)
     assert codes[0] < ALIGNMENT - 1.5
@@ -156,7 +162,7 @@ def held_error(parameters, code):
     """Mean PFD error from 3 to 4 us, pump held, injection on, ring at 750 MHz."""
     ring = plant.Plant(flat_ring(parameters), reference=plant.Reference(100e6, 5e-6))
     ring.set_controls(bias_en=1, ring_en=1, pump_en=0, pump_pre=0, refdiv_rst=0, mux_rst=0,
-                      band=0, pcode=3, dcode=code, inj_en=1)
+                      band=0, pcode=3, dcode=sequencer(code), inj_en=1)
     ring.align(0.0)
     ring.run_until(4e-6)
     return float(np.mean([e for t, e, _ in ring.phase_errors() if 3e-6 <= t < 4e-6]))
@@ -166,7 +172,7 @@ def test_plant_holds_fb_on_ref2_at_the_expected_code():
     # about 32 ps late at code 64 moves the alignment from code 52 to code 50 exactly
     bow = 64 * (ALIGNMENT * LSB / 50 - LSB)
     parameters = bowed(bow)
-    assert scenarios.alignment_codes(parameters, 15)[0] == pytest.approx(50.0, abs=1e-9)
+    assert plant.table_code(scenarios.alignment_codes(parameters, 15)[0]) == pytest.approx(50.0, abs=1e-9)
     aligned = held_error(TT, 52) - (52 - ALIGNMENT) * LSB
     assert held_error(parameters, 50) == approx(aligned, abs=3e-12)
     assert held_error(parameters, 52) - aligned == approx(2 * (LSB + bow / 64), abs=3e-12)
@@ -201,43 +207,47 @@ def test_trim_case_puts_the_bowed_alignment_where_it_says(offset):
     bench = StubBench(parameters)
     scenarios.trim_case("trim", offset).setup(bench)
     codes = scenarios.alignment_codes(parameters, 15)
-    assert min(abs(c - (64 + offset)) for c in codes) < 1e-6
-    assert bench.notes["alignment"] == 64 + offset
+    assert min(abs(c - (scenarios.TRIM_START + offset)) for c in codes) < 1e-6
+    assert bench.notes["alignment"] == scenarios.TRIM_START + offset
     # the shift follows the table's slope below code 64, not the mean LSB
-    shift = -(64 + offset) * (LSB + 27e-12 / 64) + ALIGNMENT * LSB
-    if offset > 0:
-        shift = -(64 * (LSB + 27e-12 / 64) + offset * (LSB - 27e-12 / 63)) + ALIGNMENT * LSB
+    code = plant.table_code(scenarios.TRIM_START + offset)
+    shift = -code * (LSB + 27e-12 / 64) + ALIGNMENT * LSB
+    if code > 64:
+        shift = -(64 * (LSB + 27e-12 / 64) + (code - 64) * (LSB - 27e-12 / 63)) + ALIGNMENT * LSB
     assert parameters.pulse_zero_s - ZERO == approx(shift, abs=1e-16)
     assert parameters.pulse_table[0][1] == approx(parameters.pulse_zero_s)
 
 
 def test_trim_end_case_leaves_no_code_in_range():
     parameters = bowed(27e-12)
-    scenarios.trim_case("trim_end", -100, lsb_s=2e-12, fails=True).setup(StubBench(parameters))
+    scenarios.trim_case("trim_end", -200, lsb_s=2e-12, fails=True).setup(StubBench(parameters))
     assert parameters.pulse_lsb_s == 2e-12
     assert scenarios.alignment_codes(parameters, 15) == []
     codes = scenarios.alignment_codes(parameters, 15, in_range=False)
-    assert min(abs(c + 36) for c in codes) < 1e-6
+    assert min(abs(c - (scenarios.TRIM_START - 200)) for c in codes) < 1e-6
 
 
 def test_retrim_expects_the_code_of_the_bowed_table():
     parameters = dataclasses.replace(bowed(27e-12), pump_offset_s=10e-12, flop_offset_s=-2e-12)
     bench = StubBench(parameters)
     scenarios.retrim_setup(bench)
-    bench.values["dcode"] = 52
+    bench.values["dcode"] = sequencer(52)
     bench.actions.pop(0)()      # lock
-    bench.actions.pop(0)()      # drift of 4 LSB
-    assert parameters.pulse_zero_s == approx(ZERO + 4 * LSB)
+    bench.actions.pop(0)()      # drift of RETRIM_DRIFT_LSB sequencer steps
+    drift = scenarios.RETRIM_DRIFT_LSB * plant.table_code(1) * LSB
+    assert parameters.pulse_zero_s == approx(ZERO + drift)
 
-    # centre(c) + 50 ps = centre(52) - 12 ps on the segment below code 64
-    expected = 52 - (4 * LSB + 12e-12) / (LSB + 27e-12 / 64)
+    # the drifted alignment less the 12 ps of offsets, on the segment below code 64
+    low = LSB + 27e-12 / 64
+    expected = plant.sequencer_code((ALIGNMENT * LSB - drift - 12e-12) / low)
+    near, far = round(expected), round(expected) + 3
     checks = {name: (passed, text) for name, passed, text in
-              scenarios.retrim_check(bench, {"delay_code": 47, "locked": True, "narrow_stopped": 0})}
+              scenarios.retrim_check(bench, {"delay_code": near, "locked": True, "narrow_stopped": 0})}
     passed, text = checks["retrim_followed"]
     assert passed
     assert float(re.search(r"expected (-?[\d.]+)", text).group(1)) == pytest.approx(expected, abs=0.05)
     checks = {name: passed for name, passed, _ in
-              scenarios.retrim_check(bench, {"delay_code": 49, "locked": True, "narrow_stopped": 0})}
+              scenarios.retrim_check(bench, {"delay_code": far, "locked": True, "narrow_stopped": 0})}
     assert not checks["retrim_followed"]
 
 
