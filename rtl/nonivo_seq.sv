@@ -273,13 +273,13 @@ module nonivo_seq (
 
       if (change) begin
         // back to the reference before anything else moves
-        state   <= SELECT_REF;
-        timer   <= '0;
-        mux_sel     <= 1'b0;
-        inj_en      <= 1'b0;
-        inj_narrow  <= 1'b0;
-        locked      <= 1'b0;
-        lor_arm     <= 1'b0;
+        state         <= SELECT_REF;
+        timer         <= '0;
+        mux_sel       <= 1'b0;
+        inj_en        <= 1'b0;
+        inj_narrow    <= 1'b0;
+        locked        <= 1'b0;
+        lor_arm       <= 1'b0;
         narrow_return <= 1'b0;
         reading_valid <= 1'b0;
 
@@ -458,7 +458,7 @@ module nonivo_seq (
                   dcode         <= 8'(TRIM_START);
                   reading_valid <= 1'b0;
                   trim_phase    <= TRIM_SETTLE;
-                  state      <= TRIM;
+                  state         <= TRIM;
                 end
               end
             end
@@ -581,14 +581,14 @@ module nonivo_seq (
           //
           // The wide window replaces the narrow one for the whole retrim. A
           // ring held 4 MHz off drifts 0.12 of a cycle in one gap, which the
-          // narrow window would refuse, so it returns only NARROW_RETURN
-          // injected cycles after the last gap.
+          // narrow window would refuse, so the narrow window returns
+          // NARROW_RETURN cycles into RUN, 20 injected cycles after the last gap.
           //
           // The held detuning follows a code step over the injected time
           // constant (22 to 28 us), longer than the retrim period. The code
-          // therefore moves only when two readings READING_GAP retrims apart
-          // (42 us) agree, and a step clears the first reading, so every step
-          // rests on a reading taken at least 42 us after the step before.
+          // therefore moves only after three retrims in a row read the same
+          // sign, the first and last READING_GAP retrims (42 us) apart, and a
+          // step starts the count again.
           RETRIM: begin
             retrim_cycle <= retrim_cycle + 4'd1;
             inj_en       <= (retrim_cycle >= 4'(RETRIM_GATE)) || (retrim_cycle == 4'd15);
