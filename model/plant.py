@@ -379,15 +379,18 @@ class Plant:
     def _bend(self):
         """Lateness of the divider edge due now, from the injected ring's bent cycle.
 
-        Counted in half periods from the crossing the last pulse held; a pulse
-        more than one reference period back, or a ratio the bend was not read
-        at, leaves the crossings evenly spaced.
+        Counted in half periods from the crossing the last pulse held, and
+        without a bend at a ratio it was not read at. A pulse more than one
+        reference period back leaves the last lateness in place, because the
+        free ring's crossings go on from its last bent crossing. Dropping it
+        there moved fb about 110 ps early in every retrim gap at tt, which
+        biased the retrim's reading by about 3 MHz of held detuning.
         """
         if self.last_inject is None or self.ratio != BEND_RATIO or not self.p.fb_bend_s:
             return 0.0
         since = self.t - self.last_inject
         if since > self.injection_period + 0.5 / self.frequency():
-            return 0.0
+            return self.p.bend(len(self.p.fb_bend_s) - 1)
         return self.p.bend(round(since * 2 * self.frequency()))
 
     def edge_offset(self):

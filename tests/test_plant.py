@@ -333,3 +333,16 @@ def test_the_bend_is_read_at_the_half_period_that_makes_fb():
         shifts.append(held_error(bend=table) - straight)
     # one half period after the held crossing makes fb, the others leave it
     assert sorted(round(s * 1e12) for s in shifts) == [0] * 14 + [70]
+
+
+@pytest.mark.parametrize("half_periods, bend_ps", [(0, 10), (3, 40), (14, 150), (31, 150), (75, 150)])
+def test_a_free_ring_keeps_the_lateness_of_its_last_bent_crossing(half_periods, bend_ps):
+    table = [(h + 1) * 10e-12 for h in range(15)]
+    ring = plant.Plant(dataclasses.replace(flat_ring(750e6), fb_bend_s=table))
+    ring.set_controls(bias_en=1, ring_en=1, band=0)
+    assert ring._bend() == 0.0
+    ring.last_inject = 1e-6
+    ring.t = 1e-6 + half_periods / (2 * 750e6)
+    assert ring._bend() == pytest.approx(bend_ps * 1e-12, rel=1e-9)
+    ring.set_controls(ratio=13)
+    assert ring._bend() == 0.0
