@@ -76,13 +76,13 @@ Reset leaves the part in injected mode at ratio 15 with no override.
 
 ## 4. Operation
 
-After reset the output runs on the reference. The sequencer powers the bias for 2 µs and then searches the band with injection off and vctrl preset to mid-window. The search is binary over all 64 bands, counting fb cycles in windows of 64 ref2 cycles, and ends with a count of the two neighbours of the band found. Band 0 short of the target at the preset, or band 63 past it, goes to lock on its own when its count lies within 10 of the target, because the window can pull the ring 6 to 11 counts from its centre; further off, calibration fails at once, and a band that the loop cannot pull in fails at the lock deadline. The pump code then comes from a table indexed by band and ratio, generated from ring runs at the three corners, which holds Icp x |Kvco| / N near its nominal value. Lock is declared when two successive windows count 64 ± 1 and every reference edge falls inside the divider window. After 1 µs in integer lock the pump is held, injection is turned on at delay code 64, and the delay is trimmed by steps of 8 toward the loop's phase and three halvings, reading the retime flop as the majority of 16 samples. The pump is released with injection on, and the mux moves to the PLL after its acknowledge. A trim that reaches either end of the code range leaves the part locked in integer mode, with the trim-failed flag set.
+After reset the output runs on the reference. The sequencer powers the bias for 2 µs and then searches the band with injection off and vctrl preset to mid-window. The search is binary over all 64 bands, counting fb cycles in windows of 64 ref2 cycles, and ends with a count of the two neighbours of the band found. Band 0 short of the target at the preset, or band 63 past it, goes to lock on its own when its count lies within 10 of the target, because the window can pull the ring 6 to 11 counts from its centre; further off, calibration fails at once, and a band that the loop cannot pull in fails at the lock deadline. The pump code then comes from a table indexed by band and ratio, generated from ring runs at the three corners, which holds Icp x |Kvco| / N near its nominal value. Lock is declared when two successive windows count 64 ± 1 and every reference edge falls inside the divider window. After 1 µs in integer lock the pump is held, injection is turned on at delay code 128 of 256, and the delay is trimmed by steps of 8 toward the loop's phase and three halvings, reading the retime flop as the majority of 16 samples. The pump is released with injection on, and the mux moves to the PLL after its acknowledge. A trim that reaches either end of the code range leaves the part locked in integer mode, with the trim-failed flag set.
 
-In service the sequencer retrims every 20.48 µs. It holds the pump and gates injection for three reference cycles in each of four rounds, and moves the code one step in the direction the ring drifts.
+In service the sequencer retrims every 20.48 µs. It holds the pump, drops the narrow window for the wide one and gates injection for three reference cycles in each of four rounds, reading the direction the free ring drifts. The narrow window returns eight cycles after the retrim ends, 20 injected cycles after its last gap, because with 4 MHz held the ring drifts about 0.12 of a cycle in a gap, which the narrow window would refuse. The held detuning follows a code step only over the injected time constant (22 to 28 µs), so the code moves one step only after three retrims in a row read the same sign, the first and last 42 µs apart.
 
 Loss of reference is counted in the fb domain, in two windows per fb period bounded by the edges of fbq, and any window whose reference count is not one asserts it. Injection is gated off and the pump held at once, vctrl is parked at mid-window by the preset, and the output stays on the ring. The returning reference is taken back after 16 good cycles (counted against the parked ring, or on its own where the ring has stopped), the mux returns to the reference, refdiv is reset and the part relocks from the band search. Every mode change or restart first selects the reference and waits for the mux's acknowledge. A chip reset cannot wait, so the mux delays its own reset (section 5.7).
 
-After a successful trim the sequencer also raises inj_narrow, which gates each pulse by a window of ring phases (section 5.12).
+The pulse cell fires only inside a window that the feedback divider decodes from its own count and that the cell samples at the reference edge: the wide window, about two ring cycles around each expected reference edge, during the trim, and after a successful trim, when the sequencer raises inj_narrow, the narrow window, one ring cycle around each expected edge (section 5.12).
 
 ### 4.1 Integration
 
