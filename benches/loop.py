@@ -85,7 +85,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
     bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, 7))})
     bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[form.ratio])})
-    bits.update({"bias_en": 1, "win": 1, "narrow": 0, "pre": 0, "mux_sel": 1})
+    bits.update({"bias_en": 1, "narrow": 0, "pre": 0, "mux_sel": 1})
     edge = "60p"
     top = ([f".include {ngspice.repository_path('netlist/nonivo.spice')}"] if form.top == "nonivo"
            else form.standin)
@@ -101,6 +101,9 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
         f"bref     ref_s  0  v = {vdd:g} * {reference_wave('time - v(shift)')}",
         "rref     ref_s  ref_in 50",
         "cload    clk_out 0 1p",
+        # the sequencer's inputs
+        "cwin     win    0  10f",
+        "cfbq     fbq    0  10f",
     ]
     for name, value in bits.items():
         lines += [f"v{name}  {name}_s 0 {vdd * value:g}", f"r{name}  {name}_s {name} 1k"]
@@ -134,7 +137,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
         "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
         "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6",
         "+        ratio0 ratio1 ratio2 bias_en ring_en pump_en pre inj_en win narrow refdiv_rst",
-        f"+        mux_sel mux_rst mux_ack late vdd 0 {form.top}",
+        f"+        mux_sel mux_rst mux_ack late fbq vdd 0 {form.top}",
         f".ic v(vctrl)={vctrl_start:.4f} v(xtop.xlpf.zero)={vctrl_start:.4f}",
     ]
     step = form.step
@@ -330,7 +333,9 @@ def settle_top(path=None):
     oscillator takes vctrl and inj and drives fb, and the output mux and buffer,
     which nothing in the loop reads, leave clk_out and mux_ack to resistors.
     The bias outputs that fed the dropped cells stay unloaded, and the pulse
-    cell's window phases, which the dropped slicers drove, are tied low.
+    cell's window phases, which the dropped slicers drove, are tied low. The
+    divider's windows are not modelled, so win is held open and fbq and nwin
+    are tied low.
     """
     path = pathlib.Path(path or ngspice.repository_path("netlist/nonivo.spice"))
     try:
@@ -350,6 +355,9 @@ def settle_top(path=None):
         "rack     mux_ack vss 1k",
         "rfbclk   fbclk vss 1k",
         "rclk2    clk2 vss 1k",
+        "rwin     win vdd 1k",
+        "rfbq     fbq vss 1k",
+        "rnwin    nwin vss 1k",
         ".ends settle",
     ]
 

@@ -53,7 +53,10 @@ xd2s0    p0 n0 spare0 ib_d2s0 vdd 0 d2s
 xd2s1    p1 n1 fbclk ib_d2s1 vdd 0 d2s
 xd2s2    p2 n2 spare2 ib_d2s2 vdd 0 d2s
 xd2s3    p3 n3 clk_pll ib_d2s3 vdd 0 d2s
-xfbdiv   fbclk ratio ratio ratio fb vdd 0 fbdiv
+xfbdiv   fbclk ratio ratio ratio fb fbq win nwin vdd 0 fbdiv
+cfbq     fbq      0  10f
+cwin     win      0  10f
+cnwin    nwin     0  10f
 
 * the pump's bias input and the other users of the reference
 rpump    ib_pump  0  50k

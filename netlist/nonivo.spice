@@ -2,14 +2,14 @@
 * nonivo.spice  top level, wires the analog blocks
 * ==============================================================================
 * The sequencer is not part of this netlist. Its outputs are ports here, so a
-* testbench drives them as preset codes.
+* testbench drives them as preset codes. fbq and win are outputs to it.
 .subckt nonivo ref_in clk_out vctrl
 + band0 band1 band2 band3 band4 band5
 + pcode0 pcode1 pcode2 pcode3
 + dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6
 + ratio0 ratio1 ratio2
 + bias_en ring_en pump_en pre inj_en win narrow refdiv_rst mux_sel mux_rst
-+ mux_ack late vdd vss
++ mux_ack late fbq vdd vss
 
 * bias and reference
 xbias    bias_en ib_tune ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 ib_pump ib_ring vdd vss bias
@@ -39,7 +39,8 @@ xd2s2    p2 n2 clk2 ib_d2s2 vdd vss d2s
 xd2s3    p3 n3 clk_pll ib_d2s3 vdd vss d2s
 
 * feedback divider
-xfbdiv   fbclk ratio0 ratio1 ratio2 fb vdd vss fbdiv
+xfbdiv   fbclk ratio0 ratio1 ratio2 fb fbq win nwin vdd vss fbdiv
+cnwin    nwin     vss 10f $ the pulse cell's narrow-window input, until it is wired
 
 * injection pulse
 xpulse   ref dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 inj_en win narrow fbclk clk2 inj

@@ -147,7 +147,10 @@ def feedback_delay(corner, band, vctrl):
     vdd = corner.vdd
     lines = [line for line in ring.circuit(corner, False) if not line.startswith("cout1")]
     lines += [f"vratio  ratio 0 {vdd:g}",
-              "xfbdiv  out1 ratio ratio ratio fb vdd 0 fbdiv",
+              "xfbdiv  out1 ratio ratio ratio fb fbq win nwin vdd 0 fbdiv",
+              "cfbq    fbq 0 10f",
+              "cwin    win 0 10f",
+              "cnwin   nwin 0 10f",
               "vref2   ref2q 0 0",
               "xpfd    ref2q fb up upb dn dnb vdd 0 pfd",
               "xretime ref2q fb late vdd 0 retime"]

@@ -11,8 +11,8 @@ from nonivo import ngspice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PORTS = ("ref_in clk_out vctrl band0 band1 band2 band3 band4 band5 pcode0 pcode1 pcode2 pcode3 "
          "dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 ratio0 ratio1 ratio2 bias_en ring_en "
-         "pump_en pre inj_en win narrow refdiv_rst mux_sel mux_rst mux_ack late vdd 0")
-HIGH = ("band1", "pcode0", "pcode1", "dcode6", "ratio0", "ratio1", "ratio2", "bias_en", "win", "mux_rst")
+         "pump_en pre inj_en win narrow refdiv_rst mux_sel mux_rst mux_ack late fbq vdd 0")
+HIGH = ("band1", "pcode0", "pcode1", "dcode6", "ratio0", "ratio1", "ratio2", "bias_en", "mux_rst")
 LOW = ("band0", "band2", "band3", "band4", "band5", "pcode2", "pcode3", "dcode0", "dcode1", "dcode2", "dcode3",
        "dcode4", "dcode5", "ring_en", "pump_en", "pre", "inj_en", "narrow", "refdiv_rst", "mux_sel", "ref_in")
 
@@ -24,7 +24,7 @@ def main():
     lines += [f".include {cell}" for cell in cells]
     lines += [f".include {ROOT / 'netlist' / 'nonivo.spice'}", "vdd vdd 0 1.8"]
     lines += [f"v{name} {name} 0 1.8" for name in HIGH] + [f"v{name} {name} 0 0" for name in LOW]
-    lines += ["cload clk_out 0 1p", f"xtop {PORTS} nonivo",
+    lines += ["cload clk_out 0 1p", "cwin win 0 10f", "cfbq fbq 0 10f", f"xtop {PORTS} nonivo",
               ".control", "set num_threads=1", "op",
               "let supply = -i(vdd)", 'echo "supply_ma = $&supply"',
               "let control = v(vctrl)", 'echo "vctrl_v = $&control"', ".endc", ".end"]
