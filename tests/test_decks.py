@@ -82,7 +82,7 @@ def test_settle_top_keeps_the_product_wiring_less_the_replaced_cells():
     assert settle[-1] == ".ends settle"
     placed = [decks.instance_cell(line) for line in settle if decks.instance_cell(line)]
     expected = [decks.instance_cell(line) for line in product[1:-1]
-                if decks.instance_cell(line) not in loop.REPLACED]
+                if decks.instance_cell(line) and decks.instance_cell(line) not in loop.REPLACED]
     assert placed == expected + ["osc_fb"]
     assert "pump" in placed and "ring" not in placed and "fbdiv" not in placed
 
