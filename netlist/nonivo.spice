@@ -6,7 +6,7 @@
 .subckt nonivo ref_in clk_out vctrl
 + band0 band1 band2 band3 band4 band5
 + pcode0 pcode1 pcode2 pcode3
-+ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6
++ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7
 + ratio0 ratio1 ratio2
 + bias_en ring_en pump_en pre inj_en win narrow refdiv_rst mux_sel mux_rst
 + mux_ack late vdd vss
@@ -30,9 +30,7 @@ xring    vctrl biasn band0 band1 band2 band3 band4 band5 inj ring_en ib_ring
 +        p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
 
 * slicers, one on every stage so that each sees the same load
-* Stage 0 carries the injection switch, so no used slicer sits on it. The
-* pulse cell's narrow window is open while fbclk and clk2 agree, 135 degrees
-* of every half cycle, around the start of a pulse that meets stage 0.
+* Stage 0 carries the injection switch, so no used slicer sits on it.
 xd2s0    p0 n0 spare0 ib_d2s0 vdd vss d2s
 xd2s1    p1 n1 fbclk ib_d2s1 vdd vss d2s
 xd2s2    p2 n2 clk2 ib_d2s2 vdd vss d2s
@@ -42,8 +40,9 @@ xd2s3    p3 n3 clk_pll ib_d2s3 vdd vss d2s
 xfbdiv   fbclk ratio0 ratio1 ratio2 fb vdd vss fbdiv
 
 * injection pulse
-xpulse   ref dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 inj_en win narrow fbclk clk2 inj
-+        vdd vss pulse
+* Both window inputs take win until the divider decodes its narrow window.
+xpulse   ref dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 inj_en win win narrow
++        inj vdd vss pulse
 
 * output
 xmux     ref clk_pll mux_sel mux_rst clk mux_ack vdd vss mux

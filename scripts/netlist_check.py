@@ -10,11 +10,11 @@ from nonivo import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PORTS = ("ref_in clk_out vctrl band0 band1 band2 band3 band4 band5 pcode0 pcode1 pcode2 pcode3 "
-         "dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 ratio0 ratio1 ratio2 bias_en ring_en "
+         "dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 ratio0 ratio1 ratio2 bias_en ring_en "
          "pump_en pre inj_en win narrow refdiv_rst mux_sel mux_rst mux_ack late vdd 0")
-HIGH = ("band1", "pcode0", "pcode1", "dcode6", "ratio0", "ratio1", "ratio2", "bias_en", "win", "mux_rst")
+HIGH = ("band1", "pcode0", "pcode1", "dcode7", "ratio0", "ratio1", "ratio2", "bias_en", "win", "mux_rst")
 LOW = ("band0", "band2", "band3", "band4", "band5", "pcode2", "pcode3", "dcode0", "dcode1", "dcode2", "dcode3",
-       "dcode4", "dcode5", "ring_en", "pump_en", "pre", "inj_en", "narrow", "refdiv_rst", "mux_sel", "ref_in")
+       "dcode4", "dcode5", "dcode6", "ring_en", "pump_en", "pre", "inj_en", "narrow", "refdiv_rst", "mux_sel", "ref_in")
 
 
 def main():
