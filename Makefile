@@ -11,7 +11,7 @@ SIM     := build/signoff/nonivo.sim
 BENCHES := ring model loop
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios supply-ramp logic flow crossings plots behavioural blocks drift pump-table lock-range-check held-plot clean
+.PHONY: all lock deps build gds layout extract test tests signoff ring model loop loop-full loop-ratios supply-ramp logic flow crossings plots behavioural blocks drift pump-table pulse-table lock-range-check held-plot clean
 
 all: lock
 
@@ -170,6 +170,11 @@ drift:
 # pump code table of the sequencer, from ring runs at every corner
 pump-table: extract
 	$(PYTHON) scripts/pump_table.py
+
+# pulse-path delay table at the three corners and at ff, 1.71 V, -40 C with
+# low passives, on the extracted ring (make layout first)
+pulse-table:
+	$(PYTHON) scripts/pulse_table.py build/pulse_table
 
 # locking range from the detuning ramps against the bisection, at tt on the
 # extracted ring (make layout first)

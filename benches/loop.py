@@ -83,7 +83,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     vdd = corner.vdd
     bits = {f"band{i}": b for i, b in enumerate(codes.bits(band, 6))}
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
-    bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, 7))})
+    bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, codes.DELAY_BITS))})
     bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[form.ratio])})
     bits.update({"bias_en": 1, "win": 1, "narrow": 0, "pre": 0, "mux_sel": 1})
     edge = "60p"
@@ -132,7 +132,7 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
         lines += [f"b{name}  {name}_s 0 v = {expression}", f"r{name}  {name}_s {name} 1k"]
     lines += [
         "xtop     ref_in clk_out vctrl band0 band1 band2 band3 band4 band5",
-        "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6",
+        "+        pcode0 pcode1 pcode2 pcode3 dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7",
         "+        ratio0 ratio1 ratio2 bias_en ring_en pump_en pre inj_en win narrow refdiv_rst",
         f"+        mux_sel mux_rst mux_ack late vdd 0 {form.top}",
         f".ic v(vctrl)={vctrl_start:.4f} v(xtop.xlpf.zero)={vctrl_start:.4f}",

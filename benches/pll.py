@@ -21,7 +21,7 @@ from nonivo.ngspice import SimulationError
 
 RATIOS = (11, 13, 15)
 LOCK_RATIO = 15
-PULSE_CODE = 64            # trim start, where the noise of the delay line is read
+PULSE_CODE = 128           # trim start, where the noise of the delay line is read
 INTEGER_END = transistor.INJECTION_ON
 PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
@@ -30,7 +30,7 @@ SHORT_TOLERANCE = 0.1e-9   # s, first transistor comparison against the placed e
 LOCK_STATE, TRIM_STATE = 5, 6   # the sequencer's LOCK and TRIM states
 LOOP_SETTLE = 1e-6         # s, integer lock the sequencer keeps in TRIM before injection goes on
 TRIM_HOLD = 0.3e-6         # s, the trim's pump hold, cut short
-TOP_CODE = 127             # last code of the 7-bit pulse delay
+TOP_CODE = 255             # last code of the 8-bit pulse delay
 
 
 class BenchError(RuntimeError):
@@ -107,6 +107,8 @@ def model_bench(corner):
         "jitter_ps": estimate["total"] * 1e12,
         "static_phase_ps": abs(static) * 1e12,
         "supply_step_ps": abs(supply["phase_step"]) * 1e12,
+        "pulse_lsb_ps": measured["pulse_step_s"] * 1e12,
+        "pulse_reach_ps": measured["pulse_reach_s"] * 1e12,
     })
     for source, value in estimate["sources"].items():
         report[f"jitter_{source}_ps"] = value * 1e12

@@ -22,7 +22,7 @@ SIDEBANDS = {"50m": 50e6, "100m": 100e6}
 REFERENCE_PERIOD = loop.REFERENCE_PERIOD
 WORKERS = 3                # ngspice processes at once
 
-TRIM_START = 64
+TRIM_START = codes.TRIM_START
 TRIM_STEP = 8
 TRIM_HALVINGS = 3
 CODE_MAX = codes.DELAY_CODES - 1
@@ -98,7 +98,7 @@ def trim_script(vdd):
     trim_end_ns, the time the last code was set.
     """
     bits = []
-    for bit in range(7):
+    for bit in range(codes.DELAY_BITS):
         bits += [f"  let trim_bit = floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)})",
                  f"  let trim_level = trim_bit * {vdd:g}",
                  f"  alter vdcode{bit} dc = $&trim_level"]
@@ -218,8 +218,8 @@ def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, co
     replaced = {"bpump_en ": timed("pump_en", vdd, pump), "rpump_en ": []}
     if code_steps:
         steps = [(0.0, code)] + list(code_steps)
-        for bit in range(7):
-            levels = [(start, codes.bits(value, 7)[bit]) for start, value in steps]
+        for bit in range(codes.DELAY_BITS):
+            levels = [(start, codes.bits(value, codes.DELAY_BITS)[bit]) for start, value in steps]
             replaced[f"vdcode{bit} "] = timed(f"dcode{bit}", vdd, levels)
             replaced[f"rdcode{bit} "] = []
     if trim:

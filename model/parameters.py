@@ -16,7 +16,7 @@ QUARTER      = 0.25        # ring cycles, where the held detuning is back at zer
 SINE_POINTS  = 65          # samples of the sine over half a cycle, when no curve was measured
 SLOPE_STEP   = 1e-6        # ring cycles, either side of zero for the small-signal slope
 SMALL_SIGNAL = 0.6         # share of a side's range fitted for its small-signal slope
-TOP_CODE     = 127         # last code of the 7-bit pulse delay
+TOP_CODE     = 255         # last code of the 8-bit pulse delay
 TABLE_POINTS = 3           # codes the pulse table needs, so that it carries the bow
 
 
@@ -27,7 +27,7 @@ TABLE_POINTS = 3           # codes the pulse table needs, so that it carries the
 def pulse_points(table):
     """(codes, centres) of a pulse table, checked.
 
-    The codes must be whole numbers ascending from 0 to 127, and the centres
+    The codes must be whole numbers ascending from 0 to TOP_CODE, and the centres
     finite and ascending too, since the trim inverts the table.
     """
     if not isinstance(table, (list, tuple)) or not all(isinstance(pair, (list, tuple)) and len(pair) == 2
@@ -114,11 +114,11 @@ class Parameters:
     pump_offset_s: float = 0.0           # static PFD/pump offset seen as phase
     flop_offset_s: float = 0.0           # retime flop offset
     pulse_zero_s: float = 0.0            # ref_in edge to injection pulse centre at code 0
-    pulse_lsb_s: float = 0.0             # mean delay step of the pulse cell, code 0 to 127
+    pulse_lsb_s: float = 0.0             # mean delay step of the pulse cell, code 0 to TOP_CODE
     pulse_table: list = dataclasses.field(default_factory=list)   # [code, centre in s], see pulse_centre()
     injection_offset_s: float = 0.0      # pulse centre to the crossing it holds at zero detuning
     refdiv_s: float = 0.0                # ref_in edge to ref2 rising
-    pulse_supply_s_per_v: float = 0.0    # pulse centre delay against vdd, at code 64
+    pulse_supply_s_per_v: float = 0.0    # pulse centre delay against vdd, at the trim start
     refdiv_supply_s_per_v: float = 0.0   # ref2 delay against vdd
     fb_delay_s: float = 0.0              # stage-0 crossing to fb rising, modulo half a ring period
     clock_delay_s: float = 0.0           # stage-0 crossing to the divider clock rising, modulo half a period
@@ -151,7 +151,7 @@ class Parameters:
         """ref_in edge to the injection pulse centre at a delay code, in s.
 
         The measured table is interpolated piecewise-linearly in the code, and
-        its end segments are carried on past codes 0 and 127 for the alignment
+        its end segments are carried on past codes 0 and TOP_CODE for the alignment
         search. Without a table the delay is the straight line from code 0 with
         the mean step.
         """

@@ -517,6 +517,7 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
         supply_job = pool.submit(timed, "supply", supply.supply_slopes, _at(corner, folder))
 
         pulse_zero, pulse_lsb, refdiv, pulse_half, pulse_table = delay_job.result()
+        pulse_step, pulse_reach = delays.pulse_figures(pulse_table)
         fb_delay, half_period, clock_delay = feedback_job.result()
         result = {
             "corner": corner.name,
@@ -532,6 +533,8 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
             "pulse_zero_s": pulse_zero,
             "pulse_lsb_s": pulse_lsb,
             "pulse_table": [[code, centre] for code, centre in sorted(pulse_table.items())],
+            "pulse_step_s": pulse_step,
+            "pulse_reach_s": pulse_reach,
             "refdiv_s": refdiv,
             "pulse_supply_s_per_v": supply_job.result()[0],
             "refdiv_supply_s_per_v": supply_job.result()[1],

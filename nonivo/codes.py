@@ -8,7 +8,9 @@
 PUMP_CODE_BY_BAND = {band: 3 for band in range(32)}
 
 PUMP_UNIT_UA = 5.0
-DELAY_CODES = 128
+DELAY_CODES = 256
+DELAY_BITS  = 8
+TRIM_START  = 128
 RATIO_BITS = {11: (1, 1, 0), 13: (1, 0, 1), 15: (1, 1, 1)}   # ratio0, ratio1, ratio2
 
 

@@ -2,10 +2,15 @@
 # delays.py  pulse, reference divider and feedback divider delays
 # ==============================================================================
 
+import math
+
 import numpy as np
 
 from nonivo import codes, measure, ngspice, ring
+from nonivo.measure import MeasureError
 from nonivo.ngspice import SimulationError
+
+PROBE_CODES = (0, 64, 128, 192, codes.DELAY_CODES - 1)
 
 # ------------------------------------------------------------------------------
 # Pulse and reference divider
@@ -23,18 +28,20 @@ def half_width(rise, fall):
 def pulse_delays(corner):
     """Delay from ref_in to ref2 rising and to the injection pulse centre, by code.
 
-    Returns the centre at code 0, the mean delay step from code 0 to 127, the
-    ref2 delay, the half width of the pulse at the trim's middle code, and the
-    centre at each probed code as {code: s}. The delay line bows by more than
-    one LSB near mid-range, so the model interpolates the table rather than
-    the mean step.
+    Returns the centre at code 0, the mean delay step over the whole code
+    range, the ref2 delay, the half width of the pulse at the trim start, and
+    the centre at each probed code as {code: s}. The delay line bows by more
+    than one LSB near mid-range, so the model interpolates the table rather
+    than the mean step.
     """
     vdd = corner.vdd
-    probe = (0, 32, 64, 96, 127)
+    probe = PROBE_CODES
+    top = probe[-1]
     lines = pulse_path(corner, 0)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in probe:
-        control += ["reset"] + [f"alter vcode{bit} dc={vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
+        control += ["reset"] + [f"alter vcode{bit} dc={vdd * b:g}"
+                                for bit, b in enumerate(codes.bits(code, codes.DELAY_BITS))] + [
             "tran 5p 40n 0 5p", f"wrdata delay{code}.txt v(ref_in) v(ref2) v(inj)"]
     control += ["quit", ".endc", ".end"]
     folder = corner.folder / "delay"
@@ -54,10 +61,34 @@ def pulse_delays(corner):
         pulse_centre[code] = float(np.median([c - edges[edges < c][-1] for c in centres[1:]]))
         ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
         refdiv += [r - edges[edges < r][-1] for r in ref2]
-        if code == 64:
+        if code == codes.TRIM_START:
             middle_half = half_width(rise, fall)
-    slope = (pulse_centre[127] - pulse_centre[0]) / 127
+    slope = (pulse_centre[top] - pulse_centre[0]) / top
     return pulse_centre[0], slope, float(np.median(refdiv)), middle_half, pulse_centre
+
+
+def pulse_figures(table, start=codes.TRIM_START):
+    """(largest step, smaller reach) of a pulse table {code: centre in s}, both in s.
+
+    The step is the largest mean step between successive probed codes, and the
+    reach the smaller of the delay gained from start to the top code and lost
+    from start to code 0, the trim's room either way.
+    """
+    if not isinstance(table, dict) or len(table) < 3:
+        raise MeasureError("a pulse table needs three or more codes")
+    for code, centre in table.items():
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise MeasureError(f"the pulse table holds code {code!r}, not a whole number")
+        if isinstance(centre, bool) or not isinstance(centre, (int, float)) or not math.isfinite(centre):
+            raise MeasureError(f"the pulse table holds {centre!r} at code {code}, not a finite number")
+    ordered = sorted(table)
+    if ordered[0] != 0 or start not in table or ordered[-1] <= start:
+        raise MeasureError(f"the pulse table must hold code 0, the start code {start} and a code above it")
+    steps = [(table[b] - table[a]) / (b - a) for a, b in zip(ordered, ordered[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("the pulse delay does not rise with the code")
+    reach = min(table[ordered[-1]] - table[start], table[start] - table[0])
+    return max(steps), reach
 
 
 def pulse_path(corner, code, inj_load=None):
@@ -73,10 +104,10 @@ def pulse_path(corner, code, inj_load=None):
         "vrst    rst   0  0",
         f"ven     en    0  {vdd:g}",
         f"vwin    win   0  {vdd:g}",
-    ] + [f"vcode{bit} code{bit} 0 {vdd * b:g}" for bit, b in enumerate(codes.bits(code, 7))] + [
+    ] + [f"vcode{bit} code{bit} 0 {vdd * b:g}" for bit, b in enumerate(codes.bits(code, codes.DELAY_BITS))] + [
         "xrefbuf ref_in ref vdd 0 refbuf",
         "xrefdiv ref rst ref2 vdd 0 refdiv",
-        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 en win 0 0 0 inj vdd 0 pulse",
+        "xpulse  ref code0 code1 code2 code3 code4 code5 code6 code7 en win win 0 inj vdd 0 pulse",
     ] + next_stages(vdd, inj_load)
 
 

@@ -18,7 +18,7 @@ import time
 
 import numpy as np
 
-from nonivo import measure, ngspice
+from nonivo import codes, measure, ngspice
 from nonivo.measure import MeasureError
 from nonivo.ngspice import SimulationError
 
@@ -549,8 +549,8 @@ def ring_noise(corner, band, vctrl, folder, workers=PROCESSES):
 
 def pulse_circuit(corner, code, edge=None):
     """Pulse cell with the reference drive and load of its development bench."""
-    if not 0 <= code < 128:
-        raise SimulationError(f"pulse code {code} is outside 0..127")
+    if not 0 <= code < codes.DELAY_CODES:
+        raise SimulationError(f"pulse code {code} is outside 0..{codes.DELAY_CODES - 1}")
     vdd = corner.vdd
     reference = edge or f"pulse(0 {vdd:g} 2n 80p 80p 4.92n 10n)"
     lines = ngspice.header_lines(corner) + [
@@ -561,11 +561,11 @@ def pulse_circuit(corner, code, edge=None):
         f"ven      en     0  {vdd:g}",
         f"vwin     win    0  {vdd:g}",
     ]
-    for bit in range(7):
+    for bit in range(codes.DELAY_BITS):
         lines += [f"vc{bit}      c{bit}_s   0  {vdd if (code >> bit) & 1 else 0:g}",
                   f"rc{bit}      c{bit}_s   code{bit} 1k"]
     lines += [
-        "xdut     ref code0 code1 code2 code3 code4 code5 code6 en win 0 0 0 inj vdd 0 pulse",
+        "xdut     ref code0 code1 code2 code3 code4 code5 code6 code7 en win win 0 inj vdd 0 pulse",
         "cinj     inj    0  25f",
     ]
     return lines
@@ -576,10 +576,11 @@ def pulse_noise(corner, code, folder):
 
     The ramp is timed in a transient: the bank falls from vdd through the
     resistor once ref rises, and the common-gate detector pulls sensed down
-    as the ramp passes below the trip reference. .noise then runs with the
-    ramp held where the detector turns and the discharge path on, for the
-    current noise into the ramp and the detector's noise at sensed, which
-    carries the trip reference's own noise too.
+    against its mirrored pull-up as the ramp passes the divider's level.
+    .noise then runs with the ramp held where the detector turns and the
+    discharge path on, for the current noise into the ramp and the detector's
+    noise at sensed, which carries the noise of the divider, the replica and
+    the mirror too.
     """
     folder = pathlib.Path(folder)
     started = time.monotonic()
@@ -615,11 +616,13 @@ def pulse_noise(corner, code, folder):
     # the ramp holds, so .noise sees the discharge path on. The current noise
     # is read at the ramp's level at the trip; the detector is read where it
     # turns in dc, since in the transient it trips on the charge that sensed
-    # loses, below that level.
+    # loses, below that level. edge is held low, because the regenerative
+    # pull-down on sensed would otherwise latch the dc sweep.
     lines = pulse_circuit(corner, code, edge=f"{vdd:g}") + [
         f"vramp    xdut.ramp 0 dc {half:g} ac 1",
+        "vedge    xdut.edge 0 0",
         "hsense   sense  0  vramp 1",
-        f".nodeset v(xdut.hold)=0 v(xdut.g)={vdd:g}",
+        f".nodeset v(xdut.hold)={vdd:g} v(xdut.g)={vdd:g}",
         ".options sparse",
     ]
     control = [".control", "set num_threads=1",
@@ -767,7 +770,7 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--pulse-code", type=int, default=64)
+    parser.add_argument("--pulse-code", type=int, default=codes.TRIM_START)
     parser.add_argument("--pump-code", type=int, default=3)
     parser.add_argument("--folder", default="build/noise")
     parser.add_argument("--json", help="file for the whole report")

@@ -33,7 +33,7 @@ LOCK_BRACKET_MHZ = 24.0
 LOCK_RESOLUTION_MHZ = 0.5
 LOCK_STOP_NS = 240
 LOCK_TRIALS = 3            # trials on each side in one bisection round
-DELAY_CODE = 64
+DELAY_CODE = codes.TRIM_START
 DRIFT_EXTREMES = ((1.89, -40.0), (1.71, 125.0))
 DRIFT_NEIGHBOURS = 4       # bands searched either side of this corner's band
 
@@ -49,9 +49,8 @@ def circuit(corner, injection, vdd=None, code=DELAY_CODE, reference=None, narrow
     """Ring with tune, bias and four slicers; the pulse cell drives inj when injecting.
 
     reference, a source for ref_in, replaces the 100 MHz pulse. narrow, a source
-    for the pulse cell's narrow input, also gives the cell its window phases
-    from the stage-1 and stage-2 slicers, as the top level does; without it
-    narrow is held low and the phases are grounded.
+    for the pulse cell's narrow input, is held low without it. Both windows
+    are held open.
     """
     vdd = corner.vdd if vdd is None else vdd
     lines = ngspice.header_lines(corner) + [
@@ -64,16 +63,15 @@ def circuit(corner, injection, vdd=None, code=DELAY_CODE, reference=None, narrow
     ]
     lines += [f"vband{bit}   band{bit}  0  0" for bit in range(6)]
     if injection:
-        phases = "out1 out2" if narrow else "0 0"
         lines += [f"vref     ref_s  0  {reference or f'pulse(0 {vdd:g} 5n 100p 100p 4.9n 10n)'}",
                   "rref     ref_s  ref_in 50",
                   f"vpulseen pulse_en 0 {vdd:g}",
                   f"vnarrow  narrow 0 {narrow or 0}"]
         lines += [f"vcode{bit}   code{bit}  0  {vdd if bit_value else 0:g}"
-                  for bit, bit_value in enumerate(codes.bits(code, 7))]
+                  for bit, bit_value in enumerate(codes.bits(code, codes.DELAY_BITS))]
         lines += ["xrefbuf  ref_in ref vdd 0 refbuf",
-                  "xpulse   ref code0 code1 code2 code3 code4 code5 code6 pulse_en pulse_en narrow",
-                  f"+        {phases} inj vdd 0 pulse",
+                  "xpulse   ref code0 code1 code2 code3 code4 code5 code6 code7 pulse_en pulse_en",
+                  "+        pulse_en narrow inj vdd 0 pulse",
                   "cref     ref    0  20f"]
     else:
         lines.append("vinj     inj    0  0")

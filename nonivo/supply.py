@@ -11,7 +11,7 @@ from nonivo import codes, measure, ngspice
 from nonivo.delays import pulse_path
 from nonivo.measure import MeasureError
 
-CODE    = 64                                      # trim start
+CODE    = codes.TRIM_START
 OFFSETS = (-SUPPLY_STEP, 0.0, SUPPLY_STEP)        # V, about the corner's vdd
 COLUMNS = ("time", "v(ref_in)", "v(ref2)", "v(inj)")
 
@@ -74,14 +74,14 @@ def slope(supplies, delays):
 # ------------------------------------------------------------------------------
 
 def supply_slopes(corner):
-    """Slopes in s/V of the ref_in to pulse centre and ref_in to ref2 delays at code 64.
+    """Slopes in s/V of the ref_in to pulse centre and ref_in to ref2 delays at the trim start.
 
     The supply is set 90 mV either side of the corner's vdd, and the inputs
     tied high follow it. The reference source keeps the corner's swing, as the
     reference comes from off the chip.
     """
     vdd = corner.vdd
-    high = codes.bits(CODE, 7)
+    high = codes.bits(CODE, codes.DELAY_BITS)
     lines = pulse_path(corner, CODE)
 
     # inputs tied high

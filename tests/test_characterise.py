@@ -259,7 +259,7 @@ def test_pump_orientation_in_both_senses():
 # ------------------------------------------------------------------------------
 
 def test_whole_set_carries_the_pulse_table_to_the_fit(monkeypatch, tmp_path):
-    table = {0: 1.1e-9, 32: 1.54e-9, 64: 1.97e-9, 96: 2.39e-9, 127: 2.751e-9}
+    table = {0: 1.1e-9, 64: 1.54e-9, 128: 1.97e-9, 192: 2.39e-9, 255: 2.751e-9}
     curve = {"vctrl": [0.8, 0.9, 1.0, 1.1, 1.2], "freq": [800e6, 775e6, 750e6, 725e6, 700e6]}
     bands = {"bands": {4: curve}, "band_for_ratio": {11: 4, 13: 4, 15: 4}, "reached": {11: True, 13: True, 15: True}}
     monkeypatch.setattr(characterise, "filter_values", lambda corner, folder: {"r_ohm": R, "c1_f": C1, "c2_f": C2})
@@ -273,7 +273,7 @@ def test_whole_set_carries_the_pulse_table_to_the_fit(monkeypatch, tmp_path):
                         lambda corner, folder, vctrl, code: {"pump_offset_s": 30e-12, "pfd_reset_s": 200e-12})
     monkeypatch.setattr(ring, "window", lambda corner: (0.8, 1.2))
     monkeypatch.setattr(delays, "pulse_delays",
-                        lambda corner: (table[0], (table[127] - table[0]) / 127, 0.5e-9, 150e-12, dict(table)))
+                        lambda corner: (table[0], (table[255] - table[0]) / 255, 0.5e-9, 150e-12, dict(table)))
     monkeypatch.setattr(delays, "feedback_delay", lambda corner, band, vctrl: (60e-12, 2 / 3 * 1e-9, 0.2e-9))
     monkeypatch.setattr(supply, "supply_slopes", lambda corner: (-0.4e-9, -0.2e-9))
 
@@ -281,10 +281,12 @@ def test_whole_set_carries_the_pulse_table_to_the_fit(monkeypatch, tmp_path):
     measured = json.loads(json.dumps(characterise.characterise(corner, tmp_path)))
     assert measured["pulse_table"] == [[code, centre] for code, centre in sorted(table.items())]
     assert measured["pulse_zero_s"] == table[0]
+    assert measured["pulse_step_s"] == approx((table[64] - table[0]) / 64)
+    assert measured["pulse_reach_s"] == approx(table[255] - table[128])
 
     noise = {"ring": {"h2": 1.26e3, "h3": 0.0, "f0": 750e6}}
     held = {"error_cycles": [-0.2, 0.0, 0.19], "detuning_hz": [-8e6, 0.0, 7e6]}
     clock = [0.2e-9 + h / 1.5e9 for h in range(15)]
     params = fit.parameters(measured, noise, (7e6, 8e6), 1e8, 40e-12, clock, held)
-    assert params.pulse_centre(64) == table[64]
-    assert params.pulse_centre(48) == approx(0.5 * (table[32] + table[64]))
+    assert params.pulse_centre(128) == table[128]
+    assert params.pulse_centre(96) == approx(0.5 * (table[64] + table[128]))

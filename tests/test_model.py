@@ -419,9 +419,9 @@ def test_supply_slopes_must_be_finite():
 # Fit
 # ------------------------------------------------------------------------------
 
-# pulse centres 1.1 ns + 13 ps a code, bowed 20 ps late at code 64
-PULSE_TABLE = [[0, 1.1e-9], [32, 1.1e-9 + 32 * 13e-12 + 10e-12], [64, 1.1e-9 + 64 * 13e-12 + 20e-12],
-               [96, 1.1e-9 + 96 * 13e-12 + 10e-12], [127, 1.1e-9 + 127 * 13e-12]]
+# pulse centres 1.1 ns + 6.5 ps a code, bowed 20 ps late at code 128
+PULSE_TABLE = [[0, 1.1e-9], [64, 1.1e-9 + 64 * 6.5e-12 + 10e-12], [128, 1.1e-9 + 128 * 6.5e-12 + 20e-12],
+               [192, 1.1e-9 + 192 * 6.5e-12 + 10e-12], [255, 1.1e-9 + 255 * 6.5e-12]]
 
 
 def measurements():
@@ -430,7 +430,7 @@ def measurements():
             "pump": {"sink": [5e-6 * (code + 1) * 1.02 for code in range(16)],
                      "source": [5e-6 * (code + 1) * 0.98 for code in range(16)]},
             "lock_code": 5, "filter": {"r_ohm": R, "c1_f": C1, "c2_f": 2.4e-12}, "bands": {"1": curve},
-            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 13e-12, "pulse_table": [list(pair) for pair in PULSE_TABLE],
+            "pulse_zero_s": 1.1e-9, "pulse_lsb_s": 6.5e-12, "pulse_table": [list(pair) for pair in PULSE_TABLE],
             "pulse_half_s": 150e-12, "refdiv_s": 0.5e-9,
             "fb_delay_s": 60e-12, "clock_delay_s": 0.2e-9,
             "flop_offset_s": -2e-12, "pump_offset_s": 32e-12, "pfd_reset_s": 200e-12,
@@ -483,7 +483,7 @@ def test_fit_takes_the_pump_mean_and_mismatch():
     assert params.injection_offset_s == 40e-12
     assert params.held_curve == HELD
     assert params.pulse_table == PULSE_TABLE
-    assert params.pulse_centre(64) == approx(1.1e-9 + 64 * 13e-12 + 20e-12)
+    assert params.pulse_centre(128) == approx(1.1e-9 + 128 * 6.5e-12 + 20e-12)
     assert "schematic" in params.source
 
 
@@ -578,20 +578,20 @@ def garbled_table(change):
 @pytest.mark.parametrize("table", [
     None,
     [],
-    "0 1.1e-9 127 2.751e-9",
-    {0: 1.1e-9, 64: 2e-9, 127: 2.751e-9},
+    "0 1.1e-9 255 2.7575e-9",
+    {0: 1.1e-9, 128: 2e-9, 255: 2.7575e-9},
     garbled_table(lambda t: t.__delitem__(slice(1, 4))),
     garbled_table(lambda t: t.pop()),
     garbled_table(lambda t: t.pop(0)),
     garbled_table(lambda t: t[1].__setitem__(1, float("nan"))),
     garbled_table(lambda t: t[2].__setitem__(1, float("inf"))),
     garbled_table(lambda t: t[2].__setitem__(1, "2p")),
-    garbled_table(lambda t: t[2].__setitem__(0, 64.5)),
+    garbled_table(lambda t: t[2].__setitem__(0, 128.5)),
     garbled_table(lambda t: t[2].__setitem__(0, True)),
     garbled_table(lambda t: t[2].append(0.0)),
     garbled_table(lambda t: t.__setitem__(slice(1, 3), [t[2], t[1]])),
     garbled_table(lambda t: t[2].__setitem__(1, t[1][1] - 1e-12)),
-    garbled_table(lambda t: t[-1].__setitem__(0, 128)),
+    garbled_table(lambda t: t[-1].__setitem__(0, 256)),
     garbled_table(lambda t: [pair.__setitem__(1, pair[1] + 5e-12) for pair in t]),
     garbled_table(lambda t: t[-1].__setitem__(1, t[-1][1] + 5e-12)),
 ], ids=["none", "empty", "text", "dict", "two_codes", "no_top", "no_bottom", "nan", "inf", "string_centre",

@@ -68,7 +68,7 @@ def test_settled_band_that_misses_the_target_fails(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 
 def pulse_parameters(flop=0.0, step=13e-12):
-    table = [[code, 1.15e-9 + code * step] for code in (0, 32, 64, 96, 127)]
+    table = [[code, 1.15e-9 + code * step] for code in (0, 64, 128, 192, 255)]
     return Parameters(corner="tt", vdd=1.8, temp=27, window=(0.75, 1.25), bands={}, pump_a=[1e-6] * 16,
                       r_ohm=10e3, c1_f=72e-12, c2_f=2.4e-12, pulse_zero_s=1.15e-9, pulse_lsb_s=step,
                       pulse_table=table, flop_offset_s=flop)
@@ -87,14 +87,14 @@ def test_refined_code_aims_at_the_flop_turn():
 def test_refined_code_uses_the_local_step_of_a_bowed_line():
     params = pulse_parameters()
     params.pulse_table = [[0, 1.0e-9], [32, 1.0e-9 + 32 * 20e-12], [64, 1.0e-9 + 32 * 20e-12 + 32 * 10e-12],
-                          [96, 2.6e-9], [127, 3.0e-9]]
+                          [96, 2.6e-9], [255, 3.0e-9]]
     assert pll.refined_code(params, 40, 40e-12) == 36        # 10 ps a code past code 32
     assert pll.refined_code(params, 20, 40e-12) == 18        # 20 ps a code below it
 
 
 def test_refined_code_stays_inside_the_range():
     assert pll.refined_code(pulse_parameters(), 1, 200e-12) == 0
-    assert pll.refined_code(pulse_parameters(), 126, -200e-12) == 127
+    assert pll.refined_code(pulse_parameters(), 254, -200e-12) == 255
 
 
 def test_refined_code_needs_a_rising_delay():

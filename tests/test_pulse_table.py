@@ -13,8 +13,9 @@ import pytest
 from benches.sequencer import scenarios
 from model import plant
 from model.loop import ModelError
-from model.parameters import BandCurve, Parameters
+from model.parameters import TOP_CODE, BandCurve, Parameters
 from nonivo import delays, ngspice
+from nonivo.measure import MeasureError
 from nonivo.ngspice import SimulationError, repository_path
 
 TT = Parameters.from_json(repository_path("tests/cases/plant_tt.json"))
@@ -32,9 +33,9 @@ def straight(code):
 
 
 def bowed(bow, parameters=TT):
-    """Copy of the tt set whose pulse is bow s late at code 64, on straight lines to codes 0 and 127."""
+    """Copy of the tt set whose pulse is bow s late at code 64, on straight lines to codes 0 and TOP_CODE."""
     parameters = copy.deepcopy(parameters)
-    parameters.pulse_table = [[0, straight(0)], [64, straight(64) + bow], [127, straight(127)]]
+    parameters.pulse_table = [[0, straight(0)], [64, straight(64) + bow], [TOP_CODE, straight(TOP_CODE)]]
     return parameters
 
 
@@ -102,12 +103,12 @@ def test_bowed_table_is_interpolated_between_its_codes():
     parameters = bowed(27e-12)
     assert parameters.pulse_centre(0) == approx(straight(0))
     assert parameters.pulse_centre(64) == approx(straight(64) + 27e-12)
-    assert parameters.pulse_centre(127) == approx(straight(127))
+    assert parameters.pulse_centre(TOP_CODE) == approx(straight(TOP_CODE))
     assert parameters.pulse_centre(32) == approx(straight(32) + 13.5e-12)
-    assert parameters.pulse_centre(96) == approx(straight(96) + 27e-12 * 31 / 63)
+    assert parameters.pulse_centre(96) == approx(straight(96) + 27e-12 * (TOP_CODE - 96) / (TOP_CODE - 64))
     # past either end the end segment carries on
     assert parameters.pulse_centre(-10) == approx(straight(-10) - 27e-12 * 10 / 64)
-    for code in (0, 17, 64, 100.5, 127):
+    for code in (0, 17, 64, 100.5, TOP_CODE):
         assert parameters.pulse_code(parameters.pulse_centre(code)) == pytest.approx(code, abs=1e-6)
 
 
@@ -116,7 +117,7 @@ def test_table_that_misses_either_end_fails():
     parameters.pulse_table = [[0, straight(0)], [64, straight(64)], [120, straight(120)]]
     with pytest.raises(ModelError):
         parameters.pulse_centre(10)
-    parameters.pulse_table = [[0, straight(0)], [127, straight(127)]]
+    parameters.pulse_table = [[0, straight(0)], [TOP_CODE, straight(TOP_CODE)]]
     with pytest.raises(ModelError):
         parameters.pulse_code(1e-9)
 
@@ -133,7 +134,7 @@ def first_injection_delay(parameters, code):
     return ring.last_inject - ring.injection_times[0]
 
 
-@pytest.mark.parametrize("code, late", [(0, 0.0), (32, 13.5e-12), (64, 27e-12), (127, 0.0)])
+@pytest.mark.parametrize("code, late", [(0, 0.0), (32, 13.5e-12), (64, 27e-12), (TOP_CODE, 0.0)])
 def test_bow_moves_the_plant_injection(code, late):
     flat = first_injection_delay(TT, code)
     assert flat == approx(straight(code) + TT.injection_offset_s, abs=1e-15)
@@ -141,10 +142,10 @@ def test_bow_moves_the_plant_injection(code, late):
 
 
 def test_bow_moves_the_alignment_code_down():
-    # 27 ps late at code 64 steepens codes 0 to 64 and flattens 64 to 127
+    # 27 ps late at code 64 steepens codes 0 to 64 and flattens the codes above
     parameters = bowed(27e-12)
     low = LSB + 27e-12 / 64
-    high = LSB - 27e-12 / 63
+    high = LSB - 27e-12 / (TOP_CODE - 64)
     half = 0.5 / (7.5 * TT.f_ref)
     codes = scenarios.alignment_codes(parameters, 15)
     assert codes[0] == pytest.approx(ALIGNMENT * LSB / low, abs=1e-6)
@@ -181,7 +182,7 @@ def test_shift_moves_every_centre():
     parameters = bowed(27e-12)
     parameters.shift_pulse(-40e-12)
     assert parameters.pulse_zero_s == approx(ZERO - 40e-12)
-    assert [c for c, _ in parameters.pulse_table] == [0, 64, 127]
+    assert [c for c, _ in parameters.pulse_table] == [0, 64, TOP_CODE]
     assert parameters.pulse_centre(64) == approx(straight(64) - 13e-12)
     assert parameters.pulse_lsb_s == LSB
 
@@ -192,7 +193,7 @@ def test_scale_keeps_the_bow_in_proportion():
     assert parameters.pulse_lsb_s == LSB / 5
     assert parameters.pulse_centre(0) == approx(ZERO)
     assert parameters.pulse_centre(64) == approx(ZERO + (64 * LSB + 27e-12) / 5)
-    assert parameters.pulse_centre(127) == approx(ZERO + 127 * LSB / 5)
+    assert parameters.pulse_centre(TOP_CODE) == approx(ZERO + TOP_CODE * LSB / 5)
 
 
 @pytest.mark.parametrize("offset", [-3, 3])
@@ -206,7 +207,7 @@ def test_trim_case_puts_the_bowed_alignment_where_it_says(offset):
     # the shift follows the table's slope below code 64, not the mean LSB
     shift = -(64 + offset) * (LSB + 27e-12 / 64) + ALIGNMENT * LSB
     if offset > 0:
-        shift = -(64 * (LSB + 27e-12 / 64) + offset * (LSB - 27e-12 / 63)) + ALIGNMENT * LSB
+        shift = -(64 * (LSB + 27e-12 / 64) + offset * (LSB - 27e-12 / (TOP_CODE - 64))) + ALIGNMENT * LSB
     assert parameters.pulse_zero_s - ZERO == approx(shift, abs=1e-16)
     assert parameters.pulse_table[0][1] == approx(parameters.pulse_zero_s)
 
@@ -271,8 +272,8 @@ REFDIV = 0.45e-9
 
 
 def synthetic_centre(code):
-    """Straight line with a parabolic bow, 27 ps at code 64."""
-    return PULSE_ZERO + code * PULSE_STEP + 27e-12 * code * (127 - code) / (64 * 63)
+    """Straight line with a parabolic bow, 27 ps at code 128."""
+    return PULSE_ZERO + code * PULSE_STEP + 27e-12 * code * (255 - code) / (128 * 127)
 
 
 def synthetic_wave(code, stop, vdd=1.8, step=5e-12):
@@ -332,12 +333,12 @@ def test_pulse_delays_probe_five_codes(tmp_path, monkeypatch):
 
     assert len(decks) == 1
     assert decks[0].count("tran 5p 40n 0 5p") == 5
-    assert sorted(table) == [0, 32, 64, 96, 127]
+    assert sorted(table) == [0, 64, 128, 192, 255]
     for code, centre in table.items():
         assert centre == approx(synthetic_centre(code), abs=0.1e-12)
-    assert table[64] - (zero + 64 * lsb) == approx(27e-12, abs=0.2e-12)
+    assert table[128] - (zero + 128 * lsb) == approx(27e-12, abs=0.2e-12)
     assert zero == table[0]
-    assert lsb == (table[127] - table[0]) / 127
+    assert lsb == (table[255] - table[0]) / 255
     assert refdiv == approx(REFDIV, abs=0.1e-12)
     assert half == approx(PULSE_HALF, abs=0.1e-12)
 
@@ -346,3 +347,60 @@ def test_pulse_delays_with_one_pulse_after_the_first_fails(tmp_path, monkeypatch
     monkeypatch.setattr(ngspice, "run", fake_ngspice([], pulses=2))
     with pytest.raises(SimulationError):
         delays.pulse_delays(corner(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Step and reach
+# ------------------------------------------------------------------------------
+
+def probe_table(steps, zero=1e-9):
+    """{code: centre} over the probed codes with the given mean step on each segment."""
+    table, centre = {0: zero}, zero
+    for (low, high), step in zip(zip(delays.PROBE_CODES, delays.PROBE_CODES[1:]), steps):
+        centre += (high - low) * step
+        table[high] = centre
+    return table
+
+
+def test_step_and_reach_of_a_known_table():
+    table = probe_table([8e-12, 6e-12, 5e-12, 4e-12])
+    step, reach = delays.pulse_figures(table)
+    assert step == approx(8e-12, abs=1e-18)
+    # up 64 x 5 + 63 x 4 = 572 ps, down 64 x 8 + 64 x 6 = 896 ps
+    assert reach == approx(572e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("steps, largest, reach", [
+    ([4e-12, 5e-12, 6e-12, 9e-12], 9e-12, 64 * 4e-12 + 64 * 5e-12),
+    ([9e-12, 6e-12, 5e-12, 4e-12], 9e-12, 64 * 5e-12 + 63 * 4e-12),
+])
+def test_largest_step_and_smaller_reach_in_either_order(steps, largest, reach):
+    step, smaller = delays.pulse_figures(probe_table(steps))
+    assert step == approx(largest, abs=1e-18)
+    assert smaller == approx(reach, abs=1e-18)
+
+
+def test_reach_is_read_from_the_trim_start():
+    table = probe_table([5e-12, 5e-12, 5e-12, 5e-12])
+    # 127 codes up and 128 down from code 128
+    assert delays.pulse_figures(table)[1] == approx(127 * 5e-12, abs=1e-18)
+    assert delays.pulse_figures(table, start=64)[1] == approx(64 * 5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("table", [
+    None,
+    {},
+    {0: 1e-9, 255: 2e-9},
+    {64: 1e-9, 128: 1.5e-9, 255: 2e-9},
+    {0: 1e-9, 64: 1.5e-9, 192: 2e-9, 255: 2.5e-9},
+    {0: 1e-9, 64: 1.5e-9, 128: 2e-9},
+    {0: 1e-9, 64: 1.5e-9, 128: float("nan"), 255: 2.5e-9},
+    {0: 1e-9, 64: 1.5e-9, 128: "2n", 255: 2.5e-9},
+    {0: 1e-9, 64.5: 1.5e-9, 128: 2e-9, 255: 2.5e-9},
+    {0: 2.5e-9, 64: 2e-9, 128: 1.5e-9, 255: 1e-9},
+    {0: 1e-9, 64: 1.5e-9, 128: 1.4e-9, 255: 2.5e-9},
+], ids=["none", "empty", "two_codes", "no_zero", "no_start", "no_top", "nan", "text", "half_code",
+        "descending", "step_back"])
+def test_missing_or_garbled_table_fails(table):
+    with pytest.raises(MeasureError):
+        delays.pulse_figures(table)

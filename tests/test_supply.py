@@ -155,7 +155,7 @@ def test_deck_moves_the_supply_and_the_inputs_tied_high(tmp_path, monkeypatch):
     supply.supply_slopes(corner(tmp_path))
     deck = decks[0]
     assert "set num_threads=1" in deck
-    for source in ("vdd", "ven", "vwin", "vmuxrst", "vcode6"):
+    for source in ("vdd", "ven", "vwin", "vmuxrst", "vcode7"):
         assert [float(v) for v in re.findall(rf"^alter {source} dc=(\S+)$", deck, re.MULTILINE)] == \
             approx([VDD - 0.09, VDD, VDD + 0.09])
     assert "alter vcode0" not in deck
