@@ -165,20 +165,20 @@ def test_worse_of_measured_and_summed_terms_in_either_order():
 # ------------------------------------------------------------------------------
 
 def test_trim_steps_down_from_a_late_start():
-    # late above code 30: 64, 56, 48, 40, 32 read late, 24 early, then 28, 30, 31
+    # late above code 94: 128, 120, 112, 104, 96 read late, 88 early, then 92, 94, 95
     tried = []
 
     def late(code):
         tried.append(code)
-        return code > 30
+        return code > 94
 
-    assert bench.trim_code(late) == 30
-    assert tried == [64, 56, 48, 40, 32, 24, 28, 30, 31]
+    assert bench.trim_code(late) == 94
+    assert tried == [128, 120, 112, 104, 96, 88, 92, 94, 95]
 
 
 def test_trim_steps_up_from_an_early_start():
-    assert bench.trim_code(lambda code: code > 90) == 91
-    assert bench.trim_code(lambda code: code >= 67) == 67
+    assert bench.trim_code(lambda code: code > 150) == 151
+    assert bench.trim_code(lambda code: code >= 131) == 131
 
 
 def test_trim_that_reaches_a_range_end_fails():
