@@ -34,6 +34,7 @@ GUARD = 0.2                # V, a run whose vctrl strays this far from lock has 
 # ten reference cycles on transistors, started in lock
 SHORT_PHASE = 0.2e-9       # s, fb late at the first comparison, for the pump to correct
 SHORT_INJECTION = FIRST_COMPARE + 5e-9   # s, after the first comparison, moved with the reference
+SHORT_NARROW = SHORT_INJECTION + 3 * REFERENCE_PERIOD   # s, narrow window after three pulses, as in service
 SHORT_CYCLES = 10          # reference cycles after the first comparison
 SHORT_STOP = FIRST_COMPARE + COMPARE_PERIOD + SHORT_CYCLES * REFERENCE_PERIOD + 5e-9
 SHORT_SPAN = 8 * REFERENCE_PERIOD        # s, output figures over the last eight reference cycles
@@ -61,10 +62,11 @@ class Form:
     """
 
     def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
-                 standin=(), ratio=RATIO, supply=(), trim=None):
+                 standin=(), ratio=RATIO, supply=(), trim=None, narrow_at=None):
         if trim is not None and (injection_at is not None or not (trim[0] > 0 and trim[1] > 0)):
             raise SimulationError("a trim needs a positive time and hold, and no injection time of its own")
         self.trim = trim
+        self.narrow_at = narrow_at
         self.top = top
         self.ratio = ratio
         self.step = step
@@ -85,7 +87,9 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
     bits.update({f"pcode{i}": b for i, b in enumerate(codes.bits(pump_code, 4))})
     bits.update({f"dcode{i}": b for i, b in enumerate(codes.bits(code, codes.DELAY_BITS))})
     bits.update({f"ratio{i}": b for i, b in enumerate(codes.RATIO_BITS[form.ratio])})
-    bits.update({"bias_en": 1, "narrow": 0, "pre": 0, "mux_sel": 1})
+    bits.update({"bias_en": 1, "pre": 0, "mux_sel": 1})
+    if form.narrow_at is None:
+        bits["narrow"] = 0
     edge = "60p"
     top = ([f".include {ngspice.repository_path('netlist/nonivo.spice')}"] if form.top == "nonivo"
            else form.standin)
@@ -119,6 +123,8 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
         "refdiv_rst": f"{vdd:g} * (1 - {ramp(f'time - v(shift) - {REFDIV_RELEASE:.4e}', edge)})",
         "pump_en": f"{vdd:g} * {ramp(f'time - v(shift) - {PUMP_RELEASE:.4e}', edge)}",
     }
+    if form.narrow_at is not None:
+        shifted["narrow"] = f"{vdd:g} * {ramp(f'time - v(shift) - {form.narrow_at:.4e}', edge)}" if injection else "0"
     if form.injection_at is not None:
         shifted["inj_en"] = (f"{vdd:g} * {ramp(f'time - v(shift) - {form.injection_at:.4e}', edge)}"
                              if injection else "0")

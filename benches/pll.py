@@ -410,7 +410,8 @@ def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s, delay=None, 
     band, code = locked["band"], locked["pump_code"]
     delay = locked["delay_code"] if delay is None else delay
     injection = not locked["trim_failed"]
-    form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION)
+    form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION,
+                           narrow_at=transistor.SHORT_NARROW)
     wave, _, placed = transistor.run_loop(corner, name, band, code, delay, vctrl_lock, refdiv_s,
                                           transistor.SHORT_STOP, injection, None, form)
     kvco = linear.fitted_gain(params.bands[band], vctrl_lock)
@@ -536,7 +537,7 @@ def supply_ramp_bench(corner):
         begun = time.time()
         points = [(RAMP_START, 0.0), (RAMP_START + step.STEP_EDGE, sign * step.SUPPLY_STEP)]
         form = transistor.Form(phase_start=transistor.SHORT_PHASE, injection_at=transistor.SHORT_INJECTION,
-                               supply=points)
+                               narrow_at=transistor.SHORT_NARROW, supply=points)
         wave, _, _ = transistor.run_loop(corner, f"ramp_{direction}", band, code, delay, vctrl_lock,
                                          measured["refdiv_s"], stop, True, None, form)
         t, supply = wave["time"], wave["v(vdd)"]

@@ -155,3 +155,18 @@ def test_loop_form_trim_needs_a_hold_and_no_injection_time():
         loop.Form(trim=(-1e-6, 0.3e-6))
     with pytest.raises(SimulationError):
         loop.Form(trim=(5e-6, 0.3e-6), injection_at=1e-7)
+
+
+def test_loop_deck_raises_narrow_after_injection(tmp_path):
+    form = loop.Form(phase_start=loop.SHORT_PHASE, injection_at=loop.SHORT_INJECTION, narrow_at=loop.SHORT_NARROW)
+    lines = loop_lines(tmp_path, form)
+    assert not any(line.startswith("vnarrow ") for line in lines)
+    narrow = next(line for line in lines if line.startswith("bnarrow "))
+    assert f"{loop.SHORT_NARROW:.4e}" in narrow and "v(shift)" in narrow
+    assert loop.SHORT_NARROW > loop.SHORT_INJECTION
+
+
+def test_loop_deck_keeps_narrow_low_by_default(tmp_path):
+    lines = loop_lines(tmp_path)
+    assert any(line.startswith("vnarrow ") and line.split()[-1] == "0" for line in lines)
+    assert not any(line.startswith("bnarrow ") for line in lines)
