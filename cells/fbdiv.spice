@@ -333,12 +333,12 @@ xm218 h0y    clkb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 
 * window inputs, low while the window is to be open
 xm219 nxu    ehalf  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ two in series, drives nz through the mux
 xm220 nx     mhalf1 nxu    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as the device above
-xm221 nx     ehalf  vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nf=1 $ parallel pull-down, weaker, so the window opens late
+xm221 nx     ehalf  vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nf=1 $ weak, so the window opens late at a rising clk edge
 xm222 nx     mhalf1 vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nf=1 $ same as the device above
 xm223 nyu    pre1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ two in series, drives nz through the mux
 xm224 ny     mid    nyu    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as the device above
-xm225 ny     pre1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nf=1 $ parallel pull-down, weaker, so the window opens late
-xm226 ny     mid    vss    vss  sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nf=1 $ same as the device above
+xm225 ny     pre1   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ parallel pull-down
+xm226 ny     mid    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as the device above
 xm227 wxu    early  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ four in series, settles within half a cycle
 xm228 wxv    ehalf  wxu    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ same as the device above
 xm229 wxw    mhalf1 wxv    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ same as the device above

@@ -1,8 +1,8 @@
 * ==============================================================================
 * corners.lib  sign-off corners for the development benches
 * ==============================================================================
-* A bench selects one with .lib corners.lib NAME. The passive corner is set
-* with the transistors, as the kit pairs its passive corners with tt only.
+* The kit pairs its resistor and capacitor corners with tt transistors only,
+* so each section here sets its passives beside its own transistors.
 
 * typical, 1.8 V, 27 C
 .lib tt
