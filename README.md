@@ -88,7 +88,7 @@ The pulse cell fires only inside a window that the feedback divider decodes from
 
 The part runs from one 1.8 V supply (1.71 to 1.89 V) for the analog blocks and the sequencer, and takes a 100 MHz CMOS reference at ref_in. clk_out is specified into 1 pF and carries the reference until the sequencer has locked and trimmed, then the ring clock. Every mux handover keeps its shortest pulse at 550 ps or more (mux bench, section 5.7, schematic), so a clock tree can be fed from it from reset. The register bus is synchronous to the buffered reference, so the SoC must write it from that clock domain or through its own synchroniser. STATUS reports lock, calibration and trim failures, and a sticky loss-of-reference flag. The model puts the lock 20.4 to 23.6 µs after reset at the sign-off corners (section 5.2), within the 40 µs of the specification.
 
-Today the analog top (`netlist/nonivo.spice`) and the sequencer are delivered apart. The analog blocks are schematics, except the ring, which is drawn and extracted. The sequencer is built by `make flow` on sky130hd, and its GDS is not kept in the repository. The top level keeps fb and the buffered reference internal and no cell makes fbq or win yet (fbdiv_windows in `signoff/pending`), so the two halves cannot yet be wired together as they stand.
+Today the analog top (`netlist/nonivo.spice`) and the sequencer are delivered apart. The analog blocks are schematics, except the ring, which is drawn and extracted. The sequencer is built by `make flow` on sky130hd, and its GDS is not kept in the repository. The feedback divider now makes fbq and win and the top level brings them out, but it still keeps fb and the buffered reference internal, so the two halves cannot yet be wired together port to port.
 
 ## 5. Results
 
