@@ -165,7 +165,7 @@ def test_worse_of_measured_and_summed_terms_in_either_order():
 # ------------------------------------------------------------------------------
 
 def test_trim_steps_down_from_a_late_start():
-    # late above code 30: 64, 56, 48, 40, 32 read late, 24 early, then 28, 30, 31
+    # late above code 30: 128 down to 32 read late, 24 early, then 28, 30, 31
     tried = []
 
     def late(code):
@@ -173,12 +173,12 @@ def test_trim_steps_down_from_a_late_start():
         return code > 30
 
     assert bench.trim_code(late) == 30
-    assert tried == [64, 56, 48, 40, 32, 24, 28, 30, 31]
+    assert tried == list(range(128, 31, -8)) + [24, 28, 30, 31]
 
 
 def test_trim_steps_up_from_an_early_start():
-    assert bench.trim_code(lambda code: code > 90) == 91
-    assert bench.trim_code(lambda code: code >= 67) == 67
+    assert bench.trim_code(lambda code: code > 150) == 151
+    assert bench.trim_code(lambda code: code >= 131) == 131
 
 
 def test_trim_that_reaches_a_range_end_fails():
