@@ -105,12 +105,12 @@ xde6   sensed   edge     snap     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xde7   snap     ref      vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ frees sensed for the precharge while ref is low
 
 * pulse width delay
-xdl1   late1    edge     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the pulse width
-xdl2   late1    edge     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
-xdl3   late2    late1    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
-xdl4   late2    late1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
-xdl5   late_b   late2    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
-xdl6   late_b   late2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
+xdl1   late1    edge     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the pulse width
+xdl2   late1    edge     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
+xdl3   late2    late1    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
+xdl4   late2    late1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
+xdl5   late_b   late2    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
+xdl6   late_b   late2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same length as xdl1, sets the pulse width
 
 * edge to pulse
 xpg1   inj_b    edge     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the output stage gates
