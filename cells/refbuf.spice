@@ -4,10 +4,10 @@
 .subckt refbuf ref_in ref vdd vss
 
 * Schmitt trigger
-xsp1   upper    ref_in   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ wide pMOS centres the thresholds near vdd/2
-xsp2   sense    ref_in   upper    vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ same as xsp1, series stack
-xsn2   sense    ref_in   lower    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel limits crowbar on a sine
-xsn1   lower    ref_in   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same as xsn2, series stack
+xsp1   upper    ref_in   vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.18 ps=7.18 nf=1 $ wide and short, sense rises within a 150 ps low gap
+xsp2   sense    ref_in   upper    vdd  sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.18 ps=7.18 nf=1 $ same as xsp1, series stack
+xsn2   sense    ref_in   lower    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel limits crowbar on a sine, width keeps the thresholds near vdd/2
+xsn1   lower    ref_in   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xsn2, series stack
 
 * hysteresis feedback
 xsn3   vdd      sense    lower    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback, about 0.2 V of hysteresis

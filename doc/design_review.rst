@@ -327,3 +327,43 @@ The landed design was read as a designer reads it: the cells, the top level, the
      - low
      - Bank weights checked in the extracted ring. The ring bench prints the largest band step against the median.
      - Not built yet; ring bench row of the largest band step against the median.
+
+6. Review of injection in service
+=================================
+
+The landed design after the held-injection work was read as a designer reads it: the pulse cell with its resistor-discharge delay and ring-phase window, the slicer, the top level, the sequencer's narrow-window and retrim logic, and the window, spur, model and loop benches. The whole sign-off was run again on a clean clone, and its logs, parameter files, co-simulation results and window waveforms were read. No requirement was eased. Rows 43 and 44 are built by the work that follows injection in service, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 40
+     - With narrow high the pulse cell's gate node fell no lower than 1.08 V at tt and 1.48 V at ss_hot, and the window bench counted the same stray pulses with narrow high as low (2, 1 and 2). The early edge started the ramp, its 150 ps low gap did not precharge the bank again, and the pulse landed about 1 ns early in place of the true one, which the missed count left out as a touched edge. A window made from ring phases repeats every half ring cycle, where the early edge lies 90°, 54° and 18° from the true one at 750, 650 and 550 MHz.
+     - blocking
+     - The feedback divider decodes a wide window (two ring cycles) and a narrow window (one ring cycle) around each expected reference edge from its own count, on both ring edges, and the pulse cell's gate latch samples the selected one at the reference edge. The ring-phase latch is gone.
+     - Window bench rows window_stray_pulses and window_missed_pulses at ratios 11, 13 and 15, centred and detuned 3 MHz either way, with extra edges 1 and 2 ns early and two runts; a true pulse moved by more than 100 ps counts as missed. Edges 0.5 ns early and 0.3 ns late are printed. The loop bench's ten transistor cycles raise the narrow window three pulses after injection.
+   * - 41
+     - In the model bench's injected run at tt the retrims stepped the code 66, 65, 64 and the held detuning grew to about 4 MHz. The retrim at 107.4 µs gated injection for three cycles, the ring drifted 0.12 of a cycle, the narrow window stopped 9 pulses, the PFD error ran from 172 to 3378 ps, and loss of lock handed the output back to the reference. At ss_hot the same happened at 64.5 and 127.3 µs. The failed sequencer checks were printed only as log lines.
+     - blocking
+     - The retrim drops the narrow window for the wide one and raises it again 20 injected cycles after its last gap. The code moves only after three retrims in a row read the same sign, the first and last 42 µs apart, longer than the 22 to 28 µs time constant.
+     - Model bench row sequencer_check_failures at every corner. Logic bench case retrim_held, a retrim with 4 MHz held.
+   * - 42
+     - The ramp tripped one gate-source drop below a diode stack, so the delay followed the threshold. The 127-code range was 1.54, 2.47 and 0.95 ns and the LSB 12.2, 19.4 and 7.5 ps (tt, ss_hot, ff_cold). At 550 MHz and ff_cold, code 64 reached 458 ps upward against the 455 ps that a quarter ring period needs, and at ss_hot half an LSB was about 1.7 MHz of held detuning against 1.5 MHz.
+     - serious
+     - The ramp trips at a fixed fraction of vdd, set by a res_high_po divider, through a replica of the detector's gate-source drop, so the delay follows R x C. The code has an eighth bit and the trim starts at code 128.
+     - Model bench rows pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps from code 128 either way) at every corner, and supply_step. The delay table at ff, 1.71 V, -40 °C (make pulse-table), recorded in the datasheet.
+   * - 43
+     - The spur bench draws vctrl to the steady state implied by its own trim and reads 140 ns, about 0.5% of the injected time constant, and never runs a retrim. In the model's in-service runs the held detuning reached about 4 MHz, which by Δ x 10 ns is -28 to -29 dBc at 100 MHz.
+     - serious
+     - Spur bench at the code and held detuning where the in-service retrim leaves the loop, pump offset from its own closed deck; five mismatch samples at ss_hot as a recorded make target.
+     - Not built yet; spur bench rows and a make target at ss_hot with samples.
+   * - 44
+     - The loop bench prints one supply figure (11.08 mW at tt) and the routed sequencer draws 3.23 mW, 14.31 mW against 14. The output buffer's load alone is 2.43 mW and the four slicers 1.14 mW, although only one slicer drives the output and one feeds nothing.
+     - serious
+     - Each block on its own supply in the loop bench, a power table by block in the datasheet, unused slicers reduced to what loads the ring alike, and the sequencer on a slow clock.
+     - Not built yet; loop bench power by block and the total-power goal.
