@@ -165,24 +165,15 @@ def test_worse_of_measured_and_summed_terms_in_either_order():
 # ------------------------------------------------------------------------------
 
 def test_trim_steps_down_from_a_late_start():
-<<<<<<< HEAD
     # late above code 94: 128, 120, 112, 104, 96 read late, 88 early, then 92, 94, 95
-=======
-    # late above code 30: 128 down to 32 read late, 24 early, then 28, 30, 31
->>>>>>> pulse
     tried = []
 
     def late(code):
         tried.append(code)
         return code > 94
 
-<<<<<<< HEAD
     assert bench.trim_code(late) == 94
     assert tried == [128, 120, 112, 104, 96, 88, 92, 94, 95]
-=======
-    assert bench.trim_code(late) == 30
-    assert tried == list(range(128, 31, -8)) + [24, 28, 30, 31]
->>>>>>> pulse
 
 
 def test_trim_steps_up_from_an_early_start():
