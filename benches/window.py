@@ -1,22 +1,20 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# window.py  narrow injection window against stray reference edges
+# window.py  injection window against stray reference edges
 # ==============================================================================
 
 import sys
 
 from nonivo import ngspice, window
+from nonivo.ngspice import SimulationError
 
 
 def main():
     corner = ngspice.Corner.from_environment()
-    band = window.target_band(corner.name)
-    vctrl, freqs = window.lock_vctrl(corner, band)
-    print(f"band {band}: {freqs[0]:.1f} and {freqs[1]:.1f} MHz free at {window.FREE_POINTS[0]:g} and "
-          f"{window.FREE_POINTS[1]:g} V, vctrl {vctrl:.4f} V for 750 MHz", file=sys.stderr)
-    waves = window.window_runs(corner, band, vctrl)
-    report = window.figures(waves, corner.vdd)
-    report.update({"band": band, "vctrl_v": vctrl})
+    report, lines, problems = window.bench(corner)
+    print("\n".join(lines), file=sys.stderr)
+    if problems:
+        raise SimulationError("; ".join(problems))
     ngspice.print_figures(report)
 
 

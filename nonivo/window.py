@@ -1,57 +1,164 @@
 # ==============================================================================
-# window.py  narrow injection window: reference glitches, runs and margins
+# window.py  injection window against stray reference edges
 # ==============================================================================
+
+import concurrent.futures
+import math
 
 import numpy as np
 
-from nonivo import measure, ring
+from nonivo import codes, measure, ngspice, ring
 from nonivo.measure import MeasureError
 from nonivo.ngspice import SimulationError
 
-RATIO = 15                 # 750 MHz, 7.5 ring cycles a reference period
-PERIOD = 10e-9             # s, reference
-FIRST_START = 5e-9         # s, first reference ramp, as the ring deck's own source
-EDGE = 100e-12             # s, reference ramps at ref_in
-HIGH = 4.9e-9              # s, reference plateau
-NARROW_AT = 60e-9          # s, mid-period, after six pulses of the wide window
-STOP = 160e-9              # s
-STEP = 1e-9 / (50 * 1.2)   # s, 50 steps a cycle of the fastest band
-FOLLOW_FROM = 30e-9        # s, the ring must follow the pulse from here to NARROW_AT
-FOLLOW_PCT = 0.5           # largest error of the ring against 750 MHz before narrow rises
-FREE_POINTS = (0.85, 1.05) # V, vctrl of the two free runs, around the lock point at every corner
-FREE_STOP_NS = 25
-TOLERANCE = 100e-12        # s, a pulse this close to where its edge puts it belongs to that edge
-TOUCH_SPAN = 2e-9          # s, a glitch ending this close before a true edge may move its pulse
-TOUCH_TOLERANCE = 400e-12  # s, how far such a pulse may move and still belong to its edge
-PEAK_BEFORE = 50e-12       # s, inj left out of the stray peak around a pulse that belongs
-PEAK_AFTER = 600e-12
+RATIOS = ring.RATIOS
+DETUNINGS = {"slow": -3.0, "centre": 0.0, "fast": 3.0}   # MHz, free ring against the target
 WORKERS = 3
 
-# Glitches at ref_in as (start, plateau, level share of vdd), each between two
-# true reference pulses. The extra edge rises 1 ns before the true edge at 85 ns
-# and leaves the reference low for 150 ps before it; the runts are 150 ps wide.
-# The extra edge and the mid-period runts start 90 degrees of a 750 MHz ring
-# away from a true edge, where a pulse of their own would fall. The extra edge
-# starts 3 ps off the 100 ps grid: started at 84 ns exactly, the transient
-# stopped at the top of its ramp on a timestep error at tt and ss_hot.
-GLITCHES = {
-    "early":        (83.997e-9, 0.753e-9, 1.0),
-    "runt_mid":     (102.0e-9, 0.05e-9, 1.0),
-    "runt_near":    (124.5e-9, 0.05e-9, 1.0),
-    "partial_mid":  (140.617e-9, 3.0e-9, 0.6),
+# reference at ref_in
+PERIOD = 10e-9             # s
+EDGE = 100e-12             # s, linear ramps
+HIGH = 4.9e-9              # s, plateau of a true pulse
+LOW_GAP = 150e-12          # s, reference low at half level before a true edge after an extra edge
+CONTROL_EDGE = 60e-12      # s, ramps of narrow and of the refdiv reset
+
+# free runs for vctrl
+FREE_POINTS = (0.85, 1.05)  # V, first pair, then a pair either side of the estimate
+LOCAL_SPAN = 0.06          # V
+FREE_STOP_NS = 25
+FREE_FROM = 10e-9          # s
+VCTRL_LIMITS = (0.6, 1.35)  # V, the estimate is clipped to this before the second pair
+
+# Times of the locked run. The first two are absolute; the others count from
+# the first true reference edge (tau = 0), which the run places at PLACE_AT.
+PLACE_AT = 28e-9           # s, the ring and divider have run free this long
+LEAD = 1e-9                # s, least time from the placement to the first edge
+REFDIV_GUESS = 0.45e-9     # s, ref_in to ref2, only places the first edges
+TRIM_AT = (29e-9, 49e-9, 59e-9)
+NARROW_AT = 59.5e-9
+NARROW_EDGE = 6            # first true edge with narrow high
+FIRST_SLOT = 7             # true edge of the first glitch
+SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
+TAIL = 6e-9                # s, after the last true edge
+
+# pulse delay and trim
+CODE_START = 128
+CODE_MAX = 255
+CODE_BITS = 8
+PROBE_CODES = (CODE_START, CODE_START + 64)
+PROBE_SWITCH = 15e-9       # s, the second code from here, in the reference's low half
+PROBE_STOP = 40e-9
+PROBE_STEP = 5e-12
+STEP_SHARE = 0.125         # largest code step, share of a ring cycle, so the ring keeps its crossing
+
+# judging
+TOLERANCE = 100e-12        # s, a true pulse moved further than this counts as missed
+CAPTURE = 400e-12          # s, a pulse this close to a true pulse's place is that pulse, moved
+FB_TOLERANCE = 40e-12      # s, fb against ref2 once trimmed
+PEAK_BEFORE = 50e-12       # s, inj left out of the stray peak around a pulse that belongs
+PEAK_AFTER = 600e-12
+
+SAVED = ("v(ref_in) v(ref) v(ref2) v(fb) v(win) v(nwin) v(narrow) v(inj) v(out1) v(p0) v(n0)")
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def true_pulse():
+    """(start, plateau, level share) of a true pulse, times from its crossing at half level."""
+    return (-EDGE / 2, HIGH, 1.0)
+
+
+def extra_edge(lead):
+    """A pulse crossing lead before a true edge, with the reference low LOW_GAP before it."""
+    return (-lead - EDGE / 2, lead - LOW_GAP - EDGE, 1.0)
+
+
+def runt(lead, width, share=1.0):
+    """A pulse crossing lead before a true edge, width long at half level or plateau for a partial one."""
+    return (-lead - EDGE / 2, width - EDGE if share == 1.0 else width, share)
+
+
+# Each case is the reference around one true edge. The runt of 150 ps comes
+# where an extra edge 1 ns early would, and the partial one ends 1 ns early.
+GATED = {
+    "early_1ns":   [extra_edge(1e-9), true_pulse()],
+    "early_2ns":   [extra_edge(2e-9), true_pulse()],
+    "runt_150ps":  [runt(1e-9, 150e-12), true_pulse()],
+    "runt_0p6vdd": [runt(4.2e-9, 3e-9, 0.6), true_pulse()],
 }
 
+# Edges inside the window, which inject by design. The late one replaces the
+# true pulse by a short one and a second rise 0.3 ns after it.
+INSIDE = {
+    "inside_early_0p5ns": [extra_edge(0.5e-9), true_pulse()],
+    "inside_late_0p3ns":  [(-EDGE / 2, LOW_GAP - EDGE, 1.0),
+                           (0.3e-9 - EDGE / 2, HIGH - 0.3e-9, 1.0)],
+}
+
+CASES = {**GATED, **INSIDE}
+
+
+def slot_edges():
+    """{case: index of the true edge that its glitch precedes}."""
+    return {case: FIRST_SLOT + SLOT_EDGES * index for index, case in enumerate(CASES)}
+
+
+def edge_count():
+    return FIRST_SLOT + SLOT_EDGES * len(CASES)
+
+
+def run_end():
+    """tau at which a locked run stops."""
+    return (edge_count() - 1) * PERIOD + TAIL
+
+
+def reference_pulses(glitches):
+    """Trapezoids (start, plateau, share) in tau of every true edge, with the cases when glitches."""
+    slots = {edge: case for case, edge in slot_edges().items()} if glitches else {}
+    pulses = []
+    for edge in range(edge_count()):
+        shapes = CASES[slots[edge]] if edge in slots else [true_pulse()]
+        pulses += [(edge * PERIOD + start, plateau, share) for start, plateau, share in shapes]
+    return pulses
+
+
+def reference_points(pulses, edge=EDGE):
+    """Corner points (time, share) of trapezoids with ramps of edge, from before the first."""
+    if not edge > 0:
+        raise MeasureError("the ramp must be positive")
+    ordered = sorted(pulses)
+    if not ordered:
+        raise MeasureError("no reference pulses")
+    points, end = [(ordered[0][0] - 1e-9, 0.0)], ordered[0][0] - 1e-9
+    for start, plateau, share in ordered:
+        if not start > end or plateau < 0 or not 0 < share <= 1:
+            raise MeasureError(f"the pulse at {start:g} s overlaps the one before or is malformed")
+        points += [(start, 0.0), (start + edge, share), (start + edge + plateau, share),
+                   (start + 2 * edge + plateau, 0.0)]
+        end = start + 2 * edge + plateau
+    return points
+
+
+def reference_source(pulses, vdd):
+    """B-source text of the reference, moved in time by v(shift)."""
+    pairs = ", ".join(f"{time:.6e}, {share:.4g}" for time, share in reference_points(pulses))
+    return f"bref     ref_s  0  v = {vdd:g} * pwl(time - v(shift), {pairs})"
+
 
 # ------------------------------------------------------------------------------
-# Operating point
+# Operating points
 # ------------------------------------------------------------------------------
 
-def target_band(corner_name):
-    """Band the pump table records at 750 MHz for a sign-off corner."""
+def target_band(corner_name, ratio):
+    """Band the pump table records at a ratio for a sign-off corner."""
     from nonivo.pump_table import MEASURED
-    found = [band for (band, ratio), (name, _) in MEASURED.items() if ratio == RATIO and name == corner_name]
+    found = [band for (band, found_ratio), (name, _) in MEASURED.items()
+             if found_ratio == ratio and name == corner_name]
     if len(found) != 1:
-        raise SimulationError(f"the pump table records no single band at {RATIO * 50} MHz for corner {corner_name}")
+        raise SimulationError(f"the pump table records no single band at {ratio * ring.COMPARE_MHZ:g} MHz "
+                              f"for corner {corner_name}")
     return found[0]
 
 
@@ -65,84 +172,296 @@ def line_vctrl(volts, freqs, target):
     return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
 
 
-def lock_vctrl(corner, band):
-    """vctrl where the band runs near 750 MHz, from two short free runs and a straight line."""
-    runs = [(f"free{index}", band, volts) for index, volts in enumerate(FREE_POINTS)]
-    waves = ring.transient_runs(corner, runs, FREE_STOP_NS, False, "free", workers=2)
-    freqs = [ring.ring_frequency(waves[label], 10e-9, FREE_STOP_NS * 1e-9) for label, _, _ in runs]
-    return line_vctrl(FREE_POINTS, freqs, ring.TARGET_MHZ), freqs
+def free_pairs(corner, pairs, name, workers=WORKERS):
+    """Free-running frequency in MHz at each vctrl of {ratio: (v0, v1)}."""
+    runs = [(f"{name}{ratio}_{index}", target_band(corner.name, ratio), volts)
+            for ratio, pair in pairs.items() for index, volts in enumerate(pair)]
+    waves = ring.transient_runs(corner, runs, FREE_STOP_NS, False, name, workers=workers)
+    return {ratio: [ring.ring_frequency(waves[f"{name}{ratio}_{index}"], FREE_FROM, FREE_STOP_NS * 1e-9)
+                    for index in range(2)] for ratio in pairs}
 
 
-# ------------------------------------------------------------------------------
-# Reference
-# ------------------------------------------------------------------------------
+def operating_points(corner):
+    """{(ratio, detuning): (band, vctrl, free MHz)} and the pulse probe, from short runs.
 
-def true_pulses(stop=STOP):
-    """(start, plateau, level share) of the 100 MHz reference pulses that start before stop."""
-    count = int(np.floor((stop - FIRST_START) / PERIOD)) + 1
-    return [(FIRST_START + index * PERIOD, HIGH, 1.0) for index in range(count)]
-
-
-def reference_pwl(pulses, edge, vdd):
-    """PWL source text of trapezoids (start, plateau, level share of vdd) with ramps of edge."""
-    if not edge > 0:
-        raise MeasureError("the ramp must be positive")
-    points, end = ["0 0"], 0.0
-    for start, plateau, share in sorted(pulses):
-        if not start > end or plateau < 0 or not 0 < share <= 1:
-            raise MeasureError(f"the pulse at {start:g} s overlaps the one before or is malformed")
-        level = share * vdd
-        for time, volts in ((start, 0.0), (start + edge, level), (start + edge + plateau, level),
-                            (start + 2 * edge + plateau, 0.0)):
-            points.append(f"{time:.6e} {volts:.4g}")
-        end = start + 2 * edge + plateau
-    return "pwl(" + " ".join(points) + ")"
-
-
-def glitch_pulses(stop=STOP):
-    return sorted(true_pulses(stop) + list(GLITCHES.values()))
+    A first pair of free runs a ratio places the target roughly, and a second
+    pair close around it gives the slope. The pulse probe runs beside the
+    first pair.
+    """
+    first = {ratio: FREE_POINTS for ratio in RATIOS}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        probe_job = pool.submit(pulse_probe, corner)
+        freqs_job = pool.submit(free_pairs, corner, first, "free", WORKERS - 1)
+        probe, freqs = probe_job.result(), freqs_job.result()
+    local = {}
+    for ratio in RATIOS:
+        estimate = line_vctrl(first[ratio], freqs[ratio], ratio * ring.COMPARE_MHZ)
+        estimate = min(max(estimate, VCTRL_LIMITS[0]), VCTRL_LIMITS[1])
+        local[ratio] = (estimate - LOCAL_SPAN / 2, estimate + LOCAL_SPAN / 2)
+    freqs = free_pairs(corner, local, "local")
+    points = {}
+    for ratio in RATIOS:
+        for name, offset in DETUNINGS.items():
+            free = ratio * ring.COMPARE_MHZ + offset
+            points[(ratio, name)] = (target_band(corner.name, ratio),
+                                     line_vctrl(local[ratio], freqs[ratio], free), free)
+    return points, probe
 
 
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-SAVED = "v(p0) v(n0) v(inj) v(ref_in) v(out1) v(out2) v(xpulse.edge) v(xpulse.allow)"
-
-
-def job(corner, band, vctrl, label, pulses, narrow):
+def probe_circuit(corner):
+    """Reference buffer and pulse cell with both windows open, into an idle ring."""
     vdd = corner.vdd
-    narrow_source = f"pwl(0 0 {NARROW_AT:.4e} 0 {NARROW_AT + EDGE:.4e} {vdd:g})" if narrow else "0"
-    lines = ring.circuit(corner, True, reference=reference_pwl(pulses, EDGE, vdd), narrow=narrow_source)
-    control = ring.band_sources(band, vdd) + [
+    lines = ngspice.header_lines(corner) + [
+        f"vdd      vdd    0  {vdd:g}",
+        f"vref     ref_s  0  pulse(0 {vdd:g} 2n {EDGE:.4e} {EDGE:.4e} {HIGH:.4e} {PERIOD:.4e})",
+        "rref     ref_s  ref_in 50",
+        "xrefbuf  ref_in ref vdd 0 refbuf",
+        "cref     ref    0  20f",
+    ]
+    for name, value in (("inj_en", vdd), ("win", vdd), ("nwin", vdd), ("narrow", 0.0)):
+        lines += [f"v{name:<7} {name}_s 0 {value:g}", f"r{name:<7} {name}_s {name} 1k"]
+    for bit, value in enumerate(codes.bits(PROBE_CODES[0], CODE_BITS)):
+        lines += [f"vcode{bit}   code{bit}_s 0 {vdd * value:g}", f"rcode{bit}   code{bit}_s code{bit} 1k"]
+    code_ports = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    lines += [
+        f"xpulse   ref {code_ports} inj_en win nwin narrow",
+        "+        inj vdd 0 pulse",
+        "vctrl    vctrl  0  1.0",
+        "vbiasn   biasn  0  0.5",
+        "vringen  ring_en 0 0",
+        "iring    vdd    ib 10u",
+    ] + [f"vband{bit}   band{bit}  0  0" for bit in range(6)] + [
+        "xring    vctrl biasn band0 band1 band2 band3 band4 band5 inj ring_en ib",
+        "+        p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring",
+    ]
+    return lines
+
+
+def probe_delays(t, ref_in, inj, vdd, switch=PROBE_SWITCH):
+    """Pulse centre after its ref_in edge for the last edge before switch and the last one after it."""
+    edges = measure.crossings(t, ref_in, vdd / 2, "rise")
+    rises = measure.crossings(t, inj, vdd / 2, "rise")
+    falls = measure.crossings(t, inj, vdd / 2, "fall")
+    found = []
+    for span in (edges[edges < switch], edges[edges > switch]):
+        if span.size < 2:
+            raise MeasureError("the probe needs two reference edges at each code")
+        edge = span[-1]
+        rise = rises[(rises > edge) & (rises < edge + PERIOD / 2)]
+        fall = falls[falls > edge]
+        if rise.size != 1 or not np.any(fall > rise[0]):
+            raise MeasureError(f"the reference edge at {edge:g} s gave {rise.size} pulse starts")
+        found.append((rise[0] + fall[fall > rise[0]][0]) / 2 - edge)
+    return found
+
+
+def pulse_probe(corner):
+    """Pulse centre after the ref_in edge at the start code, and the delay per code, in s.
+
+    The second code takes over in the reference's low half, and the first
+    edge after the operating point is left out at each code.
+    """
+    vdd = corner.vdd
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ref_in) v(inj)",
+               f"stop when time > {PROBE_SWITCH:.4e}",
+               f"tran {PROBE_STEP:.4e} {PROBE_STOP:.4e} 0 {PROBE_STEP:.4e}"]
+    control += [f"alter vcode{bit} dc = {vdd * value:g}"
+                for bit, value in enumerate(codes.bits(PROBE_CODES[1], CODE_BITS))]
+    control += ["delete all", "resume", "wrdata probe.txt v(ref_in) v(inj)"]
+    deck = "\n".join(["* window probe"] + probe_circuit(corner) + [".control"] + control
+                     + ["quit", ".endc", ".end"]) + "\n"
+    folder = corner.folder / "window" / "probe"
+    ngspice.run(deck, folder, "probe", breakpoints=True)
+    wave = measure.read_wrdata(folder / "probe.txt")
+    first, second = probe_delays(wave["time"], wave["v(ref_in)"], wave["v(inj)"], vdd)
+    return first, (second - first) / (PROBE_CODES[1] - PROBE_CODES[0])
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def ramp(argument, edge=CONTROL_EDGE):
+    return f"min(1, max(0, ({argument}) / {edge:.4e}))"
+
+
+def circuit(corner, ratio, glitches):
+    """Ring, tune, bias, slicers, feedback divider, reference path and pulse cell.
+
+    The phase detector and retiming flop are left out for time. fb and ref2
+    carry the 25 fF that their drivers are sized for in their place.
+    """
+    vdd = corner.vdd
+    lines = [line for line in ring.circuit(corner, False) if not line.startswith(("vinj", "cout1"))]
+    lines += [
+        # The reference, the refdiv reset and narrow follow v(shift), which the
+        # control block sets once the free divider's fb phase is known.
+        "vshift   shift  0  1",
+        f"vrelease release 0 {-2e-9:.4e}",
+        reference_source(reference_pulses(glitches), vdd),
+        "rref     ref_s  ref_in 50",
+        f"brst     rst_s  0  v = {vdd:g} * (1 - {ramp('time - v(shift) - v(release)')})",
+        "rrst     rst_s  rst 1k",
+        f"bnarrow  narrow_s 0 v = {vdd:g} * {ramp(f'time - v(shift) - {NARROW_AT:.4e}')}",
+        "rnarrow  narrow_s narrow 1k",
+        f"vinjen   inj_en_s 0 {vdd:g}",
+        "rinjen   inj_en_s inj_en 1k",
+    ]
+    for bit, value in enumerate(codes.RATIO_BITS[ratio]):
+        lines += [f"vratio{bit}  ratio{bit}_s 0 {vdd * value:g}", f"rratio{bit}  ratio{bit}_s ratio{bit} 1k"]
+    for bit, value in enumerate(codes.bits(CODE_START, CODE_BITS)):
+        lines += [f"vcode{bit}   code{bit}_s 0 {vdd * value:g}", f"rcode{bit}   code{bit}_s code{bit} 1k"]
+    code_ports = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    lines += [
+        "xrefbuf  ref_in ref vdd 0 refbuf",
+        "xrefdiv  ref rst ref2 vdd 0 refdiv",
+        "xfbdiv   out1 ratio0 ratio1 ratio2 fb fbq win nwin vdd 0 fbdiv",
+        "cfb      fb     0  25f",
+        "cref2    ref2   0  25f",
+        f"xpulse   ref {code_ports} inj_en win nwin narrow",
+        "+        inj vdd 0 pulse",
+        "cref     ref    0  20f",
+    ]
+    return lines
+
+
+def placement_lines(ratio, free_mhz, delay, half):
+    """Control lines that place the first true edge on the free divider's fb phase.
+
+    With the ring injection-locked, the divider's phase against the reference
+    depends on the state it started in, so the reference is moved to it
+    instead: the run pauses while the ring is still free, reads the last fb
+    edge and moves the reference so that ref2 would rise on a later fb edge.
+    It then moves the reference by less than a quarter ring cycle more, so
+    that the first pulse centre (delay after the edge) meets a stage-0
+    crossing. A pulse landing near a quarter cycle from every crossing pulls
+    the ring slowly, and the trim then read a phase still on its way. The
+    trim takes fb back onto ref2 by moving the pulse and the ring together.
+    An even number of half fb periods puts the first true edge on a
+    comparison edge; an odd number releases the refdiv reset one period later.
+    """
+    half_fb = ratio / (2 * free_mhz * 1e6)
+    half_cycle = 1 / (2 * free_mhz * 1e6)
+    return [
+        f"meas tran place_fb when v(fb)={half:g} rise=last",
+        "meas tran place_cross when v(p0)=v(n0) cross=last",
+        f"let place_base = place_fb - {REFDIV_GUESS:.4e}",
+        f"let place_count = ceil(({PLACE_AT + LEAD:.4e} - place_base) / {half_fb:.6e})",
+        f"let place_aligned = place_base + place_count * {half_fb:.6e}",
+        f"let place_miss = place_cross - place_aligned - {delay:.6e}",
+        f"let place_miss = place_miss - {half_cycle:.6e} * floor(place_miss / {half_cycle:.6e} + 0.5)",
+        "let place_shift = place_aligned + place_miss",
+        "let place_odd = place_count - 2 * floor(place_count / 2)",
+        f"let place_release = {-2e-9:.4e} + place_odd * {PERIOD:.4e}",
+        "alter vshift dc = $&place_shift",
+        "alter vrelease dc = $&place_release",
+        "let place_ns = place_shift * 1e9",
+        'echo "shift_ns = $&place_ns"',
+    ]
+
+
+def trim_lines(stage, ratio, lsb, vdd, half):
+    """Control lines of one trim step: read where fb would land against ref2 and move the code.
+
+    fb moves with the ring's phase, which the latest stage-1 slicer edge gives
+    sooner than the next fb edge. Every step is held under STEP_SHARE of a
+    cycle, because a larger one can pull the ring onto the crossing of the
+    other polarity.
+    """
+    cycle = 1 / (ratio * ring.COMPARE_MHZ * 1e6)
+    lines = [
+        "delete all",
+        f"let trim_pause = place_shift + {TRIM_AT[stage]:.4e}",
+        "stop when time > $&trim_pause",
+        "resume",
+        f"meas tran trim_fb when v(fb)={half:g} rise=last",
+        f"meas tran trim_ref when v(ref2)={half:g} rise=last",
+        f"let trim_near = trim_fb - {cycle / 2:.6e}",
+        f"meas tran trim_then when v(out1)={half:g} rise=1 td=$&trim_near",
+        f"meas tran trim_now when v(out1)={half:g} rise=last",
+        "let trim_compare = trim_fb - trim_ref",
+        f"let trim_compare = trim_compare - {PERIOD:.4e} * floor(trim_compare / {PERIOD:.4e} + 0.5)",
+        "let trim_drift = trim_now - trim_then",
+        f"let trim_drift = trim_drift - {cycle:.6e} * floor(trim_drift / {cycle:.6e} + 0.5)",
+        "let trim_delta = trim_compare + trim_drift",
+        f"let trim_limit = floor({STEP_SHARE * cycle / abs(lsb):.6e})",
+        f"let trim_step = floor(-trim_delta / {lsb:.6e} + 0.5)",
+        "if trim_step gt trim_limit",
+        "  let trim_step = trim_limit",
+        "end",
+        "if trim_step lt -trim_limit",
+        "  let trim_step = -trim_limit",
+        "end",
+        "let trim_code = trim_code + trim_step",
+        "if trim_code lt 0",
+        "  let trim_code = 0",
+        "end",
+        f"if trim_code gt {CODE_MAX}",
+        f"  let trim_code = {CODE_MAX}",
+        "end",
+        "let trim_ps = trim_delta * 1e12",
+        f'echo "trim{stage}_delta_ps = $&trim_ps"',
+        f'echo "trim{stage}_code = $&trim_code"',
+    ]
+    for bit in range(CODE_BITS):
+        lines += [f"let trim_level = (floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)}))"
+                  f" * {vdd:g}",
+                  f"alter vcode{bit} dc = $&trim_level"]
+    return lines
+
+
+def control(corner, ratio, band, vctrl, free_mhz, probe, label):
+    vdd, half = corner.vdd, corner.vdd / 2
+    step = 1 / (50 * ratio * ring.COMPARE_MHZ * 1e6)
+    latest = PLACE_AT + LEAD + ratio / (2 * free_mhz * 1e6) * 1.1 + run_end()
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {SAVED}"]
+    lines += ring.band_sources(band, vdd) + [
         f"alter vctrl dc={vctrl:.4f}",
-        f"tran {STEP * 1e9:.4f}n {STOP * 1e9:g}n 0 {STEP * 1e9:.4f}n",
+        f"let trim_code = {CODE_START}",
+        f"stop when time > {PLACE_AT:.4e}",
+        f"tran {step:.4e} {latest:.4e} 0 {step:.4e}",
+    ]
+    delay, lsb = probe
+    lines += placement_lines(ratio, free_mhz, delay, half)
+    for stage in range(len(TRIM_AT)):
+        lines += trim_lines(stage, ratio, lsb, vdd, half)
+    lines += [
+        "delete all",
+        f"let trim_pause = place_shift + {run_end():.4e}",
+        "stop when time > $&trim_pause",
+        "resume",
         f"wrdata {label}.txt {SAVED}",
     ]
-    return label, lines, control
+    return lines
 
 
-def window_runs(corner, band, vctrl):
-    """Three runs at once: true edges with narrow raised, the glitches with it, and the glitches without it."""
-    jobs = [job(corner, band, vctrl, "normal", true_pulses(), True),
-            job(corner, band, vctrl, "glitch", glitch_pulses(), True),
-            job(corner, band, vctrl, "wide", glitch_pulses(), False)]
-    return ring.run_jobs(corner, jobs, "window", WORKERS)
+def run_label(ratio, detuning, glitches):
+    return f"r{ratio}_{detuning}_{'glitch' if glitches else 'clean'}"
+
+
+def locked_runs(corner, points, probe, workers=WORKERS):
+    """One clean and one glitch run at every operating point; {label: (wave, log)}."""
+    jobs = []
+    for (ratio, detuning), (band, vctrl, free_mhz) in sorted(points.items(), reverse=True):
+        for glitches in (True, False):
+            label = run_label(ratio, detuning, glitches)
+            deck = "\n".join([f"* window {label}"] + circuit(corner, ratio, glitches) + [".control"]
+                             + control(corner, ratio, band, vctrl, free_mhz, probe, label) + ["quit", ".endc", ".end"])
+            jobs.append((label, deck + "\n"))
+
+    def job(item):
+        label, deck = item
+        folder = corner.folder / "window" / label
+        log = ngspice.run(deck, folder, label, breakpoints=True)
+        return label, (measure.read_wrdata(folder / f"{label}.txt"), log)
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return dict(pool.map(job, jobs))
 
 
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-
-def window_edges(t, first, second, level):
-    """Times where two logic signals come to agree (opens) and to differ (closes)."""
-    rises = [measure.crossings(t, signal, level, "rise") for signal in (first, second)]
-    falls = [measure.crossings(t, signal, level, "fall") for signal in (first, second)]
-    toggles = np.sort(np.concatenate(rises + falls))
-    agree = (np.asarray(first)[0] >= level) == (np.asarray(second)[0] >= level)
-    states = (np.arange(1, toggles.size + 1) % 2 == 1) != agree
-    return toggles[states], toggles[~states]
-
 
 def window_margins(instants, opens, closes):
     """Worst time of the instants after the window opened and before it closes, in s.
@@ -160,9 +479,10 @@ def window_margins(instants, opens, closes):
     for instant in instants:
         last_open, last_close = opens[opens <= instant], closes[closes <= instant]
         next_open, next_close = opens[opens > instant], closes[closes > instant]
-        if not (last_open.size or last_close.size) or not (next_open.size and next_close.size):
+        inside = last_open.size and (not last_close.size or last_open[-1] > last_close[-1])
+        if not (next_close.size if inside else next_open.size and last_close.size):
             raise MeasureError(f"the window edges do not surround the instant at {instant:g} s")
-        if last_open.size and (not last_close.size or last_open[-1] > last_close[-1]):
+        if inside:
             open_margin, close_margin = instant - last_open[-1], next_close[0] - instant
         else:
             open_margin, close_margin = instant - next_open[0], last_close[-1] - instant
@@ -170,32 +490,34 @@ def window_margins(instants, opens, closes):
     return float(worst_open), float(worst_close)
 
 
-def classify(starts, expected, tolerance=TOLERANCE):
-    """Missed expected times and stray starts.
+def attribute(starts, places, capture=CAPTURE):
+    """Offset of the pulse that each place owns (NaN for none) and which starts nobody owns.
 
-    Each expected time takes at most one start within its tolerance, a number
-    or one for each expected time.
+    A place owns the nearest start within capture that no nearer place has
+    taken, so a pulse moved a little is still its own and not a stray.
     """
-    starts, expected = np.asarray(starts, dtype=float), np.asarray(expected, dtype=float)
-    if starts.ndim != 1 or expected.ndim != 1:
-        raise MeasureError("starts and expected times must be 1-D")
-    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(expected))):
-        raise MeasureError("starts or expected times contain NaN or inf")
-    try:
-        tolerance = np.broadcast_to(np.asarray(tolerance, dtype=float), expected.shape)
-    except ValueError as error:
-        raise MeasureError("one tolerance, or one for each expected time") from error
-    if not np.all(tolerance > 0):
-        raise MeasureError("tolerances must be positive")
-    taken = np.zeros(expected.size, dtype=bool)
-    stray = 0
-    for start in starts:
-        free = np.flatnonzero(~taken & (np.abs(expected - start) <= tolerance))
-        if free.size:
-            taken[free[np.argmin(np.abs(expected[free] - start))]] = True
-        else:
-            stray += 1
-    return int(np.count_nonzero(~taken)), stray
+    starts, places = np.asarray(starts, dtype=float), np.asarray(places, dtype=float)
+    if starts.ndim != 1 or places.ndim != 1:
+        raise MeasureError("starts and places must be 1-D")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(places))):
+        raise MeasureError("starts or places contain NaN or inf")
+    if not capture > 0:
+        raise MeasureError("the capture span must be positive")
+    offsets = np.full(places.size, np.nan)
+    owned = np.zeros(starts.size, dtype=bool)
+    pairs = sorted((abs(start - place), i, j) for i, start in enumerate(starts)
+                   for j, place in enumerate(places) if abs(start - place) <= capture)
+    for _, i, j in pairs:
+        if not owned[i] and np.isnan(offsets[j]):
+            owned[i] = True
+            offsets[j] = starts[i] - places[j]
+    return offsets, ~owned
+
+
+def missed(offsets, tolerance=TOLERANCE):
+    """Places whose pulse is missing or moved further than tolerance."""
+    offsets = np.asarray(offsets, dtype=float)
+    return int(np.count_nonzero(~(np.abs(offsets) <= tolerance)))
 
 
 def peak_outside(t, v, starts, t0, before=PEAK_BEFORE, after=PEAK_AFTER):
@@ -209,94 +531,201 @@ def peak_outside(t, v, starts, t0, before=PEAK_BEFORE, after=PEAK_AFTER):
     return float(np.max(v[keep]))
 
 
-# ------------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------------
-
-def true_edges(wave, vdd):
-    """ref_in crossings of the true reference pulses, from the recorded wave."""
+def true_edges(wave, vdd, shift, count=None):
+    """ref_in crossings of the true reference edges, found near their planned times."""
+    count = edge_count() if count is None else count
     rises = measure.crossings(wave["time"], wave["v(ref_in)"], vdd / 2, "rise")
-    expected = np.array([start + EDGE / 2 for start, _, _ in true_pulses()])
+    planned = shift + PERIOD * np.arange(count)
     if rises.size == 0:
         raise MeasureError("ref_in never rises")
-    edges = np.array([rises[np.argmin(np.abs(rises - time))] for time in expected])
-    if np.any(np.abs(edges - expected) > EDGE):
+    edges = np.array([rises[np.argmin(np.abs(rises - time))] for time in planned])
+    if np.any(np.abs(edges - planned) > EDGE / 2):
         raise MeasureError("a true reference edge is missing at ref_in")
     return edges
 
 
-def pulse_starts(wave, vdd, t0=NARROW_AT):
+def pulse_starts(wave, vdd, t0):
     starts = measure.crossings(wave["time"], wave["v(inj)"], vdd / 2, "rise")
     return starts[starts > t0]
 
 
-def touched(edges, glitches=GLITCHES.values()):
-    """True edges that a glitch ends shortly before."""
-    ends = np.array([start + 2 * EDGE + plateau for start, plateau, _ in glitches])
-    return np.array([np.any((ends <= edge) & (ends > edge - TOUCH_SPAN)) for edge in edges])
+def fb_offsets(wave, vdd, t0):
+    """fb against each ref2 rise from t0 on, in s."""
+    t, half = wave["time"], vdd / 2
+    ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], half, "rise")
+    ref2 = ref2[ref2 > t0]
+    if ref2.size == 0 or fb.size == 0:
+        raise MeasureError("no ref2 or fb edge to compare")
+    return np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref2])
 
 
-def pulse_delay(wave, vdd):
-    """Median time from a true edge to its pulse through the wide window, the first two left out."""
-    edges = true_edges(wave, vdd)
-    edges = edges[edges < NARROW_AT][2:]
-    starts = pulse_starts(wave, vdd, 0.0)
+def edge_labels():
+    """Case of every true edge counted from NARROW_EDGE on; the edges between slots are clean."""
+    labels = ["clean"] * (edge_count() - NARROW_EDGE)
+    for case, edge in slot_edges().items():
+        for index in range(edge, edge + SLOT_EDGES):
+            labels[index - NARROW_EDGE] = case
+    return labels
+
+
+def nearest(starts, places):
+    """Index of the nearest place for each start."""
+    starts, places = np.asarray(starts, dtype=float), np.asarray(places, dtype=float)
+    if places.size == 0:
+        raise MeasureError("no places to assign pulses to")
+    return np.array([int(np.argmin(np.abs(places - start))) for start in starts], dtype=int)
+
+
+def clean_delay(starts, edges):
+    """Median time from each true edge to the first pulse after it, within a period."""
     delays = []
     for edge in edges:
-        own = starts[(starts > edge) & (starts < edge + PERIOD / 2)]
-        if own.size != 1:
-            raise MeasureError(f"the edge at {edge:g} s gave {own.size} pulses through the wide window")
-        delays.append(own[0] - edge)
+        after = starts[(starts > edge) & (starts < edge + PERIOD)]
+        if after.size:
+            delays.append(after[0] - edge)
     if not delays:
-        raise MeasureError("no true edge before narrow rises")
+        raise MeasureError("the clean run gave no pulse with narrow high")
     return float(np.median(delays))
 
 
-def figures(waves, vdd):
-    half = vdd / 2
-    normal, glitch, wide = waves["normal"], waves["glitch"], waves["wide"]
-    t = normal["time"]
+def operating_figures(clean, glitch, vdd):
+    """Counts by case and the figures of one operating point.
 
-    # the ring follows the pulse before narrow rises
-    following = ring.ring_frequency(normal, FOLLOW_FROM, NARROW_AT)
-    if abs(following / ring.TARGET_MHZ - 1) * 100 > FOLLOW_PCT:
-        raise MeasureError(f"the ring runs at {following:.2f} MHz before narrow rises, it does not follow the pulse")
-    delay = pulse_delay(normal, vdd)
+    clean and glitch are (wave, printed) pairs; printed holds shift_ns and
+    the trimmed code. A true pulse lands where the clean run puts it, and a
+    stray pulse counts against the case of the nearest true pulse.
+    """
+    (clean_wave, clean_printed), (glitch_wave, glitch_printed) = clean, glitch
+    edges = true_edges(clean_wave, vdd, clean_printed["shift_ns"] * 1e-9)
+    glitch_edges = true_edges(glitch_wave, vdd, glitch_printed["shift_ns"] * 1e-9)
+    if np.any(np.abs(edges - glitch_edges) > 1e-12) or clean_printed["code"] != glitch_printed["code"]:
+        raise SimulationError("the clean and glitch runs placed or trimmed differently")
+    narrow_from = edges[0] + NARROW_AT
+    counted = edges[NARROW_EDGE:]
+    labels = np.array(edge_labels())
 
-    # true edges with narrow high
-    edges = true_edges(normal, vdd)
-    edges = edges[edges > NARROW_AT]
-    missed, stray = classify(pulse_starts(normal, vdd), edges + delay)
-    instants = measure.crossings(t, normal["v(xpulse.edge)"], half, "rise")
-    instants = instants[instants > NARROW_AT]
-    if instants.size != edges.size:
-        raise MeasureError(f"the pulse cell fired {instants.size} times for {edges.size} reference edges")
-    opens, closes = window_edges(t, normal["v(out1)"], normal["v(out2)"], half)
-    open_margin, close_margin = window_margins(instants, opens, closes)
-    gate = normal["v(xpulse.allow)"]
-    locked = ring.ring_frequency(normal, NARROW_AT, STOP)
+    # clean run
+    clean_starts = pulse_starts(clean_wave, vdd, narrow_from)
+    delay = clean_delay(clean_starts, counted)
+    offsets, stray = attribute(clean_starts, counted + delay)
+    counts = {case: {"stray": 0, "missed": 0} for case in ["clean"] + list(CASES)}
+    counts["clean"]["stray"] += int(np.count_nonzero(stray))
+    counts["clean"]["missed"] += missed(offsets)
+    places = counted + delay + np.nan_to_num(offsets)
+    clean_labels = labels[nearest(clean_starts, places)]
 
-    # glitches with and without narrow
-    edges = true_edges(glitch, vdd)
-    edges = edges[edges > NARROW_AT]
-    starts = pulse_starts(glitch, vdd)
-    moved = touched(edges)
-    tolerances = np.where(moved, TOUCH_TOLERANCE, TOLERANCE)
-    glitch_missed, _ = classify(starts, edges[~moved] + delay)
-    _, glitch_stray = classify(starts, edges + delay, tolerances)
-    _, wide_stray = classify(pulse_starts(wide, vdd), edges + delay, tolerances)
-    belonging = [start for start in starts if np.any(np.abs(edges + delay - start) <= tolerances)]
+    # glitch run against the clean places
+    starts = pulse_starts(glitch_wave, vdd, narrow_from)
+    offsets, stray = attribute(starts, places)
+    start_labels = labels[nearest(starts, places)]
+    for case in counts:
+        mine = labels == case
+        counts[case]["stray"] += int(np.count_nonzero(stray & (start_labels == case)))
+        counts[case]["missed"] += missed(offsets[mine])
+    for case, edge in slot_edges().items():
+        if case not in INSIDE:
+            continue
+        place = places[edge - NARROW_EDGE]
+        own = starts[start_labels == case]
+        counts[case]["added"] = int(own.size - np.count_nonzero(clean_labels == case))
+        counts[case]["shift_ps"] = float(own[np.argmin(np.abs(own - place))] - place) * 1e12 if own.size else math.nan
 
-    return {
-        "stray_pulses": stray + glitch_stray,
-        "missed_pulses": missed + glitch_missed,
-        "stray_pulses_wide": wide_stray,
-        "stray_peak_v": peak_outside(glitch["time"], glitch["v(inj)"], belonging, NARROW_AT + PERIOD / 2),
-        "window_open_margin_ps": open_margin * 1e12,
-        "window_close_margin_ps": close_margin * 1e12,
-        "gate_low_v": float(np.min(gate[t > NARROW_AT + PERIOD / 2])),
-        "gate_at_pulse_v": float(np.min(np.interp(instants, t, gate))),
-        "pulse_delay_ns": delay * 1e9,
-        "ring_mhz": locked,
-        "ring_error_pct": abs(locked / ring.TARGET_MHZ - 1) * 100,
-    }
+    # placement, window and stray peak
+    t = clean_wave["time"]
+    ref = measure.crossings(t, clean_wave["v(ref)"], vdd / 2, "rise")
+    ref = ref[ref > narrow_from]
+    opens = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "rise")
+    closes = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "fall")
+    open_margin, close_margin = window_margins(ref, opens, closes)
+    inside_from = places[min(slot_edges()[case] for case in INSIDE) - NARROW_EDGE] - PERIOD / 2
+    gated = glitch_wave["time"] < inside_from
+    peak = peak_outside(glitch_wave["time"][gated], glitch_wave["v(inj)"][gated], starts[~stray], narrow_from)
+    free = measure.frequency(t, clean_wave["v(p0)"] - clean_wave["v(n0)"], 0.0, FREE_FROM, PLACE_AT) / 1e6
+    figures = {"fb_offset_ps": float(np.max(np.abs(fb_offsets(clean_wave, vdd, narrow_from)))) * 1e12,
+               "free_mhz": free,
+               "pulse_delay_ns": delay * 1e9, "open_margin_ps": open_margin * 1e12,
+               "close_margin_ps": close_margin * 1e12, "stray_peak_v": peak, "code": clean_printed["code"]}
+    return counts, figures
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+PRINTED = ["shift_ns"] + [f"trim{stage}_{name}" for stage in range(len(TRIM_AT)) for name in ("delta_ps", "code")]
+
+
+def read_printed(log):
+    """Placement and trim values that a locked run printed; code is the trimmed one."""
+    found = ngspice.figures(log, PRINTED)
+    found["code"] = found[f"trim{len(TRIM_AT) - 1}_code"]
+    return found
+
+
+def summary(counts_by_point, extras_by_point):
+    """Sign-off figures from {(ratio, detuning): counts} and {(ratio, detuning): figures}."""
+    report = {"stray_pulses": 0, "missed_pulses": 0}
+    for case in ["clean"] + list(GATED):
+        for kind in ("stray", "missed"):
+            total = sum(counts[case][kind] for counts in counts_by_point.values())
+            report[f"{case}_{kind}"] = total
+            report[f"{kind}_pulses"] += total
+    for case in INSIDE:
+        report[f"{case}_added_pulses"] = sum(counts[case]["added"] for counts in counts_by_point.values())
+        shifts = [counts[case]["shift_ps"] for counts in counts_by_point.values()]
+        shifts = [shift for shift in shifts if math.isfinite(shift)]
+        if shifts:
+            report[f"{case}_shift_ps_min"] = min(shifts)
+            report[f"{case}_shift_ps_max"] = max(shifts)
+    extras = list(extras_by_point.values())
+    report.update({
+        "fb_offset_ps": max(extra["fb_offset_ps"] for extra in extras),
+        "window_open_margin_ps": min(extra["open_margin_ps"] for extra in extras),
+        "window_close_margin_ps": min(extra["close_margin_ps"] for extra in extras),
+        "stray_peak_v": max(extra["stray_peak_v"] for extra in extras),
+    })
+    return report
+
+
+def table(points, counts_by_point, extras_by_point):
+    """Lines of the per-point table, every case's counts and the in-window figures."""
+    lines = []
+    for key in sorted(counts_by_point):
+        ratio, detuning = key
+        band, vctrl, free = points[key]
+        extra, counts = extras_by_point[key], counts_by_point[key]
+        lines.append(f"ratio {ratio} {detuning}: band {band}, vctrl {vctrl:.4f} V, free {extra['free_mhz']:.2f} MHz "
+                     f"for {free:.1f}, "
+                     f"code {extra['code']:.0f}, fb {extra['fb_offset_ps']:.1f} ps from ref2, "
+                     f"pulse {extra['pulse_delay_ns']:.3f} ns, window margins {extra['open_margin_ps']:.0f} and "
+                     f"{extra['close_margin_ps']:.0f} ps")
+        for case, entry in counts.items():
+            text = f"    {case:<20} stray {entry['stray']}  missed {entry['missed']}"
+            if "added" in entry:
+                text += f"  added {entry['added']}  shift {entry['shift_ps']:.1f} ps"
+            lines.append(text)
+    return lines
+
+
+def bench(corner):
+    """Every operating point at this corner; returns the figures, the table and any failed placement."""
+    points, probe = operating_points(corner)
+    runs = locked_runs(corner, points, probe)
+    counts_by_point, extras_by_point, problems = {}, {}, []
+    for key in points:
+        ratio, detuning = key
+        clean_wave, clean_log = runs[run_label(ratio, detuning, False)]
+        glitch_wave, glitch_log = runs[run_label(ratio, detuning, True)]
+        try:
+            counts, extra = operating_figures((clean_wave, read_printed(clean_log)),
+                                              (glitch_wave, read_printed(glitch_log)), corner.vdd)
+        except (MeasureError, SimulationError) as error:
+            raise type(error)(f"ratio {ratio}, {detuning}: {error}") from error
+        if extra["fb_offset_ps"] > FB_TOLERANCE * 1e12:
+            problems.append(f"ratio {ratio}, {detuning}: fb lands {extra['fb_offset_ps']:.0f} ps from ref2 "
+                            "after the trim")
+        counts_by_point[key], extras_by_point[key] = counts, extra
+    lines = [f"pulse centre {probe[0] * 1e9:.3f} ns after ref_in at code {CODE_START}, "
+             f"{probe[1] * 1e12:.2f} ps a code"] + table(points, counts_by_point, extras_by_point)
+    return summary(counts_by_point, extras_by_point), lines, problems
