@@ -33,11 +33,18 @@ VCTRL_LIMITS = (0.6, 1.35)  # V, the estimate is clipped to this before the seco
 # the first true reference edge (tau = 0), which the run places at PLACE_AT.
 PLACE_AT = 28e-9           # s, the ring and divider have run free this long
 LEAD = 1e-9                # s, least time from the placement to the first edge
-REFDIV_GUESS = 0.45e-9     # s, ref_in to ref2, only places the first edges
-TRIM_AT = (29e-9, 49e-9, 59e-9)
-NARROW_AT = 59.5e-9
-NARROW_EDGE = 6            # first true edge with narrow high
-FIRST_SLOT = 7             # true edge of the first glitch
+# The pulse cell is enabled after the first true edge, as the sequencer enables
+# it with the reference long running. The trim reads fb's phase after five
+# pulses, in the reference's low half, and moves the code in two halves a
+# period apart so that the ring follows each; the first pulse after the
+# second half is not counted.
+INJECTION_AT = 5e-9
+TRIM_READ = 67.5e-9
+TRIM_REST = 77.5e-9
+NARROW_AT = 78e-9
+NARROW_EDGE = 9            # first true edge counted, narrow high
+FIRST_SLOT = 10            # true edge of the first glitch
+TURN_LIMIT = 2.4e-9        # s, largest move of the reference at the trim, inside the low half
 SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
 TAIL = 6e-9                # s, after the last true edge
 
@@ -46,10 +53,11 @@ CODE_START = 128
 CODE_MAX = 255
 CODE_BITS = 8
 PROBE_CODES = (CODE_START, CODE_START + 64)
-PROBE_SWITCH = 15e-9       # s, the second code from here, in the reference's low half
-PROBE_STOP = 40e-9
+PROBE_ENABLE = 7e-9        # s, the cell's first pulse comes from the edge at 12 ns
+PROBE_SWITCH = 25e-9       # s, the second code from here, in the reference's low half
+PROBE_STOP = 50e-9
 PROBE_STEP = 5e-12
-STEP_SHARE = 0.125         # largest code step, share of a ring cycle, so the ring keeps its crossing
+STEP_SHARE = 0.25          # largest trim, share of a ring cycle, so the ring keeps its crossing
 
 # judging
 TOLERANCE = 100e-12        # s, a true pulse moved further than this counts as missed
@@ -106,7 +114,8 @@ def slot_edges():
 
 
 def edge_count():
-    return FIRST_SLOT + SLOT_EDGES * len(CASES)
+    """True edges of a run; the last case has no clean edge after it."""
+    return FIRST_SLOT + SLOT_EDGES * len(CASES) - (SLOT_EDGES - 1)
 
 
 def run_end():
@@ -173,10 +182,24 @@ def line_vctrl(volts, freqs, target):
 
 
 def free_pairs(corner, pairs, name, workers=WORKERS):
-    """Free-running frequency in MHz at each vctrl of {ratio: (v0, v1)}."""
-    runs = [(f"{name}{ratio}_{index}", target_band(corner.name, ratio), volts)
-            for ratio, pair in pairs.items() for index, volts in enumerate(pair)]
-    waves = ring.transient_runs(corner, runs, FREE_STOP_NS, False, name, workers=workers)
+    """Free-running frequency in MHz at each vctrl of {ratio: (v0, v1)}.
+
+    The runs are the locked run's own deck and step before the reference
+    starts, because the divider's load on the slicer and the step each moved
+    the ring by about 1 MHz against the ring bench's free runs.
+    """
+    jobs = []
+    for ratio, pair in pairs.items():
+        step = run_step(ratio)
+        for index, volts in enumerate(pair):
+            label = f"{name}{ratio}_{index}"
+            control = ring.band_sources(target_band(corner.name, ratio), corner.vdd) + [
+                f"alter vctrl dc={volts:.4f}",
+                f"tran {step:.4e} {FREE_STOP_NS}n 0 {step:.4e}",
+                f"wrdata {label}.txt v(p0) v(n0)",
+            ]
+            jobs.append((label, circuit(corner, ratio, False), control))
+    waves = ring.run_jobs(corner, jobs, name, workers)
     return {ratio: [ring.ring_frequency(waves[f"{name}{ratio}_{index}"], FREE_FROM, FREE_STOP_NS * 1e-9)
                     for index in range(2)] for ratio in pairs}
 
@@ -209,7 +232,7 @@ def operating_points(corner):
 
 
 def probe_circuit(corner):
-    """Reference buffer and pulse cell with both windows open, into an idle ring."""
+    """Reference buffer, reference divider and pulse cell with both windows open, into an idle ring."""
     vdd = corner.vdd
     lines = ngspice.header_lines(corner) + [
         f"vdd      vdd    0  {vdd:g}",
@@ -217,9 +240,12 @@ def probe_circuit(corner):
         "rref     ref_s  ref_in 50",
         "xrefbuf  ref_in ref vdd 0 refbuf",
         "cref     ref    0  20f",
+        "xrefdiv  ref rst ref2 vdd 0 refdiv",
+        "cref2    ref2   0  25f",
     ]
-    for name, value in (("inj_en", vdd), ("win", vdd), ("nwin", vdd), ("narrow", 0.0)):
-        lines += [f"v{name:<7} {name}_s 0 {value:g}", f"r{name:<7} {name}_s {name} 1k"]
+    for name, value in (("inj_en", f"pulse(0 {vdd:g} {PROBE_ENABLE:.4e} 60p 60p 1 2)"), ("win", f"{vdd:g}"),
+                        ("nwin", f"{vdd:g}"), ("narrow", "0"), ("rst", "0")):
+        lines += [f"v{name:<7} {name}_s 0 {value}", f"r{name:<7} {name}_s {name} 1k"]
     for bit, value in enumerate(codes.bits(PROBE_CODES[0], CODE_BITS)):
         lines += [f"vcode{bit}   code{bit}_s 0 {vdd * value:g}", f"rcode{bit}   code{bit}_s code{bit} 1k"]
     code_ports = " ".join(f"code{bit}" for bit in range(CODE_BITS))
@@ -238,43 +264,65 @@ def probe_circuit(corner):
 
 
 def probe_delays(t, ref_in, inj, vdd, switch=PROBE_SWITCH):
-    """Pulse centre after its ref_in edge for the last edge before switch and the last one after it."""
+    """Pulse centres after their ref_in edges: the cell's first pulse, the last pulse before
+    switch and the last pulse after it."""
     edges = measure.crossings(t, ref_in, vdd / 2, "rise")
     rises = measure.crossings(t, inj, vdd / 2, "rise")
     falls = measure.crossings(t, inj, vdd / 2, "fall")
-    found = []
-    for span in (edges[edges < switch], edges[edges > switch]):
-        if span.size < 2:
-            raise MeasureError("the probe needs two reference edges at each code")
-        edge = span[-1]
+    if rises.size == 0:
+        raise MeasureError("the probe gave no pulse")
+
+    def centre(edge):
         rise = rises[(rises > edge) & (rises < edge + PERIOD / 2)]
         fall = falls[falls > edge]
         if rise.size != 1 or not np.any(fall > rise[0]):
             raise MeasureError(f"the reference edge at {edge:g} s gave {rise.size} pulse starts")
-        found.append((rise[0] + fall[fall > rise[0]][0]) / 2 - edge)
-    return found
+        return (rise[0] + fall[fall > rise[0]][0]) / 2 - edge
+
+    first = edges[edges < rises[0]]
+    if not first.size:
+        raise MeasureError("the probe's first pulse comes before any reference edge")
+    before = edges[(edges > first[-1]) & (edges < switch)]
+    after = edges[edges > switch]
+    if not before.size or after.size < 2:
+        raise MeasureError("the probe needs a pulse after the first before the switch and two after it")
+    return centre(first[-1]), centre(before[-1]), centre(after[-1])
+
+
+def refdiv_delay(t, ref_in, ref2, vdd):
+    """Median time from a ref_in rise to the ref2 rise it gives."""
+    edges = measure.crossings(t, ref_in, vdd / 2, "rise")
+    rises = measure.crossings(t, ref2, vdd / 2, "rise")
+    delays = [rise - edges[edges < rise][-1] for rise in rises if np.any(edges < rise)]
+    if not delays:
+        raise MeasureError("ref2 never rises after a reference edge")
+    return float(np.median(delays))
 
 
 def pulse_probe(corner):
-    """Pulse centre after the ref_in edge at the start code, and the delay per code, in s.
+    """Pulse centre after its ref_in edge at the start code, the delay per code and the
+    ref_in to ref2 delay, in s.
 
-    The second code takes over in the reference's low half, and the first
-    edge after the operating point is left out at each code.
+    The cell is enabled after the first edge, as in the locked runs, and the
+    second code takes over in the reference's low half. The first pulse after
+    the enable and the first at a new code come late, so each delay is read
+    from a later pulse.
     """
     vdd = corner.vdd
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ref_in) v(inj)",
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ref_in) v(inj) v(ref2)",
                f"stop when time > {PROBE_SWITCH:.4e}",
                f"tran {PROBE_STEP:.4e} {PROBE_STOP:.4e} 0 {PROBE_STEP:.4e}"]
     control += [f"alter vcode{bit} dc = {vdd * value:g}"
                 for bit, value in enumerate(codes.bits(PROBE_CODES[1], CODE_BITS))]
-    control += ["delete all", "resume", "wrdata probe.txt v(ref_in) v(inj)"]
+    control += ["delete all", "resume", "wrdata probe.txt v(ref_in) v(inj) v(ref2)"]
     deck = "\n".join(["* window probe"] + probe_circuit(corner) + [".control"] + control
                      + ["quit", ".endc", ".end"]) + "\n"
     folder = corner.folder / "window" / "probe"
     ngspice.run(deck, folder, "probe", breakpoints=True)
     wave = measure.read_wrdata(folder / "probe.txt")
-    first, second = probe_delays(wave["time"], wave["v(ref_in)"], wave["v(inj)"], vdd)
-    return first, (second - first) / (PROBE_CODES[1] - PROBE_CODES[0])
+    _, steady, second = probe_delays(wave["time"], wave["v(ref_in)"], wave["v(inj)"], vdd)
+    refdiv = refdiv_delay(wave["time"], wave["v(ref_in)"], wave["v(ref2)"], vdd)
+    return steady, (second - steady) / (PROBE_CODES[1] - PROBE_CODES[0]), refdiv
 
 
 # ------------------------------------------------------------------------------
@@ -304,7 +352,7 @@ def circuit(corner, ratio, glitches):
         "rrst     rst_s  rst 1k",
         f"bnarrow  narrow_s 0 v = {vdd:g} * {ramp(f'time - v(shift) - {NARROW_AT:.4e}')}",
         "rnarrow  narrow_s narrow 1k",
-        f"vinjen   inj_en_s 0 {vdd:g}",
+        f"binjen   inj_en_s 0 v = {vdd:g} * {ramp(f'time - v(shift) - {INJECTION_AT:.4e}')}",
         "rinjen   inj_en_s inj_en 1k",
     ]
     for bit, value in enumerate(codes.RATIO_BITS[ratio]):
@@ -325,83 +373,51 @@ def circuit(corner, ratio, glitches):
     return lines
 
 
-def placement_lines(ratio, free_mhz, delay, half):
+def placement_lines(ratio, free_mhz, probe, vdd, half):
     """Control lines that place the first true edge on the free divider's fb phase.
 
     With the ring injection-locked, the divider's phase against the reference
     depends on the state it started in, so the reference is moved to it
     instead: the run pauses while the ring is still free, reads the last fb
-    edge and moves the reference so that ref2 would rise on a later fb edge.
-    It then moves the reference by less than a quarter ring cycle more, so
-    that the first pulse centre (delay after the edge) meets a stage-0
+    edge and moves the reference so that ref2 rises on a later fb edge. The
+    start code is then moved so that the first pulse centre meets a stage-0
     crossing. A pulse landing near a quarter cycle from every crossing pulls
     the ring slowly, and the trim then read a phase still on its way. The
-    trim takes fb back onto ref2 by moving the pulse and the ring together.
+    pulses are placed at their steady delay; the cell's first one, from the
+    second true edge, comes late.
     An even number of half fb periods puts the first true edge on a
     comparison edge; an odd number releases the refdiv reset one period later.
     """
+    delay, lsb, refdiv = probe
     half_fb = ratio / (2 * free_mhz * 1e6)
     half_cycle = 1 / (2 * free_mhz * 1e6)
-    return [
+    lines = [
         f"meas tran place_fb when v(fb)={half:g} rise=last",
         "meas tran place_cross when v(p0)=v(n0) cross=last",
-        f"let place_base = place_fb - {REFDIV_GUESS:.4e}",
+        f"let place_base = place_fb - {refdiv:.6e}",
         f"let place_count = ceil(({PLACE_AT + LEAD:.4e} - place_base) / {half_fb:.6e})",
-        f"let place_aligned = place_base + place_count * {half_fb:.6e}",
-        f"let place_miss = place_cross - place_aligned - {delay:.6e}",
+        f"let place_shift = place_base + place_count * {half_fb:.6e}",
+        f"let place_miss = place_cross - place_shift - {PERIOD + delay:.6e}",
         f"let place_miss = place_miss - {half_cycle:.6e} * floor(place_miss / {half_cycle:.6e} + 0.5)",
-        "let place_shift = place_aligned + place_miss",
+        f"let trim_code = {CODE_START} + floor(place_miss / {lsb:.6e} + 0.5)",
         "let place_odd = place_count - 2 * floor(place_count / 2)",
         f"let place_release = {-2e-9:.4e} + place_odd * {PERIOD:.4e}",
         "alter vshift dc = $&place_shift",
         "alter vrelease dc = $&place_release",
-        "let place_ns = place_shift * 1e9",
-        'echo "shift_ns = $&place_ns"',
     ]
+    return lines + code_lines(vdd, "start_code")
 
 
-def trim_lines(stage, ratio, lsb, vdd, half):
-    """Control lines of one trim step: read where fb would land against ref2 and move the code.
-
-    fb moves with the ring's phase, which the latest stage-1 slicer edge gives
-    sooner than the next fb edge. Every step is held under STEP_SHARE of a
-    cycle, because a larger one can pull the ring onto the crossing of the
-    other polarity.
-    """
-    cycle = 1 / (ratio * ring.COMPARE_MHZ * 1e6)
+def code_lines(vdd, name):
+    """Control lines that clip trim_code to the range, print it as name and set the code sources."""
     lines = [
-        "delete all",
-        f"let trim_pause = place_shift + {TRIM_AT[stage]:.4e}",
-        "stop when time > $&trim_pause",
-        "resume",
-        f"meas tran trim_fb when v(fb)={half:g} rise=last",
-        f"meas tran trim_ref when v(ref2)={half:g} rise=last",
-        f"let trim_near = trim_fb - {cycle / 2:.6e}",
-        f"meas tran trim_then when v(out1)={half:g} rise=1 td=$&trim_near",
-        f"meas tran trim_now when v(out1)={half:g} rise=last",
-        "let trim_compare = trim_fb - trim_ref",
-        f"let trim_compare = trim_compare - {PERIOD:.4e} * floor(trim_compare / {PERIOD:.4e} + 0.5)",
-        "let trim_drift = trim_now - trim_then",
-        f"let trim_drift = trim_drift - {cycle:.6e} * floor(trim_drift / {cycle:.6e} + 0.5)",
-        "let trim_delta = trim_compare + trim_drift",
-        f"let trim_limit = floor({STEP_SHARE * cycle / abs(lsb):.6e})",
-        f"let trim_step = floor(-trim_delta / {lsb:.6e} + 0.5)",
-        "if trim_step gt trim_limit",
-        "  let trim_step = trim_limit",
-        "end",
-        "if trim_step lt -trim_limit",
-        "  let trim_step = -trim_limit",
-        "end",
-        "let trim_code = trim_code + trim_step",
         "if trim_code lt 0",
         "  let trim_code = 0",
         "end",
         f"if trim_code gt {CODE_MAX}",
         f"  let trim_code = {CODE_MAX}",
         "end",
-        "let trim_ps = trim_delta * 1e12",
-        f'echo "trim{stage}_delta_ps = $&trim_ps"',
-        f'echo "trim{stage}_code = $&trim_code"',
+        f'echo "{name} = $&trim_code"',
     ]
     for bit in range(CODE_BITS):
         lines += [f"let trim_level = (floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)}))"
@@ -410,9 +426,84 @@ def trim_lines(stage, ratio, lsb, vdd, half):
     return lines
 
 
+def trim_lines(ratio, lsb, vdd, half):
+    """Control lines of the trim: read where fb lands against ref2 and move the code there.
+
+    fb moves with the ring's phase, which a stage-0 crossing gives sooner than
+    the next fb edge. The crossing is read a whole number of reference periods
+    after the one at fb, because a detuned ring drifts between pulses and
+    its phase is only comparable at the same time after a pulse.
+
+    The cell's first pulse comes late and can kick the ring by a quarter
+    cycle or more before the pulses pull it in, so fb may settle anywhere
+    against ref2. The reference is first moved by the whole number of ring
+    half cycles nearest fb's error, which puts the pulses on crossings of the
+    same ring phase and leaves the ring alone, and the code then takes the
+    rest, under STEP_SHARE of a cycle, because a larger move can pull the
+    ring onto the crossing of the other polarity.
+    """
+    cycle = 1 / (ratio * ring.COMPARE_MHZ * 1e6)
+    lines = [
+        "delete all",
+        f"let trim_pause = place_shift + {TRIM_READ:.4e}",
+        "stop when time > $&trim_pause",
+        "resume",
+        f"meas tran trim_fb when v(fb)={half:g} rise=last",
+        f"meas tran trim_ref when v(ref2)={half:g} rise=last",
+        f"let trim_near = trim_fb - {cycle / 4:.6e}",
+        "meas tran trim_then when v(p0)=v(n0) cross=1 td=$&trim_near",
+        f"let trim_periods = floor((trim_pause - 1e-9 - trim_then) / {PERIOD:.4e})",
+        f"let trim_same = trim_then + trim_periods * {PERIOD:.4e} - {cycle / 4:.6e}",
+        "meas tran trim_now when v(p0)=v(n0) cross=1 td=$&trim_same",
+        "let trim_compare = trim_fb - trim_ref",
+        f"let trim_compare = trim_compare - {PERIOD:.4e} * floor(trim_compare / {PERIOD:.4e} + 0.5)",
+        f"let trim_drift = trim_now - trim_then - trim_periods * {PERIOD:.4e}",
+        f"let trim_drift = trim_drift - {cycle / 2:.6e} * floor(trim_drift / {cycle / 2:.6e} + 0.5)",
+        "let trim_delta = trim_compare + trim_drift",
+        f"let trim_turns = floor(trim_delta / {cycle / 2:.6e} + 0.5)",
+        f"let trim_move = trim_turns * {cycle / 2:.6e}",
+        f"if abs(trim_move) gt {TURN_LIMIT:.4e}",
+        "  let trim_turns = 0",
+        "  let trim_move = 0",
+        "end",
+        "let place_shift = place_shift + trim_move",
+        "alter vshift dc = $&place_shift",
+        'echo "trim_turns = $&trim_turns"',
+        "let trim_rest = trim_delta - trim_move",
+        f"let trim_limit = floor({STEP_SHARE * cycle / abs(lsb):.6e})",
+        f"let trim_step = floor(-trim_rest / {lsb:.6e} + 0.5)",
+        "if trim_step gt trim_limit",
+        "  let trim_step = trim_limit",
+        "end",
+        "if trim_step lt -trim_limit",
+        "  let trim_step = -trim_limit",
+        "end",
+        "let trim_final = trim_code + trim_step",
+        "let trim_code = trim_code + floor(trim_step / 2)",
+        "let trim_ps = trim_delta * 1e12",
+        'echo "trim_delta_ps = $&trim_ps"',
+    ]
+    lines += code_lines(vdd, "half_code")
+    lines += [
+        "delete all",
+        f"let trim_pause = place_shift + {TRIM_REST:.4e}",
+        "stop when time > $&trim_pause",
+        "resume",
+        "let trim_code = trim_final",
+        "let place_ns = place_shift * 1e9",
+        'echo "shift_ns = $&place_ns"',
+    ]
+    return lines + code_lines(vdd, "trim_code")
+
+
+def run_step(ratio):
+    """50 steps a cycle of the ring at the ratio's target."""
+    return 1 / (50 * ratio * ring.COMPARE_MHZ * 1e6)
+
+
 def control(corner, ratio, band, vctrl, free_mhz, probe, label):
     vdd, half = corner.vdd, corner.vdd / 2
-    step = 1 / (50 * ratio * ring.COMPARE_MHZ * 1e6)
+    step = run_step(ratio)
     latest = PLACE_AT + LEAD + ratio / (2 * free_mhz * 1e6) * 1.1 + run_end()
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {SAVED}"]
     lines += ring.band_sources(band, vdd) + [
@@ -421,10 +512,8 @@ def control(corner, ratio, band, vctrl, free_mhz, probe, label):
         f"stop when time > {PLACE_AT:.4e}",
         f"tran {step:.4e} {latest:.4e} 0 {step:.4e}",
     ]
-    delay, lsb = probe
-    lines += placement_lines(ratio, free_mhz, delay, half)
-    for stage in range(len(TRIM_AT)):
-        lines += trim_lines(stage, ratio, lsb, vdd, half)
+    lines += placement_lines(ratio, free_mhz, probe, vdd, half)
+    lines += trim_lines(ratio, probe[1], vdd, half)
     lines += [
         "delete all",
         f"let trim_pause = place_shift + {run_end():.4e}",
@@ -531,11 +620,10 @@ def peak_outside(t, v, starts, t0, before=PEAK_BEFORE, after=PEAK_AFTER):
     return float(np.max(v[keep]))
 
 
-def true_edges(wave, vdd, shift, count=None):
-    """ref_in crossings of the true reference edges, found near their planned times."""
-    count = edge_count() if count is None else count
+def true_edges(wave, vdd, shift, first=NARROW_EDGE):
+    """ref_in crossings of the true reference edges from first on, found near their planned times."""
     rises = measure.crossings(wave["time"], wave["v(ref_in)"], vdd / 2, "rise")
-    planned = shift + PERIOD * np.arange(count)
+    planned = shift + PERIOD * np.arange(first, edge_count())
     if rises.size == 0:
         raise MeasureError("ref_in never rises")
     edges = np.array([rises[np.argmin(np.abs(rises - time))] for time in planned])
@@ -564,7 +652,7 @@ def edge_labels():
     """Case of every true edge counted from NARROW_EDGE on; the edges between slots are clean."""
     labels = ["clean"] * (edge_count() - NARROW_EDGE)
     for case, edge in slot_edges().items():
-        for index in range(edge, edge + SLOT_EDGES):
+        for index in range(edge, min(edge + SLOT_EDGES, edge_count())):
             labels[index - NARROW_EDGE] = case
     return labels
 
@@ -601,12 +689,12 @@ def operating_figures(clean, glitch, vdd):
     glitch_edges = true_edges(glitch_wave, vdd, glitch_printed["shift_ns"] * 1e-9)
     if np.any(np.abs(edges - glitch_edges) > 1e-12) or clean_printed["code"] != glitch_printed["code"]:
         raise SimulationError("the clean and glitch runs placed or trimmed differently")
-    narrow_from = edges[0] + NARROW_AT
-    counted = edges[NARROW_EDGE:]
+    counted = edges
+    count_from = counted[0]
     labels = np.array(edge_labels())
 
     # clean run
-    clean_starts = pulse_starts(clean_wave, vdd, narrow_from)
+    clean_starts = pulse_starts(clean_wave, vdd, count_from)
     delay = clean_delay(clean_starts, counted)
     offsets, stray = attribute(clean_starts, counted + delay)
     counts = {case: {"stray": 0, "missed": 0} for case in ["clean"] + list(CASES)}
@@ -616,7 +704,7 @@ def operating_figures(clean, glitch, vdd):
     clean_labels = labels[nearest(clean_starts, places)]
 
     # glitch run against the clean places
-    starts = pulse_starts(glitch_wave, vdd, narrow_from)
+    starts = pulse_starts(glitch_wave, vdd, count_from)
     offsets, stray = attribute(starts, places)
     start_labels = labels[nearest(starts, places)]
     for case in counts:
@@ -634,15 +722,15 @@ def operating_figures(clean, glitch, vdd):
     # placement, window and stray peak
     t = clean_wave["time"]
     ref = measure.crossings(t, clean_wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[ref > narrow_from]
+    ref = ref[ref > count_from]
     opens = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "rise")
     closes = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "fall")
     open_margin, close_margin = window_margins(ref, opens, closes)
     inside_from = places[min(slot_edges()[case] for case in INSIDE) - NARROW_EDGE] - PERIOD / 2
     gated = glitch_wave["time"] < inside_from
-    peak = peak_outside(glitch_wave["time"][gated], glitch_wave["v(inj)"][gated], starts[~stray], narrow_from)
+    peak = peak_outside(glitch_wave["time"][gated], glitch_wave["v(inj)"][gated], starts[~stray], count_from)
     free = measure.frequency(t, clean_wave["v(p0)"] - clean_wave["v(n0)"], 0.0, FREE_FROM, PLACE_AT) / 1e6
-    figures = {"fb_offset_ps": float(np.max(np.abs(fb_offsets(clean_wave, vdd, narrow_from)))) * 1e12,
+    figures = {"fb_offset_ps": float(np.max(np.abs(fb_offsets(clean_wave, vdd, count_from + PERIOD)))) * 1e12,
                "free_mhz": free,
                "pulse_delay_ns": delay * 1e9, "open_margin_ps": open_margin * 1e12,
                "close_margin_ps": close_margin * 1e12, "stray_peak_v": peak, "code": clean_printed["code"]}
@@ -653,13 +741,13 @@ def operating_figures(clean, glitch, vdd):
 # Figures
 # ------------------------------------------------------------------------------
 
-PRINTED = ["shift_ns"] + [f"trim{stage}_{name}" for stage in range(len(TRIM_AT)) for name in ("delta_ps", "code")]
+PRINTED = ["shift_ns", "start_code", "trim_delta_ps", "trim_turns", "half_code", "trim_code"]
 
 
 def read_printed(log):
     """Placement and trim values that a locked run printed; code is the trimmed one."""
     found = ngspice.figures(log, PRINTED)
-    found["code"] = found[f"trim{len(TRIM_AT) - 1}_code"]
+    found["code"] = found["trim_code"]
     return found
 
 
@@ -727,5 +815,5 @@ def bench(corner):
                             "after the trim")
         counts_by_point[key], extras_by_point[key] = counts, extra
     lines = [f"pulse centre {probe[0] * 1e9:.3f} ns after ref_in at code {CODE_START}, "
-             f"{probe[1] * 1e12:.2f} ps a code"] + table(points, counts_by_point, extras_by_point)
+             f"{probe[1] * 1e12:.2f} ps a code, ref2 {probe[2] * 1e9:.3f} ns after ref_in"] + table(points, counts_by_point, extras_by_point)
     return summary(counts_by_point, extras_by_point), lines, problems

@@ -138,30 +138,32 @@ def test_reference_source_moves_with_the_shift():
 
 def test_control_vectors_never_take_a_node_name():
     corner = ngspice.Corner("tt", VDD, 27, "header.spice", "cells.spice", "/tmp")
-    lines = window.control(corner, 13, 23, 0.98, 653.0, (2e-9, 9e-12), "run")
+    lines = window.control(corner, 13, 23, 0.98, 653.0, (2e-9, 9e-12, 0.5e-9), "run")
     names = set(re.findall(r"^\s*let (\w+)", "\n".join(lines), re.M))
     names |= set(re.findall(r"^\s*meas tran (\w+)", "\n".join(lines), re.M))
     assert names and all(name.startswith(("place_", "trim_")) for name in names)
-    assert sum(line.startswith("alter vcode") for line in lines) == window.CODE_BITS * len(window.TRIM_AT)
+    assert sum(line.startswith("alter vcode") for line in lines) == window.CODE_BITS * 3
 
 
-def test_probe_delays_at_both_codes():
-    t = np.arange(0, 40e-9, 2e-12)
-    edges = [2.05e-9, 12.05e-9, 22.05e-9, 32.05e-9]
+def test_probe_delays_first_and_both_codes():
+    t = np.arange(0, 50e-9, 2e-12)
+    edges = [2.05e-9, 12.05e-9, 22.05e-9, 32.05e-9, 42.05e-9]
     ref_in = trapezoids(t, edges, 5e-9, 0.1e-9, VDD)
-    centres = [2.0e-9, 2.0e-9, 2.6e-9, 2.5e-9]
-    inj = trapezoids(t, [edge + centre - 0.15e-9 for edge, centre in zip(edges, centres)], 0.3e-9, 0.05e-9, VDD)
-    assert window.probe_delays(t, ref_in, inj, VDD) == pytest.approx([2.0e-9, 2.5e-9], abs=1e-12)
-    inj = trapezoids(t, [edge + 2e-9 for edge in edges[:3]], 0.3e-9, 0.05e-9, VDD)
+    centres = [2.6e-9, 2.0e-9, 2.9e-9, 2.5e-9]
+    inj = trapezoids(t, [edge + centre - 0.15e-9 for edge, centre in zip(edges[1:], centres)], 0.3e-9,
+                     0.05e-9, VDD)
+    assert window.probe_delays(t, ref_in, inj, VDD, 25e-9) == pytest.approx([2.6e-9, 2.0e-9, 2.5e-9], abs=1e-12)
+    inj = trapezoids(t, [edge + 2e-9 for edge in edges[1:4]], 0.3e-9, 0.05e-9, VDD)
     with pytest.raises(MeasureError):
-        window.probe_delays(t, ref_in, inj, VDD)
+        window.probe_delays(t, ref_in, inj, VDD, 25e-9)
+    with pytest.raises(MeasureError):
+        window.probe_delays(t, ref_in, np.zeros_like(t), VDD, 25e-9)
 
 
-def test_read_printed_takes_the_last_trim_code():
-    log = "shift_ns = 31.2\n" + "".join(f"trim{stage}_delta_ps = {10 - stage}\ntrim{stage}_code = {130 + stage}\n"
-                                         for stage in range(len(window.TRIM_AT)))
+def test_read_printed_takes_the_final_trim_code():
+    log = "shift_ns = 31.2\nstart_code = 120\ntrim_delta_ps = -40.5\ntrim_turns = 1\nhalf_code = 123\ntrim_code = 127\n"
     printed = window.read_printed(log)
-    assert printed["code"] == 130 + len(window.TRIM_AT) - 1
+    assert printed["code"] == 127 and printed["trim_delta_ps"] == -40.5
     with pytest.raises(SimulationError):
         window.read_printed(log.replace("shift_ns", "shift"))
 
