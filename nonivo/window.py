@@ -20,7 +20,7 @@ PERIOD = 10e-9             # s
 EDGE = 100e-12             # s, linear ramps
 HIGH = 4.9e-9              # s, plateau of a true pulse
 LOW_GAP = 150e-12          # s, reference low at half level before a true edge after an extra edge
-CONTROL_EDGE = 60e-12      # s, ramps of narrow and of the refdiv reset
+CONTROL_EDGE = 60e-12      # s, ramps of narrow, the pulse enable and the refdiv reset
 
 # free runs for vctrl
 FREE_POINTS = (0.85, 1.05)  # V, first pair, then a pair either side of the estimate
@@ -66,7 +66,7 @@ FB_TOLERANCE = 40e-12      # s, fb against ref2 once trimmed
 PEAK_BEFORE = 50e-12       # s, inj left out of the stray peak around a pulse that belongs
 PEAK_AFTER = 600e-12
 
-SAVED = ("v(ref_in) v(ref) v(ref2) v(fb) v(win) v(nwin) v(narrow) v(inj) v(out1) v(p0) v(n0)")
+SAVED = "v(ref_in) v(ref) v(ref2) v(fb) v(win) v(nwin) v(narrow) v(inj) v(p0) v(n0)"
 
 
 # ------------------------------------------------------------------------------
