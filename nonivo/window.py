@@ -49,9 +49,9 @@ SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
 TAIL = 6e-9                # s, after the last true edge
 
 # pulse delay and trim
-CODE_START = 128
-CODE_MAX = 255
-CODE_BITS = 8
+CODE_START = codes.TRIM_START
+CODE_MAX = codes.DELAY_CODES - 1
+CODE_BITS = codes.DELAY_BITS
 PROBE_CODES = (CODE_START, CODE_START + 64)
 PROBE_ENABLE = 7e-9        # s, the cell's first pulse comes from the edge at 12 ns
 PROBE_SWITCH = 25e-9       # s, the second code from here, in the reference's low half
