@@ -35,15 +35,15 @@ PLACE_AT = 28e-9           # s, the ring and divider have run free this long
 LEAD = 1e-9                # s, least time from the placement to the first edge
 # The pulse cell is enabled after the first true edge, as the sequencer enables
 # it with the reference long running. The trim reads fb's phase after five
-# pulses, in the reference's low half, and moves the code in two halves a
-# period apart so that the ring follows each; the first pulse after the
-# second half is not counted.
+# pulses, in the reference's low half, and sets the code in one step, because
+# the cell's first pulse after a lower code comes about 100 ps late whatever
+# the step and kicks the ring once a step. The ring has two pulses to recover
+# before the count starts.
 INJECTION_AT = 5e-9
 TRIM_READ = 67.5e-9
-TRIM_REST = 77.5e-9
 NARROW_AT = 78e-9
-NARROW_EDGE = 9            # first true edge counted, narrow high
-FIRST_SLOT = 10            # true edge of the first glitch
+NARROW_EDGE = 10           # first true edge counted, narrow high
+FIRST_SLOT = 11            # true edge of the first glitch
 TURN_LIMIT = 2.4e-9        # s, largest move of the reference at the trim, inside the low half
 SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
 TAIL = 6e-9                # s, after the last true edge
@@ -478,18 +478,9 @@ def trim_lines(ratio, lsb, vdd, half):
         "if trim_step lt -trim_limit",
         "  let trim_step = -trim_limit",
         "end",
-        "let trim_final = trim_code + trim_step",
-        "let trim_code = trim_code + floor(trim_step / 2)",
+        "let trim_code = trim_code + trim_step",
         "let trim_ps = trim_delta * 1e12",
         'echo "trim_delta_ps = $&trim_ps"',
-    ]
-    lines += code_lines(vdd, "half_code")
-    lines += [
-        "delete all",
-        f"let trim_pause = place_shift + {TRIM_REST:.4e}",
-        "stop when time > $&trim_pause",
-        "resume",
-        "let trim_code = trim_final",
         "let place_ns = place_shift * 1e9",
         'echo "shift_ns = $&place_ns"',
     ]
@@ -741,7 +732,7 @@ def operating_figures(clean, glitch, vdd):
 # Figures
 # ------------------------------------------------------------------------------
 
-PRINTED = ["shift_ns", "start_code", "trim_delta_ps", "trim_turns", "half_code", "trim_code"]
+PRINTED = ["shift_ns", "start_code", "trim_delta_ps", "trim_turns", "trim_code"]
 
 
 def read_printed(log):
