@@ -707,8 +707,9 @@ def operating_figures(clean, glitch, vdd):
             continue
         place = places[edge - NARROW_EDGE]
         own = starts[start_labels == case]
+        near = own[np.abs(own - place) < PERIOD / 2]
         counts[case]["added"] = int(own.size - np.count_nonzero(clean_labels == case))
-        counts[case]["shift_ps"] = float(own[np.argmin(np.abs(own - place))] - place) * 1e12 if own.size else math.nan
+        counts[case]["shift_ps"] = float(near[np.argmin(np.abs(near - place))] - place) * 1e12 if near.size else math.nan
 
     # placement, window and stray peak
     t = clean_wave["time"]
@@ -782,7 +783,8 @@ def table(points, counts_by_point, extras_by_point):
         for case, entry in counts.items():
             text = f"    {case:<20} stray {entry['stray']}  missed {entry['missed']}"
             if "added" in entry:
-                text += f"  added {entry['added']}  shift {entry['shift_ps']:.1f} ps"
+                shift = f"{entry['shift_ps']:.1f} ps" if math.isfinite(entry["shift_ps"]) else "none, no pulse"
+                text += f"  added {entry['added']}  shift {shift}"
             lines.append(text)
     return lines
 

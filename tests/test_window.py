@@ -310,6 +310,15 @@ def test_operating_figures_trace_each_case():
     assert figures["free_mhz"] == pytest.approx(753, abs=0.1)
 
 
+def test_operating_figures_give_no_shift_without_a_pulse():
+    pulses = list(true_pulses())
+    pulses.remove(slot_time("inside_early_0p5ns") + DELAY)
+    counts, _ = window.operating_figures(synthetic(true_pulses()), synthetic(pulses), VDD)
+    assert counts["inside_early_0p5ns"]["added"] == -1
+    assert math.isnan(counts["inside_early_0p5ns"]["shift_ps"])
+    assert counts["inside_early_0p5ns"]["missed"] == 1
+
+
 def test_operating_figures_count_a_missing_clean_pulse():
     pulses = list(true_pulses())
     pulses.remove(pulses[window.NARROW_EDGE])
