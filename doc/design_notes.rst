@@ -770,3 +770,41 @@ In the output bench two of five mismatch samples at tt missed the duty row (52.2
 3. The original structure at four times the pair's current in both comparator paths, with the nb mirror 0.4 µm long: xm6 4 µm (a 4x copy of db, loading db as xm8 loads da), xm7 1.5 / 0.4 µm, xm8 4 µm, and xm9 1.95 / 0.4 µm, 1.3 times xm7, which centres the duty over the corners. The spread in the slicer-alone bench fell to about 1.2 points over 24 draws. The output bench's five samples at tt read 50.1, 48.8, 52.5, 51.1 and 52.3% and the row is met, with 0.5 points of margin at sample 3 (`signoff sim signoff/nonivo.toml output --corner tt` on the working tree after commit fd8a9f3, extracted ring). Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The slicer's delay at tt went from 299 and 288 ps to 304 and 288 ps (rise and fall), the mux bench at tt still reads 652.6 ps, and each slicer draws about 159 µA in place of 112 µA in the slicer-alone bench (schematic). The loop bench's supply power at tt rose from 10.74 to 11.08 mW (sign-off runs of commits fd8a9f3 and e68fd50), which put the total-power goal at 14.31 mW against 14.
 
 The pulse cell's new nets of section 38 (allow, edge_b, fired and the buffered phases) carry no wire load, where ramp and edge do. They are local to the cell, about 1 fF each, and were left out because every figure of that section and of the sign-off run of commit e68fd50 comes from the cell without them.
+
+41. Windows from the feedback divider
+=====================================
+
+The ring-phase window of section 38 stopped nothing. With narrow high the gate node fell no lower than 1.08 V at tt, the extra edge 1 ns early started the ramp, and its 150 ps low gap did not precharge the bank again, so the pulse landed about 1 ns early in place of the true one. The feedback divider now decodes the windows from its own count, and the pulse cell's gate latch samples the selected one at the reference edge, so an edge outside it starts no ramp and the bank stays precharged for the true edge.
+
+The divider registers states N-2 and (N-3)/2 on clk, shifts them on both clock edges, and muxes the falling-edge copies into the first half of each ring cycle and the rising-edge ones into the second, because every second reference edge falls half a ring cycle into a divider state. Three faults were met on the way (development bench benches/blocks/fbdiv.sp, schematic).
+
+1. The decode flops first ran from a two-inverter copy of clk, which rose about 250 ps after clk and after q0 had moved, so state N-2 was never captured. The two flops that read the state are now clocked by clk itself, and every later flop takes its input from a flop on the other clock edge.
+2. With the muxes switched from a buffered clock pair the windows came 90 to 110 ps late at 750 MHz. The pass gates now take clk and one inverse of it.
+3. The skew between clk and its inverse held the window around the second expected edge open for 1.02 to 1.05 ring cycles. Its opening is now slowed, and both windows stay at or below 0.987 cycles, at a cost of about 10 ps of centring.
+
+The narrow window is centred on the expected reference edges within 47 to 73 ps at every corner and ratio (limit 91 ps), late in every case, and the wide window within 61 to 142 ps. The added clk load moved fb's delay at tt from 255 to 268 ps, and the divider draws 0.20 mW at 750 MHz in place of 0.05 mW.
+
+42. Pulse delay set by R x C
+============================
+
+The resistor-discharge cell of section 33 tripped one gate-source drop below a diode stack, so its LSB spread 2.6 to 1 over corners (7.5 to 19.4 ps). The ramp now trips at a fixed fraction of vdd set by a res_high_po divider, through a small replica of the detector's device stacked on that level, and the bank has an eighth bit. Five faults were met (development bench benches/blocks/pulse.sp and the model bench, schematic).
+
+1. R x C spread more than planned. The 1 x 1 µm MIM unit is mostly edge and reads 1.98, 2.65 and 3.46 fF at low, nominal and high capacitance, and res_high_po adds 1.39 to 1, so the ramp alone spread 2.58 to 1 against the 2.79 to 1 that the 11 ps LSB and the 500 ps reach allow together. The bank switches were widened (2 x 16 µm) and the detector made nearly independent of the ramp's slope.
+2. With only a keeper the detector tripped early on slow ramps, and with a mirrored pull-up equal to the replica current it tripped late. Both bent the delay curve by 8 to 10%. The pull-up is now half the matched current, with about 40 µA in the mirror.
+3. The detector cannot pull its output below the ramp (about 0.5 V), against the next inverter's threshold of about 0.75 V, so the edge came 100 ps late and followed the supply. A skewed inverter and a pull-down fed back from the edge, released while ref is low, mend it.
+4. At ss_hot the gate latch, driving the ramp switch directly, was still half way after the 150 ps low gap before a true edge, and the true pulse came 86 to 240 ps late. The latch now has a lightly loaded holding node and its own driver for the gate, and the true pulse moves 11 ps.
+5. The replica's current lifted the trip level by an amount that falls with the supply. A sink of 1.5 replica currents from the level moved the pulse path's slope at ss_hot from -0.82 to -0.75 ns/V and the model's supply_step there from 151.5 to 145.8 ps.
+
+The delay follows the supply more than the former cell's did at its trim code (-0.58 and -0.75 ns/V at code 128, tt and ss_hot, against -0.26 and -0.35 ns/V at code 64), because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. supply_step keeps little margin at ss_hot. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
+
+43. Reference buffer and a short low gap
+========================================
+
+With the divider's windows the window bench counted no stray pulse, but the true pulse after an extra edge 1 or 2 ns early was lost at every operating point (missed 18 at tt and at ss_hot, window bench with the former buffer). The Schmitt reference buffer swallowed the 150 ps low gap between the extra edge and the true one, so the pulse cell never saw the true edge. Its pMOS stack is now 3.2 / 0.15 µm in place of 1.6 / 0.2 µm, and its nMOS stack 0.84 µm wide in place of 0.42 µm, which keeps the thresholds near vdd/2. The buffered reference now falls and rises again inside the gap at tt, ss_hot and ff_cold (a development deck of the buffer alone with a 50 Ω source and 100 ps edges, schematic), and the buffer's delay at tt fell from 351 and 319 ps to 292 and 245 ps (rise and fall, benches/blocks/refbuf.sp).
+
+44. Retrims in service
+======================
+
+The retrim kept the narrow window through its three-cycle gaps in injection. With 4 MHz held the ring drifts about 0.12 of a cycle in a gap, the narrow window refused the returning pulses, and the model lost lock at every second retrim at tt and ss_hot. The retrim now drops the narrow window for the wide one and restores it 20 injected cycles after its last gap. Each retrim also read a held detuning that follows a code step only over the 22 to 28 µs injected time constant, while retrims come every 20.48 µs, so the code walked 1 to 5 steps. It now steps only after three retrims in a row read the same sign, the first and last 42 µs apart.
+
+Two faults of the time-step model were mended with it. The plant reset the injected ring's divider lateness (about 110 ps at tt) to zero one period after the last pulse, so every retrim gap saw fb early and the retrim settled about 3 MHz off. A free ring now keeps the lateness of its last pulse. The plant gated its pulses at ±45 degrees of the crossing, which the transistors never gave, and now gates on the divider's expected edge, ±0.5 ring cycle narrow and ±1 cycle wide. From code 128 the trim reaches the crossing half a ring period above the one that code 64 reached, and there the plant holds the code 2.3 steps from the scenarios' alignment and settles 0.98 MHz where the held-phase curve at the code's offset gives 0.75 MHz; the two unit tests stay in as listed misses (plant_second_crossing in signoff/pending).

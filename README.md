@@ -242,7 +242,7 @@ With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps
 
 ### 5.5 Logic
 
-The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit e68fd50, 230 s). It printed failures = 0 and unknown_outputs = 0. The newest case, lor_stray_edge, puts an extra reference edge a quarter ring cycle after a good one and requires the model's narrow window to stop its pulse, and the lock, trim, mode-change, override, loss-of-reference and retrim cases check inj_narrow: low through the trim, high after a good trim, never with an override code or after a failed trim, low within four reference periods of a lost reference and unchanged through a retrim. The model gates a pulse with the narrow window when the ring is more than 45 degrees from the nearest stage-0 crossing, which the transistor window does not match (section 5.12). The planted loss-of-reference fault makes 15 checks fail in four cases (sign-off run of commit 7ed9cd1).
+The logic bench ran its 42 cases around the time-step model with the typical parameter set and the Icarus reset test (sign-off run of commit e68fd50, 230 s). It printed failures = 0 and unknown_outputs = 0. The newest case, lor_stray_edge, puts an extra reference edge a quarter ring cycle after a good one and requires the model's narrow window to stop its pulse, and the lock, trim, mode-change, override, loss-of-reference and retrim cases check inj_narrow: low through the trim, high after a good trim, never with an override code or after a failed trim, low within four reference periods of a lost reference and unchanged through a retrim. The model now gates its pulses as the divider's windows do, on the reference edge's distance from the edge the divider expects, ±0.5 ring cycle narrow and ±1 cycle wide. The sequencer of commit af5caa1, with the eight-bit code and the retrim of section 4, passed 47 cases with failures = 0 and unknown_outputs = 0 (`signoff sim signoff/nonivo.toml logic` on that commit). The new case retrim_held holds the ring 4 MHz off through a retrim and checks that no pulse is stopped, the loop does not slip, the narrow window drops and returns, and one reading does not move the code. lor_stray_edge now puts its extra edge 1 ns after a good one, since a quarter ring cycle lies inside the narrow window. The planted loss-of-reference fault makes 15 checks fail in four cases (sign-off run of commit 7ed9cd1).
 
 ### 5.6 Layout
 
@@ -374,19 +374,30 @@ The spur bench (`benches/spur.py`) runs the whole top level but the mux and outp
 
 With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
 
-### 5.12 Narrow injection window
+### 5.12 Injection windows
 
-Once a trim has ended well the sequencer raises inj_narrow, and it stays high through the retrims until a loss of reference, a mode change or a relock. The pulse cell then starts a pulse only if the window from ring phases is open when its internal edge rises. The window is open while the stage-1 and stage-2 slicers agree, 135 degrees of every half ring cycle, since successive pulses meet crossings of opposite polarity. The window bench (`benches/window.py`) holds the extracted ring at 750 MHz with the pulse cell, raises narrow after six pulses of the wide window and then sends an extra reference edge 1 ns before a true one, two runts of 150 ps and one of 0.6 vdd for 3 ns. The figures below come from the sign-off run of commit e68fd50 (extracted ring, schematic blocks); the runs of the working tree after commit 0f709e2, before the slicer change, gave the same pulse counts.
+The pulse cell starts a pulse only if the window that its gate latch samples at the reference edge is open, so an edge outside it starts no ramp and the bank stays precharged for the true edge. The feedback divider decodes both windows from its own count: the wide window, about two ring cycles around each expected reference edge, serves during the trim, and the narrow window, one ring cycle around each expected edge, serves once the sequencer raises inj_narrow after a good trim. Every second reference edge falls half a ring cycle into a divider state, so the narrow window is decoded on both ring edges. An extra edge 1 ns early is 0.55 of a ring cycle early at 550 MHz and 0.75 at 750 MHz, outside the narrow window. The divider's development bench (`benches/blocks/fbdiv.sp`, schematic) puts the narrow window's centre 47 to 73 ps after the expected edges at every corner and ratio, against the 91 ps by which an edge 1 ns early clears a one-cycle window at 550 MHz, and its width at 0.94 to 0.99 ring cycles.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+The window bench (`benches/window.py`) holds the extracted ring with the pulse cell at ratios 11, 13 and 15, with the free ring centred on the target and detuned 3 MHz either way, and the windows from the transistor divider clocked by the stage-1 slicer. It places the reference so that fb lands on ref2, as the loop would, trims the code in two readings, raises narrow, and then sends an extra edge 1 ns and 2 ns before a true one, a runt of 150 ps and a runt of 0.6 vdd for 3 ns, each between two true edges. A pulse that no true edge put there is stray, and a true pulse that is missing or moved by more than 100 ps is missed. An edge inside the window cannot be told from a true one, so an extra edge 0.5 ns before and one 0.3 ns after a true edge are run too and printed, and no row gates them. The figures are in section 7's run.
+
+With the former reference buffer the true edge after an extra one was lost at every operating point, because the buffer swallowed the 150 ps low gap between them (design notes, section 43).
+
+### 5.13 Pulse delay
+
+The pulse cell discharges a binary bank of 255 MIM units through a res_high_po resistor and trips at a fixed fraction of vdd through a replica of its detector's gate-source drop, so the delay follows R x C (design notes, section 42). The code has eight bits and the trim starts at code 128. The table below is the pulse-path delay, from ref_in through the reference buffer to the pulse centre, at the probe codes, from `make pulse-table` on the working tree after commit e461621 (extracted ring, schematic blocks), including ff at 1.71 V and -40 °C with low passives. The pulse width chain was lengthened slightly after that commit.
+
+| Code | tt | ss_hot | ff_cold | ff, 1.71 V, -40 °C |
 |---|---|---|---|---|
-| window_stray_pulses | 2 | 1 | 2 | at most 0 |
-| window_missed_pulses | 0 | 0 | 0 | at most 0 |
-| stray pulses with narrow low | 2 | 1 | 2 | |
-| margin of the true pulse's start inside the window, open and close side (ps) | 246, 255 | 88, 423 | 395, 110 | |
-| wall time alone, working tree after commit 0f709e2 (s) | 50 | 52 | 59 | |
+| 0 (ps) | 1102.3 | 1474.8 | 835.5 | 946.3 |
+| 64 (ps) | 1548.9 | 2167.7 | 1112.3 | 1227.9 |
+| 128 (ps) | 1976.9 | 2828.8 | 1379.0 | 1497.9 |
+| 192 (ps) | 2396.2 | 3475.7 | 1640.4 | 1762.0 |
+| 255 (ps) | 2803.5 | 4101.8 | 1894.0 | 2018.0 |
+| largest step between probe codes, pulse_lsb (ps) | 6.98 | 10.83 | 4.33 | 4.40 |
+| smaller reach from code 128, pulse_reach (ps) | 826.6 | 1273.0 | 514.9 | 520.1 |
+| pulse width (ps) | 261.5 | 373.2 | 194.9 | 239.2 |
 
-The window passes every true pulse and stops no stray one, so window_stray_pulses is open (design notes, section 38). The instant it latches sits a fixed time before the crossing and behind the slicers' delay, so it moves about 100 degrees against the ring's phases over the corners and ratios, and no pair of slicers gives a window that holds every true pulse and shuts out an edge 1 ns early. The spur bench runs its closed loop with narrow high. The ten transistor cycles of the loop bench and its settling run keep narrow low.
+pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). The delay at code 128 follows the supply by -0.58 and -0.75 ns/V at tt and ss_hot (model benches), more than the former cell's -0.26 and -0.35 ns/V at code 64.
 
 ## 6. Getting started
 
