@@ -425,12 +425,12 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | Bench | Command | What it prints |
 |---|---|---|
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
-| model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting |
+| model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes with pulse_lsb_ps and pulse_reach_ps, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting; sequencer_check_failures counts every failed check of those co-simulations |
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings |
-| window | `benches/window.py` | the extracted ring held at 750 MHz by the pulse cell with narrow high, an extra reference edge 1 ns early and three runts: stray_pulses, missed_pulses and the window margins |
+| window | `benches/window.py` | the extracted ring held by the pulse cell at 550, 650 and 750 MHz, centred and detuned 3 MHz either way, the windows from the transistor divider, narrow high, extra reference edges 1 and 2 ns early and two runts: stray_pulses, missed_pulses, each case's counts, the window margins, and what edges 0.5 ns early and 0.3 ns late inside the window do |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 | logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
 
@@ -438,7 +438,7 @@ The whole transistor loop took 37 to 55 minutes of transient a corner in continu
 
 The settling run starts in integer mode with vctrl 50 mV above its lock value and fb 2 ns late at the first comparison, and turns injection on as the sequencer around the model does at that corner: after its time in LOCK and the 1 µs of integer lock before its trim (5.08 µs at tt), with the pump held while it trims. The trim's hold is cut to 0.3 µs, since only the ring's phase moves while the pump is held and injection pulls it in within about 100 ns. The pump then comes on again and the run goes on for 1 µs. Its oscillator and feedback divider are behavioural, fitted at the corner: the ring's phase integrates the measured frequency of the preset band against vctrl; each injection pulse from the transistor pulse cell pulls the phase as the model's plant does, toward the crossing that the ring bench measured the injected ring to hold, by at most the measured locking range times the reference period; and fb rises when the phase, less the measured fb delay and the bend of the injected cycle, passes a multiple of 15. A 10 fF capacitor stands in for the ring on the pulse cell's output, into which the pulse falls about 43 ps earlier than into the ring at tt; the bench measures that difference at the corner in two runs of the pulse path and places the pull where the ring's pulse would fall. Every other block is on transistors: bias, reference buffer and divider, PFD, retiming flop, pump, filter and pulse cell (the output mux and buffer are left out, as nothing in the loop reads them). The run pauses at 95 ns, reads the fb phase and moves the reference, its divider release and the pump release together to set the 2 ns step. While vctrl still moves faster than a slope that implies 5% of the locking range, it goes on for one more 0.5 µs step. A run whose vctrl strays 0.2 V from its lock value has slipped, stops there and reports half a comparison period as its error. model_error_pct compares the settling run with the time-step model from the same presets on the integer-mode response to the 2 ns step: the worse of the errors in the time to settle within 10% and in the peak excursion of vctrl.
 
-The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
+The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code, and the narrow window from the divider is raised three pulses after that, as in service. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
 Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench, of a fault's copy of the repository or of an earlier run. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
