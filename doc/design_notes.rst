@@ -782,7 +782,7 @@ The divider registers states N-2 and (N-3)/2 on clk, shifts them on both clock e
 2. With the muxes switched from a buffered clock pair the windows came 90 to 110 ps late at 750 MHz. The pass gates now take clk and one inverse of it.
 3. The skew between clk and its inverse held the window around the second expected edge open for 1.02 to 1.05 ring cycles. Its opening is now slowed, and both windows stay at or below 0.987 cycles, at a cost of about 10 ps of centring.
 
-The narrow window is centred on the expected reference edges within 47 to 73 ps at every corner and ratio (limit 91 ps), late in every case, and the wide window within 61 to 142 ps. The added clk load moved fb's delay at tt from 255 to 268 ps, and the divider draws 0.20 mW at 750 MHz in place of 0.05 mW.
+The window bench places the reference so that fb lands on ref2, as the loop would, and trims the code in one reading after five pulses. At ratio 11, centred, at tt and ss_hot the trim stepped the code up by 21 and fb landed 251 ps late, since the pulse cell's first pulse after a code change comes late and kicks the ring. A second reading three pulses later (attempt 1) read the ring before it had recovered and left fb up to 528 ps off at other points, so it was dropped; the bench now judges every point and reports the worst placement as the row window_placement. The narrow window is centred on the expected reference edges within 47 to 73 ps at every corner and ratio (limit 91 ps), late in every case, and the wide window within 61 to 142 ps. The added clk load moved fb's delay at tt from 255 to 268 ps, and the divider draws 0.20 mW at 750 MHz in place of 0.05 mW.
 
 42. Pulse delay set by R x C
 ============================

@@ -36,18 +36,14 @@ LEAD = 1e-9                # s, least time from the placement to the first edge
 # The pulse cell is enabled after the first true edge, as the sequencer enables
 # it with the reference long running. The trim reads fb's phase after five
 # pulses, in the reference's low half, and sets the code in one step, because
-# the cell's first pulse after a code change comes late and kicks the ring
-# once a step. A step up at 550 MHz (tt and ss_hot) left fb 251 ps late after
-# that kick, so the trim reads and steps once more three pulses later, unless
-# fb already lies within SECOND_SKIP. The ring has two pulses to recover
+# the cell's first pulse after a lower code comes about 100 ps late whatever
+# the step and kicks the ring once a step. The ring has two pulses to recover
 # before the count starts.
 INJECTION_AT = 5e-9
 TRIM_READ = 67.5e-9
-SECOND_READ = 97.5e-9
-SECOND_SKIP = 40e-12       # s, a second reading this close leaves the code alone
-NARROW_AT = 108e-9
-NARROW_EDGE = 13           # first true edge counted, narrow high
-FIRST_SLOT = 14            # true edge of the first glitch
+NARROW_AT = 78e-9
+NARROW_EDGE = 10           # first true edge counted, narrow high
+FIRST_SLOT = 11            # true edge of the first glitch
 TURN_LIMIT = 2.4e-9        # s, largest move of the reference at the trim, inside the low half
 SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
 TAIL = 6e-9                # s, after the last true edge
@@ -432,7 +428,7 @@ def code_lines(vdd, name):
     return lines
 
 
-def trim_lines(ratio, lsb, vdd, half, read=TRIM_READ, prefix="first", skip=0.0):
+def trim_lines(ratio, lsb, vdd, half):
     """Control lines of the trim: read where fb lands against ref2 and move the code there.
 
     fb moves with the ring's phase, which a stage-0 crossing gives sooner than
@@ -451,7 +447,7 @@ def trim_lines(ratio, lsb, vdd, half, read=TRIM_READ, prefix="first", skip=0.0):
     cycle = 1 / (ratio * ring.COMPARE_MHZ * 1e6)
     lines = [
         "delete all",
-        f"let trim_pause = place_shift + {read:.4e}",
+        f"let trim_pause = place_shift + {TRIM_READ:.4e}",
         "stop when time > $&trim_pause",
         "resume",
         f"meas tran trim_fb when v(fb)={half:g} rise=last",
@@ -474,7 +470,7 @@ def trim_lines(ratio, lsb, vdd, half, read=TRIM_READ, prefix="first", skip=0.0):
         "end",
         "let place_shift = place_shift + trim_move",
         "alter vshift dc = $&place_shift",
-        f'echo "{prefix}_turns = $&trim_turns"',
+        'echo "trim_turns = $&trim_turns"',
         "let trim_rest = trim_delta - trim_move",
         f"let trim_limit = floor({STEP_SHARE * cycle / abs(lsb):.6e})",
         f"let trim_step = floor(-trim_rest / {lsb:.6e} + 0.5)",
@@ -484,16 +480,13 @@ def trim_lines(ratio, lsb, vdd, half, read=TRIM_READ, prefix="first", skip=0.0):
         "if trim_step lt -trim_limit",
         "  let trim_step = -trim_limit",
         "end",
-        f"if abs(trim_delta) lt {skip:.4e}",
-        "  let trim_step = 0",
-        "end",
         "let trim_code = trim_code + trim_step",
         "let trim_ps = trim_delta * 1e12",
-        f'echo "{prefix}_delta_ps = $&trim_ps"',
+        'echo "trim_delta_ps = $&trim_ps"',
         "let place_ns = place_shift * 1e9",
-        f'echo "{prefix}_shift_ns = $&place_ns"',
+        'echo "shift_ns = $&place_ns"',
     ]
-    return lines + code_lines(vdd, f"{prefix}_code")
+    return lines + code_lines(vdd, "trim_code")
 
 
 def run_step(ratio):
@@ -514,8 +507,6 @@ def control(corner, ratio, band, vctrl, free_mhz, probe, label):
     ]
     lines += placement_lines(ratio, free_mhz, probe, vdd, half)
     lines += trim_lines(ratio, probe[1], vdd, half)
-    lines += trim_lines(ratio, probe[1], vdd, half, SECOND_READ, "trim", SECOND_SKIP)
-    lines += ['echo "shift_ns = $&place_ns"']
     lines += [
         "delete all",
         f"let trim_pause = place_shift + {run_end():.4e}",
@@ -744,8 +735,7 @@ def operating_figures(clean, glitch, vdd):
 # Figures
 # ------------------------------------------------------------------------------
 
-PRINTED = ["shift_ns", "start_code", "first_delta_ps", "first_turns", "first_code", "trim_delta_ps", "trim_turns",
-           "trim_code"]
+PRINTED = ["shift_ns", "start_code", "trim_delta_ps", "trim_turns", "trim_code"]
 
 
 def read_printed(log):

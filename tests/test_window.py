@@ -142,7 +142,7 @@ def test_control_vectors_never_take_a_node_name():
     names = set(re.findall(r"^\s*let (\w+)", "\n".join(lines), re.M))
     names |= set(re.findall(r"^\s*meas tran (\w+)", "\n".join(lines), re.M))
     assert names and all(name.startswith(("place_", "trim_")) for name in names)
-    assert sum(line.startswith("alter vcode") for line in lines) == window.CODE_BITS * 3
+    assert sum(line.startswith("alter vcode") for line in lines) == window.CODE_BITS * 2
 
 
 def test_probe_delays_first_and_both_codes():
@@ -161,8 +161,7 @@ def test_probe_delays_first_and_both_codes():
 
 
 def test_read_printed_takes_the_final_trim_code():
-    log = ("shift_ns = 31.2\nstart_code = 120\nfirst_delta_ps = 210.0\nfirst_turns = 0\nfirst_code = 104\n"
-           "trim_delta_ps = -40.5\ntrim_turns = 1\ntrim_code = 127\n")
+    log = "shift_ns = 31.2\nstart_code = 120\ntrim_delta_ps = -40.5\ntrim_turns = 1\ntrim_code = 127\n"
     printed = window.read_printed(log)
     assert printed["code"] == 127 and printed["trim_delta_ps"] == -40.5
     with pytest.raises(SimulationError):
