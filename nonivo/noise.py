@@ -617,10 +617,13 @@ def pulse_noise(corner, code, folder):
     # is read at the ramp's level at the trip; the detector is read where it
     # turns in dc, since in the transient it trips on the charge that sensed
     # loses, below that level. edge is held low, because the regenerative
-    # pull-down on sensed would otherwise latch the dc sweep.
+    # pull-down on sensed would otherwise latch the dc sweep. g_b is held low,
+    # because with ref held high the gate latch is bistable in dc, and at
+    # ff_cold the operating point settled with the ramp switch off.
     lines = pulse_circuit(corner, code, edge=f"{vdd:g}") + [
         f"vramp    xdut.ramp 0 dc {half:g} ac 1",
         "vedge    xdut.edge 0 0",
+        "vgate    xdut.g_b 0 0",
         "hsense   sense  0  vramp 1",
         f".nodeset v(xdut.hold)={vdd:g} v(xdut.g)={vdd:g}",
         ".options sparse",
