@@ -795,7 +795,7 @@ The resistor-discharge cell of section 33 tripped one gate-source drop below a d
 4. At ss_hot the gate latch, driving the ramp switch directly, was still half way after the 150 ps low gap before a true edge, and the true pulse came 86 to 240 ps late. The latch now has a lightly loaded holding node and its own driver for the gate, and the true pulse moves 11 ps.
 5. The replica's current lifted the trip level by an amount that falls with the supply. A sink of 1.5 replica currents from the level moved the pulse path's slope at ss_hot from -0.82 to -0.75 ns/V and the model's supply_step there from 151.5 to 145.8 ps.
 
-The delay follows the supply more than the former cell's did at its trim code (-0.58 and -0.75 ns/V at code 128, tt and ss_hot, against -0.26 and -0.35 ns/V at code 64), because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. supply_step keeps little margin at ss_hot. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
+The delay follows the supply more than the former cell's did at its trim code (-0.58 and -0.75 ns/V at code 128, tt and ss_hot, against -0.26 and -0.35 ns/V at code 64), because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step reads 155.3 ps at ss_hot against 150 (101.6 ps at tt, model benches of a clean-clone sign-off run of commit f3764be), so the row is listed open with this one attempt. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 
 43. Reference buffer and a short low gap
 ========================================
