@@ -451,7 +451,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit e68fd50 (`.ci/run` on a clean clone with an empty HOME, on eight cores) took 64 minutes against the 30 aimed at: 1.6 minutes of unit tests, 48.6 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 13.7 minutes for the faults. The machine was not idle: for its first 25 minutes the job of commit fd8a9f3 and a loop bench ran beside it. The job for commit e01605d, on an idle machine and without the spur and window benches, took 52 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e68fd50 as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
+A clean-clone run of `.ci/run` for commit f3764be, with the divider's windows, the eight-bit pulse cell and the window bench at three ratios, was stopped after 43 minutes, once the model bench at ff_cold had failed in its pulse-noise estimate (mended in the next commit); by then the unit tests, the ring, mux and model benches at every corner but that one and the spur bench at ss_hot had finished. The ring bench took 654 to 677 s a corner and the model bench 1288 to 1324 s in that run. The window bench took 498 to 710 s a corner in `signoff sim` runs with other runs beside it, against about 50 s for the former one-ratio bench, so the whole run will be longer than the 65 minutes that the clean-clone run of commit 4e23460 took; its time was not measured whole. The continuous-integration job for commit e68fd50 (`.ci/run` on a clean clone with an empty HOME, on eight cores) took 64 minutes against the 30 aimed at: 1.6 minutes of unit tests, 48.6 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 13.7 minutes for the faults. The machine was not idle: for its first 25 minutes the job of commit fd8a9f3 and a loop bench ran beside it. The job for commit e01605d, on an idle machine and without the spur and window benches, took 52 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e68fd50 as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
@@ -459,7 +459,7 @@ The continuous-integration job for commit e68fd50 (`.ci/run` on a clean clone wi
 | model | 22.4 | 21.0 | 23.3 | 61 to 75 | 70 |
 | loop | 16.6 | 15.7 | 18.6 | 56 to 70 | 60 |
 | spur (five mismatch samples at tt: 7.6 to 16.3) | 24.1 | 26.8 | 24.9 | 14 to 19 | 40 |
-| window | 2.0 | 2.2 | 2.1 | 5 | 10 |
+| window (three ratios, `signoff sim` on commit bd84c38 with other runs beside it, not in a job) | 9.4 | 8.3 | | 31 | 70 |
 | mux (job of commit 20c2f83) | 10.8 | 10.7 | 14.7 | 1 | 35 |
 | output, five mismatch samples at tt (job of commit 20c2f83) | 1.0 to 2.6 | | | 1 | 20 |
 | logic | 3.8 | | | none (Icarus) | 20 |
