@@ -808,3 +808,5 @@ With the divider's windows the window bench counted no stray pulse, but the true
 The retrim kept the narrow window through its three-cycle gaps in injection. With 4 MHz held the ring drifts about 0.12 of a cycle in a gap, the narrow window refused the returning pulses, and the model lost lock at every second retrim at tt and ss_hot. The retrim now drops the narrow window for the wide one and restores it 20 injected cycles after its last gap. Each retrim also read a held detuning that follows a code step only over the 22 to 28 µs injected time constant, while retrims come every 20.48 µs, so the code walked 1 to 5 steps. It now steps only after three retrims in a row read the same sign, the first and last 42 µs apart.
 
 Two faults of the time-step model were mended with it. The plant reset the injected ring's divider lateness (about 110 ps at tt) to zero one period after the last pulse, so every retrim gap saw fb early and the retrim settled about 3 MHz off. A free ring now keeps the lateness of its last pulse. The plant gated its pulses at ±45 degrees of the crossing, which the transistors never gave, and now gates on the divider's expected edge, ±0.5 ring cycle narrow and ±1 cycle wide. From code 128 the trim reaches the crossing half a ring period above the one that code 64 reached, and there the plant holds the code 2.3 steps from the scenarios' alignment and settles 0.98 MHz where the held-phase curve at the code's offset gives 0.75 MHz; the two unit tests stay in as listed misses (plant_second_crossing in signoff/pending).
+
+The loop bench at the three corners with the new cells and the narrow window raised in the ten transistor cycles (`signoff sim` on commit 1cd064a, extracted ring) met every lock row: phase error 34.1, 35.8 and 22.8 ps, drift 18.0, 0.02 and 4.5 ps, duty 49.7, 50.4 and 50.3%, injection_equilibrium 0.91, 0.41 and 1.33 MHz, and supply power 11.34, 10.74 and 13.19 mW (tt, ss_hot, ff_cold). injection_detuning stays open at 96.4, 46.0 and 38.9%.

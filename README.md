@@ -378,7 +378,7 @@ With mismatch in the ring, the injection switch, the pump and every other block,
 
 The pulse cell starts a pulse only if the window that its gate latch samples at the reference edge is open, so an edge outside it starts no ramp and the bank stays precharged for the true edge. The feedback divider decodes both windows from its own count: the wide window, about two ring cycles around each expected reference edge, serves during the trim, and the narrow window, one ring cycle around each expected edge, serves once the sequencer raises inj_narrow after a good trim. Every second reference edge falls half a ring cycle into a divider state, so the narrow window is decoded on both ring edges. An extra edge 1 ns early is 0.55 of a ring cycle early at 550 MHz and 0.75 at 750 MHz, outside the narrow window. The divider's development bench (`benches/blocks/fbdiv.sp`, schematic) puts the narrow window's centre 47 to 73 ps after the expected edges at every corner and ratio, against the 91 ps by which an edge 1 ns early clears a one-cycle window at 550 MHz, and its width at 0.94 to 0.99 ring cycles.
 
-The window bench (`benches/window.py`) holds the extracted ring with the pulse cell at ratios 11, 13 and 15, with the free ring centred on the target and detuned 3 MHz either way, and the windows from the transistor divider clocked by the stage-1 slicer. It places the reference so that fb lands on ref2, as the loop would, trims the code in two readings, raises narrow, and then sends an extra edge 1 ns and 2 ns before a true one, a runt of 150 ps and a runt of 0.6 vdd for 3 ns, each between two true edges. A pulse that no true edge put there is stray, and a true pulse that is missing or moved by more than 100 ps is missed. An edge inside the window cannot be told from a true one, so an extra edge 0.5 ns before and one 0.3 ns after a true edge are run too and printed, and no row gates them. The figures are in section 7's run.
+The window bench (`benches/window.py`) holds the extracted ring with the pulse cell at ratios 11, 13 and 15, with the free ring centred on the target and detuned 3 MHz either way, and the windows from the transistor divider clocked by the stage-1 slicer. It places the reference so that fb lands on ref2, as the loop would, trims the code in two readings, raises narrow, and then sends an extra edge 1 ns and 2 ns before a true one, a runt of 150 ps and a runt of 0.6 vdd for 3 ns, each between two true edges. A pulse that no true edge put there is stray, and a true pulse that is missing or moved by more than 100 ps is missed. An edge inside the window cannot be told from a true one, so an extra edge 0.5 ns before and one 0.3 ns after a true edge are run too and printed, and no row gates them. The window bench at ff_cold (`signoff sim` on commit 1cd064a, extracted ring, 1083 s with other runs beside it) counted no stray and no missed pulse over every ratio, detuning and case. An extra edge 0.5 ns early moved the true pulse by -9 to -173 ps and one 0.3 ns late by +242 to +284 ps; neither added a pulse. The runs at tt and ss_hot on commit bd84c38 also counted no stray and no missed pulse, but there the trim left fb 251 ps from ref2 at ratio 11, centred, and 164 ps at ff_cold (window_placement, listed open), because the pulse cell kicks the ring once at each code step (design notes, section 41).
 
 With the former reference buffer the true edge after an extra one was lost at every operating point, because the buffer swallowed the 150 ps low gap between them (design notes, section 43).
 
