@@ -338,10 +338,9 @@ def settle_top(path=None):
     wiring: every instance of a replaced cell is dropped, the behavioural
     oscillator takes vctrl and inj and drives fb, and the output mux and buffer,
     which nothing in the loop reads, leave clk_out and mux_ack to resistors.
-    The bias outputs that fed the dropped cells stay unloaded, and the pulse
-    cell's window phases, which the dropped slicers drove, are tied low. The
-    divider's windows are not modelled, so win is held open and fbq and nwin
-    are tied low.
+    The bias outputs that fed the dropped cells and the unused slicer outputs
+    stay on resistors. The divider's windows are not modelled, so win is held
+    open and fbq and nwin are tied low; the settling run keeps narrow low.
     """
     path = pathlib.Path(path or ngspice.repository_path("netlist/nonivo.spice"))
     try:

@@ -15,7 +15,7 @@ The signal path is shown below. Each analog box is one cell in `cells/`, `netlis
                      │                  ▲         │               band ──► ring (4 stages) ◄──┘
                      │                  └── fbdiv ÷11/13/15 ◄── d2s ◄──── stage 1  │
                      ├──► pulse ── inj ──────────────────────────────────► stage 0 │
-                     │   (7-bit delay, window of stages 1, 2)                      │
+                     │   (8-bit delay, windows from fbdiv)                         │
                      │                                      d2s ◄──────── stage 3 ─┘
                      │                                       │
                      ├───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
