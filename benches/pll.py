@@ -16,7 +16,7 @@ from benches import loop as transistor
 from benches.sequencer import cosim
 from model import fit, loop as linear, noise as jitter, plant, step
 from model.parameters import BandCurve
-from nonivo import characterise, delays, measure, ngspice, noise, ring
+from nonivo import cache, characterise, delays, measure, ngspice, noise, ring
 from nonivo.ngspice import SimulationError
 
 RATIOS = (11, 13, 15)
@@ -45,15 +45,20 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     """Block measurements, injection figures and (for the model) noise, fitted into Parameters.
 
     The bands either side of lock_ratio's band are measured too, because the
-    sequencer may settle on either.
+    sequencer may settle on either. The block measurements and injection
+    figures are shared with the other bench at the same corner (nonivo.cache).
     """
-    measured = characterise.characterise(corner, corner.folder, lock_ratio)
+    measured = cache.shared("characterise", corner, (lock_ratio,),
+                            lambda: characterise.characterise(corner, corner.folder, lock_ratio))
     band, vctrl = measured["lock_band"], measured["lock_vctrl"]
     pump_code = measured["lock_code"]
 
+    def injection_figures():
+        return ring.injection_figures(corner, band, vctrl, window_ends=tuple(measured["window"]))
+
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        injection_job = pool.submit(ring.injection_figures, corner, band, vctrl,
-                                    window_ends=tuple(measured["window"]))
+        injection_job = pool.submit(cache.shared, "injection", corner, (band, vctrl, tuple(measured["window"])),
+                                    injection_figures)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()
