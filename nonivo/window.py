@@ -43,9 +43,14 @@ INJECTION_AT = 5e-9
 TRIM_READ = 67.5e-9
 NARROW_AT = 78e-9
 NARROW_EDGE = 10           # first true edge counted, narrow high
-FIRST_SLOT = 11            # true edge of the first glitch
+# Each operating point has one run, and its edges from NARROW_EDGE up to the
+# first slot are its clean edges. An extra edge also clocks the reference
+# divider and turns ref2 over, so fb is compared only on the ref2 rises of
+# those edges, after the first one; six edges give three of either parity.
+FIRST_SLOT = 17            # true edge of the first glitch
+FB_COMPARISONS = 3         # least fb comparisons before the first glitch
 TURN_LIMIT = 2.4e-9        # s, largest move of the reference at the trim, inside the low half
-SLOT_EDGES = 2             # the glitch's true edge and one clean edge after it
+SLOT_EDGES = 2             # the glitch's true edge and the one after it, where the ring recovers
 TAIL = 6e-9                # s, after the last true edge
 
 # pulse delay and trim
@@ -116,8 +121,15 @@ def slot_edges():
 
 
 def edge_count():
-    """True edges of a run; the last case has no clean edge after it."""
+    """True edges of a run; the last case has no edge after its glitch."""
     return FIRST_SLOT + SLOT_EDGES * len(CASES) - (SLOT_EDGES - 1)
+
+
+def first_glitch():
+    """tau at which the run's reference first leaves the plain true pulses."""
+    starts = [edge * PERIOD + start for case, edge in slot_edges().items()
+              for start, plateau, share in CASES[case] if (start, plateau, share) != true_pulse()]
+    return min(starts)
 
 
 def run_end():
@@ -517,19 +529,18 @@ def control(corner, ratio, band, vctrl, free_mhz, probe, label):
     return lines
 
 
-def run_label(ratio, detuning, glitches):
-    return f"r{ratio}_{detuning}_{'glitch' if glitches else 'clean'}"
+def run_label(ratio, detuning):
+    return f"r{ratio}_{detuning}"
 
 
 def locked_runs(corner, points, probe, workers=WORKERS):
-    """One clean and one glitch run at every operating point; {label: (wave, log)}."""
+    """One locked run with every case at each operating point; {label: (wave, log)}."""
     jobs = []
     for (ratio, detuning), (band, vctrl, free_mhz) in sorted(points.items(), reverse=True):
-        for glitches in (True, False):
-            label = run_label(ratio, detuning, glitches)
-            deck = "\n".join([f"* window {label}"] + circuit(corner, ratio, glitches) + [".control"]
-                             + control(corner, ratio, band, vctrl, free_mhz, probe, label) + ["quit", ".endc", ".end"])
-            jobs.append((label, deck + "\n"))
+        label = run_label(ratio, detuning)
+        deck = "\n".join([f"* window {label}"] + circuit(corner, ratio, True) + [".control"]
+                         + control(corner, ratio, band, vctrl, free_mhz, probe, label) + ["quit", ".endc", ".end"])
+        jobs.append((label, deck + "\n"))
 
     def job(item):
         label, deck = item
@@ -630,15 +641,27 @@ def pulse_starts(wave, vdd, t0):
     return starts[starts > t0]
 
 
-def fb_offsets(wave, vdd, t0):
-    """fb against each ref2 rise from t0 on, in s."""
+def fb_offsets(wave, vdd, t0, t1, least=FB_COMPARISONS):
+    """fb against each ref2 rise between t0 and t1, in s."""
     t, half = wave["time"], vdd / 2
     ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
     fb = measure.crossings(t, wave["v(fb)"], half, "rise")
-    ref2 = ref2[ref2 > t0]
-    if ref2.size == 0 or fb.size == 0:
-        raise MeasureError("no ref2 or fb edge to compare")
+    ref2 = ref2[(ref2 > t0) & (ref2 < t1)]
+    if ref2.size < least or fb.size == 0:
+        raise MeasureError(f"{ref2.size} ref2 rises before the first glitch, and fb needs {least}")
     return np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref2])
+
+
+def ref_rises(wave, vdd, edges):
+    """ref rise that each true ref_in edge gives, the first within half a period."""
+    rises = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    found = []
+    for edge in edges:
+        after = rises[(rises > edge) & (rises < edge + PERIOD / 2)]
+        if not after.size:
+            raise MeasureError(f"the true edge at {edge:g} s gave no ref rise")
+        found.append(after[0])
+    return np.array(found)
 
 
 def edge_labels():
@@ -659,75 +682,75 @@ def nearest(starts, places):
 
 
 def clean_delay(starts, edges):
-    """Median time from each true edge to the first pulse after it, within a period."""
+    """Median time from each clean edge to the first pulse after it, within a period."""
     delays = []
     for edge in edges:
         after = starts[(starts > edge) & (starts < edge + PERIOD)]
         if after.size:
             delays.append(after[0] - edge)
     if not delays:
-        raise MeasureError("the clean run gave no pulse with narrow high")
+        raise MeasureError("no clean edge gave a pulse with narrow high")
     return float(np.median(delays))
 
 
-def operating_figures(clean, glitch, vdd):
+def operating_figures(run, vdd):
     """Counts by case and the figures of one operating point.
 
-    clean and glitch are (wave, printed) pairs; printed holds shift_ns and
-    the trimmed code. A true pulse lands where the clean run puts it, and a
-    stray pulse counts against the case of the nearest true pulse.
+    run is a (wave, printed) pair; printed holds shift_ns and the trimmed
+    code. A true pulse belongs at its edge plus the pulse delay, and a stray
+    pulse counts against the case of the nearest true pulse.
     """
-    (clean_wave, clean_printed), (glitch_wave, glitch_printed) = clean, glitch
-    edges = true_edges(clean_wave, vdd, clean_printed["shift_ns"] * 1e-9)
-    glitch_edges = true_edges(glitch_wave, vdd, glitch_printed["shift_ns"] * 1e-9)
-    if np.any(np.abs(edges - glitch_edges) > 1e-12) or clean_printed["code"] != glitch_printed["code"]:
-        raise SimulationError("the clean and glitch runs placed or trimmed differently")
-    counted = edges
-    count_from = counted[0]
+    wave, printed = run
+    shift = printed["shift_ns"] * 1e-9
+    edges = true_edges(wave, vdd, shift)
     labels = np.array(edge_labels())
+    clean = labels == "clean"
+    if not np.any(clean):
+        raise MeasureError("the run has no clean edge")
+    count_from = edges[0]
+    starts = pulse_starts(wave, vdd, count_from)
 
-    # clean run
-    clean_starts = pulse_starts(clean_wave, vdd, count_from)
-    delay = clean_delay(clean_starts, counted)
-    offsets, stray = attribute(clean_starts, counted + delay)
-    counts = {case: {"stray": 0, "missed": 0} for case in ["clean"] + list(CASES)}
-    counts["clean"]["stray"] += int(np.count_nonzero(stray))
-    counts["clean"]["missed"] += missed(offsets)
-    places = counted + delay + np.nan_to_num(offsets)
-    clean_labels = labels[nearest(clean_starts, places)]
+    # The delay is the median over the clean edges, which no glitch reaches.
+    # Every true edge would give nearly the same median, but by design the
+    # in-window cases move their pulses by up to 300 ps.
+    delay = clean_delay(starts, edges[clean])
+    places = edges + delay
 
-    # glitch run against the clean places
-    starts = pulse_starts(glitch_wave, vdd, count_from)
+    # counts by case
     offsets, stray = attribute(starts, places)
     start_labels = labels[nearest(starts, places)]
-    for case in counts:
-        mine = labels == case
-        counts[case]["stray"] += int(np.count_nonzero(stray & (start_labels == case)))
-        counts[case]["missed"] += missed(offsets[mine])
-    for case, edge in slot_edges().items():
-        if case not in INSIDE:
-            continue
-        place = places[edge - NARROW_EDGE]
+    counts = {}
+    for case in ["clean"] + list(CASES):
+        counts[case] = {"stray": int(np.count_nonzero(stray & (start_labels == case))),
+                        "missed": missed(offsets[labels == case])}
+    for case in INSIDE:
+        place = places[slot_edges()[case] - NARROW_EDGE]
         own = starts[start_labels == case]
         near = own[np.abs(own - place) < PERIOD / 2]
-        counts[case]["added"] = int(own.size - np.count_nonzero(clean_labels == case))
+        counts[case]["added"] = int(own.size - np.count_nonzero(labels == case))
         counts[case]["shift_ps"] = float(near[np.argmin(np.abs(near - place))] - place) * 1e12 if near.size else math.nan
 
-    # placement, window and stray peak
-    t = clean_wave["time"]
-    ref = measure.crossings(t, clean_wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[ref > count_from]
-    opens = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "rise")
-    closes = measure.crossings(t, clean_wave["v(nwin)"], vdd / 2, "fall")
-    open_margin, close_margin = window_margins(ref, opens, closes)
+    # placement
+    offsets_fb = fb_offsets(wave, vdd, count_from + PERIOD, shift + first_glitch())
+
+    # The margins leave out the in-window cases' edges, because their pulses
+    # move the ring, and with it the window, by design.
+    t = wave["time"]
+    judged = ~np.isin(labels, list(INSIDE))
+    opens = measure.crossings(t, wave["v(nwin)"], vdd / 2, "rise")
+    closes = measure.crossings(t, wave["v(nwin)"], vdd / 2, "fall")
+    open_margin, close_margin = window_margins(ref_rises(wave, vdd, edges[judged]), opens, closes)
+
+    # stray peak before the in-window cases
     inside_from = places[min(slot_edges()[case] for case in INSIDE) - NARROW_EDGE] - PERIOD / 2
-    gated = glitch_wave["time"] < inside_from
-    peak = peak_outside(glitch_wave["time"][gated], glitch_wave["v(inj)"][gated], starts[~stray], count_from)
-    free = measure.frequency(t, clean_wave["v(p0)"] - clean_wave["v(n0)"], 0.0, FREE_FROM, PLACE_AT) / 1e6
-    figures = {"fb_offset_ps": float(np.max(np.abs(fb_offsets(clean_wave, vdd, count_from + PERIOD)))) * 1e12,
+    gated = t < inside_from
+    peak = peak_outside(t[gated], wave["v(inj)"][gated], starts[~stray], count_from)
+
+    free = measure.frequency(t, wave["v(p0)"] - wave["v(n0)"], 0.0, FREE_FROM, PLACE_AT) / 1e6
+    figures = {"fb_offset_ps": float(np.max(np.abs(offsets_fb))) * 1e12,
                "free_mhz": free,
                "pulse_delay_ns": delay * 1e9, "open_margin_ps": open_margin * 1e12,
-               "close_margin_ps": close_margin * 1e12, "stray_peak_v": peak, "code": clean_printed["code"]}
+               "close_margin_ps": close_margin * 1e12, "stray_peak_v": peak, "code": printed["code"]}
     return counts, figures
 
 
@@ -798,11 +821,9 @@ def bench(corner):
     counts_by_point, extras_by_point, problems = {}, {}, []
     for key in points:
         ratio, detuning = key
-        clean_wave, clean_log = runs[run_label(ratio, detuning, False)]
-        glitch_wave, glitch_log = runs[run_label(ratio, detuning, True)]
+        wave, log = runs[run_label(ratio, detuning)]
         try:
-            counts, extra = operating_figures((clean_wave, read_printed(clean_log)),
-                                              (glitch_wave, read_printed(glitch_log)), corner.vdd)
+            counts, extra = operating_figures((wave, read_printed(log)), corner.vdd)
         except (MeasureError, SimulationError) as error:
             raise type(error)(f"ratio {ratio}, {detuning}: {error}") from error
         if extra["fb_offset_ps"] > FB_TOLERANCE * 1e12:

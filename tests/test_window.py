@@ -108,13 +108,29 @@ def test_reference_points_refuse_overlaps_and_bad_pulses(pulses, edge):
         window.reference_points(pulses, edge)
 
 
-def test_glitch_reference_matches_the_clean_one_before_the_first_glitch():
-    first = min(window.slot_edges().values()) * window.PERIOD - 5e-9
-    clean = [pulse for pulse in window.reference_pulses(False) if pulse[0] < first]
-    glitch = [pulse for pulse in window.reference_pulses(True) if pulse[0] < first]
-    assert clean == glitch
+def test_run_reference_is_plain_up_to_the_first_glitch():
+    first = window.first_glitch()
+    assert first == pytest.approx(window.FIRST_SLOT * window.PERIOD - 1e-9 - window.EDGE / 2)
+    plain = [pulse for pulse in window.reference_pulses(False) if pulse[0] < first]
+    run = [pulse for pulse in window.reference_pulses(True) if pulse[0] < first]
+    assert run == plain and len(run) == window.FIRST_SLOT
+    assert min(pulse[0] for pulse in window.reference_pulses(True) if pulse not in plain) == pytest.approx(first)
     assert len(window.reference_pulses(False)) == window.edge_count()
     assert len(window.reference_pulses(True)) == window.edge_count() + len(window.CASES)
+
+
+def test_first_glitch_follows_the_earliest_case(monkeypatch):
+    monkeypatch.setattr(window, "CASES", {"runt_0p6vdd": window.CASES["runt_0p6vdd"],
+                                          "early_1ns": window.CASES["early_1ns"]})
+    assert window.first_glitch() == pytest.approx(window.FIRST_SLOT * window.PERIOD - 4.25e-9)
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_clean_edges_hold_enough_fb_comparisons(parity):
+    first = window.first_glitch()
+    comparisons = [edge for edge in range(window.NARROW_EDGE + 1, window.FIRST_SLOT)
+                   if edge % 2 == parity and edge * window.PERIOD + 1e-9 < first]
+    assert len(comparisons) >= window.FB_COMPARISONS
 
 
 def test_slots_are_two_edges_apart_and_inside_cases_last():
@@ -203,6 +219,7 @@ def test_missed_counts_gaps_and_moves():
 def test_clean_delay_is_the_median_first_pulse():
     edges = np.array([0.0, 10e-9, 20e-9])
     assert window.clean_delay(np.array([2e-9, 12.1e-9, 22e-9, 23e-9]), edges) == pytest.approx(2e-9)
+    assert window.clean_delay(np.array([2.1e-9, 12.1e-9, 22e-9]), edges) == pytest.approx(2.1e-9)
     with pytest.raises(MeasureError):
         window.clean_delay(np.array([31e-9]), edges)
 
@@ -251,17 +268,23 @@ DELAY = 2e-9
 STEP = 2e-12
 
 
-def synthetic(pulses, extra_rises=()):
-    """Waves of a run: true edges, ref 0.2 ns later, ref2 and fb on every other edge,
-    the narrow window 0.6 ns either side of each edge and inj pulses 0.3 ns wide."""
+def synthetic(pulses, fb_moves=None, ref2_edges=None, window_moves=None, extra_rises=()):
+    """Waves of a run: true edges, ref 0.2 ns later, ref2 on every other edge with fb 10 ps
+    after it unless moved, the narrow window 0.6 ns either side of each ref rise and inj
+    pulses 0.3 ns wide."""
     t = np.arange(0, SHIFT + window.run_end(), STEP)
     edges = SHIFT + window.PERIOD * np.arange(window.edge_count())
+    ref2_edges = range(0, window.edge_count(), 2) if ref2_edges is None else ref2_edges
+    ref2 = [edges[index] + 0.65e-9 for index in ref2_edges]
+    fb = [edges[index] + 0.65e-9 + (fb_moves or {}).get(index, 10e-12) for index in ref2_edges]
+    opens = [edge + 0.2e-9 - 0.6e-9 + (window_moves or {}).get(index, 0.0) for index, edge in enumerate(edges)]
+    rises = np.array(sorted(list(edges) + list(extra_rises)))
     wave = {"time": t,
-            "v(ref_in)": trapezoids(t, list(edges) + list(extra_rises), 0.5e-9, 0.05e-9, VDD),
-            "v(ref)": trapezoids(t, edges + 0.2e-9, 0.5e-9, 0.05e-9, VDD),
-            "v(ref2)": trapezoids(t, edges[::2] + 0.65e-9, 5e-9, 0.05e-9, VDD),
-            "v(fb)": trapezoids(t, edges[::2] + 0.66e-9, 5e-9, 0.05e-9, VDD),
-            "v(nwin)": trapezoids(t, edges + 0.2e-9 - 0.6e-9, 1.2e-9, 0.05e-9, VDD),
+            "v(ref_in)": trapezoids(t, rises, 0.5e-9, 0.05e-9, VDD),
+            "v(ref)": trapezoids(t, rises + 0.2e-9, 0.5e-9, 0.05e-9, VDD),
+            "v(ref2)": trapezoids(t, ref2, 5e-9, 0.05e-9, VDD),
+            "v(fb)": trapezoids(t, fb, 5e-9, 0.05e-9, VDD),
+            "v(nwin)": trapezoids(t, opens, 1.2e-9, 0.05e-9, VDD),
             "v(inj)": trapezoids(t, pulses, 0.3e-9, 0.05e-9, VDD),
             "v(p0)": 0.9 + 0.3 * np.sin(2 * np.pi * 753e6 * t),
             "v(n0)": 0.9 - 0.3 * np.sin(2 * np.pi * 753e6 * t)}
@@ -272,30 +295,31 @@ def true_pulses():
     return SHIFT + window.PERIOD * np.arange(window.edge_count()) + DELAY
 
 
-def slot_time(case):
-    return SHIFT + window.PERIOD * window.slot_edges()[case]
+def slot_time(case, after=0):
+    return SHIFT + window.PERIOD * (window.slot_edges()[case] + after)
 
 
 def test_operating_figures_trace_each_case():
-    clean = synthetic(true_pulses())
     pulses = list(true_pulses())
     early = slot_time("early_1ns")
     pulses.remove(early + DELAY)
     pulses.append(early - 1e-9 + DELAY)                    # stray in place of the true one
+    second = slot_time("early_2ns")
+    pulses[pulses.index(second + DELAY)] = second + DELAY + 50e-12   # moved, not missed
+    pulses.append(slot_time("early_2ns", 1) + DELAY + 3e-9)          # stray after the slot's second edge
     runt = slot_time("runt_150ps")
-    pulses[pulses.index(runt + DELAY)] = runt + DELAY + 150e-12   # moved, still its own
+    pulses[pulses.index(runt + DELAY)] = runt + DELAY + 150e-12      # moved, missed, still its own
     partial = slot_time("runt_0p6vdd")
     pulses.append(partial - 4.2e-9 + DELAY)                # stray, true one kept
     inside = slot_time("inside_early_0p5ns")
     pulses[pulses.index(inside + DELAY)] = inside + DELAY - 0.5e-9
     late = slot_time("inside_late_0p3ns")
     pulses.append(late + DELAY + 0.5e-9)
-    glitch = synthetic(sorted(pulses))
 
-    counts, figures = window.operating_figures(clean, glitch, VDD)
+    counts, figures = window.operating_figures(synthetic(sorted(pulses)), VDD)
     assert counts["clean"] == {"stray": 0, "missed": 0}
     assert counts["early_1ns"] == {"stray": 1, "missed": 1}
-    assert counts["early_2ns"] == {"stray": 0, "missed": 0}
+    assert counts["early_2ns"] == {"stray": 1, "missed": 0}
     assert counts["runt_150ps"] == {"stray": 0, "missed": 1}
     assert counts["runt_0p6vdd"] == {"stray": 1, "missed": 0}
     assert counts["inside_early_0p5ns"]["added"] == 0
@@ -310,32 +334,85 @@ def test_operating_figures_trace_each_case():
     assert figures["free_mhz"] == pytest.approx(753, abs=0.1)
 
 
+@pytest.mark.parametrize("clean, slots", [(0.0, 80e-12), (80e-12, 0.0)])
+def test_operating_figures_take_the_delay_from_the_clean_edges(clean, slots):
+    labels = window.edge_labels()
+    pulses = [place + (clean if index < window.NARROW_EDGE or labels[index - window.NARROW_EDGE] == "clean"
+                       else slots) for index, place in enumerate(true_pulses())]
+    counts, figures = window.operating_figures(synthetic(pulses), VDD)
+    assert figures["pulse_delay_ns"] == pytest.approx((DELAY + clean) * 1e9, abs=1e-3)
+    assert all(entry["missed"] == 0 and entry["stray"] == 0 for entry in counts.values())
+
+
 def test_operating_figures_give_no_shift_without_a_pulse():
     pulses = list(true_pulses())
     pulses.remove(slot_time("inside_early_0p5ns") + DELAY)
-    counts, _ = window.operating_figures(synthetic(true_pulses()), synthetic(pulses), VDD)
+    counts, _ = window.operating_figures(synthetic(pulses), VDD)
     assert counts["inside_early_0p5ns"]["added"] == -1
     assert math.isnan(counts["inside_early_0p5ns"]["shift_ps"])
     assert counts["inside_early_0p5ns"]["missed"] == 1
 
 
-def test_operating_figures_count_a_missing_clean_pulse():
+def test_operating_figures_count_clean_edges_on_their_own():
     pulses = list(true_pulses())
     pulses.remove(pulses[window.NARROW_EDGE])
-    counts, _ = window.operating_figures(synthetic(pulses), synthetic(pulses), VDD)
-    assert counts["clean"] == {"stray": 0, "missed": 2}
+    pulses.append(SHIFT + window.PERIOD * (window.NARROW_EDGE + 2) + DELAY + 4e-9)
+    counts, _ = window.operating_figures(synthetic(sorted(pulses)), VDD)
+    assert counts["clean"] == {"stray": 1, "missed": 1}
+    assert all(counts[case]["stray"] == 0 and counts[case]["missed"] == 0 for case in window.GATED)
 
 
-def test_operating_figures_refuse_runs_placed_apart():
-    clean = synthetic(true_pulses())
-    glitch = synthetic(true_pulses())
-    glitch[1]["code"] = 132.0
-    with pytest.raises(SimulationError):
-        window.operating_figures(clean, glitch, VDD)
+@pytest.mark.parametrize("moves, worst", [({12: 5e-12, 14: -25e-12, 16: 10e-12}, 25),
+                                          ({12: 25e-12, 14: -5e-12, 16: 10e-12}, 25)])
+def test_fb_offset_read_before_the_first_glitch(moves, worst):
+    edges = range(0, window.edge_count(), 2)
+    moves = {**{index: 300e-12 for index in edges if index > window.FIRST_SLOT}, 10: 40e-12, **moves}
+    _, figures = window.operating_figures(synthetic(true_pulses(), fb_moves=moves), VDD)
+    assert figures["fb_offset_ps"] == pytest.approx(worst, abs=1)
+
+
+def test_fb_offset_needs_three_comparisons():
+    edges = [index for index in range(0, window.edge_count(), 2) if index != window.FIRST_SLOT - 1]
+    with pytest.raises(MeasureError, match="ref2"):
+        window.operating_figures(synthetic(true_pulses(), ref2_edges=edges), VDD)
+
+
+def test_window_margins_only_on_true_edges_outside_the_inside_cases():
+    extra = [slot_time("early_1ns") - 1e-9, slot_time("runt_150ps") - 1e-9]
+    inside = {window.slot_edges()[case] + after: 400e-12 for case in window.INSIDE for after in (0, 1)}
+    _, figures = window.operating_figures(synthetic(true_pulses(), window_moves=inside, extra_rises=extra), VDD)
+    assert figures["open_margin_ps"] == pytest.approx(600, abs=2)
+    assert figures["close_margin_ps"] == pytest.approx(600, abs=2)
+    for move, opens, closes in ((250e-12, 350, 600), (-250e-12, 600, 350)):
+        gated = {window.slot_edges()["early_2ns"] + 1: move}
+        _, figures = window.operating_figures(synthetic(true_pulses(), window_moves=gated), VDD)
+        assert figures["open_margin_ps"] == pytest.approx(opens, abs=2)
+        assert figures["close_margin_ps"] == pytest.approx(closes, abs=2)
+
+
+def test_operating_figures_fail_on_missing_input(monkeypatch):
     wave, printed = synthetic(true_pulses())
-    wave["v(ref_in)"] = np.zeros_like(wave["time"])
+    edges = SHIFT + window.PERIOD * np.arange(window.edge_count())
+
+    missing = dict(wave, **{"v(ref_in)": np.zeros_like(wave["time"])})
     with pytest.raises(MeasureError):
-        window.operating_figures((wave, printed), clean, VDD)
+        window.operating_figures((missing, printed), VDD)
+    missing = dict(wave, **{"v(ref_in)": trapezoids(wave["time"], np.delete(edges, 20), 0.5e-9, 0.05e-9, VDD)})
+    with pytest.raises(MeasureError, match="missing"):
+        window.operating_figures((missing, printed), VDD)
+    gated = window.slot_edges()["runt_150ps"]
+    missing = dict(wave, **{"v(ref)": trapezoids(wave["time"], np.delete(edges, gated) + 0.2e-9, 0.5e-9,
+                                                 0.05e-9, VDD)})
+    with pytest.raises(MeasureError, match="no ref rise"):
+        window.operating_figures((missing, printed), VDD)
+
+    clean = [place for index, place in enumerate(true_pulses()) if not window.NARROW_EDGE <= index < window.FIRST_SLOT]
+    with pytest.raises(MeasureError, match="clean edge"):
+        window.operating_figures(synthetic(clean), VDD)
+
+    monkeypatch.setattr(window, "FIRST_SLOT", window.NARROW_EDGE)
+    with pytest.raises(MeasureError, match="no clean edge"):
+        window.operating_figures(synthetic(true_pulses()), VDD)
 
 
 # ------------------------------------------------------------------------------
