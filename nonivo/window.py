@@ -647,8 +647,10 @@ def fb_offsets(wave, vdd, t0, t1, least=FB_COMPARISONS):
     ref2 = measure.crossings(t, wave["v(ref2)"], half, "rise")
     fb = measure.crossings(t, wave["v(fb)"], half, "rise")
     ref2 = ref2[(ref2 > t0) & (ref2 < t1)]
-    if ref2.size < least or fb.size == 0:
+    if ref2.size < least:
         raise MeasureError(f"{ref2.size} ref2 rises before the first glitch, and fb needs {least}")
+    if fb.size == 0:
+        raise MeasureError("fb never rises")
     return np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref2])
 
 
@@ -665,7 +667,7 @@ def ref_rises(wave, vdd, edges):
 
 
 def edge_labels():
-    """Case of every true edge counted from NARROW_EDGE on; the edges between slots are clean."""
+    """Case of every true edge counted from NARROW_EDGE on; the edges before the first slot are clean."""
     labels = ["clean"] * (edge_count() - NARROW_EDGE)
     for case, edge in slot_edges().items():
         for index in range(edge, min(edge + SLOT_EDGES, edge_count())):

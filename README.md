@@ -378,7 +378,9 @@ With mismatch in the ring, the injection switch, the pump and every other block,
 
 The pulse cell starts a pulse only if the window that its gate latch samples at the reference edge is open, so an edge outside it starts no ramp and the bank stays precharged for the true edge. The feedback divider decodes both windows from its own count: the wide window, about two ring cycles around each expected reference edge, serves during the trim, and the narrow window, one ring cycle around each expected edge, serves once the sequencer raises inj_narrow after a good trim. Every second reference edge falls half a ring cycle into a divider state, so the narrow window is decoded on both ring edges. An extra edge 1 ns early is 0.55 of a ring cycle early at 550 MHz and 0.75 at 750 MHz, outside the narrow window. The divider's development bench (`benches/blocks/fbdiv.sp`, schematic) puts the narrow window's centre 47 to 73 ps after the expected edges at every corner and ratio, against the 91 ps by which an edge 1 ns early clears a one-cycle window at 550 MHz, and its width at 0.94 to 0.99 ring cycles.
 
-The window bench (`benches/window.py`) holds the extracted ring with the pulse cell at ratios 11, 13 and 15, with the free ring centred on the target and detuned 3 MHz either way, and the windows from the transistor divider clocked by the stage-1 slicer. It places the reference so that fb lands on ref2, as the loop would, trims the code in two readings, raises narrow, and then sends an extra edge 1 ns and 2 ns before a true one, a runt of 150 ps and a runt of 0.6 vdd for 3 ns, each between two true edges. A pulse that no true edge put there is stray, and a true pulse that is missing or moved by more than 100 ps is missed. An edge inside the window cannot be told from a true one, so an extra edge 0.5 ns before and one 0.3 ns after a true edge are run too and printed, and no row gates them. The window bench at ff_cold (`signoff sim` on commit 1cd064a, extracted ring, 1083 s with other runs beside it) counted no stray and no missed pulse over every ratio, detuning and case. An extra edge 0.5 ns early moved the true pulse by -9 to -173 ps and one 0.3 ns late by +242 to +284 ps; neither added a pulse. The runs at tt and ss_hot on commit bd84c38 also counted no stray and no missed pulse, but there the trim left fb 251 ps from ref2 at ratio 11, centred, and 164 ps at ff_cold (window_placement, listed open), because the pulse cell kicks the ring once at each code step (design notes, section 41).
+The window bench (`benches/window.py`) holds the extracted ring with the pulse cell at ratios 11, 13 and 15, with the free ring centred on the target and detuned 3 MHz either way, and the windows from the transistor divider clocked by the stage-1 slicer. Each operating point is one locked run. It places the reference so that fb lands on ref2, as the loop would, trims the code in two readings and raises narrow. Seven clean edges follow, and then the run sends an extra edge 1 ns and 2 ns before a true one, a runt of 150 ps and a runt of 0.6 vdd for 3 ns, two true edges apart. A true pulse belongs at its reference edge plus the pulse delay, which is the median over the clean edges. A pulse that no true edge put there is stray and counts against the case of the nearest true edge, and a true pulse that is missing or moved by more than 100 ps is missed. An extra edge also clocks the reference divider, so fb is compared with ref2 only on the clean edges, three times. The narrow window's margins are read at the ref rises of the true edges. An edge inside the window cannot be told from a true one, so an extra edge 0.5 ns before and one 0.3 ns after a true edge end the run and are printed, and no row gates them. Their pulses move the ring and its window by design, so the margins leave their edges out.
+
+The window bench at tt (`signoff sim` on commit 0f7fe42, extracted ring, beside a sign-off run) counted no stray and no missed pulse over every ratio, detuning and case. The trim left fb 250 ps from ref2 at ratio 11, centred, and within 29 ps at the other points, and the narrow window's margins were at least 415 ps after its opening and 651 ps before its closing. At every point the closing margin reads 11 to 28 ps less at the true edges of the extra-edge and runt cases than at the clean edges, which alone give 668 ps. An extra edge 0.5 ns early moved the true pulse by -18 to -222 ps and one 0.3 ns late by +300 to +306 ps, and neither added a pulse. The earlier bench, with a clean and a glitch run at each point, counted no stray and no missed pulse at ff_cold (`signoff sim` on commit 1cd064a, 1083 s with other runs beside it), where an extra edge 0.5 ns early moved the true pulse by -9 to -173 ps and one 0.3 ns late by +242 to +284 ps. Its runs at tt and ss_hot on commit bd84c38 left fb 251 ps from ref2 at ratio 11, centred, and its run at ff_cold left 164 ps at ratio 13, centred (window_placement, listed open), because the pulse cell kicks the ring once at each code step (design notes, section 41).
 
 With the former reference buffer the true edge after an extra one was lost at every operating point, because the buffer swallowed the 150 ps low gap between them (design notes, section 43).
 
@@ -459,7 +461,7 @@ A clean-clone run of `.ci/run` for commit f3764be, with the divider's windows, t
 | model | 22.4 | 21.0 | 23.3 | 61 to 75 | 70 |
 | loop | 16.6 | 15.7 | 18.6 | 56 to 70 | 60 |
 | spur (five mismatch samples at tt: 7.6 to 16.3) | 24.1 | 26.8 | 24.9 | 14 to 19 | 40 |
-| window (three ratios, `signoff sim` on commit bd84c38 with other runs beside it, not in a job) | 9.4 | 8.3 | | 31 | 70 |
+| window (three ratios, one locked run a point, `signoff sim` on commit 0f7fe42 beside a sign-off run, not in a job) | 7.2 | | | 22 | 70 |
 | mux (job of commit 20c2f83) | 10.8 | 10.7 | 14.7 | 1 | 35 |
 | output, five mismatch samples at tt (job of commit 20c2f83) | 1.0 to 2.6 | | | 1 | 20 |
 | logic | 3.8 | | | none (Icarus) | 20 |
