@@ -91,6 +91,76 @@ def pulse_figures(table, start=codes.TRIM_START):
     return max(steps), reach
 
 
+# code steps
+# The cell is enabled at the second reference edge, steps the code down one at
+# the fourth and back at the seventh, each time in the reference's low half.
+STEP_CODES   = (128, 127)
+STEP_ENABLE  = 12e-9            # s
+STEP_TIMES   = (32e-9, 62e-9)   # s
+STEP_STOP    = 100e-9           # s
+
+
+def step_lateness(edges, centres, events):
+    """How late the first pulse after each event comes, against the pulses after it, in s.
+
+    edges are the reference rises and centres the pulse centres, both in s,
+    and events the times at which the enable or the code changed, in order.
+    Each pulse is read from the last edge before it. Every event needs two
+    later pulses before the next event, the first and at least one steady one,
+    whose median is the steady delay.
+    """
+    edges, centres = np.asarray(edges, dtype=float), np.asarray(centres, dtype=float)
+    events = list(events)
+    if edges.size == 0 or centres.size == 0 or not events:
+        raise MeasureError("no reference edge, pulse or event to read")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(centres)) and np.all(np.isfinite(events))):
+        raise MeasureError("an edge, pulse or event time is not a finite number")
+    if np.any(np.diff(events) <= 0):
+        raise MeasureError("the events are not in time order")
+    lateness = []
+    for index, event in enumerate(events):
+        end = events[index + 1] if index + 1 < len(events) else np.inf
+        own = centres[(centres > event) & (centres < end)]
+        if own.size < 2:
+            raise MeasureError(f"fewer than two pulses after the event at {event * 1e9:.1f} ns")
+        delays = []
+        for centre in own:
+            before = edges[edges < centre]
+            if before.size == 0 or before[-1] < event:
+                raise MeasureError(f"the pulse at {centre * 1e9:.2f} ns has no reference edge after its event")
+            delays.append(centre - before[-1])
+        lateness.append(float(delays[0] - np.median(delays[1:])))
+    return lateness
+
+
+def step_kicks(corner):
+    """Lateness in s of the first pulse after the enable, after a code step down and after the step back."""
+    vdd = corner.vdd
+    high, low = (codes.bits(code, codes.DELAY_BITS) for code in STEP_CODES)
+    lines = [line for line in pulse_path(corner, STEP_CODES[0])
+             if not line.startswith(("vcode", "ven "))]
+    first, second = STEP_TIMES
+    for bit in range(codes.DELAY_BITS):
+        a, b = vdd * high[bit], vdd * low[bit]
+        lines.append(f"vcode{bit} code{bit} 0 pwl(0 {a:g} {first:g} {a:g} {first + 0.1e-9:g} {b:g} "
+                     f"{second:g} {b:g} {second + 0.1e-9:g} {a:g})")
+    lines.append(f"ven     en    0  pwl(0 0 {STEP_ENABLE:g} 0 {STEP_ENABLE + 0.1e-9:g} {vdd:g})")
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 5p {STEP_STOP:g} 0 5p", "wrdata step.txt v(ref_in) v(inj)", "quit", ".endc", ".end"]
+    folder = corner.folder / "step"
+    (folder / "step.txt").unlink(missing_ok=True)
+    ngspice.run("\n".join(["* code steps"] + lines + control) + "\n", folder, "step")
+    wave = measure.read_wrdata(folder / "step.txt")
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(ref_in)"], vdd / 2, "rise")
+    rise = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
+    fall = measure.crossings(t, wave["v(inj)"], vdd / 2, "fall")
+    fall = fall[fall > rise[0]] if rise.size else fall[:0]
+    count = min(rise.size, fall.size)
+    centres = 0.5 * (rise[:count] + fall[:count])
+    return step_lateness(edges, centres, (STEP_ENABLE,) + STEP_TIMES)
+
+
 def pulse_path(corner, code, inj_load=None):
     """refbuf, refdiv and the pulse cell at one code, fed through 50 ohm and loaded by their next stages.
 

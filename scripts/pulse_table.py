@@ -24,7 +24,8 @@ def measure(folder, entry):
     corner = pump_table.make_corner(folder, name, process, vdd, temp, res, cap)
     zero, lsb, refdiv, half, table = delays.pulse_delays(corner)
     step, reach = delays.pulse_figures(table)
-    return {"table": table, "step": step, "reach": reach, "half": half}
+    kicks = delays.step_kicks(corner)
+    return {"table": table, "step": step, "reach": reach, "half": half, "kicks": kicks}
 
 
 def main(folder):
@@ -41,6 +42,11 @@ def main(folder):
     for label, key in rows:
         print(f"| {label} | " + " | ".join(f"{result[key] * 1e12:.2f}" for result in results) + " |")
     print("| pulse width (ps) | " + " | ".join(f"{2 * result['half'] * 1e12:.1f}" for result in results) + " |")
+    labels = ("first pulse after enable, late by (ps)",
+              f"first pulse after code {delays.STEP_CODES[0]} to {delays.STEP_CODES[1]}, late by (ps)",
+              f"first pulse after code {delays.STEP_CODES[1]} to {delays.STEP_CODES[0]}, late by (ps)")
+    for index, label in enumerate(labels):
+        print(f"| {label} | " + " | ".join(f"{result['kicks'][index] * 1e12:.1f}" for result in results) + " |")
 
 
 if __name__ == "__main__":

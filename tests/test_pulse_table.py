@@ -416,3 +416,60 @@ def test_reach_is_read_from_the_trim_start():
 def test_missing_or_garbled_table_fails(table):
     with pytest.raises(MeasureError):
         delays.pulse_figures(table)
+
+
+# ------------------------------------------------------------------------------
+# First pulse after a code step
+# ------------------------------------------------------------------------------
+
+STEP_EDGES = np.arange(5e-9, 100e-9, 10e-9)
+STEP_EVENTS = (12e-9, 32e-9, 62e-9)
+
+
+def step_centres(delay=1.9e-9, late=(0.0, 0.0, 0.0)):
+    """Pulse centres from every edge after the enable, the first after each event late by its share."""
+    centres = []
+    for edge in STEP_EDGES[STEP_EDGES > STEP_EVENTS[0]]:
+        extra = 0.0
+        for event, lateness in zip(STEP_EVENTS, late):
+            if edge > event and not any(e > event and e < edge for e in STEP_EDGES):
+                extra = lateness
+        centres.append(edge + delay + extra)
+    return np.array(centres)
+
+
+def test_step_lateness_reads_each_first_pulse():
+    late = (577e-12, 480e-12, -40e-12)
+    found = delays.step_lateness(STEP_EDGES, step_centres(late=late), STEP_EVENTS)
+    assert found == [approx(value, 1e-15) for value in late]
+
+
+def test_step_lateness_is_zero_without_a_kick():
+    found = delays.step_lateness(STEP_EDGES, step_centres(), STEP_EVENTS)
+    assert found == [approx(0.0, 1e-15)] * 3
+
+
+def test_step_lateness_keeps_the_order_of_the_events():
+    first = delays.step_lateness(STEP_EDGES, step_centres(late=(0.0, 100e-12, 300e-12)), STEP_EVENTS)
+    second = delays.step_lateness(STEP_EDGES, step_centres(late=(0.0, 300e-12, 100e-12)), STEP_EVENTS)
+    assert first[1:] == [approx(100e-12, 1e-15), approx(300e-12, 1e-15)]
+    assert second[1:] == [approx(300e-12, 1e-15), approx(100e-12, 1e-15)]
+
+
+def test_step_lateness_needs_a_steady_pulse_after_each_event():
+    centres = step_centres()
+    lone = centres[(centres < 32e-9) | (centres > 55e-9)]
+    with pytest.raises(MeasureError):
+        delays.step_lateness(STEP_EDGES, lone, STEP_EVENTS)
+
+
+@pytest.mark.parametrize("edges, centres, events", [
+    (np.array([]), step_centres(), STEP_EVENTS),
+    (STEP_EDGES, np.array([]), STEP_EVENTS),
+    (STEP_EDGES, step_centres(), ()),
+    (STEP_EDGES, step_centres(), (32e-9, 12e-9, 62e-9)),
+    (STEP_EDGES, np.append(step_centres(), np.nan), STEP_EVENTS),
+])
+def test_step_lateness_refuses_missing_or_garbled_input(edges, centres, events):
+    with pytest.raises(MeasureError):
+        delays.step_lateness(edges, centres, events)
