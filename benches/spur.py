@@ -82,11 +82,22 @@ def top_lines(path=None):
 
 
 def timed(name, vdd, steps):
-    """A logic input through 1 kOhm following steps [(time after release, 0 or 1), ...] with the reference."""
+    """A logic input through 1 kOhm following steps [(time after release, 0 or 1), ...] with the reference.
+
+    Each change adds its own 60 ps ramp to the first level. Nesting each
+    level inside the next doubled the expression at every step, and twenty
+    code steps gave a 9 MB source that ngspice evaluated at every time point.
+    """
+    times = [start for start, _ in steps]
+    if any(later - earlier < 60e-12 for earlier, later in zip(times, times[1:])):
+        raise SimulationError(f"the steps of {name} are not in time order at least 60 ps apart")
     level = f"{vdd * steps[0][1]:g}"
+    previous = steps[0][1]
     for start, value in steps[1:]:
-        edge = loop.ramp(f"time - v(shift) - {start:.4e}", "60p")
-        level = f"({level} + ({vdd * value:g} - {level}) * {edge})"
+        if value != previous:
+            edge = loop.ramp(f"time - v(shift) - {start:.4e}", "60p")
+            level += f" + {vdd * (value - previous):g} * {edge}"
+            previous = value
     return [f"b{name}  {name}_s 0 v = {level}", f"r{name}  {name}_s {name} 1k"]
 
 

@@ -205,3 +205,32 @@ def test_replay_sets_each_trial_code_after_the_reading_before_it():
     assert np.diff(times) == pytest.approx(np.full(3, bench.COMPARE))
     with pytest.raises(Exception):
         bench.replayed_steps([], 50)
+
+
+# ------------------------------------------------------------------------------
+# Timed logic inputs
+# ------------------------------------------------------------------------------
+
+def timed_level(lines, time):
+    """The B-source of bench.timed evaluated at a time after the release, with shift at zero."""
+    expression = lines[0].split("v = ", 1)[1].replace("v(shift)", "0").replace("60p", "60e-12")
+    return eval(expression, {"min": min, "max": max, "time": time})
+
+
+def test_timed_follows_its_steps():
+    steps = [(0.0, 1), (20e-9, 0), (40e-9, 0), (60e-9, 1), (80e-9, 0)]
+    lines = bench.timed("dcode7", 1.8, steps)
+    for time, level in ((10e-9, 1.8), (20.03e-9, 0.9), (30e-9, 0.0), (50e-9, 0.0), (70e-9, 1.8), (90e-9, 0.0)):
+        assert timed_level(lines, time) == pytest.approx(level, abs=1e-9)
+
+
+def test_timed_grows_by_a_ramp_a_change():
+    steps = [(0.0, 0)] + [(20e-9 * (index + 1), (index + 1) % 2) for index in range(20)]
+    short = len(bench.timed("dcode0", 1.8, steps[:11])[0])
+    long = len(bench.timed("dcode0", 1.8, steps)[0])
+    assert long < 2.2 * short
+
+
+def test_timed_refuses_steps_out_of_order():
+    with pytest.raises(bench.SimulationError):
+        bench.timed("dcode0", 1.8, [(0.0, 0), (40e-9, 1), (20e-9, 0)])
