@@ -794,7 +794,7 @@ The resistor-discharge cell of section 33 tripped one gate-source drop below a d
 3. The detector cannot pull its output below the ramp (about 0.5 V), against the next inverter's threshold of about 0.75 V, so the edge came 100 ps late and followed the supply. A skewed inverter and a pull-down fed back from the edge, released while ref is low, mend it.
 4. At ss_hot the gate latch, driving the ramp switch directly, was still half way after the 150 ps low gap before a true edge, and the true pulse came 86 to 240 ps late. The latch now has a lightly loaded holding node and its own driver for the gate, and the true pulse moves 11 ps.
 5. The replica's current lifted the trip level by an amount that falls with the supply. A sink of 1.5 replica currents from the level moved the pulse path's slope at ss_hot from -0.82 to -0.75 ns/V and the model's supply_step there from 151.5 to 145.8 ps.
-6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. The sink now takes three replica currents, which lowers the level by a share that grows with the supply, and the ramp resistor is 2.83 µm long in place of 3.45 µm to hold the LSB. The slope at code 128 went from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold), and the model's supply step, computed from the same parameters with the new slopes, from 155.5 to 139.5 ps at ss_hot. The LSB at ss_hot is 10.71 ps and the reach at ff_cold 505 ps, against 11 and 500 (development runs of the pulse path with the extracted ring as load, schematic pulse cell; a sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for).
+6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. The sink now takes three replica currents, which lowers the level by a share that grows with the supply, and the ramp resistor is 2.83 µm long in place of 3.45 µm to hold the LSB. The slope at code 128 went from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold), and the model's supply step, computed from the same parameters with the new slopes, from 155.5 to 139.5 ps at ss_hot. The LSB at ss_hot is 10.71 ps and the reach at ff_cold 505.0 ps, against 11 and 500 (`make pulse-table` on commit 11aaea0, extracted ring; the slopes come from development runs of the same pulse path at the three supplies of the model bench, and a sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for).
 
 The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes, and the sink of fault 6 gives part of that back. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 
@@ -813,3 +813,10 @@ The retrim kept the narrow window through its three-cycle gaps in injection. Wit
 Two faults of the time-step model were mended with it. The plant reset the injected ring's divider lateness (about 110 ps at tt) to zero one period after the last pulse, so every retrim gap saw fb early and the retrim settled about 3 MHz off. A free ring now keeps the lateness of its last pulse. The plant gated its pulses at ±45 degrees of the crossing, which the transistors never gave, and now gates on the divider's expected edge, ±0.5 ring cycle narrow and ±1 cycle wide. From code 128 the trim reaches the crossing half a ring period above the one that code 64 reached, and there the plant holds the code 2.3 steps from the scenarios' alignment and settles 0.98 MHz where the held-phase curve at the code's offset gives 0.75 MHz; the two unit tests stay in as listed misses (plant_second_crossing in signoff/pending).
 
 The loop bench at the three corners with the new cells and the narrow window raised in the ten transistor cycles (`signoff sim` on commit 1cd064a, extracted ring) met every lock row: phase error 34.1, 35.8 and 22.8 ps, drift 18.0, 0.02 and 4.5 ps, duty 49.7, 50.4 and 50.3%, injection_equilibrium 0.91, 0.41 and 1.33 MHz, and supply power 11.34, 10.74 and 13.19 mW (tt, ss_hot, ff_cold). injection_detuning stays open at 96.4, 46.0 and 38.9%.
+
+
+45. Spur bench time
+===================
+
+The spur bench at tt, ss_hot and every mismatch sample ran past its 40-minute limit in the clean-clone sign-off run of commit 64faa81, so spur_50m, spur_50m_mismatch and spur_100m gave no value. The closed run replays the trim's code steps through one behavioural source a code bit, and each step nested the whole former level twice inside the new one. The deck of ff_cold, with about twenty steps, was 72 MB, with 9 MB on each bit's line, and ngspice evaluated those expressions at every time point. Each change now adds its own 60 ps ramp to the first level, so the source grows by one term a change. The limit was raised to 90 minutes, twice the bench's time in a loaded run.
+
