@@ -787,16 +787,16 @@ The window bench places the reference so that fb lands on ref2, as the loop woul
 42. Pulse delay set by R x C
 ============================
 
-The resistor-discharge cell of section 33 tripped one gate-source drop below a diode stack, so its LSB spread 2.6 to 1 over corners (7.5 to 19.4 ps). The ramp now trips at a fixed fraction of vdd set by a res_high_po divider, through a small replica of the detector's device stacked on that level, and the bank has an eighth bit. Six faults were met (development bench benches/blocks/pulse.sp and the model bench, schematic).
+The resistor-discharge cell of section 33 tripped one gate-source drop below a diode stack, so its LSB spread 2.6 to 1 over corners (7.5 to 19.4 ps). The ramp now trips at a fixed fraction of vdd set by a res_high_po divider, through a small replica of the detector's device stacked on that level, and the bank has an eighth bit. Six faults were met (development bench benches/blocks/pulse.sp and the model bench, schematic), and the sixth is still open.
 
 1. R x C spread more than planned. The 1 x 1 µm MIM unit is mostly edge and reads 1.98, 2.65 and 3.46 fF at low, nominal and high capacitance, and res_high_po adds 1.39 to 1, so the ramp alone spread 2.58 to 1 against the 2.79 to 1 that the 11 ps LSB and the 500 ps reach allow together. The bank switches were widened (2 x 16 µm) and the detector made nearly independent of the ramp's slope.
 2. With only a keeper the detector tripped early on slow ramps, and with a mirrored pull-up equal to the replica current it tripped late. Both bent the delay curve by 8 to 10%. The pull-up is now half the matched current, with about 40 µA in the mirror.
 3. The detector cannot pull its output below the ramp (about 0.5 V), against the next inverter's threshold of about 0.75 V, so the edge came 100 ps late and followed the supply. A skewed inverter and a pull-down fed back from the edge, released while ref is low, mend it.
 4. At ss_hot the gate latch, driving the ramp switch directly, was still half way after the 150 ps low gap before a true edge, and the true pulse came 86 to 240 ps late. The latch now has a lightly loaded holding node and its own driver for the gate, and the true pulse moves 11 ps.
 5. The replica's current lifted the trip level by an amount that falls with the supply. A sink of 1.5 replica currents from the level moved the pulse path's slope at ss_hot from -0.82 to -0.75 ns/V and the model's supply_step there from 151.5 to 145.8 ps.
-6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. The sink now takes three replica currents, which lowers the level by a share that grows with the supply, and the ramp resistor is 2.83 µm long in place of 3.45 µm to hold the LSB. The slope at code 128 went from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold), and the model's supply step, computed from the same parameters with the new slopes, from 155.5 to 139.5 ps at ss_hot. The LSB at ss_hot is 10.71 ps and the reach at ff_cold 505.0 ps, against 11 and 500 (`make pulse-table` on commit 11aaea0, extracted ring; the slopes come from development runs of the same pulse path at the three supplies of the model bench, and a sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for).
+6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. A sink of three replica currents, which lowers the level by a share that grows with the supply, with the ramp resistor shortened from 3.45 to 2.83 µm to hold the LSB, moved the slope at code 128 from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold; development runs of the pulse path at the model bench's three supplies). In the clean-clone sign-off run of commit 118264f the model bench then read supply_step 89.7, 138.0 and 65.0 ps, pulse_lsb 10.71 ps at ss_hot and pulse_reach 503.6 ps at ff_cold, all met. In the same run the window bench at tt, ratio 13 with the ring 3 MHz slow, trimmed from code 148 to 117 in one step, and when narrow was raised the window opened only about 100 ps before the reference edge. The next pulse was refused, the ring drifted, and every later pulse was lost, so the bench had no clean pulse to read and stopped. The former sink was restored, and supply_step stays open with this second attempt. A sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for.
 
-The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes, and the sink of fault 6 gives part of that back. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
+The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 
 The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 517 and 509 ps at tt and by 818 and 799 ps at ss_hot, and the first pulse after the enable by 605 ps at tt (`make pulse-table` on commit 11aaea0, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way. The kick stays open (pulse_code_step_kick). The next attempt latches the code into the bank only after the detector has tripped, when the ramp is below the level and a released plate carries no charge that matters.
 
