@@ -798,7 +798,7 @@ The resistor-discharge cell of section 33 tripped one gate-source drop below a d
 
 The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 
-The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 517 and 509 ps at tt and by 818 and 799 ps at ss_hot, and the first pulse after the enable by 605 ps at tt (`make pulse-table` on commit 11aaea0, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way. The kick stays open (pulse_code_step_kick). The next attempt latches the code into the bank only after the detector has tripped, when the ramp is below the level and a released plate carries no charge that matters.
+The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 481 and 472 ps at tt and by 764 and 743 ps at ss_hot, and the first pulse after the enable by 577 ps at tt (`make pulse-table` on commit 985ce4d, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way. The kick stays open (pulse_code_step_kick). The next attempt latches the code into the bank only after the detector has tripped, when the ramp is below the level and a released plate carries no charge that matters.
 
 43. Reference buffer and a short low gap
 ========================================

@@ -386,23 +386,23 @@ With the former reference buffer the true edge after an extra one was lost at ev
 
 ### 5.13 Pulse delay
 
-The pulse cell discharges a binary bank of 255 MIM units through a res_high_po resistor and trips at a fixed fraction of vdd through a replica of its detector's gate-source drop, so the delay follows R x C (design notes, section 42). The code has eight bits and the trim starts at code 128. The table below is the pulse-path delay, from ref_in through the reference buffer to the pulse centre, at the probe codes, from `make pulse-table` on commit 11aaea0 (extracted ring, schematic blocks), including ff at 1.71 V and -40 °C with low passives. Its last three lines say how much later than the steady pulses the first pulse comes after the cell is enabled and after the code steps from 128 to 127 and back.
+The pulse cell discharges a binary bank of 255 MIM units through a res_high_po resistor and trips at a fixed fraction of vdd through a replica of its detector's gate-source drop, so the delay follows R x C (design notes, section 42). The code has eight bits and the trim starts at code 128. The table below is the pulse-path delay, from ref_in through the reference buffer to the pulse centre, at the probe codes, from `make pulse-table` on commit 985ce4d (extracted ring, schematic blocks), including ff at 1.71 V and -40 °C with low passives. Its last three lines say how much later than the steady pulses the first pulse comes after the cell is enabled and after the code steps from 128 to 127 and back.
 
 | Code | tt | ss_hot | ff_cold | ff, 1.71 V, -40 °C |
 |---|---|---|---|---|
-| 0 (ps) | 1048.8 | 1380.2 | 804.0 | 903.8 |
-| 64 (ps) | 1488.2 | 2065.7 | 1075.8 | 1174.8 |
-| 128 (ps) | 1908.9 | 2719.0 | 1337.5 | 1435.2 |
-| 192 (ps) | 2321.0 | 3357.8 | 1593.8 | 1689.9 |
-| 255 (ps) | 2721.0 | 3976.4 | 1842.5 | 1936.7 |
-| largest step between probe codes, pulse_lsb (ps) | 6.87 | 10.71 | 4.25 | 4.24 |
-| smaller reach from code 128, pulse_reach (ps) | 812.1 | 1257.4 | 505.0 | 501.5 |
-| pulse width (ps) | 273.4 | 389.4 | 203.4 | 250.1 |
-| first pulse after the enable, late by (ps) | 604.8 | 951.3 | 379.9 | 358.5 |
-| first pulse after code 128 to 127, late by (ps) | 516.6 | 817.7 | 296.2 | 301.8 |
-| first pulse after code 127 to 128, late by (ps) | 508.5 | 798.5 | 291.5 | 297.4 |
+| 0 (ps) | 1051.2 | 1379.4 | 806.6 | 914.0 |
+| 64 (ps) | 1497.9 | 2072.4 | 1083.4 | 1195.6 |
+| 128 (ps) | 1926.0 | 2733.7 | 1350.2 | 1465.7 |
+| 192 (ps) | 2345.3 | 3380.4 | 1611.6 | 1729.9 |
+| 255 (ps) | 2752.5 | 4006.5 | 1865.3 | 1985.9 |
+| largest step between probe codes, pulse_lsb (ps) | 6.98 | 10.83 | 4.33 | 4.40 |
+| smaller reach from code 128, pulse_reach (ps) | 826.5 | 1272.8 | 515.0 | 520.2 |
+| pulse width (ps) | 274.0 | 389.9 | 203.9 | 250.8 |
+| first pulse after the enable, late by (ps) | 577.3 | 904.7 | 364.9 | 350.0 |
+| first pulse after code 128 to 127, late by (ps) | 480.8 | 764.3 | 270.9 | 287.6 |
+| first pulse after code 127 to 128, late by (ps) | 472.1 | 742.7 | 266.0 | 282.9 |
 
-pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). A sink of three replica currents from the trip level makes the delay at code 128 follow the supply by -0.45, -0.58 and -0.33 ns/V at tt, ss_hot and ff_cold, against -0.59, -0.78 and -0.42 ns/V with the former 1.5 (development runs of the pulse path, design notes, section 42). An off bit's plate is left at ground with its capacitor charged when its bit drops out, so the first pulse after every code step comes late and kicks the ring (pulse_code_step_kick in `signoff/pending`).
+pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). The delay at code 128 follows the supply by -0.59 and -0.78 ns/V at tt and ss_hot (model benches), more than the former cell's -0.26 and -0.35 ns/V at code 64, and supply_step is open at ss_hot (design notes, section 42). An off bit's plate is left at ground with its capacitor charged when its bit drops out, so the first pulse after every code step comes late and kicks the ring (pulse_code_step_kick in `signoff/pending`).
 
 ## 6. Getting started
 
