@@ -402,7 +402,7 @@ The pulse cell discharges a binary bank of 255 MIM units through a res_high_po r
 | first pulse after code 128 to 127, late by (ps) | 480.8 | 764.3 | 270.9 | 287.6 |
 | first pulse after code 127 to 128, late by (ps) | 472.1 | 742.7 | 266.0 | 282.9 |
 
-pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). The delay at code 128 follows the supply by -0.59 and -0.78 ns/V at tt and ss_hot (model benches), more than the former cell's -0.26 and -0.35 ns/V at code 64, and supply_step is open at ss_hot (design notes, section 42). An off bit's plate is left at ground with its capacitor charged when its bit drops out, so the first pulse after every code step comes late and kicks the ring (pulse_code_step_kick in `signoff/pending`).
+pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). The delay at code 128 follows the supply by -0.59 and -0.78 ns/V at tt and ss_hot (development runs of the pulse path at the model bench's three supplies, and -0.78 ns/V in the model bench at ss_hot of the clean-clone sign-off run of commit 64faa81), more than the former cell's -0.26 and -0.35 ns/V at code 64, and supply_step is open at ss_hot (design notes, section 42). An off bit's plate is left at ground with its capacitor charged when its bit drops out, so the first pulse after every code step comes late and kicks the ring (pulse_code_step_kick in `signoff/pending`).
 
 ## 6. Getting started
 
