@@ -456,23 +456,21 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-A clean-clone run of `.ci/run` for commit f3764be, with the divider's windows, the eight-bit pulse cell and the window bench at three ratios, was stopped after 43 minutes, once the model bench at ff_cold had failed in its pulse-noise estimate (mended in the next commit); by then the unit tests, the ring, mux and model benches at every corner but that one and the spur bench at ss_hot had finished. The ring bench took 654 to 677 s a corner and the model bench 1288 to 1324 s in that run. The window bench took 498 to 710 s a corner in `signoff sim` runs with other runs beside it, against about 50 s for the former one-ratio bench, so the whole run will be longer than the 65 minutes that the clean-clone run of commit 4e23460 took; its time was not measured whole. The continuous-integration job for commit e68fd50 (`.ci/run` on a clean clone with an empty HOME, on eight cores) took 64 minutes against the 30 aimed at: 1.6 minutes of unit tests, 48.6 minutes for the rows of `signoff/nonivo.toml` at every corner, with `signoff/ring.toml` (10 minutes) beside them, and 13.7 minutes for the faults. The machine was not idle: for its first 25 minutes the job of commit fd8a9f3 and a loop bench ran beside it. The job for commit e01605d, on an idle machine and without the spur and window benches, took 52 minutes. The sign-off command runs eight bench corners at a time, so a bench's wall time in the job is two to four times its time alone. The table below gives each bench's wall time in the job of commit e68fd50 as the bench printed it, its ngspice run count and its limit, which is at least twice that time. The mux and output benches are plain decks that print no wall time; their times are those of the job of commit 20c2f83.
+The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone with an empty HOME, eight cores) failed after 94 minutes, because the spur bench at tt and at every mismatch sample ran past its 40-minute limit (design notes, section 45). Three changes followed: the spur bench's code source grows by one term a step, the window bench makes one locked run an operating point in place of two, and the model and loop benches share their block measurements at a corner. A clean-clone run of commit 118264f then finished the rows of `signoff/nonivo.toml` in 71.8 minutes, with two ngspice runs of a development bench beside it for most of that time, and was stopped in its faults after 78 minutes. It failed because its pulse cell, since taken back (design notes, section 42), left the window bench at tt with no pulse to read. Its spur rows were met at every corner and sample. The whole run is therefore still longer than the 65 minutes of the clean-clone run of commit 4e23460 and the 30 aimed at. The sign-off command runs eight bench corners at a time, and the spur bench's eight (three corners and five samples) hold most of those places for half an hour, so the loop and window benches, which start last, finish last. The table below gives each bench's wall time in the run of commit 118264f as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 10.7 | 10.3 | 10.5 | 53 | 30 |
-| model | 22.4 | 21.0 | 23.3 | 61 to 75 | 70 |
-| loop | 16.6 | 15.7 | 18.6 | 56 to 70 | 60 |
-| spur (five mismatch samples at tt: 7.6 to 16.3) | 24.1 | 26.8 | 24.9 | 14 to 19 | 40 |
-| window (three ratios, one locked run a point, `signoff sim` on commit 0f7fe42 beside a sign-off run, not in a job) | 7.2 | | | 22 | 70 |
-| mux (job of commit 20c2f83) | 10.8 | 10.7 | 14.7 | 1 | 35 |
-| output, five mismatch samples at tt (job of commit 20c2f83) | 1.0 to 2.6 | | | 1 | 20 |
-| logic | 3.8 | | | none (Icarus) | 20 |
-| flow | 6.9 | | | none (OpenROAD) | 40 |
+| ring | 12.0 | 11.6 | 12.2 | 53 | 30 |
+| model | 27.4 | 26.7 | 28.4 | 61 to 75 | 70 |
+| loop (block measurements read from the model bench's) | 22.8 | 22.9 | 25.9 | 4 to 12 | 60 |
+| spur (five mismatch samples at tt: 16.9 to 27.6) | 35.9 | 33.5 | 41.7 | 14 to 19 | 90 |
+| window (three ratios, one locked run a point; tt stopped) | 22.1 | 20.6 | 18.4 | 22 | 70 |
+| mux | 4.2 | 4.8 | 6.5 | 1 | 35 |
+| output, five mismatch samples at tt | 1.1 to 1.5 | | | 1 | 20 |
+| logic | 9.8 | | | none (Icarus) | 20 |
+| flow | 15.9 | | | none (OpenROAD) | 40 |
 
-The spur bench's limit is less than twice its time in this loaded job; alone it took 5 to 7 minutes a corner.
-
-The model and loop benches cost most. They make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the other waits for it and reads them (`nonivo/cache.py`). The key holds the corner, its header and cell netlist, the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
+The spur and model benches cost most. The model and loop benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the other waits for it and reads them (`nonivo/cache.py`). The key holds the corner, its header and cell netlist, the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
 The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
