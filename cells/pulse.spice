@@ -1,6 +1,35 @@
 * ==============================================================================
 * pulse.spice  trimmable delay and injection pulse generator
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Code latch, one a bit
+* ------------------------------------------------------------------------------
+* Every bit has the same latch and the same driver, sized for the 128 switch
+* gates of bit 7, so all bits of a carry switch together.
+.subckt pulse_bit code open open_b gate vdd vss
+
+* pass gate
+xpn    stored   open     code     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the feedback is cut while open
+xpp    stored   open_b   code     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, same as xpn
+
+* store and clocked feedback
+xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xsn, drives the feedback and the driver gates
+xsn    stored_b stored   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the driver's nfet is the smaller gate
+xfp1   keep_p   stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfp2   stored   open     keep_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfn2   stored   open_b   keep_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfn1   keep_n   stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+
+* switch gate driver
+xdp    gate     stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 150 ps into the 110 fF of 128 switch gates and their line
+xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of xdp
+
+.ends pulse_bit
+
+* ------------------------------------------------------------------------------
+* Pulse cell
+* ------------------------------------------------------------------------------
 .subckt pulse ref code0 code1 code2 code3 code4 code5 code6 code7 en win nwin narrow inj vdd vss
 
 * window select and enable
@@ -51,19 +80,53 @@ xrr    ramp     tail     vss      sky130_fd_pr__res_high_po w=0.69 l=2.83 $ abou
 xrn1   tail     ref      tail_n   vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ wide, so its resistance stays small beside xrr
 xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ same as xrn1, series stack
 
+* code latch clock
+* The latches pass the code only while the ramp lies below the trip level,
+* from the detector's edge until ref falls. A bit released then keeps at most
+* the level's charge, and the next ramp trips before it can pull that plate
+* below ground. While the cell is disabled (en and g both low) the ramp is
+* held at vdd, the released plates leak to ground whatever the latch does, and
+* the latches pass the code, so the first enabled pulse already has the code
+* set before the enable. A shut window with en high holds the code until the
+* next trip.
+xci1   idle     en       idle_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high pull-up stack, static inputs
+xci2   idle_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high pull-up stack, one small gate on g
+xci3   idle     en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
+xci4   idle     g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, one small gate on g
+xco1   shut     edge     shut_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, adds under 1 fF to edge
+xco2   shut_n   ref      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, ref already carries the ramp switches
+xco3   shut     idle     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
+xco4   shut_p   idle     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xco6, in series with it
+xco5   shut     edge     shut_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, adds under 1 fF to edge
+xco6   shut     ref      shut_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, shut carries one inverter only
+xco7   open     shut     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
+xco8   open     shut     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
+xco9   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ same load as xco7
+xco10  open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco9
+
+* code latches
+xbit0  code0    open     open_b   gate0    vdd  vss  pulse_bit $ one latch a bit
+xbit1  code1    open     open_b   gate1    vdd  vss  pulse_bit $ one latch a bit
+xbit2  code2    open     open_b   gate2    vdd  vss  pulse_bit $ one latch a bit
+xbit3  code3    open     open_b   gate3    vdd  vss  pulse_bit $ one latch a bit
+xbit4  code4    open     open_b   gate4    vdd  vss  pulse_bit $ one latch a bit
+xbit5  code5    open     open_b   gate5    vdd  vss  pulse_bit $ one latch a bit
+xbit6  code6    open     open_b   gate6    vdd  vss  pulse_bit $ one latch a bit
+xbit7  code7    open     open_b   gate7    vdd  vss  pulse_bit $ one latch a bit
+
 * binary capacitor bank
 * Every bit is built from 2^k copies of one 1 x 1 um capacitor and one switch,
 * so the weights stay exactly binary at every corner and the delay cannot step
 * back at a major carry. The switch sits on the ground side to keep a full vdd
 * of gate drive whatever the ramp voltage.
-xsw0   bank0    code0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1 $ unit switch, bit k uses 2^k units
-xsw1   bank1    code1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2 $ two unit switches, bit 1 weight
-xsw2   bank2    code2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4 $ four unit switches, bit 2 weight
-xsw3   bank3    code3    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8 $ eight unit switches, bit 3 weight
-xsw4   bank4    code4    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16 $ 16 unit switches, bit 4 weight
-xsw5   bank5    code5    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32 $ 32 unit switches, bit 5 weight
-xsw6   bank6    code6    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64 $ 64 unit switches, bit 6 weight
-xsw7   bank7    code7    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=128 mult=128 $ 128 unit switches, bit 7 weight
+xsw0   bank0    gate0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1 $ unit switch, bit k uses 2^k units
+xsw1   bank1    gate1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2 $ two unit switches, bit 1 weight
+xsw2   bank2    gate2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4 $ four unit switches, bit 2 weight
+xsw3   bank3    gate3    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8 $ eight unit switches, bit 3 weight
+xsw4   bank4    gate4    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16 $ 16 unit switches, bit 4 weight
+xsw5   bank5    gate5    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32 $ 32 unit switches, bit 5 weight
+xsw6   bank6    gate6    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64 $ 64 unit switches, bit 6 weight
+xsw7   bank7    gate7    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=128 mult=128 $ 128 unit switches, bit 7 weight
 xcap0  ramp     bank0    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ about 2.6 fF, one LSB
 xcap1  ramp     bank1    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ two unit caps, bit 1 weight
 xcap2  ramp     bank2    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ four unit caps, bit 2 weight
@@ -126,4 +189,14 @@ cw_ramp  ramp     vss  10f $ top plates of the 255-unit array, about 100 um of m
 cw_edge  edge     vss  1f $ local to the pulse NAND
 cw_trip  trip     vss  1f $ replica to the detector gate
 cw_d     d        vss  1f $ window select to the latch
+cw_open  open     vss  3f $ along the eight code latches
+cw_openb open_b   vss  3f $ along the eight code latches
+cw_g0    gate0    vss  1f $ bit 0 switch gate line
+cw_g1    gate1    vss  1f $ bit 1 switch gate line
+cw_g2    gate2    vss  1f $ bit 2 switch gate line
+cw_g3    gate3    vss  1f $ bit 3 switch gate line
+cw_g4    gate4    vss  2f $ bit 4 switch gate line
+cw_g5    gate5    vss  3f $ bit 5 switch gate line
+cw_g6    gate6    vss  5f $ bit 6 switch gate line
+cw_g7    gate7    vss  8f $ bit 7 switch gate line, across half the array
 .ends pulse
