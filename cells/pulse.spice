@@ -14,8 +14,8 @@ xpn    stored   open     code     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xpp    stored   open_b   code     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, same as xpn
 
 * store and clocked feedback
-xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xsn, drives the feedback and the driver gates
-xsn    stored_b stored   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the driver's nfet is the smaller gate
+xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ turns the driver's nfet on fast, a bit is released on this edge
+xsn    stored_b stored   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xsp
 xfp1   keep_p   stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
 xfp2   stored   open     keep_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
 xfn2   stored   open_b   keep_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
@@ -23,7 +23,7 @@ xfn1   keep_n   stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 
 * switch gate driver
 xdp    gate     stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 150 ps into the 110 fF of 128 switch gates and their line
-xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of xdp
+xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ releases 128 plates within about 60 ps of the latch
 
 .ends pulse_bit
 
@@ -82,27 +82,29 @@ xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.
 
 * code latch clock
 * The latches pass the code only while the ramp lies below the trip level,
-* from the detector's edge until ref falls. A bit released then keeps at most
-* the level's charge, and the next ramp trips before it can pull that plate
-* below ground. While the cell is disabled (en and g both low) the ramp is
-* held at vdd, the released plates leak to ground whatever the latch does, and
-* the latches pass the code, so the first enabled pulse already has the code
-* set before the enable. A shut window with en high holds the code until the
-* next trip.
-xci1   idle     en       idle_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high pull-up stack, static inputs
-xci2   idle_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high pull-up stack, one small gate on g
-xci3   idle     en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
-xci4   idle     g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, one small gate on g
-xco1   shut     edge     shut_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, adds under 1 fF to edge
-xco2   shut_n   ref      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, ref already carries the ramp switches
-xco3   shut     idle     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static input
-xco4   shut_p   idle     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xco6, in series with it
-xco5   shut     edge     shut_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, adds under 1 fF to edge
-xco6   shut     ref      shut_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, shut carries one inverter only
-xco7   open     shut     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
-xco8   open     shut     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
-xco9   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ same load as xco7
-xco10  open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco9
+* from the pulse until ref falls. A bit released then keeps at most the
+* level's charge, and the next ramp trips before it can pull that plate below
+* ground. The flag is set from inj, because any load on edge slows the
+* detector's regeneration (1 fF there delayed the pulse by 7.5 ps at tt).
+* While the cell is disabled (en and g both low) the ramp is held at vdd, the
+* released plates leak to ground whatever the latch does, and the latches pass
+* the code, so the first enabled pulse already has the code set before the
+* enable. A shut window with en high holds the code until the next trip.
+xtf1   tripped_b ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clears the flag while ref is low
+xtf2   tripped_b inj      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, sets the flag, under 1 fF beside the ring on inj
+xtf3   tripped  tripped_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xtf4
+xtf4   tripped  tripped_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+xtf5   tripped_b tripped  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf2 overrides
+xtf6   tripped_b tripped  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf1 overrides
+
+xco1   open     tripped_b vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ opens the latches soon after the pulse starts
+xco2   open     en       open_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, no timing need
+xco3   open_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, one small gate on g
+xco4   open     tripped_b open_n  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, shuts the latches soon after ref falls
+xco5   open_n   en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4
+xco6   open_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4, one small gate on g
+xco7   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
+xco8   open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
 
 * code latches
 xbit0  code0    open     open_b   gate0    vdd  vss  pulse_bit $ one latch a bit
