@@ -14,7 +14,7 @@ xpn    stored   open     code     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xpp    stored   open_b   code     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, same as xpn
 
 * store and clocked feedback
-xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ turns the driver's nfet on fast, a bit is released on this edge
+xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ twice xsn, a bit is released on this edge
 xsn    stored_b stored   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xsp
 xfp1   keep_p   stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
 xfp2   stored   open     keep_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
@@ -22,8 +22,8 @@ xfn2   stored   open_b   keep_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xfn1   keep_n   stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
 
 * switch gate driver
-xdp    gate     stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 150 ps into the 110 fF of 128 switch gates and their line
-xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ releases 128 plates within about 60 ps of the latch
+xdp    gate     stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ turns bit 7 on in about 480 ps, well before ref falls
+xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as xdp, releases bit 7 in about 140 ps
 
 .ends pulse_bit
 
@@ -79,42 +79,6 @@ xrp2   ramp     g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xrr    ramp     tail     vss      sky130_fd_pr__res_high_po w=0.69 l=2.83 $ about 1.6 kOhm, LSB near 7 ps at tt with the unit capacitor and the lowered level
 xrn1   tail     ref      tail_n   vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ wide, so its resistance stays small beside xrr
 xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ same as xrn1, series stack
-
-* code latch clock
-* The latches pass the code only while the ramp lies below the trip level,
-* from the pulse until ref falls. A bit released then keeps at most the
-* level's charge, and the next ramp trips before it can pull that plate below
-* ground. The flag is set from inj, because any load on edge slows the
-* detector's regeneration (1 fF there delayed the pulse by 7.5 ps at tt).
-* While the cell is disabled (en and g both low) the ramp is held at vdd, the
-* released plates leak to ground whatever the latch does, and the latches pass
-* the code, so the first enabled pulse already has the code set before the
-* enable. A shut window with en high holds the code until the next trip.
-xtf1   tripped_b ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clears the flag while ref is low
-xtf2   tripped_b inj      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, sets the flag, under 1 fF beside the ring on inj
-xtf3   tripped  tripped_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xtf4
-xtf4   tripped  tripped_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-xtf5   tripped_b tripped  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf2 overrides
-xtf6   tripped_b tripped  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf1 overrides
-
-xco1   open     tripped_b vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ opens the latches soon after the pulse starts
-xco2   open     en       open_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, no timing need
-xco3   open_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, one small gate on g
-xco4   open     tripped_b open_n  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, shuts the latches soon after ref falls
-xco5   open_n   en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4
-xco6   open_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4, one small gate on g
-xco7   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
-xco8   open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
-
-* code latches
-xbit0  code0    open     open_b   gate0    vdd  vss  pulse_bit $ one latch a bit
-xbit1  code1    open     open_b   gate1    vdd  vss  pulse_bit $ one latch a bit
-xbit2  code2    open     open_b   gate2    vdd  vss  pulse_bit $ one latch a bit
-xbit3  code3    open     open_b   gate3    vdd  vss  pulse_bit $ one latch a bit
-xbit4  code4    open     open_b   gate4    vdd  vss  pulse_bit $ one latch a bit
-xbit5  code5    open     open_b   gate5    vdd  vss  pulse_bit $ one latch a bit
-xbit6  code6    open     open_b   gate6    vdd  vss  pulse_bit $ one latch a bit
-xbit7  code7    open     open_b   gate7    vdd  vss  pulse_bit $ one latch a bit
 
 * binary capacitor bank
 * Every bit is built from 2^k copies of one 1 x 1 um capacitor and one switch,
@@ -185,6 +149,40 @@ xpg4   inj_n    late_b   vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0
 * output driver
 xob1   inj      inj_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ inj edges near 60 ps into 25 fF
 xob2   inj      inj_b    vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ half of xob1, 25 fF inj load
+
+* trip flag, set by the pulse and cleared while ref is low
+* The flag is taken from inj, because any load on edge slows the detector's
+* regeneration (1 fF there delayed the pulse by 7.5 ps at tt).
+xtf1   flag_b   ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clears the flag while ref is low
+xtf2   flag_b   inj      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, sets the flag, under 1 fF beside the ring on inj
+xtf3   flag     flag_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xtf4, drives only the keeper
+xtf4   flag     flag_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives only the keeper
+xtf5   flag_b   flag     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf2 overrides
+xtf6   flag_b   flag     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf1 overrides
+
+* code latch clock
+* The latches pass the code from the pulse until ref falls, while the ramp lies
+* below the trip level, so a released plate keeps at most the level's charge.
+* While the cell is disabled (en and g low) they pass it at once, so the first
+* pulse after the enable has the code set before it.
+xco1   open     flag_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ opens the latches soon after the pulse starts
+xco2   open     en       open_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, no timing need
+xco3   open_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, one small gate on g
+xco4   open     flag_b   open_n   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, shuts the latches soon after ref falls
+xco5   open_n   en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4
+xco6   open_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4, one small gate on g
+xco7   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
+xco8   open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
+
+* code latches
+xbit0  code0    open     open_b   gate0    vdd  vss  pulse_bit $ one latch a bit
+xbit1  code1    open     open_b   gate1    vdd  vss  pulse_bit $ one latch a bit
+xbit2  code2    open     open_b   gate2    vdd  vss  pulse_bit $ one latch a bit
+xbit3  code3    open     open_b   gate3    vdd  vss  pulse_bit $ one latch a bit
+xbit4  code4    open     open_b   gate4    vdd  vss  pulse_bit $ one latch a bit
+xbit5  code5    open     open_b   gate5    vdd  vss  pulse_bit $ one latch a bit
+xbit6  code6    open     open_b   gate6    vdd  vss  pulse_bit $ one latch a bit
+xbit7  code7    open     open_b   gate7    vdd  vss  pulse_bit $ one latch a bit
 
 * wire loads
 cw_ramp  ramp     vss  10f $ top plates of the 255-unit array, about 100 um of met4

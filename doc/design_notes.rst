@@ -798,7 +798,29 @@ The resistor-discharge cell of section 33 tripped one gate-source drop below a d
 
 The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes, and the sink of fault 6 gives part of that back. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 
-The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 517 and 509 ps at tt and by 818 and 799 ps at ss_hot, and the first pulse after the enable by 605 ps at tt (`make pulse-table` on commit 11aaea0, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way. The kick stays open (pulse_code_step_kick). The next attempt latches the code into the bank only after the detector has tripped, when the ramp is below the level and a released plate carries no charge that matters.
+The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 517 and 509 ps at tt and by 818 and 799 ps at ss_hot, and the first pulse after the enable by 605 ps at tt (`make pulse-table` on commit 11aaea0, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way.
+
+The code now reaches the bank through one latch a bit, and the latches are open only from the pulse until ref falls. A flag set by inj and cleared while ref is low opens them, so a bit is released while the ramp lies below the trip level. Its plate keeps at most the level's charge, which the next ramp cannot pull below ground before it trips. A code step therefore reaches the bank one pulse later than before. While the cell is disabled (en and g both low) the latches pass the code at once. The ramp is then held at vdd and an idle plate leaks to ground whatever the latch holds, so holding the code would gain nothing, and the first pulse after the enable has the code set before it. A window shut with en high holds the code until the next trip, one reference edge later. Two faults were met (development runs of the pulse path, extracted ring).
+
+7. The flag was first taken from the detector's edge through a minimum gate, about 1 fF more on that node. It slowed the detector's regeneration and delayed every pulse by 7.5 ps at tt and about 6 ps at ff_cold. The flag is now set by inj, where the same gate sits beside the ring's input and moves the pulse by about 1 ps.
+8. With the flag driving the latches through a NOR gate and two inverters, and a 1 µm driver nfet, bit 7 was released well below the trip level. A plate released lower floats higher on the next ramp, so after the steps from 128 to 127 and back the delay rose by only 4.0 ps from 127 to 128 at tt and 2.1 ps at ff_cold, against 3.9 ps at ff_cold in runs held at each code. The flag now drives a single gate that clocks the latches, and the driver nfet is 2 µm wide, which gave 5.9 and 2.9 ps.
+
+The table below compares the first pulse after the enable and after the steps without and with the latches (`make pulse-table` on commits 11aaea0 and 44360c6, extracted ring).
+
+=============================================  ===========  ===========  ===========
+Lateness of the first pulse (ps)               tt           ss_hot       ff_cold
+=============================================  ===========  ===========  ===========
+after the enable, former cell                  604.8        951.3        379.9
+after the enable, latched code                 605.0        951.4        380.0
+after code 128 to 127, former cell             516.6        817.7        296.2
+after code 128 to 127, latched code            13.5         21.8         7.7
+after code 127 to 128, former cell             508.5        798.5        291.5
+after code 127 to 128, latched code            -6.2         -10.1        -2.9
+=============================================  ===========  ===========  ===========
+
+The first pulse after a step still carries the former code, so it differs from the steady ones by about one code step. The LSB, reach and width moved by at most 1.1 ps, and the supply slope at code 128 read -0.455 and -0.579 ns/V at tt and ss_hot against -0.454 and -0.578 ns/V without the latches (development runs of the pulse path at the three supplies of the model bench). A step made while the ramp falls, 0.8 ns after ref_in rises, moved that pulse by -352 and -354 ps at tt without the latches and now moves it by 0.4 ps either way, because the step waits for the trip (a development deck of the pulse path with the code steps of the table, extracted ring).
+
+The first pulse after the enable is as late as before, because a plate left idle while the ramp is held at vdd leaks to ground, and only a device on the plates, which loads the ramp, could hold it (pulse_code_step_kick). A released plate also floats slightly above the level at which a plate clamped since the operating point sits, so after the steps the delay at code 128 reads 7.4, 12.6 and 5.0 ps below the table at tt, ss_hot and ff_cold. Most of that is the table's own slow settling from the operating point. At ss_hot, into a lumped 25 fF load, code 127 held from the operating point read 8.0 ps above the released plates at the first pulse after the step and 2.8 ps above them 350 ns later.
 
 43. Reference buffer and a short low gap
 ========================================

@@ -386,23 +386,23 @@ With the former reference buffer the true edge after an extra one was lost at ev
 
 ### 5.13 Pulse delay
 
-The pulse cell discharges a binary bank of 255 MIM units through a res_high_po resistor and trips at a fixed fraction of vdd through a replica of its detector's gate-source drop, so the delay follows R x C (design notes, section 42). The code has eight bits and the trim starts at code 128. The table below is the pulse-path delay, from ref_in through the reference buffer to the pulse centre, at the probe codes, from `make pulse-table` on commit 11aaea0 (extracted ring, schematic blocks), including ff at 1.71 V and -40 °C with low passives. Its last three lines say how much later than the steady pulses the first pulse comes after the cell is enabled and after the code steps from 128 to 127 and back.
+The pulse cell discharges a binary bank of 255 MIM units through a res_high_po resistor and trips at a fixed fraction of vdd through a replica of its detector's gate-source drop, so the delay follows R x C (design notes, section 42). The code has eight bits and the trim starts at code 128. It reaches the bank through one latch a bit, open only from the pulse until ref falls, so a bit is released while the ramp lies below the trip level and a code step takes effect at the second pulse after it. While the cell is disabled the latches pass the code, so the first pulse after the enable has it. The table below is the pulse-path delay, from ref_in through the reference buffer to the pulse centre, at the probe codes, from `make pulse-table` on commit 44360c6 (extracted ring, schematic blocks), including ff at 1.71 V and -40 °C with low passives. Its last three lines say how much later than the steady pulses the first pulse comes after the cell is enabled and after the code steps from 128 to 127 and back.
 
 | Code | tt | ss_hot | ff_cold | ff, 1.71 V, -40 °C |
 |---|---|---|---|---|
-| 0 (ps) | 1048.8 | 1380.2 | 804.0 | 903.8 |
-| 64 (ps) | 1488.2 | 2065.7 | 1075.8 | 1174.8 |
-| 128 (ps) | 1908.9 | 2719.0 | 1337.5 | 1435.2 |
-| 192 (ps) | 2321.0 | 3357.8 | 1593.8 | 1689.9 |
-| 255 (ps) | 2721.0 | 3976.4 | 1842.5 | 1936.7 |
-| largest step between probe codes, pulse_lsb (ps) | 6.87 | 10.71 | 4.25 | 4.24 |
-| smaller reach from code 128, pulse_reach (ps) | 812.1 | 1257.4 | 505.0 | 501.5 |
-| pulse width (ps) | 273.4 | 389.4 | 203.4 | 250.1 |
-| first pulse after the enable, late by (ps) | 604.8 | 951.3 | 379.9 | 358.5 |
-| first pulse after code 128 to 127, late by (ps) | 516.6 | 817.7 | 296.2 | 301.8 |
-| first pulse after code 127 to 128, late by (ps) | 508.5 | 798.5 | 291.5 | 297.4 |
+| 0 (ps) | 1050.3 | 1382.2 | 805.2 | 904.9 |
+| 64 (ps) | 1489.1 | 2067.2 | 1076.5 | 1175.7 |
+| 128 (ps) | 1909.9 | 2720.7 | 1338.1 | 1436.0 |
+| 192 (ps) | 2321.8 | 3359.4 | 1594.4 | 1690.6 |
+| 255 (ps) | 2722.0 | 3977.5 | 1843.0 | 1937.2 |
+| largest step between probe codes, pulse_lsb (ps) | 6.86 | 10.70 | 4.24 | 4.23 |
+| smaller reach from code 128, pulse_reach (ps) | 812.1 | 1256.7 | 504.9 | 501.2 |
+| pulse width (ps) | 272.6 | 388.8 | 202.5 | 249.0 |
+| first pulse after the enable, late by (ps) | 605.0 | 951.4 | 380.0 | 358.4 |
+| first pulse after code 128 to 127, late by (ps) | 13.5 | 21.8 | 7.7 | 8.7 |
+| first pulse after code 127 to 128, late by (ps) | -6.2 | -10.1 | -2.9 | -3.1 |
 
-pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). A sink of three replica currents from the trip level makes the delay at code 128 follow the supply by -0.45, -0.58 and -0.33 ns/V at tt, ss_hot and ff_cold, against -0.59, -0.78 and -0.42 ns/V with the former 1.5 (development runs of the pulse path, design notes, section 42). An off bit's plate is left at ground with its capacitor charged when its bit drops out, so the first pulse after every code step comes late and kicks the ring (pulse_code_step_kick in `signoff/pending`).
+pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps, a quarter of the 550 MHz ring period and 10%) are rows of the model bench at every corner. The width lies outside 250 to 350 ps at ss_hot and ff_cold, as the former cell's did, because it comes from a chain of gates (pulse_width_corners in `signoff/pending`). A sink of three replica currents from the trip level makes the delay at code 128 follow the supply by -0.45, -0.58 and -0.33 ns/V at tt, ss_hot and ff_cold, against -0.59, -0.78 and -0.42 ns/V with the former 1.5, and the latches left it within 0.001 ns/V at tt and ss_hot (development runs of the pulse path, design notes, section 42). The first pulse after a code step still carries the former code, so it differs from the steady ones by about one code step, where the former cell delayed it by 292 to 818 ps. The first pulse after the enable still comes late, because an idle plate leaks to ground while the ramp is held at vdd (pulse_code_step_kick in `signoff/pending`). After a step the released plates float slightly higher than plates clamped since the operating point, so the delay at code 128 reads 5 to 13 ps below the table, most of which is the table's own slow settling (design notes, section 42).
 
 ## 6. Getting started
 
