@@ -1,6 +1,35 @@
 * ==============================================================================
 * pulse.spice  trimmable delay and injection pulse generator
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Code latch, one a bit
+* ------------------------------------------------------------------------------
+* Every bit has the same latch and the same driver, sized for the 128 switch
+* gates of bit 7, so all bits of a carry switch together.
+.subckt pulse_bit code open open_b gate vdd vss
+
+* pass gate
+xpn    stored   open     code     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the feedback is cut while open
+xpp    stored   open_b   code     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, same as xpn
+
+* store and clocked feedback
+xsp    stored_b stored   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ twice xsn, a bit is released on this edge
+xsn    stored_b stored   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xsp
+xfp1   keep_p   stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfp2   stored   open     keep_p   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfn2   stored   open_b   keep_n   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+xfn1   keep_n   stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, only holds stored
+
+* switch gate driver
+xdp    gate     stored_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ turns bit 7 on in about 480 ps, well before ref falls
+xdn    gate     stored_b vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as xdp, releases bit 7 in about 140 ps
+
+.ends pulse_bit
+
+* ------------------------------------------------------------------------------
+* Pulse cell
+* ------------------------------------------------------------------------------
 .subckt pulse ref code0 code1 code2 code3 code4 code5 code6 code7 en win nwin narrow inj vdd vss
 
 * window select and enable
@@ -56,14 +85,14 @@ xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.
 * so the weights stay exactly binary at every corner and the delay cannot step
 * back at a major carry. The switch sits on the ground side to keep a full vdd
 * of gate drive whatever the ramp voltage.
-xsw0   bank0    code0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1 $ unit switch, bit k uses 2^k units
-xsw1   bank1    code1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2 $ two unit switches, bit 1 weight
-xsw2   bank2    code2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4 $ four unit switches, bit 2 weight
-xsw3   bank3    code3    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8 $ eight unit switches, bit 3 weight
-xsw4   bank4    code4    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16 $ 16 unit switches, bit 4 weight
-xsw5   bank5    code5    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32 $ 32 unit switches, bit 5 weight
-xsw6   bank6    code6    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64 $ 64 unit switches, bit 6 weight
-xsw7   bank7    code7    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=128 mult=128 $ 128 unit switches, bit 7 weight
+xsw0   bank0    gate0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1 $ unit switch, bit k uses 2^k units
+xsw1   bank1    gate1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2 $ two unit switches, bit 1 weight
+xsw2   bank2    gate2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4 $ four unit switches, bit 2 weight
+xsw3   bank3    gate3    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8 $ eight unit switches, bit 3 weight
+xsw4   bank4    gate4    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16 $ 16 unit switches, bit 4 weight
+xsw5   bank5    gate5    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32 $ 32 unit switches, bit 5 weight
+xsw6   bank6    gate6    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64 $ 64 unit switches, bit 6 weight
+xsw7   bank7    gate7    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=128 mult=128 $ 128 unit switches, bit 7 weight
 xcap0  ramp     bank0    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ about 2.6 fF, one LSB
 xcap1  ramp     bank1    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ two unit caps, bit 1 weight
 xcap2  ramp     bank2    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ four unit caps, bit 2 weight
@@ -122,9 +151,53 @@ xpg4   inj_n    late_b   vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0
 xob1   inj      inj_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ inj edges near 60 ps into 25 fF
 xob2   inj      inj_b    vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ half of xob1, 25 fF inj load
 
+* trip flag, set by the pulse and cleared while ref is low
+* The flag is taken from inj, because any load on edge slows the detector's
+* regeneration (1 fF there delayed the pulse by 7.5 ps at tt).
+xtf1   flag_b   ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, clears the flag while ref is low
+xtf2   flag_b   inj      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, sets the flag, under 1 fF beside the ring on inj
+xtf3   flag     flag_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice xtf4, drives only the keeper
+xtf4   flag     flag_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives only the keeper
+xtf5   flag_b   flag     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf2 overrides
+xtf6   flag_b   flag     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, weak keeper that xtf1 overrides
+
+* code latch clock
+* The latches pass the code from the pulse until ref falls, while the ramp lies
+* below the trip level, so a released plate keeps at most the level's charge.
+* While the cell is disabled (en and g low) they pass it at once, so the first
+* pulse after the enable has the code set before it.
+xco1   open     flag_b   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ opens the latches soon after the pulse starts
+xco2   open     en       open_p   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, no timing need
+xco3   open_p   g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, one small gate on g
+xco4   open     flag_b   open_n   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two-high stack, shuts the latches soon after ref falls
+xco5   open_n   en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4
+xco6   open_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xco4, one small gate on g
+xco7   open_b   open     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives eight pass gates and feedbacks
+xco8   open_b   open     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of xco7
+
+* code latches
+xbit0  code0    open     open_b   gate0    vdd  vss  pulse_bit $ one latch a bit
+xbit1  code1    open     open_b   gate1    vdd  vss  pulse_bit $ one latch a bit
+xbit2  code2    open     open_b   gate2    vdd  vss  pulse_bit $ one latch a bit
+xbit3  code3    open     open_b   gate3    vdd  vss  pulse_bit $ one latch a bit
+xbit4  code4    open     open_b   gate4    vdd  vss  pulse_bit $ one latch a bit
+xbit5  code5    open     open_b   gate5    vdd  vss  pulse_bit $ one latch a bit
+xbit6  code6    open     open_b   gate6    vdd  vss  pulse_bit $ one latch a bit
+xbit7  code7    open     open_b   gate7    vdd  vss  pulse_bit $ one latch a bit
+
 * wire loads
 cw_ramp  ramp     vss  10f $ top plates of the 255-unit array, about 100 um of met4
 cw_edge  edge     vss  1f $ local to the pulse NAND
 cw_trip  trip     vss  1f $ replica to the detector gate
 cw_d     d        vss  1f $ window select to the latch
+cw_open  open     vss  3f $ along the eight code latches
+cw_openb open_b   vss  3f $ along the eight code latches
+cw_g0    gate0    vss  1f $ bit 0 switch gate line
+cw_g1    gate1    vss  1f $ bit 1 switch gate line
+cw_g2    gate2    vss  1f $ bit 2 switch gate line
+cw_g3    gate3    vss  1f $ bit 3 switch gate line
+cw_g4    gate4    vss  2f $ bit 4 switch gate line
+cw_g5    gate5    vss  3f $ bit 5 switch gate line
+cw_g6    gate6    vss  5f $ bit 6 switch gate line
+cw_g7    gate7    vss  8f $ bit 7 switch gate line, across half the array
 .ends pulse
