@@ -484,8 +484,11 @@ def lock_point(bands, ratio=15):
 # Whole set
 # ------------------------------------------------------------------------------
 
-def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
+def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_filter=True):
     """Every block measurement the model needs at one corner, as a JSON-ready dict.
+
+    Without with_filter the loop filter is left for the caller to measure, and
+    no deck places the lpf cell.
 
     "reached" says for each ratio whether its band holds the target inside the
     window. Where 750 MHz is not reached, the fb delay is taken at the window
@@ -502,7 +505,7 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
         return value
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        filter_job = pool.submit(timed, "filter", filter_values, corner, folder / "filter")
+        filter_job = pool.submit(timed, "filter", filter_values, corner, folder / "filter") if with_filter else None
         delay_job = pool.submit(timed, "pulse", delays.pulse_delays, _at(corner, folder))
         flop_job = pool.submit(timed, "flop", flop_offset, corner, folder / "flop")
         window_volts = pool.submit(timed, "window", ring.window, _at(corner, folder)).result()
@@ -529,7 +532,7 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO):
             "lock_code": code,
             "lock_band": band,
             "lock_vctrl": vctrl_lock,
-            "filter": filter_job.result(),
+            "filter": filter_job.result() if filter_job else None,
             "pulse_zero_s": pulse_zero,
             "pulse_lsb_s": pulse_lsb,
             "pulse_table": [[code, centre] for code, centre in sorted(pulse_table.items())],

@@ -2,6 +2,7 @@
 # ngspice.py  deck set-up, batch runs and printed figures
 # ==============================================================================
 
+import contextlib
 import os
 import pathlib
 import re
@@ -21,6 +22,7 @@ _INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
 
 
 _runs = {"count": 0, "lock": threading.Lock()}
+_refused = {"cells": [], "lock": threading.Lock()}
 
 
 class SimulationError(RuntimeError):
@@ -56,12 +58,42 @@ def header_lines(corner):
             ".option method=trap"]
 
 
+@contextlib.contextmanager
+def refusing(cells):
+    """While inside, every run in this process fails on a deck that places one of cells."""
+    with _refused["lock"]:
+        _refused["cells"].append(frozenset(cells))
+    try:
+        yield
+    finally:
+        with _refused["lock"]:
+            _refused["cells"].remove(frozenset(cells))
+
+
+def placed_cells(deck):
+    """Names of the subcircuits that the deck's instance lines place."""
+    cells = set()
+    for line in deck.splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional:
+            cells.add(positional[-1])
+    return cells
+
+
 def run(deck, folder, name, timeout=None, breakpoints=False):
     """Run one batch deck; returns the log, raises SimulationError on any failure.
 
     With breakpoints, a transient that a 'stop when' condition paused (and a later
     resume continued) is not an error, and the caller must check where it ended.
     """
+    with _refused["lock"]:
+        refused = set().union(*_refused["cells"]) & placed_cells(deck)
+    if refused:
+        raise SimulationError(f"{name}: the deck places {', '.join(sorted(refused))}, which the measurement "
+                              "under way left out of its cache key")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"

@@ -4,7 +4,7 @@
 
 import pytest
 
-from nonivo import cache
+from nonivo import cache, ngspice
 from nonivo.ngspice import Corner, SimulationError
 
 
@@ -77,3 +77,69 @@ def test_a_missing_netlist_fails(tmp_path):
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(SimulationError):
         cache.shared("characterise", corner, (15,), Counter(1), folder=tmp_path / "cache")
+
+
+# ------------------------------------------------------------------------------
+# Cells left out of the key
+# ------------------------------------------------------------------------------
+
+FILTER_NETLIST = """.subckt ring a b
+xi a b inverter
+.ends
+.subckt lpf vctrl vdd vss
+xr1 vctrl zero vss sky130_fd_pr__res_high_po w=0.35 l={length}
+.ends
+"""
+
+
+def test_a_left_out_cell_does_not_change_the_key(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    whole = corner_in(tmp_path / "a", FILTER_NETLIST.format(length="9.1"))
+    halved = corner_in(tmp_path / "b", FILTER_NETLIST.format(length="4.4"))
+    assert cache.key(whole, "characterise", (15,), ("lpf",)) == cache.key(halved, "characterise", (15,), ("lpf",))
+    assert cache.key(whole, "characterise", (15,)) != cache.key(halved, "characterise", (15,))
+
+
+def test_a_kept_cell_still_changes_the_key(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    before = corner_in(tmp_path / "a", FILTER_NETLIST.format(length="9.1"))
+    after = corner_in(tmp_path / "b", FILTER_NETLIST.format(length="9.1").replace("xi a b", "xi b a"))
+    assert cache.key(before, "characterise", (15,), ("lpf",)) != cache.key(after, "characterise", (15,), ("lpf",))
+
+
+def test_a_definition_without_its_end_fails(tmp_path):
+    corner = corner_in(tmp_path, ".subckt lpf vctrl vdd vss\nxr1 vctrl zero vss res\n")
+    with pytest.raises(SimulationError):
+        cache.key(corner, "characterise", (15,), ("lpf",))
+
+
+def test_placed_cells_reads_the_last_node_free_word():
+    deck = ("xlpf vctrl vdd 0 lpf\n"
+            "xr1 a b c sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 26 squares\n"
+            "* xcomment a b ring\n"
+            "r1 a b 1k\n")
+    assert ngspice.placed_cells(deck) == {"lpf", "sky130_fd_pr__res_high_po"}
+
+
+def test_a_deck_that_places_a_left_out_cell_fails(tmp_path):
+    corner = corner_in(tmp_path, FILTER_NETLIST.format(length="9.1"))
+
+    def places_the_filter():
+        ngspice.run("filter\nxlpf vctrl vdd 0 lpf\n.end\n", tmp_path / "run", "filter")
+        return 1
+
+    with pytest.raises(SimulationError, match="lpf"):
+        cache.shared("characterise", corner, (15,), places_the_filter, folder=tmp_path / "cache", without=("lpf",))
+    assert not list((tmp_path / "cache").glob("*.pickle"))
+    assert not (tmp_path / "run" / "filter.sp").exists()
+
+
+def test_the_refusal_ends_with_the_measurement(tmp_path):
+    corner = corner_in(tmp_path, FILTER_NETLIST.format(length="9.1"))
+    cache.shared("characterise", corner, (15,), Counter(1), folder=tmp_path / "cache", without=("lpf",))
+    assert "lpf" in ngspice.placed_cells("xlpf vctrl vdd 0 lpf\n")
+    with ngspice.refusing(()):
+        pass
+    assert not any(ngspice._refused["cells"])
