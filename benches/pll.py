@@ -31,7 +31,6 @@ LOCK_STATE, TRIM_STATE = 5, 6   # the sequencer's LOCK and TRIM states
 LOOP_SETTLE = 1e-6         # s, integer lock the sequencer keeps in TRIM before injection goes on
 TRIM_HOLD = 0.3e-6         # s, the trim's pump hold, cut short
 TOP_CODE = 255             # last code of the 8-bit pulse delay
-FILTER_CELLS = ("lpf",)    # measured at every run, kept out of the shared measurements
 
 
 class BenchError(RuntimeError):
@@ -50,9 +49,9 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     figures are shared with the other bench at the same corner (nonivo.cache).
     """
     measured = cache.shared("characterise", corner, (lock_ratio,),
-                            lambda: characterise.characterise(corner, corner.folder, lock_ratio, with_filter=False),
-                            without=FILTER_CELLS)
-    measured = dict(measured, filter=characterise.filter_values(corner, corner.folder / "characterise" / "filter"))
+                            lambda: characterise.characterise(corner, corner.folder, lock_ratio, with_loop_blocks=False),
+                            without=characterise.LOOP_CELLS)
+    measured = dict(measured, **characterise.loop_blocks(corner, corner.folder / "characterise", measured))
     band, vctrl = measured["lock_band"], measured["lock_vctrl"]
     pump_code = measured["lock_code"]
 
@@ -61,7 +60,7 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         injection_job = pool.submit(cache.shared, "injection", corner, (band, vctrl, tuple(measured["window"])),
-                                    injection_figures, None, FILTER_CELLS)
+                                    injection_figures, None, characterise.LOOP_CELLS)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()

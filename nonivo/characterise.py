@@ -484,11 +484,14 @@ def lock_point(bands, ratio=15):
 # Whole set
 # ------------------------------------------------------------------------------
 
-def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_filter=True):
+LOOP_CELLS = ("lpf", "pump")   # placed only by loop_blocks
+
+
+def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_loop_blocks=True):
     """Every block measurement the model needs at one corner, as a JSON-ready dict.
 
-    Without with_filter the loop filter is left for the caller to measure, and
-    no deck places the lpf cell.
+    Without with_loop_blocks the filter and pump are left for loop_blocks, and
+    no deck places the lpf or pump cell.
 
     "reached" says for each ratio whether its band holds the target inside the
     window. Where 750 MHz is not reached, the fb delay is taken at the window
@@ -505,17 +508,14 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_filter=True):
         return value
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        filter_job = pool.submit(timed, "filter", filter_values, corner, folder / "filter") if with_filter else None
         delay_job = pool.submit(timed, "pulse", delays.pulse_delays, _at(corner, folder))
         flop_job = pool.submit(timed, "flop", flop_offset, corner, folder / "flop")
         window_volts = pool.submit(timed, "window", ring.window, _at(corner, folder)).result()
         centre = 0.5 * sum(window_volts)
-        pump_job = pool.submit(timed, "pump", pump_currents, corner, folder / "pump", centre)
         bands = timed("bands", band_curves, corner, folder, window_volts, pool, None, True, lock_ratio)
 
         band, vctrl_lock = lock_point(bands)
         code = pump_code(band, 15)
-        offset_job = pool.submit(timed, "offset", pump_offset, corner, folder / "offset", centre, code)
         feedback_job = pool.submit(timed, "fb", delays.feedback_delay, _at(corner, folder), band, vctrl_lock)
         supply_job = pool.submit(timed, "supply", supply.supply_slopes, _at(corner, folder))
 
@@ -527,12 +527,10 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_filter=True):
             "vdd": corner.vdd,
             "temp": corner.temp,
             "window": list(window_volts),
-            "pump": pump_job.result(),
             "pump_vctrl": centre,
             "lock_code": code,
             "lock_band": band,
             "lock_vctrl": vctrl_lock,
-            "filter": filter_job.result() if filter_job else None,
             "pulse_zero_s": pulse_zero,
             "pulse_lsb_s": pulse_lsb,
             "pulse_table": [[code, centre] for code, centre in sorted(pulse_table.items())],
@@ -546,9 +544,30 @@ def characterise(corner, folder=None, lock_ratio=LOCK_RATIO, with_filter=True):
             "clock_delay_s": clock_delay,
             "half_period_s": half_period,
             "flop_offset_s": flop_job.result(),
-            **offset_job.result(),
             **bands,
         }
+        if with_loop_blocks:
+            result.update(timed("loop blocks", loop_blocks, corner, folder, result, pool))
     timings["total"] = time.time() - started
     result["seconds"] = timings
     return result
+
+
+def loop_blocks(corner, folder, measured, pool=None):
+    """Filter, pump currents at the window centre and pump offset at the lock code.
+
+    These are the only characterisation decks that place the lpf and pump
+    cells, so the rest can be shared while they are measured at every run.
+    """
+    folder = pathlib.Path(folder)
+    centre, code = measured["pump_vctrl"], measured["lock_code"]
+    own = pool is None
+    pool = pool or concurrent.futures.ThreadPoolExecutor(WORKERS)
+    try:
+        filter_job = pool.submit(filter_values, corner, folder / "filter")
+        pump_job = pool.submit(pump_currents, corner, folder / "pump", centre)
+        offset_job = pool.submit(pump_offset, corner, folder / "offset", centre, code)
+        return {"filter": filter_job.result(), "pump": pump_job.result(), **offset_job.result()}
+    finally:
+        if own:
+            pool.shutdown()
