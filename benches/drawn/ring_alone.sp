@@ -37,15 +37,16 @@ xload3n  n3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 .control
 set num_threads=1
-tran 10p 100n 0 10p
+* 30 crossings come by 45 ns at 700 MHz
+tran 10p 60n 0 10p
 let diff = v(p0) - v(n0)
 meas tran tfirst when diff=0 rise=10
-meas tran tlast  when diff=0 rise=50
+meas tran tlast  when diff=0 rise=30
 if tlast gt tfirst
-  let f_fast_mhz = 40 / (tlast - tfirst) / 1e6
+  let f_fast_mhz = 20 / (tlast - tfirst) / 1e6
   echo "f_fast_mhz = $&f_fast_mhz"
 else
-  echo "ring_alone: fewer than 50 rising crossings of p0 - n0"
+  echo "ring_alone: fewer than 30 rising crossings of p0 - n0"
 end
 quit
 .endc
