@@ -76,7 +76,7 @@ xlb2   g        g_b      vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 * fraction of vdd a time R x C later whatever the supply.
 xrp1   ramp     ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ precharges the full 255-unit bank within the low phase
 xrp2   ramp     g        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the ramp high while gated off
-xrr    ramp     tail     vss      sky130_fd_pr__res_high_po w=0.69 l=3.45 $ about 1.9 kOhm, LSB near 7 ps at tt with the unit capacitor
+xrr    ramp     tail     vss      sky130_fd_pr__res_high_po w=0.69 l=2.83 $ about 1.6 kOhm, LSB near 7 ps at tt with the unit capacitor and the lowered level
 xrn1   tail     ref      tail_n   vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ wide, so its resistance stays small beside xrr
 xrn2   tail_n   g        vss      vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ same as xrn1, series stack
 
@@ -105,10 +105,9 @@ xcap7  ramp     bank7    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 $ 128 unit cap
 * trip reference
 * level is a fixed fraction of vdd, and trip sits one replica gate-source drop
 * above it, so xde1 draws its share of the mirror current as the ramp passes
-* level, whatever the threshold. xmn1 takes half a replica current more out of
+* level, whatever the threshold. xmn1 takes two replica currents more out of
 * level than the replica puts in. That draw grows with the supply, so the
-* ramp's delay rises slightly with vdd and offsets part of the faster gates
-* after it.
+* ramp's delay rises with vdd and offsets most of the faster gates after it.
 xtu    vdd      level    vss      sky130_fd_pr__res_high_po w=0.35 l=31 $ divider top
 xtl    level    vss      vss      sky130_fd_pr__res_high_po w=0.35 l=13 $ divider bottom, sets the trip fraction
 xlc    level    vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 $ about 55 fF, holds level while the ramp falls
@@ -118,7 +117,7 @@ xmp1   trip     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29
 xmp2   sensed   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.725 as=1.45 pd=3.08 ps=6.16 nf=2 $ five replica currents against ten widths, trips a little above level
 xmp3   nbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1 mult=1 $ copy of the replica current for the sink
 xmn0   nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sink mirror diode, long for matching
-xmn1   level    nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ takes 1.5 replica currents out of level
+xmn1   level    nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ takes three replica currents out of level
 xtd    trip     trip     level    vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ replica of xde1 at one tenth of its width
 xtc    trip     vss      sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1 $ about 130 fF, limits the dip as the ramp falls
 

@@ -794,7 +794,7 @@ The resistor-discharge cell of section 33 tripped one gate-source drop below a d
 3. The detector cannot pull its output below the ramp (about 0.5 V), against the next inverter's threshold of about 0.75 V, so the edge came 100 ps late and followed the supply. A skewed inverter and a pull-down fed back from the edge, released while ref is low, mend it.
 4. At ss_hot the gate latch, driving the ramp switch directly, was still half way after the 150 ps low gap before a true edge, and the true pulse came 86 to 240 ps late. The latch now has a lightly loaded holding node and its own driver for the gate, and the true pulse moves 11 ps.
 5. The replica's current lifted the trip level by an amount that falls with the supply. A sink of 1.5 replica currents from the level moved the pulse path's slope at ss_hot from -0.82 to -0.75 ns/V and the model's supply_step there from 151.5 to 145.8 ps.
-6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. A sink of three replica currents, which lowers the level by a share that grows with the supply, with the ramp resistor shortened from 3.45 to 2.83 µm to hold the LSB, moved the slope at code 128 from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold; development runs of the pulse path at the model bench's three supplies). In the clean-clone sign-off run of commit 118264f the model bench then read supply_step 89.7, 138.0 and 65.0 ps, pulse_lsb 10.71 ps at ss_hot and pulse_reach 503.6 ps at ff_cold, all met. In the same run the window bench at tt, ratio 13 with the ring 3 MHz slow, trimmed from code 148 to 117 in one step, and when narrow was raised the window opened only about 100 ps before the reference edge. The next pulse was refused, the ring drifted, and every later pulse was lost, so the bench had no clean pulse to read and stopped. The former sink was restored, and supply_step stays open with this second attempt. A sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for.
+6. With the pulse-width chain at 0.34 µm and the reference buffer of section 43, supply_step read 155.3 ps at ss_hot against 150. A sink of three replica currents, which lowers the level by a share that grows with the supply, with the ramp resistor shortened from 3.45 to 2.83 µm to hold the LSB, moved the slope at code 128 from -0.59, -0.78 and -0.42 ns/V to -0.45, -0.58 and -0.33 ns/V (tt, ss_hot, ff_cold; development runs of the pulse path at the model bench's three supplies). In the clean-clone sign-off run of commit 118264f the model bench then read supply_step 89.7, 138.0 and 65.0 ps, pulse_lsb 10.71 ps at ss_hot and pulse_reach 503.6 ps at ff_cold, all met. In the same run the window bench at tt, ratio 13 with the ring 3 MHz slow, trimmed from code 148 to 117 in one step, and when narrow was raised the window opened only about 100 ps before the reference edge. The next pulse was refused, the ring drifted, and every later pulse was lost, so the bench had no clean pulse to read and stopped. The former sink was restored, and supply_step stays open with this second attempt. A sink of four replica currents gained 0.1 ns/V more but lifted the LSB at ss_hot against the reach at ff_cold by 3%, which the two limits do not leave room for. The same sink went back in with the code latches below, which end the kick. The model bench at ss_hot then read supply_step 137.7 ps, pulse_lsb 10.70 ps and pulse_reach 1256.4 ps, and the window bench at tt counted no stray and no missed pulse, ratio 13 with the ring 3 MHz slow included (`signoff sim` of each at that corner on the working tree after commit fc0dab4, extracted ring).
 
 The delay follows the supply more than the former cell's did at its trim code, because the former threshold-based trip gave a rising supply slope that a fixed fraction of vdd removes. The pulse is 262 ps wide at tt but 373 ps at ss_hot and 195 ps at ff_cold, since the width still comes from a chain of gates.
 

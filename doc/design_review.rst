@@ -355,8 +355,8 @@ The landed design after the held-injection work was read as a designer reads it:
    * - 42
      - The ramp tripped one gate-source drop below a diode stack, so the delay followed the threshold. The 127-code range was 1.54, 2.47 and 0.95 ns and the LSB 12.2, 19.4 and 7.5 ps (tt, ss_hot, ff_cold). At 550 MHz and ff_cold, code 64 reached 458 ps upward against the 455 ps that a quarter ring period needs, and at ss_hot half an LSB was about 1.7 MHz of held detuning against 1.5 MHz.
      - serious
-     - The ramp trips at a fixed fraction of vdd, set by a res_high_po divider, through a replica of the detector's gate-source drop, so the delay follows R x C. The code has an eighth bit and the trim starts at code 128.
-     - Model bench rows pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps from code 128 either way) at every corner, and supply_step, which stays open (155.3 ps at ss_hot). The delay table at ff, 1.71 V, -40 °C (make pulse-table), recorded in the datasheet with the lateness of the first pulse after a code step, which stays open (pulse_code_step_kick).
+     - The ramp trips at a fixed fraction of vdd, set by a res_high_po divider, through a replica of the detector's gate-source drop, so the delay follows R x C. The code has an eighth bit and the trim starts at code 128. A sink of three replica currents from the trip level holds the supply slope down, and the code reaches the bank through a latch a bit that is open only from the pulse until ref falls, so a code step no longer kicks the ring.
+     - Model bench rows pulse_lsb (at most 11 ps) and pulse_reach (at least 500 ps from code 128 either way) at every corner, and supply_step (137.7 ps at ss_hot in a model bench at that corner). The delay table at ff, 1.71 V, -40 °C (make pulse-table), recorded in the datasheet with the lateness of the first pulse after a code step (13.5 ps at tt) and after the enable, which stays open (pulse_code_step_kick).
    * - 43
      - The spur bench draws vctrl to the steady state implied by its own trim and reads 140 ns, about 0.5% of the injected time constant, and never runs a retrim. In the model's in-service runs the held detuning reached about 4 MHz, which by Δ x 10 ns is -28 to -29 dBc at 100 MHz.
      - serious
