@@ -800,7 +800,7 @@ The delay follows the supply more than the former cell's did at its trim code, b
 
 The first pulse after the code steps comes late. Stepping from 128 to 127 and back delays it by 481 and 472 ps at tt and by 764 and 743 ps at ss_hot, and the first pulse after the enable by 577 ps at tt (`make pulse-table` on commit 985ce4d, extracted ring). An off bit's plate is left at ground with its capacitor charged to vdd, the next ramp pulls it below ground, and the clamped junction slows that ramp. Two cures were tried in development runs. A pfet that ties an off unit's plate to the ramp removed the lateness, but its channel loads the ramp and cut the LSB by 22% at ss_hot and 34% at ff_cold, so the reach at ff_cold fell to 341 ps. A keeper that holds idle plates at vdd while ref is low also removed it, but it lets go after ref rises, while the ramp already falls. The LSB fell by about a quarter and the step from 128 to 127 came out 40 ps the wrong way.
 
-The cell then went back to the sink of three replica currents and the 2.83 µm ramp resistor (supply_step, below), on which the former cell delayed the first pulse after the steps by 517 and 509 ps at tt and 818 and 799 ps at ss_hot (`make pulse-table` on commit 11aaea0). The code now reaches the bank through one latch a bit, and the latches are open only from the pulse until ref falls. A flag set by inj and cleared while ref is low opens them, so a bit is released while the ramp lies below the trip level. Its plate keeps at most the level's charge, which the next ramp cannot pull below ground before it trips. A code step therefore reaches the bank one pulse later than before. While the cell is disabled (en and g both low) the latches pass the code at once. The ramp is then held at vdd and an idle plate leaks to ground whatever the latch holds, so holding the code would gain nothing, and the first pulse after the enable has the code set before it. A window shut with en high holds the code until the next trip, one reference edge later. Two faults were met (development runs of the pulse path, extracted ring).
+The latches were made on the sink of three replica currents and the 2.83 µm ramp resistor (item 6 above), on which the cell without them delayed the first pulse after the steps by 517 and 509 ps at tt and 818 and 799 ps at ss_hot (`make pulse-table` on commit 11aaea0). The code now reaches the bank through one latch a bit, and the latches are open only from the pulse until ref falls. A flag set by inj and cleared while ref is low opens them, so a bit is released while the ramp lies below the trip level. Its plate keeps at most the level's charge, which the next ramp cannot pull below ground before it trips. A code step therefore reaches the bank one pulse later than before. While the cell is disabled (en and g both low) the latches pass the code at once. The ramp is then held at vdd and an idle plate leaks to ground whatever the latch holds, so holding the code would gain nothing, and the first pulse after the enable has the code set before it. A window shut with en high holds the code until the next trip, one reference edge later. Two faults were met (development runs of the pulse path, extracted ring).
 
 7. The flag was first taken from the detector's edge through a minimum gate, about 1 fF more on that node. It slowed the detector's regeneration and delayed every pulse by 7.5 ps at tt and about 6 ps at ff_cold. The flag is now set by inj, where the same gate sits beside the ring's input and moves the pulse by about 1 ps.
 8. With the flag driving the latches through a NOR gate and two inverters, and a 1 µm driver nfet, bit 7 was released well below the trip level. A plate released lower floats higher on the next ramp, so after the steps from 128 to 127 and back the delay rose by only 4.0 ps from 127 to 128 at tt and 2.1 ps at ff_cold, against 3.9 ps at ff_cold in runs held at each code. The flag now drives a single gate that clocks the latches, and the driver nfet is 2 µm wide, which gave 5.9 and 2.9 ps.
