@@ -153,11 +153,7 @@ def step_kicks(corner):
     wave = measure.read_wrdata(folder / "step.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave["v(ref_in)"], vdd / 2, "rise")
-    rise = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
-    fall = measure.crossings(t, wave["v(inj)"], vdd / 2, "fall")
-    fall = fall[fall > rise[0]] if rise.size else fall[:0]
-    count = min(rise.size, fall.size)
-    centres = 0.5 * (rise[:count] + fall[:count])
+    centres = measure.pulse_centres(t, wave["v(inj)"], vdd / 2)
     return step_lateness(edges, centres, (STEP_ENABLE,) + STEP_TIMES)
 
 

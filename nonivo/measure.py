@@ -127,6 +127,15 @@ def crossings(t, v, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulse_centres(t, v, level):
+    """Midpoints in s of the whole high pulses of v, each rise paired with the fall after it."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    fall = fall[fall > rise[0]] if rise.size else fall[:0]
+    count = min(rise.size, fall.size)
+    return 0.5 * (rise[:count] + fall[:count])
+
+
 def frequency(t, v, level, t0, t1):
     """Mean frequency in Hz of the rising crossings inside [t0, t1]."""
     t, v = _series(t, v)

@@ -42,13 +42,10 @@ def edge_delays(wave, reference_high, supply):
 
     t = wave["time"]
     edges = measure.crossings(t, wave["v(ref_in)"], reference_high / 2, "rise")
-    rise = measure.crossings(t, wave["v(inj)"], supply / 2, "rise")
-    fall = measure.crossings(t, wave["v(inj)"], supply / 2, "fall")
-    fall = fall[fall > rise[0]] if rise.size else fall[:0]
-    count = min(rise.size, fall.size)
-    if count < 3:
-        raise MeasureError(f"{count} whole injection pulses at {supply:.3f} V, 3 needed")
-    centres = 0.5 * (rise[1:count] + fall[1:count])
+    centres = measure.pulse_centres(t, wave["v(inj)"], supply / 2)
+    if centres.size < 3:
+        raise MeasureError(f"{centres.size} whole injection pulses at {supply:.3f} V, 3 needed")
+    centres = centres[1:]
     ref2 = measure.crossings(t, wave["v(ref2)"], supply / 2, "rise")
     if ref2.size == 0:
         raise MeasureError(f"ref2 did not rise at {supply:.3f} V")

@@ -630,3 +630,24 @@ def test_grid_movement_missing_or_garbled_clock():
     for signal in (np.zeros(t.size), stopped, spoiled, clock[:-1]):
         with pytest.raises(MeasureError):
             measure.grid_movement(t, signal, MID, OUT_PERIOD, *GRID_WINDOW)
+
+
+# ------------------------------------------------------------------------------
+# Pulse centres
+# ------------------------------------------------------------------------------
+
+def test_pulse_centres_pair_each_rise_with_its_fall():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where(((t > 1e-9) & (t < 1.4e-9)) | ((t > 5e-9) & (t < 5.2e-9)), 1.8, 0.0)
+    assert measure.pulse_centres(t, v, 0.9) == pytest.approx([1.2e-9, 5.1e-9], abs=2e-12)
+
+
+def test_pulse_centres_leave_out_a_pulse_already_high_and_one_not_ended():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t < 0.5e-9) | ((t > 3e-9) & (t < 3.3e-9)) | (t > 8e-9), 1.8, 0.0)
+    assert measure.pulse_centres(t, v, 0.9) == pytest.approx([3.15e-9], abs=2e-12)
+
+
+def test_pulse_centres_of_a_flat_signal_are_empty():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.pulse_centres(t, np.zeros_like(t), 0.9).size == 0
