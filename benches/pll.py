@@ -32,6 +32,10 @@ LOOP_SETTLE = 1e-6         # s, integer lock the sequencer keeps in TRIM before 
 TRIM_HOLD = 0.3e-6         # s, the trim's pump hold, cut short
 TOP_CODE = 255             # last code of the 8-bit pulse delay
 
+# The noise runs beside the injection figures and place the pump, so only the
+# filter is left out of their key.
+INJECTION_WITHOUT = ("lpf",)
+
 
 class BenchError(RuntimeError):
     """A result that the bench cannot turn into a figure."""
@@ -60,7 +64,7 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         injection_job = pool.submit(cache.shared, "injection", corner, (band, vctrl, tuple(measured["window"])),
-                                    injection_figures, None, characterise.LOOP_CELLS)
+                                    injection_figures, None, INJECTION_WITHOUT)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
                                  corner.folder / "noise") if with_noise else None)
         injection = injection_job.result()

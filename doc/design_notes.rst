@@ -842,3 +842,8 @@ The loop bench at the three corners with the new cells and the narrow window rai
 
 The spur bench at tt, ss_hot and every mismatch sample ran past its 40-minute limit in the clean-clone sign-off run of commit 64faa81, so spur_50m, spur_50m_mismatch and spur_100m gave no value. The closed run replays the trim's code steps through one behavioural source a code bit, and each step nested the whole former level twice inside the new one. The deck of ff_cold, with about twenty steps, was 72 MB, with 9 MB on each bit's line, and ngspice evaluated those expressions at every time point. Each change now adds its own 60 ps ramp to the first level, so the source grows by one term a change. The limit was raised to 90 minutes, twice the bench's time in a loaded run.
 
+
+46. Shared measurements and the faults
+======================================
+
+The faults' copies of the project remade every block measurement, because a patch to the pump or the filter changed the key of the shared measurements. The filter and the pump are now measured at every run, outside the shared set, and the key leaves out the lpf and pump cells. While a shared measurement runs, ngspice refuses any deck that places a cell left out of its key. In the clean-clone run of commit a6b5b18 that refusal also stopped the model bench at tt and ff_cold, because the pump-noise run, which places the pump, ran beside the shared injection figures. Only the filter is now left out of the injection figures' key. The faults took 6.3 minutes in that run, against 13.7 minutes in the job of commit e68fd50.
