@@ -445,7 +445,7 @@ The settling run starts in integer mode with vctrl 50 mV above its lock value an
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code, and the narrow window from the divider is raised three pulses after that, as in service. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
-Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model and loop benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache, and a fault whose patch changes a cell or a Python source makes its own. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
+Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model and loop benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache. The filter and the pump are measured at every run and stay out of the shared block measurements, whose key leaves out the lpf and pump cells, and the detuning ramps' key leaves out the lpf cell. A fault whose patch changes only the filter therefore reads the main run's measurements from the copy of `build/cache` in its copy of the project, one that changes the pump remakes the ramps, and one that changes another cell or a Python source makes its own. While a shared measurement runs, any deck in the same bench that places a cell left out of its key fails. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
 Four faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
@@ -470,7 +470,7 @@ The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone wi
 | logic | 9.8 | | | none (Icarus) | 20 |
 | flow | 15.9 | | | none (OpenROAD) | 40 |
 
-The spur and model benches cost most. The model and loop benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the other waits for it and reads them (`nonivo/cache.py`). The key holds the corner, its header and cell netlist, the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
+The spur and model benches cost most. The model and loop benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the other waits for it and reads them (`nonivo/cache.py`). The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
 The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
