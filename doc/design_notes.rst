@@ -846,4 +846,4 @@ The spur bench at tt, ss_hot and every mismatch sample ran past its 40-minute li
 46. Shared measurements and the faults
 ======================================
 
-The faults' copies of the project remade every block measurement, because a patch to the pump or the filter changed the key of the shared measurements. The filter and the pump are now measured at every run, outside the shared set, and the key leaves out the lpf and pump cells. While a shared measurement runs, ngspice refuses any deck that places a cell left out of its key. In the clean-clone run of commit a6b5b18 that refusal also stopped the model bench at tt and ff_cold, because the pump-noise run, which places the pump, ran beside the shared injection figures. Only the filter is now left out of the injection figures' key. The faults took 6.3 minutes in that run, against 13.7 minutes in the job of commit e68fd50, but the sign-off command did not simulate filter_resistor_half there, since phase_margin already failed without it. The refusal holds for every run of the bench process, not only for the shared measurement's own decks, so a deck run beside a shared measurement must not place a cell left out of its key.
+The faults' copies of the project remade every block measurement, because a patch to the pump or the filter changed the key of the shared measurements. The filter and the pump are now measured at every run, outside the shared set, and the key leaves out the lpf and pump cells. While a shared measurement runs, ngspice refuses any deck that places a cell left out of its key. In the clean-clone run of commit a6b5b18 that refusal also stopped the model bench at tt and ff_cold, because the pump-noise run, which places the pump, ran beside the shared injection figures. Only the filter is now left out of the injection figures' key. The faults took 6.3 minutes in that run, against 13.7 minutes in the job of commit e68fd50, but the sign-off command did not simulate filter_resistor_half there, since phase_margin already failed without it. The refusal holds for every run of the bench process, not only for the shared measurement's own decks, so a deck run beside a shared measurement must not place a cell left out of its key. With that mended, the faults took 8.4 minutes in the clean-clone run of commit 01551c6, each of the three simulated and caught.
