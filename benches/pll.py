@@ -159,7 +159,8 @@ def model_bench(corner):
     runs.append(settled)
     print(f"in-service codes after lock: {settled.get('injected_code_steps')}", file=sys.stderr)
     figures = ("injected_tau_us", "injected_settle_vctrl_v", "injected_settle_detuning_mhz",
-               "injected_delay_code", "injected_code_moved")
+               "injected_detuning_slow_mhz", "injected_detuning_fast_mhz", "injected_delay_code",
+               "injected_code_moved")
     if any(settled.get(name) is None for name in figures):
         raise BenchError("the injected settling run did not lock, so it gave no settling figures")
     print(f"injected settling run: {settled['injected_run_us']:.1f} us after lock in {time.time() - started:.0f} s, "

@@ -12,7 +12,7 @@ import types
 
 import numpy as np
 
-from benches import loop
+from benches import loop, pll
 from model.loop import fitted_gain, pump_code
 from nonivo import characterise, codes, decks, measure, ngspice, ring, spur
 from nonivo.ngspice import SimulationError
@@ -406,6 +406,52 @@ def crossing_asymmetry(wave, vdd, start, end):
 
 
 # ------------------------------------------------------------------------------
+# In service
+# ------------------------------------------------------------------------------
+
+def mismatch_sample(header):
+    """True when the header text switches on the kit's device mismatch."""
+    return re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", header, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def service_detunings(corner):
+    """(slowest, fastest) detuning in Hz that the model holds in service, retrim acting.
+
+    The sequencer around the model runs on for five injected time constants
+    after lock, as in the model bench, from the block measurements that the
+    model and loop benches share at the corner.
+    """
+    folder = ngspice.Corner(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist,
+                            corner.folder / "service")
+    params, _ = pll.corner_parameters(folder, with_noise=False)
+    result = pll.sequencer_run(params, folder, "injected_settle", loop.RATIO)
+    detunings = [result.get(name) for name in ("injected_detuning_slow_mhz", "injected_detuning_fast_mhz")]
+    if any(value is None for value in detunings):
+        raise measure.MeasureError("the injected run around the model gave no in-service detuning")
+    return tuple(value * 1e6 for value in detunings), result
+
+
+def service_run(corner, name, band, trials, code, vcentre, vctrl):
+    """Output phase sidebands with the pump held and the free ring at vctrl, after the trim's code steps.
+
+    The run repeats the trim from vcentre, so the ring follows the same
+    crossing, then draws both filter nodes to vctrl and keeps the pump held,
+    so vctrl sets the detuning that injection holds.
+    """
+    steps = replayed_steps(trials, code)
+    trim_done = steps[-1][0] - READ_DELAY
+    narrow_at = trim_done + HOLD - 1e-9
+    record_start = narrow_at + SETTLE_AFTER_RELEASE
+    stop = record_start + RECORD + MARGIN
+    wave, shift, _ = run_loop(corner, name, band, TRIM_START, vcentre, stop + COMPARE, None, code_steps=steps,
+                              servo=(trim_done + 2 * COMPARE, vctrl), narrow_at=narrow_at)
+    start = shift + record_start
+    found = output_phase(wave, corner.vdd, start, RECORD)
+    errors = comparison_errors(wave, corner.vdd, start, start + RECORD)
+    return found, float(np.mean(errors))
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -525,6 +571,36 @@ def main():
     }
     print("trim trials: " + ", ".join(f"{trial} {'late' if late else 'early'}" for trial, late in trials),
           file=sys.stderr)
+
+    # The mismatch samples gate only spur_50m, and the model's block
+    # measurements would be made afresh for each sample's devices, so the
+    # in-service case runs at the nominal corners alone.
+    if mismatch_sample(pathlib.Path(corner.header).read_text()):
+        print("in-service case not run: mismatch sample", file=sys.stderr)
+    else:
+        started_service = time.time()
+        (slowest, fastest), settled = service_detunings(corner)
+        print(f"in-service codes after lock: {settled.get('injected_code_steps')}", file=sys.stderr)
+        held = {"slow": slowest, "fast": fastest}
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            jobs = {side: pool.submit(service_run, corner, f"service_{side}", band, trials, code, vcentre,
+                                      vcentre + detuning / kvco)
+                    for side, detuning in held.items()}
+            service = {side: job.result() for side, job in jobs.items()}
+        report.update({
+            "spur_50m_service_dbc": spur.worst_dbc(found["50m"] for found, _ in service.values()),
+            "spur_100m_service_dbc": spur.worst_dbc(found["100m"] for found, _ in service.values()),
+        })
+        for side, (found, error) in service.items():
+            report.update({
+                f"service_{side}_detuning_mhz": held[side] / 1e6,
+                f"spur_50m_service_{side}_dbc": spur.sideband_dbc(found["50m"]),
+                f"spur_100m_service_{side}_dbc": spur.sideband_dbc(found["100m"]),
+                f"service_{side}_phase_error_ps": error * 1e12,
+            })
+        report["service_code_moved"] = settled["injected_code_moved"]
+        report["service_model_check_failures"] = settled["check_failures"]
+        report["service_seconds"] = time.time() - started_service
     ngspice.print_figures(report)
 
 

@@ -132,6 +132,14 @@ def worse_dbc(measured, terms):
     return sideband_dbc(max(measured, sum(terms)))
 
 
+def worst_dbc(amplitudes):
+    """The highest of several phase amplitudes of one sideband, in dBc."""
+    amplitudes = list(amplitudes)
+    if not amplitudes:
+        raise measure.MeasureError("no sideband amplitude to take the worst of")
+    return sideband_dbc(max(amplitudes))
+
+
 def ripple_spur(t, v, sideband, gain, t0, t1, rate=RIPPLE_RATE):
     """Peak phase amplitude in rad that a ripple on the tuning voltage gives through the
     oscillator gain in Hz/V, and the ripple's amplitude in V.

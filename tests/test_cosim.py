@@ -152,3 +152,27 @@ def test_injected_loop_settles_where_its_delay_code_puts_it(tmp_path):
 
 def test_ratio_bits_follow_the_code_table():
     assert [scenarios.ratio_bits(r) for r in (11, 13, 15)] == [0b011, 0b101, 0b111]
+
+
+# ------------------------------------------------------------------------------
+# Detuning held in service
+# ------------------------------------------------------------------------------
+
+def test_detuning_extremes_after_lock_in_both_orders():
+    # 10 MHz/V about 1 V; the sample before lock is left out
+    samples = [(1e-6, 0.5), (5e-6, 1.02), (6e-6, 0.97), (7e-6, 1.0)]
+    detuning = lambda vctrl: (vctrl - 1.0) * 10e6
+    assert scenarios.detuning_extremes(samples, 5e-6, detuning) == pytest.approx((-0.3e6, 0.2e6))
+    assert scenarios.detuning_extremes(samples[::-1], 5e-6, detuning) == pytest.approx((-0.3e6, 0.2e6))
+
+
+def test_detuning_extremes_need_samples_after_lock():
+    with pytest.raises(ValueError):
+        scenarios.detuning_extremes([(1e-6, 1.0)], 2e-6, lambda vctrl: vctrl)
+    with pytest.raises(ValueError):
+        scenarios.detuning_extremes([], 0.0, lambda vctrl: vctrl)
+
+
+def test_detuning_extremes_refuse_a_garbled_sample():
+    with pytest.raises(ValueError):
+        scenarios.detuning_extremes([(3e-6, float("nan"))], 0.0, lambda vctrl: vctrl)

@@ -234,3 +234,21 @@ def test_timed_grows_by_a_ramp_a_change():
 def test_timed_refuses_steps_out_of_order():
     with pytest.raises(bench.SimulationError):
         bench.timed("dcode0", 1.8, [(0.0, 0), (40e-9, 1), (20e-9, 0)])
+
+
+# ------------------------------------------------------------------------------
+# In service
+# ------------------------------------------------------------------------------
+
+def test_worst_of_two_sidebands_in_either_order():
+    assert spur.worst_dbc([0.002, 0.02]) == pytest.approx(-40.0)
+    assert spur.worst_dbc([0.02, 0.002]) == pytest.approx(-40.0)
+    with pytest.raises(MeasureError):
+        spur.worst_dbc([])
+
+
+def test_mismatch_sample_read_from_the_header():
+    assert bench.mismatch_sample("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not bench.mismatch_sample("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n")
+    assert not bench.mismatch_sample("* tt\n.param MC_MM_SWITCH=10\n")
+    assert not bench.mismatch_sample("")

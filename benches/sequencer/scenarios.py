@@ -912,6 +912,23 @@ def injected_settle_setup(bench):
     bench.when(bench.locked, locked)
 
 
+def detuning_extremes(samples, since, detuning):
+    """(slowest, fastest) detuning in Hz over the samples [(time, vctrl), ...] at or after since.
+
+    detuning(vctrl) gives the free ring's distance from the target, ring faster
+    positive.
+    """
+    values = []
+    for time, vctrl in samples:
+        if not (math.isfinite(time) and math.isfinite(vctrl)):
+            raise ValueError(f"sample ({time!r}, {vctrl!r}) is not a pair of finite numbers")
+        if time >= since:
+            values.append(detuning(vctrl))
+    if not values:
+        raise ValueError(f"no sample at or after {since * 1e6:.2f} us")
+    return min(values), max(values)
+
+
 def injected_settle_check(bench, report):
     notes = bench.notes
     if "first_lock" not in notes:
@@ -920,11 +937,16 @@ def injected_settle_check(bench, report):
     plant = bench.plant
     tau = notes["tau"]
     run = bench.stop_s - notes["first_lock"]
+    target = bench.ratio / 2 * p.f_ref
     tail = [v for t, _, v in plant.comparisons if t >= bench.stop_s - SETTLE_SPAN]
     vctrl = sum(tail) / len(tail) if tail else math.nan
-    detuning = plant.frequency(vctrl) - bench.ratio / 2 * p.f_ref
+    detuning = plant.frequency(vctrl) - target
+    slowest, fastest = detuning_extremes([(t, v) for t, _, v in plant.comparisons], notes["first_lock"],
+                                         lambda v: plant.frequency(v) - target)
     code = report["delay_code"]
     report.update({
+        "injected_detuning_slow_mhz": slowest / 1e6,
+        "injected_detuning_fast_mhz": fastest / 1e6,
         "injected_tau_us": tau * 1e6,
         "injected_run_us": run * 1e6,
         "injected_lock_vctrl_v": notes["vctrl_at_lock"],
