@@ -361,7 +361,7 @@ The landed design after the held-injection work was read as a designer reads it:
      - The spur bench draws vctrl to the steady state implied by its own trim and reads 140 ns, about 0.5% of the injected time constant, and never runs a retrim. In the model's in-service runs the held detuning reached about 4 MHz, which by Δ x 10 ns is -28 to -29 dBc at 100 MHz.
      - serious
      - Spur bench at the code and held detuning where the in-service retrim leaves the loop, pump offset from its own closed deck; five mismatch samples at ss_hot as a recorded make target.
-     - Not built yet; spur bench rows and a make target at ss_hot with samples.
+     - Spur bench rows spur_50m_in_service and spur_100m_in_service at every corner, the ring held at the slowest and fastest detuning of the model's five injected time constants with the retrim acting (-36.4 dBc worst, tt). The make target at ss_hot with samples is not built.
    * - 44
      - The loop bench prints one supply figure (11.08 mW at tt) and the routed sequencer draws 3.23 mW, 14.31 mW against 14. The output buffer's load alone is 2.43 mW and the four slicers 1.14 mW, although only one slicer drives the output and one feeds nothing.
      - serious

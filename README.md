@@ -223,8 +223,6 @@ The figures below come from the model and loop benches run alone at each corner 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | locking range, ring faster and slower, model bench (MHz) | 14.3, 12.6 | 13.3, 12.9 | 13.2, 11.2 | 7.5 to 15 (project rows) |
-| injected loop's time constant (model, µs) | 26.8 | 27.6 | 21.9 | |
-| after five time constants with the retrim acting: delay code moved, held detuning (model, MHz) | 0, 0.07 | -1, -2.37 | -5, -3.40 | |
 | detuning held and implied by the settling run's slope, share of the locking range (%) | 39.8 | 41.1 | 48.3 | at most 25 (project row) |
 | detuning the closed loop settles to, ten transistor cycles at the moved code (MHz) | 0.23 | 0.32 | 0.56 | at most 1.5 (project row) |
 | output step after a 90 mV supply ramp (model, ps) | 76.4 | 121.2 | 53.9 | at most 150 (project row) |
@@ -234,7 +232,16 @@ The figures below come from the model and loop benches run alone at each corner 
 
 With injection on the loop is first order, with a time constant of 22 to 28 µs (model). The settling run stops 1.3 µs after the pump comes back on, so its vctrl still moves at its end, and the detuning that the slope implies, read through the curve as the plant reads it, takes 40 to 48% of the locking range. That share moves by 30 to 44 points for one delay step, and the settling run's own zero, set by its behavioural fb edge, sits 13 to 39 ps from the model's pump offset, where 25% of the range is about 10 ps of held error; injection_detuning is open with four attempts (design notes, section 36).
 
-The sequencer in Icarus around the model ran on for five time constants after lock with the in-service retrim acting. The retrim moved the delay code by 0, -1 and -5 steps and left the held detuning at 0.07, -2.37 and -3.40 MHz (model). Each retrim gates injection and reads the free ring's drift, which is the loop's held detuning, and that detuning follows a code step only over the time constant, while retrims come every 20.48 µs. trim_in_service stays open with this case.
+The sequencer in Icarus around the model runs on for five time constants after lock with the in-service retrim acting. Each retrim gates injection and reads the free ring's drift, which is the loop's held detuning. That detuning follows a code step only over the time constant, so the code moves one step after three agreeing readings, and in service it toggles between the two codes on either side of the reading's zero, about 1 MHz of held detuning apart. The table below comes from the model benches (`signoff sim` at each corner on commit 35144d7, extracted ring), and the slowest and fastest held detuning after lock from the spur benches, which run the same co-simulation on the same measurements (`signoff sim signoff/nonivo.toml spur --samples 0` at each corner on the tree of commit 22d78b3). All are model figures.
+
+| Figure (model) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| injected loop's time constant (µs) | 27.1 | 27.8 | 21.5 |
+| delay code at lock, and the code at the end of the run | 76, 78 | 149, 148 | 31, 32 |
+| held detuning at the end of the run, ring faster positive (MHz) | +0.01 | -0.98 | +0.11 |
+| slowest and fastest held detuning after lock (MHz) | -1.26, +0.02 | -0.98, +0.57 | -0.47, +0.11 |
+
+At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
 The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 11 to 26 ps early on transistors, and the moved code holds 0.23, 0.32 and 0.56 MHz.
 
@@ -359,20 +366,36 @@ Section 8 lists each of these misses.
 
 ### 5.11 Spurs
 
-The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump. The figures below come from the sign-off run of commit e68fd50 (`.ci/run` on a clean clone, extracted ring, schematic blocks).
+The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump.
+
+In service the loop holds the ring at whatever detuning the trimmed code and the retrim leave, and each reference period the pulse takes back, in one kick, the phase that the detuned ring drifts in 10 ns, so the 100 MHz sideband grows with that detuning. At the nominal corners the bench therefore also runs the sequencer around the model for five injected time constants with the retrim acting (section 5.4), from the block measurements it shares with the model and loop benches, and takes the slowest and the fastest held detuning after lock. Two more runs repeat the trim's code steps, draw the filter so that the free ring sits at each of those detunings and keep the pump held, so that injection holds the ring there, and record twelve injections. spur_50m_in_service and spur_100m_in_service are the worse sideband of the two. The mismatch samples gate only spur_50m and skip this case, because the shared measurements would be made afresh for each sample's devices.
+
+The figures below come from `signoff sim signoff/nonivo.toml spur --samples 0` at each corner on the tree of commit 22d78b3 (extracted ring, schematic blocks). The held detuning of the closed run is the trim's misalignment from the pump offset over the held phase's sensitivity.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| spur_50m (dBc) | -53.5 | -55.8 | -49.2 | at most -30 |
-| spur_100m (dBc) | -43.5 | -43.4 | -44.1 | at most -30 |
-| pump term at 50 MHz (dBc) | -95.2 | -96.2 | -90.0 | |
-| ring term at 50 MHz (dBc) | -53.6 | -57.3 | -51.6 | |
-| vctrl ripple at 50 and 100 MHz (µV) | 4.3, 29.4 | 4.8, 36.1 | 6.6, 14.8 | |
-| held crossing, rising less falling (ps) | 1.1 | 1.5 | -1.6 | |
-| band, trimmed code, trials | 10, 66, 5 | 0, 85, 7 | 34, 67, 5 | |
+| band, trimmed code, trials | 10, 74, 11 | 0, 146, 7 | 34, 27, 17 | |
+| Closed loop at the trimmed code | | | | |
+| held detuning, ring faster positive (MHz) | -0.97 | -0.28 | -1.06 | |
+| spur_50m (dBc) | -45.8 | -58.5 | -44.5 | at most -30 |
+| spur_100m (dBc) | -38.2 | -43.6 | -37.6 | at most -30 |
+| pump term at 50 MHz (dBc) | -112.0 | -88.1 | -83.5 | |
+| ring term at 50 MHz (dBc) | -58.7 | -58.8 | -49.4 | |
+| vctrl ripple at 50 and 100 MHz (µV) | 0.6, 38.2 | 12.0, 35.2 | 13.8, 39.1 | |
+| held crossing, rising less falling (ps) | 0.6 | -0.3 | -0.2 | |
 | pulses in the 12-injection record | 12 | 12 | 12 | |
+| Pump held, ring at the model's slowest in-service detuning | | | | |
+| held detuning (MHz) | -1.26 | -0.98 | -0.47 | |
+| sidebands at 50 and 100 MHz (dBc) | -46.0, -36.4 | -52.8, -37.7 | -40.3, -42.6 | |
+| Pump held, ring at the model's fastest in-service detuning | | | | |
+| held detuning (MHz) | +0.02 | +0.57 | +0.11 | |
+| sidebands at 50 and 100 MHz (dBc) | -56.9, -45.4 | -54.2, -43.4 | -53.1, -45.5 | |
+| spur_50m_in_service (dBc) | -46.0 | -52.8 | -40.3 | at most -30 |
+| spur_100m_in_service (dBc) | -36.4 | -37.7 | -42.6 | at most -30 |
 
-With mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
+Every row is met. The slow extreme is the worse one at every corner. Development runs of the same case held further off (the bench's own functions on the run folders above, outside sign-off) read -33.8 and -31.7 dBc at 100 MHz with the ring 1.6 and 2.2 MHz slow at ss_hot and -32.8 dBc with it 2.0 MHz slow at tt, so the in-service case has more than 1 MHz of held detuning in hand on the slow side. In the same way clk_out, behind the mux and the output buffer into 1 pF, read within 1.5 dB of clk_pll at both sidebands, 0.98 and 1.6 MHz slow at ss_hot and 1.26 MHz slow at tt. The case took 13 to 18 minutes a corner in these runs, most of it the shared block measurements, which the spur bench made itself because no model bench had run on the same sources; in a sign-off run the model bench makes them first.
+
+In the sign-off run of commit e68fd50, with mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
 
 ### 5.12 Injection windows
 
@@ -434,7 +457,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
-| spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings |
+| spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
 | window | `benches/window.py` | the extracted ring held by the pulse cell at 550, 650 and 750 MHz, centred and detuned 3 MHz either way, the windows from the transistor divider, narrow high, extra reference edges 1 and 2 ns early and two runts: stray_pulses, missed_pulses, each case's counts, the window margins, and what edges 0.5 ns early and 0.3 ns late inside the window do |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 | logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
@@ -445,7 +468,7 @@ The settling run starts in integer mode with vctrl 50 mV above its lock value an
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code, and the narrow window from the divider is raised three pulses after that, as in service. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
-Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model and loop benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache. The filter and the pump are measured at every run and stay out of the shared block measurements, whose key leaves out the lpf and pump cells, and the detuning ramps' key leaves out the lpf cell. A fault whose patch changes only the filter therefore reads the main run's measurements from the copy of `build/cache` in its copy of the project, one that changes the pump remakes the ramps, and one that changes another cell or a Python source makes its own. While a shared measurement runs, any deck in the same bench that places a cell left out of its key fails. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
+Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model, loop and spur benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache. The filter and the pump are measured at every run and stay out of the shared block measurements, whose key leaves out the lpf and pump cells, and the detuning ramps' key leaves out the lpf cell. A fault whose patch changes only the filter therefore reads the main run's measurements from the copy of `build/cache` in its copy of the project, one that changes the pump remakes the ramps, and one that changes another cell or a Python source makes its own. While a shared measurement runs, any deck in the same bench that places a cell left out of its key fails. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
 Four faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
@@ -470,7 +493,7 @@ The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone wi
 | logic | 9.8 | | | none (Icarus) | 20 |
 | flow | 15.9 | | | none (OpenROAD) | 40 |
 
-The spur and model benches cost most. The model and loop benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the other waits for it and reads them (`nonivo/cache.py`). The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
+The spur and model benches cost most. The model, loop and spur benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the others wait for it and read them (`nonivo/cache.py`). The spur bench reaches that step only after its own transistor runs, and lists the model bench's cells so that its key is the same. The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
 The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
