@@ -419,33 +419,39 @@ def service_detunings(corner):
 
     The sequencer around the model runs on for five injected time constants
     after lock, as in the model bench, from the block measurements that the
-    model and loop benches share at the corner.
+    spur bench shares with the model and loop benches at the corner.
     """
-    folder = ngspice.Corner(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist,
-                            corner.folder / "service")
-    params, _ = pll.corner_parameters(folder, with_noise=False)
-    result = pll.sequencer_run(params, folder, "injected_settle", loop.RATIO)
+    service = ngspice.Corner(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist,
+                             corner.folder / "service")
+    params, _ = pll.corner_parameters(service, with_noise=False)
+    result = pll.sequencer_run(params, service, "injected_settle", loop.RATIO)
     detunings = [result.get(name) for name in ("injected_detuning_slow_mhz", "injected_detuning_fast_mhz")]
     if any(value is None for value in detunings):
         raise measure.MeasureError("the injected run around the model gave no in-service detuning")
     return tuple(value * 1e6 for value in detunings), result
 
 
-def service_run(corner, name, band, trials, code, vcentre, vctrl):
-    """Output phase sidebands with the pump held and the free ring at vctrl, after the trim's code steps.
+def replayed_run(corner, name, band, trials, code, vcentre, vctrl, release_pump):
+    """The trim's code steps from vcentre, then both filter nodes drawn to vctrl; returns the wave and the record's start.
 
-    The run repeats the trim from vcentre, so the ring follows the same
-    crossing, then draws both filter nodes to vctrl and keeps the pump held,
-    so vctrl sets the detuning that injection holds.
+    Repeating the trim from vcentre keeps the ring on the trim's crossing. The
+    narrow window is raised a hold after the last step, and the pump with it
+    when release_pump, so that otherwise vctrl sets the detuning injection holds.
     """
     steps = replayed_steps(trials, code)
     trim_done = steps[-1][0] - READ_DELAY
-    narrow_at = trim_done + HOLD - 1e-9
-    record_start = narrow_at + SETTLE_AFTER_RELEASE
+    release = trim_done + HOLD - 1e-9
+    record_start = release + SETTLE_AFTER_RELEASE
     stop = record_start + RECORD + MARGIN
-    wave, shift, _ = run_loop(corner, name, band, TRIM_START, vcentre, stop + COMPARE, None, code_steps=steps,
-                              servo=(trim_done + 2 * COMPARE, vctrl), narrow_at=narrow_at)
-    start = shift + record_start
+    wave, shift, _ = run_loop(corner, name, band, TRIM_START, vcentre, stop + COMPARE,
+                              release if release_pump else None, code_steps=steps,
+                              servo=(trim_done + 2 * COMPARE, vctrl), narrow_at=release)
+    return wave, shift + record_start
+
+
+def service_run(corner, name, band, trials, code, vcentre, vctrl):
+    """Output phase sidebands and the mean fb error with the pump held and the free ring at vctrl."""
+    wave, start = replayed_run(corner, name, band, trials, code, vcentre, vctrl, False)
     found = output_phase(wave, corner.vdd, start, RECORD)
     errors = comparison_errors(wave, corner.vdd, start, start + RECORD)
     return found, float(np.mean(errors))
@@ -519,15 +525,9 @@ def main():
     # its vctrl, then draws the filter to the steady-state vctrl with the pump
     # held, which moves the held phase by the misalignment only. The narrow
     # window comes on with the pump, as after the sequencer's trim.
-    steps = replayed_steps(trials, code)
-    trim_done = steps[-1][0] - READ_DELAY
-    pump_release = trim_done + HOLD - 1e-9
-    record_start = pump_release + SETTLE_AFTER_RELEASE
-    stop = record_start + RECORD + MARGIN
-    wave, shift, _ = run_loop(corner, "closed", band, TRIM_START, vcentre, stop + COMPARE, pump_release,
-                              code_steps=steps, servo=(trim_done + 2 * COMPARE, vsteady), narrow_at=pump_release)
+    wave, start = replayed_run(corner, "closed", band, trials, code, vcentre, vsteady, True)
     timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
-    start, end = shift + record_start, shift + record_start + RECORD
+    end = start + RECORD
     t = wave["time"]
     closed = output_phase(wave, corner.vdd, start, RECORD)
     pump_term, ripple = spur.ripple_spur(t, wave["v(vctrl)"], SIDEBANDS["50m"], kvco, start, end)

@@ -856,4 +856,4 @@ The spur bench trimmed once, drew vctrl to the steady state of that trim and rea
 
 The spur bench now runs the sequencer around the model for five time constants with the retrim acting, from the shared block measurements, and holds the ring with the pump off at the slowest and the fastest detuning after lock. On the design of commit 35144d7 the model leaves -1.26 and +0.02 MHz at tt, -0.98 and +0.57 MHz at ss_hot and -0.47 and +0.11 MHz at ff_cold. The code toggles between two neighbouring codes about 1 MHz of held detuning apart at every corner, because the held-phase curve near zero moves 0.1 to 0.2 MHz a picosecond and the delay step is 4 to 10 ps. The worse of the two read -36.4, -37.7 and -42.6 dBc at 100 MHz and -46.0, -52.8 and -40.3 dBc at 50 MHz (spur benches, `signoff sim` with no samples on the tree of commit 22d78b3, extracted ring), so both new rows are met. The same figures came out of the clean-clone sign-off run of commit f223d06, where the case took 9.1, 7.9 and 22.3 minutes and the whole run 80 minutes, against 65 before it, so the spur bench's limit went from 90 to 120 minutes. Held 1.6 and 2.2 MHz slow at ss_hot the ring read -33.8 and -31.7 dBc at 100 MHz, and 2.0 MHz slow at tt -32.8 dBc (development runs of the bench's own functions), which leaves more than 1 MHz of held detuning in hand. The circuit was not changed.
 
-A ninth delay bit halves the step at the same reach, and with it the toggle. A bank of 511 units with a second ramp resistor in parallel read pulse_lsb 3.43, 5.34 and 2.12 ps and pulse_reach 812.6, 1255.7 and 505.8 ps (`make pulse-table` on a development copy of the cell, not committed), and the model with its pulse table scaled to half the step about code 128 left the slowest in-service detuning at -0.62 MHz at tt and -0.22 MHz at ss_hot. It was not taken, since the rows are met and it would change the sequencer, the registers and every bench that drives the code.
+A ninth delay bit halves the step at the same reach, and with it the toggle. A bank of 511 units with a second ramp resistor in parallel read pulse_lsb 3.43, 5.34 and 2.12 ps and pulse_reach 812.6, 1255.7 and 505.8 ps (`make pulse-table` on a development copy of the cell, not committed), and the model with its pulse table scaled to half the step about code 128 left the slowest in-service detuning at -0.62 MHz at tt and -0.22 MHz at ss_hot. At ff_cold the halved reach did not serve the eight-bit trim, so that case gave no figure. It was not taken, since the rows are met and it would change the sequencer, the registers and every bench that drives the code.

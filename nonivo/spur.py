@@ -137,6 +137,8 @@ def worst_dbc(amplitudes):
     amplitudes = list(amplitudes)
     if not amplitudes:
         raise measure.MeasureError("no sideband amplitude to take the worst of")
+    for amplitude in amplitudes:
+        sideband_dbc(amplitude)
     return sideband_dbc(max(amplitudes))
 
 

@@ -245,6 +245,10 @@ def test_worst_of_two_sidebands_in_either_order():
     assert spur.worst_dbc([0.02, 0.002]) == pytest.approx(-40.0)
     with pytest.raises(MeasureError):
         spur.worst_dbc([])
+    with pytest.raises(MeasureError):
+        spur.worst_dbc([0.02, float("nan")])
+    with pytest.raises(MeasureError):
+        spur.worst_dbc([0.02, 0.0])
 
 
 def test_mismatch_sample_read_from_the_header():

@@ -368,7 +368,7 @@ Section 8 lists each of these misses.
 
 The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump.
 
-In service the loop holds the ring at whatever detuning the trimmed code and the retrim leave, and each reference period the pulse takes back, in one kick, the phase that the detuned ring drifts in 10 ns, so the 100 MHz sideband grows with that detuning. At the nominal corners the bench therefore also runs the sequencer around the model for five injected time constants with the retrim acting (section 5.4), from the block measurements it shares with the model and loop benches, and takes the slowest and the fastest held detuning after lock. Two more runs repeat the trim's code steps, draw the filter so that the free ring sits at each of those detunings and keep the pump held, so that injection holds the ring there, and record twelve injections. spur_50m_in_service and spur_100m_in_service are the worse sideband of the two. The mismatch samples gate only spur_50m and skip this case, because the shared measurements would be made afresh for each sample's devices.
+In service the loop holds the ring at whatever detuning the trimmed code and the retrim leave, and each reference period the pulse takes back, in one kick, the phase that the detuned ring drifts in 10 ns, so the 100 MHz sideband grows with that detuning. At the nominal corners the bench therefore also runs the sequencer around the model for five injected time constants with the retrim acting (section 5.4), from the block measurements it shares with the model and loop benches, and takes the slowest and the fastest held detuning after lock. Two more runs repeat the trim's code steps, draw the filter so that the free ring sits at each of those detunings and keep the pump held, so that injection holds the ring there, and record twelve injections. spur_50m_in_service and spur_100m_in_service are the worse sideband of the two. The bench prints the co-simulation's failed checks as service_model_check_failures; the same scenario on the same shared measurements is the model bench's, whose sequencer_check_failures row counts them. The mismatch samples gate only spur_50m and skip this case, because the shared measurements would be made afresh for each sample's devices.
 
 The figures below come from `signoff sim signoff/nonivo.toml spur --samples 0` at each corner on the tree of commit 22d78b3 (extracted ring, schematic blocks), and the clean-clone sign-off run of commit f223d06 printed the same spur figures. The held detuning of the closed run is the trim's misalignment from the pump offset over the held phase's sensitivity.
 
