@@ -479,7 +479,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone with an empty HOME, eight cores) failed after 94 minutes, because the spur bench at tt and at every mismatch sample ran past its 40-minute limit (design notes, section 45). Three changes followed: the spur bench's code source grows by one term a step, the window bench makes one locked run an operating point in place of two, and the model and loop benches share their block measurements at a corner. A clean-clone run of commit 118264f then finished the rows of `signoff/nonivo.toml` in 71.8 minutes, with two ngspice runs of a development bench beside it for most of that time, and was stopped in its faults after 78 minutes. It failed because its pulse cell, since taken back (design notes, section 42), left the window bench at tt with no pulse to read. Its spur rows were met at every corner and sample. A clean-clone run of commit 985ce4d, with two ngspice runs of a development bench beside it for its first 25 minutes, ended the rows of `signoff/nonivo.toml` SIGNOFF OPEN after 50.1 minutes of sign-off and 61 minutes from its start, with every failed row on the pending list; its spur bench took 32.1, 28.7 and 24.9 minutes at tt, ss_hot and ff_cold, its window bench 10.8, 10.4 and 11.0 minutes and its loop bench 12.7, 12.2 and 13.8 minutes. The whole run is therefore still longer than the 65 minutes of the clean-clone run of commit 4e23460 and the 30 aimed at. The sign-off command runs eight bench corners at a time, and the spur bench's eight (three corners and five samples) hold most of those places for half an hour, so the loop and window benches, which start last, finish last. A clean-clone run of commit a6b5b18 on an otherwise idle machine took 64 minutes: 2 minutes before sign-off, 56.6 minutes for the rows of `signoff/nonivo.toml` and 6.3 minutes for the faults. It failed, because the model bench stopped at tt and ff_cold (design notes, section 46). A clean-clone run of commit 01551c6, with that mended, took 65 minutes on an otherwise idle machine: 55.4 minutes for the rows of `signoff/nonivo.toml` and 8.4 minutes for the faults, all three of which were caught. Every failed row was on the pending list, and the run failed only because injection_detuning was met (24.5, 4.0 and 19.3% at tt, ss_hot and ff_cold, loop benches, extracted ring) while its pending row still stood; the row is gone since. supply_step read 89.7, 137.7 and 66.0 ps in the same run. A clean-clone run of commit f223d06, with the spur bench's in-service case, took 80 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 69.4 minutes for the rows of `signoff/nonivo.toml` and 9.3 minutes for the faults, all three caught, and every failed row was on the pending list. Its spur benches took 40.0, 34.7 and 55.7 minutes at tt, ss_hot and ff_cold, of which the in-service case took 9.1, 7.9 and 22.3 minutes, mostly its two transistor runs, which replay the trim's code steps (17 trials at ff_cold). The loop benches therefore started 42 minutes into the run and took 26.4, 25.5 and 28.7 minutes. The spur bench's limit went from 90 to 120 minutes, twice its longest time in that run. The table below gives each bench's wall time in the run of commit 118264f as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit.
+The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone with an empty HOME, eight cores) failed after 94 minutes, because the spur bench at tt and at every mismatch sample ran past its 40-minute limit (design notes, section 45). Three changes followed: the spur bench's code source grows by one term a step, the window bench makes one locked run an operating point in place of two, and the model and loop benches share their block measurements at a corner. A clean-clone run of commit 118264f then finished the rows of `signoff/nonivo.toml` in 71.8 minutes, with two ngspice runs of a development bench beside it for most of that time, and was stopped in its faults after 78 minutes. It failed because its pulse cell, since taken back (design notes, section 42), left the window bench at tt with no pulse to read. Its spur rows were met at every corner and sample. A clean-clone run of commit 985ce4d, with two ngspice runs of a development bench beside it for its first 25 minutes, ended the rows of `signoff/nonivo.toml` SIGNOFF OPEN after 50.1 minutes of sign-off and 61 minutes from its start, with every failed row on the pending list; its spur bench took 32.1, 28.7 and 24.9 minutes at tt, ss_hot and ff_cold, its window bench 10.8, 10.4 and 11.0 minutes and its loop bench 12.7, 12.2 and 13.8 minutes. The whole run is therefore still longer than the 65 minutes of the clean-clone run of commit 4e23460 and the 30 aimed at. The sign-off command runs eight bench corners at a time, and the spur bench's eight (three corners and five samples) hold most of those places for half an hour, so the loop and window benches, which start last, finish last. A clean-clone run of commit a6b5b18 on an otherwise idle machine took 64 minutes: 2 minutes before sign-off, 56.6 minutes for the rows of `signoff/nonivo.toml` and 6.3 minutes for the faults. It failed, because the model bench stopped at tt and ff_cold (design notes, section 46). A clean-clone run of commit 01551c6, with that mended, took 65 minutes on an otherwise idle machine: 55.4 minutes for the rows of `signoff/nonivo.toml` and 8.4 minutes for the faults, all three of which were caught. Every failed row was on the pending list, and the run failed only because injection_detuning was met (24.5, 4.0 and 19.3% at tt, ss_hot and ff_cold, loop benches, extracted ring) while its pending row still stood; the row is gone since. supply_step read 89.7, 137.7 and 66.0 ps in the same run. A clean-clone run of commit f223d06, with the spur bench's in-service case, took 80 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 69.4 minutes for the rows of `signoff/nonivo.toml` and 9.3 minutes for the faults, all three caught, and every failed row was on the pending list. Its spur benches took 40.0, 34.7 and 55.7 minutes at tt, ss_hot and ff_cold, of which the in-service case took 9.1, 7.9 and 22.3 minutes, mostly its two transistor runs, which replay the trim's code steps (17 trials at ff_cold). The loop benches therefore started 42 minutes into the run and took 26.4, 25.5 and 28.7 minutes. The spur bench's limit went from 90 to 120 minutes, twice its longest time in that run. A clean-clone run of commit ed19788, which only shares the replayed-trim run between the closed and in-service records, took 75.6 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 64.1 minutes for the rows of `signoff/nonivo.toml` and 9.2 minutes for the faults, all three caught, with every failed row on the pending list and the same in-service figures. Its spur benches took 40.3, 37.1 and 51.0 minutes (in-service case 8.1, 7.4 and 18.4) and its loop benches 20.8, 20.2 and 22.9. The table below gives each bench's wall time in the run of commit 118264f as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
