@@ -137,21 +137,25 @@ held-plot:
 CROSSINGS        := crossings/crossings.toml
 CROSSING_BENCHES := ring mux model
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
+# the output bench's row runs each supply and temperature end at these corners
+DUTY_CORNERS     := tt ss_hot ff_cold ss_hot_passives_low ff_cold_passives_high
 
-# each block's shortest bench once at every crossing, one run at a time
+# each block's shortest bench once at every crossing, one run at a time, then
+# the output bench at the four supply and temperature ends of each process
+# and passive corner
 crossings: deps layout
 	@mkdir -p build/crossings
 	@status=0; \
-	for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSING_CORNERS); do \
-	        run=build/crossings/$${bench}_$$corner; \
-	        echo "== $$bench bench at $$corner"; \
-	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$run > $$run.log 2>&1; \
-	        code=$$?; \
-	        grep "^row " $$run.log || echo "no rows: the $$bench bench did not finish"; \
-	        echo "signoff sim exited $$code (log: $$run.log)"; \
-	        test $$code = 0 || status=1; \
-	    done; \
+	for run in $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),$(b):$(c))) \
+	           $(foreach c,$(DUTY_CORNERS),output:$(c)); do \
+	    bench=$${run%%:*}; corner=$${run#*:}; \
+	    log=build/crossings/$${bench}_$$corner; \
+	    echo "== $$bench bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$log > $$log.log 2>&1; \
+	    code=$$?; \
+	    grep "^row " $$log.log || echo "no rows: the $$bench bench did not finish"; \
+	    echo "signoff sim exited $$code (log: $$log.log)"; \
+	    test $$code = 0 || status=1; \
 	done; \
 	exit $$status
 
