@@ -857,3 +857,13 @@ The spur bench trimmed once, drew vctrl to the steady state of that trim and rea
 The spur bench now runs the sequencer around the model for five time constants with the retrim acting, from the shared block measurements, and holds the ring with the pump off at the slowest and the fastest detuning after lock. On the design of commit 35144d7 the model leaves -1.26 and +0.02 MHz at tt, -0.98 and +0.57 MHz at ss_hot and -0.47 and +0.11 MHz at ff_cold. The code toggles between two neighbouring codes about 1 MHz of held detuning apart at every corner, because the held-phase curve near zero moves 0.1 to 0.2 MHz a picosecond and the delay step is 4 to 10 ps. The worse of the two read -36.4, -37.7 and -42.6 dBc at 100 MHz and -46.0, -52.8 and -40.3 dBc at 50 MHz (spur benches, `signoff sim` with no samples on the tree of commit 22d78b3, extracted ring), so both new rows are met. The same figures came out of the clean-clone sign-off run of commit f223d06, where the case took 9.1, 7.9 and 22.3 minutes and the whole run 80 minutes, against 65 before it, so the spur bench's limit went from 90 to 120 minutes. Held 1.6 and 2.2 MHz slow at ss_hot the ring read -33.8 and -31.7 dBc at 100 MHz, and 2.0 MHz slow at tt -32.8 dBc (development runs of the bench's own functions), which leaves more than 1 MHz of held detuning in hand. The circuit was not changed.
 
 A ninth delay bit halves the step at the same reach, and with it the toggle. A bank of 511 units with a second ramp resistor in parallel read pulse_lsb 3.43, 5.34 and 2.12 ps and pulse_reach 812.6, 1255.7 and 505.8 ps (`make pulse-table` on a development copy of the cell, not committed), and the model with its pulse table scaled to half the step about code 128 left the slowest in-service detuning at -0.62 MHz at tt and -0.22 MHz at ss_hot. At ff_cold the halved reach did not serve the eight-bit trim, so that case gave no figure. It was not taken, since the rows are met and it would change the sequencer, the registers and every bench that drives the code.
+
+
+48. Output duty at the supply and temperature ends
+==================================================
+
+The output bench ran only at the three sign-off corners, and the crossings ran the mux bench, whose slicer input is a trapezoid shaped like the tt ring. Run at the ends of supply and temperature, the output bench reads 46.55 and 46.56% at ss, -40 °C (1.71 and 1.89 V, high passives) and 46.51% at ss, 1.89 V, -40 °C with low passives, against 47 to 53, and 52.64% at ff, 1.71 V, 125 °C (row duty_supply_temperature of the crossings configuration, on the working tree after commit 0c94a41, extracted ring). The slicer's balance rests on two fixed skews: its pull-down mirror is 1.3 times its reference, and its inverter trips above mid-supply to take back the lag of that mirror. Neither tracks process and temperature, so from a 50.0% ring the slicer reads 46.4 to 47.5% at ss and -40 °C and up to 50.6% at 125 °C, and the mux and outbuf add up to 2.2 points when hot. An offset alone cannot bring both ends inside 47 to 53%.
+
+A slicer made of two complementary halves was tried on a development copy, not committed. The input pair and its diodes stay; a second comparator node, pulled up by a copy of the other branch and down through a mirror of the first, gives the complement, and a cross-coupled inverter pair between the two inverted nodes pulls them together, so each half's mirror lag and trip offset act against the other's. Mirrors 3 times the pair's branch (3 / 0.15 µm pMOS, 1.12 / 0.4 µm nMOS), first inverters 1.2 / 0.6 µm, cross-coupled pair 0.84 / 0.42 µm, driver 4.8 / 2.8 µm with a copy on the complement node. Without a skew it read 50.3 to 52.9% at clk_out over the twelve ends of tt, ss_hot and ff_cold. A pull-down 1.3 times its reference on one half, and 1 / 1.3 on the other, so that both halves trip at the same input offset, read 42.3 to 48.2%, with the shift 1.7 times larger at ss, -40 °C than at 125 °C. With 1.07 and 1 / 1.07 it read 48.33% (ss, 1.71 V, -40 °C, high passives) to 51.69% (ff, 1.71 V, 125 °C, low passives) over all 20 ends of the five corners (the same `signoff sim` commands on the development copy, extracted ring, schematic slicers, mux and outbuf). The slicer alone then reads 48.5 to 50.2%. It draws 0.414 mW at 750 MHz against 0.282 mW (benches/blocks/d2s.sp at tt on that copy), 0.13 mW more if only the output slicer takes it.
+
+It is not yet in the design: duty_mismatch at tt, the mux bench and the loop rows have not been run with it, and the choice between a separate output slicer and a change to all four slicers, whose longest delay in that bench grew from 375 to 394 ps and would move the feedback divider's clock, is still open. The miss stays listed (crossing_duty).

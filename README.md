@@ -308,7 +308,7 @@ The sign-off run of commit 7ed9cd1 read 0 violations, 1.16 ns of setup slack, 0.
 
 ### 5.10 Crossings
 
-The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing and prints the rows of each run. The figures below come from the same `signoff sim` commands that the target runs, started two at a time on an eight-core machine that was also running other benches, which took about 45 minutes for the twelve runs (3 to 10 minutes each).
+The sign-off corners move the resistors and capacitors with the transistors, and pair slow process with heat and fast process with cold. The specification's ranges also allow the crossings below. `crossings/crossings.toml` includes the sign-off configuration and adds them as corners, so each bench is judged on the same rows as in sign-off. They are run outside continuous integration by `make crossings`, which runs the ring, mux and model benches once at each crossing, then the output bench at tt, ss_hot, ff_cold and the two passive crossings, and prints the rows of each run. The figures below come from the same `signoff sim` commands that the target runs, started two at a time on an eight-core machine that was also running other benches, which took about 45 minutes for the twelve runs (3 to 10 minutes each).
 
 The crossings are listed below.
 
@@ -361,6 +361,18 @@ The mux figures come from `signoff sim crossings/crossings.toml mux --corner COR
 | cases that produced their pulses | 66 of 66 | 66 of 66 | 66 of 66 | 66 of 66 | every case |
 
 Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
+
+The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the working tree after commit 0c94a41 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute, its four runs at once.
+
+| Process, passives | 1.71 V, -40 °C | 1.89 V, -40 °C | 1.71 V, 125 °C | 1.89 V, 125 °C |
+|---|---|---|---|---|
+| tt, typical | 48.92 | 48.56 | 51.15 | 50.62 |
+| ss, high | 46.55 | 46.56 | 50.05 | 49.74 |
+| ss, low | 47.04 | 46.51 | 51.17 | 50.68 |
+| ff, low | 51.35 | 50.44 | 52.64 | 52.06 |
+| ff, high | 51.04 | 50.11 | 51.37 | 50.70 |
+
+Duty at clk_out in %. The row is missed at ss and -40 °C, by up to half a point. The ring's own duty is 50.0% at every end. The slicer reads 46.4 to 47.5% at ss and -40 °C and 48.5 to 50.6% at 125 °C, and the mux and outbuf add -0.5 to +1.0 points at -40 °C and +1.0 to +2.2 points at 125 °C, so the two add up at both ends.
 
 Section 8 lists each of these misses.
 
@@ -440,7 +452,7 @@ Two commands do everything from a fresh clone.
 
 `make lock` was run on a clean clone of commit e01605d with an empty HOME, on an otherwise idle machine with eight cores. It runs its three benches at once. It ran to its end in 16.2 minutes (the ring, model and loop benches took 2.8, 6.8 and 12.1 minutes) and exited 0, and drew the plots of section 5. Of the 30 rows it printed at tt, 28 were met (two of them stretch rows) and 2 were missed: drift_after_lock (-23.2 mV against at least 0) and injection_detuning (39.8% against 25). `signoff sim` exits 1 after a bench with a missed row, and `make lock` says so and goes on. On commit c292523 it took 11.6 minutes; the loop bench's settling run is now longer (section 7). Before the benches ran at once and the locking range came from a ramp, `make lock` took 108 minutes on a clean clone, part of it beside another run.
 
-`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about 80 minutes one run after another, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
+`make layout` builds `build/layout/ring.gds` from `layout/ring.tcl`, extracts it with `signoff extract` and merges its parallel devices (section 7). Other targets are `make ring`, `make model`, `make loop` and `make logic` (one bench at tt), `make loop-full` (the whole loop on transistors at one corner and ratio, `CORNER=tt` and `RATIO=15` by default), `make loop-ratios` (the whole loop at 550 and 650 MHz at tt, both at once), `make flow` (the sequencer through the OpenROAD flow, about 8 minutes), `make crossings` (the ring, mux and model benches once at each crossing of section 5.10, about 80 minutes one run after another, and the output bench at 20 ends of supply and temperature, about 5 minutes more, outside sign-off), `make pump-table` (regenerates the pump table from runs of the extracted ring at the three corners), `make drift` (a band found at one supply and temperature extreme run at the other), `make lock-range-check` (the detuning ramps against the bisection of the locking range at tt), `make supply-ramp` (the ten transistor cycles held through a 90 mV supply ramp of each sign, once a corner), `make held-plot` (the held-phase curves from the model benches of the last `signoff run`), `make behavioural` (the integer loop with behavioural stand-ins, never signed off) and `make blocks` (every block's development bench at tt).
 
 ## 7. Sign-off
 
