@@ -49,8 +49,10 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     """Block measurements, injection figures and (for the model) noise, fitted into Parameters.
 
     The bands either side of lock_ratio's band are measured too, because the
-    sequencer may settle on either. The block measurements and injection
-    figures are shared with the other bench at the same corner (nonivo.cache).
+    sequencer may settle on either. The block measurements, injection figures
+    and the ring's and pulse cell's noise are shared with the other benches at
+    the same corner and with the faults that change only the loop's blocks
+    (nonivo.cache).
     """
     measured = cache.shared("characterise", corner, (lock_ratio,),
                             lambda: characterise.characterise(corner, corner.folder, lock_ratio, with_loop_blocks=False),
@@ -62,11 +64,14 @@ def corner_parameters(corner, with_noise, lock_ratio=LOCK_RATIO):
     def injection_figures():
         return ring.injection_figures(corner, band, vctrl, window_ends=tuple(measured["window"]))
 
+    def shared_noise(name, arguments, compute):
+        return cache.shared(name, corner, arguments, compute, None, characterise.LOOP_CELLS)
+
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         injection_job = pool.submit(cache.shared, "injection", corner, (band, vctrl, tuple(measured["window"])),
                                     injection_figures, None, INJECTION_WITHOUT)
         noise_job = (pool.submit(noise.corner_noise, corner, band, vctrl, PULSE_CODE, pump_code,
-                                 corner.folder / "noise") if with_noise else None)
+                                 corner.folder / "noise", shared_noise) if with_noise else None)
         injection = injection_job.result()
         sources = noise_job.result() if noise_job else {"none": {"white": 0.0, "flicker": 0.0}}
 
@@ -461,6 +466,17 @@ def loop_bench(corner):
     started = time.time()
     params, measured, locked, vctrl_lock = presets(corner)
     preset_time = time.time() - started
+    if measured["pump"]["reversed"]:
+        # A reversed pump cannot hold a lock, so ten cycles started in lock would
+        # show nothing; the settling run alone shows the slip.
+        print("the pump is reversed: the settling run alone is made, and no transistor cycles", file=sys.stderr)
+        report = settling_run(params, corner, locked, vctrl_lock, measured["refdiv_s"])
+        report.update(preset_report(params, measured, locked, vctrl_lock, preset_time,
+                                    time.time() - started - preset_time))
+        report["delay_code"] = locked["delay_code"]
+        report["sequencer_check_failures"] = locked["check_failures"]
+        ngspice.print_figures(report)
+        return
     if locked["trim_failed"]:
         print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
     # the code the part's trim would end at, then both runs at it

@@ -51,6 +51,17 @@ SERVO_TIME = 20e-9         # s, vctrl and the filter's zero node drawn to the st
 SERVO_GAIN = {"vctrl": 2e-3, "xtop.xlpf.zero": 20e-3}   # S, about 1 and 4 ns on 2.4 and 72 pF
 RECORD = 12 * REFERENCE_PERIOD             # an even number of injections
 MARGIN = 3e-9
+SNAPSHOT = "state.snap"
+
+# The closed and in-service runs go on from the trim's state at the end of the
+# hold: the servo first, then narrow, and the pump where it is released, 1 ns
+# before the second comparison after the servo.
+RELEASE_AFTER_HOLD = 2 * COMPARE - 1e-9
+# snload sets the devices up at 27 C before it restores the corner's
+# temperature, and resume keeps that; an altermod makes ngspice set them up
+# again. rref carries the default resistor model, whose tc1 is 0 already.
+RETEMPER = "altermod rref tc1=0"
+CONTINUATION = RELEASE_AFTER_HOLD + SETTLE_AFTER_RELEASE + RECORD + MARGIN + COMPARE
 SAVED = "v(xtop.ref2) v(xtop.fb) v(late) v(xtop.clk_pll) v(xtop.inj) v(xtop.p0) v(xtop.n0) v(vctrl)"
 
 
@@ -79,26 +90,6 @@ def top_lines(path=None):
         "rack     mux_ack vss 1k",
         ".ends spur_top",
     ]
-
-
-def timed(name, vdd, steps):
-    """A logic input through 1 kOhm following steps [(time after release, 0 or 1), ...] with the reference.
-
-    Each change adds its own 60 ps ramp to the first level. Nesting each
-    level inside the next doubled the expression at every step, and twenty
-    code steps gave a 9 MB source that ngspice evaluated at every time point.
-    """
-    times = [start for start, _ in steps]
-    if any(later - earlier < 60e-12 for earlier, later in zip(times, times[1:])):
-        raise SimulationError(f"the steps of {name} are not in time order at least 60 ps apart")
-    level = f"{vdd * steps[0][1]:g}"
-    previous = steps[0][1]
-    for start, value in steps[1:]:
-        if value != previous:
-            edge = loop.ramp(f"time - v(shift) - {start:.4e}", "60p")
-            level += f" + {vdd * (value - previous):g} * {edge}"
-            previous = value
-    return [f"b{name}  {name}_s 0 v = {level}", f"r{name}  {name}_s {name} 1k"]
 
 
 def trim_script(vdd):
@@ -207,43 +198,27 @@ def trim_script(vdd):
         f"let hold_end = trim_end + {HOLD + READ_DELAY:.4e}",
         "stop when time > $&hold_end",
         "resume",
+        f"snsave {SNAPSHOT}",
     ]
 
 
-def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None,
-              narrow_at=None):
-    """The loop deck of the loop bench on the bench's top, with the pump timed and, with trim, the trim run in it.
+def loop_deck(corner, band, code, vctrl, stop, trim=False):
+    """The loop deck of the loop bench on the bench's top with the pump held and, with trim, the trim run in it.
 
-    pump_release None holds the pump throughout. code_steps [(time after
-    release, code), ...] moves the delay code from code at those times.
-    servo (time after release, volts) draws both filter nodes to volts for
-    SERVO_TIME from that time. narrow_at raises the pulse cell's narrow window
-    select then, as the sequencer does when its trim ends.
+    The pump enable, narrow and the servo on both filter nodes are sources that
+    the continued runs alter.
     """
     vdd = corner.vdd
     form = loop.Form(top="spur_top", phase_start=0.0, injection_at=loop.SHORT_INJECTION,
                      standin=top_lines())
     deck = loop.loop_deck(corner, band, pump_code(band, loop.RATIO), code, vctrl, REFDIV_GUESS,
                           stop, True, None, form)
-    pump = [(0.0, 0)] + ([(pump_release, 1)] if pump_release is not None else [])
-    replaced = {"bpump_en ": timed("pump_en", vdd, pump), "rpump_en ": []}
-    if code_steps:
-        steps = [(0.0, code)] + list(code_steps)
-        for bit in range(codes.DELAY_BITS):
-            levels = [(start, codes.bits(value, codes.DELAY_BITS)[bit]) for start, value in steps]
-            replaced[f"vdcode{bit} "] = timed(f"dcode{bit}", vdd, levels)
-            replaced[f"rdcode{bit} "] = []
+    servo = ["vservo_on servo_on 0 0", f"vservo_to servo_to 0 {vctrl:.5f}"] + [
+        f"bservo{index} 0 {node} i = {gain:g} * v(servo_on) * (v(servo_to) - v({node}))"
+        for index, (node, gain) in enumerate(SERVO_GAIN.items())]
+    replaced = {"bpump_en ": ["vpump_en pump_en_s 0 0"], "cload ": servo}
     if trim:
         replaced["resume"] = trim_script(vdd)
-    if narrow_at is not None:
-        replaced["vnarrow "] = timed("narrow", vdd, [(0.0, 0), (narrow_at, 1)])
-        replaced["rnarrow "] = []
-    if servo is not None:
-        start, target = servo
-        window = (f"({loop.ramp(f'time - v(shift) - {start:.4e}', '60p')}"
-                  f" - {loop.ramp(f'time - v(shift) - {start + SERVO_TIME:.4e}', '60p')})")
-        replaced["cload "] = [f"bservo{index} 0 {node} i = {gain:g} * ({target:.5f} - v({node})) * {window}"
-                             for index, (node, gain) in enumerate(SERVO_GAIN.items())]
     lines = []
     for line in deck.splitlines():
         key = next((prefix for prefix in replaced if line.startswith(prefix)), None)
@@ -262,9 +237,8 @@ def loop_deck(corner, band, code, vctrl, stop, pump_release=None, trim=False, co
     return text.replace(saved.group(1), SAVED)
 
 
-def run_loop(corner, name, band, code, vctrl, stop, pump_release=None, trim=False, code_steps=(), servo=None,
-             narrow_at=None):
-    deck = loop_deck(corner, band, code, vctrl, stop, pump_release, trim, code_steps, servo, narrow_at)
+def run_loop(corner, name, band, code, vctrl, stop, trim=False):
+    deck = loop_deck(corner, band, code, vctrl, stop, trim)
     folder = corner.folder / name
     log = ngspice.run(deck, folder, name, breakpoints=True)
     wave = measure.read_wrdata(folder / "loop.txt")
@@ -340,14 +314,6 @@ def trim_trials(log):
     if failed != (expected is None) or (not failed and int(ended["trim_code"]) != expected):
         raise SimulationError(f"the run ended on code {ended['trim_code']:g}, the trim rule on {expected}")
     return list(zip(codes_read, lates)), expected, ended["trim_end_ns"] * 1e-9
-
-
-def replayed_steps(trials, code):
-    """[(time after release, code), ...] that the trim set after each reading, ending on code."""
-    if not trials:
-        raise SimulationError("no trim trials to replay")
-    following = [tried for tried, _ in trials[1:]] + [code]
-    return [(FIRST_READING + index * COMPARE, value) for index, value in enumerate(following)]
 
 
 def crossing_shift(delta, half_period):
@@ -431,27 +397,66 @@ def service_detunings(corner):
     return tuple(value * 1e6 for value in detunings), result
 
 
-def replayed_run(corner, name, band, trials, code, vcentre, vctrl, release_pump):
-    """The trim's code steps from vcentre, then both filter nodes drawn to vctrl; returns the wave and the record's start.
+def saved_trim(corner, log, shift, code, end):
+    """What a continued run needs of the trim run: its netlist, snapshot, reference shift, code and end."""
+    folder = corner.folder / "trim"
+    if "Snapshot saved" not in log:
+        raise SimulationError("the trim run saved no snapshot")
+    try:
+        deck = (folder / "trim.sp").read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the trim deck: {error}") from error
+    if "\n.control" not in deck:
+        raise SimulationError("the trim deck has no control block")
+    return types.SimpleNamespace(netlist=deck[:deck.index("\n.control")], snapshot=folder / SNAPSHOT,
+                                 shift=shift, code=code, end=end)
 
-    Repeating the trim from vcentre keeps the ring on the trim's crossing. The
-    narrow window is raised a hold after the last step, and the pump with it
-    when release_pump, so that otherwise vctrl sets the detuning injection holds.
+
+def continuation(vdd, shift, code, trim_end, target, release_pump):
+    """ngspice commands that go on from the trim's snapshot, the record's start and the run's end.
+
+    The snapshot keeps node voltages and not the sources that the trim
+    altered, so the devices' temperature, the reference shift and the code
+    are set again first. Both
+    filter nodes are then drawn to target for SERVO_TIME, narrow goes high at
+    the release, and the pump with it when release_pump, so that otherwise
+    target sets the detuning that injection holds.
     """
-    steps = replayed_steps(trials, code)
-    trim_done = steps[-1][0] - READ_DELAY
-    release = trim_done + HOLD - 1e-9
+    servo_end = trim_end + HOLD + READ_DELAY + SERVO_TIME
+    release = trim_end + HOLD + RELEASE_AFTER_HOLD
     record_start = release + SETTLE_AFTER_RELEASE
-    stop = record_start + RECORD + MARGIN
-    wave, shift, _ = run_loop(corner, name, band, TRIM_START, vcentre, stop + COMPARE,
-                              release if release_pump else None, code_steps=steps,
-                              servo=(trim_done + 2 * COMPARE, vctrl), narrow_at=release)
-    return wave, shift + record_start
+    # the run's end as commanded, since ngspice pauses at the first point past it
+    stop = float(f"{record_start + RECORD + MARGIN:.6e}")
+    commands = [RETEMPER, f"alter vshift dc = {shift:.6e}"]
+    commands += [f"alter vdcode{bit} dc = {vdd * level:g}"
+                 for bit, level in enumerate(codes.bits(code, codes.DELAY_BITS))]
+    commands += [f"alter vservo_to dc = {target:.5f}", "alter vservo_on dc = 1", f"save {SAVED}",
+                 f"stop when time > {servo_end:.6e}", "resume", "delete all",
+                 "alter vservo_on dc = 0",
+                 f"stop when time > {release:.6e}", "resume", "delete all",
+                 f"alter vnarrow dc = {vdd:g}"]
+    if release_pump:
+        commands.append(f"alter vpump_en dc = {vdd:g}")
+    commands += [f"stop when time > {stop:.6e}", "resume", f"wrdata loop.txt {SAVED}"]
+    return commands, record_start, stop
 
 
-def service_run(corner, name, band, trials, code, vcentre, vctrl):
-    """Output phase sidebands and the mean fb error with the pump held and the free ring at vctrl."""
-    wave, start = replayed_run(corner, name, band, trials, code, vcentre, vctrl, False)
+def continued_run(corner, name, trimmed, target, release_pump):
+    """The wave of a run that goes on from the trim's snapshot, and the record's start."""
+    commands, start, stop = continuation(corner.vdd, trimmed.shift, trimmed.code, trimmed.end, target,
+                                         release_pump)
+    folder = corner.folder / name
+    ngspice.resume(trimmed.netlist, trimmed.snapshot, commands, folder, name)
+    wave = measure.read_wrdata(folder / "loop.txt")
+    if wave["time"][-1] < stop:
+        raise SimulationError(f"{name}: the run ended at {wave['time'][-1] * 1e9:.1f} ns, before "
+                              f"{stop * 1e9:.1f} ns")
+    return wave, start
+
+
+def service_run(corner, name, trimmed, target):
+    """Output phase sidebands and the mean fb error with the pump held and the free ring at target."""
+    wave, start = continued_run(corner, name, trimmed, target, False)
     found = output_phase(wave, corner.vdd, start, RECORD)
     errors = comparison_errors(wave, corner.vdd, start, start + RECORD)
     return found, float(np.mean(errors))
@@ -487,8 +492,8 @@ def main():
         detuned = vcentre + DETUNE_HZ / kvco
         detuned_job = pool.submit(run_loop, corner, "detuned", band, TRIM_START, detuned,
                                   FIRST_READING + 2 * COMPARE + MARGIN)
-        stop = FIRST_READING + MAX_TRIALS * COMPARE + HOLD + MARGIN + COMPARE
-        trim_wave, trim_shift, trim_log = run_loop(corner, "trim", band, TRIM_START, vcentre, stop, None, True)
+        stop = FIRST_READING + MAX_TRIALS * COMPARE + HOLD + CONTINUATION
+        trim_wave, trim_shift, trim_log = run_loop(corner, "trim", band, TRIM_START, vcentre, stop, True)
         detuned_wave, detuned_shift, _ = detuned_job.result()
         pump = offset_job.result()
     timings["trim"] = time.time() - started - timings["search"]
@@ -518,15 +523,30 @@ def main():
     ring_term = output_phase(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, RING_RECORD)["50m"]
     asymmetry = crossing_asymmetry(trim_wave, corner.vdd, trim_end + HOLD - RING_RECORD, trim_end + HOLD)
 
-    # closed loop, its code moved as the trim moved it, then drawn to the steady state
-    # The pulses capture a free ring on whichever crossing their first kicks
-    # reach, and at ff_cold a start 1.2 mV off the trim's vctrl landed one
-    # crossing over (fb 650 ps late). The run therefore repeats the trim from
-    # its vctrl, then draws the filter to the steady-state vctrl with the pump
-    # held, which moves the held phase by the misalignment only. The narrow
-    # window comes on with the pump, as after the sequencer's trim.
-    wave, start = replayed_run(corner, "closed", band, trials, code, vcentre, vsteady, True)
-    timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
+    # Closed loop and in-service runs go on from the trim's snapshot, so they
+    # keep the trim's crossing and, in a mismatch sample, its devices. A run
+    # started afresh at ff_cold 1.2 mV off the trim's vctrl captured one
+    # crossing over (fb 650 ps late).
+    trimmed = saved_trim(corner, trim_log, trim_shift, code, trim_end)
+    sample = mismatch_sample(pathlib.Path(corner.header).read_text())
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        closed_job = pool.submit(continued_run, corner, "closed", trimmed, vsteady, True)
+        # The mismatch samples gate only spur_50m, and the model's block
+        # measurements would be made afresh for each sample's devices, so the
+        # in-service case runs at the nominal corners alone.
+        if sample:
+            print("in-service case not run: mismatch sample", file=sys.stderr)
+        else:
+            (slowest, fastest), settled = service_detunings(corner)
+            print(f"in-service codes after lock: {settled.get('injected_code_steps')}", file=sys.stderr)
+            detunings = {"slow": slowest, "fast": fastest}
+            service_jobs = {side: pool.submit(service_run, corner, f"service_{side}", trimmed,
+                                              vcentre + detuning / kvco)
+                            for side, detuning in detunings.items()}
+        wave, start = closed_job.result()
+        timings["closed"] = time.time() - started - timings["search"] - timings["trim"]
+        service = {} if sample else {side: job.result() for side, job in service_jobs.items()}
+    timings["service"] = time.time() - started - timings["search"] - timings["trim"]
     end = start + RECORD
     t = wave["time"]
     closed = output_phase(wave, corner.vdd, start, RECORD)
@@ -572,35 +592,21 @@ def main():
     print("trim trials: " + ", ".join(f"{trial} {'late' if late else 'early'}" for trial, late in trials),
           file=sys.stderr)
 
-    # The mismatch samples gate only spur_50m, and the model's block
-    # measurements would be made afresh for each sample's devices, so the
-    # in-service case runs at the nominal corners alone.
-    if mismatch_sample(pathlib.Path(corner.header).read_text()):
-        print("in-service case not run: mismatch sample", file=sys.stderr)
-    else:
-        started_service = time.time()
-        (slowest, fastest), settled = service_detunings(corner)
-        print(f"in-service codes after lock: {settled.get('injected_code_steps')}", file=sys.stderr)
-        held = {"slow": slowest, "fast": fastest}
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            jobs = {side: pool.submit(service_run, corner, f"service_{side}", band, trials, code, vcentre,
-                                      vcentre + detuning / kvco)
-                    for side, detuning in held.items()}
-            service = {side: job.result() for side, job in jobs.items()}
+    if service:
         report.update({
             "spur_50m_service_dbc": spur.worst_dbc(found["50m"] for found, _ in service.values()),
             "spur_100m_service_dbc": spur.worst_dbc(found["100m"] for found, _ in service.values()),
         })
         for side, (found, error) in service.items():
             report.update({
-                f"service_{side}_detuning_mhz": held[side] / 1e6,
+                f"service_{side}_detuning_mhz": detunings[side] / 1e6,
                 f"spur_50m_service_{side}_dbc": spur.sideband_dbc(found["50m"]),
                 f"spur_100m_service_{side}_dbc": spur.sideband_dbc(found["100m"]),
                 f"service_{side}_phase_error_ps": error * 1e12,
             })
         report["service_code_moved"] = settled["injected_code_moved"]
         report["service_model_check_failures"] = settled["check_failures"]
-        report["service_seconds"] = time.time() - started_service
+        report["service_seconds"] = timings["service"]
     ngspice.print_figures(report)
 
 

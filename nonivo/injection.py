@@ -29,6 +29,20 @@ CURVE_BIN_HZ    = 1e6
 # of 0.025 cycles (33 ps) a pulse separates the two.
 WALK_LIMIT      = 0.025    # cycles a reference period
 
+# The ramp stops once the ring has slipped, because only its held branch is
+# read. At each reference period the run compares the first crossing after
+# the last pulse with the one two pulses before, and ends SLIPPED_MARGIN_NS
+# after two periods in a row walked twice WALK_LIMIT. A pulse shortens the
+# half cycle around it, so a half-cycle window about its centre can hold two
+# crossings; the crossing is read from AFTER_PULSE past the pulse's fall. A
+# record that ends without the slip that the reading finds is run again to
+# the ramp's end.
+STOP_WALK       = 2 * WALK_LIMIT
+SLIPPED_MARGIN_NS = 20
+CHECK_FROM_NS   = HOLD_NS + 20
+PERIOD_NS       = 1e3 / ring.REFERENCE_MHZ
+AFTER_PULSE     = 0.3e-9   # s
+
 
 # ------------------------------------------------------------------------------
 # Free-running frequency
@@ -145,11 +159,16 @@ def _wrapped(cycles):
 # One side
 # ------------------------------------------------------------------------------
 
-def side_figures(wave, vdd, volts, freqs, side, ramp_start, read_start):
+class StoppedEarly(measure.MeasureError):
+    """A ramp record that ends before the ramp does and shows no slip."""
+
+
+def side_figures(wave, vdd, volts, freqs, side, ramp_start, read_start, ramp_end=None):
     """Held crossing at zero detuning, the held branch of the ramp and the locking range of one side.
 
     volts and freqs (Hz) are the gain-fit points that give the free-running
-    detuning at each pulse from the recorded vctrl.
+    detuning at each pulse from the recorded vctrl. A record whose pulses end
+    a reference period or more before ramp_end must show the slip.
     """
     if side not in SIDES:
         raise measure.MeasureError(f"side must be one of {tuple(SIDES)}, not {side!r}")
@@ -173,6 +192,9 @@ def side_figures(wave, vdd, volts, freqs, side, ramp_start, read_start):
     unheld = np.flatnonzero((jumps > JUMP_LIMIT) | (np.abs(walks) > WALK_LIMIT))
     if unheld.size and unheld[0] == 0:
         raise measure.MeasureError(f"{side}: the ring did not hold its phase at the first pulse of the ramp")
+    if not unheld.size and ramp_end is not None and centres[-1] < ramp_end - 1 / REFERENCE_HZ:
+        raise StoppedEarly(f"{side}: the record ends at {centres[-1] * 1e9:.1f} ns, before the ramp's "
+                           f"end at {ramp_end * 1e9:.1f} ns, and shows no slip")
     end = int(unheld[0]) if unheld.size else ramp.size
     stray = np.flatnonzero(np.abs(offsets[:ramp[min(end, ramp.size - 1)] + 1]) > 0.5 / TARGET_HZ)
     if stray.size:
@@ -243,14 +265,16 @@ def held_curve(fast, slow, width=CURVE_BIN_HZ):
     return {"error_cycles": errors, "detuning_hz": detuning}
 
 
-def ramp_summary(waves, vdd, volts, freqs, ramp_start=HOLD_NS * 1e-9, read_start=(HOLD_NS - READ_NS) * 1e-9):
+def ramp_summary(waves, vdd, volts, freqs, ramp_start=HOLD_NS * 1e-9, read_start=(HOLD_NS - READ_NS) * 1e-9,
+                 ramp_end=(HOLD_NS + RAMP_NS) * 1e-9):
     """Locking range of each side, held crossing, clock offsets and the held-phase curve of both ramps.
 
     waves maps "fast" and "slow" to their records; freqs are in Hz.
     """
     if set(waves) != set(SIDES):
         raise measure.MeasureError("both ramps are needed, fast and slow")
-    sides = {side: side_figures(waves[side], vdd, volts, freqs, side, ramp_start, read_start) for side in SIDES}
+    sides = {side: side_figures(waves[side], vdd, volts, freqs, side, ramp_start, read_start, ramp_end)
+             for side in SIDES}
     fast, slow = sides["fast"], sides["slow"]
     if abs(fast["offset"] - slow["offset"]) > HOLD_SPREAD_S:
         raise measure.MeasureError("the two ramps disagree at zero detuning")
@@ -274,26 +298,98 @@ def ramp_summary(waves, vdd, volts, freqs, ramp_start=HOLD_NS * 1e-9, read_start
 # Runs
 # ------------------------------------------------------------------------------
 
-def ramp_job(corner, band, side, start, end):
-    """One side's run: vctrl held at start, then moved straight to end."""
+def slip_stop(vdd, end_ns):
+    """Control lines that pause the run each reference period and end it SLIPPED_MARGIN_NS after the slip.
+
+    They follow a transient paused at CHECK_FROM_NS. Each check reads the last
+    whole pulse and the first stage-0 crossing from AFTER_PULSE past its fall,
+    and the walk is that crossing's move, to the nearest half cycle, against
+    two pulses before. A pulse or crossing not found where expected restarts
+    the count.
+    """
+    cycle = 1 / TARGET_HZ
+    half_cycle = cycle / 2
+    period = PERIOD_NS * 1e-9
+    return [
+        f"let slip_next = {CHECK_FROM_NS * 1e-9:.4e}",
+        "let slip_valid = 0",
+        "let slip_walked = 0",
+        "let slip_old = 0",
+        "let slip_older = 0",
+        f"while slip_next lt {end_ns * 1e-9:.4e}",
+        "  let slip_last = time[length(time)-1]",
+        "  if slip_last lt slip_next",
+        "    break",
+        "  end",
+        "  let slip_rise = -1",
+        "  let slip_fall = -1",
+        "  let slip_cross = -1",
+        f"  meas tran slip_rise when v(inj)={vdd / 2:g} rise=last",
+        f"  meas tran slip_fall when v(inj)={vdd / 2:g} fall=last",
+        "  let slip_centre = (slip_rise + slip_fall) / 2",
+        f"  let slip_from = slip_fall + {AFTER_PULSE:.4e}",
+        "  meas tran slip_cross when v(p0)=v(n0) cross=1 td=$&slip_from",
+        f"  if slip_fall gt slip_rise and slip_rise gt slip_next - {period:.4e} and slip_cross gt slip_from "
+        f"and slip_cross lt slip_from + {half_cycle:.6e}",
+        "    let slip_offset = slip_cross - slip_centre",
+        "    if slip_valid ge 2",
+        "      let slip_moved = slip_offset - slip_older",
+        f"      let slip_moved = slip_moved - {half_cycle:.6e} * floor(slip_moved / {half_cycle:.6e} + 0.5)",
+        f"      if abs(slip_moved) gt {2 * STOP_WALK * cycle:.6e}",
+        "        let slip_walked = slip_walked + 1",
+        "      else",
+        "        let slip_walked = 0",
+        "      end",
+        "    end",
+        "    let slip_older = slip_old",
+        "    let slip_old = slip_offset",
+        "    let slip_valid = slip_valid + 1",
+        "  else",
+        "    let slip_valid = 0",
+        "    let slip_walked = 0",
+        "  end",
+        "  delete all",
+        "  if slip_walked ge 2",
+        f"    let slip_next = slip_next + {SLIPPED_MARGIN_NS * 1e-9:.4e}",
+        "    let slip_ns = slip_last * 1e9",
+        '    echo "slip_seen_ns = $&slip_ns"',
+        "    stop when time > $&slip_next",
+        "    resume",
+        "    break",
+        "  end",
+        f"  let slip_next = slip_next + {period:.4e}",
+        "  stop when time > $&slip_next",
+        "  resume",
+        "end",
+    ]
+
+
+def ramp_job(corner, band, side, start, end, stop_at_slip=True):
+    """One side's run: vctrl held at start, then moved straight to end, until the ring slips."""
     hold, stop = HOLD_NS, HOLD_NS + RAMP_NS
     label = f"ramp_{side}"
     lines = [line for line in ring.circuit(corner, True) if not line.startswith("vctrl ")]
     lines.append(f"vctrl    vctrl  0  pwl(0 {start:.5f} {hold:g}n {start:.5f} {stop:g}n {end:.5f})")
-    control = ring.band_sources(band, corner.vdd) + [
-        f"tran {STEP_NS:g}n {stop + TAIL_NS:g}n 0 {STEP_NS:g}n",
-        f"wrdata {label}.txt v(p0) v(n0) v(inj) v(out1) v(vctrl)"]
+    control = ring.band_sources(band, corner.vdd)
+    if stop_at_slip:
+        control += [f"stop when time > {CHECK_FROM_NS:g}n", f"tran {STEP_NS:g}n {stop + TAIL_NS:g}n 0 {STEP_NS:g}n"]
+        control += slip_stop(corner.vdd, stop + TAIL_NS)
+    else:
+        control.append(f"tran {STEP_NS:g}n {stop + TAIL_NS:g}n 0 {STEP_NS:g}n")
+    control.append(f"wrdata {label}.txt v(p0) v(n0) v(inj) v(out1) v(vctrl)")
     return label, lines, control
 
 
-def ramp_runs(corner, band, volts, freqs, workers=ring.INJECTION_WORKERS):
+def ramp_runs(corner, band, volts, freqs, workers=ring.INJECTION_WORKERS, stop_at_slip=True):
     """Both ramps, each in its own worker folder; returns {side: record}."""
     start = float(tuning_voltage(TARGET_HZ, volts, freqs))
-    jobs = [ramp_job(corner, band, side, start, float(tuning_voltage(TARGET_HZ + sign * BRACKET_HZ, volts, freqs)))
+    jobs = [ramp_job(corner, band, side, start, float(tuning_voltage(TARGET_HZ + sign * BRACKET_HZ, volts, freqs)),
+                     stop_at_slip)
             for side, sign in SIDES.items()]
     print(f"detuning ramp: {HOLD_NS:g} ns at zero, then {RAMP_NS:g} ns to {ring.LOCK_BRACKET_MHZ:g} MHz "
           f"each side, {RAMP_MHZ:g} MHz a reference period", file=sys.stderr)
-    waves = ring.run_jobs(corner, jobs, "ramp", max(1, min(workers, len(jobs))))
+    name = "ramp" if stop_at_slip else "whole_ramp"
+    waves = ring.run_jobs(corner, jobs, name, max(1, min(workers, len(jobs))), breakpoints=True)
     return {side: waves[f"ramp_{side}"] for side in SIDES}
 
 
@@ -301,4 +397,9 @@ def ramp_figures(corner, band, fit, workers=ring.INJECTION_WORKERS):
     """Injection figures of one band from its gain fit (ring.fit_gain's points, freqs in MHz)."""
     freqs = np.asarray(fit["freqs"], dtype=float) * 1e6
     waves = ramp_runs(corner, band, fit["volts"], freqs, workers)
+    try:
+        return ramp_summary(waves, corner.vdd, fit["volts"], freqs)
+    except StoppedEarly as error:
+        print(f"{error}; both ramps run again to their end", file=sys.stderr)
+    waves = ramp_runs(corner, band, fit["volts"], freqs, workers, stop_at_slip=False)
     return ramp_summary(waves, corner.vdd, fit["volts"], freqs)

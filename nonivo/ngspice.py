@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import contextlib
+import fcntl
 import os
 import pathlib
+import random
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 
@@ -17,11 +20,24 @@ _FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation interrupted|"
                     r"no such vector", re.IGNORECASE)
 
 
+# snload reports a short or foreign snapshot this way and then carries on
+_SNAPSHOT = re.compile(r"Unable to read|expected \d+, but got \d+|size for vector|different version",
+                       re.IGNORECASE)
 _PAUSE = re.compile(r"condition met: stop|pause requested")
 _INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
 
 
 _runs = {"count": 0, "lock": threading.Lock()}
+
+# Sign-off starts every bench of every corner together and each bench runs up
+# to three ngspice processes, several per core. On an eight-core machine a
+# window deck took 46 s of processor time beside 22 other runs and 40 s beside
+# 7, so every run of the project's benches takes one of a core count of lock
+# files first. The folder is the machine's, so that the faults' copies of the
+# project share it.
+SLOT_FOLDER = os.path.join(tempfile.gettempdir(), "nonivo-ngspice-slots")
+SLOT_POLL = 0.2            # s, longest random wait before each try
+
 _refused = {"cells": [], "lock": threading.Lock()}
 
 
@@ -83,28 +99,109 @@ def placed_cells(deck):
     return cells
 
 
+def _check_refused(deck, name):
+    """Fail on a deck that places a cell which a shared measurement under way left out of its key."""
+    with _refused["lock"]:
+        refused = set().union(*_refused["cells"]) & placed_cells(deck)
+    if refused:
+        raise SimulationError(f"{name}: the deck places {', '.join(sorted(refused))}, which the measurement "
+                              "under way left out of its cache key")
+
+
 def run(deck, folder, name, timeout=None, breakpoints=False):
     """Run one batch deck; returns the log, raises SimulationError on any failure.
 
     With breakpoints, a transient that a 'stop when' condition paused (and a later
     resume continued) is not an error, and the caller must check where it ended.
     """
-    with _refused["lock"]:
-        refused = set().union(*_refused["cells"]) & placed_cells(deck)
-    if refused:
-        raise SimulationError(f"{name}: the deck places {', '.join(sorted(refused))}, which the measurement "
-                              "under way left out of its cache key")
+    _check_refused(deck, name)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     with _runs["lock"]:
         _runs["count"] += 1
 
+    return _checked(["ngspice", "-b", deck_path.name], None, folder, name, timeout, breakpoints)
+
+
+def resume(netlist, snapshot, commands, folder, name, timeout=None):
+    """Continue a transient from the state that a batch deck saved with snsave; returns the log.
+
+    netlist must be the saved deck's text before its .control block, so that
+    ngspice builds the same circuit, mismatch draws included. Sources that the
+    deck altered are back at their netlist values after the load, so commands
+    must alter them again before the first resume. snload also sets the
+    devices up at 27 C, so at another temperature the commands must start
+    with an altermod, which sets them up again at the restored one. 'stop
+    when' pauses are allowed, as in run with breakpoints.
+    """
+    snapshot = pathlib.Path(snapshot)
+    if not snapshot.is_file():
+        raise SimulationError(f"{name}: no snapshot {snapshot} to continue from")
+    _check_refused(netlist, name)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / f"{name}.net"
+    netlist_path.write_text(netlist.rstrip() + "\n.end\n")
+    script = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"snload {netlist_path.name} {snapshot.resolve()}"] + list(commands) + ["quit"]
+    script_path = folder / f"{name}.cmd"
+    script_path.write_text("\n".join(script) + "\n")
+    with _runs["lock"]:
+        _runs["count"] += 1
+    log = _checked(["ngspice", "-p"], script_path, folder, name, timeout, True)
+    damaged = next((line.strip() for line in log.splitlines() if _SNAPSHOT.search(line)), None)
+    if damaged:
+        raise SimulationError(f"{name}: the snapshot {snapshot} did not load: {damaged} "
+                              f"(see {folder / (name + '.log')})")
+    return log
+
+
+def slot_count():
+    """Processors this process may run on."""
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+@contextlib.contextmanager
+def slot(folder=None, count=None, poll=SLOT_POLL):
+    """Hold one of count lock files in folder, waiting while all are held.
+
+    The locks are the kernel's, so a process that dies frees its slot. Every
+    try, the first too, comes after a random part of poll, so that a bench
+    which has just freed a slot has no head start over those waiting.
+    """
+    folder = pathlib.Path(folder or SLOT_FOLDER)
+    count = slot_count() if count is None else count
+    if count < 1:
+        raise SimulationError(f"{count} ngspice slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        time.sleep(random.uniform(0, poll))
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+
+
+def _checked(command, stdin_path, folder, name, timeout, breakpoints):
+    """Run ngspice in folder and return its log, raising SimulationError on any failure."""
+    log_path = folder / f"{name}.log"
+    try:
+        with open(stdin_path or os.devnull) as stdin, slot():
+            result = subprocess.run(command, cwd=folder, stdin=stdin, capture_output=True, text=True,
+                                    timeout=timeout)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:

@@ -753,15 +753,24 @@ def pump_noise(corner, code, vctrl, folder):
 # Main
 # ------------------------------------------------------------------------------
 
-def corner_noise(corner, band, vctrl, pulse_code, pump_code, folder):
-    """All three at one corner, at most PROCESSES ngspice runs at once."""
+def corner_noise(corner, band, vctrl, pulse_code, pump_code, folder, shared=None):
+    """All three at one corner, at most PROCESSES ngspice runs at once.
+
+    shared(name, arguments, compute), where given, may return a stored result
+    for the ring's and the pulse cell's estimates, whose decks place neither
+    pump nor filter. The pump's own runs follow them, because a shared
+    measurement under way may refuse decks that place the pump.
+    """
     folder = pathlib.Path(folder)
     started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        ring = pool.submit(ring_noise, corner, band, vctrl, folder / "ring")
-        pulse = pool.submit(pulse_noise, corner, pulse_code, folder / "pulse")
-        pump = pool.submit(pump_noise, corner, pump_code, vctrl, folder / "pump")
-        report = {"ring": ring.result(), "pulse": pulse.result(), "pump": pump.result()}
+    share = shared or (lambda name, arguments, compute: compute())
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(share, "ring_noise", (band, vctrl),
+                           lambda: ring_noise(corner, band, vctrl, folder / "ring"))
+        pulse = pool.submit(share, "pulse_noise", (pulse_code,),
+                            lambda: pulse_noise(corner, pulse_code, folder / "pulse"))
+        report = {"ring": ring.result(), "pulse": pulse.result()}
+    report["pump"] = pump_noise(corner, pump_code, vctrl, folder / "pump")
     report.update({"corner": corner.name, "band": band, "vctrl": vctrl, "pulse_code": pulse_code,
                    "pump_code": pump_code, "seconds": time.monotonic() - started,
                    "source": "schematic, estimate"})

@@ -129,8 +129,11 @@ def extreme_corner(corner, vdd, temp):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_jobs(corner, jobs, name, workers=WORKERS):
-    """jobs: list of (label, deck lines before .control, control lines); one folder a worker."""
+def run_jobs(corner, jobs, name, workers=WORKERS, breakpoints=False):
+    """jobs: list of (label, deck lines before .control, control lines); one folder a worker.
+
+    breakpoints lets the control lines pause the transient (ngspice.run).
+    """
     chunks = [jobs[i::workers] for i in range(workers)]
     work = []
     for index, chunk in enumerate(chunk for chunk in chunks if chunk):
@@ -142,7 +145,7 @@ def run_jobs(corner, jobs, name, workers=WORKERS):
         for label, lines, control in chunk:
             deck = "\n".join([f"* {name} {label}"] + lines + [".control", "set num_threads=1", "set wr_singlescale",
                                                             "set wr_vecnames"] + control + ["quit", ".endc", ".end"])
-            ngspice.run(deck + "\n", folder, f"{deck_name}_{label}")
+            ngspice.run(deck + "\n", folder, f"{deck_name}_{label}", breakpoints=breakpoints)
 
     with concurrent.futures.ThreadPoolExecutor(len(work)) as pool:
         list(pool.map(worker, work))

@@ -291,3 +291,91 @@ def test_ramp_job_holds_then_ramps_vctrl(tmp_path):
     assert "tran 0.026n 750n 0 0.026n" in control
     assert control[-1] == "wrdata ramp_fast.txt v(p0) v(n0) v(inj) v(out1) v(vctrl)"
     assert not any("alter vctrl" in line for line in control)
+
+
+# ------------------------------------------------------------------------------
+# Stop after the slip
+# ------------------------------------------------------------------------------
+
+def cut(wave, end):
+    keep = wave["time"] <= end
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def test_record_stopped_after_the_slip_reads_as_the_whole_one():
+    slip = pulse_index(9.76e6)
+    whole = record(linear_errors(1, slip), 1)
+    stopped = cut(whole, centres()[slip + 4] + 5e-9)
+    end = (injection.HOLD_NS + injection.RAMP_NS) * 1e-9
+    plain = injection.side_figures(whole, 1.8, VOLTS, FREQS, "fast", RAMP_START, READ_START, end)
+    short = injection.side_figures(stopped, 1.8, VOLTS, FREQS, "fast", RAMP_START, READ_START, end)
+    assert short["lock_range_hz"] == plain["lock_range_hz"]
+    assert short["slip"] == plain["slip"]
+    assert short["branch"][1] == pytest.approx(plain["branch"][1])
+
+
+def test_record_stopped_before_any_slip_fails():
+    wave = cut(record(linear_errors(-1, None) / 4, -1), 500e-9)
+    end = (injection.HOLD_NS + injection.RAMP_NS) * 1e-9
+    with pytest.raises(measure.MeasureError, match="shows no slip"):
+        injection.side_figures(wave, 1.8, VOLTS, FREQS, "slow", RAMP_START, READ_START, end)
+
+
+def slip_deck(walk_cycles, start_ns, end_ns=500):
+    """A sine at 750 MHz whose phase walks walk_cycles a reference period from start_ns, with a pulse each 10 ns."""
+    rate = walk_cycles / 10e-9
+    lines = [
+        "* slip stop",
+        f"bp p0 0 v = 0.4 * sin(2 * pi * ({F:g} * time + {rate:g} * max(time - {start_ns:g}n, 0)))",
+        "vn n0 0 0",
+        "vinj inj 0 pulse(0 1.8 5.5n 100p 100p 300p 10n)",
+        "rp p0 0 1k",
+        "rinj inj 0 1k",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"stop when time > {injection.CHECK_FROM_NS:g}n",
+        f"tran 10p {end_ns:g}n 0 10p",
+    ] + injection.slip_stop(1.8, end_ns) + ["wrdata slip.txt v(p0)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("walk, start_ns, stops", [(0.1, 300, True), (-0.1, 250, True), (0.02, 300, False),
+                                                    (0.0, 300, False)])
+def test_run_stops_a_margin_after_a_walk(tmp_path, walk, start_ns, stops):
+    log = ngspice.run(slip_deck(walk, start_ns), tmp_path, "slip", breakpoints=True)
+    end = measure.read_wrdata(tmp_path / "slip.txt")["time"][-1]
+    if stops:
+        seen = ngspice.figures(log, ["slip_seen_ns"])["slip_seen_ns"]
+        # two walked checks need three pulses after the start, the first of which is still held
+        assert start_ns + 20 <= seen <= start_ns + 40
+        assert end == pytest.approx((seen + injection.SLIPPED_MARGIN_NS) * 1e-9, abs=0.1e-9)
+    else:
+        assert "slip_seen_ns" not in log
+        assert end == pytest.approx(500e-9, abs=0.1e-9)
+
+
+def test_ramps_that_stop_without_a_slip_run_again_to_their_end(tmp_path, monkeypatch, capsys):
+    from nonivo import ring
+
+    whole = {"fast": record(linear_errors(1, pulse_index(11.36e6) + 1), 1),
+             "slow": record(linear_errors(-1, pulse_index(8.56e6) + 1), -1)}
+    calls = []
+
+    def run_jobs(corner, jobs, name, workers, breakpoints=False):
+        calls.append((name, [control for _, _, control in jobs]))
+        waves = {f"ramp_{side}": wave for side, wave in whole.items()}
+        if name == "ramp":
+            waves["ramp_slow"] = cut(whole["slow"], 300e-9)
+        return waves
+
+    monkeypatch.setattr(ring, "run_jobs", run_jobs)
+    corner = ngspice.Corner("tt", 1.8, 27, "header.spice", "cells.spice", tmp_path)
+    fit = {"volts": VOLTS, "freqs": [f / 1e6 for f in FREQS]}
+    found = injection.ramp_figures(corner, 10, fit)
+    assert [name for name, _ in calls] == ["ramp", "whole_ramp"]
+    assert all(any("slip_next" in line for line in control) for control in calls[0][1])
+    assert not any("slip_next" in line for control in calls[1][1] for line in control)
+    assert found["lock_range_slow_mhz"] == pytest.approx(injection.ramp_summary(whole, 1.8, VOLTS, FREQS)
+                                                         ["lock_range_slow_mhz"])
+    assert "run again to their end" in capsys.readouterr().err

@@ -358,3 +358,42 @@ def test_shift_from_bias_known_answer():
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(NoiseError, match="unknown corner"):
         noise.corner_by_name("nokit_hot", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Corner estimate and its shared parts
+# ------------------------------------------------------------------------------
+
+def test_corner_noise_shares_ring_and_pulse_and_runs_the_pump_after(tmp_path, monkeypatch):
+    import threading
+
+    events, lock = [], threading.Lock()
+
+    def part(name):
+        def run(*arguments):
+            with lock:
+                events.append(name)
+            return {"part": name}
+        return run
+
+    monkeypatch.setattr(noise, "ring_noise", part("ring"))
+    monkeypatch.setattr(noise, "pulse_noise", part("pulse"))
+    monkeypatch.setattr(noise, "pump_noise", part("pump"))
+    corner = type("Corner", (), {"name": "tt"})()
+    stored = {"ring_noise": {"part": "stored ring"}}
+    asked = []
+
+    def shared(name, arguments, compute):
+        asked.append((name, arguments))
+        return stored.get(name) or compute()
+
+    report = noise.corner_noise(corner, 10, 0.9, 40, 5, tmp_path, shared)
+    assert report["ring"] == {"part": "stored ring"}
+    assert report["pulse"] == {"part": "pulse"} and report["pump"] == {"part": "pump"}
+    assert sorted(asked) == [("pulse_noise", (40,)), ("ring_noise", (10, 0.9))]
+    assert events == ["pulse", "pump"]
+
+    events.clear()
+    report = noise.corner_noise(corner, 10, 0.9, 40, 5, tmp_path)
+    assert report["ring"] == {"part": "ring"}
+    assert sorted(events[:2]) == ["pulse", "ring"] and events[2] == "pump"

@@ -502,13 +502,14 @@ def test_oscillator_holds_the_phase_of_the_measured_curve(tmp_path):
 # Injection equilibrium of the loop bench
 # ------------------------------------------------------------------------------
 
-def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False):
+def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False, reversed_pump=False):
     params = parameters(lock_range=(12e6, 8e6))
     params.pump_offset_s = 10e-12
     params.held_curve = {"error_cycles": [-0.2, -0.1, 0.0, 0.1, 0.2], "detuning_hz": [-8e6, -5e6, 0.0, 6e6, 12e6]}
     params.pulse_zero_s, params.pulse_lsb_s = 1.15e-9, 13e-12
     locked = {"trim_failed": trim_failed, "delay_code": 64, "check_failures": 2}
-    monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
+    measured = {"refdiv_s": 0.5e-9, "pump": {"reversed": reversed_pump}}
+    monkeypatch.setattr(pll, "presets", lambda corner: (params, measured, locked, FREE))
     monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
     monkeypatch.setattr(pll, "transistor_cycles", lambda *arguments: {"held_phase_error_ps": held_error_ps})
     monkeypatch.setattr(pll, "preset_report", lambda *arguments: {})
@@ -529,6 +530,28 @@ def test_equilibrium_is_the_held_detuning_of_the_held_error(monkeypatch, capsys,
 
 def test_loop_bench_prints_the_failed_checks_of_its_cosimulation(monkeypatch, capsys):
     assert equilibrium_figures(monkeypatch, capsys, 50.0)["sequencer_check_failures"] == 2
+
+
+def test_reversed_pump_makes_the_settling_run_alone(monkeypatch, capsys):
+    def no_cycles(*arguments):
+        raise AssertionError("transistor cycles run with a reversed pump")
+
+    monkeypatch.setattr(pll, "transistor_cycles", no_cycles)
+    params = parameters(lock_range=(12e6, 8e6))
+    locked = {"trim_failed": False, "delay_code": 64, "check_failures": 0}
+    measured = {"refdiv_s": 0.5e-9, "pump": {"reversed": True}}
+    monkeypatch.setattr(pll, "presets", lambda corner: (params, measured, locked, FREE))
+    monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 5000.0})
+    monkeypatch.setattr(pll, "preset_report", lambda *arguments: {})
+    pll.loop_bench(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_error_ps"]) == 5000.0
+    assert float(printed["delay_code"]) == 64
+    assert "held_phase_error_ps" not in printed and "injection_equilibrium_mhz" not in printed
+
+
+def test_pump_the_right_way_round_runs_the_cycles(monkeypatch, capsys):
+    assert "held_phase_error_ps" in equilibrium_figures(monkeypatch, capsys, 50.0, reversed_pump=False)
 
 
 def checked(*verdicts):
@@ -583,7 +606,7 @@ def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
         return {"held_phase_error_ps": 13.0 * (code - 61)}
 
     settled = []
-    monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9}, locked, FREE))
+    monkeypatch.setattr(pll, "presets", lambda corner: (params, {"refdiv_s": 0.5e-9, "pump": {"reversed": False}}, locked, FREE))
     monkeypatch.setattr(pll, "settling_run",
                         lambda params, corner, locked, *rest: settled.append(locked["delay_code"]) or {})
     monkeypatch.setattr(pll, "transistor_cycles", cycles)

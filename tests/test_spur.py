@@ -196,44 +196,59 @@ def test_crossing_shift_folds_a_crossing_slip_either_way():
         bench.crossing_shift(float("nan"), half)
 
 
-def test_replay_sets_each_trial_code_after_the_reading_before_it():
-    trials = [(64, True), (56, True), (48, False), (52, True)]
-    steps = bench.replayed_steps(trials, 50)
-    assert [code for _, code in steps] == [56, 48, 52, 50]
-    times = [time for time, _ in steps]
-    assert times[0] == pytest.approx(bench.FIRST_READING)
-    assert np.diff(times) == pytest.approx(np.full(3, bench.COMPARE))
-    with pytest.raises(Exception):
-        bench.replayed_steps([], 50)
-
-
 # ------------------------------------------------------------------------------
-# Timed logic inputs
+# Runs continued from the trim
 # ------------------------------------------------------------------------------
 
-def timed_level(lines, time):
-    """The B-source of bench.timed evaluated at a time after the release, with shift at zero."""
-    expression = lines[0].split("v = ", 1)[1].replace("v(shift)", "0").replace("60p", "60e-12")
-    return eval(expression, {"min": min, "max": max, "time": time})
+def continued(release_pump, code=150, trim_end=400e-9):
+    return bench.continuation(1.8, 12.5e-9, code, trim_end, 1.0123, release_pump)
 
 
-def test_timed_follows_its_steps():
-    steps = [(0.0, 1), (20e-9, 0), (40e-9, 0), (60e-9, 1), (80e-9, 0)]
-    lines = bench.timed("dcode7", 1.8, steps)
-    for time, level in ((10e-9, 1.8), (20.03e-9, 0.9), (30e-9, 0.0), (50e-9, 0.0), (70e-9, 1.8), (90e-9, 0.0)):
-        assert timed_level(lines, time) == pytest.approx(level, abs=1e-9)
+def stop_times(commands):
+    return [float(line.split(">")[1]) for line in commands if line.startswith("stop when time >")]
 
 
-def test_timed_grows_by_a_ramp_a_change():
-    steps = [(0.0, 0)] + [(20e-9 * (index + 1), (index + 1) % 2) for index in range(20)]
-    short = len(bench.timed("dcode0", 1.8, steps[:11])[0])
-    long = len(bench.timed("dcode0", 1.8, steps)[0])
-    assert long < 2.2 * short
+def test_continuation_sets_the_shift_and_code_again_first():
+    commands, _, _ = continued(True, code=150)
+    assert commands[:2] == [bench.RETEMPER, "alter vshift dc = 1.250000e-08"]
+    assert bench.RETEMPER.startswith("altermod ")
+    levels = {line.split()[1]: float(line.split("=")[1]) for line in commands if line.startswith("alter vdcode")}
+    assert levels == {f"vdcode{bit}": 1.8 * ((150 >> bit) & 1) for bit in range(8)}
+    first_resume = commands.index("resume")
+    assert all(commands.index(f"alter vdcode{bit} dc = {levels[f'vdcode{bit}']:g}") < first_resume
+               for bit in range(8))
 
 
-def test_timed_refuses_steps_out_of_order():
-    with pytest.raises(bench.SimulationError):
-        bench.timed("dcode0", 1.8, [(0.0, 0), (40e-9, 1), (20e-9, 0)])
+def test_continuation_draws_the_filter_then_releases_before_a_comparison():
+    commands, start, stop = continued(True)
+    servo_end, release, end = stop_times(commands)
+    assert servo_end == pytest.approx(400e-9 + bench.HOLD + bench.READ_DELAY + bench.SERVO_TIME)
+    assert release == pytest.approx(400e-9 + bench.HOLD + 2 * bench.COMPARE - 1e-9)
+    assert servo_end < release < start < start + bench.RECORD < end == pytest.approx(stop)
+    assert commands.index("alter vservo_on dc = 1") < commands.index("alter vservo_on dc = 0")
+    assert commands.index("alter vservo_to dc = 1.01230") < commands.index("resume")
+    assert start == pytest.approx(release + bench.SETTLE_AFTER_RELEASE)
+
+
+def test_continuation_releases_the_pump_only_when_asked():
+    closed, _, _ = continued(True)
+    held, _, _ = continued(False)
+    assert "alter vpump_en dc = 1.8" in closed
+    assert not any(line.startswith("alter vpump_en") for line in held)
+    for commands in (closed, held):
+        narrow = commands.index("alter vnarrow dc = 1.8")
+        assert commands.index("alter vservo_on dc = 0") < narrow < commands.index(f"wrdata loop.txt {bench.SAVED}")
+
+
+@pytest.mark.parametrize("trim_end", [398.89234567e-9, 400e-9, 612.34567891e-9])
+def test_continuation_end_is_the_one_commanded(trim_end):
+    commands, start, stop = continued(True, trim_end=trim_end)
+    assert stop_times(commands)[-1] == stop
+    assert stop == pytest.approx(start + bench.RECORD + bench.MARGIN, abs=1e-12)
+
+
+def test_trim_deck_leaves_room_for_the_continuation():
+    assert bench.CONTINUATION > bench.RELEASE_AFTER_HOLD + bench.SETTLE_AFTER_RELEASE + bench.RECORD
 
 
 # ------------------------------------------------------------------------------
