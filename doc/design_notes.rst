@@ -864,6 +864,52 @@ A ninth delay bit halves the step at the same reach, and with it the toggle. A b
 
 The output bench ran only at the three sign-off corners, and the crossings ran the mux bench, whose slicer input is a trapezoid shaped like the tt ring. Run at the ends of supply and temperature, the output bench reads 46.55 and 46.56% at ss, -40 °C (1.71 and 1.89 V, high passives) and 46.51% at ss, 1.89 V, -40 °C with low passives, against 47 to 53, and 52.64% at ff, 1.71 V, 125 °C (row duty_supply_temperature of the crossings configuration, on the working tree after commit 0c94a41, extracted ring). The slicer's balance rests on two fixed skews: its pull-down mirror is 1.3 times its reference, and its inverter trips above mid-supply to take back the lag of that mirror. Neither tracks process and temperature, so from a 50.0% ring the slicer reads 46.4 to 47.5% at ss and -40 °C and up to 50.6% at 125 °C, and the mux and outbuf add up to 2.2 points when hot. An offset alone cannot bring both ends inside 47 to 53%.
 
-A slicer made of two complementary halves was tried on a development copy, not committed. The input pair and its diodes stay; a second comparator node, pulled up by a copy of the other branch and down through a mirror of the first, gives the complement, and a cross-coupled inverter pair between the two inverted nodes pulls them together, so each half's mirror lag and trip offset act against the other's. Mirrors 3 times the pair's branch (3 / 0.15 µm pMOS, 1.12 / 0.4 µm nMOS), first inverters 1.2 / 0.6 µm, cross-coupled pair 0.84 / 0.42 µm, driver 4.8 / 2.8 µm with a copy on the complement node. Without a skew it read 50.3 to 52.9% at clk_out over the twelve ends of tt, ss_hot and ff_cold. A pull-down 1.3 times its reference on one half, and 1 / 1.3 on the other, so that both halves trip at the same input offset, read 42.3 to 48.2%, with the shift 1.7 times larger at ss, -40 °C than at 125 °C. With 1.07 and 1 / 1.07 it read 48.33% (ss, 1.71 V, -40 °C, high passives) to 51.69% (ff, 1.71 V, 125 °C, low passives) over all 20 ends of the five corners (the same `signoff sim` commands on the development copy, extracted ring, schematic slicers, mux and outbuf). The slicer alone then reads 48.5 to 50.2%. It draws 0.414 mW at 750 MHz against 0.282 mW (benches/blocks/d2s.sp at tt on that copy), 0.13 mW more if only the output slicer takes it.
+A slicer made of two complementary halves was first tried on a development copy, with no junction areas on its devices. The input pair and its diodes stay; a second comparator node, pulled up by a copy of the other branch and down through a mirror of the first, gives the complement, and a cross-coupled inverter pair between the two inverted nodes pulls them together, so each half's mirror lag and trip offset act against the other's. Mirrors 3 times the pair's branch (3 / 0.15 µm pMOS, 1.12 / 0.4 µm nMOS), first inverters 1.2 / 0.6 µm, cross-coupled pair 0.84 / 0.42 µm, driver 4.8 / 2.8 µm with a copy on the complement node. Without a skew it read 50.3 to 52.9% at clk_out over the twelve ends of tt, ss_hot and ff_cold. A pull-down 1.3 times its reference on one half, and 1 / 1.3 on the other, so that both halves trip at the same input offset, read 42.3 to 48.2%, with the shift 1.7 times larger at ss, -40 °C than at 125 °C. With 1.07 and 1 / 1.07 it read 48.33% (ss, 1.71 V, -40 °C, high passives) to 51.69% (ff, 1.71 V, 125 °C, low passives) over all 20 ends of the five corners (the same `signoff sim` commands on the development copy, extracted ring, schematic slicers, mux and outbuf). The slicer alone then reads 48.5 to 50.2%. It draws 0.414 mW at 750 MHz against 0.282 mW (benches/blocks/d2s.sp at tt on that copy), 0.13 mW more if only the output slicer takes it.
 
-It is not yet in the design: duty_mismatch at tt, the mux bench and the loop rows have not been run with it, and the choice between a separate output slicer and a change to all four slicers, whose longest delay in that bench grew from 375 to 394 ps and would move the feedback divider's clock, is still open. The miss stays listed (crossing_duty).
+With the junction areas of every device, the same cell went in as d2s_out, the slicer of stage 3 only, so that the feedback divider's clock did not move (commit bc44023), and was taken out again (commit 24e3272). The trials below are `signoff sim` runs of the output bench on development copies (extracted ring, schematic slicers, mux and outbuf).
+
+1. Skew 1.07: 48.58 to 51.91% over the 20 ends, but duty_mismatch read 51.50, 50.09, 53.14, 51.21 and 53.33% over its five samples at tt, two missed. The samples' stage-3 difference is the same as with d2s (49.2 to 51.4%), and the mean of the five at clk_out moved from 50.96% to 51.85%.
+2. Mirrors 2 times the branch (2 / 0.15 and 0.75 / 0.4 µm), skew 1.07: 49.06 to 52.18% over the 20 ends, 50.82 to 54.33% over the five samples, and 0.380 mW in place of 0.445.
+3. Skew 1.13: 48.66 to 52.12% over the samples, but 46.68% at ss, 1.71 V, -40 °C with high passives and 46.93% with low passives.
+4. Skew 1.1 (xm9 1.23 µm, xm17 1.02 µm): 47.67 to 51.42% over the 20 ends and 50.9, 49.4, 52.5, 50.6 and 52.8% over the five samples, so both rows were met, with 0.67 and 0.24 points of margin. The mux bench (schematic cells, no ring) read 651.2, 641.9 and 656.9 ps at tt, ss_hot and ff_cold and 587.8 to 654.3 ps at the four crossings, every case passing. The cell drew 0.445 mW at 750 MHz against 0.282 mW for d2s (benches/blocks at tt), 0.16 mW more, about 1.1% of the total power.
+
+A skew step that moves the samples by 0.6 points moves the ss, -40 °C ends by 0.9 to 1.0, so with these devices the two rows cannot both hold more than about 0.4 points of margin. The spread over mismatch is about the same for both slicers, so it comes mostly from the input stage that they share. In a development deck of the slicer alone with the kit's mismatch (40 draws at tt, a 750 MHz sine of 0.5 V peak to peak about 1.5 V through 2 kohm, not committed) the duty's standard deviation was 1.87 points for d2s and 1.81 and 1.82 for d2s_out at skews 1.07 and 1.1; the same draws with a pair twice as wide read 1.77, so the load diodes (1 / 0.15 µm) are the likelier source. Diodes of 2 / 0.3 µm read 3.44, because da and db slewed slower, and nMOS mirrors 0.8 µm long read 2.00.
+
+The clean-clone run of commit 2dd6e83 (.ci/run, empty HOME, eight cores) met duty_mismatch with the same five figures, but it failed, and took over two and a half hours. The spur bench at ff_cold passed its 120-minute limit in its in-service runs, so spur_50m and spur_100m read no value there. Most of that time was the machine's: the ring, model and window benches, which do not place d2s_out, took 22.4 to 22.9, 47.2 to 51.1 and 36.9 to 45.6 minutes, 1.8 to 2.5 times their times at the same corners in the clean-clone run of commit 118264f. The rest was the cell's: the first 150 ns of the spur bench's closed deck at ff_cold ran about 1.37 times slower with d2s_out than with d2s on stage 3 (89 against 122 ns of simulated time in the same wall time, side by side), where at tt the free run took 167 against 161 s. The settling run of the loop bench drops the cells that read the ring, but its list named d2s and not d2s_out, so the output slicer stayed in with its inputs floating, and the run stopped on a singular matrix at p3, leaving every loop row without a value. The list was mended in commit dc2b0a9 and not run. The cell was then taken out, so the design is that of commit 2cbfb05 and the miss stays listed (crossing_duty). A next attempt first has to find what makes the cell slow to simulate at ff_cold; the copy driver's output, which carries no load but its own drains, and the cross-coupled pair are the first places to look.
+
+The cost was the driver's copy on the complement node. It drove outb, which carried nothing but its own drains, so at ff, -40 °C it was the fastest node of the top level (51 V/ns, against 35 V/ns at clk_pll and 25 V/ns with d2s) and crossed the supply in one or two 26.7 ps steps, and the rejected steps came right after its edges. Over the first 100 ns of the spur bench's closed deck at ff_cold the unchanged cell took 27650 Newton iterations, the cell without the copy 19885, without the cross-coupled pair 20546, and d2s 19436. Wiring caps of 2 fF on x and y left 27490. A load on outb was no clean cure: 2 fF left 27472, and 5 and 25 fF gave 20684 and 20720 but still 403 to 460 rejected points. The copy's drains now sit on its own rails, so yb keeps the same gate load and the halves stay balanced, and outb is gone. Over the first 150 ns of the same deck, side by side, the cell now took 30679 iterations and 141.1 s of transient analysis, d2s on stage 3 29916 and 142.1 s, and the former cell 42949 and 192.9 s. At tt the cell took 26917 iterations and 120.3 s against 25902 and 117.9 s.
+
+The cell went back in (commit 0c034b8), with the settling run's list mended. On the same cells, `signoff sim` runs (extracted ring, schematic slicers, mux and outbuf) read duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64% at tt, duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C, and mux_pulse 659.6 ps at ff_cold. The slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, which raises the total-power goal's figure from 14.80 to about 14.95 mW, 1% of it.
+
+
+49. Continuous-integration time
+===============================
+
+Earlier runs, as the datasheet gave them before this change: the continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone with an empty HOME, eight cores) failed after 94 minutes, because the spur bench at tt and at every mismatch sample ran past its 40-minute limit (design notes, section 45). Three changes followed: the spur bench's code source grows by one term a step, the window bench makes one locked run an operating point in place of two, and the model and loop benches share their block measurements at a corner. A clean-clone run of commit 118264f then finished the rows of `signoff/nonivo.toml` in 71.8 minutes, with two ngspice runs of a development bench beside it for most of that time, and was stopped in its faults after 78 minutes. It failed because its pulse cell, since taken back (design notes, section 42), left the window bench at tt with no pulse to read. Its spur rows were met at every corner and sample. A clean-clone run of commit 985ce4d, with two ngspice runs of a development bench beside it for its first 25 minutes, ended the rows of `signoff/nonivo.toml` SIGNOFF OPEN after 50.1 minutes of sign-off and 61 minutes from its start, with every failed row on the pending list; its spur bench took 32.1, 28.7 and 24.9 minutes at tt, ss_hot and ff_cold, its window bench 10.8, 10.4 and 11.0 minutes and its loop bench 12.7, 12.2 and 13.8 minutes. The whole run is therefore still longer than the 65 minutes of the clean-clone run of commit 4e23460 and the 30 aimed at. The sign-off command runs eight bench corners at a time, and the spur bench's eight (three corners and five samples) hold most of those places for half an hour, so the loop and window benches, which start last, finish last. A clean-clone run of commit a6b5b18 on an otherwise idle machine took 64 minutes: 2 minutes before sign-off, 56.6 minutes for the rows of `signoff/nonivo.toml` and 6.3 minutes for the faults. It failed, because the model bench stopped at tt and ff_cold (design notes, section 46). A clean-clone run of commit 01551c6, with that mended, took 65 minutes on an otherwise idle machine: 55.4 minutes for the rows of `signoff/nonivo.toml` and 8.4 minutes for the faults, all three of which were caught. Every failed row was on the pending list, and the run failed only because injection_detuning was met (24.5, 4.0 and 19.3% at tt, ss_hot and ff_cold, loop benches, extracted ring) while its pending row still stood; the row is gone since. supply_step read 89.7, 137.7 and 66.0 ps in the same run. A clean-clone run of commit f223d06, with the spur bench's in-service case, took 80 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 69.4 minutes for the rows of `signoff/nonivo.toml` and 9.3 minutes for the faults, all three caught, and every failed row was on the pending list. Its spur benches took 40.0, 34.7 and 55.7 minutes at tt, ss_hot and ff_cold, of which the in-service case took 9.1, 7.9 and 22.3 minutes, mostly its two transistor runs, which replay the trim's code steps (17 trials at ff_cold). The loop benches therefore started 42 minutes into the run and took 26.4, 25.5 and 28.7 minutes. The spur bench's limit went from 90 to 120 minutes, twice its longest time in that run. A clean-clone run of commit ed19788, which only shares the replayed-trim run between the closed and in-service records, took 75.6 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 64.1 minutes for the rows of `signoff/nonivo.toml` and 9.2 minutes for the faults, all three caught, with every failed row on the pending list and the same in-service figures. Its spur benches took 40.3, 37.1 and 51.0 minutes (in-service case 8.1, 7.4 and 18.4) and its loop benches 20.8, 20.2 and 22.9. A clean-clone run of commit 2dd6e83, which put the output slicer of design notes section 48 on stage 3, took 169.0 minutes on an otherwise idle machine of eight 2.0 GHz cores and failed (exit 2): 142.5 minutes for the rows of `signoff/nonivo.toml` and 23.1 minutes for the faults. The spur bench at ff_cold passed its 120-minute limit, the loop bench's settling run stopped at every corner because it kept that slicer with its inputs floating, and pump_swap could catch nothing, since lock_typical already read no value. On that machine the ring, model and window benches, which that slicer does not touch, took 1.8 to 2.5 times their times in the table below. The slicer was taken out again (commit 24e3272), so the tree is again that of commit 2cbfb05, and no clean-clone run of it was made on that machine.
+
+The landing run of commit a4c6c37, whose benches and cells are those of commit 2cbfb05, passed the 120 minutes a landing may take, where the same tree had passed in 106 minutes. The sign-off phase is bound by processor time. In the clean-clone run of commit 2dd6e83 on an eight-core 2.0 GHz machine it drew 1135 processor-minutes, and the spur bench held about 38% of the ngspice time, the model bench 24%, the window bench 20%, the ring bench 10% and the loop bench 6%.
+
+The spur bench's closed run and its two in-service runs each repeated the trim's code steps from the start, about 480 ns of the whole top level at tt and 600 ns at ff_cold, before their 20 ns draw and 120 ns record. The trim run now saves its state at the end of its hold with ngspice's snsave, and the three runs load it with snload, set the altered sources (the reference shift and the code) again and run about 180 ns each, all three at once. In a development deck of the top level (not committed), a run continued from a snapshot gave the same clk_pll edges as the uninterrupted run to 0.001 ps at tt, and the same vctrl, fb and clk_pll values at the time compared with the kit's mismatch on, so a sample keeps its devices. A short or damaged snapshot does not stop ngspice, which only prints the vectors it could not read, so the bench fails on those lines. At tt (`signoff sim signoff/nonivo.toml spur --corner tt --samples 0`, working tree after commit 2cbfb05, extracted ring) the closed run took 4.5 minutes, against about 22 minutes for the replayed run in the run of commit 2dd6e83, and spur_50m, spur_100m and the two in-service rows read -47.5, -38.4, -45.7 and -36.4 dBc, against -45.8, -38.2, -46.0 and -36.4 dBc with the replayed runs.
+
+A reading of the other benches found about 7% of their processor time that could be cut without changing what they measure. The detuning ramps of the locking range ran on for about 250 ns after the slip that ends their reading (they now stop, below), and their first 140 ns are the same for both sides. The supply deck's middle run repeats a run of the delay table, and the half-kick run of the noise estimate repeats 80% of the kicked run. These last three are not made. The window bench's nine locked runs a corner differ from their start and are read to their end, so nothing there can go.
+
+Two faults of the continued runs showed only in clean-clone runs. The stop command printed the run's end to four digits and the bench checked it at full precision, so a run that stopped at its first point past the printed end read as short (578.2 against 578.2 ns at ss_hot, run of commit deaddec); the times are now printed to six digits and checked as printed. And snload sets the devices up at 27 °C before it restores the corner's temperature, and resume keeps them so. The development runs were at tt, 27 °C, where that makes no difference, but in the run of commit 5f76b74 the continued runs at ss_hot ran the ring at about 940 MHz, and the bench stopped on an irregular output edge. An altermod sets every device up again at the restored temperature, so each continued run now starts with one on a resistor of the default model, whose tc1 is 0 already. The first 6 ns of that ss_hot closed run then read 750.4 MHz, against 938.6 MHz without it. In that run, stopped after 74 minutes, the ring benches took 22.9 to 23.2 minutes, the model benches 57.0 to 61.9 minutes and the spur bench at tt 67.2 minutes, all three spur corners and two samples running beside the model benches. In the run of commit deaddec, stopped after 60 minutes, they had taken 19.2 to 19.8 and 46.1 to 51.4 minutes.
+
+The landing run of the tree with the continued runs was not made. A profile of one corner (`signoff sim` at tt, one bench at a time, working tree after commit 658ef7f, extracted ring) gave the processor time of each bench's ngspice runs: 4021 s for the window bench (its nine locked runs 309 to 422 s each), 3090 s for the model bench with the block measurements that the loop and spur benches share (the two detuning ramps 504 and 501 s, the pulse delay table 404 s, the kicked ring of the noise estimate 378 s), 1410 s for the ring bench and 1623 s of the loop bench's own runs (settling run 786 s, the two runs of ten transistor cycles 340 and 361 s). The spur bench's own runs at tt took about 1900 s, and at each mismatch sample about 1500 s (trim 563 s, detuned run 271 s). Over the three corners and five samples this comes to about 50000 s before the faults, or 104 minutes on eight cores at best.
+
+The sign-off starts the benches of every corner together, and each bench runs up to three ngspice runs at once, so a whole run kept two to four runs on each core. That costs processor time as well as waiting. The window bench's free-run deck at tt (25 ns of the free ring, run by hand on the working tree after commit 658ef7f) took 33 s of processor time with 4 other runs on the eight-core machine, 40 s with 7 and 46 s with 22. Every ngspice run of the project's benches now first takes one of as many slots as the machine has processors. A slot is a lock file in the machine's temporary folder, which the faults' copies of the project share, and the kernel frees it when a bench dies. Each try comes after a random wait of up to 0.2 s, so a bench that has just freed a slot does not take it again ahead of those waiting. The sign-off's own mux and output decks take no slot.
+
+The detuning ramps ran 600 ns, and at tt the stop below found the slip 370 and 420 ns into them. Each run now pauses at every reference period from 160 ns on, compares the first stage-0 crossing 0.3 ns after the last pulse's fall with the one two pulses before, and ends 20 ns after two periods in a row walked more than 0.05 cycles, twice the walk at which the reading counts a pulse as unheld. The first form read the crossing nearest the pulse centre, as the reading does, but took the first one after a quarter cycle before the centre. In the clean-clone run of commit af8c6c0 the slow ramp at ss_hot then stopped at 490 ns on a ring that still held, and the model bench failed there. The pulse shortens the half cycle around it, to 0.55 ns there, so a half-cycle window can hold two crossings. Once the held crossing had moved 0.22 ns after the centre, the one before it, 0.33 ns before the centre, fell inside the window and was read, and the run saw a walk of 0.1 cycles where the nearest crossing had moved 0.013. The crossing is now read after the pulse has ended, and a record that stops without the slip that the reading finds makes both ramps run again to their end, so the stop can cost time but not a figure. With the first form of the stop (below) the two ramps at tt took 291 and 262 s in place of 504 and 501 s, ending at 580 and 530 ns, and every figure of the model bench was the same to six digits (the fitted parameters within 1e-10 of each other, relative; `signoff sim` model at tt, extracted ring). With the present form the clean-clone run of commit 6e27c63 ended them at 570 and 550 ns, in 300 and 265 s, and read the same locking range, 13.98 and 12.56 MHz, and the same jitter, static phase and supply step. The filter fault reran the model bench's noise estimate at every corner although neither the ring's nor the pulse cell's decks place the filter or the pump; those two estimates are now shared through `build/cache` under a key that leaves both cells out, and the pump's noise runs after them, outside that key.
+
+
+The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took 107.4 minutes and 742 processor-minutes: 97.2 minutes for the rows of `signoff/nonivo.toml`, the longest benches the loop at ff_cold (39.3 minutes), the spur at ff_cold (41.4) and the model at ff_cold (38.5), and 7.0 minutes for the faults, all three caught. Every detuning ramp stopped on the slip that its reading found, and none ran again. The ring bench took 26.7 minutes at tt against its 30-minute limit, because with the slots it shares the machine with the model and spur benches from the start, so the ring, model and loop limits went to twice their longest time in that run.
+
+
+50. Injection equilibrium at ff_cold with the output slicer
+============================================================
+
+The clean-clone run of commit 6e27c63 read injection_equilibrium 2.05 MHz at ff_cold against at most 1.5, where the loop benches before the output slicer of section 48 read 0.23, 0.32 and 0.56 MHz (tt, ss_hot, ff_cold). The same run read 0.83 and 0.51 MHz at tt and ss_hot. The ten transistor cycles at ff_cold held fb 6.97 ps early at the model's code 31 and 5.45 ps early at code 32, where the bench moved it, and with the pump's offset of 3.2 ps that leaves 8.7 ps on the steep start of the held-phase curve.
+
+The slicer on stage 3 is the cause, and the model does not see it. The ten-cycle deck of that run at code 32, rerun with d2s in place of d2s_out on stage 3 and nothing else changed, held fb 13.0 ps late, 18.5 ps from the 5.45 ps early of the deck as run. Over its last 60 ns the pulse centre came 5.3 ps earlier against ref2 with d2s_out (5603.1 against 5608.4 ps), and fb 11.8 ps earlier against the pulse before it (9392.4 against 9404.2 ps), which is the drift over 9.4 ns of a ring about 1 MHz faster between pulses. The row was met before the slicer and stays failed, not pending, since it is a row once met.
+
+A first attempt placed d2s_out on stage 3 in every block deck that holds the ring (`ring.circuit` and the ring noise deck), as the top level does, so that the model would be fitted to the loaded ring. At ff_cold (`signoff sim` model and loop benches, extracted ring) it moved the injection offset from 47.9 to 47.5 ps, the fb delay from 603.4 to 603.1 ps and the locking range from 12.84 and 11.23 to 13.00 and 11.35 MHz. The model's code stayed 31, and the ten transistor cycles there held fb 7.3 ps early against 6.97. So the ring's load in the block decks is not what moves fb in the top level, and the attempt was left out. The same ten-cycle deck at code 32 with the mux and output buffer replaced by the block decks' 20 fF on the slicer's output held fb 10.44 ps late with d2s_out and 18.01 ps late with d2s, against 5.45 ps early and 13.00 ps late with the mux. So the mux on the slicer's output moves fb by 15.9 ps with d2s_out and by 5.0 ps with d2s, and the slicer itself by 7.6 ps more, which points to the slicer's kick back onto p3 and n3, larger with its load. The block decks carry none of it. The bench's one move of the code assumes fb moves a whole pulse step (4.2 ps at ff_cold) a code, where it moved 1.5 ps from code 31 to 32, so it cannot take back a shift of this size. A load on the block decks' stage-3 slicer like the mux's input, or a slicer whose input does not feel its output load, are the next attempts.

@@ -212,7 +212,7 @@ Both lock with injection on. The detuning share is taken against the locking ran
 
 ### 5.4 Held injection
 
-Injection holds the ring's stage-0 crossing near the pulse centre, and the detuning it can hold grows with how far the crossing moves. The model and loop benches measure that curve at their corner with one slow detuning ramp a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target (0.4 MHz a reference period). Each pulse gives the held error from its crossing and the detuning from the recorded vctrl through the gain fit. A ring that passes its edge on a ramp lingers there for a few pulses, so the locking range is the peak of the detuning less the walk that each pulse leaves. At tt this gave 14.21 and 12.51 MHz (fast and slow), where bisection found 13.875 to 14.25 and 12.375 to 12.75 MHz (`make lock-range-check`, once, commit 6778294, extracted ring), in half the wall time.
+Injection holds the ring's stage-0 crossing near the pulse centre, and the detuning it can hold grows with how far the crossing moves. The model and loop benches measure that curve at their corner with one slow detuning ramp a side. vctrl is held at the band's 750 MHz point for 140 ns, where the held crossing and the divider clock offsets are read, and then ramped over 600 ns so that the free-running ring moves 24 MHz off the target (0.4 MHz a reference period). Each pulse gives the held error from its crossing and the detuning from the recorded vctrl through the gain fit. A ring that passes its edge on a ramp lingers there for a few pulses, so the locking range is the peak of the detuning less the walk that each pulse leaves. The run compares the first crossing from 0.3 ns after each pulse's fall with the one two pulses before and ends 20 ns after two periods in a row have walked 0.05 cycles a period, twice the walk that the reading counts as a slip, so only the held branch is simulated. Both ramps are run again to their end if a record stops without the slip that the reading finds. At tt this gave 14.21 and 12.51 MHz (fast and slow), where bisection found 13.875 to 14.25 and 12.375 to 12.75 MHz (`make lock-range-check`, once, commit 6778294, extracted ring), in half the wall time.
 
 The curves below, drawn by `scripts/held_plot.py` from the parameters that the model bench fitted at each corner in the sign-off run of commit 20c2f83, are model inputs measured on the extracted ring. Near zero they are about twice as steep as the sine of the same range at tt and ff_cold, and they reach about 0.13 cycles at the slip, 0.18 on the slow side at ss_hot. The plant, the settling run's oscillator and the supply-step row pull by these curves.
 
@@ -243,7 +243,7 @@ The sequencer in Icarus around the model runs on for five time constants after l
 
 At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
-The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 11 to 26 ps early on transistors, and the moved code holds 0.23, 0.32 and 0.56 MHz.
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). Before the output slicer of section 5.8 the model's code held fb 11 to 26 ps early on transistors, and the moved code held 0.23, 0.32 and 0.56 MHz. In the clean-clone run of commit 6e27c63, with that slicer, it held 0.83, 0.51 and 2.05 MHz (tt, ss_hot, ff_cold), the last over the limit. The slicer moves the transistors' held fb by 18.5 ps at ff_cold, and the model, fitted to block runs, does not follow it (design notes, section 50).
 
 With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
@@ -261,29 +261,28 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ### 5.7 Output mux
 
-The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the stage-3 slicer, refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit 72de81b, schematic cells; the bench has no ring).
+The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the output slicer (d2s_out), refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner on the cells of commit 0c034b8, at tt and ss_hot on the working tree of commit 551eba4 (schematic cells; the bench has no ring).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.2 | at least 550 |
-| shortest high and low pulse (ps) | 665.4, 651.2 | 657.4, 649.9 | 677.4, 643.2 | |
+| shortest pulse at clk_out, any case (ps) | 650.2 | 641.3 | 659.6 | at least 550 |
+| shortest high and low pulse (ps) | 650.2, 665.4 | 641.3, 665.8 | 659.7, 659.6 | |
 | cases passing | 66 of 66 | 66 of 66 | 66 of 66 | every case |
-| wall time, three corners at once (s) | 309 | 301 | 372 | |
 
 The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse.
 
 ### 5.8 Output duty
 
-The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (working tree after commit fd8a9f3, with the slicer of design notes section 40, extracted ring).
+The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and the output slicer on stage 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples, on the cells of commit 0c034b8 (extracted ring, schematic slicers, mux and outbuf).
 
 | Figure | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
 |---|---|---|---|---|---|---|
-| duty at clk_out (%) | 50.1 | 48.8 | 52.5 | 51.1 | 52.3 | 47 to 53 |
+| duty at clk_out (%) | 50.8 | 49.3 | 52.4 | 50.5 | 52.6 | 47 to 53 |
 | duty of the stage-3 difference (%) | 51.1 | 49.5 | 50.1 | 51.4 | 49.2 | |
-| duty after the slicer (%) | 49.4 | 47.7 | 51.9 | 50.6 | 50.2 | |
-| duty after the mux (%) | 49.9 | 48.2 | 52.5 | 51.1 | 50.8 | |
+| duty after the slicer (%) | 50.0 | 48.7 | 52.6 | 50.5 | 52.3 | |
+| duty after the mux (%) | 49.9 | 48.9 | 52.7 | 50.7 | 52.3 | |
 
-The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The loop bench's supply power at tt rose from 10.74 to 11.08 mW with the new slicers (sign-off runs of commits fd8a9f3 and e68fd50, extracted ring).
+The row is met, with 0.4 points of margin at sample 5. The output slicer keeps the input pair of the other slicers, so the ring sees four equal loads, and builds two current comparators of opposite sense. In each, one edge is pulled up straight from a load diode and the other comes one nMOS mirror later, which lags more with slow devices and cold; the true comparator lags on its fall and the complement on its rise, and a cross-coupled pair between their inverted nodes pulls the two together, so the lag acts on both output edges alike. A pull-down skew of 1.1 either way centres what is left (design notes, section 48). Without mismatch the output reads 49.3, 49.1 and 49.8% at tt, ss_hot and ff_cold (`signoff sim signoff/nonivo.toml output --corner CORNER --samples 0` on the working tree of commit 0c034b8), and the slicer alone 48.8, 48.4 and 49.0%. The spread over mismatch is about the same for both slicers, so it comes mostly from the input stage that they share: in a development deck of the slicer alone with the kit's mismatch (40 draws, tt, not committed) the duty's standard deviation is 1.82 points for the output slicer and 1.87 for d2s. The driver's copy on the complement node keeps only its gate load, with its drains on its own rails, so both inverted nodes carry one load and no node of the cell switches into nothing. The output slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, and its longest delay is 435 ps against 375 ps (`benches/blocks/d2s_out.sp` and `d2s.sp` at tt, schematic).
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
@@ -351,36 +350,36 @@ The model figures below come from `signoff sim crossings/crossings.toml model --
 
 At ff_hot_low the bench stopped before its figures, as it did with the former pulse cell, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured. Supply pushing sets the other misses. The 90 mV step moves the free ring by 9.2 MHz at ss_cold, by 15.0 MHz at ss_hot_passives_low and by 39.2 MHz at ff_cold_passives_high, and at the two passive crossings that is more than the locking range on its side, so the ring slips past the pulses before the loop can follow, and the supply step reads one or two ring periods. The locking range on the fast side is 19.7 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. Bandwidth and phase margin stay within their rows at every crossing that ran, although the pump table leaves the loop gain 36% low and 44% high at the passive crossings.
 
-The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit 2f1b005 (66 cases, schematic cells), and are the same to the digits shown as on commit ef923d6. Each run took 6.5 to 10 minutes on one thread, two benches at a time.
+The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on the cells of commit 0c034b8 (66 cases, schematic cells). Each run's ngspice took 9.1 to 12.7 minutes on one thread, six mux runs at once beside a sign-off run.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
 |---|---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 584.5 | 595.9 | 645.7 | 651.7 | at least 550 |
-| shortest high pulse (ps) | 584.5 | 718.5 | 661.1 | 668.6 | |
-| shortest low pulse (ps) | 686.1 | 595.9 | 645.7 | 651.7 | |
+| shortest pulse at clk_out, any case (ps) | 587.9 | 641.1 | 643.2 | 651.5 | at least 550 |
+| shortest high pulse (ps) | 587.9 | 673.6 | 643.2 | 651.5 | |
+| shortest low pulse (ps) | 680.3 | 641.1 | 663.8 | 668.2 | |
 | cases that produced their pulses | 66 of 66 | 66 of 66 | 66 of 66 | 66 of 66 | every case |
 
-Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
+Every case passes at every crossing. At ss_cold a switch (select phase 29) cuts a high pulse to 587.9 ps, 42 ps short of the 630.0 ps that the slicer and outbuf give the ring-shaped drive there. From that drive the output slicer and outbuf give about 48.0% duty at ss_cold and 51.2% at ff_hot_low.
 
-The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the working tree after commit 0c94a41 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute, its four runs at once.
+The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the cells of commit 0c034b8 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute alone, its four runs at once.
 
 | Process, passives | 1.71 V, -40 °C | 1.89 V, -40 °C | 1.71 V, 125 °C | 1.89 V, 125 °C |
 |---|---|---|---|---|
-| tt, typical | 48.92 | 48.56 | 51.15 | 50.62 |
-| ss, high | 46.55 | 46.56 | 50.05 | 49.74 |
-| ss, low | 47.04 | 46.51 | 51.17 | 50.68 |
-| ff, low | 51.35 | 50.44 | 52.64 | 52.06 |
-| ff, high | 51.04 | 50.11 | 51.37 | 50.70 |
+| tt, typical | 48.68 | 48.57 | 50.04 | 49.80 |
+| ss, high | 47.55 | 47.69 | 49.06 | 49.00 |
+| ss, low | 47.82 | 47.78 | 49.38 | 49.33 |
+| ff, low | 50.32 | 49.77 | 51.30 | 51.05 |
+| ff, high | 49.56 | 49.20 | 50.55 | 50.25 |
 
-Duty at clk_out in %. The row is missed at ss and -40 °C, by up to half a point. The ring's own duty is 50.0% at every end. The slicer reads 46.4 to 47.5% at ss and -40 °C and 48.5 to 50.6% at 125 °C, and the mux and outbuf add -0.5 to +1.0 points at -40 °C and +1.0 to +2.2 points at 125 °C, so the two add up at both ends.
+Duty at clk_out in %. The row is met at every end, with 0.55 points of margin at ss, 1.71 V, -40 °C. The ring's own duty is 50.0% at every end. The output slicer reads 47.8 to 49.9% over the 20 ends, and the mux and outbuf add -1.1 to +0.7 points at -40 °C and +0.6 to +1.9 points at 125 °C.
 
 Section 8 lists each of these misses.
 
 ### 5.11 Spurs
 
-The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The closed run then repeats the trim's code steps, draws the filter to that vctrl with the pump held, releases the pump and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump.
+The spur bench (`benches/spur.py`) runs the whole top level but the mux and output buffer on transistors, with the output read at clk_pll. It searches the lock band, places vctrl at the 750 MHz point of the loop's own deck, and trims the delay as the sequencer does, with the pump held and one reading of the retime flop a comparison. Over the end of the trim's hold it reads the injected ring's alternating-crossing term, and a second run 2 MHz detuned gives the held phase's sensitivity, from which the steady-state vctrl follows. The trim run saves its state at the end of the hold (ngspice's snsave), and the closed run loads it (snload), sets its devices up again at the corner's temperature (snload leaves them at 27 °C) and sets the altered sources again, so it keeps the trim's crossing and, in a mismatch sample, its devices. It draws the filter to that vctrl with the pump held, releases the pump 1 ns before the second comparison after the draw and records twelve injections. The draw is made by two ideal current sources in the bench, one on vctrl and one on the filter's zero node, each proportional to the node's distance from the target and on for 20 ns only. They stand in for the loop's own settling over its 22 to 28 µs time constant, like an initial condition, and are off before the pump is released and the record starts. Sidebands come from the rising edge times of clk_pll against an ideal 750 MHz grid. spur_50m is the worse of the closed loop's own 50 MHz sideband and the in-phase sum of the pump's term (the vctrl ripple through the gain measured in the same run) and the ring term. The closed run raises the narrow window of section 5.12 when it releases the pump.
 
-In service the loop holds the ring at whatever detuning the trimmed code and the retrim leave, and each reference period the pulse takes back, in one kick, the phase that the detuned ring drifts in 10 ns, so the 100 MHz sideband grows with that detuning. At the nominal corners the bench therefore also runs the sequencer around the model for five injected time constants with the retrim acting (section 5.4), from the block measurements it shares with the model and loop benches, and takes the slowest and the fastest held detuning after lock. Two more runs repeat the trim's code steps, draw the filter so that the free ring sits at each of those detunings and keep the pump held, so that injection holds the ring there, and record twelve injections. spur_50m_in_service and spur_100m_in_service are the worse sideband of the two. The bench prints the co-simulation's failed checks as service_model_check_failures; the same scenario on the same shared measurements is the model bench's, whose sequencer_check_failures row counts them. The mismatch samples gate only spur_50m and skip this case, because the shared measurements would be made afresh for each sample's devices.
+In service the loop holds the ring at whatever detuning the trimmed code and the retrim leave, and each reference period the pulse takes back, in one kick, the phase that the detuned ring drifts in 10 ns, so the 100 MHz sideband grows with that detuning. At the nominal corners the bench therefore also runs the sequencer around the model for five injected time constants with the retrim acting (section 5.4), from the block measurements it shares with the model and loop benches, and takes the slowest and the fastest held detuning after lock. Two more runs go on from the same saved state beside the closed run, draw the filter so that the free ring sits at each of those detunings and keep the pump held, so that injection holds the ring there, and record twelve injections. spur_50m_in_service and spur_100m_in_service are the worse sideband of the two. The bench prints the co-simulation's failed checks as service_model_check_failures; the same scenario on the same shared measurements is the model bench's, whose sequencer_check_failures row counts them. The mismatch samples gate only spur_50m and skip this case, because the shared measurements would be made afresh for each sample's devices.
 
 The figures below come from `signoff sim signoff/nonivo.toml spur --samples 0` at each corner on the tree of commit 22d78b3 (extracted ring, schematic blocks), and the clean-clone sign-off run of commit f223d06 printed the same spur figures. The held detuning of the closed run is the trim's misalignment from the pump offset over the held phase's sensitivity.
 
@@ -467,9 +466,9 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes with pulse_lsb_ps and pulse_reach_ps, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting; sequencer_check_failures counts every failed check of those co-simulations |
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
-| mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
-| output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
-| spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop at the trimmed code: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
+| mux | `benches/mux.sp` | the mux between refbuf, the output slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
+| output | `benches/output.sp` | the extracted ring free at band 10 through the output slicer on stage 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
+| spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop from the trim's saved state: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs from the same state with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
 | window | `benches/window.py` | the extracted ring held by the pulse cell at 550, 650 and 750 MHz, centred and detuned 3 MHz either way, the windows from the transistor divider, narrow high, extra reference edges 1 and 2 ns early and two runts: stray_pulses, missed_pulses, each case's counts, the window margins, and what edges 0.5 ns early and 0.3 ns late inside the window do |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 | logic | `benches/logic.py` | 42 self-checking cases of the sequencer around the time-step model with a fixed parameter set (`tests/cases/plant_tt.json`), and the Icarus reset test: failures, unknown_outputs |
@@ -480,7 +479,7 @@ The settling run starts in integer mode with vctrl 50 mV above its lock value an
 
 The ten transistor cycles start with vctrl at the preset band's 750 MHz point and the reference placed so that fb is 200 ps late at the first comparison, which the pump alone corrects; injection comes on 5 ns later with the trimmed code, and the narrow window from the divider is raised three pulses after that, as in service. fb_ring_cycles is the count of divider clock edges between fb edges farthest from 15, correction_sign is +1 when vctrl moves after the first comparison in the direction that speeds the ring for a late fb, and duty, power and output frequency are read over the last eight reference cycles. The whole transistor loop is still available as `make loop-full` (one corner, about an hour), outside sign-off.
 
-Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model, loop and spur benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache. The filter and the pump are measured at every run and stay out of the shared block measurements, whose key leaves out the lpf and pump cells, and the detuning ramps' key leaves out the lpf cell. A fault whose patch changes only the filter therefore reads the main run's measurements from the copy of `build/cache` in its copy of the project, one that changes the pump remakes the ramps, and one that changes another cell or a Python source makes its own. While a shared measurement runs, any deck in the same bench that places a cell left out of its key fails. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
+Every bench makes each ngspice run that it reads, in its own run folder, and reads no run of another bench or of a fault's copy of the repository, with one exception: the model, loop and spur benches share their block measurements at a corner through `build/cache`, under a key of every input those measurements read (below). A fresh clone starts with no cache. The filter and the pump are measured at every run and stay out of the shared block measurements, whose key leaves out the lpf and pump cells, and the detuning ramps' key leaves out the lpf cell. The model bench's noise estimates of the ring and the pulse cell are shared the same way, under a key that leaves out the lpf and pump cells, and the pump's own noise runs follow them at every run. A fault whose patch changes only the filter therefore reads the main run's measurements and those two noise estimates from the copy of `build/cache` in its copy of the project, one that changes the pump remakes the ramps, and one that changes another cell or a Python source makes its own. While a shared measurement runs, any deck in the same bench that places a cell left out of its key fails. Within one run a bench reuses what it has already made: the tuning window is measured once and serves the gain fits and the injection figures, and the band search's run of a band at the window centre is the middle point of that band's curve.
 
 Four faults are planted, each a patch applied to a copy of the project. The table gives each with the row it must fail.
 
@@ -491,21 +490,23 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 | `tests/faults/lor_edge.patch` | a loss-of-reference synchroniser flop clocked on the wrong fbq edge | logic_bench |
 | `tests/faults/bank_unit_open.patch` | the via from one band switch's drain to its unit's bottom plate left out in every bank (`signoff/ring.toml`) | lvs |
 
-The continuous-integration job for commit 64faa81 (`.ci/run` on a clean clone with an empty HOME, eight cores) failed after 94 minutes, because the spur bench at tt and at every mismatch sample ran past its 40-minute limit (design notes, section 45). Three changes followed: the spur bench's code source grows by one term a step, the window bench makes one locked run an operating point in place of two, and the model and loop benches share their block measurements at a corner. A clean-clone run of commit 118264f then finished the rows of `signoff/nonivo.toml` in 71.8 minutes, with two ngspice runs of a development bench beside it for most of that time, and was stopped in its faults after 78 minutes. It failed because its pulse cell, since taken back (design notes, section 42), left the window bench at tt with no pulse to read. Its spur rows were met at every corner and sample. A clean-clone run of commit 985ce4d, with two ngspice runs of a development bench beside it for its first 25 minutes, ended the rows of `signoff/nonivo.toml` SIGNOFF OPEN after 50.1 minutes of sign-off and 61 minutes from its start, with every failed row on the pending list; its spur bench took 32.1, 28.7 and 24.9 minutes at tt, ss_hot and ff_cold, its window bench 10.8, 10.4 and 11.0 minutes and its loop bench 12.7, 12.2 and 13.8 minutes. The whole run is therefore still longer than the 65 minutes of the clean-clone run of commit 4e23460 and the 30 aimed at. The sign-off command runs eight bench corners at a time, and the spur bench's eight (three corners and five samples) hold most of those places for half an hour, so the loop and window benches, which start last, finish last. A clean-clone run of commit a6b5b18 on an otherwise idle machine took 64 minutes: 2 minutes before sign-off, 56.6 minutes for the rows of `signoff/nonivo.toml` and 6.3 minutes for the faults. It failed, because the model bench stopped at tt and ff_cold (design notes, section 46). A clean-clone run of commit 01551c6, with that mended, took 65 minutes on an otherwise idle machine: 55.4 minutes for the rows of `signoff/nonivo.toml` and 8.4 minutes for the faults, all three of which were caught. Every failed row was on the pending list, and the run failed only because injection_detuning was met (24.5, 4.0 and 19.3% at tt, ss_hot and ff_cold, loop benches, extracted ring) while its pending row still stood; the row is gone since. supply_step read 89.7, 137.7 and 66.0 ps in the same run. A clean-clone run of commit f223d06, with the spur bench's in-service case, took 80 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 69.4 minutes for the rows of `signoff/nonivo.toml` and 9.3 minutes for the faults, all three caught, and every failed row was on the pending list. Its spur benches took 40.0, 34.7 and 55.7 minutes at tt, ss_hot and ff_cold, of which the in-service case took 9.1, 7.9 and 22.3 minutes, mostly its two transistor runs, which replay the trim's code steps (17 trials at ff_cold). The loop benches therefore started 42 minutes into the run and took 26.4, 25.5 and 28.7 minutes. The spur bench's limit went from 90 to 120 minutes, twice its longest time in that run. A clean-clone run of commit ed19788, which only shares the replayed-trim run between the closed and in-service records, took 75.6 minutes on an otherwise idle machine: 1.8 minutes of unit tests, 64.1 minutes for the rows of `signoff/nonivo.toml` and 9.2 minutes for the faults, all three caught, with every failed row on the pending list and the same in-service figures. Its spur benches took 40.3, 37.1 and 51.0 minutes (in-service case 8.1, 7.4 and 18.4) and its loop benches 20.8, 20.2 and 22.9. The table below gives each bench's wall time in the run of commit 118264f as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit.
+Where the block measurements find the pump reversed, as under pump_swap, the loop bench makes its settling run alone, which slips, and no transistor cycles, since ten cycles started in lock show nothing of a loop that cannot hold one.
+
+Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on the working tree after commit 658ef7f) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 6e27c63 they ended at 570 and 550 ns at tt in 300 and 265 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on the working tree after commit 658ef7f), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 6e27c63 with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 107.4 minutes and 742 processor-minutes, against 1135 for commit 2dd6e83 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 97.2 minutes and the faults 7.0 minutes, and all three faults were caught, with one ngspice run of a development deck beside the faults. The run failed (exit 2) on one row that is not on the pending list, injection_equilibrium at ff_cold (2.05 MHz against at most 1.5), which the output slicer on stage 3 moved (design notes, section 50). The table below gives each bench's wall time in that run as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits were raised after it to twice their longest time in it, as a bench stopped at its limit gives no figure.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 12.0 | 11.6 | 12.2 | 53 | 30 |
-| model | 27.4 | 26.7 | 28.4 | 61 to 75 | 70 |
-| loop (block measurements read from the model bench's) | 22.8 | 22.9 | 25.9 | 4 to 12 | 60 |
-| spur (five mismatch samples at tt: 16.9 to 27.6) | 35.9 | 33.5 | 41.7 | 14 to 19 | 120 |
-| window (three ratios, one locked run a point; tt stopped) | 22.1 | 20.6 | 18.4 | 22 | 70 |
-| mux | 4.2 | 4.8 | 6.5 | 1 | 35 |
-| output, five mismatch samples at tt | 1.1 to 1.5 | | | 1 | 20 |
-| logic | 9.8 | | | none (Icarus) | 20 |
-| flow | 15.9 | | | none (OpenROAD) | 40 |
+| ring | 26.7 | 22.4 | 17.5 | 53 | 60 |
+| model | 28.4 | 27.9 | 38.5 | 61 to 75 | 80 |
+| loop (block measurements read from the model bench's) | 29.1 | 28.8 | 39.3 | 7 to 15 | 80 |
+| spur (five mismatch samples at tt: 30.1 to 38.3) | 34.1 | 26.5 | 41.4 | 17 to 24 | 120 |
+| window (three ratios, one locked run a point) | 26.9 | 22.7 | 34.0 | 22 | 70 |
+| mux | 8.7 | 8.2 | 10.6 | 1 | 35 |
+| output, five mismatch samples at tt | 1.9 to 2.8 | | | 1 | 20 |
+| logic | 4.4 | | | none (Icarus) | 20 |
+| flow | 11.6 | | | none (OpenROAD) | 40 |
 
-The spur and model benches cost most. The model, loop and spur benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the others wait for it and read them (`nonivo/cache.py`). The spur bench reaches that step only after its own transistor runs, and lists the model bench's cells so that its key is the same. The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The loop benches also start only after the ring and model benches have freed places, which puts them last. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
+The window, spur and model benches cost most, and the sign-off starts the loop and window benches last. The model, loop and spur benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the others wait for it and read them (`nonivo/cache.py`). The spur bench reaches that step only after its own transistor runs, and lists the model bench's cells so that its key is the same. The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
 The former job for commit 7ed9cd1 failed one fault, pump_swap, because the block measurements then refused a reversed pump and the loop bench stopped with no figure, which does not count as a row that went from pass to fail (design notes, section 27). The refusal was taken out again.
 
