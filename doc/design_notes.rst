@@ -913,3 +913,7 @@ The clean-clone run of commit 6e27c63 read injection_equilibrium 2.05 MHz at ff_
 The slicer on stage 3 is the cause, and the model does not see it. The ten-cycle deck of that run at code 32, rerun with d2s in place of d2s_out on stage 3 and nothing else changed, held fb 13.0 ps late, 18.5 ps from the 5.45 ps early of the deck as run. Over its last 60 ns the pulse centre came 5.3 ps earlier against ref2 with d2s_out (5603.1 against 5608.4 ps), and fb 11.8 ps earlier against the pulse before it (9392.4 against 9404.2 ps), which is the drift over 9.4 ns of a ring about 1 MHz faster between pulses. The row was met before the slicer and stays failed, not pending, since it is a row once met.
 
 A first attempt placed d2s_out on stage 3 in every block deck that holds the ring (`ring.circuit` and the ring noise deck), as the top level does, so that the model would be fitted to the loaded ring. At ff_cold (`signoff sim` model and loop benches, extracted ring) it moved the injection offset from 47.9 to 47.5 ps, the fb delay from 603.4 to 603.1 ps and the locking range from 12.84 and 11.23 to 13.00 and 11.35 MHz. The model's code stayed 31, and the ten transistor cycles there held fb 7.3 ps early against 6.97. So the ring's load in the block decks is not what moves fb in the top level, and the attempt was left out. The same ten-cycle deck at code 32 with the mux and output buffer replaced by the block decks' 20 fF on the slicer's output held fb 10.44 ps late with d2s_out and 18.01 ps late with d2s, against 5.45 ps early and 13.00 ps late with the mux. So the mux on the slicer's output moves fb by 15.9 ps with d2s_out and by 5.0 ps with d2s, and the slicer itself by 7.6 ps more, which points to the slicer's kick back onto p3 and n3, larger with its load. The block decks carry none of it. The bench's one move of the code assumes fb moves a whole pulse step (4.2 ps at ff_cold) a code, where it moved 1.5 ps from code 31 to 32, so it cannot take back a shift of this size. A load on the block decks' stage-3 slicer like the mux's input, or a slicer whose input does not feel its output load, are the next attempts.
+
+A second attempt looked at where the ten cycles start rather than at the model's ring. The ten-cycle deck of the ff_cold loop bench (`signoff sim` loop at ff_cold on the working tree after commit b7821ff, extracted ring; it read 2.05 MHz again) was run by hand with one change at a time. With injection and the pump held off, the whole top level ran 751.8 MHz at the model's lock vctrl of 1.0215 V, and before injection the deck with d2s on stage 3 ran the same as the deck with d2s_out, so the output slicer does not move the free ring; it moves the phase at which injection holds a ring 1.8 MHz fast. Halving the longest step read 752.3 to 752.9 MHz before injection and moved the held fb by 1 ps. At 1.0253 V, where the model's curve moved by the 1.8 MHz puts the top level at 750 MHz, codes 24, 27, 31 and 32 held fb -1.72, +7.45, +27.79 and +30.30 ps late, 4.2 ps a code, the model's pulse step, where at the model's vctrl the code moved fb 1.5 ps. The bench's ten cycles had started at the model's vctrl, so their held error carried the model's frequency error, which the part's integer lock does not leave, and one move of the code could not take it back.
+
+The loop bench now first runs the whole top level on transistors for 150 ns at the model's lock, injection off and the pump never released, reads the ring's frequency at fbclk from 100 ns on, and starts both ten-cycle runs at the vctrl where the model's curve, moved by the difference, gives 750 MHz. The free run takes about 3.4 minutes of processor time at ff_cold. Run by hand on the presets of `signoff sim` loop runs at each corner (same tree), it read 753.05, 752.80 and 751.82 MHz (tt, ss_hot, ff_cold). The model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and injection_equilibrium read 0.26, 0.84 and 1.42 MHz. The margin at ff_cold is thin for a reason of the design, not of the bench: the trim ends at the retime flop's turn, -2 ps there, and the loop settles at the pump's offset, +3.2 ps, and on the steep held-phase curve of ff_cold that gap alone holds 1.47 MHz (0.33 and 0.29 MHz at tt and ss_hot). Bringing the flop's turn onto the pump's offset is the cure, and is not yet made.

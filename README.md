@@ -243,7 +243,7 @@ The sequencer in Icarus around the model runs on for five time constants after l
 
 At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
-The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). Before the output slicer of section 5.8 the model's code held fb 11 to 26 ps early on transistors, and the moved code held 0.23, 0.32 and 0.56 MHz. In the clean-clone run of commit 6e27c63, with that slicer, it held 0.83, 0.51 and 2.05 MHz (tt, ss_hot, ff_cold), the last over the limit. The slicer moves the transistors' held fb by 18.5 ps at ff_cold, and the model, fitted to block runs, does not follow it (design notes, section 50).
+On the part the integer lock sets vctrl on the transistor ring itself, and the trim reads the retime flop at that vctrl and ends within half a step of its turn. The bench therefore first runs the whole top level on transistors for 150 ns at the model's lock vctrl, with injection off and the pump never released, and reads the ring's frequency at fbclk from 100 ns on (free_run_mhz). It read 753.05, 752.80 and 751.82 MHz at tt, ss_hot and ff_cold, so the whole top level runs 1.8 to 3.0 MHz faster than the model's curve, which is fitted to block runs of the ring; which difference between those runs and the top level makes it was not isolated. The ten transistor cycles start where the model's band curve, moved by that difference, puts the transistor ring at 750 MHz (vctrl_cycles_v), at the code that the sequencer's trim found around the model. The bench moves that code once by the error that its ten cycles held, over the local delay step, and runs the cycles again at the moved code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and the equilibrium read 0.26, 0.84 and 1.42 MHz (tt, ss_hot, ff_cold; the bench's free run and cycles on the presets of `signoff sim` loop runs on the working tree after commit b7821ff, extracted ring). At ff_cold the trim's target, the flop's turn at -2 ps, sits 5.2 ps from the pump's offset of +3.2 ps, and the held-phase curve there is steep, so that gap alone holds 1.47 MHz, and the row's margin there rests on where the half-step of the code falls (0.32 and 0.29 MHz at tt and ss_hot). Started at the model's vctrl, as before, the cycles held the ring's 1.8 to 3.0 MHz with the code, and the equilibrium read 0.83, 0.51 and 2.05 MHz in the clean-clone run of commit 6e27c63 (design notes, section 50).
 
 With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
@@ -465,7 +465,7 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 |---|---|---|
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes with pulse_lsb_ps and pulse_reach_ps, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting; sequencer_check_failures counts every failed check of those co-simulations |
-| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. A free run of the whole top level on transistors at the model's lock vctrl, injection off and the pump held, gives free_run_mhz and the vctrl at which the transistor ring runs at 750 MHz (vctrl_cycles_v). Ten reference cycles with every block on transistors, started in lock at that vctrl, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
 | mux | `benches/mux.sp` | the mux between refbuf, the output slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
 | output | `benches/output.sp` | the extracted ring free at band 10 through the output slicer on stage 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop from the trim's saved state: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs from the same state with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
