@@ -58,18 +58,13 @@ class Form:
     the pump held from that time after the release, the pump on again hold
     later. supply holds pwl points
     for vsup as (time in s, volts above the corner's vdd), in absolute time and
-    not moved with the reference. Without points vsup stays at vdd. pump False
-    never releases the pump, so vctrl stays where it starts and the ring runs
-    free.
+    not moved with the reference. Without points vsup stays at vdd.
     """
 
     def __init__(self, top="nonivo", step=1.0 / (50 * 750e6), phase_start=PHASE_START, injection_at=None,
-                 standin=(), ratio=RATIO, supply=(), trim=None, narrow_at=None, pump=True):
+                 standin=(), ratio=RATIO, supply=(), trim=None, narrow_at=None):
         if trim is not None and (injection_at is not None or not (trim[0] > 0 and trim[1] > 0)):
             raise SimulationError("a trim needs a positive time and hold, and no injection time of its own")
-        if not pump and trim is not None:
-            raise SimulationError("a trim releases the pump, so it cannot go with a pump that is never released")
-        self.pump = pump
         self.trim = trim
         self.narrow_at = narrow_at
         self.top = top
@@ -142,8 +137,6 @@ def loop_deck(corner, band, pump_code, code, vctrl_start, refdiv_delay, stop, in
                                   f" + {ramp(f'time - v(shift) - {at + hold:.4e}', edge)})")
         else:
             shifted["inj_en"] = "0"
-    if not form.pump:
-        shifted["pump_en"] = "0"
     for name, expression in shifted.items():
         lines += [f"b{name}  {name}_s 0 v = {expression}", f"r{name}  {name}_s {name} 1k"]
     lines += [
@@ -245,7 +238,7 @@ INJECTION_LOAD = "10f"     # in place of the ring's pulse inverter; the pull is 
 TRACK_TAU = 1e-12          # s, the crossing error follows theta this closely while inj is high
 PULL_TAU = 10e-12          # s, the held pull is paid into the phase over a few of these
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as in the plant
-REPLACED = ("ring", "tune", "d2s", "d2s_out", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
+REPLACED = ("ring", "tune", "d2s", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
 
 
 def bend_points(params, target):

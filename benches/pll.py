@@ -27,9 +27,6 @@ PLACEMENT_TOLERANCE = 0.5e-9  # s, first comparison against the placed step
 SETTLE_SHARE = 0.05        # slope-implied detuning under which the injected loop counts as settled
 SETTLE_STEP = 50e-12       # s, longest step of the settling run; its fastest edges are the pulse cell's
 SHORT_TOLERANCE = 0.1e-9   # s, first transistor comparison against the placed error
-FREE_STOP = 150e-9         # s, end of the free run of the whole top level
-FREE_FROM = 100e-9         # s, its frequency is read from here, 80 ns after the ring's enable
-FREE_HOLD = 1e-3           # V, vctrl may move this much in the free run, with the pump never released
 LOCK_STATE, TRIM_STATE = 5, 6   # the sequencer's LOCK and TRIM states
 LOOP_SETTLE = 1e-6         # s, integer lock the sequencer keeps in TRIM before injection goes on
 TRIM_HOLD = 0.3e-6         # s, the trim's pump hold, cut short
@@ -419,61 +416,13 @@ def settling_run(params, corner, locked, vctrl_lock, refdiv_s):
     return report
 
 
-def free_frequency(wave, vdd, vctrl_start):
-    """Frequency at fbclk from FREE_FROM to the record's end, with vctrl held where it started."""
-    t = wave["time"]
-    if t[-1] < FREE_STOP - 1e-9:
-        raise measure.MeasureError(f"the free run ends at {t[-1] * 1e9:.1f} ns, before {FREE_STOP * 1e9:.0f} ns")
-    moved = np.max(np.abs(wave["v(vctrl)"][t >= FREE_FROM] - vctrl_start))
-    if not moved <= FREE_HOLD:
-        raise measure.MeasureError(f"vctrl moved {moved * 1e3:.2f} mV in the free run, where the pump is held")
-    return measure.frequency(t, wave["v(xtop.fbclk)"], vdd / 2, FREE_FROM, t[-1])
-
-
-def transistor_lock(curve, target, free_hz):
-    """vctrl at which the ring on transistors runs at target.
-
-    At the vctrl where the model's band curve gives target, the whole top level
-    on transistors runs free at free_hz. With the curve's slope taken as the
-    ring's, the ring runs at target where the curve gives target less the
-    difference.
-    """
-    vctrl = curve.vctrl_for(2 * target - free_hz)
-    if vctrl is None:
-        raise BenchError(f"the band does not reach {(2 * target - free_hz) / 1e6:.2f} MHz on the model's curve, "
-                         f"where the transistor ring would run at {target / 1e6:.0f} MHz")
-    return vctrl
-
-
-def free_run(params, corner, locked, vctrl_lock, refdiv_s):
-    """The whole top level on transistors at the model's lock, with injection off and the pump never released.
-
-    On the part the integer lock sets vctrl on the transistor ring itself, and
-    the trim reads the retime flop at that vctrl. The model's band curve is
-    fitted to block runs of the ring, and the whole top level can run a few MHz
-    from it at the same vctrl, so the ten cycles start where this run puts the
-    transistor ring at the target.
-    """
-    band = locked["band"]
-    form = transistor.Form(phase_start=transistor.SHORT_PHASE, pump=False)
-    wave, _, _ = transistor.run_loop(corner, "free", band, locked["pump_code"], locked["delay_code"], vctrl_lock,
-                                     refdiv_s, FREE_STOP, False, None, form)
-    free = free_frequency(wave, corner.vdd, vctrl_lock)
-    target = linear.target_frequency(params, LOCK_RATIO)
-    vctrl = transistor_lock(params.bands[band], target, free)
-    print(f"the transistor top level runs free at {free / 1e6:.3f} MHz at the model's lock, {vctrl_lock:.4f} V; "
-          f"the ten cycles start at {vctrl:.4f} V", file=sys.stderr)
-    return {"free_run_mhz": float(free) / 1e6, "vctrl_cycles_v": float(vctrl)}
-
-
 def transistor_cycles(params, corner, locked, vctrl_lock, refdiv_s, delay=None, name="cycles"):
     """Ten reference cycles with every block on transistors, started in lock.
 
-    vctrl starts at vctrl_lock, where free_run finds the transistor ring at 750
-    MHz, and fb SHORT_PHASE late; the first comparison is integer, and injection
-    follows, so the run shows the divider's count, the sign of the pump's
-    correction and the error that injection holds. delay is the sequencer's code
-    unless given.
+    vctrl starts at the band's 750 MHz point and fb SHORT_PHASE late; the first
+    comparison is integer, and injection follows, so the run shows the divider's
+    count, the sign of the pump's correction and the error that injection holds.
+    delay is the sequencer's code unless given.
     """
     band, code = locked["band"], locked["pump_code"]
     delay = locked["delay_code"] if delay is None else delay
@@ -530,11 +479,8 @@ def loop_bench(corner):
         return
     if locked["trim_failed"]:
         print("the sequencer's trim failed around the model, so the loop runs in integer mode", file=sys.stderr)
-    # vctrl as the part's integer lock leaves it, then the code the part's trim
-    # would end at, then both runs at it
-    free = free_run(params, corner, locked, vctrl_lock, measured["refdiv_s"])
-    vctrl_cycles = free["vctrl_cycles_v"]
-    cycles = transistor_cycles(params, corner, locked, vctrl_cycles, measured["refdiv_s"])
+    # the code the part's trim would end at, then both runs at it
+    cycles = transistor_cycles(params, corner, locked, vctrl_lock, measured["refdiv_s"])
     code = locked["delay_code"]
     moved = {}
     if not locked["trim_failed"]:
@@ -548,13 +494,12 @@ def loop_bench(corner):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling_run, params, corner, trimmed, vctrl_lock, measured["refdiv_s"])
         if code != locked["delay_code"]:
-            cycles_job = pool.submit(transistor_cycles, params, corner, trimmed, vctrl_cycles, measured["refdiv_s"],
+            cycles_job = pool.submit(transistor_cycles, params, corner, trimmed, vctrl_lock, measured["refdiv_s"],
                                      None, "cycles_refined")
             cycles = cycles_job.result()
         report = settle_job.result()
     report.update(moved)
     report.update(cycles)
-    report.update(free)
 
     # detuning the injected loop settles to, from the error the ten cycles hold
     if not locked["trim_failed"]:
@@ -567,8 +512,7 @@ def loop_bench(corner):
           "feedback divider behavioural, fitted at this corner; every other block on transistors) at delay_code",
           file=sys.stderr)
     print("note: fb_ring_cycles, correction, held_phase_error, injection_equilibrium, duty, power and output "
-          "figures are from ten reference cycles with every block on transistors, started in lock at vctrl_cycles_v, "
-          "where the free-running transistor top level runs at the target, at delay_code "
+          "figures are from ten reference cycles with every block on transistors, started in lock, at delay_code "
           "(model_delay_code moved once by the error its own ten cycles held)", file=sys.stderr)
     report.update(preset_report(params, measured, locked, vctrl_lock, preset_time, time.time() - started - preset_time))
     report["delay_code"] = code

@@ -879,7 +879,7 @@ The clean-clone run of commit 2dd6e83 (.ci/run, empty HOME, eight cores) met dut
 
 The cost was the driver's copy on the complement node. It drove outb, which carried nothing but its own drains, so at ff, -40 °C it was the fastest node of the top level (51 V/ns, against 35 V/ns at clk_pll and 25 V/ns with d2s) and crossed the supply in one or two 26.7 ps steps, and the rejected steps came right after its edges. Over the first 100 ns of the spur bench's closed deck at ff_cold the unchanged cell took 27650 Newton iterations, the cell without the copy 19885, without the cross-coupled pair 20546, and d2s 19436. Wiring caps of 2 fF on x and y left 27490. A load on outb was no clean cure: 2 fF left 27472, and 5 and 25 fF gave 20684 and 20720 but still 403 to 460 rejected points. The copy's drains now sit on its own rails, so yb keeps the same gate load and the halves stay balanced, and outb is gone. Over the first 150 ns of the same deck, side by side, the cell now took 30679 iterations and 141.1 s of transient analysis, d2s on stage 3 29916 and 142.1 s, and the former cell 42949 and 192.9 s. At tt the cell took 26917 iterations and 120.3 s against 25902 and 117.9 s.
 
-The cell went back in (commit 0c034b8), with the settling run's list mended. On the same cells, `signoff sim` runs (extracted ring, schematic slicers, mux and outbuf) read duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64% at tt, duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C, and mux_pulse 659.6 ps at ff_cold. The slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, which raises the total-power goal's figure from 14.80 to about 14.95 mW, 1% of it.
+The cell went back in (commit 0c034b8), with the settling run's list mended, and was left out again because it moved injection_equilibrium past its limit at ff_cold (section 50). On the same cells, `signoff sim` runs (extracted ring, schematic slicers, mux and outbuf) read duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64% at tt, duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C, and mux_pulse 659.6 ps at ff_cold. The slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, which raises the total-power goal's figure from 14.80 to about 14.95 mW, 1% of it.
 
 
 49. Continuous-integration time
@@ -908,12 +908,16 @@ The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took
 50. Injection equilibrium at ff_cold with the output slicer
 ============================================================
 
-The clean-clone run of commit 6e27c63 read injection_equilibrium 2.05 MHz at ff_cold against at most 1.5, where the loop benches before the output slicer of section 48 read 0.23, 0.32 and 0.56 MHz (tt, ss_hot, ff_cold). The same run read 0.83 and 0.51 MHz at tt and ss_hot. The ten transistor cycles at ff_cold held fb 6.97 ps early at the model's code 31 and 5.45 ps early at code 32, where the bench moved it, and with the pump's offset of 3.2 ps that leaves 8.7 ps on the steep start of the held-phase curve.
+Commits named in sections 48 to 50 that are not in this history (0c034b8, 24e3272, 2dd6e83, 5f76b74, 658ef7f, 6e27c63, a4c6c37, af8c6c0, bc44023, dc2b0a9, deaddec) were made on a development branch that was not kept. Their code is that of commits ee24114 (the output slicer) and 28e482e (the continuous-integration time of section 49), and the clean-clone run of commit 6e27c63 ran the code of those two commits with the ring, model and loop benches' former time limits.
 
-The slicer on stage 3 is the cause, and the model does not see it. The ten-cycle deck of that run at code 32, rerun with d2s in place of d2s_out on stage 3 and nothing else changed, held fb 13.0 ps late, 18.5 ps from the 5.45 ps early of the deck as run. Over its last 60 ns the pulse centre came 5.3 ps earlier against ref2 with d2s_out (5603.1 against 5608.4 ps), and fb 11.8 ps earlier against the pulse before it (9392.4 against 9404.2 ps), which is the drift over 9.4 ns of a ring about 1 MHz faster between pulses. The row was met before the slicer and stays failed, not pending, since it is a row once met.
+The clean-clone run of commit 6e27c63 read injection_equilibrium 2.05 MHz at ff_cold against at most 1.5, where the loop benches before the output slicer of section 48 read 0.23, 0.32 and 0.56 MHz (tt, ss_hot, ff_cold). The same run read 0.83 and 0.51 MHz at tt and ss_hot. The ten transistor cycles at ff_cold held fb 6.97 ps early at the model's code 31 and 5.45 ps early at code 32, where the bench moved it, and with the pump's offset of 3.2 ps that leaves 8.7 ps on the steep start of the held-phase curve. A `signoff sim` loop run at ff_cold on commit b7821ff (extracted ring) read the same figures.
 
-A first attempt placed d2s_out on stage 3 in every block deck that holds the ring (`ring.circuit` and the ring noise deck), as the top level does, so that the model would be fitted to the loaded ring. At ff_cold (`signoff sim` model and loop benches, extracted ring) it moved the injection offset from 47.9 to 47.5 ps, the fb delay from 603.4 to 603.1 ps and the locking range from 12.84 and 11.23 to 13.00 and 11.35 MHz. The model's code stayed 31, and the ten transistor cycles there held fb 7.3 ps early against 6.97. So the ring's load in the block decks is not what moves fb in the top level, and the attempt was left out. The same ten-cycle deck at code 32 with the mux and output buffer replaced by the block decks' 20 fF on the slicer's output held fb 10.44 ps late with d2s_out and 18.01 ps late with d2s, against 5.45 ps early and 13.00 ps late with the mux. So the mux on the slicer's output moves fb by 15.9 ps with d2s_out and by 5.0 ps with d2s, and the slicer itself by 7.6 ps more, which points to the slicer's kick back onto p3 and n3, larger with its load. The block decks carry none of it. The bench's one move of the code assumes fb moves a whole pulse step (4.2 ps at ff_cold) a code, where it moved 1.5 ps from code 31 to 32, so it cannot take back a shift of this size. A load on the block decks' stage-3 slicer like the mux's input, or a slicer whose input does not feel its output load, are the next attempts.
+The ten-cycle deck of that run at code 32, rerun with d2s in place of d2s_out on stage 3 and nothing else changed, held fb 13.0 ps late, 18.5 ps from the 5.45 ps early of the deck as run. With the mux and output buffer replaced by the block decks' 20 fF on the slicer's output it held fb 10.44 ps late with d2s_out and 18.01 ps late with d2s. The bench's one move of the code assumes fb moves a whole pulse step (4.2 ps at ff_cold) a code, where it moved 1.5 ps from code 31 to 32.
 
-A second attempt looked at where the ten cycles start rather than at the model's ring. The ten-cycle deck of the ff_cold loop bench (`signoff sim` loop at ff_cold on the working tree after commit b7821ff, extracted ring; it read 2.05 MHz again) was run by hand with one change at a time. With injection and the pump held off, the whole top level ran 751.8 MHz at the model's lock vctrl of 1.0215 V, and before injection the deck with d2s on stage 3 ran the same as the deck with d2s_out, so the output slicer does not move the free ring; it moves the phase at which injection holds a ring 1.8 MHz fast. Halving the longest step read 752.3 to 752.9 MHz before injection and moved the held fb by 1 ps. At 1.0253 V, where the model's curve moved by the 1.8 MHz puts the top level at 750 MHz, codes 24, 27, 31 and 32 held fb -1.72, +7.45, +27.79 and +30.30 ps late, 4.2 ps a code, the model's pulse step, where at the model's vctrl the code moved fb 1.5 ps. The bench's ten cycles had started at the model's vctrl, so their held error carried the model's frequency error, which the part's integer lock does not leave, and one move of the code could not take it back.
+Attempt 1 placed d2s_out on stage 3 in every block deck that holds the ring (`ring.circuit` and the ring noise deck), as the top level does, so that the model would be fitted to the loaded ring. At ff_cold (`signoff sim` model and loop benches, extracted ring) it moved the injection offset from 47.9 to 47.5 ps, the fb delay from 603.4 to 603.1 ps and the locking range from 12.84 and 11.23 to 13.00 and 11.35 MHz. The model's code stayed 31, and the ten transistor cycles there held fb 7.3 ps early against 6.97. It was left out.
 
-The loop bench now first runs the whole top level on transistors for 150 ns at the model's lock, injection off and the pump never released, reads the ring's frequency at fbclk from 100 ns on, and starts both ten-cycle runs at the vctrl where the model's curve, moved by the difference, gives 750 MHz. The free run takes about 3.4 minutes of processor time at ff_cold. Run by hand on the presets of `signoff sim` loop runs at each corner (same tree), it read 753.05, 752.80 and 751.82 MHz (tt, ss_hot, ff_cold). The model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and injection_equilibrium read 0.26, 0.84 and 1.42 MHz. The margin at ff_cold is thin for a reason of the design, not of the bench: the trim ends at the retime flop's turn, -2 ps there, and the loop settles at the pump's offset, +3.2 ps, and on the steep held-phase curve of ff_cold that gap alone holds 1.47 MHz (0.33 and 0.29 MHz at tt and ss_hot). Bringing the flop's turn onto the pump's offset is the cure, and is not yet made.
+Attempt 2 looked at where the ten cycles start. The ff_cold deck of commit b7821ff was run by hand with one change at a time. With injection and the pump held off, the whole top level ran 751.8 MHz at the model's lock vctrl of 1.0215 V, and before injection the deck with d2s on stage 3 ran the same as the deck with d2s_out (751.0 and 751.6 MHz over 40 to 70 and 70 to 100 ns in both). So the output slicer does not move the free ring; it moves the phase at which injection holds a ring that runs 1.8 MHz fast. Halving the longest step read 752.3 to 752.9 MHz before injection and moved the held fb by 1 ps. At 1.0253 V, where the model's curve moved by those 1.8 MHz puts the top level at 750 MHz, codes 24, 27, 31 and 32 held fb -1.72, +7.45, +27.79 and +30.30 ps late: 4.2 ps a code, the model's pulse step. On the part the integer lock sets vctrl on the transistor ring, and the trim reads the retime flop there, so the bench's start at the model's vctrl puts the model's frequency error into the held error.
+
+The loop bench was changed on that account (commit 8d321b1, reverted after): a 150 ns free run of the whole top level at the model's lock, injection off and the pump never released, read the ring at fbclk from 100 ns on, and both ten-cycle runs started where the model's curve, moved by the difference, gives 750 MHz. It read 753.05, 752.80 and 751.82 MHz at tt, ss_hot and ff_cold. Run by hand on the presets of `signoff sim` loop runs at each corner (commit b7821ff), the model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and injection_equilibrium read 0.26, 0.84 and 1.42 MHz. At ff_cold the trim's target, the flop's turn at -2 ps, sits 5.2 ps from the pump's offset of +3.2 ps, and on the steep held-phase curve there that gap alone holds 1.47 MHz (0.33 and 0.29 MHz at tt and ss_hot), so the row's margin there rests on where the half step of the code falls. But the bench's settling run goes at the moved code, and its ring is the model's. At the moved codes 73, 146 and 24 its detuning held and still implied read 104%, 3.9% and 72% of the locking range, and at the model's codes 76 and 149 12.4% and 76.7% (tt, ss_hot), against the injection_detuning row's 25%. A code moves that share by 30 to 44 points (section 36), and neither code serves all three corners, so the changed bench would fail a row that the former bench meets at every corner.
+
+The output slicer is therefore left out, as a failed attempt at the duty miss, which stays listed (crossing_duty), and the tree's cells are again those of commit 2cbfb05. The start of the ten cycles at the model's vctrl is listed (loop_cycles_start) as a known weakness of the loop bench. Two cures remain: a settling run whose code is found in its own world, as the trim would find it for that ring, and a retime flop whose turn sits on the pump's offset, so that the trim ends where the loop settles.

@@ -371,4 +371,4 @@ The landed design after the held-injection work was read as a designer reads it:
      - Output duty 46.5% at ss, -40 °C: fixed slicer skews, centred on the sign-off corners, did not track process and temperature.
      - low
      - An output slicer of two complementary halves.
-     - Duty 47.55 to 51.30% over 20 ends. The loop bench's ten cycles now start where a free transistor run puts the ring at 750 MHz: injection_equilibrium 0.26, 0.84 and 1.42 MHz (design notes, section 50).
+     - Left out: duty 47.55 to 51.30% over 20 ends, but injection_equilibrium read 2.05 MHz at ff_cold against 1.5. The duty miss stays listed (design notes, section 50).

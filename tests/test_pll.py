@@ -17,7 +17,6 @@ from nonivo.ngspice import SimulationError
 
 KVCO = -400e6          # Hz/V
 FREE = 1.0             # V, free-running 750 MHz point
-CYCLES_V = 1.0025      # V, where a free run put the transistor ring at 750 MHz
 
 
 def parameters(lock_range=(10e6, 8e6)):
@@ -511,7 +510,6 @@ def equilibrium_figures(monkeypatch, capsys, held_error_ps, trim_failed=False, r
     locked = {"trim_failed": trim_failed, "delay_code": 64, "check_failures": 2}
     measured = {"refdiv_s": 0.5e-9, "pump": {"reversed": reversed_pump}}
     monkeypatch.setattr(pll, "presets", lambda corner: (params, measured, locked, FREE))
-    monkeypatch.setattr(pll, "free_run", lambda *arguments: {"free_run_mhz": 751.0, "vctrl_cycles_v": CYCLES_V})
     monkeypatch.setattr(pll, "settling_run", lambda *arguments: {"phase_error_ps": 1.0})
     monkeypatch.setattr(pll, "transistor_cycles", lambda *arguments: {"held_phase_error_ps": held_error_ps})
     monkeypatch.setattr(pll, "preset_report", lambda *arguments: {})
@@ -604,7 +602,7 @@ def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
 
     def cycles(params, corner, locked, vctrl, refdiv, delay=None, name="cycles"):
         code = locked["delay_code"] if delay is None else delay
-        runs.append((code, name, vctrl))
+        runs.append((code, name))
         return {"held_phase_error_ps": 13.0 * (code - 61)}
 
     settled = []
@@ -612,76 +610,15 @@ def test_loop_bench_runs_the_refined_code_once(monkeypatch, capsys):
     monkeypatch.setattr(pll, "settling_run",
                         lambda params, corner, locked, *rest: settled.append(locked["delay_code"]) or {})
     monkeypatch.setattr(pll, "transistor_cycles", cycles)
-    monkeypatch.setattr(pll, "free_run", lambda *arguments: {"free_run_mhz": 751.0, "vctrl_cycles_v": CYCLES_V})
     monkeypatch.setattr(pll, "preset_report", lambda *arguments: {"delay_code": 64})
     pll.loop_bench(None)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # both ten-cycle runs start where the free run put the transistor ring at 750 MHz
-    assert runs == [(64, "cycles", CYCLES_V), (61, "cycles_refined", CYCLES_V)]
-    assert float(printed["vctrl_cycles_v"]) == CYCLES_V and float(printed["free_run_mhz"]) == 751.0
+    assert runs == [(64, "cycles"), (61, "cycles_refined")]
     # the settling run goes at the moved code, as the part's trim would leave it
     assert settled == [61]
     assert float(printed["delay_code"]) == 61 and float(printed["model_delay_code"]) == 64
     assert float(printed["model_held_phase_error_ps"]) == pytest.approx(39.0)
     assert float(printed["held_phase_error_ps"]) == 0.0
-
-
-# ------------------------------------------------------------------------------
-# Free run of the transistor top level
-# ------------------------------------------------------------------------------
-
-def free_wave(freq=751e6, vctrl=1.02, drift=0.0, end=pll.FREE_STOP):
-    t = np.arange(0.0, end, 2e-12)
-    return {"time": t, "v(xtop.fbclk)": 0.9 + 0.9 * np.sin(2 * math.pi * freq * t),
-            "v(vctrl)": vctrl + drift * t / end}
-
-
-@pytest.mark.parametrize("freq", [748.2e6, 751.8e6])
-def test_free_frequency_of_a_known_clock(freq):
-    assert pll.free_frequency(free_wave(freq), 1.8, 1.02) == pytest.approx(freq, rel=1e-5)
-
-
-def test_free_frequency_refuses_a_moving_vctrl_a_short_record_and_no_clock():
-    with pytest.raises(measure.MeasureError):
-        pll.free_frequency(free_wave(drift=2e-3), 1.8, 1.02)
-    with pytest.raises(measure.MeasureError):
-        pll.free_frequency(free_wave(end=120e-9), 1.8, 1.02)
-    flat = free_wave()
-    flat["v(xtop.fbclk)"] = np.zeros_like(flat["time"])
-    with pytest.raises(measure.MeasureError):
-        pll.free_frequency(flat, 1.8, 1.02)
-    with pytest.raises(KeyError):
-        pll.free_frequency({"time": flat["time"], "v(vctrl)": flat["v(vctrl)"]}, 1.8, 1.02)
-
-
-@pytest.mark.parametrize("free_hz, moved_v", [
-    (752e6, 2e6 / 400e6),      # 2 MHz fast with a falling curve: vctrl rises 5 mV
-    (749e6, -1e6 / 400e6),     # 1 MHz slow: it falls 2.5 mV
-])
-def test_transistor_lock_moves_vctrl_against_the_difference(free_hz, moved_v):
-    curve = parameters().bands[11]
-    assert pll.transistor_lock(curve, 750e6, free_hz) == pytest.approx(FREE + moved_v, abs=1e-9)
-
-
-def test_transistor_lock_off_the_curve_fails():
-    with pytest.raises(pll.BenchError):
-        pll.transistor_lock(parameters().bands[11], 750e6, 860e6)
-
-
-def test_free_run_deck_never_releases_the_pump_nor_injection():
-    corner = ngspice.Corner("tt", 1.8, 27, "/kit/header.spice", "/kit/cells.spice", "/tmp/unused")
-    deck = transistor.loop_deck(corner, 11, 4, 64, 1.0, 0.3e-9, pll.FREE_STOP, False, None,
-                                transistor.Form(phase_start=transistor.SHORT_PHASE, pump=False))
-    assert re.search(r"^bpump_en\s+pump_en_s 0 v = 0$", deck, re.M)
-    assert re.search(r"^vinj_en\s+inj_en_s 0 0$", deck, re.M)
-    released = transistor.loop_deck(corner, 11, 4, 64, 1.0, 0.3e-9, pll.FREE_STOP, False, None,
-                                    transistor.Form(phase_start=transistor.SHORT_PHASE))
-    assert not re.search(r"^bpump_en\s+pump_en_s 0 v = 0$", released, re.M)
-
-
-def test_a_held_pump_cannot_go_with_a_trim():
-    with pytest.raises(SimulationError):
-        transistor.Form(trim=(1e-6, 0.3e-6), pump=False)
 
 
 def test_integer_span_from_the_sequencer_trace():

@@ -243,7 +243,7 @@ The sequencer in Icarus around the model runs on for five time constants after l
 
 At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
-On the part the integer lock sets vctrl on the transistor ring itself, and the trim reads the retime flop at that vctrl and ends within half a step of its turn. The bench therefore first runs the whole top level on transistors for 150 ns at the model's lock vctrl, with injection off and the pump never released, and reads the ring's frequency at fbclk from 100 ns on (free_run_mhz). It read 753.05, 752.80 and 751.82 MHz at tt, ss_hot and ff_cold, so the whole top level runs 1.8 to 3.0 MHz faster than the model's curve, which is fitted to block runs of the ring; which difference between those runs and the top level makes it was not isolated. The ten transistor cycles start where the model's band curve, moved by that difference, puts the transistor ring at 750 MHz (vctrl_cycles_v), at the code that the sequencer's trim found around the model. The bench moves that code once by the error that its ten cycles held, over the local delay step, and runs the cycles again at the moved code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and the equilibrium read 0.26, 0.84 and 1.42 MHz (tt, ss_hot, ff_cold; the bench's free run and cycles on the presets of `signoff sim` loop runs on the working tree after commit b7821ff, extracted ring). At ff_cold the trim's target, the flop's turn at -2 ps, sits 5.2 ps from the pump's offset of +3.2 ps, and the held-phase curve there is steep, so that gap alone holds 1.47 MHz, and the row's margin there rests on where the half-step of the code falls (0.32 and 0.29 MHz at tt and ss_hot). Started at the model's vctrl, as before, the cycles held the ring's 1.8 to 3.0 MHz with the code, and the equilibrium read 0.83, 0.51 and 2.05 MHz in the clean-clone run of commit 6e27c63 (design notes, section 50).
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 11 to 26 ps early on transistors, and the moved code holds 0.23, 0.32 and 0.56 MHz. The cycles start at the model's lock vctrl, where the whole top level on transistors runs free 1.8 to 3.0 MHz fast (free runs on the presets of `signoff sim` loop runs, commit b7821ff, with the output slicer, whose free run at ff_cold is the same as with d2s), so the held error carries that frequency error; that start is listed open (loop_cycles_start, design notes, section 50).
 
 With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
@@ -261,28 +261,29 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ### 5.7 Output mux
 
-The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the output slicer (d2s_out), refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner on the cells of commit 0c034b8, at tt and ss_hot on the working tree of commit 551eba4 (schematic cells; the bench has no ring).
+The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the stage-3 slicer, refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit 72de81b, schematic cells; the bench has no ring).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 650.2 | 641.3 | 659.6 | at least 550 |
-| shortest high and low pulse (ps) | 650.2, 665.4 | 641.3, 665.8 | 659.7, 659.6 | |
+| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.2 | at least 550 |
+| shortest high and low pulse (ps) | 665.4, 651.2 | 657.4, 649.9 | 677.4, 643.2 | |
 | cases passing | 66 of 66 | 66 of 66 | 66 of 66 | every case |
+| wall time, three corners at once (s) | 309 | 301 | 372 | |
 
 The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse.
 
 ### 5.8 Output duty
 
-The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and the output slicer on stage 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples, on the cells of commit 0c034b8 (extracted ring, schematic slicers, mux and outbuf).
+The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (working tree after commit fd8a9f3, with the slicer of design notes section 40, extracted ring).
 
 | Figure | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
 |---|---|---|---|---|---|---|
-| duty at clk_out (%) | 50.8 | 49.3 | 52.4 | 50.5 | 52.6 | 47 to 53 |
+| duty at clk_out (%) | 50.1 | 48.8 | 52.5 | 51.1 | 52.3 | 47 to 53 |
 | duty of the stage-3 difference (%) | 51.1 | 49.5 | 50.1 | 51.4 | 49.2 | |
-| duty after the slicer (%) | 50.0 | 48.7 | 52.6 | 50.5 | 52.3 | |
-| duty after the mux (%) | 49.9 | 48.9 | 52.7 | 50.7 | 52.3 | |
+| duty after the slicer (%) | 49.4 | 47.7 | 51.9 | 50.6 | 50.2 | |
+| duty after the mux (%) | 49.9 | 48.2 | 52.5 | 51.1 | 50.8 | |
 
-The row is met, with 0.4 points of margin at sample 5. The output slicer keeps the input pair of the other slicers, so the ring sees four equal loads, and builds two current comparators of opposite sense. In each, one edge is pulled up straight from a load diode and the other comes one nMOS mirror later, which lags more with slow devices and cold; the true comparator lags on its fall and the complement on its rise, and a cross-coupled pair between their inverted nodes pulls the two together, so the lag acts on both output edges alike. A pull-down skew of 1.1 either way centres what is left (design notes, section 48). Without mismatch the output reads 49.3, 49.1 and 49.8% at tt, ss_hot and ff_cold (`signoff sim signoff/nonivo.toml output --corner CORNER --samples 0` on the working tree of commit 0c034b8), and the slicer alone 48.8, 48.4 and 49.0%. The spread over mismatch is about the same for both slicers, so it comes mostly from the input stage that they share: in a development deck of the slicer alone with the kit's mismatch (40 draws, tt, not committed) the duty's standard deviation is 1.82 points for the output slicer and 1.87 for d2s. The driver's copy on the complement node keeps only its gate load, with its drains on its own rails, so both inverted nodes carry one load and no node of the cell switches into nothing. The output slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, and its longest delay is 435 ps against 375 ps (`benches/blocks/d2s_out.sp` and `d2s.sp` at tt, schematic).
+The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The loop bench's supply power at tt rose from 10.74 to 11.08 mW with the new slicers (sign-off runs of commits fd8a9f3 and e68fd50, extracted ring).
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
@@ -350,28 +351,28 @@ The model figures below come from `signoff sim crossings/crossings.toml model --
 
 At ff_hot_low the bench stopped before its figures, as it did with the former pulse cell, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured. Supply pushing sets the other misses. The 90 mV step moves the free ring by 9.2 MHz at ss_cold, by 15.0 MHz at ss_hot_passives_low and by 39.2 MHz at ff_cold_passives_high, and at the two passive crossings that is more than the locking range on its side, so the ring slips past the pulses before the loop can follow, and the supply step reads one or two ring periods. The locking range on the fast side is 19.7 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. Bandwidth and phase margin stay within their rows at every crossing that ran, although the pump table leaves the loop gain 36% low and 44% high at the passive crossings.
 
-The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on the cells of commit 0c034b8 (66 cases, schematic cells). Each run's ngspice took 9.1 to 12.7 minutes on one thread, six mux runs at once beside a sign-off run.
+The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit 2f1b005 (66 cases, schematic cells), and are the same to the digits shown as on commit ef923d6. Each run took 6.5 to 10 minutes on one thread, two benches at a time.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
 |---|---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 587.9 | 641.1 | 643.2 | 651.5 | at least 550 |
-| shortest high pulse (ps) | 587.9 | 673.6 | 643.2 | 651.5 | |
-| shortest low pulse (ps) | 680.3 | 641.1 | 663.8 | 668.2 | |
+| shortest pulse at clk_out, any case (ps) | 584.5 | 595.9 | 645.7 | 651.7 | at least 550 |
+| shortest high pulse (ps) | 584.5 | 718.5 | 661.1 | 668.6 | |
+| shortest low pulse (ps) | 686.1 | 595.9 | 645.7 | 651.7 | |
 | cases that produced their pulses | 66 of 66 | 66 of 66 | 66 of 66 | 66 of 66 | every case |
 
-Every case passes at every crossing. At ss_cold a switch (select phase 29) cuts a high pulse to 587.9 ps, 42 ps short of the 630.0 ps that the slicer and outbuf give the ring-shaped drive there. From that drive the output slicer and outbuf give about 48.0% duty at ss_cold and 51.2% at ff_hot_low.
+Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
 
-The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the cells of commit 0c034b8 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute alone, its four runs at once.
+The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the working tree after commit 0c94a41 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute, its four runs at once.
 
 | Process, passives | 1.71 V, -40 °C | 1.89 V, -40 °C | 1.71 V, 125 °C | 1.89 V, 125 °C |
 |---|---|---|---|---|
-| tt, typical | 48.68 | 48.57 | 50.04 | 49.80 |
-| ss, high | 47.55 | 47.69 | 49.06 | 49.00 |
-| ss, low | 47.82 | 47.78 | 49.38 | 49.33 |
-| ff, low | 50.32 | 49.77 | 51.30 | 51.05 |
-| ff, high | 49.56 | 49.20 | 50.55 | 50.25 |
+| tt, typical | 48.92 | 48.56 | 51.15 | 50.62 |
+| ss, high | 46.55 | 46.56 | 50.05 | 49.74 |
+| ss, low | 47.04 | 46.51 | 51.17 | 50.68 |
+| ff, low | 51.35 | 50.44 | 52.64 | 52.06 |
+| ff, high | 51.04 | 50.11 | 51.37 | 50.70 |
 
-Duty at clk_out in %. The row is met at every end, with 0.55 points of margin at ss, 1.71 V, -40 °C. The ring's own duty is 50.0% at every end. The output slicer reads 47.8 to 49.9% over the 20 ends, and the mux and outbuf add -1.1 to +0.7 points at -40 °C and +0.6 to +1.9 points at 125 °C.
+Duty at clk_out in %. The row is missed at ss and -40 °C, by up to half a point. The ring's own duty is 50.0% at every end. The slicer reads 46.4 to 47.5% at ss and -40 °C and 48.5 to 50.6% at 125 °C, and the mux and outbuf add -0.5 to +1.0 points at -40 °C and +1.0 to +2.2 points at 125 °C, so the two add up at both ends.
 
 Section 8 lists each of these misses.
 
@@ -465,9 +466,9 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 |---|---|---|
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes with pulse_lsb_ps and pulse_reach_ps, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting; sequencer_check_failures counts every failed check of those co-simulations |
-| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. A free run of the whole top level on transistors at the model's lock vctrl, injection off and the pump held, gives free_run_mhz and the vctrl at which the transistor ring runs at 750 MHz (vctrl_cycles_v). Ten reference cycles with every block on transistors, started in lock at that vctrl, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
-| mux | `benches/mux.sp` | the mux between refbuf, the output slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
-| output | `benches/output.sp` | the extracted ring free at band 10 through the output slicer on stage 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
+| loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
+| mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
+| output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop from the trim's saved state: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs from the same state with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
 | window | `benches/window.py` | the extracted ring held by the pulse cell at 550, 650 and 750 MHz, centred and detuned 3 MHz either way, the windows from the transistor divider, narrow high, extra reference edges 1 and 2 ns early and two runts: stray_pulses, missed_pulses, each case's counts, the window margins, and what edges 0.5 ns early and 0.3 ns late inside the window do |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
