@@ -902,7 +902,7 @@ The sign-off starts the benches of every corner together, and each bench runs up
 The detuning ramps ran 600 ns, and at tt the stop below found the slip 370 and 420 ns into them. Each run now pauses at every reference period from 160 ns on, compares the first stage-0 crossing 0.3 ns after the last pulse's fall with the one two pulses before, and ends 20 ns after two periods in a row walked more than 0.05 cycles, twice the walk at which the reading counts a pulse as unheld. The first form read the crossing nearest the pulse centre, as the reading does, but took the first one after a quarter cycle before the centre. In the clean-clone run of commit af8c6c0 the slow ramp at ss_hot then stopped at 490 ns on a ring that still held, and the model bench failed there. The pulse shortens the half cycle around it, to 0.55 ns there, so a half-cycle window can hold two crossings. Once the held crossing had moved 0.22 ns after the centre, the one before it, 0.33 ns before the centre, fell inside the window and was read, and the run saw a walk of 0.1 cycles where the nearest crossing had moved 0.013. The crossing is now read after the pulse has ended, and a record that stops without the slip that the reading finds makes both ramps run again to their end, so the stop can cost time but not a figure. With the first form of the stop (below) the two ramps at tt took 291 and 262 s in place of 504 and 501 s, ending at 580 and 530 ns, and every figure of the model bench was the same to six digits (the fitted parameters within 1e-10 of each other, relative; `signoff sim` model at tt, extracted ring). With the present form the clean-clone run of commit 6e27c63 ended them at 570 and 550 ns, in 300 and 265 s, and read the same locking range, 13.98 and 12.56 MHz, and the same jitter, static phase and supply step. The filter fault reran the model bench's noise estimate at every corner although neither the ring's nor the pulse cell's decks place the filter or the pump; those two estimates are now shared through `build/cache` under a key that leaves both cells out, and the pump's noise runs after them, outside that key.
 
 
-The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took 107.4 minutes and 742 processor-minutes: 97.2 minutes for the rows of `signoff/nonivo.toml`, the longest benches the loop at ff_cold (39.3 minutes), the spur at ff_cold (41.4) and the model at ff_cold (38.5), and 7.0 minutes for the faults, all three caught. Every detuning ramp stopped on the slip that its reading found, and none ran again. The ring bench took 26.7 minutes at tt against its 30-minute limit, because with the slots it shares the machine with the model and spur benches from the start, so the ring, model and loop limits went to twice their longest time in that run.
+The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took 107.4 minutes and 742 processor-minutes: 97.2 minutes for the rows of `signoff/nonivo.toml`, the longest benches the loop at ff_cold (39.3 minutes), the spur at ff_cold (41.4) and the model at ff_cold (38.5), and 7.0 minutes for the faults, all three caught. Every detuning ramp stopped on the slip that its reading found, and none ran again. The ring bench took 26.7 minutes at tt against its 30-minute limit, because with the slots it shares the machine with the model and spur benches from the start, so the ring, model and loop limits went to twice their longest time in that run. The clean-clone run of commit 4742e02, the same benches without the output slicer, took 96.3 minutes and 703 processor-minutes and exited 0: 89.1 minutes for the rows of `signoff/nonivo.toml`, the longest benches the spur at ff_cold (43.7 minutes) and the model at tt (34.2), and 3.7 minutes for the faults, all three caught.
 
 
 50. Injection equilibrium at ff_cold with the output slicer
@@ -920,4 +920,4 @@ Attempt 2 looked at where the ten cycles start. The ff_cold deck of commit b7821
 
 The loop bench was changed on that account (commit 8d321b1, reverted after): a 150 ns free run of the whole top level at the model's lock, injection off and the pump never released, read the ring at fbclk from 100 ns on, and both ten-cycle runs started where the model's curve, moved by the difference, gives 750 MHz. It read 753.05, 752.80 and 751.82 MHz at tt, ss_hot and ff_cold. Run by hand on the presets of `signoff sim` loop runs at each corner (commit b7821ff), the model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and injection_equilibrium read 0.26, 0.84 and 1.42 MHz. At ff_cold the trim's target, the flop's turn at -2 ps, sits 5.2 ps from the pump's offset of +3.2 ps, and on the steep held-phase curve there that gap alone holds 1.47 MHz (0.33 and 0.29 MHz at tt and ss_hot), so the row's margin there rests on where the half step of the code falls. But the bench's settling run goes at the moved code, and its ring is the model's. At the moved codes 73, 146 and 24 its detuning held and still implied read 104%, 3.9% and 72% of the locking range, and at the model's codes 76 and 149 12.4% and 76.7% (tt, ss_hot), against the injection_detuning row's 25%. A code moves that share by 30 to 44 points (section 36), and neither code serves all three corners, so the changed bench would fail a row that the former bench meets at every corner.
 
-The output slicer is therefore left out, as a failed attempt at the duty miss, which stays listed (crossing_duty), and the tree's cells are again those of commit 2cbfb05. The start of the ten cycles at the model's vctrl is listed (loop_cycles_start) as a known weakness of the loop bench. Two cures remain: a settling run whose code is found in its own world, as the trim would find it for that ring, and a retime flop whose turn sits on the pump's offset, so that the trim ends where the loop settles.
+The output slicer is therefore left out, as a failed attempt at the duty miss, which stays listed (crossing_duty), and the tree's cells are again those of commit 2cbfb05. The clean-clone run of commit 4742e02, with those cells, read injection_equilibrium 0.17, 0.73 and 1.21 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold), so both rows hold with under 0.5 MHz and 0.5 points of margin at one corner. The start of the ten cycles at the model's vctrl is listed (loop_cycles_start) as a known weakness of the loop bench. Two cures remain: a settling run whose code is found in its own world, as the trim would find it for that ring, and a retime flop whose turn sits on the pump's offset, so that the trim ends where the loop settles.

@@ -243,7 +243,7 @@ The sequencer in Icarus around the model runs on for five time constants after l
 
 At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
-The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). The model's code held fb 11 to 26 ps early on transistors, and the moved code holds 0.23, 0.32 and 0.56 MHz. The cycles start at the model's lock vctrl, where the whole top level on transistors runs free 1.8 to 3.0 MHz fast (free runs on the presets of `signoff sim` loop runs, commit b7821ff, with the output slicer, whose free run at ff_cold is the same as with d2s), so the held error carries that frequency error; that start is listed open (loop_cycles_start, design notes, section 50).
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). In the clean-clone run of commit 4742e02 the model's codes 76, 149 and 31 held fb 16.3 ps early, 4.0 ps late and 4.4 ps early on transistors (tt, ss_hot, ff_cold), the moved codes 78, 149 and 32 held -1.2, +4.0 and -0.9 ps, and the detuning the loop settles to read 0.17, 0.73 and 1.21 MHz. The cycles start at the model's lock vctrl, where the whole top level on transistors runs free 1.8 to 3.0 MHz fast (free runs on the presets of `signoff sim` loop runs, commit b7821ff, with the output slicer, whose free run at ff_cold is the same as with d2s), so the held error carries that frequency error; that start is listed open (loop_cycles_start, design notes, section 50).
 
 With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
@@ -493,19 +493,19 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 
 Where the block measurements find the pump reversed, as under pump_swap, the loop bench makes its settling run alone, which slips, and no transistor cycles, since ten cycles started in lock show nothing of a loop that cannot hold one.
 
-Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on the working tree after commit 658ef7f) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 6e27c63 they ended at 570 and 550 ns at tt in 300 and 265 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on the working tree after commit 658ef7f), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 6e27c63 with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 107.4 minutes and 742 processor-minutes, against 1135 for commit 2dd6e83 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 97.2 minutes and the faults 7.0 minutes, and all three faults were caught, with one ngspice run of a development deck beside the faults. The run failed (exit 2) on one row that is not on the pending list, injection_equilibrium at ff_cold (2.05 MHz against at most 1.5), which the output slicer on stage 3 moved (design notes, section 50). The table below gives each bench's wall time in that run as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits were raised after it to twice their longest time in it, as a bench stopped at its limit gives no figure.
+Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on the working tree after commit 658ef7f) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 6e27c63 they ended at 570 and 550 ns at tt in 300 and 265 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on the working tree after commit 658ef7f), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 4742e02 with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 96.3 minutes and 703 processor-minutes, and exited 0 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 89.1 minutes and ended SIGNOFF OPEN with every failed row on the pending list, and the faults took 3.7 minutes, all three caught. Its loop benches read injection_equilibrium 0.17, 0.73 and 1.21 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold). The table below gives each bench's wall time in that run as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits are twice their longest time in the clean-clone run of the same benches with the output slicer of design notes section 48 (107.4 minutes, design notes, section 50), as a bench stopped at its limit gives no figure.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 26.7 | 22.4 | 17.5 | 53 | 60 |
-| model | 28.4 | 27.9 | 38.5 | 61 to 75 | 80 |
-| loop (block measurements read from the model bench's) | 29.1 | 28.8 | 39.3 | 7 to 15 | 80 |
-| spur (five mismatch samples at tt: 30.1 to 38.3) | 34.1 | 26.5 | 41.4 | 17 to 24 | 120 |
-| window (three ratios, one locked run a point) | 26.9 | 22.7 | 34.0 | 22 | 70 |
-| mux | 8.7 | 8.2 | 10.6 | 1 | 35 |
-| output, five mismatch samples at tt | 1.9 to 2.8 | | | 1 | 20 |
-| logic | 4.4 | | | none (Icarus) | 20 |
-| flow | 11.6 | | | none (OpenROAD) | 40 |
+| ring | 25.5 | 19.6 | 19.7 | 53 | 60 |
+| model | 34.2 | 26.4 | 31.8 | 61 to 75 | 80 |
+| loop (block measurements read from the model bench's) | 25.4 | 24.6 | 31.9 | 7 to 15 | 80 |
+| spur (five mismatch samples at tt: 29.4 to 36.2) | 37.1 | 30.7 | 43.7 | 17 to 24 | 120 |
+| window (three ratios, one locked run a point) | 25.1 | 25.8 | 25.6 | 22 | 70 |
+| mux | 6.3 | 7.0 | 7.6 | 1 | 35 |
+| output, five mismatch samples at tt | 2.3 to 2.6 | | | 1 | 20 |
+| logic | 4.1 | | | none (Icarus) | 20 |
+| flow | 10.1 | | | none (OpenROAD) | 40 |
 
 The window, spur and model benches cost most, and the sign-off starts the loop and window benches last. The model, loop and spur benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the others wait for it and read them (`nonivo/cache.py`). The spur bench reaches that step only after its own transistor runs, and lists the model bench's cells so that its key is the same. The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
