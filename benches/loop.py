@@ -238,7 +238,7 @@ INJECTION_LOAD = "10f"     # in place of the ring's pulse inverter; the pull is 
 TRACK_TAU = 1e-12          # s, the crossing error follows theta this closely while inj is high
 PULL_TAU = 10e-12          # s, the held pull is paid into the phase over a few of these
 OVERSHOOT = 1.5            # largest pull as a share of the crossing error, as in the plant
-REPLACED = ("ring", "tune", "d2s", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
+REPLACED = ("ring", "tune", "d2s", "d2s_out", "fbdiv", "mux", "outbuf")   # cells the settling run leaves out
 
 
 def bend_points(params, target):

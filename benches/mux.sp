@@ -56,7 +56,7 @@ vringn ring_n_src 0 pulse({vdd - ring_top - ring_swing * pll_high} {vdd - ring_t
 +      {pll_delay} {ring_edge} {ring_edge} {0.5 / pll_freq - ring_edge} {1 / pll_freq} {pll_count})
 rringp ring_p_src ring_p 2k $ near the ring's output resistance
 rringn ring_n_src ring_n 2k
-xd2s  ring_p ring_n clk_pll ib_d2s vdd vss d2s
+xd2s  ring_p ring_n clk_pll ib_d2s vdd vss d2s_out
 
 * ------------------------------------------------------------------------------
 * Select and reset from the sequencer

@@ -52,7 +52,7 @@ xring    vctrl biasn band0 band1 band2 band3 band4 band5 inj ring_en ib_ring
 xd2s0    p0 n0 spare0 ib_d2s0 vdd 0 d2s
 xd2s1    p1 n1 fbclk ib_d2s1 vdd 0 d2s
 xd2s2    p2 n2 spare2 ib_d2s2 vdd 0 d2s
-xd2s3    p3 n3 clk_pll ib_d2s3 vdd 0 d2s
+xd2s3    p3 n3 clk_pll ib_d2s3 vdd 0 d2s_out
 xfbdiv   fbclk ratio ratio ratio fb fbq win nwin vdd 0 fbdiv
 cfbq     fbq      0  10f
 cwin     win      0  10f

@@ -34,7 +34,7 @@ xring    vctrl biasn band0 band1 band2 band3 band4 band5 inj ring_en ib_ring
 xd2s0    p0 n0 spare0 ib_d2s0 vdd vss d2s
 xd2s1    p1 n1 fbclk ib_d2s1 vdd vss d2s
 xd2s2    p2 n2 clk2 ib_d2s2 vdd vss d2s
-xd2s3    p3 n3 clk_pll ib_d2s3 vdd vss d2s
+xd2s3    p3 n3 clk_pll ib_d2s3 vdd vss d2s_out
 
 * feedback divider
 xfbdiv   fbclk ratio0 ratio1 ratio2 fb fbq win nwin vdd vss fbdiv

@@ -111,7 +111,7 @@ def test_kit_corner_writes_header_and_every_cell(tmp_path, monkeypatch):
     assert ".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss" in header
     assert ".temp 125" in header and ".param vdd=1.71" in header
     netlist = open(corner.netlist).read()
-    assert netlist.count(".subckt ") == 17 and ".subckt ring " in netlist
+    assert netlist.count(".subckt ") == 18 and ".subckt ring " in netlist
 
 
 # ------------------------------------------------------------------------------

@@ -85,6 +85,8 @@ def test_settle_top_keeps_the_product_wiring_less_the_replaced_cells():
                 if decks.instance_cell(line) and decks.instance_cell(line) not in loop.REPLACED]
     assert placed == expected + ["osc_fb"]
     assert "pump" in placed and "ring" not in placed and "fbdiv" not in placed
+    # every slicer reads the ring, which the settling run leaves out
+    assert "d2s" not in placed and "d2s_out" not in placed
 
 
 def test_settle_top_without_the_product_fails(tmp_path):
