@@ -879,7 +879,7 @@ The clean-clone run of commit 2dd6e83 (.ci/run, empty HOME, eight cores) met dut
 
 The cost was the driver's copy on the complement node. It drove outb, which carried nothing but its own drains, so at ff, -40 °C it was the fastest node of the top level (51 V/ns, against 35 V/ns at clk_pll and 25 V/ns with d2s) and crossed the supply in one or two 26.7 ps steps, and the rejected steps came right after its edges. Over the first 100 ns of the spur bench's closed deck at ff_cold the unchanged cell took 27650 Newton iterations, the cell without the copy 19885, without the cross-coupled pair 20546, and d2s 19436. Wiring caps of 2 fF on x and y left 27490. A load on outb was no clean cure: 2 fF left 27472, and 5 and 25 fF gave 20684 and 20720 but still 403 to 460 rejected points. The copy's drains now sit on its own rails, so yb keeps the same gate load and the halves stay balanced, and outb is gone. Over the first 150 ns of the same deck, side by side, the cell now took 30679 iterations and 141.1 s of transient analysis, d2s on stage 3 29916 and 142.1 s, and the former cell 42949 and 192.9 s. At tt the cell took 26917 iterations and 120.3 s against 25902 and 117.9 s.
 
-The cell went back in (commit 0c034b8), with the settling run's list mended, and was left out again because it moved injection_equilibrium past its limit at ff_cold (section 50). On the same cells, `signoff sim` runs (extracted ring, schematic slicers, mux and outbuf) read duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64% at tt, duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C, and mux_pulse 659.6 ps at ff_cold. The slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, which raises the total-power goal's figure from 14.80 to about 14.95 mW, 1% of it.
+The cell went back in (commit 0c034b8), with the settling run's list mended, and was left out again because it moved injection_equilibrium past its limit at ff_cold (section 50). It is in the design again since commit bb3a8d8 (section 51). On the same cells, `signoff sim` runs (extracted ring, schematic slicers, mux and outbuf) read duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64% at tt, duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C, and mux_pulse 659.6 ps at ff_cold. The slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, which raises the total-power goal's figure from 14.80 to about 14.95 mW, 1% of it.
 
 
 49. Continuous-integration time
@@ -920,4 +920,24 @@ Attempt 2 looked at where the ten cycles start. The ff_cold deck of commit b7821
 
 The loop bench was changed on that account (commit 8d321b1, reverted after): a 150 ns free run of the whole top level at the model's lock, injection off and the pump never released, read the ring at fbclk from 100 ns on, and both ten-cycle runs started where the model's curve, moved by the difference, gives 750 MHz. It read 753.05, 752.80 and 751.82 MHz at tt, ss_hot and ff_cold. Run by hand on the presets of `signoff sim` loop runs at each corner (commit b7821ff), the model's codes 76, 149 and 31 held fb 15.4, 33.1 and 27.8 ps late, the moved codes 73, 146 and 24 held -1.67, +5.04 and -1.72 ps, and injection_equilibrium read 0.26, 0.84 and 1.42 MHz. At ff_cold the trim's target, the flop's turn at -2 ps, sits 5.2 ps from the pump's offset of +3.2 ps, and on the steep held-phase curve there that gap alone holds 1.47 MHz (0.33 and 0.29 MHz at tt and ss_hot), so the row's margin there rests on where the half step of the code falls. But the bench's settling run goes at the moved code, and its ring is the model's. At the moved codes 73, 146 and 24 its detuning held and still implied read 104%, 3.9% and 72% of the locking range, and at the model's codes 76 and 149 12.4% and 76.7% (tt, ss_hot), against the injection_detuning row's 25%. A code moves that share by 30 to 44 points (section 36), and neither code serves all three corners, so the changed bench would fail a row that the former bench meets at every corner.
 
-The output slicer is therefore left out, as a failed attempt at the duty miss, which stays listed (crossing_duty), and the tree's cells are again those of commit 2cbfb05. The clean-clone run of commit 4742e02, with those cells, read injection_equilibrium 0.17, 0.73 and 1.21 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold), so both rows hold with under 0.5 MHz and 0.5 points of margin at one corner. The start of the ten cycles at the model's vctrl is listed (loop_cycles_start) as a known weakness of the loop bench. Two cures remain: a settling run whose code is found in its own world, as the trim would find it for that ring, and a retime flop whose turn sits on the pump's offset, so that the trim ends where the loop settles.
+The output slicer is therefore left out, as a failed attempt at the duty miss, which stays listed (crossing_duty), and the tree's cells are again those of commit 2cbfb05. The clean-clone run of commit 4742e02, with those cells, read injection_equilibrium 0.17, 0.73 and 1.21 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold), so both rows hold with under 0.5 MHz and 0.5 points of margin at one corner. The start of the ten cycles at the model's vctrl is listed (loop_cycles_start) as a known weakness of the loop bench. Two cures remain: a settling run whose code is found in its own world, as the trim would find it for that ring, and a retime flop whose turn sits on the pump's offset, so that the trim ends where the loop settles. Section 51 puts the output slicer back and lists injection_equilibrium in its place.
+
+
+51. The output slicer kept against injection_equilibrium
+========================================================
+
+With d2s on stage 3 the output duty misses its row at slow transistors and -40 °C: duty_supply_temperature reads 46.51 to 46.56% at ss, -40 °C (section 48), and the loop bench at the crossing ss_cold (ss, 1.71 V, -40 °C, high passives; `signoff sim crossings/crossings.toml loop --corner ss_cold --samples 0` on commit 1c8ddbf, extracted ring) reads 46.69% at clk_out in ten reference cycles with every block on transistors. The output slicer of section 48 meets the duty at all 20 ends but moves injection_equilibrium at ff_cold past its 1.5 MHz (section 50).
+
+The duty row is a row of the specification at every corner, and its corners take in every crossing of the supply and temperature ranges. The 1.5 MHz of injection_equilibrium is the project's own limit, which no row of the specification sets. The rows of the specification that the held detuning bears on are the sidebands at 50 and 100 MHz, in service included, and the lock rows. So the slicer stays if those rows, and every other row of the specification, hold at each corner where they held without it.
+
+Commit bb3a8d8 puts the cell of commit ee24114 back on stage 3, with the settling run's list of replaced cells naming it, and changes no bench. The runs below are `signoff sim` on that commit (extracted ring, schematic slicers, mux and outbuf), with no mismatch samples but the output bench's five at tt, all at once on eight cores; the comparison runs are the same loop benches on commit 1c8ddbf, with d2s on stage 3.
+
+- Output bench: duty_supply_temperature 47.55 to 51.30% over the 20 ends, with 0.55 points of margin at ss, 1.71 V, -40 °C; duty_mismatch 50.81, 49.35, 52.37, 50.50 and 52.64%.
+- Mux bench: mux_pulse 650.2, 641.3 and 659.6 ps at tt, ss_hot and ff_cold, 587.9 to 651.5 ps at the four crossings, 66 of 66 cases passing at each.
+- Loop bench: the duty 49.2, 48.9 and 49.8% at tt, ss_hot and ff_cold and 47.4% at ss_cold (49.7, 50.4, 50.3 and 46.7% with d2s); the lock rows 34.4, 35.7 and 29.4 ps of phase error and 13.4, 7.3 and 5.2 ps of drift, the same as with d2s, since the settling run leaves the slicers out; the blocks' power 11.51, 10.91 and 13.29 mW (11.36, 10.76 and 13.12 with d2s), which puts the total-power goal at 14.98 mW in place of 14.83 with the same sequencer figure, 1% more.
+- Spur bench: spur_50m -50.1, -54.6 and -39.6 dBc, spur_100m -44.6, -44.0 and -40.6 dBc, spur_50m_in_service -45.0, -52.5 and -38.6 dBc and spur_100m_in_service -36.3, -38.2 and -41.4 dBc, every row met.
+- injection_equilibrium: 0.83, 0.51 and 2.05 MHz (0.17, 0.73 and 1.21 MHz with d2s). The ten transistor cycles held fb 16.0 ps early, 2.0 ps late and 7.0 ps early at the model's codes 76, 149 and 31, and -4.5, +2.0 and -5.5 ps at the moved codes 78, 149 and 32, where d2s on stage 3 held -1.2, +4.0 and -0.9 ps.
+
+Every row of the specification that held with d2s holds with the slicer, so the slicer stays and injection_equilibrium is listed open with its figure and cause. The loop bench is not changed to meet it. The mismatch samples of the spur bench were not run here; the sign-off run gates them.
+
+At ss_cold injection_detuning reads 31.5% against 25, with either slicer, because the settling run leaves the slicers out and both trees move the model's code from 148 to 149. The sign-off does not run that crossing, so the miss is listed (crossing_injection_detuning).

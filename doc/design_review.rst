@@ -368,7 +368,7 @@ The landed design after the held-injection work was read as a designer reads it:
      - Each block on its own supply in the loop bench, a power table by block in the datasheet, unused slicers reduced to what loads the ring alike, and the sequencer on a slow clock.
      - Not built yet; loop bench power by block and the total-power goal.
    * - 45
-     - Output duty 46.5% at ss, -40 °C: fixed slicer skews, centred on the sign-off corners, did not track process and temperature.
+     - Output duty 46.5% at ss, -40 °C: fixed slicer skews did not track process and temperature.
      - low
-     - An output slicer of two complementary halves.
-     - Left out: duty 47.55 to 51.30% over 20 ends, but injection_equilibrium read 2.05 MHz at ff_cold against 1.5. The duty miss stays listed (design notes, section 50).
+     - Output slicer of two complementary halves on stage 3.
+     - Duty 47.55 to 51.30% over 20 ends; injection_equilibrium 2.05 MHz at ff_cold, listed (design notes, section 51).

@@ -16,7 +16,7 @@ The signal path is shown below. Each analog box is one cell in `cells/`, `netlis
                      │                  └── fbdiv ÷11/13/15 ◄── d2s ◄──── stage 1  │
                      ├──► pulse ── inj ──────────────────────────────────► stage 0 │
                      │   (8-bit delay, windows from fbdiv)                         │
-                     │                                      d2s ◄──────── stage 3 ─┘
+                     │                                      d2s_out ◄──── stage 3 ─┘
                      │                                       │
                      ├───────────────────────────────────► mux ──► outbuf ──► clk_out (1 pF)
                      │
@@ -153,37 +153,37 @@ The phase noise by source at 750 MHz, drawn by `scripts/noise_plot.py` from the 
 
 The loop bench makes two runs from the presets that the sequencer found around the model at each corner (all three trims passed): the settling run, with the oscillator and feedback divider behavioural and fitted at the corner and every other block on transistors, and ten reference cycles with every block on transistors, started in lock (section 7). Settling figures are read over the last 20 comparisons of the settling run. The model's plant and the behavioural oscillator both carry the bend of the injected cycle: at zero detuning the divider clock comes 140 to 154 ps (tt), 140 to 166 ps (ss_hot) and 127 to 141 ps (ff_cold) later against the crossing that the pulse holds than the free-running ring would put it.
 
-The table below comes from the loop bench run alone at each corner (`signoff sim`) on the working tree after commit 72e05dc, with the pulse cell whose delay does not follow the supply, on the extracted ring. Both runs go at the code that the ten transistor cycles move the model's code to. The settling run turns injection on as the sequencer's trim does (5.18 to 5.19 µs) and ends 1.3 µs later with vctrl still moving, because the injected loop's time constant is 22 to 28 µs (section 5.4); the detuning share, read through the held-phase curve, is an open item (design notes, section 36).
+The table below comes from the loop bench run alone at each corner (`signoff sim signoff/nonivo.toml loop --corner CORNER --samples 0`) on commit bb3a8d8, on the extracted ring. The last column is the same bench at the crossing ss_cold (`signoff sim crossings/crossings.toml loop --corner ss_cold --samples 0`: slow transistors, high passives, 1.71 V, -40 °C), which sign-off does not run. Both runs go at the code that the ten transistor cycles move the model's code to. The settling run turns injection on as the sequencer's trim does (5.18 to 5.19 µs) and ends 1.8 µs later with vctrl still moving, because the injected loop's time constant is 22 to 28 µs (section 5.4), so the detuning share counts the detuning that the slope still implies through the held-phase curve (design notes, section 36).
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| band, pump code, delay code from the sequencer around the model | 11, 5, 67 | 0, 6, 51 | 35, 4, 68 | |
-| Ten reference cycles on transistors, started in lock | | | | |
-| PFD error held at the model's delay code (ps) | -15.9 | -26.2 | -11.0 | |
-| delay code moved by that error, and the error held there (ps) | 68, -1.6 | 52, -5.1 | 69, 0.5 | |
-| detuning the closed loop settles to from that error (MHz) | 0.23 | 0.32 | 0.56 | at most 1.5 (project row) |
-| ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 (project row) |
-| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.16, right | -1.20, right | -1.79, right | right (project row) |
-| output duty cycle into 1 pF, last eight reference cycles (%) | 50.0 | 49.9 | 50.9 | 47 to 53 |
-| supply power of the blocks, same cycles (mW) | 10.67 | 10.01 | 12.19 | at most 14 at tt |
-| output frequency, same cycles (MHz) | 750.0 | 750.3 | 751.5 | |
-| Settling run, at the moved code | | | | |
-| phase error at the first comparison, placed at 2 ns (ps) | 1999 | 1988 | 1992 | |
-| largest PFD phase error, last 20 comparisons (ps) | 27.6 | 19.4 | 21.2 | at most 150 |
-| change of the mean phase error, last 20 comparisons (ps) | 8.3 | 8.1 | 5.6 | at most 20 |
-| largest phase error in integer mode, last 20 comparisons before 3 µs (ps) | 90.8 | 144.1 | 27.5 | |
-| injection on, and the end of the run (µs) | 5.18, 6.98 | 5.19, 6.99 | 5.19, 6.99 | |
-| pulse's fall into the ring after its fall into the run's 10 fF stand-in (ps) | 43.2 | 66.1 | 29.1 | |
-| vctrl at the end against the window centre (% of the window) | 3.3 | 17.3 | 1.3 | at most 25 (project row) |
-| vctrl slope over the last 20 comparisons (mV/µs) | 0.43 | 0.56 | 0.49 | |
-| detuning held by the loop, ring faster positive (MHz) | -0.37 | -0.43 | -0.17 | |
-| detuning the slope implies through the held-phase curve (MHz) | 4.64 | 4.87 | 5.22 | |
-| detuning held and still implied, share of the locking range (%) | 39.8 | 41.1 | 48.3 | at most 25 (project row) |
-| time to settle within 10% after the first comparison, settling run and model (µs) | 1.90, 1.84 | 2.30, 2.36 | 1.38, 1.42 | |
-| peak excursion of vctrl, settling run and model (mV) | 31.7, 26.8 | 35.1, 31.0 | 28.1, 25.9 | |
-| model against the settling run, worse of the two (%) | 15.4 | 11.7 | 7.8 | at most 20 |
+| Figure | tt | ss_hot | ff_cold | ss_cold (crossing) | Limit |
+|---|---|---|---|---|---|
+| band, pump code, delay code from the sequencer around the model | 11, 5, 76 | 0, 6, 149 | 36, 4, 31 | 0, 6, 148 | |
+| Ten reference cycles on transistors, started in lock | | | | | |
+| PFD error held at the model's delay code (ps) | -16.0 | +2.0 | -7.0 | -14.0 | |
+| delay code moved by that error, and the error held there (ps) | 78, -4.5 | 149, +2.0 | 32, -5.5 | 149, -7.7 | |
+| detuning the closed loop settles to from that error (MHz) | 0.83 | 0.51 | 2.05 | 0.22 | at most 1.5 (project row) |
+| ring cycles the divider counts between fb edges | 15 | 15 | 15 | 15 | 15 (project row) |
+| change of vctrl after a first comparison 200 ps late (mV), and its sign | -1.34, right | -1.29, right | -1.86, right | -1.67, right | right (project row) |
+| output duty cycle into 1 pF, last eight reference cycles (%) | 49.2 | 48.9 | 49.8 | 47.4 | 47 to 53 |
+| supply power of the blocks, same cycles (mW) | 11.51 | 10.91 | 13.29 | 8.87 | at most 14 at tt |
+| output frequency, same cycles (MHz) | 750.0 | 750.3 | 750.0 | 750.0 | |
+| Settling run, at the moved code | | | | | |
+| phase error at the first comparison, placed at 2 ns (ps) | 1969 | 2021 | 2010 | 2011 | |
+| largest PFD phase error, last 20 comparisons (ps) | 34.4 | 35.7 | 29.4 | 36.1 | at most 150 |
+| change of the mean phase error, last 20 comparisons (ps) | 13.4 | 7.3 | 5.2 | 6.9 | at most 20 |
+| largest phase error in integer mode, last 20 comparisons before 3 µs (ps) | 87.2 | 138.7 | 37.4 | 89.4 | |
+| injection on, and the end of the run (µs) | 5.19, 6.99 | 5.19, 6.99 | 5.18, 6.98 | 5.18, 6.98 | |
+| pulse's fall into the ring after its fall into the run's 10 fF stand-in (ps) | 41.2 | 64.8 | 27.1 | 51.4 | |
+| vctrl at the end against the window centre (% of the window) | 3.2 | 17.1 | 6.1 | 7.7 | at most 25 (project row) |
+| vctrl slope over the last 20 comparisons (mV/µs) | 0.25 | -0.03 | 0.18 | 0.67 | |
+| detuning held by the loop, ring faster positive (MHz) | -0.28 | -0.29 | -0.23 | +0.48 | |
+| detuning the slope implies through the held-phase curve (MHz) | 2.80 | -0.24 | 1.94 | 5.66 | |
+| detuning held and still implied, share of the locking range (%) | 24.5 | 4.0 | 19.3 | 31.5 | at most 25 (project row) |
+| time to settle within 10% after the first comparison, settling run and model (µs) | 1.86, 1.84 | 2.28, 2.34 | 1.42, 1.40 | 2.06, 2.18 | |
+| peak excursion of vctrl, settling run and model (mV) | 32.1, 27.1 | 35.0, 30.7 | 27.7, 26.0 | 33.9, 29.3 | |
+| model against the settling run, worse of the two (%) | 15.3 | 12.4 | 6.1 | 13.4 | at most 20 |
 
-At ff_cold the output ran at 751.5 MHz over the last eight of the ten transistor cycles, where it read 750.0 MHz at the former code: the cycles end about 100 ns after injection, so the ring may still be pulling in. The settling run's detuning share was 69.2, 6.1 and 4.8% with the same runs at the model's code; one delay step moves it by 30 to 44 points, about ten times what the ten transistor cycles' equilibrium moves (design notes, section 36).
+Every row of the specification in the table is met at the three sign-off corners and at ss_cold. The same runs on commit 1c8ddbf, with d2s on stage 3 in place of the output slicer, read the output duty 49.7, 50.4, 50.3 and 46.7% and the blocks' power 11.36, 10.76, 13.12 and 8.76 mW (tt, ss_hot, ff_cold, ss_cold), so the slicer takes 0.11 to 0.17 mW more; the settling run, which leaves every slicer out, read the same figures at the same codes. Two project rows are missed: injection_equilibrium at ff_cold (section 5.4) and injection_detuning at ss_cold, which is listed open (section 8). One delay step moves the settling run's detuning share by 30 to 44 points (design notes, section 36), so the share at each corner rests on where the code's half step falls. The bench took 39, 36, 44 and 38 minutes at tt, ss_hot, ff_cold and ss_cold, the four run at once with three spur benches and the output and mux benches.
 
 The settling run at tt, drawn by `scripts/lock_plot.py` from the loop bench at tt of the table above, is below; the dashed line is the first injection pulse.
 
@@ -243,7 +243,7 @@ The sequencer in Icarus around the model runs on for five time constants after l
 
 At tt the trim leaves the ring 1.26 MHz slow and the retrim takes two steps back within the run, and at ss_hot and ff_cold it moves one step. Run on for twelve time constants (development runs of the same co-simulation with the model benches' parameters) the code kept toggling between the same two codes, and the slowest detuning moved by at most 0.05 MHz. The spur bench reads the sidebands with the ring held at both extremes (section 5.11).
 
-The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). In the clean-clone run of commit 4742e02 the model's codes 76, 149 and 31 held fb 16.3 ps early, 4.0 ps late and 4.4 ps early on transistors (tt, ss_hot, ff_cold), the moved codes 78, 149 and 32 held -1.2, +4.0 and -0.9 ps, and the detuning the loop settles to read 0.17, 0.73 and 1.21 MHz. The cycles start at the model's lock vctrl, where the whole top level on transistors runs free 1.8 to 3.0 MHz fast (free runs on the presets of `signoff sim` loop runs, commit b7821ff, with the output slicer, whose free run at ff_cold is the same as with d2s), so the held error carries that frequency error; that start is listed open (loop_cycles_start, design notes, section 50).
+The ten transistor cycles start in lock at the code that the sequencer's trim found around the model. On the part the trim reads the retime flop on the transistors and ends within half a step of its turn, so the bench moves the model's code once by the error that its own ten cycles held, over the local delay step, and runs the cycles again at that code. The detuning the closed loop settles to is the held-phase curve at that error, less the pump's offset (injection_equilibrium, at most 1.5 MHz). In the loop benches of commit bb3a8d8 (`signoff sim`, extracted ring) the model's codes 76, 149 and 31 held fb 16.0 ps early, 2.0 ps late and 7.0 ps early on transistors (tt, ss_hot, ff_cold), the moved codes 78, 149 and 32 held -4.5, +2.0 and -5.5 ps, and the detuning the loop settles to read 0.83, 0.51 and 2.05 MHz, so the row is missed at ff_cold and listed open (section 8). The cycles start at the model's lock vctrl, where the whole top level on transistors runs free 1.8 to 3.0 MHz fast (free runs on the presets of `signoff sim` loop runs, commit b7821ff, with the output slicer, whose free run at ff_cold is the same as with d2s), so the held error carries that frequency error; that start is listed open (loop_cycles_start, design notes, section 50). The output slicer does not move the free ring but moves the phase at which injection holds it: with d2s on stage 3 the clean-clone run of commit 4742e02 read 0.17, 0.73 and 1.21 MHz. The slicer stays, because it meets the specification's duty row at every end of supply and temperature (section 5.10), and this project row does not outweigh it (design notes, section 51).
 
 With the former pulse cell a 90 mV supply ramp moved the output by 176 to 506 ps on transistors: the reference buffer and pulse cell delayed the pulse by 2.49 ns/V less as the supply rose (tt, code 64), ref2 by only 0.18 ns/V, so the pulses moved about 224 ps and the ring followed them, and run on for 60 µs the model slipped about 16 µs after the ramp (design notes, section 33). The pulse cell now discharges its bank through a resistor to a trip point that hardly moves with the supply, so the delay's slope is -0.26, -0.35 and -0.19 ns/V (design notes, section 35). The model's step is 76, 121 and 54 ps, and ten transistor cycles held through the same ramps (`make supply-ramp`) move the output -152 and +162, -179 and +222, and -138 and +139 ps. The transistors still move the output about twice as far as the model says: 41 to 74 ps of it is the supply slope of the slicer, mux and output buffer, which the model does not carry, nor the feedback divider's, so the transistor figure stays listed open (supply_step_transistor).
 
@@ -261,29 +261,28 @@ The block is 133.1 x 74.2 µm (9804 µm² as the sign-off reports it). Magic's f
 
 ### 5.7 Output mux
 
-The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the stage-3 slicer, refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim signoff/nonivo.toml mux` at each corner (working tree of commit 72de81b, schematic cells; the bench has no ring).
+The mux bench (`benches/mux.sp`) runs 66 cases at each corner, on the mux, the output slicer (d2s_out), refbuf and outbuf into 1 pF. The slicer is driven by trapezoids shaped like the ring's outputs (vdd - 0.57 V to vdd - 0.02 V, 300 ps edges, 750 MHz), and refbuf by a 100 MHz source through 50 ohm. Every case starts with the ring side of the mux set and its reference side clear. sel is toggled at 40 phases, 250 ps apart against the reference and 1/40 of a ring period apart against clk_pll. Two cases hold clk_pll high or low through the power-on reset, six stop the ring while it is passed or during a switch, and eighteen assert a chip reset (sel low and rst high together) at 16 phases of a running ring and twice more with the ring stopping high or low just after it. Every case must pass the ring clock where selected and end on the reference with ack clear. The mux acts on rst through a copy delayed by 1.9 to 4.5 ns, by which time the low sel has turned a running ring off at a clk_pll fall, so only a stopped ring is cleared asynchronously (design notes, section 28). The figures below come from `signoff sim crossings/crossings.toml output mux` on commit bb3a8d8, which runs the mux bench at the three sign-off corners and the four crossings of section 5.10 (schematic cells; the bench has no ring).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 651.2 | 649.9 | 643.2 | at least 550 |
-| shortest high and low pulse (ps) | 665.4, 651.2 | 657.4, 649.9 | 677.4, 643.2 | |
+| shortest pulse at clk_out, any case (ps) | 650.2 | 641.3 | 659.6 | at least 550 |
+| shortest high and low pulse (ps) | 650.2, 665.4 | 641.3, 665.8 | 659.7, 659.6 | |
 | cases passing | 66 of 66 | 66 of 66 | 66 of 66 | every case |
-| wall time, three corners at once (s) | 309 | 301 | 372 | |
 
 The shortest pulses are the ring's own half periods after the slicer and outbuf, so no switch shortened a pulse.
 
 ### 5.8 Output duty
 
-The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and slicer 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim signoff/nonivo.toml output --corner tt`, which runs the row's five mismatch samples (working tree after commit fd8a9f3, with the slicer of design notes section 40, extracted ring).
+The output bench runs the extracted ring free at band 10 with vctrl held at 1.01 V. Its bias, tune follower and slicers are loaded as in the top level, and the output slicer on stage 3 drives the mux and outbuf into 1 pF. The mux is taken out of reset and selected as the sequencer does after lock. Every point of the path is then read over 30 cycles from 3 ns after the acknowledge, which at 750 MHz span four reference periods. The figures below come from `signoff sim crossings/crossings.toml output mux` on commit bb3a8d8, which runs the row's five mismatch samples at tt (extracted ring, schematic slicers, mux and outbuf).
 
 | Figure | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
 |---|---|---|---|---|---|---|
-| duty at clk_out (%) | 50.1 | 48.8 | 52.5 | 51.1 | 52.3 | 47 to 53 |
+| duty at clk_out (%) | 50.8 | 49.3 | 52.4 | 50.5 | 52.6 | 47 to 53 |
 | duty of the stage-3 difference (%) | 51.1 | 49.5 | 50.1 | 51.4 | 49.2 | |
-| duty after the slicer (%) | 49.4 | 47.7 | 51.9 | 50.6 | 50.2 | |
-| duty after the mux (%) | 49.9 | 48.2 | 52.5 | 51.1 | 50.8 | |
+| duty after the slicer (%) | 50.0 | 48.7 | 52.6 | 50.5 | 52.3 | |
+| duty after the mux (%) | 49.9 | 48.9 | 52.7 | 50.7 | 52.3 | |
 
-The row is met, with 0.5 points of margin at sample 3. The slicer's comparator node is pulled up by a copy of one input branch's current and down through a mirror of the other's, and with the mirrors made of minimum-length devices a few percent of current mismatch moved the duty by up to 7 points (52.2, 52.4, 54.8, 48.1 and 58.7% in the sign-off run of commit 7ed9cd1). Both comparator paths now carry four times the pair's current, and the pull-down mirror is 0.4 µm long, so the slicer alone moves the duty by about 1.2 points over mismatch. Without mismatch the output reads 49.6, 50.1 and 50.5% at tt, ss_hot and ff_cold. The loop bench's supply power at tt rose from 10.74 to 11.08 mW with the new slicers (sign-off runs of commits fd8a9f3 and e68fd50, extracted ring).
+The row is met, with 0.4 points of margin at sample 5. The output slicer keeps the input pair of the other slicers, so the ring sees four equal loads, and builds two current comparators of opposite sense. In each, one edge is pulled up straight from a load diode and the other comes one nMOS mirror later, which lags more with slow devices and cold; the true comparator lags on its fall and the complement on its rise, and a cross-coupled pair between their inverted nodes pulls the two together, so the lag acts on both output edges alike. A pull-down skew of 1.1 either way centres what is left (design notes, section 48). Without mismatch the output reads 49.3, 49.1 and 49.8% at tt, ss_hot and ff_cold (`signoff sim signoff/nonivo.toml output --corner tt,ss_hot,ff_cold --samples 0` on commit bb3a8d8), and the slicer alone 48.8, 48.4 and 49.0%. The spread over mismatch is about the same for both slicers, so it comes mostly from the input stage that they share: in a development deck of the slicer alone with the kit's mismatch (40 draws, tt, not committed) the duty's standard deviation is 1.82 points for the output slicer and 1.87 for d2s. The driver's copy on the complement node keeps only its gate load, with its drains on its own rails, so both inverted nodes carry one load and no node of the cell switches into nothing. The output slicer draws 0.429 mW at 750 MHz against 0.282 mW for d2s, and its longest delay is 435 ps against 375 ps (`benches/blocks/d2s_out.sp` and `d2s.sp` at tt, schematic).
 
 The kit scales a transistor's mismatch by 1/sqrt(l w mult), and not by ngspice's m. Every MOSFET with m in the cells and in the merged extracted netlist now carries mult as well, so a group of parallel devices gets the mismatch of its whole area. Before that, the ring's own duty in those samples spread 47.8 to 53.4%.
 
@@ -351,28 +350,28 @@ The model figures below come from `signoff sim crossings/crossings.toml model --
 
 At ff_hot_low the bench stopped before its figures, as it did with the former pulse cell, because the noise estimate's linearity check read 11.1% against its 10% limit, so every model row there is unmeasured. Supply pushing sets the other misses. The 90 mV step moves the free ring by 9.2 MHz at ss_cold, by 15.0 MHz at ss_hot_passives_low and by 39.2 MHz at ff_cold_passives_high, and at the two passive crossings that is more than the locking range on its side, so the ring slips past the pulses before the loop can follow, and the supply step reads one or two ring periods. The locking range on the fast side is 19.7 MHz at ss_cold, where the ring draws 4.09 mW against 5.66 mW at ss_hot with the same switch on-resistance, so the pulse is stronger against the ring. Bandwidth and phase margin stay within their rows at every crossing that ran, although the pump table leaves the loop gain 36% low and 44% high at the passive crossings.
 
-The mux figures come from `signoff sim crossings/crossings.toml mux --corner CORNER --samples 0` on commit 2f1b005 (66 cases, schematic cells), and are the same to the digits shown as on commit ef923d6. Each run took 6.5 to 10 minutes on one thread, two benches at a time.
+The mux figures come from `signoff sim crossings/crossings.toml output mux` on commit bb3a8d8 (66 cases, schematic cells), two runs at a time beside seven loop and spur benches.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | Limit |
 |---|---|---|---|---|---|
-| shortest pulse at clk_out, any case (ps) | 584.5 | 595.9 | 645.7 | 651.7 | at least 550 |
-| shortest high pulse (ps) | 584.5 | 718.5 | 661.1 | 668.6 | |
-| shortest low pulse (ps) | 686.1 | 595.9 | 645.7 | 651.7 | |
+| shortest pulse at clk_out, any case (ps) | 587.9 | 641.1 | 643.2 | 651.5 | at least 550 |
+| shortest high pulse (ps) | 587.9 | 673.6 | 643.2 | 651.5 | |
+| shortest low pulse (ps) | 680.3 | 641.1 | 663.8 | 668.2 | |
 | cases that produced their pulses | 66 of 66 | 66 of 66 | 66 of 66 | 66 of 66 | every case |
 
-Every case passes at every crossing. At ss_cold a switch (select phase 36) cuts a high pulse to 584.5 ps, 42 ps short of the ring's own 626 ps. The slicer and outbuf alone give 54.7% duty at ff_hot_low and 47.7% at ss_cold from the same ring-shaped drive, near or past the duty row's 47 to 53%.
+Every case passes at every crossing. At ss_cold a switch (select phase 29) cuts a high pulse to 587.9 ps, 42 ps short of the 630.0 ps that the slicer and outbuf give the ring-shaped drive there. From that drive the output slicer and outbuf give about 48.0% duty at ss_cold and 51.2% at ff_hot_low.
 
-The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from `signoff sim crossings/crossings.toml output --corner CORNER --samples 0` on the working tree after commit 0c94a41 (extracted ring, schematic slicers, mux and outbuf); each corner took about a minute, its four runs at once.
+The output duty has a row of its own in `crossings/crossings.toml`, duty_supply_temperature, with the duty row's 47 to 53%. It runs the output bench of section 5.8 at 1.71 and 1.89 V and at -40 and 125 °C at each corner that it is started at, which makes 20 ends of supply and temperature over the five process and passive corners below. The figures come from the same run on commit bb3a8d8 (extracted ring, schematic slicers, mux and outbuf); a corner's four ends take about a minute alone, run at once. The whole loop at ss, 1.71 V, -40 °C with high passives (the loop bench at the crossing ss_cold, section 5.3) reads 47.4% at clk_out, where the same bench with d2s on stage 3 read 46.69% (commit 1c8ddbf), below the row.
 
 | Process, passives | 1.71 V, -40 °C | 1.89 V, -40 °C | 1.71 V, 125 °C | 1.89 V, 125 °C |
 |---|---|---|---|---|
-| tt, typical | 48.92 | 48.56 | 51.15 | 50.62 |
-| ss, high | 46.55 | 46.56 | 50.05 | 49.74 |
-| ss, low | 47.04 | 46.51 | 51.17 | 50.68 |
-| ff, low | 51.35 | 50.44 | 52.64 | 52.06 |
-| ff, high | 51.04 | 50.11 | 51.37 | 50.70 |
+| tt, typical | 48.68 | 48.57 | 50.04 | 49.80 |
+| ss, high | 47.55 | 47.69 | 49.06 | 49.00 |
+| ss, low | 47.82 | 47.78 | 49.38 | 49.33 |
+| ff, low | 50.32 | 49.77 | 51.30 | 51.05 |
+| ff, high | 49.56 | 49.20 | 50.55 | 50.25 |
 
-Duty at clk_out in %. The row is missed at ss and -40 °C, by up to half a point. The ring's own duty is 50.0% at every end. The slicer reads 46.4 to 47.5% at ss and -40 °C and 48.5 to 50.6% at 125 °C, and the mux and outbuf add -0.5 to +1.0 points at -40 °C and +1.0 to +2.2 points at 125 °C, so the two add up at both ends.
+Duty at clk_out in %. The row is met at every end, with 0.55 points of margin at ss, 1.71 V, -40 °C. The ring's own duty is 50.0% at every end. The output slicer reads 47.8 to 49.9% over the 20 ends, and the mux and outbuf add -1.1 to +0.7 points at -40 °C and +0.6 to +1.9 points at 125 °C.
 
 Section 8 lists each of these misses.
 
@@ -405,7 +404,7 @@ The figures below come from `signoff sim signoff/nonivo.toml spur --samples 0` a
 | spur_50m_in_service (dBc) | -46.0 | -52.8 | -40.3 | at most -30 |
 | spur_100m_in_service (dBc) | -36.4 | -37.7 | -42.6 | at most -30 |
 
-Every row is met. The slow extreme is the worse one at every corner. Development runs of the same case held further off (the bench's own functions on the run folders above, outside sign-off) read -33.8 and -31.7 dBc at 100 MHz with the ring 1.6 and 2.2 MHz slow at ss_hot and -32.8 dBc with it 2.0 MHz slow at tt, so the in-service case has more than 1 MHz of held detuning in hand on the slow side. In the same way clk_out, behind the mux and the output buffer into 1 pF, read within 1.5 dB of clk_pll at both sidebands, 0.98 and 1.6 MHz slow at ss_hot and 1.26 MHz slow at tt. The case took 13 to 18 minutes a corner in these runs, most of it the shared block measurements, which the spur bench made itself because no model bench had run on the same sources; in a sign-off run the model bench makes them first.
+Every row is met. The slow extreme is the worse one at every corner. On commit bb3a8d8, with the output slicer on stage 3 (`signoff sim signoff/nonivo.toml spur --corner CORNER --samples 0`, extracted ring, the three corners at once beside the loop benches), spur_50m read -50.1, -54.6 and -39.6 dBc, spur_100m -44.6, -44.0 and -40.6 dBc, spur_50m_in_service -45.0, -52.5 and -38.6 dBc and spur_100m_in_service -36.3, -38.2 and -41.4 dBc (tt, ss_hot, ff_cold), every row met. Development runs of the same case held further off (the bench's own functions on the run folders above, outside sign-off) read -33.8 and -31.7 dBc at 100 MHz with the ring 1.6 and 2.2 MHz slow at ss_hot and -32.8 dBc with it 2.0 MHz slow at tt, so the in-service case has more than 1 MHz of held detuning in hand on the slow side. In the same way clk_out, behind the mux and the output buffer into 1 pF, read within 1.5 dB of clk_pll at both sidebands, 0.98 and 1.6 MHz slow at ss_hot and 1.26 MHz slow at tt. The case took 13 to 18 minutes a corner in these runs, most of it the shared block measurements, which the spur bench made itself because no model bench had run on the same sources; in a sign-off run the model bench makes them first.
 
 In the sign-off run of commit e68fd50, with mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
 
@@ -467,8 +466,8 @@ Magic extracts every finger and every capacitor unit as its own instance, 1466 i
 | ring | `benches/ring.py` | all 64 bands at both ends of the measured window (f_min_mhz, f_max_mhz, overlap_pct), five-point gain fits for each ratio, switch overdrive, the pump table's loop-gain spread and the drift row |
 | model | `benches/pll.py model` | block measurements at the corner (window, pump current for every code, filter, pulse delay at five codes with pulse_lsb_ps and pulse_reach_ps, pulse and ref2 delays against the supply, refdiv and fb delays, pump and flop offsets, band curves), the injection figures from one detuning ramp a side (locking range on each side, held-phase curve, held crossing) and supply pushing, the noise estimates, then bandwidth_mhz and phase_margin_deg for each ratio at seven points of the window, jitter_ps with each source's share, static_phase_ps, supply_step_ps, lock_time_us and lor_periods from the sequencer's RTL in Icarus around the time-step model, and the injected loop run on for five time constants with the retrim acting; sequencer_check_failures counts every failed check of those co-simulations |
 | loop | `benches/pll.py loop` | the same block measurements, the sequencer around the model for the band, pump code and delay code (a band it settles on that the block runs did not measure is measured then), then two runs at 750 MHz in place of one whole transistor loop, both at the code that the first ten transistor cycles move the model's code to. The settling run (every block on transistors but the oscillator and feedback divider, which are behavioural and fitted at the corner) gives phase_error_ps, phase_drift_ps, vctrl against the window, its slope and the detuning it implies, and model_error_pct. Ten reference cycles with every block on transistors, started in lock, give fb_ring_cycles, correction_sign, the error that injection holds and the detuning the closed loop settles to from it (injection_equilibrium_mhz), duty_pct, power_mw and the output frequency |
-| mux | `benches/mux.sp` | the mux between refbuf, the stage-3 slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
-| output | `benches/output.sp` | the extracted ring free at band 10 through slicer 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
+| mux | `benches/mux.sp` | the mux between refbuf, the output slicer and outbuf into 1 pF, sel toggled at 40 phases, clk_pll stopped high and low at power-up, the ring dying during a switch: min_pulse_ps |
+| output | `benches/output.sp` | the extracted ring free at band 10 through the output slicer on stage 3, the mux and outbuf into 1 pF, with mismatch: duty_pct, and the duty at the stage-3 difference, after the slicer and after the mux |
 | spur | `benches/spur.py` | the lock band and its gain, the trim on transistors, the held phase's sensitivity from a detuned run, then the closed loop from the trim's saved state: spur_50m_dbc and spur_100m_dbc from the output's edge times, with the pump and ring terms, the vctrl ripple and the held crossings; at the nominal corners the sequencer around the model through five injected time constants, and two runs from the same state with the pump held and the ring at the slowest and fastest detuning of that run: spur_50m_service_dbc and spur_100m_service_dbc |
 | window | `benches/window.py` | the extracted ring held by the pulse cell at 550, 650 and 750 MHz, centred and detuned 3 MHz either way, the windows from the transistor divider, narrow high, extra reference edges 1 and 2 ns early and two runts: stray_pulses, missed_pulses, each case's counts, the window margins, and what edges 0.5 ns early and 0.3 ns late inside the window do |
 | flow | `flow/run.py` | the sequencer through OpenROAD-flow-scripts on sky130hd, then OpenSTA on the routed design at the slow and fast Liberty corners and at typical: route_violations, setup_slack_ns, hold_slack_ns, power_mw |
