@@ -902,7 +902,7 @@ The sign-off starts the benches of every corner together, and each bench runs up
 The detuning ramps ran 600 ns, and at tt the stop below found the slip 370 and 420 ns into them. Each run now pauses at every reference period from 160 ns on, compares the first stage-0 crossing 0.3 ns after the last pulse's fall with the one two pulses before, and ends 20 ns after two periods in a row walked more than 0.05 cycles, twice the walk at which the reading counts a pulse as unheld. The first form read the crossing nearest the pulse centre, as the reading does, but took the first one after a quarter cycle before the centre. In the clean-clone run of commit af8c6c0 the slow ramp at ss_hot then stopped at 490 ns on a ring that still held, and the model bench failed there. The pulse shortens the half cycle around it, to 0.55 ns there, so a half-cycle window can hold two crossings. Once the held crossing had moved 0.22 ns after the centre, the one before it, 0.33 ns before the centre, fell inside the window and was read, and the run saw a walk of 0.1 cycles where the nearest crossing had moved 0.013. The crossing is now read after the pulse has ended, and a record that stops without the slip that the reading finds makes both ramps run again to their end, so the stop can cost time but not a figure. With the first form of the stop (below) the two ramps at tt took 291 and 262 s in place of 504 and 501 s, ending at 580 and 530 ns, and every figure of the model bench was the same to six digits (the fitted parameters within 1e-10 of each other, relative; `signoff sim` model at tt, extracted ring). With the present form the clean-clone run of commit 6e27c63 ended them at 570 and 550 ns, in 300 and 265 s, and read the same locking range, 13.98 and 12.56 MHz, and the same jitter, static phase and supply step. The filter fault reran the model bench's noise estimate at every corner although neither the ring's nor the pulse cell's decks place the filter or the pump; those two estimates are now shared through `build/cache` under a key that leaves both cells out, and the pump's noise runs after them, outside that key.
 
 
-The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took 107.4 minutes and 742 processor-minutes: 97.2 minutes for the rows of `signoff/nonivo.toml`, the longest benches the loop at ff_cold (39.3 minutes), the spur at ff_cold (41.4) and the model at ff_cold (38.5), and 7.0 minutes for the faults, all three caught. Every detuning ramp stopped on the slip that its reading found, and none ran again. The ring bench took 26.7 minutes at tt against its 30-minute limit, because with the slots it shares the machine with the model and spur benches from the start, so the ring, model and loop limits went to twice their longest time in that run. The clean-clone run of commit 4742e02, the same benches without the output slicer, took 96.3 minutes and 703 processor-minutes and exited 0: 89.1 minutes for the rows of `signoff/nonivo.toml`, the longest benches the spur at ff_cold (43.7 minutes) and the model at tt (34.2), and 3.7 minutes for the faults, all three caught.
+The clean-clone run of commit 6e27c63 (eight 2.0 GHz cores, otherwise idle) took 107.4 minutes and 742 processor-minutes: 97.2 minutes for the rows of `signoff/nonivo.toml`, the longest benches the loop at ff_cold (39.3 minutes), the spur at ff_cold (41.4) and the model at ff_cold (38.5), and 7.0 minutes for the faults, all three caught. Every detuning ramp stopped on the slip that its reading found, and none ran again. The ring bench took 26.7 minutes at tt against its 30-minute limit, because with the slots it shares the machine with the model and spur benches from the start, so the ring, model and loop limits went to twice their longest time in that run. The clean-clone run of commit 4742e02, the same benches without the output slicer, took 96.3 minutes and 703 processor-minutes and exited 0: 89.1 minutes for the rows of `signoff/nonivo.toml`, the longest benches the spur at ff_cold (43.7 minutes) and the model at tt (34.2), and 3.7 minutes for the faults, all three caught. The clean-clone run of commit 832753d, with the output slicer on stage 3 again (section 51), took 78.0 minutes and 520 processor-minutes and exited 0: 70.9 minutes for the rows of `signoff/nonivo.toml`, the longest benches the window at ff_cold (30.9 minutes), the loop at ff_cold (29.0) and the spur at tt (28.3), and 4.6 minutes for the faults, all three caught.
 
 
 50. Injection equilibrium at ff_cold with the output slicer

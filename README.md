@@ -492,19 +492,19 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 
 Where the block measurements find the pump reversed, as under pump_swap, the loop bench makes its settling run alone, which slips, and no transistor cycles, since ten cycles started in lock show nothing of a loop that cannot hold one.
 
-Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on a development tree before the slots, commit 658ef7f, which is not in this history; design notes, section 50) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 4742e02 they ended at 570 and 550 ns at tt (fast and slow) in 272 and 304 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on a development tree before the stop), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 4742e02 with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 96.3 minutes and 703 processor-minutes, and exited 0 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 89.1 minutes and ended SIGNOFF OPEN with every failed row on the pending list, and the faults took 3.7 minutes, all three caught. Its loop benches read injection_equilibrium 0.17, 0.73 and 1.21 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold). A clean-clone run of commit 6f9b505, whose code and benches are the same, took 64.2 minutes and 451 processor-minutes on the same machine and exited 0: 57.9 minutes for the rows, with the same loop figures, and 4.2 minutes for the faults, all three caught. Every bench took about a third less processor time than in the run of commit 4742e02, so the difference is the machine's, not the tree's; the table below is the slower run. The table below gives each bench's wall time in that run as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits are twice their longest time in the clean-clone run of the same benches with the output slicer of design notes section 48 (107.4 minutes, design notes, section 50), as a bench stopped at its limit gives no figure.
+Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on a development tree before the slots, commit 658ef7f, which is not in this history; design notes, section 50) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 4742e02 they ended at 570 and 550 ns at tt (fast and slow) in 272 and 304 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on a development tree before the stop), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 832753d with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 78.0 minutes and 520 processor-minutes, and exited 0 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 70.9 minutes and ended SIGNOFF OPEN with every failed row on the pending list, and the faults took 4.6 minutes, all three caught. Its loop benches read the same figures as the loop table of section 5.3: injection_equilibrium 0.83, 0.51 and 2.05 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold). The clean-clone runs of commits 4742e02 and 6f9b505, with d2s on stage 3, took 96.3 and 64.2 minutes on the same kind of machine and exited 0; every bench of the first took about a third more processor time than in the second, so run times on this machine vary by that much with no change to the tree. The table below gives each bench's wall time in the run of commit 832753d as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits are twice their longest time in the clean-clone run of the same benches with the output slicer of design notes section 48 (107.4 minutes, design notes, section 50), as a bench stopped at its limit gives no figure.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
-| ring | 25.5 | 19.6 | 19.7 | 53 | 60 |
-| model | 34.2 | 26.4 | 31.8 | 61 to 75 | 80 |
-| loop (block measurements read from the model bench's) | 25.4 | 24.6 | 31.9 | 7 to 15 | 80 |
-| spur (five mismatch samples at tt: 29.4 to 36.2) | 37.1 | 30.7 | 43.7 | 17 to 24 | 120 |
-| window (three ratios, one locked run a point) | 25.1 | 25.8 | 25.6 | 22 | 70 |
-| mux | 6.3 | 7.0 | 7.6 | 1 | 35 |
-| output, five mismatch samples at tt | 2.3 to 2.6 | | | 1 | 20 |
-| logic | 4.1 | | | none (Icarus) | 20 |
-| flow | 10.1 | | | none (OpenROAD) | 40 |
+| ring | 12.2 | 15.9 | 16.5 | 53 | 60 |
+| model | 22.7 | 14.9 | 18.7 | 61 to 75 | 80 |
+| loop (block measurements read from the model bench's) | 19.2 | 18.7 | 29.0 | 7 to 15 | 80 |
+| spur (five mismatch samples at tt: 18.0 to 26.7) | 28.3 | 17.5 | 27.6 | 17 to 24 | 120 |
+| window (three ratios, one locked run a point) | 20.1 | 21.7 | 30.9 | 22 | 70 |
+| mux | 5.1 | 5.1 | 5.8 | 1 | 35 |
+| output, five mismatch samples at tt | 1.4 to 1.7 | | | 1 | 20 |
+| logic | 2.7 | | | none (Icarus) | 20 |
+| flow | 8.4 | | | none (OpenROAD) | 40 |
 
 The window, spur and model benches cost most, and the sign-off starts the loop and window benches last. The model, loop and spur benches make the same block measurements and detuning ramps at a corner, so the first of them to reach that step makes them and stores them in `build/cache`, and the others wait for it and read them (`nonivo/cache.py`). The spur bench reaches that step only after its own transistor runs, and lists the model bench's cells so that its key is the same. The key holds the corner, its header and cell netlist (less the cells named above), the arguments, the project's Python sources and the ngspice version, so any change makes them afresh, and no bench reads a result of an earlier run of other sources. The loop bench's settling run now runs 7 µs, since injection goes on when the sequencer's trim does, and it follows the first ten transistor cycles rather than running beside them. The faults rerun the loop bench at tt (pump_swap) and the model bench at every corner (filter_resistor_half). A machine with two cores would take about four times as long, which is over the 120 minutes a landing may take.
 
