@@ -938,6 +938,8 @@ Commit bb3a8d8 puts the cell of commit ee24114 back on stage 3, with the settlin
 - Spur bench: spur_50m -50.1, -54.6 and -39.6 dBc, spur_100m -44.6, -44.0 and -40.6 dBc, spur_50m_in_service -45.0, -52.5 and -38.6 dBc and spur_100m_in_service -36.3, -38.2 and -41.4 dBc, every row met.
 - injection_equilibrium: 0.83, 0.51 and 2.05 MHz (0.17, 0.73 and 1.21 MHz with d2s). The ten transistor cycles held fb 16.0 ps early, 2.0 ps late and 7.0 ps early at the model's codes 76, 149 and 31, and -4.5, +2.0 and -5.5 ps at the moved codes 78, 149 and 32, where d2s on stage 3 held -1.2, +4.0 and -0.9 ps.
 
-Every row of the specification that held with d2s holds with the slicer, so the slicer stays and injection_equilibrium is listed open with its figure and cause. The loop bench is not changed to meet it. The mismatch samples of the spur bench were not run here; the sign-off run gates them.
+Every row of the specification that held with d2s holds with the slicer, so the slicer stays and injection_equilibrium is listed open with its figure and cause. The loop bench is not changed to meet it.
+
+The mismatch samples of the spur bench were not run in those development runs. In the clean-clone run of commit 832753d they met spur_50m_mismatch (-33.2 dBc at worst), but spur_100m, which no sign-off row gates under mismatch, read -29.7 dBc in sample 2, 0.3 dB over the specification's -30 dBc. With d2s on stage 3 the same five samples (`signoff sim signoff/nonivo.toml spur --corner tt --samples 5` on commit 1c8ddbf) read -37.5, -41.4, -42.3, -34.8 and -30.5 dBc, where the run of commit e68fd50 had read -30.0 dBc in sample 5. In sample 2 the trim ended at code 72 with the output slicer and at code 160 with d2s. The pump's offset, measured in a block deck without either slicer, is the same in both trees at every sample, but the trims on the top level differ at every sample, as they would if the slicer's 12 more devices, placed ahead of the divider and pulse cell, moved those cells' mismatch draws; that was not traced. So the 100 MHz sideband under mismatch sits near the limit with either slicer, and which sample crosses it depends on the draws. The duty row is a row at every corner, and this sample figure is not a corner's, so the slicer stays and the figure is listed (spur_100m_samples).
 
 At ss_cold injection_detuning reads 31.5% against 25, with either slicer, because the settling run leaves the slicers out and both trees move the model's code from 148 to 149. The sign-off does not run that crossing, so the miss is listed (crossing_injection_detuning).

@@ -406,7 +406,7 @@ The figures below come from `signoff sim signoff/nonivo.toml spur --samples 0` a
 
 Every row is met. The slow extreme is the worse one at every corner. On commit bb3a8d8, with the output slicer on stage 3 (`signoff sim signoff/nonivo.toml spur --corner CORNER --samples 0`, extracted ring, the three corners at once beside the loop benches), spur_50m read -50.1, -54.6 and -39.6 dBc, spur_100m -44.6, -44.0 and -40.6 dBc, spur_50m_in_service -45.0, -52.5 and -38.6 dBc and spur_100m_in_service -36.3, -38.2 and -41.4 dBc (tt, ss_hot, ff_cold), every row met. Development runs of the same case held further off (the bench's own functions on the run folders above, outside sign-off) read -33.8 and -31.7 dBc at 100 MHz with the ring 1.6 and 2.2 MHz slow at ss_hot and -32.8 dBc with it 2.0 MHz slow at tt, so the in-service case has more than 1 MHz of held detuning in hand on the slow side. In the same way clk_out, behind the mux and the output buffer into 1 pF, read within 1.5 dB of clk_pll at both sidebands, 0.98 and 1.6 MHz slow at ss_hot and 1.26 MHz slow at tt. The case took 13 to 18 minutes a corner in these runs, most of it the shared block measurements, which the spur bench made itself because no model bench had run on the same sources; in a sign-off run the model bench makes them first.
 
-In the sign-off run of commit e68fd50, with mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
+In the sign-off run of commit e68fd50, with mismatch in the ring, the injection switch, the pump and every other block, the five samples at tt read spur_50m -38.2, -33.0, -41.5, -34.6 and -33.1 dBc (spur_50m_mismatch, at most -30) and spur_100m -38.6, -36.2, -40.5, -32.2 and -30.0 dBc, which has no mismatch row but is within 0.03 dB of the limit in sample 5. In the clean-clone run of commit 832753d, with the output slicer, the five samples read spur_50m -39.5, -34.1, -41.1, -34.4 and -33.2 dBc and spur_100m -36.7, -29.7, -39.7, -38.3 and -32.7 dBc, so sample 2 is 0.3 dB over the specification's -30 dBc at 100 MHz, which no sign-off row gates under mismatch; it is listed open (spur_100m_samples). The same samples on commit 1c8ddbf, with d2s on stage 3 (`signoff sim signoff/nonivo.toml spur --corner tt --samples 5`, extracted ring), read spur_50m -37.3, -35.8, -41.1, -34.9 and -34.0 dBc and spur_100m -37.5, -41.4, -42.3, -34.8 and -30.5 dBc. In sample 2 the trim ended at code 72 with the output slicer and at code 160 with d2s, and at code 72 fb moves 4.6 ps for each MHz of detuning against 10.4 ps at code 160, so the misalignment of 14.7 ps held there is a larger detuning. The pump's offset, measured in a block deck without either slicer, is the same in both trees at every sample, while the trims on the top level differ at every sample, as they would if the 12 devices that the output slicer adds ahead of the divider and pulse cell in the netlist moved those cells' mismatch draws; which draws move was not traced. The ring term carries the 50 MHz sideband in every sample, since mismatch makes the pulses hold rising and falling crossings up to about 11 ps apart. Runs of the same bench before the narrow window (`signoff sim`, working tree after commit 2f1b005) read spur_50m -52.2, -51.8 and -35.8 dBc and spur_100m -40.4, -40.6 and -41.2 dBc at the three corners; the trimmed code at ff_cold was then 66, one step lower, and its ring term -40.1 dBc.
 
 ### 5.12 Injection windows
 
