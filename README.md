@@ -492,7 +492,7 @@ Four faults are planted, each a patch applied to a copy of the project. The tabl
 
 Where the block measurements find the pump reversed, as under pump_swap, the loop bench makes its settling run alone, which slips, and no transistor cycles, since ten cycles started in lock show nothing of a loop that cannot hold one.
 
-Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on a development tree before the slots, commit 658ef7f, which is not in this history; design notes, section 50) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 4742e02 they ended at 570 and 550 ns at tt (fast and slow) in 272 and 304 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on a development tree before the stop), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 832753d with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 78.0 minutes and 520 processor-minutes, and exited 0 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 70.9 minutes and ended SIGNOFF OPEN with every failed row on the pending list, and the faults took 4.6 minutes, all three caught. Its loop benches read the same figures as the loop table of section 5.3: injection_equilibrium 0.83, 0.51 and 2.05 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold). The clean-clone runs of commits 4742e02 and 6f9b505, with d2s on stage 3, took 96.3 and 64.2 minutes on the same kind of machine and exited 0; every bench of the first took about a third more processor time than in the second, so run times on this machine vary by that much with no change to the tree. The table below gives each bench's wall time in the run of commit 832753d as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits are twice their longest time in the clean-clone run of the same benches with the output slicer of design notes section 48 (107.4 minutes, design notes, section 50), as a bench stopped at its limit gives no figure.
+Continuous integration runs the unit tests, draws and extracts the ring, runs both sign-off configurations at once and then the faults. The sign-off phase is bound by processor time, and the sign-off starts the benches of every corner together, each with up to three ngspice runs at a time. Every ngspice run of the project's benches therefore first takes one of as many slots as the machine has processors, lock files in the machine's temporary folder that the faults' copies of the project share (`nonivo/ngspice.py`). On an eight-core machine the window bench's 25 ns free-run deck at tt (run by hand on a development tree before the slots, commit 658ef7f, which is not in this history; design notes, section 50) took 33 s of processor time beside 4 other runs, 40 s beside 7 and 46 s beside 22. The mux and output decks, which the sign-off runs itself, take no slot. The detuning ramps end 20 ns after the slip (section 5.4). In the clean-clone run of commit 4742e02 they ended at 570 and 550 ns at tt (fast and slow) in 272 and 304 s, where full ramps had taken 504 and 501 s (`signoff sim` model at tt on a development tree before the stop), with the same locking range, 13.98 and 12.56 MHz. The filter fault reads the ring's and pulse cell's noise estimates from the main run. `.ci/run` on a clean clone of commit 832753d with an empty HOME, on an otherwise idle machine of eight 2.0 GHz cores, took 78.0 minutes and 520 processor-minutes, and exited 0 (design notes, section 49 gives the earlier runs). The rows of `signoff/nonivo.toml` took 70.9 minutes and ended SIGNOFF OPEN with every failed row on the pending list, and the faults took 4.6 minutes, all three caught. Its loop benches read the same figures as the loop table of section 5.3: injection_equilibrium 0.83, 0.51 and 2.05 MHz and injection_detuning 24.5, 4.0 and 19.3% (tt, ss_hot, ff_cold). A clean-clone run of commit f5e7ad2, which changes only the docs and a pending line that gates nothing, took 83.4 minutes and 589 processor-minutes on the same machine and exited 0: 75.1 minutes for the rows, with the same figures, and 5.3 minutes for the faults, all three caught. The clean-clone runs of commits 4742e02 and 6f9b505, with d2s on stage 3, took 96.3 and 64.2 minutes on the same kind of machine and exited 0; every bench of the first took about a third more processor time than in the second, so run times on this machine vary by that much with no change to the tree. The table below gives each bench's wall time in the run of commit 832753d as the bench printed it (the mux and output benches print none, and theirs are their ngspice runs' times), its ngspice run count and its limit. The ring, model and loop limits are twice their longest time in the clean-clone run of the same benches with the output slicer of design notes section 48 (107.4 minutes, design notes, section 50), as a bench stopped at its limit gives no figure.
 
 | Bench | tt | ss_hot | ff_cold | ngspice runs a corner | Limit (minutes) |
 |---|---|---|---|---|---|
